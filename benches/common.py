@@ -1,0 +1,235 @@
+"""Deck writing and ngspice runs shared by every bench of ishlock."""
+
+import os
+import re
+import subprocess
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+XSCHEM_BUILD = ROOT / "build" / "xschem"
+SPICE_DIR = ROOT / "spice"
+
+PROCESS_MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_CELLS = "asap7sc7p5t_28_R.sp"
+
+
+class SimulationError(RuntimeError):
+    """A simulation failed, aborted or left a measure unset."""
+
+
+@dataclass
+class Corner:
+    name: str = "tt"
+    process: str = "tt"
+    vdd: float = 0.7
+    temp: float = 25.0
+    rscale: float = 1.0
+    cscale: float = 1.0
+    wire: float = 1.0
+    seed: int = 1
+
+    @classmethod
+    def from_env(cls, env=None):
+        env = os.environ if env is None else env
+        seed = env.get("SIGNOFF_SEED") or "1"
+        return cls(
+            name=env.get("SIGNOFF_CORNER", "tt"),
+            process=env.get("SIGNOFF_PROCESS", "tt"),
+            vdd=float(env.get("SIGNOFF_VDD", "0.7")),
+            temp=float(env.get("SIGNOFF_TEMP", "25")),
+            rscale=float(env.get("SIGNOFF_RSCALE", "1")),
+            cscale=float(env.get("SIGNOFF_CSCALE", "1")),
+            wire=float(env.get("SIGNOFF_WIRE", "1")),
+            seed=int(seed),
+        )
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def header_lines(corner, seed=None):
+    """The corner's models and parameters, as signoff writes them, plus mismatch off."""
+    lines = []
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        if not Path(header).is_file():
+            raise SimulationError(f"missing header {header}")
+        lines.append(f".include {header}")
+    else:
+        models = pdk_root() / "asap7" / "models" / "ngspice" / PROCESS_MODELS[corner.process]
+        lines += [
+            f".include {models}",
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}",
+            f".param rscale={corner.rscale:g}",
+            f".param cscale={corner.cscale:g}",
+            f".param wire={corner.wire:g}",
+        ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return lines
+
+
+KIT_DEVICE = re.compile(r"^(M\S*)(\s.*?)\s[Ww]=\S+(.*)$")
+KIT_SHORT = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)1e-05(\s|$)", re.I)
+
+
+def kit_netlist():
+    """The kit's cells in the form ngspice runs with OSDI devices (N instances, no W), as signoff writes them."""
+    target = XSCHEM_BUILD.parent / "kit" / KIT_CELLS.replace(".sp", ".spice")
+    source = pdk_root() / "asap7" / "netlist" / KIT_CELLS
+    newest = max(source.stat().st_mtime, Path(__file__).stat().st_mtime)
+    if target.is_file() and target.stat().st_mtime >= newest:
+        return target
+    target.parent.mkdir(parents=True, exist_ok=True)
+    # the extraction's 10 uohm shorts stall ngspice's default Sparse solver in transient, so they become 1 mohm
+    lines = [KIT_SHORT.sub(r"\g<1>1e-03\2", KIT_DEVICE.sub(r"N\1\2\3", line))
+             for line in source.read_text(errors="replace").splitlines()]
+    partial = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(target)
+    return target
+
+
+def signoff_cells(netlist, folder):
+    """signoff's cell netlist with the kit's 10 uohm shorts at 1 mohm, written into FOLDER."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"missing netlist {netlist}")
+    lines = [KIT_SHORT.sub(r"\g<1>1e-03\2", line) for line in netlist.read_text(errors="replace").splitlines()]
+    target = Path(folder) / "cells_run.spice"
+    # decks that share a folder write the same text, so each replaces the file whole
+    partial = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(target)
+    return target
+
+
+def netlist_lines(cells=(), levels=(), folder="."):
+    """Leaf cells (signoff's netlist, else the xschem build and the kit) and SPICE levels."""
+    lines = []
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        lines.append(f".include {signoff_cells(netlist, folder)}")
+    else:
+        kit_used = False
+        for cell in cells:
+            if cell.endswith("_ASAP7_75t_R"):
+                kit_used = True
+                continue
+            path = XSCHEM_BUILD / f"{cell}.spice"
+            if not path.is_file():
+                raise SimulationError(f"missing netlist {path}; run make xschem")
+            lines.append(f".include {path}")
+        if kit_used:
+            lines.append(f".include {kit_netlist()}")
+    for level in levels:
+        path = SPICE_DIR / level
+        if not path.is_file():
+            raise SimulationError(f"missing netlist {path}")
+        lines.append(f".include {path}")
+    return lines
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+
+
+def write_deck(folder, name, title, corner, body, cells=(), levels=(), seed=None, mismatch=0.0):
+    """Write NAME.sp in FOLDER; BODY is the bench's own text (sources, loads, analysis, control)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    text = [f"* {title}"]
+    text += header_lines(corner, seed)
+    text.append(f".param mismatch={mismatch:g}")
+    text += netlist_lines(cells, levels, folder)
+    text.append(body.rstrip())
+    text.append(".end")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+FAILURE_PATTERNS = (
+    r"timestep too small",
+    r"\baborted\b",
+    r"simulation interrupted",
+    r"^error",
+    r"\berror:",
+    r"singular matrix",
+    r"could not find",
+    r"unknown subckt",
+    r"no such file",
+    r"fatal",
+)
+
+
+def check_log(text):
+    """Raise SimulationError on any failure that ngspice reports without a non-zero exit."""
+    for line in text.splitlines():
+        low = line.strip().lower()
+        for pattern in FAILURE_PATTERNS:
+            if re.search(pattern, low):
+                raise SimulationError(f"ngspice: {line.strip()}")
+        if re.match(r"^\S+\s*=?\s*failed", low) or " failed" in low and "meas" in low:
+            raise SimulationError(f"measure failed: {line.strip()}")
+
+
+def run_ngspice(deck):
+    """Run one deck in its own folder, one thread, and return its log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=deck.parent,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} on {deck.name}; see {log}")
+    check_log(text)
+    return text
+
+
+MEAS_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+
+
+def read_measures(text, names):
+    """Values printed as 'name = number' for each NAME; a missing one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = MEAS_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key not in found:
+            raise SimulationError(f"measure {name} was not printed")
+        values[name] = found[key]
+    return values
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (pairs of time and value) as lists of floats."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"empty waveform file {path}")
+    return data

@@ -1,0 +1,353 @@
+"""Phase path benches: the ring at a fixed bias driving spice/phases.sp and the lane loads."""
+
+import os
+import re
+import sys
+import tempfile
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+
+from benches.common import SimulationError, read_wrdata, run_ngspice, write_deck
+
+PHASE_CELLS = [
+    "phase_buffer",
+    "phase_avg",
+    "dummy_load",
+    "lane_input",
+    "BUFx2_ASAP7_75t_R",
+    "DFFASRHQNx1_ASAP7_75t_R",
+    "INVx1_ASAP7_75t_R",
+]
+RING_NODES = ["r0p", "r0n", "r1p", "r1n", "r2p", "r2n", "r3p", "r3n"]
+PHASES = [f"ph{k}" for k in range(8)]
+LANES_PER_PHASE = 4
+
+
+def crossings(time, wave, level, rising=True):
+    """Times where WAVE crosses LEVEL in one direction, linearly interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise SimulationError("time and wave must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SimulationError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("time does not increase")
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+class RingBias:
+    """Fixed operating point of the ring in place of the DCO's DAC and band bank."""
+
+    def __init__(self, gate=0.29, band_cap="8f", header_fins=256, ring_netlist=None):
+        self.gate = gate
+        self.band_cap = band_cap
+        self.header_fins = header_fins
+        self.ring_netlist = ring_netlist
+
+
+def ring_text(bias):
+    """Four ring stages starved by one pMOS at a fixed gate voltage, with fixed band capacitors."""
+    lines = []
+    if bias.ring_netlist:
+        lines.append(f".include {bias.ring_netlist}")
+    lines += [
+        f"VRG rgate 0 {bias.gate:g}",
+        f"NHEAD vtop rgate vdd vdd pmos_rvt nfin={bias.header_fins} l=40n",
+        "CTOP vtop 0 {50f*cscale}",
+        "XR0 r3n r3p r0p r0n vtop 0 ring_stage",
+        "XR1 r0p r0n r1p r1n vtop 0 ring_stage",
+        "XR2 r1p r1n r2p r2n vtop 0 ring_stage",
+        "XR3 r2p r2n r3p r3n vtop 0 ring_stage",
+    ]
+    for node in RING_NODES:
+        lines.append(f"CB{node} {node} 0 {{{bias.band_cap}*cscale}}")
+    return "\n".join(lines)
+
+
+def load_text():
+    """Four lane inputs and 2 fF of wire on each phase; the divider clock sees one TSPC-sized input."""
+    lines = []
+    for k, phase in enumerate(PHASES):
+        for lane in range(LANES_PER_PHASE):
+            lines.append(f"XL{k}{lane} {phase} lane{k}{lane} vph 0 lane_input")
+        lines.append(f"CW{phase} {phase} 0 {{2f*wire*cscale}}")
+    lines.append("XLD divclk lanediv vph 0 lane_input")
+    lines.append("CWdivclk divclk 0 {1f*wire*cscale}")
+    return "\n".join(lines)
+
+
+def phase_path_body(bias, stop, record, enable_at=None, max_step="1p", extra=""):
+    """Supplies, ring, phase path, loads and the transient; RECORD is a list of vectors for wrdata."""
+    if enable_at is None:
+        enable = "VEN ph_en 0 {vdd}"
+    else:
+        enable = f"VEN ph_en 0 PWL(0 0 {enable_at:g} 0 {enable_at + 15e-12:g} {{vdd}})"
+    vectors = " ".join(record)
+    return f"""
+VDD vdd 0 PWL(0 0 20p {{vdd}})
+VPH vph 0 PWL(0 0 20p {{vdd}})
+{enable}
+{ring_text(bias)}
+XP vph 0 ph_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
+{load_text()}
+{extra}
+.ic v(r0p)=0.3 v(r0n)=0
+.option method=trap
+.tran 1p {stop:g} 0 {max_step} uic
+.control
+run
+rusage all
+wrdata waves.txt {vectors}
+.endc
+"""
+
+
+def write_phase_deck(folder, name, corner, bias, stop, record, seed=None, mismatch=0.0, **options):
+    body = phase_path_body(bias, stop, record, **options)
+    cells = list(PHASE_CELLS)
+    if not bias.ring_netlist:
+        cells.insert(0, "ring_stage")
+    return write_deck(folder, name, "phase path", corner, body, cells=cells, levels=["phases.sp"],
+                      seed=seed, mismatch=mismatch)
+
+
+def waves(folder, names):
+    """wrdata columns by vector name."""
+    data = read_wrdata(Path(folder) / "waves.txt")
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"waves.txt has {data.shape[1]} columns for {len(names)} vectors")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+RUSAGE = {
+    "steps": re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)", re.M),
+    "seconds": re.compile(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M),
+}
+
+
+def step_cost(log_text):
+    """Accepted steps and transient seconds from ngspice's rusage, and ms per step."""
+    found = {}
+    for key, pattern in RUSAGE.items():
+        match = pattern.search(log_text)
+        if not match:
+            raise SimulationError(f"rusage line for {key} is missing")
+        found[key] = float(match.group(1))
+    if found["steps"] <= 0:
+        raise SimulationError("no accepted time steps")
+    found["ms_per_step"] = 1e3 * found["seconds"] / found["steps"]
+    return found
+
+
+def _subckt_bodies(paths):
+    bodies = {}
+    current = None
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line[0] in "*+":
+                continue
+            low = line.lower()
+            if low.startswith(".subckt"):
+                current = line.split()[1].lower()
+                bodies[current] = []
+            elif low.startswith(".ends"):
+                current = None
+            elif current is not None and line[0].isalpha():
+                bodies[current].append(line.split())
+    return bodies
+
+
+def count_elements(bodies, top_lines):
+    """Elements by kind (transistors N/M, R, C, ...) of TOP_LINES with every subcircuit expanded."""
+    memo = {}
+
+    def expand(tokens_list, stack):
+        total = Counter()
+        for tokens in tokens_list:
+            kind = tokens[0][0].upper()
+            if kind != "X":
+                total["transistor" if kind in "NM" else kind] += 1
+                continue
+            name = [t for t in tokens[1:] if "=" not in t][-1].lower()
+            if name not in bodies:
+                raise SimulationError(f"unknown subcircuit {name}")
+            if name in stack:
+                raise SimulationError(f"recursive subcircuit {name}")
+            if name not in memo:
+                memo[name] = expand(bodies[name], stack | {name})
+            total += memo[name]
+        return total
+
+    return expand(top_lines, frozenset())
+
+
+def deck_elements(deck):
+    """Element counts of a written deck, following its .include lines."""
+    deck = Path(deck)
+    includes = re.findall(r"^\.include\s+(\S+)", deck.read_text(), re.M)
+    paths = [p for p in includes if not p.endswith(".pm")]
+    bodies = _subckt_bodies(paths + [str(deck)])
+    top = []
+    inside = False
+    for line in re.sub(r"\n\+", " ", deck.read_text()).splitlines():
+        low = line.strip().lower()
+        if low.startswith((".subckt", ".control")):
+            inside = True
+        elif low.startswith((".ends", ".endc")):
+            inside = False
+        elif not inside and line.strip() and line.strip()[0].isalpha():
+            top.append(line.split())
+    return count_elements(bodies, top)
+
+
+def buffer_delay(time, ring_difference, phase, level):
+    """Mean time from each rising zero crossing of the ring's differential signal to the next PH rising crossing."""
+    starts = crossings(time, ring_difference, 0.0)
+    ends = crossings(time, phase, level)
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            delays.append(later[0] - start)
+    if len(delays) < 2:
+        raise SimulationError("too few ring and phase edges for a delay")
+    return float(np.mean(delays[:-1]))
+
+
+def rise_time(time, wave, vdd, low=0.2, high=0.8):
+    """Mean 20 to 80 % rise time of a rail-to-rail wave, pairing each low crossing with the next high one."""
+    lows = crossings(time, wave, low * vdd)
+    highs = crossings(time, wave, high * vdd)
+    times = []
+    for start in lows:
+        later = highs[highs > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise SimulationError("no complete rising edge")
+    return float(np.mean(times))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over [START, STOP]; ngspice reports a source's current as negative when it delivers."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise SimulationError("power window lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise SimulationError("power window holds fewer than two samples")
+    charge = np.trapezoid(current[keep], time[keep])
+    return float(-charge / (time[keep][-1] - time[keep][0]) * vdd)
+
+
+def period_of(time, wave, level, skip=1):
+    edges = crossings(time, wave, level)
+    if edges.size < skip + 3:
+        raise SimulationError("too few ring cycles to measure the period")
+    return float(np.mean(np.diff(edges[skip:])))
+
+
+def _ring_frequency(corner, folder, bias):
+    record = ["v(r0p)", "v(r0n)"]
+    deck = write_phase_deck(folder, "tune", corner, bias, 2e-9, record)
+    run_ngspice(deck)
+    time, wave = waves(folder, record)
+    return 1e-9 / period_of(time, wave["v(r0p)"] - wave["v(r0n)"], 0.0)
+
+
+def tune_ring(corner, folder, target_ghz, bias=None, tries=4):
+    """Gate voltage of the ring's starving device that puts the ring near TARGET_GHZ (secant steps)."""
+    bias = bias or RingBias()
+    gates = [bias.gate, bias.gate - 0.03]
+    freqs = []
+    for gate in gates:
+        bias.gate = gate
+        freqs.append(_ring_frequency(corner, Path(folder) / "tune", bias))
+    for _ in range(tries):
+        if abs(freqs[-1] - target_ghz) < 0.01 * target_ghz:
+            break
+        slope = (freqs[-1] - freqs[-2]) / (gates[-1] - gates[-2])
+        if slope >= 0:
+            raise SimulationError("ring frequency does not fall with the starving gate voltage")
+        step = float(np.clip((target_ghz - freqs[-1]) / slope, -0.08, 0.08))
+        gates.append(gates[-1] + step)
+        bias.gate = gates[-1]
+        freqs.append(_ring_frequency(corner, Path(folder) / "tune", bias))
+    if abs(freqs[-1] - target_ghz) > 0.03 * target_ghz:
+        raise SimulationError(f"ring tuned to {freqs[-1]:.3f} GHz, not near {target_ghz} GHz")
+    return bias, freqs[-1]
+
+
+def measure_phase_path(corner, folder, target_ghz=4.0, bias=None, stop=3e-9, max_step="1p"):
+    """Power, buffer delay, PH edge rate, systematic spacing and simulation cost of the phase path, mismatch off."""
+    folder = Path(folder)
+    bias, frequency = tune_ring(corner, folder, target_ghz, bias=bias)
+    record = ["v(r0p)", "v(r0n)", "i(vph)"] + [f"v({phase})" for phase in PHASES]
+    deck = write_phase_deck(folder / "path", "path", corner, bias, stop, record, max_step=max_step)
+    log = run_ngspice(deck)
+    time, wave = waves(deck.parent, record)
+    settle = stop - 2e-9
+    keep = time >= settle
+    time = time[keep]
+    wave = {name: values[keep] for name, values in wave.items()}
+
+    from benches.mismatch import phase_edges, spacing_errors
+
+    rows = phase_edges(time, [wave[f"v({phase})"] for phase in PHASES], corner.vdd / 2)
+    period = float(np.mean(rows[:, 8] - rows[:, 0]))
+    ph0 = wave["v(ph0)"]
+    edges = crossings(time, ph0, corner.vdd / 2)
+    slopes = np.interp(edges, time, np.gradient(ph0, time))
+    cost = step_cost(log)
+    counts = deck_elements(deck)
+    return {
+        "ring_ghz": frequency,
+        "period_ps": period * 1e12,
+        "power_mw": 1e3 * average_power(time, wave["i(vph)"], corner.vdd, rows[0, 0], rows[-1, 8]),
+        "buffer_delay_ps": 1e12 * buffer_delay(time, wave["v(r0p)"] - wave["v(r0n)"], ph0, corner.vdd / 2),
+        "ph_rise_ps": 1e12 * rise_time(time, ph0, corner.vdd),
+        "ph_slope_mv_per_ps": float(np.mean(slopes)) * 1e-9,
+        "spacing_ps": spacing_errors(rows) * 1e12,
+        "transistors": counts["transistor"],
+        "passives": counts["R"] + counts["C"],
+        "ms_per_step": cost["ms_per_step"],
+        "steps": cost["steps"],
+        "steps_per_period": cost["steps"] * period / stop,
+    }
+
+
+def main():
+    from benches.common import Corner
+
+    corner = Corner.from_env()
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ishlock-phases-")
+    try:
+        result = measure_phase_path(corner, folder)
+    except SimulationError as error:
+        print(f"phase path bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if name == "spacing_ps":
+            for k, spacing in enumerate(value):
+                print(f"spacing{k}_nominal_ps = {spacing:.4f}")
+        else:
+            print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+Relock with a 16-cycle boost
+============================
+
+The relock sequence with Kp x2 and Ki x4 for 16 cycles reads 332 ns worst case on the typical
+example (``relock_worst`` with seed 1 and 200 trials), against the specification's 250 ns. The worst
+trials combine a restart offset near 0.56 ns with a drift that adds about 0.3 ns during the seven
+open-loop cycles, so the loop starts about 0.85 ns off. The doubled Kp drives FINE onto a rail for
+about ten cycles, and the integrator, which only saturates, runs on toward the rail meanwhile.
+When the gains drop back after 16 cycles, a tail of 100 to 400 ps is left to decay with the normal
+zero (about 80 ns), and that tail sets the time.
+
+Two changes in the logic fix it. Keeping the raised gains for 40 cycles lets the tail decay with
+the raised zero and gives 212 ns worst case (``boost=(1, 2, 40)``). Also freezing the integrator
+while the PI output lies beyond a FINE rail gives 176 ns (``hold_at_rail=True``), and with it 28
+raised cycles are enough. The raised loop has 41° of margin at nominal gain and 34° at +25%, which
+is acceptable for a transient. The PI filter in the logic now drops an integrator step toward a rail
+while the output lies beyond it, and the model does the same by default. The relock sequence in the
+model keeps the raised gains for 40 cycles, because with the register gains designed from the DCO's
+measured gain at tt (Kp 0.5625, Ki 0.0234) a 28-cycle boost read 264 ns and a 40-cycle boost 196 ns
+over 100 trials. The standby exit in the logic is not built yet, so the 40-cycle boost is the
+model's part of the plan until the logic carries it.

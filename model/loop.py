@@ -1,0 +1,248 @@
+import itertools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .params import FINE_MAX, FINE_POINTS, FRACTION_BITS, SHIFT_MAX, ParameterError
+
+CROSSOVER_HZ = 8.5e6
+ZERO_RATIO = 5.0
+GAIN_SPREAD = 0.25
+
+# the specification's loop rows
+PHASE_MARGIN_MIN_DEG = 50.0
+BANDWIDTH_LIMITS_HZ = (10e6, 25e6)
+
+
+def period(params):
+    return 1 / params["f_ref_hz"]
+
+
+def band_frequency(params, band, fine):
+    """DCO frequency (Hz) of BAND at FINE, from the quadratic through the band's three points."""
+    (x0, x1, x2), (f0, f1, f2) = FINE_POINTS, params["band_freq_hz"][band]
+    return (
+        f0 * (fine - x1) * (fine - x2) / ((x0 - x1) * (x0 - x2))
+        + f1 * (fine - x0) * (fine - x2) / ((x1 - x0) * (x1 - x2))
+        + f2 * (fine - x0) * (fine - x1) / ((x2 - x0) * (x2 - x1))
+    )
+
+
+def kdco_at(params, band, fine):
+    """K_DCO (Hz per LSB) of BAND at FINE, the slope of the band's quadratic."""
+    (x0, x1, x2), (f0, f1, f2) = FINE_POINTS, params["band_freq_hz"][band]
+    return (
+        f0 * (2 * fine - x1 - x2) / ((x0 - x1) * (x0 - x2))
+        + f1 * (2 * fine - x0 - x2) / ((x1 - x0) * (x1 - x2))
+        + f2 * (2 * fine - x0 - x1) / ((x2 - x0) * (x2 - x1))
+    )
+
+
+def fine_for_frequency(params, band, frequency):
+    """The FINE (not rounded) at which BAND runs at FREQUENCY; ValueError when out of the band's reach."""
+    low = band_frequency(params, band, 0)
+    high = band_frequency(params, band, FINE_MAX)
+    if not low <= frequency <= high:
+        raise ValueError(f"band {band} spans {low:.6g} to {high:.6g} Hz, not {frequency:.6g} Hz")
+    return brentq(lambda fine: band_frequency(params, band, fine) - frequency, 0, FINE_MAX, xtol=1e-9)
+
+
+def nearest_band(params, frequency):
+    """The band whose mid-scale frequency is nearest to FREQUENCY (in ratio)."""
+    mids = np.array([row[1] for row in params["band_freq_hz"]])
+    return int(np.argmin(np.abs(np.log(mids / frequency))))
+
+
+def lock_codes(params, n):
+    """BAND and FINE (not rounded) at which the DCO runs at N * f_ref."""
+    target = n * params["f_ref_hz"]
+    band = nearest_band(params, target)
+    return band, fine_for_frequency(params, band, target)
+
+
+def scaled_bands(params, dac_gain_scale=1.0, drift=0.0, frequency_scale=1.0):
+    """A copy of PARAMS whose bands have the DAC gain, a drift and an overall frequency factor applied.
+
+    The DAC adds current to the ring's base current, so its gain scales each band's curve about FINE 0.
+    """
+    scaled = dict(params)
+    factor = (1 + drift) * frequency_scale
+    bands = []
+    for row in params["band_freq_hz"]:
+        bands.append([factor * (row[0] + dac_gain_scale * (value - row[0])) for value in row])
+    scaled["band_freq_hz"] = bands
+    return scaled
+
+
+def tdc_gain(n_ref):
+    """Decode gain floor(2^20 / N_ref) of the logic."""
+    n_ref = int(round(n_ref))
+    if n_ref <= 0:
+        raise ParameterError(f"N_ref must be positive, not {n_ref}")
+    return (1 << 2 * FRACTION_BITS) // n_ref
+
+
+def k_tdc(params, n_ref=None):
+    """K_TDC in units per reference period of phase (about 1024)."""
+    gain = tdc_gain(params["n_ref"] if n_ref is None else n_ref)
+    return gain / (1 << FRACTION_BITS) * period(params) / params["tdc_lsb_s"]
+
+
+def t_target(params, n_ref=None):
+    """Phase offset (s) at which the decoded error equals TARGET."""
+    gain = tdc_gain(params["n_ref"] if n_ref is None else n_ref)
+    return params["target_units"] * (1 << FRACTION_BITS) / gain * params["tdc_lsb_s"]
+
+
+def loop_gain(params, band=None, fine=None):
+    """K_TDC * K_DCO * T / N, the loop's gain per cycle for Kp = 1, at the lock codes unless given."""
+    if band is None:
+        band, fine = lock_codes(params, params["ratio_n"])
+    k_dco = kdco_at(params, band, fine)
+    return k_tdc(params) * k_dco * period(params) / params["ratio_n"]
+
+
+def controller_z(kp, ki):
+    """C(s) = Kp + Ki/(sT) by backward difference, as (numerator, denominator) in z^-1.
+
+    y[k] = y[k-1] + (Kp + Ki) e[k] - Kp e[k-1], with Ki per cycle (Ki_s * T).
+    """
+    return np.array([kp + ki, -kp]), np.array([1.0, -1.0])
+
+
+def open_loop_s(k_tdc_units, k_dco, n, kp, ki, t, delay_cycles, s):
+    """L(s) = K_TDC C(s) K_DCO / (N s) exp(-d s T) with C(s) = Kp + Ki/(sT), phase in reference periods."""
+    controller = kp + ki / (s * t)
+    return k_tdc_units * controller * k_dco / (n * s) * np.exp(-delay_cycles * s * t)
+
+
+def open_loop_z(gain, kp, ki, delay_cycles, z):
+    """L(z) = gain * C(z) * z^-(d - 1/2) / (z - 1): the DCO accumulates frequency into phase under the DAC's hold."""
+    load_delay = delay_cycles - 0.5
+    controller = kp + ki * z / (z - 1)
+    return gain * controller * z ** (-load_delay) / (z - 1)
+
+
+@dataclass(frozen=True)
+class Margins:
+    phase_margin_deg: float
+    crossover_hz: float
+    bandwidth_hz: float
+
+
+def _first_crossing(function, frequencies):
+    values = function(frequencies)
+    below = np.nonzero(values < 0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no crossing in the frequency range")
+    index = below[0]
+    return brentq(function, frequencies[index - 1], frequencies[index], xtol=1.0)
+
+
+def loop_margins(gain, kp, ki, delay_cycles, f_ref):
+    """Phase margin, crossover and closed-loop -3 dB bandwidth of the discrete loop."""
+    frequencies = np.geomspace(f_ref * 1e-5, f_ref * 0.499, 4000)
+
+    def open_loop(frequency):
+        return open_loop_z(gain, kp, ki, delay_cycles, np.exp(2j * np.pi * np.asarray(frequency) / f_ref))
+
+    crossover = _first_crossing(lambda frequency: np.log(np.abs(open_loop(frequency))), frequencies)
+    phase_margin = 180 + math.degrees(float(np.angle(open_loop(crossover))))
+    if phase_margin > 180:
+        phase_margin -= 360
+
+    def closed_loop_db(frequency):
+        value = open_loop(frequency)
+        return 20 * np.log10(np.abs(value / (1 + value))) + 10 * math.log10(2)
+
+    bandwidth = _first_crossing(closed_loop_db, frequencies)
+    return Margins(phase_margin, crossover, bandwidth)
+
+
+def margins(params, spread=GAIN_SPREAD):
+    """Margins at the lock codes, nominal and with the loop gain low and high by SPREAD."""
+    gain = loop_gain(params)
+    result = {}
+    for name, scale in (("nominal", 1.0), ("low", 1 - spread), ("high", 1 + spread)):
+        result[name] = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
+    return result
+
+
+def _shift_gains():
+    gains = {}
+    for first in range(1, SHIFT_MAX + 1):
+        for second in [0, *range(first, SHIFT_MAX + 1)]:
+            value = 2.0**-first + (2.0**-second if second else 0.0)
+            gains.setdefault(value, (first, second))
+    return gains
+
+
+def design_gains(params, crossover_hz=CROSSOVER_HZ, zero_ratio=ZERO_RATIO):
+    """Kp and Ki as shift pairs for the crossover and zero, designed in s from the measured K_DCO.
+
+    |L(j wc)| = K_TDC K_DCO Kp sqrt(1 + (wz/wc)^2) / (N wc) = 1 and wz = Ki / (Kp T). Of the pairs
+    nearest that point, the first whose discrete loop holds the specification's margin and bandwidth
+    over the loop gain's spread is kept.
+    """
+    band, fine = lock_codes(params, params["ratio_n"])
+    k_dco = kdco_at(params, band, fine)
+    t = period(params)
+    n = params["ratio_n"]
+    scale = k_tdc(params) * k_dco / n
+
+    def crossover_of(kp, ki):
+        def magnitude(omega):
+            return abs(open_loop_s(k_tdc(params), k_dco, n, kp, ki, t, params["delay_cycles"], 1j * omega)) - 1
+
+        return brentq(magnitude, 1e3, 1e11)
+
+    omega_c = 2 * math.pi * crossover_hz
+    kp_ideal = omega_c / (scale * math.hypot(1, 1 / zero_ratio))
+    ki_ideal = kp_ideal * omega_c / zero_ratio * t
+
+    candidates = _shift_gains()
+    ranked = []
+    for kp, ki in itertools.product(candidates, candidates):
+        if 0.5 < kp / kp_ideal < 2 and 0.5 < ki / ki_ideal < 2:
+            omega = crossover_of(kp, ki)
+            ratio = omega * kp * t / ki
+            cost = math.log(omega / omega_c) ** 2 + math.log(ratio / zero_ratio) ** 2
+            ranked.append((cost, kp, ki, omega))
+    ranked.sort()
+
+    gain = loop_gain(params)
+    chosen = ranked[0]
+    for entry in ranked[:40]:
+        _, kp, ki, _ = entry
+        spread = [
+            loop_margins(gain * scale_factor, kp, ki, params["delay_cycles"], params["f_ref_hz"])
+            for scale_factor in (1 - GAIN_SPREAD, 1 + GAIN_SPREAD)
+        ]
+        if all(holds_limits(margin) for margin in spread):
+            chosen = entry
+            break
+    _, kp, ki, omega = chosen
+    return {
+        "kp": kp,
+        "ki": ki,
+        "kp_shifts": candidates[kp],
+        "ki_shifts": candidates[ki],
+        "band": band,
+        "fine": fine,
+        "k_dco_hz": k_dco,
+        "crossover_hz": omega / (2 * math.pi),
+        "zero_hz": ki / (kp * t) / (2 * math.pi),
+        "preload_lsb": preload_gain(params),
+    }
+
+
+def holds_limits(margin):
+    low, high = BANDWIDTH_LIMITS_HZ
+    return margin.phase_margin_deg >= PHASE_MARGIN_MIN_DEG and low <= margin.bandwidth_hz <= high
+
+
+def preload_gain(params):
+    """FINE LSB per unit of phase drift per cycle, for the standby exit's integrator preload."""
+    return 1 / loop_gain(params)

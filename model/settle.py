@@ -1,0 +1,182 @@
+import math
+from collections import deque
+from typing import NamedTuple
+
+import numpy as np
+
+from .loop import band_frequency, period, t_target, tdc_gain
+from .params import FINE_MAX, FRACTION_BITS, RING_PHASES, COUNTER_CYCLES, shift_pair
+
+POSITIONS = RING_PHASES * COUNTER_CYCLES
+ONE = 1 << FRACTION_BITS
+INTEGRATOR_MAX = (FINE_MAX + 1) * ONE - 1
+SETTLE_LIMIT_S = 20e-12
+SETTLE_WINDOW = 8
+
+
+class Trace(NamedTuple):
+    phase_error_s: np.ndarray
+    fine: np.ndarray
+    e: np.ndarray
+
+
+def shifted(error, shift):
+    """error * 2^-shift with FRACTION_BITS fractional bits; a shift of 0 gives nothing."""
+    return (error << FRACTION_BITS) >> shift if shift else 0
+
+
+class Loop:
+    """The loop cycle by cycle: DCO phase, gated-ring TDC, decode and the integer PI filter.
+
+    Cycle k covers the REF period [kT, (k+1)T]. The DIV edge k falls delta_k after REF edge k,
+    the logic reads the TDC at kT + T/2 and its new FINE is loaded (delay_cycles - 1/2) edges later.
+    PARAMS holds what the logic knows (gains, N_ref, TARGET); PLANT holds the DCO bands in force.
+    HOLD_AT_RAIL freezes the integrator while the output sits beyond a FINE rail (the logic's PI
+    saturates without it).
+    """
+
+    def __init__(self, params, band, fine0, integ0, e0_s, plant=None, rng=None, n_ref=None, hold_at_rail=True):
+        self.params = params
+        self.plant = params if plant is None else plant
+        self.band = band
+        self.t = period(params)
+        self.n = params["ratio_n"]
+        self.lsb = params["tdc_lsb_s"]
+        self.n_ref = params["n_ref"] if n_ref is None else n_ref
+        self.gain = tdc_gain(self.n_ref)
+        self.target = params["target_units"]
+        self.t_target = t_target(params, self.n_ref)
+        self.kp_shifts = shift_pair(params["kp"], "kp")
+        self.ki_shifts = shift_pair(params["ki"], "ki")
+        self.integrator = min(max(int(round(integ0 * ONE)), 0), INTEGRATOR_MAX)
+        self.fine = int(fine0)
+        load_delay = int(round(params["delay_cycles"] - 0.5))
+        self.pending = deque([self.fine] * load_delay)
+        frequency = self.frequency(self.fine)
+        self.previous_frequency = frequency
+        # DCO cycles still to run at the REF edge before DIV's edge; negative once DIV has passed
+        self.remaining = (e0_s + self.t_target) * frequency
+        self.ring = rng.random() if rng is not None else 0.0
+        self.position = None
+        self.clipped = 0
+        self.hold_at_rail = hold_at_rail
+        self.k = 0
+
+    def frequency(self, fine):
+        return band_frequency(self.plant, self.band, fine)
+
+    def read_tdc(self, delta):
+        """Decoded e of the window |delta| (None for the baseline reading), with the residue carried."""
+        window = abs(delta)
+        if window > self.t / 2:
+            # the logic samples at T/2, so a longer window is read as half a period
+            window = self.t / 2
+            self.clipped += 1
+        self.ring += window / self.lsb
+        position = math.floor(self.ring) % POSITIONS
+        previous, self.position = self.position, position
+        if previous is None:
+            return None
+        stages = (position - previous) % POSITIONS
+        raw = stages if delta > 0 else -stages
+        return (raw * self.gain) >> FRACTION_BITS
+
+    def filter(self, e, kp_boost=0, ki_boost=0):
+        """Integer PI: I += Ki e_err, FINE = clamp(round(I + Kp e_err)), I saturating on FINE's range."""
+        error = e - self.target
+        a, b = self.kp_shifts
+        c, d = self.ki_shifts
+        integral = (shifted(error, c) + shifted(error, d)) << ki_boost
+        proportional = (shifted(error, a) + shifted(error, b)) << kp_boost
+        if self.hold_at_rail:
+            code = (self.integrator + proportional + ONE // 2) >> FRACTION_BITS
+            if (code < 0 and integral < 0) or (code > FINE_MAX and integral > 0):
+                integral = 0
+        self.integrator = min(max(self.integrator + integral, 0), INTEGRATOR_MAX)
+        return min(max((self.integrator + proportional + ONE // 2) >> FRACTION_BITS, 0), FINE_MAX)
+
+    def hold(self):
+        return min(max((self.integrator + ONE // 2) >> FRACTION_BITS, 0), FINE_MAX)
+
+    def preload(self, lsb):
+        """Add LSB to the integrator and queue the held code in place of the one just computed."""
+        self.integrator = min(max(self.integrator + int(round(lsb * ONE)), 0), INTEGRATOR_MAX)
+        if self.pending:
+            self.pending[-1] = self.hold()
+
+    def step(self, update=True, kp_boost=0, ki_boost=0):
+        """One REF cycle; returns (phase error t_DIV - t_REF - t_target in s, e or None, FINE)."""
+        self.pending.append(None)
+        loaded = self.pending.popleft()
+        if loaded is not None:
+            self.fine = loaded
+        frequency = self.frequency(self.fine)
+        if self.remaining >= 0:
+            delta = self.remaining / frequency
+        else:
+            delta = self.remaining / self.previous_frequency
+
+        e = self.read_tdc(delta)
+        if e is not None and update:
+            code = self.filter(e, kp_boost, ki_boost)
+        else:
+            code = self.hold()
+        self.pending[-1] = code
+
+        self.remaining += self.n - frequency * self.t
+        self.previous_frequency = frequency
+        self.k += 1
+        return delta - self.t_target, e, code
+
+
+def settle(params, e0_s, cycles, band, fine0, integ0, rng=None, plant=None, baseline=True):
+    """Settling from preset codes with an initial phase error E0_S (s), cycle by cycle.
+
+    The first TDC reading after reset is a baseline and moves nothing, as in the logic; with
+    BASELINE false the loop acts on the first window already.
+    """
+    loop = Loop(params, band, fine0, integ0, e0_s, plant=plant, rng=rng)
+    if not baseline:
+        loop.position = 0
+    errors, fines, decoded = [], [], []
+    for _ in range(cycles):
+        error, e, code = loop.step()
+        errors.append(error)
+        fines.append(code)
+        decoded.append(0 if e is None else e)
+    return Trace(np.array(errors), np.array(fines), np.array(decoded))
+
+
+def settled_cycle(errors, limit=SETTLE_LIMIT_S, window=SETTLE_WINDOW):
+    """First cycle from which the mean |phase error| over the last WINDOW cycles stays within LIMIT.
+
+    Returns the count of cycles up to and including that one, or None when the run never settles.
+    """
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if errors.size < window:
+        return None
+    means = np.convolve(errors, np.ones(window) / window, mode="valid")
+    outside = np.nonzero(means > limit)[0]
+    if outside.size == 0:
+        return window
+    if outside[-1] == means.size - 1:
+        return None
+    return int(outside[-1]) + 1 + window
+
+
+def model_error_pct(model_seq, transistor_seq):
+    """rms(model - transistors) / rms(transistors) over the same cycles, in %."""
+    model = np.asarray(model_seq, dtype=float)
+    reference = np.asarray(transistor_seq, dtype=float)
+    if model.ndim != 1 or reference.ndim != 1:
+        raise ValueError("phase-error sequences must be one-dimensional")
+    if model.size != reference.size:
+        raise ValueError(f"sequences differ in length ({model.size} and {reference.size})")
+    if model.size == 0:
+        raise ValueError("empty sequences")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(reference))):
+        raise ValueError("a sequence holds NaN or infinity")
+    scale = math.sqrt(np.mean(reference**2))
+    if scale == 0:
+        raise ValueError("the transistors' sequence is all zero")
+    return 100 * math.sqrt(np.mean((model - reference) ** 2)) / scale

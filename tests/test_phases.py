@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from benches import mismatch, phases
+from benches.common import SimulationError
+
+VDD = 0.7
+PERIOD = 280e-12
+
+
+def clock(time, delay, period=PERIOD, edge=10e-12):
+    """Trapezoidal clock rising at DELAY + n*PERIOD through vdd/2, with linear edges of EDGE."""
+    phase = np.mod(time - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def eight_phases(time, errors=np.zeros(8)):
+    return [clock(time, 100e-12 + k * PERIOD / 8 + errors[k]) for k in range(8)]
+
+
+TIME = np.arange(0, 2e-9, 0.25e-12)
+
+
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    wave = np.array([0.0, 0.2, 0.6, 0.1])
+    assert phases.crossings(time, wave, 0.35) == pytest.approx([1.375e-12])
+    assert phases.crossings(time, wave, 0.35, rising=False) == pytest.approx([2.5e-12])
+
+
+def test_crossings_of_a_clock():
+    edges = phases.crossings(TIME, clock(TIME, 100e-12), VDD / 2)
+    assert edges[0] == pytest.approx(100e-12, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, PERIOD), abs=1e-15)
+
+
+@pytest.mark.parametrize("time, wave", [
+    ([0, 1e-12], [0.0, np.nan]),
+    ([0, 1e-12, 1e-12], [0.0, 0.3, 0.6]),
+    ([0, 1e-12], [0.0, 0.3, 0.6]),
+])
+def test_crossings_reject_garbled_input(time, wave):
+    with pytest.raises(SimulationError):
+        phases.crossings(time, wave, 0.35)
+
+
+def test_ideal_phases_have_no_spacing_error():
+    rows = mismatch.phase_edges(TIME, eight_phases(TIME), VDD / 2)
+    assert rows.shape[1] == 9
+    assert rows.shape[0] >= 5
+    assert mismatch.spacing_errors(rows) == pytest.approx(np.zeros(8), abs=1e-15)
+
+
+def test_one_late_phase_gives_plus_and_minus():
+    errors = np.zeros(8)
+    errors[3] = 1e-12
+    rows = mismatch.phase_edges(TIME, eight_phases(TIME, errors), VDD / 2)
+    result = mismatch.spacing_errors(rows)
+    expected = np.zeros(8)
+    expected[2], expected[3] = 1e-12, -1e-12
+    assert result == pytest.approx(expected, abs=1e-16)
+
+
+def test_swapped_pair_of_phases_shows_as_large_errors():
+    waves = eight_phases(TIME)
+    waves[1], waves[2] = waves[2], waves[1]
+    rows = mismatch.phase_edges(TIME, waves, VDD / 2)
+    step = PERIOD / 8
+    expected = np.array([step, -2 * step, step, 0, 0, 0, 0, 0])
+    assert mismatch.spacing_errors(rows) == pytest.approx(expected, abs=1e-16)
+
+
+def test_missing_phase_raises():
+    waves = eight_phases(TIME)
+    waves[5] = np.zeros_like(TIME)
+    with pytest.raises(SimulationError):
+        mismatch.phase_edges(TIME, waves, VDD / 2)
+
+
+def test_phase_missing_for_one_cycle_raises():
+    waves = eight_phases(TIME)
+    hole = (TIME > 700e-12) & (TIME < 1000e-12)
+    waves[4] = np.where(hole, 0.0, waves[4])
+    with pytest.raises(SimulationError):
+        mismatch.phase_edges(TIME, waves, VDD / 2)
+
+
+def test_seven_phases_raise():
+    with pytest.raises(SimulationError):
+        mismatch.phase_edges(TIME, eight_phases(TIME)[:7], VDD / 2)
+
+
+def test_spacing_statistics_known_values():
+    errors = np.zeros((4, 8))
+    errors[:, 2] = [1.0, 2.0, 3.0, 4.0]
+    errors[:, 6] = [-1.0, -1.0, -1.0, -1.0]
+    stats = mismatch.spacing_statistics(errors)
+    sigma = np.std([1.0, 2.0, 3.0, 4.0], ddof=1)
+    assert stats["mean"][2] == pytest.approx(2.5)
+    assert stats["sigma"][2] == pytest.approx(sigma)
+    assert stats["sigma"][6] == 0
+    assert stats["figure"] == pytest.approx(2.5 + 3 * sigma)
+
+
+@pytest.mark.parametrize("first, second", [(0, 7), (7, 0)])
+def test_spacing_statistics_picks_the_worst_in_either_order(first, second):
+    errors = np.zeros((3, 8))
+    errors[:, first] = [0.1, 0.2, 0.3]
+    errors[:, second] = [-2.0, -2.0, -2.0]
+    assert mismatch.spacing_statistics(errors)["figure"] == pytest.approx(2.0)
+    errors[:, second] = [-0.1, -0.1, -0.1]
+    assert mismatch.spacing_statistics(errors)["figure"] == pytest.approx(0.2 + 3 * 0.1)
+
+
+@pytest.mark.parametrize("errors", [np.zeros((1, 8)), np.zeros((5, 7)), np.full((3, 8), np.nan)])
+def test_spacing_statistics_rejects_bad_input(errors):
+    with pytest.raises(SimulationError):
+        mismatch.spacing_statistics(errors)
+
+
+def test_buffer_delay_and_rise_time():
+    ring = np.sin(2 * np.pi * TIME / PERIOD)
+    phase = clock(TIME, 30e-12, edge=20e-12)
+    assert phases.buffer_delay(TIME, ring, phase, VDD / 2) == pytest.approx(30e-12, abs=0.3e-12)
+    assert phases.rise_time(TIME, phase, VDD) == pytest.approx(12e-12, abs=0.3e-12)
+    with pytest.raises(SimulationError):
+        phases.rise_time(TIME, np.zeros_like(TIME), VDD)
+
+
+def test_average_power_sign_and_window():
+    time = np.linspace(0, 1e-9, 101)
+    current = np.where(time < 0.5e-9, -1e-3, -3e-3)
+    assert phases.average_power(time, current, VDD, 0, 0.4e-9) == pytest.approx(0.7e-3)
+    assert phases.average_power(time, current, VDD, 0.6e-9, 1e-9) == pytest.approx(2.1e-3)
+    with pytest.raises(SimulationError):
+        phases.average_power(time, current, VDD, 0.5e-9, 2e-9)
+
+
+def test_step_cost_reads_rusage():
+    log = "Accepted timepoints = 3023\nTransient analysis time = 66.7\n"
+    cost = phases.step_cost(log)
+    assert cost["steps"] == 3023
+    assert cost["ms_per_step"] == pytest.approx(22.06, abs=0.01)
+    with pytest.raises(SimulationError):
+        phases.step_cost("Accepted timepoints = 3023\n")
+
+
+def test_count_elements_expands_nested_subcircuits():
+    bodies = {
+        "inv": [["N1", "y", "a", "vdd", "vdd", "pmos_rvt", "nfin=2"], ["N2", "y", "a", "0", "0", "nmos_rvt"],
+                ["C1", "y", "0", "1f"]],
+        "pair": [["X1", "a", "b", "inv"], ["X2", "b", "c", "inv"], ["R1", "c", "0", "1k"]],
+    }
+    top = [["X1", "in", "out", "pair"], ["X2", "in", "out", "inv"], ["V1", "vdd", "0", "0.7"]]
+    counts = phases.count_elements(bodies, top)
+    assert counts["transistor"] == 6
+    assert counts["C"] == 3
+    assert counts["R"] == 1
+    with pytest.raises(SimulationError):
+        phases.count_elements(bodies, [["X9", "a", "missing"]])

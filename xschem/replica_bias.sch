@@ -1,0 +1,216 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=bias_en}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=dco_en}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=vr}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vtop}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+T {run is bias_en and dco_en; minimum devices, static in operation} 60 30 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 100 0 0 {name=N1 nfin=1 l=20n}
+C {lab_pin.sym} 80 100 0 0 {name=l1 lab=bias_en}
+C {lab_pin.sym} 120 70 0 1 {name=l2 lab=runb}
+C {lab_pin.sym} 120 100 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 120 130 0 1 {name=l4 lab=vdd}
+C {pmos_rvt.sym} 320 100 0 0 {name=N2 nfin=1 l=20n}
+C {lab_pin.sym} 300 100 0 0 {name=l5 lab=dco_en}
+C {lab_pin.sym} 340 70 0 1 {name=l6 lab=runb}
+C {lab_pin.sym} 340 100 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 340 130 0 1 {name=l8 lab=vdd}
+C {nmos_rvt.sym} 540 100 0 0 {name=N3 nfin=1 l=20n}
+C {lab_pin.sym} 520 100 0 0 {name=l9 lab=bias_en}
+C {lab_pin.sym} 560 70 0 1 {name=l10 lab=runb}
+C {lab_pin.sym} 560 100 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 560 130 0 1 {name=l12 lab=n1}
+C {nmos_rvt.sym} 760 100 0 0 {name=N4 nfin=1 l=20n}
+C {lab_pin.sym} 740 100 0 0 {name=l13 lab=dco_en}
+C {lab_pin.sym} 780 70 0 1 {name=l14 lab=n1}
+C {lab_pin.sym} 780 100 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 780 130 0 1 {name=l16 lab=vss}
+C {pmos_rvt.sym} 980 100 0 0 {name=N5 nfin=1 l=20n}
+C {lab_pin.sym} 960 100 0 0 {name=l17 lab=runb}
+C {lab_pin.sym} 1000 70 0 1 {name=l18 lab=run}
+C {lab_pin.sym} 1000 100 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1000 130 0 1 {name=l20 lab=vdd}
+C {nmos_rvt.sym} 1200 100 0 0 {name=N6 nfin=1 l=20n}
+C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=runb}
+C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=run}
+C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
+T {amplifier: vtop against the replica drain; minimum length keeps it working at a low common mode during start-up} 60 190 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 260 0 0 {name=N7 nfin=8 l=20n}
+C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vtop}
+C {lab_pin.sym} 120 230 0 1 {name=l26 lab=a}
+C {lab_pin.sym} 120 260 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 120 290 0 1 {name=l28 lab=tail}
+C {nmos_rvt.sym} 320 260 0 0 {name=N8 nfin=8 l=20n}
+C {lab_pin.sym} 300 260 0 0 {name=l29 lab=vr}
+C {lab_pin.sym} 340 230 0 1 {name=l30 lab=amp}
+C {lab_pin.sym} 340 260 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 340 290 0 1 {name=l32 lab=tail}
+C {pmos_rvt.sym} 540 260 0 0 {name=N9 nfin=4 l=40n}
+C {lab_pin.sym} 520 260 0 0 {name=l33 lab=a}
+C {lab_pin.sym} 560 230 0 1 {name=l34 lab=a}
+C {lab_pin.sym} 560 260 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 560 290 0 1 {name=l36 lab=vdd}
+C {pmos_rvt.sym} 760 260 0 0 {name=N10 nfin=4 l=40n}
+C {lab_pin.sym} 740 260 0 0 {name=l37 lab=a}
+C {lab_pin.sym} 780 230 0 1 {name=l38 lab=amp}
+C {lab_pin.sym} 780 260 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 780 290 0 1 {name=l40 lab=vdd}
+C {capa.sym} 980 260 0 0 {name=C1 m=1 value="\{20f*cscale\}"}
+C {lab_pin.sym} 980 230 0 1 {name=l41 lab=amp}
+C {lab_pin.sym} 980 290 0 1 {name=l42 lab=vss}
+C {nmos_rvt.sym} 1200 260 0 0 {name=N12 nfin=1 l=20n}
+C {lab_pin.sym} 1180 260 0 0 {name=l43 lab=runb}
+C {lab_pin.sym} 1220 230 0 1 {name=l44 lab=amp}
+C {lab_pin.sym} 1220 260 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1220 290 0 1 {name=l46 lab=vss}
+T {tail current mirrored from a resistor reference, both switched off by bias_en} 60 350 0 0 0.2 0.2 {}
+C {res.sym} 100 420 0 0 {name=R1 value="\{13k*rscale\}" m=1}
+C {lab_pin.sym} 100 390 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 100 450 0 1 {name=l48 lab=nb}
+C {nmos_rvt.sym} 320 420 0 0 {name=N26 nfin=4 l=20n}
+C {lab_pin.sym} 300 420 0 0 {name=l49 lab=nb}
+C {lab_pin.sym} 340 390 0 1 {name=l50 lab=nb}
+C {lab_pin.sym} 340 420 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 340 450 0 1 {name=l52 lab=t2}
+C {nmos_rvt.sym} 540 420 0 0 {name=N27 nfin=4 l=20n}
+C {lab_pin.sym} 520 420 0 0 {name=l53 lab=bias_en}
+C {lab_pin.sym} 560 390 0 1 {name=l54 lab=t2}
+C {lab_pin.sym} 560 420 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 560 450 0 1 {name=l56 lab=vss}
+C {nmos_rvt.sym} 760 420 0 0 {name=N11 nfin=4 l=20n}
+C {lab_pin.sym} 740 420 0 0 {name=l57 lab=nb}
+C {lab_pin.sym} 780 390 0 1 {name=l58 lab=tail}
+C {lab_pin.sym} 780 420 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 780 450 0 1 {name=l60 lab=t1}
+C {nmos_rvt.sym} 980 420 0 0 {name=N28 nfin=4 l=20n}
+C {lab_pin.sym} 960 420 0 0 {name=l61 lab=bias_en}
+C {lab_pin.sym} 1000 390 0 1 {name=l62 lab=t1}
+C {lab_pin.sym} 1000 420 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1000 450 0 1 {name=l64 lab=vss}
+T {level shift from the amplifier to the pMOS gate line; the diode current is two thirds of the replica current} 60 510 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 580 0 0 {name=N13 nfin=8 l=20n}
+C {lab_pin.sym} 80 580 0 0 {name=l65 lab=amp}
+C {lab_pin.sym} 120 550 0 1 {name=l66 lab=vbp}
+C {lab_pin.sym} 120 580 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 120 610 0 1 {name=l68 lab=n2}
+C {nmos_rvt.sym} 320 580 0 0 {name=N14 nfin=8 l=20n}
+C {lab_pin.sym} 300 580 0 0 {name=l69 lab=run}
+C {lab_pin.sym} 340 550 0 1 {name=l70 lab=n2}
+C {lab_pin.sym} 340 580 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 340 610 0 1 {name=l72 lab=vss}
+C {pmos_rvt.sym} 540 580 0 0 {name=N15 nfin=8 l=40n}
+C {lab_pin.sym} 520 580 0 0 {name=l73 lab=vbp}
+C {lab_pin.sym} 560 550 0 1 {name=l74 lab=vbp}
+C {lab_pin.sym} 560 580 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 560 610 0 1 {name=l76 lab=vdd}
+C {pmos_rvt.sym} 760 580 0 0 {name=N16 nfin=2 l=20n}
+C {lab_pin.sym} 740 580 0 0 {name=l77 lab=run}
+C {lab_pin.sym} 780 550 0 1 {name=l78 lab=vbp}
+C {lab_pin.sym} 780 580 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 780 610 0 1 {name=l80 lab=vdd}
+T {replica and starving device, same length, ratio 192:12; with the replica drain held at vtop the ring current follows the conductance on vr; 400 fF holds the vtop ripple near 5 mV} 60 670 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 740 0 0 {name=N17 nfin=12 l=40n}
+C {lab_pin.sym} 80 740 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 120 710 0 1 {name=l82 lab=vr}
+C {lab_pin.sym} 120 740 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 120 770 0 1 {name=l84 lab=vdd}
+C {pmos_rvt.sym} 320 740 0 0 {name=N18 nfin=192 l=40n}
+C {lab_pin.sym} 300 740 0 0 {name=l85 lab=vbp}
+C {lab_pin.sym} 340 710 0 1 {name=l86 lab=vtop}
+C {lab_pin.sym} 340 740 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 340 770 0 1 {name=l88 lab=vdd}
+C {res.sym} 540 740 0 0 {name=R2 value="\{11.6k*rscale\}" m=1}
+C {lab_pin.sym} 540 710 0 1 {name=l89 lab=vr}
+C {lab_pin.sym} 540 770 0 1 {name=l90 lab=vss}
+C {capa.sym} 760 740 0 0 {name=C2 m=1 value="\{400f*cscale\}"}
+C {lab_pin.sym} 760 710 0 1 {name=l91 lab=vtop}
+C {lab_pin.sym} 760 770 0 1 {name=l92 lab=vss}
+C {nmos_rvt.sym} 980 740 0 0 {name=N19 nfin=4 l=20n}
+C {lab_pin.sym} 960 740 0 0 {name=l93 lab=runb}
+C {lab_pin.sym} 1000 710 0 1 {name=l94 lab=vtop}
+C {lab_pin.sym} 1000 740 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1000 770 0 1 {name=l96 lab=vss}
+T {start-up: below about 0.4 V on vtop it pulls the gate line down and lifts the amplifier output; long devices keep its crowbar current small} 60 830 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 900 0 0 {name=N20 nfin=2 l=20n}
+C {lab_pin.sym} 80 900 0 0 {name=l97 lab=runb}
+C {lab_pin.sym} 120 870 0 1 {name=l98 lab=n3}
+C {lab_pin.sym} 120 900 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 120 930 0 1 {name=l100 lab=vdd}
+C {pmos_rvt.sym} 320 900 0 0 {name=N21 nfin=1 l=40n}
+C {lab_pin.sym} 300 900 0 0 {name=l101 lab=vtop}
+C {lab_pin.sym} 340 870 0 1 {name=l102 lab=st}
+C {lab_pin.sym} 340 900 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 340 930 0 1 {name=l104 lab=n3}
+C {nmos_rvt.sym} 540 900 0 0 {name=N22 nfin=1 l=100n}
+C {lab_pin.sym} 520 900 0 0 {name=l105 lab=vtop}
+C {lab_pin.sym} 560 870 0 1 {name=l106 lab=st}
+C {lab_pin.sym} 560 900 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 560 930 0 1 {name=l108 lab=vss}
+C {nmos_rvt.sym} 760 900 0 0 {name=N23 nfin=1 l=20n}
+C {lab_pin.sym} 740 900 0 0 {name=l109 lab=runb}
+C {lab_pin.sym} 780 870 0 1 {name=l110 lab=st}
+C {lab_pin.sym} 780 900 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 780 930 0 1 {name=l112 lab=vss}
+C {nmos_rvt.sym} 980 900 0 0 {name=N24 nfin=2 l=20n}
+C {lab_pin.sym} 960 900 0 0 {name=l113 lab=st}
+C {lab_pin.sym} 1000 870 0 1 {name=l114 lab=vbp}
+C {lab_pin.sym} 1000 900 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1000 930 0 1 {name=l116 lab=vss}
+C {nmos_rvt.sym} 1200 900 0 0 {name=N25 nfin=4 l=20n}
+C {lab_pin.sym} 1180 900 0 0 {name=l117 lab=st}
+C {lab_pin.sym} 1220 870 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 1220 900 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 930 0 1 {name=l120 lab=amp}
+T {wire loads} 60 990 0 0 0.2 0.2 {}
+C {capa.sym} 100 1060 0 0 {name=Cw0 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 1030 0 1 {name=l121 lab=runb}
+C {lab_pin.sym} 100 1090 0 1 {name=l122 lab=vss}
+C {capa.sym} 320 1060 0 0 {name=Cw1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 320 1030 0 1 {name=l123 lab=run}
+C {lab_pin.sym} 320 1090 0 1 {name=l124 lab=vss}
+C {capa.sym} 540 1060 0 0 {name=Cw2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 540 1030 0 1 {name=l125 lab=n1}
+C {lab_pin.sym} 540 1090 0 1 {name=l126 lab=vss}
+C {capa.sym} 760 1060 0 0 {name=Cw3 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 760 1030 0 1 {name=l127 lab=a}
+C {lab_pin.sym} 760 1090 0 1 {name=l128 lab=vss}
+C {capa.sym} 980 1060 0 0 {name=Cw4 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 980 1030 0 1 {name=l129 lab=amp}
+C {lab_pin.sym} 980 1090 0 1 {name=l130 lab=vss}
+C {capa.sym} 1200 1060 0 0 {name=Cw5 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 1030 0 1 {name=l131 lab=tail}
+C {lab_pin.sym} 1200 1090 0 1 {name=l132 lab=vss}
+C {capa.sym} 100 1220 0 0 {name=Cw6 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 1190 0 1 {name=l133 lab=t1}
+C {lab_pin.sym} 100 1250 0 1 {name=l134 lab=vss}
+C {capa.sym} 320 1220 0 0 {name=Cw7 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 320 1190 0 1 {name=l135 lab=t2}
+C {lab_pin.sym} 320 1250 0 1 {name=l136 lab=vss}
+C {capa.sym} 540 1220 0 0 {name=Cw8 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 540 1190 0 1 {name=l137 lab=nb}
+C {lab_pin.sym} 540 1250 0 1 {name=l138 lab=vss}
+C {capa.sym} 760 1220 0 0 {name=Cw9 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 760 1190 0 1 {name=l139 lab=vbp}
+C {lab_pin.sym} 760 1250 0 1 {name=l140 lab=vss}
+C {capa.sym} 980 1220 0 0 {name=Cw10 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 980 1190 0 1 {name=l141 lab=n2}
+C {lab_pin.sym} 980 1250 0 1 {name=l142 lab=vss}
+C {capa.sym} 1200 1220 0 0 {name=Cw11 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 1190 0 1 {name=l143 lab=vr}
+C {lab_pin.sym} 1200 1250 0 1 {name=l144 lab=vss}
+C {capa.sym} 100 1380 0 0 {name=Cw12 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 1350 0 1 {name=l145 lab=vtop}
+C {lab_pin.sym} 100 1410 0 1 {name=l146 lab=vss}
+C {capa.sym} 320 1380 0 0 {name=Cw13 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 320 1350 0 1 {name=l147 lab=n3}
+C {lab_pin.sym} 320 1410 0 1 {name=l148 lab=vss}
+C {capa.sym} 540 1380 0 0 {name=Cw14 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 540 1350 0 1 {name=l149 lab=st}
+C {lab_pin.sym} 540 1410 0 1 {name=l150 lab=vss}
