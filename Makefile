@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all xschem logic test blocks loop mismatch loop-plot clean
+.PHONY: all xschem logic test blocks loop mismatch divider loop-plot clean
 
 all: xschem logic
 
@@ -44,6 +44,10 @@ loop: all
 
 mismatch: all
 	signoff sim $(CONFIG) mismatch --corner tt
+
+# the divider's counts up to the DCO's top frequency, outside signoff (about 26 CPU-minutes a corner)
+divider: all
+	$(PYTHON) -m benches.divider --corner $(CORNER) --folder build/runs/divider-$(CORNER)
 
 # the typical closed loop outside signoff, with its plots
 loop-plot: all

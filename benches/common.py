@@ -229,7 +229,15 @@ def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing waveform file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    with open(path) as stream:
+        first = stream.readline().split()
+    # wr_vecnames puts the vector names on the first line
+    try:
+        float(first[0] if first else "")
+        header = 0
+    except ValueError:
+        header = 1
+    data = np.loadtxt(path, ndmin=2, skiprows=header)
     if data.size == 0:
         raise SimulationError(f"empty waveform file {path}")
     return data

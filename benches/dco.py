@@ -67,8 +67,25 @@ def rising_edges(time, voltage, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(edges, skip=None, minimum_edges=4):
-    """Mean frequency of the rising edges after SKIP (default SKIP_S), from the first to the last."""
+def settled_edges(edges, tolerance=0.02):
+    """EDGES from the first one whose period is within TOLERANCE of the median period."""
+    edges = np.asarray(edges, dtype=float)
+    periods = np.diff(edges)
+    if periods.size == 0:
+        raise MeasureError("fewer than two edges")
+    median = np.median(periods)
+    first = 0
+    while first < periods.size and abs(periods[first] - median) > tolerance * median:
+        first += 1
+    return edges[first:]
+
+
+def frequency(edges, skip=None, minimum_edges=3):
+    """Mean frequency of the rising edges after SKIP (default SKIP_S), from the first settled edge to the last.
+
+    At slow corners PH0 can still be in its enable sequence at SKIP (a late first pulse), so leading
+    edges whose period is off the median by more than 2 % are dropped.
+    """
     skip = SKIP_S if skip is None else skip
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
@@ -78,6 +95,9 @@ def frequency(edges, skip=None, minimum_edges=4):
     edges = edges[edges > skip]
     if edges.size < minimum_edges:
         raise MeasureError(f"only {edges.size} edges after {skip:g} s")
+    edges = settled_edges(edges)
+    if edges.size < minimum_edges:
+        raise MeasureError(f"only {edges.size} settled edges after {skip:g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -307,9 +327,6 @@ def dac_body(corner):
 
 # cells
 
-SUBCKT_CALL = re.compile(r"^\s*x\S*\s+.*?\s(\S+)\s*$", re.I)
-
-
 def _called_cells(text):
     names = []
     defined = {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
@@ -355,15 +372,23 @@ def dco_cells(levels=LEVELS):
 
 # runs
 
+def point_name(band, fine):
+    return f"dco_b{band:02d}_f{fine:03d}"
+
+
 def _run_point(task):
     folder, corner, band, fine, stop, levels = task
-    name = f"dco_b{band:02d}_f{fine:03d}"
-    data_file = f"{name}.dat"
-    deck = write_deck(folder, name, f"dco band {band} fine {fine}", corner, tuning_body(band, fine, stop, data_file),
+    name = point_name(band, fine)
+    deck = write_deck(folder, name, f"dco band {band} fine {fine}", corner, tuning_body(band, fine, stop, f"{name}.dat"),
                       cells=dco_cells(levels), levels=levels)
     started = time.monotonic()
     log = run_ngspice(deck)
-    seconds = time.monotonic() - started
+    return read_point(folder, corner, band, fine, log, time.monotonic() - started)
+
+
+def read_point(folder, corner, band, fine, log, seconds):
+    """Frequency and currents of one tuning run from its waveform file and log."""
+    data_file = f"{point_name(band, fine)}.dat"
     data = read_wrdata(Path(folder) / data_file)
     if data.shape[1] != 1 + len(RECORD):
         raise SimulationError(f"{data_file} has {data.shape[1]} columns, expected {1 + len(RECORD)}")
@@ -466,6 +491,17 @@ def tuning_summary(results, corner):
         "run_seconds": float(max(r["seconds"] for r in results)),
         "points": results,
     }
+
+
+def reread_dco(corner, folder):
+    """The figures of a finished tuning run, from the waveform files and logs left in FOLDER."""
+    results = []
+    for band in range(BANDS):
+        for fine in FINE_CODES:
+            log = (Path(folder) / f"{point_name(band, fine)}.log").read_text(errors="replace")
+            seconds = float(re.search(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.M).group(1))
+            results.append(read_point(folder, corner, band, fine, log, seconds))
+    return tuning_summary(results, corner)
 
 
 def measure_dco(corner=None, folder="dco", workers=2, levels=LEVELS):

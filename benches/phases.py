@@ -75,7 +75,7 @@ def ring_text(bias):
 
 
 def load_text():
-    """Four lane inputs and 2 fF of wire on each phase; the divider clock sees one TSPC-sized input."""
+    """Four lane inputs and 2 fF of wire on each phase, and one lane input on the divider clock in place of the divider."""
     lines = []
     for k, phase in enumerate(PHASES):
         for lane in range(LANES_PER_PHASE):
@@ -86,7 +86,7 @@ def load_text():
     return "\n".join(lines)
 
 
-def phase_path_body(bias, stop, record, enable_at=None, max_step="1p", extra=""):
+def phase_path_body(bias, stop, record, enable_at=None, max_step="1p"):
     """Supplies, ring, phase path, loads and the transient; RECORD is a list of vectors for wrdata."""
     if enable_at is None:
         enable = "VEN ph_en 0 {vdd}"
@@ -100,7 +100,6 @@ VPH vph 0 PWL(0 0 20p {{vdd}})
 {ring_text(bias)}
 XP vph 0 ph_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
 {load_text()}
-{extra}
 .ic v(r0p)=0.3 v(r0n)=0
 .option method=trap
 .tran 1p {stop:g} 0 {max_step} uic
@@ -254,6 +253,18 @@ def average_power(time, current, vdd, start, stop):
     return float(-charge / (time[keep][-1] - time[keep][0]) * vdd)
 
 
+def pulse_widths(time, wave, level):
+    """Width of every complete high pulse: each rising crossing paired with the next falling one."""
+    rises = crossings(time, wave, level)
+    falls = crossings(time, wave, level, rising=False)
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
 def period_of(time, wave, level, skip=1):
     edges = crossings(time, wave, level)
     if edges.size < skip + 3:
@@ -328,6 +339,27 @@ def measure_phase_path(corner, folder, target_ghz=4.0, bias=None, stop=3e-9, max
         "steps": cost["steps"],
         "steps_per_period": cost["steps"] * period / stop,
     }
+
+
+def measure_release(corner, folder, target_ghz=4.0, enable_at=1.2e-9, stop=2.6e-9, bias=None):
+    """Release of ph_en with the ring running: the narrowest first PH pulse against a steady pulse, and the
+    highest PH level before release."""
+    folder = Path(folder)
+    bias, _ = tune_ring(corner, folder, target_ghz, bias=bias)
+    record = [f"v({phase})" for phase in PHASES]
+    deck = write_phase_deck(folder / "release", "release", corner, bias, stop, record, enable_at=enable_at)
+    run_ngspice(deck)
+    time, wave = waves(deck.parent, record)
+    before = time < enable_at
+    first, steady, idle = [], [], 0.0
+    for name in record:
+        widths = pulse_widths(time, wave[name], corner.vdd / 2)
+        if widths.size < 3:
+            raise SimulationError(f"{name} has {widths.size} pulses after release")
+        first.append(widths[0])
+        steady.append(np.median(widths[1:]))
+        idle = max(idle, float(np.max(wave[name][before])))
+    return {"first_pulse_ratio": float(np.min(np.array(first) / np.array(steady))), "idle_max_v": idle}
 
 
 def main():

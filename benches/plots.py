@@ -37,10 +37,11 @@ def lock_transient(results, out):
     top.plot(cycles[: model.size], model[: transistor.size], lw=1, label="model, same start")
     top.set_ylabel("phase error (ps)")
     top.legend(fontsize=7)
-    bottom.step(cycles, results["settle_fine"][: transistor.size], where="post", lw=1)
+    fine = np.asarray(results["settle_fine"])[: transistor.size]
+    bottom.step(np.arange(fine.size), fine, where="post", lw=1)
     bottom.set_ylabel("FINE")
     bottom.set_xlabel("reference cycle")
-    top.set_title(f"Lock transient at {results['corner']} ({results['run']})", fontsize=8)
+    top.set_title(f"Lock transient at {results['corner']}\n{results['run']}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -64,14 +64,14 @@ def gains():
     return shift(defaults["kp_a"]) + shift(defaults["kp_b"]), shift(defaults["ki_c"]) + shift(defaults["ki_d"])
 
 
-def model_params(corner, table, trim, ratio_n):
+def model_params(corner, rows, trim):
+    """The model's parameters from the DCO's tuning rows (band, then FINE 0, 256 and 511) and the TDC's trim."""
     kp, ki = gains()
-    params = {
+    return {
         "corner": corner.name,
-        "source": "blocks bench at this corner",
         "f_ref_hz": loop.F_REF,
-        "ratio_n": ratio_n,
-        "band_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]],
+        "ratio_n": 14 + RATIO,
+        "band_freq_hz": [[float(value) for value in row] for row in rows],
         "tdc_lsb_s": trim["lsb_ps"] * 1e-12,
         "n_ref": trim["n_ref"],
         "kp": kp,
@@ -80,7 +80,6 @@ def model_params(corner, table, trim, ratio_n):
         "delay_cycles": 1.5,
         "wake_s": WAKE_S,
     }
-    return validate(params)
 
 
 def short_runs():
@@ -92,7 +91,7 @@ def short_runs():
 
 
 def model_figures(corner, folder, dco_table, trim, figures, runs):
-    params = model_params(corner, {"freq_hz": dco_table}, trim, 14 + RATIO)
+    params = validate(model_params(corner, dco_table, trim))
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
     margin = model_loop.margins(params)
     figures["model_phase_margin_deg"] = min(entry.phase_margin_deg for entry in margin.values())
@@ -144,24 +143,6 @@ def loop_codes(corner, folder):
     return nearest, [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
 
 
-def loop_params(corner, band_row, trim):
-    """The model's parameters for the band in use alone (index 0), for the settling comparison."""
-    kp, ki = gains()
-    return {
-        "corner": corner.name,
-        "f_ref_hz": loop.F_REF,
-        "ratio_n": 14 + RATIO,
-        "band_freq_hz": [[float(value) for value in band_row]],
-        "tdc_lsb_s": trim["lsb_ps"] * 1e-12,
-        "n_ref": trim["n_ref"],
-        "kp": kp,
-        "ki": ki,
-        "target_units": cosim.PRESETS["target"][1],
-        "delay_cycles": 1.5,
-        "wake_s": WAKE_S,
-    }
-
-
 def loop_runs(corner, folder, figures, runs, results):
     """The settling run from the lock codes with START_ERROR_S of phase error, and the model from the same start."""
     cells = all_cells()
@@ -169,7 +150,8 @@ def loop_runs(corner, folder, figures, runs, results):
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
         band, band_row = loop_codes(corner, folder)
         trim = trim_job.result()
-    params = loop_params(corner, band_row, trim)
+    # the band in use alone, as band 0 of the model's table
+    params = model_params(corner, [band_row], trim)
     _, fine = model_loop.lock_codes(params, params["ratio_n"])
     fine = int(round(fine))
     t_target = model_loop.t_target(params)

@@ -68,6 +68,12 @@ N_ref, stage transitions in one REF period      354                   transistor
 Window end swept across the counted edge        monotonic within 1    transistors, TDC sweep at tt
 Noise shaping, 6 windows of 92 ps               1.47 LSB (limit 1)    transistors, TDC shaping run at tt
 TDC power with a 100 ps window each cycle       88 µW                 transistors, TDC power run at tt
+Divider counts, N = 14 to 17, 3 to 6.5 GHz     12 of 12 exact        transistors, divider bench at tt
+Divider top frequency, N = 17                   above 12.6 GHz        transistors, divider bench at tt
+                                                (8.75 at ss_hot)      and at ss_hot
+Divider power at 4 GHz, N = 16                  14.8 µW               transistors, divider bench at tt
+Spacing error of the eight phases, 40 seeds     7.25 ps (limit 2.5)   transistors, mismatch bench at tt
+Phase path power at 4 GHz, 32 lane inputs       0.79 mW               transistors, phase-path run at tt
 Phase margin, least over ±25 % gain             58.8°                 model fitted to the tt runs
 Bandwidth, nominal and over ±25 % gain          14.8 (10.2 to 20.8)   model fitted to the tt runs
                                                 MHz
@@ -101,5 +107,13 @@ Run                                                 Cost measured here
 Ring with phase path and 32 lane inputs, 417 devices 22 ms a step, 254 steps a DCO period
 DCO tuning run, one band and code                   about 2 minutes (3.5 ns at 1 ps)
 TDC, one reference cycle at 1 ps                    about 4 CPU-minutes
-Settling run, one reference cycle                   about 4 to 5 CPU-minutes
+Settling run at tt, 22 reference cycles            75 minutes, beside six other simulations
+Loop bench at tt in CI                              stopped at its 40-minute limit
+.ci/run in a fresh clone, empty HOME                3,315 s (55 minutes), set by the 55-minute
+                                                    limits of the blocks and mismatch benches
 =================================================== ============================================
+
+The blocks bench needs about 96 DCO runs of 30 to 60 s and the TDC's trim, about an hour of CPU a
+corner, and the mismatch bench 40 seeds of the DCO with its phase path. In the CI run above, which
+shared the machine with other simulations, all three benches stopped at their limits, so every row
+of the specification is open in that run and listed in ``signoff/pending``.

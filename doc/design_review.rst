@@ -23,7 +23,7 @@ part is not built yet names the case that will cover it, and that part stands in
      - serious
      - Resistive phase-averaging network of ideal resistors, steep CMOS final stages, and a
        device-by-device budget at 3.5 GHz.
-     - The mismatch bench (signoff bench mismatch, row phase_spacing): the ring, averaging network, buffers and lane inputs at tt over 40 seeds, run in CI.
+     - The mismatch bench (row phase_spacing): the DCO, averaging network, buffers and lane inputs at tt over 40 seeds read 7.25 ps, so the finding still stands and the row is listed in ``signoff/pending`` (doc/notes/phases-budget.rst).
    * - R2
      - A sign-only binary search ends on the band just faster than the target, up to a whole step
        away, which leaves FINE without room at ss_hot with N = 17 or after a 1 % drift.

@@ -49,7 +49,11 @@ resistors and capacitors, and took 3,017 steps at 20.4 ms each, 254 steps per
 period. The cost per transistor and step is the same as in the first cut, about
 0.053 ms. A mismatch seed with the whole DCO (642 transistors, about 7,300
 resistors and capacitors) took 3,473 steps in 211 s to 289 s, 61 ms to 83 ms a step
-with other runs sharing the machine.
+with other runs sharing the machine. That is about twice the cost per transistor of
+the phase path runs, so the estimate below may be low by up to that factor. The
+whole 40-seed mismatch bench (band search
+and 40 seeds on two workers) took about 60 minutes of wall time, against the plan's
+10 minutes.
 
 Estimate for the closed loop
 ----------------------------

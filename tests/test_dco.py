@@ -52,7 +52,23 @@ def test_frequency_known_answer_and_skip():
     assert dco.frequency(edges) == pytest.approx(4e9, rel=1e-4)
     slow_start = np.concatenate([[0.1e-9, 0.9e-9], edges[edges > 1e-9]])
     assert dco.frequency(slow_start) == pytest.approx(4e9, rel=1e-4)
-    assert dco.frequency(slow_start, skip=0.0) != pytest.approx(4e9, rel=1e-2)
+    assert dco.frequency(slow_start, skip=0.0) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_frequency_drops_a_late_first_pulse():
+    # PH0 released at 1.0 ns, one pulse swallowed, then a steady 578 ps period (ss_hot, band 31)
+    edges = np.array([1000.6, 2222.7, 2800.3, 3378.3, 3956.3]) * 1e-12
+    assert dco.frequency(edges) == pytest.approx(1 / 578e-12, rel=1e-3)
+    assert 3 / (edges[3] - edges[0]) < 0.8 / 578e-12
+
+
+def test_settled_edges_keep_a_steady_train():
+    edges = 1e-9 + np.arange(8) * 250e-12
+    assert np.array_equal(dco.settled_edges(edges), edges)
+    late = np.concatenate([[0.5e-9], edges])
+    assert np.array_equal(dco.settled_edges(late), edges)
+    with pytest.raises(dco.MeasureError):
+        dco.settled_edges([1e-9])
 
 
 def test_frequency_tells_a_factor_of_two():

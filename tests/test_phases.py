@@ -160,3 +160,11 @@ def test_count_elements_expands_nested_subcircuits():
     assert counts["R"] == 1
     with pytest.raises(SimulationError):
         phases.count_elements(bodies, [["X9", "a", "missing"]])
+
+
+def test_pulse_widths_pairs_rise_with_next_fall():
+    wave = clock(TIME, 100e-12)
+    widths = phases.pulse_widths(TIME, wave, VDD / 2)
+    assert widths == pytest.approx(np.full(widths.size, PERIOD / 2), abs=1e-15)
+    runt = np.where((TIME > 650e-12) & (TIME < 660e-12), VDD, 0.0)
+    assert phases.pulse_widths(TIME, runt, VDD / 2) == pytest.approx([10e-12], abs=0.5e-12)

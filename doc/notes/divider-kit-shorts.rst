@@ -10,6 +10,7 @@ none, run normally. ``kit_netlist`` in ``benches/common.py`` now writes these re
 thirty times below the smallest other resistor in the kit netlist (31 mΩ), and the same buffer then
 runs 0.1 ns in 0.04 s.
 
-Netlists that signoff writes itself still carry the 10 µΩ values, so the divider decks also set
-``.option klu``. On the tt count deck at 4.25 GHz with N = 16, KLU with the unchanged kit netlist gave
-the same 6,896 time points and the same latency to 1 fs as Sparse with the 1 mΩ values, in 58 s.
+Netlists that signoff writes itself carry the 10 µΩ values too, and ``signoff_cells`` makes the same
+change in its copy of them. The divider decks also set ``.option klu``, which tolerates the original
+values. On the tt count deck at 4.25 GHz with N = 16, KLU with the unchanged kit netlist gave the same
+6,896 time points and the same latency to 1 fs as Sparse with the 1 mΩ values, in 58 s.

@@ -24,3 +24,13 @@ BSIM-CMG evaluations are about three quarters (with the kit's schematic netlists
 extracted ones the deck has 1,860 equations and an iteration still takes 14.5 ms). The steps stay
 near 1 ps through the REF cycle, so one reference cycle of the settling run takes about five minutes
 on a loaded machine, and the 75 cycles of the run several hours.
+
+One settling run at tt did finish outside CI, on the default solver with ``chgtol=1e-17`` and a 20 ps
+largest step: 22 reference cycles in about 75 minutes on a machine shared with six other
+simulations. From 162 ps of phase error the loop settled within 12 ps in ten cycles, and FINE went
+from 256 to 289 and back to 257 (``doc/lock_transient.png``, band 9, the earlier register gains Kp
+0.75 and Ki 1/32). The run showed two faults of the bench. Its waveform file carries a header line,
+which the reader now skips, and the model starts correcting two cycles before the transistors,
+because the comparison starts at the first DIV edge while the logic takes its baseline only after
+tdc_en rises. Over the 17 cycles the model's error reads 40 %, so the comparison must start at the
+first reading the logic acts on before model_error_pct can mean anything.

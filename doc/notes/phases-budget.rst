@@ -63,6 +63,37 @@ The plan's budget is a spacing sigma of 0.64 ps, a variance of 0.41 ps squared, 
 everything including the ring. The phase buffers alone use 1.81, and one device,
 the first inverter's pMOS, uses 1.11 of it.
 
+Mismatch run
+------------
+
+``python3 -m benches.mismatch`` at tt (run folder ``mismatch_tt``) ran the DCO of
+``spice/dco.sp`` at band 14 and FINE 256 (3.498 GHz without mismatch), with its phase
+path and the 32 lane inputs, for seeds 1 to 40. Each seed averages four periods
+after 1.6 ns of settling.
+
+========  ===========  ============
+Spacing   Mean (ps)    Sigma (ps)
+========  ===========  ============
+0         -0.04        2.11
+1         0.25         1.94
+2         -0.04        2.26
+3         0.24         1.95
+4         0.30         2.04
+5         -0.20        2.18
+6         -0.05        2.35
+7         -0.46        2.27
+========  ===========  ============
+
+The figure, the largest |mean| + 3 sigma, is 7.25 ps against the specification's
+2.5 ps, so the phase spacing row is not met. Mismatch also moved the DCO's period
+from 286 ps to between 236 ps and 364 ps over the seeds.
+
+A shorter run with mismatch only in the phase path (DCO cells without mismatch,
+same band and code, seeds 1 to 8, run folder ``mismatch_tt_phasesonly``) gave
+spacing sigmas of 0.69 ps to 2.19 ps, about 1.3 ps in quadrature mean, close to the
+1.35 ps of the device budget. The DCO's own devices therefore add about 1.7 ps, and
+either part alone misses the 0.64 ps budget.
+
 Why the budget does not close
 -----------------------------
 
@@ -95,3 +126,20 @@ Largest nominal spacing error (ps)    0.015     0.009     0.018      0.015
 ====================================  ========  ========  =========  ===========
 
 The phase path draws 0.79 mW at tt against the plan's 2.5 mW.
+
+Release
+-------
+
+``benches.phases.measure_release`` at tt (ring near 4 GHz, ph_en rising at 1.2 ns,
+run folder ``release_tt``) found every PH below 65 mV before release and the
+narrowest first pulse at 93 % of a steady pulse, so no runt pulse leaves.
+
+Standby
+-------
+
+With ph_en low and every ring node at vss (the DCO's stopped state), an operating
+point at tt gives 111 uA, 78 uW, from the phase path supply, with PH and divclk at
+vss. Nearly all of it is the divider clock buffer, whose pair conducts fully with
+both inputs at vss and whose bias switch is tied on because ph_en must not gate it.
+The phases port list carries no DCO enable that could switch it off.
+

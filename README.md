@@ -40,11 +40,16 @@ simulation, so the loop's rows are open and listed in `signoff/pending` with the
 | K_DCO in band 9 at mid-scale | 1.39 MHz per LSB | | transistors, same runs |
 | TDC LSB, N_ref | 11.3 ps, 354 | | transistors, TDC trim run at tt (two windows) |
 | TDC window swept across the counted edge | monotonic within 1 LSB | | transistors, TDC sweep at tt (six 1 ps steps) |
+| Divider counts, N = 14 to 17 at 3, 4.25 and 6.5 GHz | 12 of 12 exact, top above 12.6 GHz | must reach the DCO's top | transistors, divider bench at tt (`make divider`) |
+| Divider power at 4 GHz, N = 16; release latency | 14.8 µW; 2 cycles, 485 ps | | transistors, divider bench at tt |
+| Spacing error of the eight phases, 40 seeds | 7.25 ps | at most 2.5 ps | transistors, mismatch bench at tt |
+| Phase path power at 4 GHz with 32 lane inputs | 0.79 mW | | transistors, phase-path run at tt |
 | Phase margin, least over ±25 % loop gain | 58.8° | at least 50° | model fitted to the tt DCO and TDC runs |
 | Bandwidth (±25 % loop gain) | 14.8 MHz (10.2 to 20.8) | 10 to 25 MHz | model, same fit |
 | Cold lock, worst of 8 seeds | 0.50 µs | at most 3 µs | model, same fit |
 | Relock after a 1 % drift, worst of 200 trials | 196 ns | at most 250 ns | model, same fit |
-| Lock error, lock count and sign, spur, model agreement | not reached | see `signoff/pending` | loop bench |
+| Settling run from 162 ps of phase error | within 12 ps after 10 cycles, FINE 256 to 257 | | transistor TDC, co-simulated logic, behavioural DCO and divider, one run at tt outside CI (`doc/lock_transient.png`) |
+| Lock error, lock count and sign, spur, model agreement | not reached in CI | see `signoff/pending` | loop bench |
 | Integrated jitter | not estimated | at most 5 ps | no noise benches yet |
 | Active and standby power | not measured | 30 mW, 0.3 mW | loop and standby benches |
 
