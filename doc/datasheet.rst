@@ -83,6 +83,12 @@ FINE left in the band-search case               3.8 %                 model, tar
                                                                       step, DAC gain 20 % low, 1 % drift
 =============================================== ===================== ==========================================
 
+At the other corners the DCO ran on a subset of bands (bands 0, 1 and 31 and those nearest each
+output frequency): 1.73 to 5.17 GHz at ss_hot and 2.75 to 6.52 GHz at ff_cold, so 3.5 to 4.25 GHz is
+covered at all three corners, with the largest band step 4.4 % at ss_hot. These runs are
+incomplete and are not the blocks bench's figures. The DAC mismatch run covered 2 of its 40 seeds,
+with the worst carry step 0.81 LSB, monotonic at every carry.
+
 Rows of the specification that are not met, and parts not built yet, are listed with their reasons
 in ``signoff/pending``. The whole loop has not yet reached lock in simulation: the settling run of
 the two-run form (transistor TDC, co-simulated logic, behavioural oscillator and divider) takes

@@ -82,7 +82,7 @@ with trap integration and a 1 ps maximum step. Every phase output carries four `
 and 2 fF of wire, and every code input 1 fF. The frequency is taken from the PH0 rising edges after
 1 ns. The power of ring, DAC and bias is the sum of the currents that enter ``replica_bias`` from
 vdd. The DAC mismatch run takes operating points at both sides of every thermometer carry, with
-mismatch on, for seeds 1 to 40.
+mismatch on, for seeds 1 to 40 by default.
 
 Tuning at tt
 ------------
@@ -157,21 +157,27 @@ predicted from the tt table, is nearest 3.5, 4.0 and 4.25 GHz. The ss_hot points
 step ran 4.5 ns instead of 3.5 ns, because PH0 at band 31 gave only three edges in 3.5 ns. The fine
 margin is taken over the bands run, which hold the nearest band to each target by that prediction.
 
-=====================================  ===========  ===========  ===========
-Figure                                 ss_hot       tt           ff_cold
-=====================================  ===========  ===========  ===========
-dco_low_ghz                            1.731        2.187        FF_LOW
-dco_high_ghz                           5.172        5.867        FF_HIGH
-Overlap of bands 0 and 1 (%)           10.6         12.4         13.3
-Least overlap of the pairs run (%)     10.6         12.4         FF_OVL
-Band step 0 to 1 at mid-scale (%)      4.41         3.60         2.82
-DAC full scale (% of mid-scale)        15.3 to 17.7 16.7 to 18.9 FF_FS
-Band nearest 4 GHz                     4            9            FF_B4
-kdco there (MHz/LSB)                   1.284        1.392        FF_K4
-fine_margin_pct (3.5, 4.0, 4.25 GHz)   6.9          8.4          FF_FM
-Ring, DAC and bias power (mW)          0.460        0.570        FF_PW
-One run (s, shared machine)            127 to 187   104 to 196   FF_RS
-=====================================  ===========  ===========  ===========
+=====================================  =============  =============  =============
+Figure                                 ss_hot         tt             ff_cold
+=====================================  =============  =============  =============
+dco_low_ghz                            1.731          2.187          2.747
+dco_high_ghz                           5.172          5.867          6.519
+Overlap of bands 0 and 1 (%)           10.6           12.4           13.3
+Least overlap of the pairs run (%)     10.6           12.4           13.3
+Band step 0 to 1 at mid-scale (%)      4.41           3.60           2.82
+DAC full scale (% of mid-scale)        15.3 to 17.7   16.7 to 18.9   16.9 to 19.0
+Band nearest 4 GHz                     4              9              16
+kdco there (MHz/LSB)                   1.284          1.392          see below
+fine_margin_pct (%)                    6.9            8.4            8.5 (4.25)
+Ring, DAC and bias power (mW)          0.460          0.570          0.705
+One run (s, shared machine)            127 to 187     104 to 196     128 to 182
+=====================================  =============  =============  =============
+
+At ss_hot the fine margins at 3.5, 4.0 and 4.25 GHz are 6.9, 7.3 and 7.5 %. The ff_cold run
+stopped before its last points because the build folder with the kit netlist was removed while it
+ran, so at ff_cold band 16 (3.990 GHz at mid-scale) has no FINE 511 point and its gain is the chord
+from FINE 0 to 256 (1.456 MHz/LSB), 4.0 GHz has no margin, and 3.5 GHz in band 23 has only its lower
+side (9.7 %). The margin at 4.25 GHz in band 13 is 8.5 %.
 
 The range moves by much less than the ±24 to 38 % that an RC-set ring would show, because the
 ring current follows the replica conductance and the frequency follows the transistors at a nearly
@@ -185,9 +191,26 @@ with every ring node at zero (all nodes equal) and no kick also started, at band
 with stand-in loads, and oscillated within 0.5 ns, but that start relies on numerical noise. The
 common-mode latch states (each stage with both outputs equal) started cleanly in a first-cut ring
 with an ideal vtop, and were not repeated with the final sizes. A FINE step from 0 to 511 at band 0
-settles in about 0.4 ns without ringing. STANDBY_TEXT
+settles in about 0.4 ns without ringing. The standby operating point (``standby_current``) did not converge: gmin and source stepping both
+failed and the run was stopped after 4 minutes in its transient fallback. The absence of static
+current with both enables low therefore rests on the circuit (every path from vdd is switched by
+run or bias_en) and is not a measured figure.
 
 DAC under mismatch
 ------------------
 
-DAC_TEXT
+``dac_mismatch`` at tt ran for seeds 1 and 2 only; one seed takes about 5 minutes (see the note
+on the DAC run). Both seeds are monotonic at every carry.
+
+==========================================  ==================
+Figure (tt, seeds 1 and 2)                  Value
+==========================================  ==================
+Worst carry step                            0.808 LSB
+Largest carry step                          0.881 LSB
+DAC gain at the operating point             0.260 µA/LSB
+Gain spread between the two seeds           8.6 %
+Lowest vtop at the operating points         0.366 V
+==========================================  ==================
+
+The gain here is the DC current into vtop with the ring at its metastable point, so it differs
+from the oscillating gain, and two seeds give no spread over 40.
