@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all xschem logic test blocks loop mismatch divider loop-plot clean
+.PHONY: all xschem logic test help blocks loop tdc mismatch divider plots clean
 
 all: xschem logic
 
@@ -36,23 +36,34 @@ build/logic/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-blocks: all
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+# benches outside signoff, at CORNER (tt, ss_hot or ff_cold), each run under build/runs/
+help:
+	@echo "make all        leaf-cell netlists and the co-simulated logic"
+	@echo "make test       pytest on the measurements, the model and the glue (under a minute)"
+	@echo "make loop       the closed loop at CORNER: settling run and transistor cycles (about 40 CPU-minutes)"
+	@echo "make blocks     DCO bands, TDC trim and the model at CORNER (about 20 CPU-minutes)"
+	@echo "make tdc        the TDC bench at CORNER (about 6 CPU-minutes)"
+	@echo "make mismatch   phase spacing over 40 seeds at tt (about 40 CPU-minutes)"
+	@echo "make divider    divider counts up to the DCO's top at CORNER (about 26 CPU-minutes)"
+	@echo "make plots      tuning curves and lock transient into doc/ from the runs of blocks and loop at CORNER"
 
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m benches.run loop --corner $(CORNER)
+
+blocks: all
+	$(PYTHON) -m benches.run blocks --corner $(CORNER)
+
+tdc: all
+	$(PYTHON) -m benches.tdc --corner $(CORNER)
 
 mismatch: all
-	signoff sim $(CONFIG) mismatch --corner tt
+	$(PYTHON) -m benches.mismatch
 
-# the divider's counts up to the DCO's top frequency, outside signoff (about 26 CPU-minutes a corner)
 divider: all
 	$(PYTHON) -m benches.divider --corner $(CORNER) --folder build/runs/divider-$(CORNER)
 
-# the typical closed loop outside signoff, with its plots
-loop-plot: all
-	$(PYTHON) -m benches.run loop
-	$(PYTHON) -m benches.plots build/runs/loop-tt doc
+plots:
+	$(PYTHON) -m benches.plots build/runs/blocks-$(CORNER) build/runs/loop-$(CORNER) doc
 
 clean:
 	rm -rf build

@@ -46,6 +46,22 @@ class Corner:
         )
 
 
+def corner_named(name, limits=ROOT / "signoff" / "ishlock.limits.toml"):
+    """A corner of the locked limits by name, for runs outside signoff."""
+    import tomllib
+
+    with open(limits, "rb") as stream:
+        corners = tomllib.load(stream).get("corner", [])
+    for entry in corners:
+        if entry["name"] == name:
+            params = entry.get("params", {})
+            return Corner(name=name, process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                          rscale=float(params.get("rscale", 1)), cscale=float(params.get("cscale", 1)),
+                          wire=float(params.get("wire", 1)))
+    known = ", ".join(entry["name"] for entry in corners)
+    raise ValueError(f"no corner {name} in {limits.name} (corners: {known})")
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

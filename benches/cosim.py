@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice, write_deck
+from model.registers import reset_shifts
 
 VVP = ROOT / "build" / "logic" / "ishlock_cosim.vvp"
 RUN_VVP_NAME = "ishlock_cosim.vvp"
@@ -17,7 +18,6 @@ INPUT_PORTS = (
     ["ref", "rst_n", "sign", "busy"]
     + [f"s{i}" for i in range(7)]
     + [f"ca{i}" for i in range(6)]
-    + [f"cb{i}" for i in range(6)]
 )
 OUTPUT_PORTS = (
     [f"band{i}" for i in range(5)]
@@ -39,10 +39,10 @@ PRESETS = {
     "ratio": ("ratio", 2, 0, 3),
     "n_ref": ("nref", 330, 1, 1023),
     "target": ("target", 24, 0, 1023),
-    "kp_a": ("kpa", 1, 0, 15),
-    "kp_b": ("kpb", 4, 0, 15),
-    "ki_c": ("kic", 6, 0, 15),
-    "ki_d": ("kid", 7, 0, 15),
+    "kp_a": ("kpa", reset_shifts()["kp_shift_a"], 0, 15),
+    "kp_b": ("kpb", reset_shifts()["kp_shift_b"], 0, 15),
+    "ki_c": ("kic", reset_shifts()["ki_shift_c"], 0, 15),
+    "ki_d": ("kid", reset_shifts()["ki_shift_d"], 0, 15),
     "release": ("release", 4, 0, 15),
 }
 

@@ -1,13 +1,14 @@
 """DCO bench: tuning table over bands and fine codes, DAC steps under mismatch."""
 
 import re
-import time
+import resource
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches.common import (
+    ROOT,
     SPICE_DIR,
     XSCHEM_BUILD,
     Corner,
@@ -25,17 +26,42 @@ BANDS = 32
 FINE_CODES = (0, 256, 511)
 MID_INDEX = 1
 TARGETS_HZ = (3.5e9, 3.75e9, 4.0e9, 4.25e9)
+F_REF_HZ = 250e6
+RATIOS = (14, 15, 16, 17)
+
+# tuning deck: codes stepped in slots of one transient
+TUNE_DECK = ROOT / "benches" / "dco_tune.sp"
+TUNE_DATA = "dco_tune.dat"
+SLOTS = 12
+# a slot settles for SETTLE_BAND_S after a band step, SETTLE_FINE_S after a FINE step, then
+# measures WINDOW_PERIODS periods of the slowest frequency the band can have at any corner
+SETTLE_BAND_S = 0.2e-9
+SETTLE_FINE_S = 0.8e-9
+# where the operating point of the held ring does not converge (ff_cold) the run starts with uic,
+# and the bias needs about 0.8 ns from zero
+SETTLE_COLD_S = 1.5e-9
+WINDOW_PERIODS = 2.0
+FLOOR_HZ = 2.5e9
+BAND_SLOWING = 0.041
+# a slot whose frequency was estimated from earlier runs measures two periods of 85 % of it, so at
+# least four crossings
+ESTIMATE_MARGIN = 0.85
+# trap with the charge tolerance low enough that truncation error sets the step; the 5 ps cap only
+# keeps the long steps between edges from failing (see the note on the tuning time step)
+TUNE_STEP = "5p"
+TUNE_OPTIONS = ".option method=trap chgtol=1e-16"
+TUNE_VECTORS = ("v(xdco.r0p)", "v(xdco.r0n)", "@n.xdco.xbias.nstarve[ids]", "v(xdco.vtop)", "v(xdco.xbias.vbp)",
+                "v(xdco.vr)", "v(xdco.vdump)")
+STARVING_DEVICE = "n.xdco.xbias.nstarve"
+
+# known-answer runs: one point from a supply ramp at a 1 ps step, measured after SKIP_S
 SKIP_S = 1e-9
 RUN_S = 2.5e-9
-MAX_STEP = "1p"
-STARVING_DEVICE = "n.xdco.xbias.n18"
 
-# every path from vdd into the replica bias: amplifier load, diode, replica, starving device,
-# start-up gate and the tail reference resistor; the DAC legs draw through the replica
-BIAS_SUPPLY = ["@n.xdco.xbias.n9[ids]", "@n.xdco.xbias.n10[ids]", "@n.xdco.xbias.n15[ids]",
-               "@n.xdco.xbias.n17[ids]", "@n.xdco.xbias.n18[ids]", "@n.xdco.xbias.n20[ids]",
-               "@r.xdco.xbias.r1[i]"]
-RECORD = ["v(ph0)"] + BIAS_SUPPLY
+STANDBY_DECK = ROOT / "benches" / "dco_standby.sp"
+STANDBY_DATA = "dco_standby.dat"
+STANDBY_STOP_S = 20e-9
+STANDBY_AVERAGE_S = 1e-9
 
 
 class MeasureError(ValueError):
@@ -67,59 +93,83 @@ def rising_edges(time, voltage, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def settled_edges(edges, tolerance=0.02):
-    """EDGES from the first one whose period is within TOLERANCE of the median period."""
-    edges = np.asarray(edges, dtype=float)
-    periods = np.diff(edges)
-    if periods.size == 0:
-        raise MeasureError("fewer than two edges")
-    median = np.median(periods)
-    first = 0
-    while first < periods.size and abs(periods[first] - median) > tolerance * median:
-        first += 1
-    return edges[first:]
+def crossings(time, difference):
+    """Times where DIFFERENCE crosses zero, rising and falling, with the direction of each (+1, -1)."""
+    time = _vector(time, "time", 2)
+    difference = _vector(difference, "difference", 2)
+    rising = rising_edges(time, difference, 0.0)
+    falling = rising_edges(time, -difference, 0.0)
+    times = np.concatenate([rising, falling])
+    signs = np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+    order = np.argsort(times)
+    return times[order], signs[order]
 
 
-def frequency(edges, skip=None, minimum_edges=3):
-    """Mean frequency of the rising edges after SKIP (default SKIP_S), from the first settled edge to the last.
+def window_frequency(times, signs, start, stop, minimum_crossings=5):
+    """Frequency from the crossings between START and STOP, and its drift from the first half to the second.
 
-    At slow corners PH0 can still be in its enable sequence at SKIP (a late first pulse), so leading
-    edges whose period is off the median by more than 2 % are dropped.
+    Rising and falling crossings are fitted together as t = t0 + k T/2 + d (k odd), so a duty
+    cycle off 50 % does not bias the period.
     """
-    skip = SKIP_S if skip is None else skip
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise MeasureError("edges are not a finite list")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges are not in time order")
-    edges = edges[edges > skip]
-    if edges.size < minimum_edges:
-        raise MeasureError(f"only {edges.size} edges after {skip:g} s")
-    edges = settled_edges(edges)
-    if edges.size < minimum_edges:
-        raise MeasureError(f"only {edges.size} settled edges after {skip:g} s")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    times = np.asarray(times, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if times.ndim != 1 or times.shape != signs.shape or not np.all(np.isfinite(times)):
+        raise MeasureError("crossings are not a finite list with one sign each")
+    if stop <= start:
+        raise MeasureError("empty window")
+    keep = (times >= start) & (times <= stop)
+    times, signs = times[keep], signs[keep]
+    if times.size < minimum_crossings:
+        raise MeasureError(f"only {times.size} crossings from {start:g} to {stop:g} s")
+    if np.any(np.diff(times) <= 0) or np.any(signs[1:] == signs[:-1]):
+        raise MeasureError("crossings do not alternate")
+
+    def fit(t, s):
+        index = np.arange(t.size, dtype=float)
+        odd = (s != s[0]).astype(float)
+        design = np.column_stack([np.ones(t.size), index, odd])
+        solution, *_ = np.linalg.lstsq(design, t, rcond=None)
+        return 0.5 / solution[1]
+
+    freq = fit(times, signs)
+    half = times.size // 2
+    if half >= 3 and times.size - half >= 3:
+        drift = 100.0 * (fit(times[half:], signs[half:]) - fit(times[:half], signs[:half])) / freq
+    else:
+        drift = float("nan")
+    return float(freq), float(drift)
 
 
 def _table(freq_hz):
+    """Bands x (FINE 0, 256, 511); the mid-scale column may be NaN where it was not run."""
     table = np.asarray(freq_hz, dtype=float)
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(FINE_CODES):
         raise MeasureError(f"tuning table must be bands x {len(FINE_CODES)}, got {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise MeasureError("tuning table holds a missing or non-positive frequency")
+    ends = np.delete(table, MID_INDEX, axis=1)
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise MeasureError("tuning table holds a missing or non-positive frequency at a band end")
+    mid = table[:, MID_INDEX]
+    if np.any(mid[np.isfinite(mid)] <= 0) or np.any(np.isinf(mid)):
+        raise MeasureError("tuning table holds a non-positive mid-scale frequency")
     return table
+
+
+def _centre(table):
+    """Mid-scale frequency of each band, the mean of its ends where mid-scale was not run."""
+    mid = table[:, MID_INDEX]
+    ends = np.delete(table, MID_INDEX, axis=1).mean(axis=1)
+    return np.where(np.isfinite(mid), mid, ends)
 
 
 def band_overlap_pct(freq_hz):
     """Least overlap of adjacent bands, in % of the lower band's top frequency (negative is a gap)."""
     table = _table(freq_hz)
+    ends = np.delete(table, MID_INDEX, axis=1)
+    centre = ends.mean(axis=1)
     worst = np.inf
     for band in range(table.shape[0] - 1):
-        first, second = table[band], table[band + 1]
-        if first[MID_INDEX] >= second[MID_INDEX]:
-            upper, lower = first, second
-        else:
-            upper, lower = second, first
+        pair = (band, band + 1) if centre[band] >= centre[band + 1] else (band + 1, band)
+        upper, lower = ends[pair[0]], ends[pair[1]]
         top = lower.max()
         overlap = 100.0 * (top - upper.min()) / top
         worst = min(worst, overlap)
@@ -127,14 +177,17 @@ def band_overlap_pct(freq_hz):
 
 
 def kdco_hz_per_lsb(freq_hz):
-    """Slope at mid-scale of each band, from the parabola through the three fine codes."""
+    """Slope at mid-scale of each band: the parabola through three codes, or the chord where mid-scale is NaN."""
     table = _table(freq_hz)
     codes = np.asarray(FINE_CODES, dtype=float)
     mid = codes[MID_INDEX]
     slopes = []
     for row in table:
-        coefficients = np.polyfit(codes, row, 2)
-        slopes.append(np.polyval(np.polyder(coefficients), mid))
+        if np.isfinite(row[MID_INDEX]):
+            coefficients = np.polyfit(codes, row, 2)
+            slopes.append(np.polyval(np.polyder(coefficients), mid))
+        else:
+            slopes.append((row[-1] - row[0]) / (codes[-1] - codes[0]))
     return slopes
 
 
@@ -143,22 +196,29 @@ def fine_margin_pct(freq_hz, targets=TARGETS_HZ):
     table = _table(freq_hz)
     if len(targets) == 0:
         raise MeasureError("no target frequencies")
+    centre = _centre(table)
     worst = np.inf
     for target in targets:
-        band = int(np.argmin(np.abs(table[:, MID_INDEX] - target)))
-        low, high = table[band].min(), table[band].max()
+        band = int(np.argmin(np.abs(centre - target)))
+        low, high = np.nanmin(table[band]), np.nanmax(table[band])
         margin = 100.0 * min(high - target, target - low) / target
         worst = min(worst, margin)
     return worst
 
 
-def mean_after(time, values, start):
-    """Time average of VALUES from START to the end of the record."""
+def band_for(freq_hz, target):
+    """The band whose mid-scale frequency is nearest TARGET."""
+    table = _table(freq_hz)
+    return int(np.argmin(np.abs(_centre(table) - target)))
+
+
+def mean_after(time, values, start, stop=None):
+    """Time average of VALUES from START to STOP (default the end of the record)."""
     time = _vector(time, "time", 2)
     values = _vector(values, "values", 2)
     if time.size != values.size:
         raise MeasureError("time and values differ in length")
-    keep = time >= start
+    keep = (time >= start) & (time <= (time[-1] if stop is None else stop))
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"fewer than two samples after {start:g} s")
     span = time[keep][-1] - time[keep][0]
@@ -174,12 +234,6 @@ def accepted_steps(log_text):
     if not match:
         raise MeasureError("rusage gives no accepted timepoints")
     return int(match.group(1))
-
-
-def band_for(freq_hz, target):
-    """The band whose mid-scale frequency is nearest TARGET."""
-    table = _table(freq_hz)
-    return int(np.argmin(np.abs(table[:, MID_INDEX] - target)))
 
 
 def carry_codes():
@@ -268,27 +322,26 @@ def lane_loads():
     return lines
 
 
-def tuning_body(band, fine, stop, data_file):
-    # the supply ramps from zero and the ring gets a differential kick, so every run
-    # starts the same way without an operating point of the stalled ring
+def reference_body(band, fine, stop):
+    """One point the slow way: supply ramp, uic with a kick on r0 and a 1 ps step cap, for known-answer runs."""
     lines = ["vsupply vdd 0 pwl(0 0 20p {vdd})"]
     for pin in ("bias_en", "dco_en", "ph_en"):
         lines.append(f"v{pin} {pin}_src 0 pwl(0 0 20p {{vdd}})")
-        lines.append(f"xdrive_{pin} 0 vdd {pin}_src {pin} {KIT_BUFFER}")
-        lines.append(f"cw_{pin} {pin} 0 {{0.15f*wire*cscale}}")
+        lines.append(f"r{pin} {pin}_src {pin} {{1k*rscale}}")
+        lines.append(f"cw_{pin} {pin} 0 {{1f*wire*cscale}}")
     lines += code_sources(band, fine)
     lines.append(dco_instance())
     lines += lane_loads()
     lines += [
         ".ic v(xdco.r0p)=0.3 v(xdco.r0n)=0",
         ".option method=trap",
-        f".tran 1p {stop:g} 0 {MAX_STEP} uic",
+        f".tran 1p {stop:g} 0 1p uic",
         ".control",
         "set wr_singlescale",
-        "save " + " ".join(RECORD),
+        f"save {' '.join(TUNE_VECTORS)}",
         "run",
         "rusage all",
-        f"wrdata {data_file} " + " ".join(RECORD),
+        f"wrdata {TUNE_DATA} {' '.join(TUNE_VECTORS)}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -304,8 +357,8 @@ def dac_body(corner):
     lines = ["vsupply vdd 0 {vdd}"]
     for pin in ("bias_en", "dco_en", "ph_en"):
         lines.append(f"v{pin} {pin}_src 0 {{vdd}}")
-        lines.append(f"xdrive_{pin} 0 vdd {pin}_src {pin} {KIT_BUFFER}")
-        lines.append(f"cw_{pin} {pin} 0 {{0.15f*wire*cscale}}")
+        lines.append(f"r{pin} {pin}_src {pin} {{1k*rscale}}")
+        lines.append(f"cw_{pin} {pin} 0 {{1f*wire*cscale}}")
     lines += code_sources(0, codes[0])
     lines.append(dco_instance())
     lines += lane_loads()
@@ -323,6 +376,78 @@ def dac_body(corner):
         lines.append(f"print start_{code}")
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def sweep(points):
+    """POINTS ordered by FINE code, each code's bands starting next to where the last code ended,
+    so a run holds few FINE steps and the rest are band steps."""
+    ordered = []
+    for fine in sorted({fine for _, fine in points}):
+        bands = sorted({band for band, f in points if f == fine})
+        if ordered and abs(bands[-1] - ordered[-1][0]) < abs(bands[0] - ordered[-1][0]):
+            bands.reverse()
+        ordered += [(band, fine) for band in bands]
+    return ordered
+
+
+def chunks(points, slots=SLOTS, workers=1):
+    """POINTS cut into runs of at most SLOTS, as even as their count allows and at least WORKERS runs."""
+    points = list(points)
+    if not points:
+        raise ValueError("no tuning points")
+    count = max(-(-len(points) // slots), min(workers, len(points)))
+    size = -(-len(points) // count)
+    return [points[k:k + size] for k in range(0, len(points), size)]
+
+
+def slot_plan(points, estimates=None, cold=False):
+    """Start time and measuring window of every slot, and the run's length.
+
+    ESTIMATES maps (band, fine) to an expected frequency; other points get the band's floor. A COLD
+    run starts with uic, so its first slot settles for longer.
+    """
+    estimates = estimates or {}
+    starts, windows = [], []
+    now = 0.0
+    previous = None
+    for band, fine in points:
+        settle = SETTLE_BAND_S if previous == fine else SETTLE_FINE_S
+        if previous is None and cold:
+            settle = SETTLE_COLD_S
+        expected = estimates.get((band, fine))
+        slowest = ESTIMATE_MARGIN * expected if expected else FLOOR_HZ / (1 + BAND_SLOWING * band)
+        window = WINDOW_PERIODS / slowest
+        starts.append(now)
+        windows.append((now + settle, now + settle + window))
+        now = round(now + settle + window, 15)
+        previous = fine
+    return starts, windows, now
+
+
+def tune_params(points, step=TUNE_STEP, estimates=None, cold=False):
+    """The .param lines of one tuning run; unused slots repeat the last point after the stop time."""
+    if not 1 <= len(points) <= SLOTS:
+        raise ValueError(f"a tuning run holds 1 to {SLOTS} points, got {len(points)}")
+    for band, fine in points:
+        code_bits(band, fine)
+    starts, _, stop = slot_plan(points, estimates, cold)
+    starts += [stop + 1e-10 * k for k in range(1, SLOTS - len(points) + 1)]
+    padded = list(points) + [points[-1]] * (SLOTS - len(points))
+    lines = [f".param stop={stop:.12g} maxstep={step}"]
+    lines.append(".param " + " ".join(f"at{k + 1}={start:.12g}" for k, start in enumerate(starts) if k > 0))
+    lines.append(".param " + " ".join(f"band{k + 1}={band}" for k, (band, _) in enumerate(padded)))
+    lines.append(".param " + " ".join(f"fine{k + 1}={fine}" for k, (_, fine) in enumerate(padded)))
+    return lines
+
+
+def write_tune_deck(folder, name, corner, points, step=TUNE_STEP, levels=LEVELS, seed=None, mismatch=0.0,
+                    extra=(), estimates=None, cold=False):
+    """A run folder with the tuning deck for POINTS; EXTRA lines go before the deck's include."""
+    analysis = ".tran {maxstep} {stop}" + (" uic" if cold else "")
+    body = (tune_params(points, step, estimates, cold) + [TUNE_OPTIONS, analysis] + list(extra)
+            + [f".include {TUNE_DECK}"])
+    return write_deck(Path(folder) / name, name, f"dco tuning {name}", corner, "\n".join(body),
+                      cells=dco_cells(levels, (LANE_CELL,)), levels=levels, seed=seed, mismatch=mismatch)
 
 
 # cells
@@ -343,8 +468,8 @@ def _called_cells(text):
     return names
 
 
-def dco_cells(levels=LEVELS):
-    """Leaf and kit cells that the DCO bench includes: those the levels call, the lane input and the kit buffer."""
+def dco_cells(levels=LEVELS, extra=(LANE_CELL, KIT_BUFFER)):
+    """Leaf and kit cells that a DCO deck includes: those the levels call and EXTRA (the bench's own loads and drivers)."""
     cells = []
     pending = []
     for level in levels:
@@ -352,7 +477,7 @@ def dco_cells(levels=LEVELS):
         if not path.is_file():
             raise SimulationError(f"missing netlist {path}")
         pending += _called_cells(path.read_text())
-    pending += [LANE_CELL, KIT_BUFFER]
+    pending += list(extra)
     level_names = set()
     for level in levels:
         level_names |= {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", (SPICE_DIR / level).read_text(),
@@ -372,40 +497,228 @@ def dco_cells(levels=LEVELS):
 
 # runs
 
-def point_name(band, fine):
-    return f"dco_b{band:02d}_f{fine:03d}"
+def cpu_seconds():
+    """CPU time of the finished child processes of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def _run_point(task):
-    folder, corner, band, fine, stop, levels = task
-    name = point_name(band, fine)
-    deck = write_deck(folder, name, f"dco band {band} fine {fine}", corner, tuning_body(band, fine, stop, f"{name}.dat"),
-                      cells=dco_cells(levels), levels=levels)
-    started = time.monotonic()
-    log = run_ngspice(deck)
-    return read_point(folder, corner, band, fine, log, time.monotonic() - started)
+TUNE_COLUMNS = ("r0p", "r0n", "starve_current", "vtop", "vbp", "vr", "vdump")
 
 
-def read_point(folder, corner, band, fine, log, seconds):
-    """Frequency and currents of one tuning run from its waveform file and log."""
-    data_file = f"{point_name(band, fine)}.dat"
-    data = read_wrdata(Path(folder) / data_file)
-    if data.shape[1] != 1 + len(RECORD):
-        raise SimulationError(f"{data_file} has {data.shape[1]} columns, expected {1 + len(RECORD)}")
-    t = data[:, 0]
-    freq = frequency(rising_edges(t, data[:, 1], 0.5 * corner.vdd))
-    currents = [mean_after(t, np.abs(data[:, 2 + k]), SKIP_S) for k in range(len(BIAS_SUPPLY))]
-    ring_current = currents[BIAS_SUPPLY.index(f"@{STARVING_DEVICE}[ids]")]
-    return {"band": band, "fine": fine, "freq_hz": freq, "ring_current_a": ring_current,
-            "core_current_a": float(sum(currents)), "seconds": seconds, "steps": accepted_steps(log)}
+def read_tune(folder, points, windows=None):
+    """Frequency, drift, ring current and bias voltages of each slot of one tuning run, from its waveform file."""
+    data = read_wrdata(Path(folder) / TUNE_DATA)
+    if data.ndim != 2 or data.shape[1] != 1 + len(TUNE_COLUMNS):
+        raise SimulationError(f"{TUNE_DATA} has {data.shape[1]} columns, expected {1 + len(TUNE_COLUMNS)}")
+    time_s = data[:, 0]
+    column = {name: data[:, 1 + k] for k, name in enumerate(TUNE_COLUMNS)}
+    windows = slot_plan(points)[1] if windows is None else windows
+    if len(windows) != len(points):
+        raise MeasureError("one window is needed for every point")
+    if time_s[-1] < windows[-1][1] * (1 - 1e-6):
+        raise SimulationError(f"{TUNE_DATA} ends at {time_s[-1]:g} s, before its last slot")
+    times, signs = crossings(time_s, column["r0p"] - column["r0n"])
+    results = []
+    for (band, fine), (start, stop) in zip(points, windows):
+        freq, drift = window_frequency(times, signs, start, stop, minimum_crossings=4)
+        keep = (time_s >= start) & (time_s <= stop)
+        result = {"band": band, "fine": fine, "freq_hz": freq, "drift_pct": drift,
+                  "ring_current_a": mean_after(time_s, np.abs(column["starve_current"]), start, stop)}
+        for name in ("vtop", "vbp", "vr"):
+            result[f"{name}_v"] = mean_after(time_s, column[name], start, stop)
+        result["vbp_min_v"] = float(column["vbp"][keep].min())
+        result["dump_offset_v"] = mean_after(time_s, column["vdump"] - column["vr"], start, stop)
+        results.append(result)
+    return results
+
+
+def operating_point_failed(deck):
+    """True when the log of DECK says the transient's operating point did not converge."""
+    log = Path(deck).with_suffix(".log")
+    return log.is_file() and "operating point could not be simulated" in log.read_text(errors="replace")
+
+
+def run_tune_deck(folder, name, corner, points, step=TUNE_STEP, levels=LEVELS, extra=(), estimates=None):
+    """Run one tuning deck, again with uic if its operating point fails; the log, CPU seconds and windows."""
+    before = cpu_seconds()
+    cold = False
+    deck = write_tune_deck(folder, name, corner, points, step, levels, extra=extra, estimates=estimates)
+    try:
+        log = run_ngspice(deck)
+    except SimulationError:
+        if not operating_point_failed(deck):
+            raise
+        cold = True
+        deck = write_tune_deck(folder, name, corner, points, step, levels, extra=extra, estimates=estimates,
+                               cold=True)
+        log = run_ngspice(deck)
+    return deck, log, cpu_seconds() - before, slot_plan(points, estimates, cold)[1]
+
+
+def _run_tune(task):
+    folder, name, corner, points, step, levels, estimates = task
+    deck, log, seconds, windows = run_tune_deck(folder, name, corner, points, step, levels, estimates=estimates)
+    results = read_tune(deck.parent, points, windows)
+    steps = accepted_steps(log)
+    for result in results:
+        result.update({"run": name, "seconds": seconds, "steps": steps})
+    return {"run": name, "points": results, "cpu_seconds": seconds, "steps": steps}
+
+
+def tune_runs(corner, folder, points, workers=2, prefix="tune", step=TUNE_STEP, levels=LEVELS, estimates=None):
+    """Every point of POINTS in as few tuning runs as the slots and workers allow."""
+    groups = chunks(sweep(points), SLOTS, workers)
+    tasks = [(str(folder), f"{prefix}{index:02d}", corner, group, step, levels, estimates)
+             for index, group in enumerate(groups)]
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(_run_tune, tasks))
 
 
 def tuning_points(corner, folder, points, workers=2, levels=LEVELS):
-    """Run each (band, fine) point; a failed point raises."""
+    """Frequency of each (band, fine) point, in the order given; a failed point raises."""
+    runs = tune_runs(corner, folder, points, workers, levels=levels)
+    found = {(r["band"], r["fine"]): r for run in runs for r in run["points"]}
+    return [found[(band, fine)] for band, fine in points]
+
+
+def _run_reference(task):
+    folder, corner, band, fine, levels = task
+    name = f"reference_b{band:02d}_f{fine:03d}"
     stop = SKIP_S + RUN_S
-    tasks = [(str(folder), corner, band, fine, stop, levels) for band, fine in points]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_run_point, tasks))
+    deck = write_deck(Path(folder) / name, name, f"dco reference band {band} fine {fine}", corner,
+                      reference_body(band, fine, stop), cells=dco_cells(levels, (LANE_CELL,)), levels=levels)
+    before = cpu_seconds()
+    log = run_ngspice(deck)
+    seconds = cpu_seconds() - before
+    result = read_tune(deck.parent, [(band, fine)], windows=[(SKIP_S, stop)])[0]
+    result.update({"run": name, "seconds": seconds, "steps": accepted_steps(log)})
+    return result
+
+
+def reference_points(corner, folder, points, workers=2, levels=LEVELS):
+    """Known answers for the tuning runs: each point in its own run from a supply ramp at a 1 ps step."""
+    tasks = [(str(folder), corner, band, fine, levels) for band, fine in points]
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(_run_reference, tasks))
+
+
+def ratio_bands(freq_hz, ratios=RATIOS, f_ref=F_REF_HZ):
+    """The band nearest each output frequency N times the reference, in ratio order."""
+    return [band_for(freq_hz, ratio * f_ref) for ratio in ratios]
+
+
+def band_estimates(first, last, bands=BANDS):
+    """Expected frequency of every band, from the first and last band at one code, as f0 / (1 + s band)."""
+    if not (first > 0 and last > 0 and first > last):
+        raise MeasureError("the first band must be the faster one")
+    slowing = (first / last - 1) / (bands - 1)
+    return [first / (1 + slowing * band) for band in range(bands)]
+
+
+def measure_bands(corner, folder, workers=2, levels=LEVELS):
+    """Both ends of every band, then mid-scale of the bands the four ratios use, and the figures from them.
+
+    A first run takes the fastest and slowest band at FINE 0 with windows long enough for any corner;
+    its frequencies set the windows of the others, each slot then measuring about two periods.
+    """
+    folder = Path(folder)
+    low, high = FINE_CODES[0], FINE_CODES[-1]
+    probe = [(0, low), (BANDS - 1, low)]
+    runs = tune_runs(corner, folder, probe, 1, prefix="probe", levels=levels)
+    found = {(p["band"], p["fine"]): p["freq_hz"] for run in runs for p in run["points"]}
+    guess = band_estimates(found[(0, low)], found[(BANDS - 1, low)])
+    estimates = {(band, fine): guess[band] for band in range(BANDS) for fine in FINE_CODES}
+
+    # the probe's band 31 follows a jump of the whole band range, so every end is measured again
+    ends = [(band, fine) for band in range(BANDS) for fine in (low, high)]
+    end_runs = tune_runs(corner, folder, ends, workers, prefix="ends", levels=levels, estimates=estimates)
+    runs += end_runs
+    table = np.full((BANDS, len(FINE_CODES)), np.nan)
+    for run in end_runs:
+        for point in run["points"]:
+            table[point["band"], FINE_CODES.index(point["fine"])] = point["freq_hz"]
+
+    bands = sorted(set(ratio_bands(table)))
+    mid = {(band, FINE_CODES[MID_INDEX]): float(np.mean([table[band, 0], table[band, -1]])) for band in bands}
+    mid_runs = tune_runs(corner, folder, list(mid), 1, prefix="mid", levels=levels, estimates=mid)
+    for run in mid_runs:
+        for point in run["points"]:
+            table[point["band"], MID_INDEX] = point["freq_hz"]
+    runs += mid_runs
+
+    points = [point for run in end_runs + mid_runs for point in run["points"]]
+    summary = table_summary(table, points, corner)
+    summary["cpu_seconds"] = float(sum(run["cpu_seconds"] for run in runs))
+    summary["steps"] = int(sum(run["steps"] for run in runs))
+    summary["runs"] = len(runs)
+    return summary
+
+
+# the replica and starving device, the amplifier's pair and mirrors, the level shifter and the
+# holder's pair
+BIAS_DEVICES = (
+    "xbias.nreplica", "xbias.nstarve", "xbias.nampa", "xbias.nampb", "xbias.nloada", "xbias.nloadb",
+    "xbias.ntail", "xbias.nshift", "xbias.ndiode", "xhold.nholda", "xhold.nholdb",
+)
+BIAS_OFFSET_V = 0.01
+
+
+def offset_lines(device, offset=BIAS_OFFSET_V):
+    """A control block that gives one device of the DCO a threshold offset before the tuning run starts."""
+    if not re.fullmatch(r"x\w+\.n\w+", device):
+        raise ValueError(f"not a device path: {device}")
+    vector = f"@n.xdco.{device}[delvtrand]"
+    return [".control", f"alter {vector} = {offset:g}", f"print {vector}", ".endc"]
+
+
+def applied_offset(log_text, device):
+    """The threshold offset that ngspice printed for DEVICE after the alter."""
+    pattern = re.compile(rf"^\s*@n\.xdco\.{re.escape(device)}\[delvtrand\]\s*=\s*([-+0-9.eE]+)", re.I | re.M)
+    match = pattern.search(log_text)
+    if not match:
+        raise MeasureError(f"no offset printed for {device}")
+    return float(match.group(1))
+
+
+def _run_offset(task):
+    folder, name, corner, point, device, levels = task
+    extra = offset_lines(device) if device else []
+    deck, log, seconds, windows = run_tune_deck(folder, name, corner, [point], levels=levels, extra=extra)
+    if device and abs(applied_offset(log, device) - BIAS_OFFSET_V) > 1e-6:
+        raise SimulationError(f"{name}: the offset on {device} was not applied")
+    result = read_tune(deck.parent, [point], windows)[0]
+    result.update({"device": device, "seconds": seconds, "steps": accepted_steps(log)})
+    return result
+
+
+def shift_summary(nominal_hz, shifted):
+    """Frequency shift in % for each device, the worst one, and the 3 sigma of their root sum of squares."""
+    if not np.isfinite(nominal_hz) or nominal_hz <= 0:
+        raise MeasureError("nominal frequency is not positive")
+    if not shifted:
+        raise MeasureError("no device runs")
+    shifts = {}
+    for device, freq in shifted.items():
+        if not np.isfinite(freq) or freq <= 0:
+            raise MeasureError(f"{device}: frequency is not positive")
+        shifts[device] = 100.0 * (freq - nominal_hz) / nominal_hz
+    worst = max(shifts, key=lambda device: abs(shifts[device]))
+    total = float(np.sqrt(sum(value ** 2 for value in shifts.values())))
+    return {"shift_pct": shifts, "worst_device": worst, "dco_bias_shift_pct_per_10mv": abs(shifts[worst]),
+            "three_sigma_pct": 3.0 * total}
+
+
+def bias_shift(corner, folder, workers=2, point=(9, 256), devices=BIAS_DEVICES, levels=LEVELS):
+    """Frequency shift for 10 mV of threshold offset on each bias device alone, at one tuning point."""
+    tasks = [(str(folder), "nominal", corner, point, "", levels)]
+    tasks += [(str(folder), device.replace(".", "_"), corner, point, device, levels) for device in devices]
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = list(pool.map(_run_offset, tasks))
+    summary = shift_summary(runs[0]["freq_hz"], {run["device"]: run["freq_hz"] for run in runs[1:]})
+    summary.update({"point": list(point), "nominal_hz": runs[0]["freq_hz"],
+                    "cpu_seconds": float(sum(run["seconds"] for run in runs)), "runs": runs})
+    return summary
 
 
 def _run_seed(task):
@@ -423,37 +736,36 @@ def _run_seed(task):
     return currents, vtop, start
 
 
-def standby_body():
-    """Operating point with every enable low and the codes at band 0, FINE 511."""
-    lines = ["vsupply vdd 0 {vdd}"]
-    for pin in ("bias_en", "dco_en", "ph_en"):
-        lines.append(f"v{pin} {pin}_src 0 0")
-        lines.append(f"xdrive_{pin} 0 vdd {pin}_src {pin} {KIT_BUFFER}")
-        lines.append(f"cw_{pin} {pin} 0 {{0.15f*wire*cscale}}")
-    lines += code_sources(0, 511)
-    lines.append(dco_instance())
-    lines += lane_loads()
-    lines.append(".control")
-    lines.append("op")
-    for k, vector in enumerate(BIAS_SUPPLY):
-        lines.append(f"let core_{k} = abs({vector})")
-        lines.append(f"print core_{k}")
-    lines.append("let supply = abs(i(vsupply))")
-    lines.append("print supply")
-    lines.append(".endc")
-    return "\n".join(lines)
+def standby_summary(time_s, supply_current, stop, average=STANDBY_AVERAGE_S):
+    """Mean supply current over the last AVERAGE of the run and over the AVERAGE before it."""
+    time_s = _vector(time_s, "time", 2)
+    supply_current = _vector(supply_current, "supply current", 2)
+    if time_s.size != supply_current.size:
+        raise MeasureError("time and current differ in length")
+    if time_s[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time_s[-1]:g} s, before {stop:g} s")
+    current = np.abs(supply_current)
+    last = mean_after(time_s, current, stop - average, stop)
+    before = mean_after(time_s, current, stop - 2 * average, stop - average)
+    return {"standby_current_a": last, "standby_current_before_a": before}
 
 
-def standby_current(corner=None, folder="dco_standby", levels=LEVELS):
-    """Supply current of the replica bias and ring, and of the whole bench, with the enables low."""
+def standby_current(corner=None, folder="dco_standby", levels=LEVELS, stop=STANDBY_STOP_S):
+    """Supply current of the DCO, its phase path and the lane inputs with every enable low, after a supply ramp."""
     corner = corner or Corner.from_env()
-    deck = write_deck(folder, "dco_standby", "dco standby", corner, standby_body(), cells=dco_cells(levels),
+    body = f".param stop={stop:g}\n.include {STANDBY_DECK}"
+    deck = write_deck(folder, "dco_standby", "dco standby", corner, body, cells=dco_cells(levels, (LANE_CELL,)),
                       levels=levels)
+    before = cpu_seconds()
     log = run_ngspice(deck)
-    names = [f"core_{k}" for k in range(len(BIAS_SUPPLY))] + ["supply"]
-    values = read_measures(log, names)
-    return {"core_current_a": sum(values[f"core_{k}"] for k in range(len(BIAS_SUPPLY))),
-            "bench_supply_current_a": values["supply"]}
+    data = read_wrdata(Path(folder) / STANDBY_DATA)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise SimulationError(f"{STANDBY_DATA} has {data.shape[1]} columns, expected 6")
+    summary = standby_summary(data[:, 0], data[:, 1], stop)
+    for k, name in enumerate(("vtop", "vr", "vdump", "vbp"), start=2):
+        summary[f"{name}_v"] = float(data[-1, k])
+    summary.update({"cpu_seconds": cpu_seconds() - before, "steps": accepted_steps(log)})
+    return summary
 
 
 def dac_mismatch(corner=None, folder="dco_dac", seeds=40, workers=2, levels=LEVELS):
@@ -470,46 +782,43 @@ def dac_mismatch(corner=None, folder="dco_dac", seeds=40, workers=2, levels=LEVE
 
 
 def tuning_summary(results, corner):
+    """The figures of a set of tuning points that holds both ends of every band."""
     bands = sorted({r["band"] for r in results})
-    index = {(r["band"], r["fine"]): r for r in results}
-    table = [[index[(band, fine)]["freq_hz"] for fine in FINE_CODES] for band in bands]
-    freq = np.asarray(table)
-    kdco = kdco_hz_per_lsb(freq)
-    band_4g = band_for(freq, 4.0e9)
-    mid = index[(bands[band_4g], FINE_CODES[MID_INDEX])]
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise MeasureError("tuning points must cover bands 0 upwards")
+    table = np.full((len(bands), len(FINE_CODES)), np.nan)
+    for result in results:
+        if result["fine"] in FINE_CODES:
+            table[result["band"], FINE_CODES.index(result["fine"])] = result["freq_hz"]
+    return table_summary(table, results, corner)
+
+
+def table_summary(table, points, corner):
+    table = _table(table)
+    kdco = kdco_hz_per_lsb(table)
+    band_4g = band_for(table, 4.0e9)
+    near = [p for p in points if p["band"] == band_4g]
+    drifts = [abs(p["drift_pct"]) for p in points if np.isfinite(p.get("drift_pct", np.nan))]
+    runs = {}
+    for point in points:
+        runs.setdefault(point["run"], (point["seconds"], point["steps"]))
     return {
-        "freq_hz": table,
-        "dco_low_ghz": float(freq.min() / 1e9),
-        "dco_high_ghz": float(freq.max() / 1e9),
-        "band_overlap_pct": float(band_overlap_pct(freq)),
-        "kdco_hz_per_lsb": [float(k) for k in kdco],
-        "band_4ghz": bands[band_4g],
+        "freq_hz": [[float(value) for value in row] for row in table],
+        "dco_low_ghz": float(np.nanmin(table) / 1e9),
+        "dco_high_ghz": float(np.nanmax(table) / 1e9),
+        "band_overlap_pct": float(band_overlap_pct(table)),
+        "fine_margin_pct": float(fine_margin_pct(table)),
+        "kdco_hz_per_lsb": [float(value) for value in kdco],
+        "ratio_bands": ratio_bands(table),
+        "band_4ghz": band_4g,
         "kdco_4ghz_hz_per_lsb": float(kdco[band_4g]),
-        "fine_margin_pct": float(fine_margin_pct(freq)),
-        "ring_power_mw": float(1e3 * corner.vdd * mid["ring_current_a"]),
-        "core_power_mw": float(1e3 * corner.vdd * mid["core_current_a"]),
-        "run_seconds": float(max(r["seconds"] for r in results)),
-        "points": results,
+        "ring_power_mw": float(1e3 * corner.vdd * max(p["ring_current_a"] for p in near)),
+        "worst_drift_pct": float(max(drifts)) if drifts else float("nan"),
+        "cpu_seconds": float(sum(seconds for seconds, _ in runs.values())),
+        "steps": int(sum(steps for _, steps in runs.values())),
+        "runs": len(runs),
+        "points": points,
     }
-
-
-def reread_dco(corner, folder):
-    """The figures of a finished tuning run, from the waveform files and logs left in FOLDER."""
-    results = []
-    for band in range(BANDS):
-        for fine in FINE_CODES:
-            log = (Path(folder) / f"{point_name(band, fine)}.log").read_text(errors="replace")
-            seconds = float(re.search(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", log, re.M).group(1))
-            results.append(read_point(folder, corner, band, fine, log, seconds))
-    return tuning_summary(results, corner)
-
-
-def measure_dco(corner=None, folder="dco", workers=2, levels=LEVELS):
-    """Tuning table of every band at fine 0, 256 and 511, and the figures drawn from it."""
-    corner = corner or Corner.from_env()
-    points = [(band, fine) for band in range(BANDS) for fine in FINE_CODES]
-    results = tuning_points(corner, folder, points, workers, levels)
-    return tuning_summary(results, corner)
 
 
 CORNERS = {
@@ -519,29 +828,50 @@ CORNERS = {
 }
 
 
+def parse_points(texts):
+    """Points written as BAND,FINE."""
+    points = []
+    for text in texts:
+        match = re.fullmatch(r"(\d+),(\d+)", text.strip())
+        if not match:
+            raise ValueError(f"not a BAND,FINE point: {text!r}")
+        point = (int(match.group(1)), int(match.group(2)))
+        code_bits(*point)
+        points.append(point)
+    return points
+
+
 if __name__ == "__main__":
     import argparse
     import json
 
-    parser = argparse.ArgumentParser(description="DCO tuning table at one corner")
+    parser = argparse.ArgumentParser(description="DCO tuning table and bias runs at one corner")
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("folder")
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--bands", type=int, nargs="*", help="a subset of bands (default every band)")
-    parser.add_argument("--dac", action="store_true", help="the DAC mismatch run instead of the tuning table")
+    parser.add_argument("--points", nargs="*", help="BAND,FINE points in tuning runs instead of the table")
+    parser.add_argument("--reference", nargs="*", help="BAND,FINE points, each from a supply ramp at a 1 ps step")
+    parser.add_argument("--bias", action="store_true",
+                        help="frequency shift for 10 mV on each bias device, at the first of --points")
+    parser.add_argument("--standby", action="store_true", help="supply current with the enables low")
+    parser.add_argument("--dac", action="store_true", help="the DAC carries under mismatch")
     parser.add_argument("--seeds", type=int, default=40)
-    parser.add_argument("--standby", action="store_true", help="the standby operating point")
     args = parser.parse_args()
     chosen = CORNERS[args.corner]
     if args.dac:
         summary = dac_mismatch(chosen, args.folder, args.seeds, args.workers)
     elif args.standby:
         summary = standby_current(chosen, args.folder)
-    elif args.bands:
-        runs = tuning_points(chosen, args.folder, [(b, f) for b in args.bands for f in FINE_CODES], args.workers)
-        summary = {"points": runs}
+    elif args.bias:
+        point = parse_points(args.points)[0] if args.points else (9, 256)
+        summary = bias_shift(chosen, args.folder, args.workers, point)
+        print(f"dco_bias_shift_pct_per_10mv = {summary['dco_bias_shift_pct_per_10mv']:.3f}")
+    elif args.reference:
+        summary = {"points": reference_points(chosen, args.folder, parse_points(args.reference), args.workers)}
+    elif args.points:
+        summary = {"points": tuning_points(chosen, args.folder, parse_points(args.points), args.workers)}
     else:
-        summary = measure_dco(chosen, args.folder, args.workers)
+        summary = measure_bands(chosen, args.folder, args.workers)
     text = json.dumps(summary, indent=1)
     Path(args.folder, "summary.json").write_text(text)
     print(text)

@@ -1,155 +1,83 @@
 """The loop runs: the settling run (transistor TDC, co-simulated logic, behavioural oscillator and
 divider fitted at the corner) and the reference cycles on transistors alone, started in lock."""
 
+import resource
+import sys
 import time as clock
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import cosim
 from benches import loop_measure as measure
-from benches.common import SimulationError, read_wrdata, run_ngspice, write_deck
+from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice, write_deck
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 EDGE = 15e-12
-REF_DELAY = 1e-9
-RESET_RELEASE = 2e-9
-DIV_EDGE_RATE = 100.0
-# The wrapper writes the presets through the register port before it releases standby, which
-# takes about 14 REF cycles with nothing analog running. Those cycles are clocked at 4 GHz so the
-# run does not spend 56 ns at a 1 ps step before the oscillator starts.
-FAST_EDGES = 13
+RESET_RELEASE = 150e-12
+
+# REF runs at 4 GHz while the logic leaves reset and enables the bias and DCO (the fifth edge),
+# then waits for the bias to settle before the edge that releases the divider. Nothing analog
+# runs before the enable, so the fast edges only save reference periods of idle simulation.
+FIRST_EDGE = 300e-12
 FAST_PERIOD = 250e-12
-SLOW_START = REF_DELAY + FAST_EDGES * FAST_PERIOD + T_REF / 4
+FAST_EDGES = 6
+ENABLE_EDGE = 4
+BIAS_WAIT = 1.5e-9
+RELEASE = 2
+
+SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
+CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 
 CODE_PORTS = [f"t{i}" for i in range(1, 16)] + [f"b{i}" for i in range(5)]
-TDC_PORTS = (
-    ["refb", "div", "tdc_en", "tdc_trim", "tdc_reset"]
-    + [f"s{i}" for i in range(7)]
-    + [f"ca{i}" for i in range(6)]
-    + [f"cb{i}" for i in range(6)]
-    + ["sign", "busy"]
-)
-TDC_INSTANCE = "xtdc vdd vss " + " ".join(TDC_PORTS) + " tdc"
-
-
-def fine_expression():
-    """FINE from the DAC lines of the logic, as a voltage equal to the code."""
-    thermometer = "+".join(f"v(t{i})" for i in range(1, 16))
-    binary = "+".join(f"{1 << i}*v(b{i})" for i in range(5))
-    return f"(32*({thermometer})+{binary})/vdd"
-
-
-def quadratic_coefficients(band_freq_hz):
-    """f(FINE) = c0 + c1 FINE + c2 FINE^2 through the band's points at FINE 0, 256 and 511, as the model."""
-    coefficients = np.polyfit([0.0, 256.0, 511.0], np.asarray(band_freq_hz, dtype=float), 2)
-    return coefficients[2], coefficients[1], coefficients[0]
-
-
-def behavioural_oscillator(band_freq_hz, ratio, t_first_div):
-    """Oscillator and divider as one phase integrator, fitted to the DCO bench's band at this corner.
-
-    The ring's frequency is the band's quadratic through FINE 0, 256 and 511; the integrator holds
-    the DCO's phase lead over N times the reference (in DCO cycles) and starts when div_run rises,
-    so the first DIV edge after release falls at T_FIRST_DIV modulo the reference period.
-    """
-    c0, c1, c2 = quadratic_coefficients(band_freq_hz)
-    nominal = ratio * F_REF
-    return f"""
-* behavioural oscillator and divider of the settling run
-bfine fine vss v={{{fine_expression()}}}
-bfreq freq vss v={{{c0:.9g} + {c1:.9g}*v(fine) + {c2:.9g}*v(fine)*v(fine)}}
-bgate gate vss v={{0.5*(1+tanh(40*(v(div_run)/vdd-0.5)))}}
-bphase vss lead i={{1e-9*v(gate)*(v(freq)-{nominal:.9g})}}
-cphase lead vss 1n
-rphase lead vss 1e15
-bdiv divraw vss v={{vdd*v(gate)*0.5*(1+tanh({DIV_EDGE_RATE}*sin(2*pi*({F_REF:.9g}*(time-{t_first_div:.12g})+v(lead)/{ratio}))))}}
-xdivbuf vss vdd divraw div BUFx2_ASAP7_75t_R
-cw_divraw divraw vss {{0.15f*wire*cscale}}
-"""
+SETTLE_PROBES = ["refb", "div", "sign", "busy", "tdc_en", "div_run"] + CODE_PORTS
+CYCLES_PROBES = ["refb", "div", "divclk", "ph0", "dco_en", "div_run"] + CODE_PORTS + ["supply"]
 
 
 def ref_schedule(slow_cycles, shifts=None):
-    """REF rising edges: FAST_EDGES at 4 GHz, then SLOW_CYCLES at 250 MHz, each slow edge moved by SHIFTS[k]."""
-    fast = REF_DELAY + FAST_PERIOD * np.arange(FAST_EDGES)
-    slow = SLOW_START + T_REF * np.arange(slow_cycles)
+    """REF rising edges: FAST_EDGES at 4 GHz, then SLOW_CYCLES at 250 MHz, the first of which
+    releases the divider; slow edge k moves by SHIFTS[k]."""
+    fast = FIRST_EDGE + FAST_PERIOD * np.arange(FAST_EDGES)
+    release = fast[ENABLE_EDGE] + BIAS_WAIT
+    slow = release + T_REF * np.arange(slow_cycles)
     if shifts is not None:
         slow = slow + np.asarray(shifts, dtype=float)
+    if np.any(np.diff(slow) < T_REF / 2) or slow[0] <= fast[-1] + FAST_PERIOD:
+        raise ValueError("REF schedule with edges closer than half a period")
     return fast, slow
 
 
-def ref_waveform(fast, slow):
+def ref_source(fast, slow):
+    """The bench's REF source: each edge 15 ps, high for half of its own period."""
     points = ["0 0"]
     for edges, period in ((fast, FAST_PERIOD), (slow, T_REF)):
         for edge in edges:
             fall = edge + period / 2
             points.append(f"{edge - EDGE / 2:.12g} 0 {edge + EDGE / 2:.12g} {{vdd}}")
             points.append(f"{fall - EDGE / 2:.12g} {{vdd}} {fall + EDGE / 2:.12g} 0")
-    return "pwl(" + " ".join(points) + ")"
+    lines = ["vrefsrc refsrc vss pwl("]
+    lines += [f"+ {point}" for point in points]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
 
 
-def sources(fast, slow):
-    """Supply, reset and REF; bench drivers give REF and RST_N a real source."""
-    return f"""
-vsupply vdd 0 pwl(0 0 300p {{vdd}})
-vground vss 0 0
-vbench vbench 0 pwl(0 0 300p {{vdd}})
-vrefsrc refsrc vss {ref_waveform(fast, slow)}
-vrstsrc rstsrc vss pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {{vdd}})
-xrefdrive vss vbench refsrc ref BUFx2_ASAP7_75t_R
-xrstdrive vss vbench rstsrc rst_n BUFx2_ASAP7_75t_R
-xrefbuf0 vss vdd ref refi BUFx2_ASAP7_75t_R
-xrefbuf1 vss vdd refi refb BUFx4_ASAP7_75t_R
-cw_ref ref vss {{0.15f*wire*cscale}}
-cw_refi refi vss {{0.15f*wire*cscale}}
-cw_refb refb vss {{1f*wire*cscale}}
-cw_div div vss {{1f*wire*cscale}}
-"""
-
-
-def analysis(stop, max_step, data, probes):
-    """Transient from a supply ramp (the kit flip-flops and the parked ring have no operating point).
-
-    The kit's DFFASRHQNx1 needs a charge tolerance near its own node charges: with the default of
-    10 fC ngspice cannot converge at a reset release after a long step. KLU failed at REF edges in
-    the TDC's runs, so the default solver stays.
-    The control block quits after writing, or batch mode would run the analysis a second time.
-    """
-    vectors = " ".join(probes)
-    return f"""
-.option method=trap chgtol=1e-17
-.tran 1p {stop:.6g} 0 {max_step} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} {vectors}
-rusage all
-quit 0
-.endc
-"""
-
-
-def settle_deck(folder, corner, presets, band_freq_hz, error_s, t_target_s, cycles, cells):
-    """Deck of the settling run; DIV starts ERROR_S late against REF plus the target offset."""
-    fast, slow = ref_schedule(cycles + 8)
-    stop = slow[-1] + T_REF / 2
-    ratio = 14 + presets["ratio"]
-    t_first_div = slow[0] + t_target_s + error_s
-    logic = cosim.logic_subckt(folder, presets)
-    probes = ["refb", "div", "sign", "busy", "tdc_en", "div_run"] + CODE_PORTS
-    body = (
-        logic
-        + sources(fast, slow)
-        + cosim.logic_instance("xlogic", {"ref": "refb"})
-        + TDC_INSTANCE
-        + "\n"
-        + behavioural_oscillator(band_freq_hz, ratio, t_first_div)
-        + analysis(stop, "20p", "settle.dat", [f"v({probe})" for probe in probes])
-    )
-    deck = write_deck(folder, "settle", "ishlock settling run", corner, body, cells=cells, levels=["tdc.sp"])
-    return deck, probes
+def write_run(folder, name, title, corner, template, params, fast, slow, presets, cells, levels, options=""):
+    """The run's deck: header and cells, the template's parameters, REF, the logic, then the template
+    (OPTIONS after it, so they override its own)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not template.is_file():
+        raise SimulationError(f"missing deck {template}")
+    (folder / "logic.spice").write_text(cosim.logic_subckt(folder, presets))
+    (folder / "ref_source.spice").write_text(ref_source(fast, slow))
+    body = [f".param {key}={value:.12g}" for key, value in params.items()]
+    body += [f".include {folder / 'ref_source.spice'}", f".include {folder / 'logic.spice'}",
+             f".include {template}"]
+    if options:
+        body.append(options)
+    return write_deck(folder, name, title, corner, "\n".join(body), cells=cells, levels=levels)
 
 
 def read_columns(path, names):
@@ -168,78 +96,139 @@ def codes_per_cycle(time, columns, vdd, sample_times):
     return np.array(codes)
 
 
-def run_settle(folder, corner, presets, band_freq_hz, error_s, t_target_s, cycles, cells):
-    """Run the settling run; phase errors and FINE per cycle from the first DIV edge on."""
-    folder = Path(folder)
-    deck, probes = settle_deck(folder, corner, presets, band_freq_hz, error_s, t_target_s, cycles, cells)
-    started = clock.process_time()
-    wall = clock.time()
+def check_release(time, columns, vdd, slow):
+    """The divider must be released on the first slow REF edge, or the schedule and the logic disagree."""
+    rise = measure.crossings(time, columns["div_run"], vdd / 2)
+    if rise.size == 0 or not slow[0] < rise[0] < slow[0] + T_REF / 4:
+        found = f"{rise[0]:.4g} s" if rise.size else "never"
+        raise SimulationError(f"div_run rose {found}, expected just after {slow[0]:.4g} s")
+    return float(rise[0])
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_timed(deck):
+    """Run a deck, with a line on stderr as it starts and ends; wall seconds and its CPU seconds."""
+    deck = Path(deck)
+    print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
+    wall, cpu = clock.time(), cpu_seconds()
     run_ngspice(deck)
-    elapsed = clock.time() - wall
-    time, columns = read_columns(folder / "settle.dat", probes)
-    half = corner.vdd / 2
+    wall, cpu = clock.time() - wall, cpu_seconds() - cpu
+    print(f"{deck.parent.name}: {deck.name} ended after {wall / 60:.1f} minutes", file=sys.stderr, flush=True)
+    return wall, cpu
+
+
+@dataclass
+class LoopStart:
+    """What both runs start from: the band in use, its FINE preset and the target in seconds."""
+
+    band: int
+    fine: int
+    ratio: int
+    n_ref: int
+    t_target_s: float
+
+    def presets(self):
+        return {"band": self.band, "fine": self.fine, "ratio": self.ratio - 14, "n_ref": self.n_ref,
+                "release": RELEASE}
+
+
+def settle_run(folder, corner, start, band_freq_hz, error_s, cycles, cells):
+    """The settling run: DIV starts ERROR_S late against REF plus the target.
+
+    Returns the phase errors and FINE of every reference cycle from the first reading the logic
+    acts on, the index of that reading among the DIV edges, and the run's cost.
+    """
+    folder = Path(folder)
+    fast, slow = ref_schedule(cycles + 2)
+    params = {
+        "band_f0": band_freq_hz[0],
+        "band_f1": band_freq_hz[1],
+        "band_f2": band_freq_hz[2],
+        "ratio": start.ratio,
+        "f_ref": F_REF,
+        "t_first_div": slow[0] + start.t_target_s + error_s,
+        "t_reset": RESET_RELEASE,
+        "tstop": slow[-1] + T_REF / 2,
+        "tmax": 5e-12,
+    }
+    deck = write_run(folder, "settle", "ishlock settling run", corner, SETTLE_TEMPLATE, params, fast, slow,
+                     start.presets(), cells, ["tdc.sp"])
+    seconds, cpu = run_timed(deck)
+    time, columns = read_columns(folder / "settle.dat", SETTLE_PROBES)
+    check_release(time, columns, corner.vdd, slow)
+    return phase_record(time, columns, corner.vdd, start.t_target_s, seconds, cpu)
+
+
+def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
+    """Phase errors and FINE per cycle from the first reading that the logic acts on.
+
+    The PFD is armed half a period after the divider's release; the first DIV edge after that
+    closes the baseline window, and the next one the first window the filter acts on.
+    """
+    half = vdd / 2
     ref = measure.crossings(time, columns["refb"], half)
     div = measure.crossings(time, columns["div"], half)
-    if div.size < 20:
-        raise SimulationError(f"settling run gave {div.size} DIV edges")
-    errors = measure.phase_errors(ref, div, t_target_s)
-    samples = [edge + T_REF / 2 for edge in ref if div[0] <= edge + T_REF / 2 <= time[-1] - T_REF / 4]
-    fine = codes_per_cycle(time, columns, corner.vdd, samples)
-    return {
-        "phase_error_s": errors,
-        "fine": fine,
-        "seconds": elapsed,
-        "cpu_seconds": clock.process_time() - started,
-    }
+    armed = measure.crossings(time, columns["tdc_en"], half)
+    if armed.size == 0:
+        raise SimulationError("tdc_en never rose")
+    div = div[div > armed[0]]
+    if div.size < 3:
+        raise SimulationError(f"{div.size} DIV edges after the PFD was armed")
+    acting = div[1:]
+    errors = measure.phase_errors(ref, acting, t_target_s)
+    # FINE that each reading leaves, sampled half a period after the next REF edge
+    samples = []
+    for edge in acting:
+        after = ref[ref > edge]
+        if after.size == 0 or after[0] + T_REF / 2 > time[-1]:
+            break
+        samples.append(after[0] + T_REF / 2)
+    fine = codes_per_cycle(time, columns, vdd, samples)
+    return {"phase_error_s": errors, "fine": fine, "seconds": seconds, "cpu_seconds": cpu}
 
 
 LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
-PHASES = [f"ph{i}" for i in range(8)]
 
 
-def lanes():
-    """Four lane inputs and 2 fF of wire on every phase output."""
-    lines = ["* lane inputs"]
-    for phase in PHASES:
-        for lane in range(4):
-            lines.append(f"xlane_{phase}_{lane} {phase} lane_{phase}_{lane} vdd vss lane_input")
-        lines.append(f"cw_{phase} {phase} vss {{2f*wire*cscale}}")
-    return "\n".join(lines) + "\n"
+# A run that stalls with "timestep too small" at the default charge tolerance is run again at a
+# tighter one, which converges through the gated ring's windows at about three times the steps.
+RETRY_OPTION = ".option chgtol=1e-16"
 
 
-def transistor_deck(folder, name, corner, presets, fast, slow, cells):
-    logic = cosim.logic_subckt(folder, presets)
-    inner = ["refb", "div", "divclk"] + CODE_PORTS
-    probes = [f"xip.{node}" for node in inner] + ["ph0"]
-    stop = slow[-1] + T_REF / 2
-    body = (
-        logic
-        + sources(fast, slow)
-        + "xip vdd vss ref rst_n " + " ".join(PHASES) + " lock cal_fail ishlock\n"
-        + "cw_lock lock vss {0.15f*wire*cscale}\ncw_cal_fail cal_fail vss {0.15f*wire*cscale}\n"
-        + lanes()
-        + analysis(stop, "5p", f"{name}.dat", [f"v({probe})" for probe in probes] + ["i(vsupply)"])
-    )
-    deck = write_deck(folder, name, f"ishlock {name} on transistors", corner, body, cells=cells, levels=LEVELS)
-    return deck, probes + ["supply"]
-
-
-def run_transistors(folder, name, corner, presets, fast, slow, cells):
+def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=""):
     folder = Path(folder)
-    deck, probes = transistor_deck(folder, name, corner, presets, fast, slow, cells)
-    wall = clock.time()
-    run_ngspice(deck)
-    elapsed = clock.time() - wall
-    time, columns = read_columns(folder / f"{name}.dat", probes)
-    return time, columns, elapsed
+    fast, slow = ref_schedule(slow_cycles, shifts)
+    params = {"t_reset": RESET_RELEASE, "tstop": slow[-1] + T_REF / 2 + 200e-12, "tmax": 5e-12}
+    for extra in (options, RETRY_OPTION):
+        deck = write_run(folder, name, f"ishlock {name} on transistors", corner, CYCLES_TEMPLATE, params, fast,
+                         slow, start.presets(), cells, LEVELS, extra)
+        try:
+            seconds, cpu = run_timed(deck)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or extra == RETRY_OPTION:
+                raise
+            print(f"{name}: retried with {RETRY_OPTION}", file=sys.stderr, flush=True)
+    time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)
+    check_release(time, columns, corner.vdd, slow)
+    return fast, slow, time, columns, seconds, cpu, extra
 
 
-def lock_alignment(time, columns, vdd, t_target_s):
-    """Offset of the first DIV edges from REF plus the target, the shift that puts the loop in lock."""
-    half = vdd / 2
-    ref = measure.crossings(time, columns["xip.refb"], half)
-    div = measure.crossings(time, columns["xip.div"], half)
-    if div.size < 2:
-        raise SimulationError(f"alignment run gave {div.size} DIV edges")
-    errors = measure.phase_errors(ref, div[:2], t_target_s)
-    return float(np.mean(errors)), div
+def alignment_shift(time, columns, vdd, slow, t_target_s):
+    """How far REF must move from its second slow edge on, so that the DIV edge of the first window
+    (the first after the PFD is armed, half a period after the release) falls at the target.
+
+    The divider gives one DIV edge a few DCO cycles after its release, before the PFD is armed.
+    """
+    div = measure.crossings(time, columns["div"], vdd / 2)
+    div = div[div > slow[0] + T_REF / 2]
+    if div.size == 0:
+        raise SimulationError("no DIV edge after the PFD was armed")
+    shift = div[0] - slow[1] - t_target_s
+    if abs(shift) > T_REF * 3 / 8:
+        raise SimulationError(f"first DIV edge {div[0]:.4g} s is {shift:.3g} s from its REF edge and target")
+    return float(shift)

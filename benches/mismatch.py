@@ -1,6 +1,8 @@
-"""Spacing error of the eight phases over fixed mismatch seeds."""
+"""Spacing error of the eight phases over fixed mismatch seeds, each seed tuned to 3.5 GHz."""
 
 import os
+import resource
+import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -9,15 +11,36 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
-from benches.common import Corner, SimulationError, write_deck
-from benches.phases import PHASES, crossings, period_of, run_ngspice, tune_ring, waves, write_phase_deck
+from benches.common import ROOT, Corner, SimulationError, check_log, read_wrdata, write_deck
+from benches.phases import PHASES, crossings, step_cost
 
-TARGET_GHZ = 3.5
-SETTLE = 1.6e-9
-CYCLES = 4
-# mismatch moves the DCO by up to about a fifth, so each run is long enough for CYCLES periods at 75 %
-SLOWEST = 0.75
+SEED_DECK = ROOT / "benches" / "mismatch_seed.sp"
+DATA_FILE = "phases.dat"
+SEEDS = tuple(range(1, 41))
+TARGET_HZ = 3.5e9
+TUNE_TOLERANCE = 0.02
 
+# first run: band 14 at mid-scale is 3.50 GHz in the DCO's typical tuning table
+FIRST_BAND = 14
+FIRST_FINE = 256
+
+# the DCO's frequency goes as (1 + FINE_GAIN*fine) / (1 + BAND_STEP*band), fitted to that table
+FINE_GAIN = 3.7e-4
+BAND_STEP = 0.043
+FINE_LOW = 32
+FINE_HIGH = 479
+
+# record lengths and step limits, from the known-answer run in the phase budget note
+SETTLE_S = 0.4e-9
+FIRST_START_S = 0.2e-9
+FIRST_PERIODS = 2.5
+SLOWEST_HZ = 0.65 * TARGET_HZ
+SPACING_CYCLES = 3
+FIRST_MAX_STEP = "5p"
+SPACING_MAX_STEP = "3p"
+
+
+# measurement
 
 def phase_edges(time, phase_waves, level):
     """Rising edges of PH[0..7] and the next PH[0], one row per PH[0] cycle."""
@@ -70,135 +93,189 @@ def spacing_statistics(errors):
     return {"mean": mean, "sigma": sigma, "figure": float(np.max(np.abs(mean) + 3 * sigma))}
 
 
-def dco_body(band, fine, stop, record):
-    """The DCO (ring, DAC, bands, replica bias and phase path) at fixed codes, with the lane loads."""
-    lines = ["vsupply vdd 0 pwl(0 0 20p {vdd})"]
-    for pin in ("bias_en", "dco_en", "ph_en"):
-        lines.append(f"v{pin} {pin}_src 0 pwl(0 0 20p {{vdd}})")
-        lines.append(f"xdrive_{pin} 0 vdd {pin}_src {pin} {dco.KIT_BUFFER}")
-        lines.append(f"cw_{pin} {pin} 0 {{0.15f*wire*cscale}}")
-    lines += dco.code_sources(band, fine)
-    lines.append(dco.dco_instance())
-    lines += dco.lane_loads()
-    lines += [
-        ".ic v(xdco.r0p)=0.3 v(xdco.r0n)=0",
-        ".option method=trap",
-        f".tran 1p {stop:g} 0 1p uic",
-        ".control",
-        "run",
-        "rusage all",
-        "wrdata waves.txt " + " ".join(record),
-        ".endc",
-    ]
-    return "\n".join(lines)
+def model_frequency(scale, band, fine):
+    return scale * (1 + FINE_GAIN * fine) / (1 + BAND_STEP * band)
 
 
-class DcoCodes:
-    """Band and fine code of the DCO in place of a fixed ring bias."""
+def corrective_code(band, fine, measured_hz, target_hz=TARGET_HZ):
+    """Band and FINE that the tuning model gives for TARGET_HZ from one measured point.
 
-    def __init__(self, band, fine=256):
-        self.band = band
-        self.fine = fine
+    The band is kept when its FINE stays inside FINE_LOW..FINE_HIGH, else the band whose FINE
+    falls nearest mid-scale is taken."""
+    if not np.isfinite(measured_hz) or measured_hz <= 0:
+        raise SimulationError(f"measured frequency {measured_hz} is not a positive number")
+    if not 0 <= band < dco.BANDS or not 0 <= fine <= 511:
+        raise SimulationError(f"band {band} or fine {fine} out of range")
+    scale = measured_hz * (1 + BAND_STEP * band) / (1 + FINE_GAIN * fine)
 
+    def fine_for(candidate):
+        return int(round((target_hz / scale * (1 + BAND_STEP * candidate) - 1) / FINE_GAIN))
 
-def write_spacing_deck(folder, name, corner, setting, stop, record, seed=None, mismatch=0.0):
-    if isinstance(setting, DcoCodes):
-        body = dco_body(setting.band, setting.fine, stop, record)
-        return write_deck(folder, name, "phase spacing", corner, body, cells=dco.dco_cells(), levels=dco.LEVELS,
-                          seed=seed, mismatch=mismatch)
-    return write_phase_deck(folder, name, corner, setting, stop, record, seed=seed, mismatch=mismatch)
-
-
-def dco_frequency(corner, folder, band, fine=256):
-    record = ["v(ph0)"]
-    deck = write_spacing_deck(Path(folder) / f"band{band:02d}", "band", corner, DcoCodes(band, fine), SETTLE + 1.2e-9,
-                              record)
-    run_ngspice(deck)
-    time, wave = waves(deck.parent, record)
-    keep = time >= SETTLE
-    return 1e-9 / period_of(time[keep], wave["v(ph0)"][keep], corner.vdd / 2)
+    kept = fine_for(band)
+    if FINE_LOW <= kept <= FINE_HIGH:
+        return band, kept
+    options = [(abs(fine_for(b) - 256), b) for b in range(dco.BANDS) if FINE_LOW <= fine_for(b) <= FINE_HIGH]
+    if not options:
+        raise SimulationError(f"no band reaches {target_hz / 1e9:.3f} GHz from {measured_hz / 1e9:.3f} GHz")
+    chosen = min(options)[1]
+    return chosen, fine_for(chosen)
 
 
-def find_band(corner, folder, target_ghz=TARGET_GHZ, fine=256):
-    """The band at FINE whose frequency is nearest TARGET_GHZ; frequency falls as the band rises."""
-    low, high = 0, dco.BANDS - 1
-    found = {}
-
-    def measure(band):
-        if band not in found:
-            found[band] = dco_frequency(corner, folder, band, fine)
-        return found[band]
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        if measure(middle) > target_ghz:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(measure(b) - target_ghz))
-    if abs(measure(band) - target_ghz) > 0.05 * target_ghz:
-        raise SimulationError(f"no band near {target_ghz} GHz (band {band} runs at {measure(band):.3f} GHz)")
-    return DcoCodes(band, fine), measure(band)
+def read_phases(path):
+    """Time and the eight phase waves of a wrdata file written with wr_singlescale."""
+    data = read_wrdata(path)
+    if data.ndim != 2 or data.shape[1] != 1 + len(PHASES):
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {1 + len(PHASES)}")
+    return data[:, 0], [data[:, 1 + k] for k in range(len(PHASES))]
 
 
-def run_seed(corner, folder, setting, seed, cycles=CYCLES):
-    """Spacing errors (s) of one seed, averaged over CYCLES periods after the settling time."""
-    record = [f"v({phase})" for phase in PHASES]
-    stop = SETTLE + (cycles + 1.5) / (SLOWEST * TARGET_GHZ * 1e9)
-    deck = write_spacing_deck(Path(folder) / f"seed{seed}", "spacing", corner, setting, stop, record,
-                              seed=seed, mismatch=1.0)
-    run_ngspice(deck)
-    time, wave = waves(deck.parent, record)
-    keep = time >= SETTLE
-    rows = phase_edges(time[keep], [wave[name][keep] for name in record], corner.vdd / 2)
+def ph0_frequency(time, wave, level, start):
+    """Mean frequency of PH0's rising edges after START."""
+    edges = crossings(time, wave, level)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise SimulationError(f"PH0 has {edges.size} rising edges after {start:g} s")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+# runs
+
+def run_deck(deck):
+    """Run one deck in its own folder, one thread; return its log and the child's CPU seconds."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} on {deck.name}; see {log}")
+    check_log(text)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def seed_body(band, fine, stop, max_step):
+    return "\n".join([
+        f".param band={band} fine={fine}",
+        f".param stop={stop:g} maxstep={max_step}",
+        f".include {SEED_DECK}",
+    ])
+
+
+def run_point(corner, folder, seed, band, fine, stop, max_step, mismatch=1.0):
+    """One transient of the seed at BAND and FINE: the phase waves, its CPU seconds and steps."""
+    deck = write_deck(folder, "seed", f"mismatch seed {seed}, band {band}, fine {fine}", corner,
+                      seed_body(band, fine, stop, max_step), cells=dco.dco_cells(extra=(dco.LANE_CELL,)), levels=dco.LEVELS,
+                      seed=seed, mismatch=mismatch)
+    log, seconds = run_deck(deck)
+    time, waves = read_phases(Path(folder) / DATA_FILE)
+    return time, waves, {"cpu_s": seconds, "steps": int(step_cost(log)["steps"])}
+
+
+def spacing_of(time, waves, level, cycles, start=SETTLE_S):
+    """Spacing errors (s) over the first CYCLES complete cycles after START, and their mean period."""
+    keep = time >= start
+    rows = phase_edges(time[keep], [wave[keep] for wave in waves], level)
     if rows.shape[0] < cycles:
-        raise SimulationError(f"seed {seed}: {rows.shape[0]} complete cycles, expected {cycles}")
-    return spacing_errors(rows[:cycles]), float(np.mean(rows[:, 8] - rows[:, 0]))
+        raise SimulationError(f"{rows.shape[0]} complete cycles after {start:g} s, expected {cycles}")
+    rows = rows[:cycles]
+    return spacing_errors(rows), float(np.mean(rows[:, 8] - rows[:, 0]))
 
 
-def measure_spacing(corner, folder, seeds=40, workers=2, setting=None):
-    """Spacing statistics over seeds 1..SEEDS with the DCO's band near 3.5 GHz (figures in ps).
+def tuning_miss(frequency_hz, target_hz=TARGET_HZ, tolerance=TUNE_TOLERANCE):
+    """Why a tuned frequency does not count, or None when it lies within TOLERANCE of TARGET_HZ."""
+    if not np.isfinite(frequency_hz) or frequency_hz <= 0:
+        return f"tuned frequency {frequency_hz} is not a positive number"
+    if abs(frequency_hz / target_hz - 1) > tolerance:
+        return f"tuned to {frequency_hz / 1e9:.4f} GHz, outside {tolerance:.0%} of {target_hz / 1e9:g} GHz"
+    return None
 
-    SETTING may instead be a RingBias, the four ring stages at a fixed bias without the DCO's DAC and bands."""
-    folder = Path(folder)
-    if setting is None:
-        setting, frequency = find_band(corner, folder / "band")
-    else:
-        setting, frequency = tune_ring(corner, folder, TARGET_GHZ, bias=setting)
+
+def run_seed(corner, folder, seed, mismatch=1.0):
+    """First run at the chosen code, one corrective run at the code the tuning model gives, and the spacings.
+
+    Returns the spacing errors (None if the seed failed), the record of its runs and the failure, if any."""
+    folder = Path(folder) / f"seed{seed:02d}"
+    level = corner.vdd / 2
+    runs = []
+    try:
+        stop = FIRST_START_S + FIRST_PERIODS / SLOWEST_HZ
+        time, waves, cost = run_point(corner, folder / "first", seed, FIRST_BAND, FIRST_FINE, stop,
+                                      FIRST_MAX_STEP, mismatch)
+        first_hz = ph0_frequency(time, waves[0], level, FIRST_START_S)
+        runs.append({"seed": seed, "run": "first", "band": FIRST_BAND, "fine": FIRST_FINE, "ghz": first_hz / 1e9,
+                     **cost})
+
+        band, fine = corrective_code(FIRST_BAND, FIRST_FINE, first_hz)
+        stop = SETTLE_S + (SPACING_CYCLES + 1.2) / (TARGET_HZ * (1 - TUNE_TOLERANCE))
+        time, waves, cost = run_point(corner, folder / "tuned", seed, band, fine, stop, SPACING_MAX_STEP, mismatch)
+        errors, period = spacing_of(time, waves, level, SPACING_CYCLES)
+        runs.append({"seed": seed, "run": "tuned", "band": band, "fine": fine, "ghz": 1e-9 / period, **cost})
+    except SimulationError as error:
+        return None, runs, f"seed {seed}: {error}"
+    miss = tuning_miss(1 / period)
+    if miss:
+        return None, runs, f"seed {seed}: {miss}"
+    return errors, runs, None
+
+
+def workers_from_env(env=None):
+    env = os.environ if env is None else env
+    text = env.get("ISHLOCK_WORKERS", "2")
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"ISHLOCK_WORKERS is not a whole number: {text!r}")
+    if count < 1:
+        raise SimulationError(f"ISHLOCK_WORKERS must be at least 1, got {count}")
+    return count
+
+
+def measure_spacing(corner, folder, seeds=SEEDS, workers=2):
+    """Spacing statistics (ps) over SEEDS, every seed tuned to TARGET_HZ, the record of every run and the
+    failures; the statistics are left out when any seed failed."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_seed, corner, folder, setting, seed) for seed in range(1, seeds + 1)]
+        jobs = [pool.submit(run_seed, corner, folder, seed) for seed in seeds]
         results = [job.result() for job in jobs]
+    runs = [run for result in results for run in result[1]]
+    failures = [result[2] for result in results if result[2]]
+    if failures:
+        return {"runs": runs, "failures": failures}
     errors = np.array([result[0] for result in results]) * 1e12
-    stats = spacing_statistics(errors)
-    return {
-        "spacing_error_ps": stats["figure"],
-        "sigma_ps": stats["sigma"],
-        "mean_ps": stats["mean"],
-        "errors_ps": errors,
-        "period_ps": float(np.mean([result[1] for result in results])) * 1e12,
-        "ring_ghz": frequency,
-        "setting": setting,
-    }
+    return {"errors_ps": errors, "runs": runs, "failures": [], **spacing_statistics(errors)}
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
     corner = Corner.from_env()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ishlock-mismatch-")
     try:
-        result = measure_spacing(corner, folder)
+        result = measure_spacing(corner, folder, workers=workers_from_env())
     except SimulationError as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 1
-    setting = result["setting"]
-    if isinstance(setting, DcoCodes):
-        print(f"band = {setting.band}")
-        print(f"fine = {setting.fine}")
-    print(f"ring_ghz = {result['ring_ghz']:.4f}")
-    for k, (mean, sigma) in enumerate(zip(result["mean_ps"], result["sigma_ps"])):
-        print(f"spacing{k}_mean_ps = {mean:.4f}")
-        print(f"spacing{k}_sigma_ps = {sigma:.4f}")
-    print(f"spacing_error_ps = {result['spacing_error_ps']:.4f}")
-    return 0
+    if not result["failures"]:
+        for k, (mean, sigma) in enumerate(zip(result["mean"], result["sigma"])):
+            print(f"spacing{k}_mean_ps = {mean:.4f}")
+            print(f"spacing{k}_sigma_ps = {sigma:.4f}")
+        print(f"spacing_error_ps = {result['figure']:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print("runs:")
+    for run in result["runs"]:
+        print(f"  seed {run['seed']:2d} {run['run']:5s} band {run['band']:2d} fine {run['fine']:3d} "
+              f"{run['ghz']:.4f} GHz {run['cpu_s']:6.1f} s {run['steps']:5d} steps")
+    for failure in result["failures"]:
+        print(f"mismatch bench failed: {failure}", file=sys.stderr)
+    return 1 if result["failures"] else 0
 
 
 if __name__ == "__main__":

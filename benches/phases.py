@@ -16,9 +16,9 @@ PHASE_CELLS = [
     "phase_avg",
     "dummy_load",
     "lane_input",
-    "BUFx2_ASAP7_75t_R",
-    "DFFASRHQNx1_ASAP7_75t_R",
-    "INVx1_ASAP7_75t_R",
+    "bit_buffer",
+    "enable_inverter",
+    "sync_flop",
 ]
 RING_NODES = ["r0p", "r0n", "r1p", "r1n", "r2p", "r2n", "r3p", "r3n"]
 PHASES = [f"ph{k}" for k in range(8)]
@@ -89,16 +89,21 @@ def load_text():
 def phase_path_body(bias, stop, record, enable_at=None, max_step="1p"):
     """Supplies, ring, phase path, loads and the transient; RECORD is a list of vectors for wrdata."""
     if enable_at is None:
-        enable = "VEN ph_en 0 {vdd}"
+        enable = "VEN ph_en_src 0 PWL(0 0 20p {vdd})"
     else:
-        enable = f"VEN ph_en 0 PWL(0 0 {enable_at:g} 0 {enable_at + 15e-12:g} {{vdd}})"
+        enable = f"VEN ph_en_src 0 PWL(0 0 {enable_at:g} 0 {enable_at + 15e-12:g} {{vdd}})"
     vectors = " ".join(record)
     return f"""
 VDD vdd 0 PWL(0 0 20p {{vdd}})
 VPH vph 0 PWL(0 0 20p {{vdd}})
 {enable}
+VDCOEN dco_en_src 0 PWL(0 0 20p {{vdd}})
+XDRIVEPH ph_en_src ph_en vdd 0 bit_buffer
+XDRIVEDCO dco_en_src dco_en vdd 0 bit_buffer
+CWPH ph_en 0 {{1f*wire*cscale}}
+CWDCO dco_en 0 {{1f*wire*cscale}}
 {ring_text(bias)}
-XP vph 0 ph_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
+XP vph 0 ph_en dco_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
 {load_text()}
 .ic v(r0p)=0.3 v(r0n)=0
 .option method=trap

@@ -17,7 +17,8 @@ def tuning_curves(results, out):
     table = np.asarray(results["dco_freq_hz"], dtype=float) / 1e9
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for band, row in enumerate(table):
-        axis.plot(FINE_POINTS, row, color=plt.cm.viridis(band / len(table)), lw=1)
+        measured = np.isfinite(row)
+        axis.plot(np.asarray(FINE_POINTS)[measured], row[measured], color=plt.cm.viridis(band / len(table)), lw=1)
     for target in (3.5, 3.75, 4.0, 4.25):
         axis.axhline(target, color="grey", lw=0.5, ls="--")
     axis.set_xlabel("FINE")
@@ -48,15 +49,21 @@ def lock_transient(results, out):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m benches.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m benches.plots RUN_FOLDER [RUN_FOLDER ...] OUT_FOLDER", file=sys.stderr)
         return 2
-    results = json.loads(Path(argv[0], "results.json").read_text())
-    out = Path(argv[1])
+    out = Path(argv[-1])
     out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(results, out / "tuning_curves.png")
-    if "settle_phase_error_s" in results:
-        lock_transient(results, out / "lock_transient.png")
+    for folder in argv[:-1]:
+        path = Path(folder, "results.json")
+        if not path.is_file():
+            print(f"no results in {folder}; run its bench first", file=sys.stderr)
+            return 1
+        results = json.loads(path.read_text())
+        if "dco_freq_hz" in results:
+            tuning_curves(results, out / "tuning_curves.png")
+        if "settle_phase_error_s" in results:
+            lock_transient(results, out / "lock_transient.png")
     return 0
 
 

@@ -1,10 +1,8 @@
-"""Bench script of ishlock: `python3 -m benches.run blocks` or `python3 -m benches.run loop`.
-
-Every figure is printed as `name = value`; the lines after `runs:` say which run made each one.
-"""
+"""Bench script of ishlock, as the blocks bench or the loop bench."""
 
 import json
 import os
+import resource
 import sys
 import time as clock
 import traceback
@@ -13,25 +11,23 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim, loop
+from benches import cosim, dco, loop, tdc
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError
-from benches import dco, tdc
+from benches.common import ROOT, Corner, SimulationError, corner_named
 from benches.dco import dco_cells
 from benches.divider import divider_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
 from model.params import validate
 from model.sequence import band_search_margin, cold_lock_time, relock_worst
-from model.settle import model_error_pct, settle
+from model.settle import aligned_response
 
 RATIO = 2
-SETTLE_CYCLES = 75
+SETTLE_CYCLES = 44
 START_ERROR_S = 200e-12
-LOCKED_CYCLES = 4
-STEP_CYCLES = 10
+LOCKED_CYCLES = 2
+STEP_CYCLES = 8
 STEP_S = 60e-12
-ALIGN_CYCLES = 7
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(4, 16, 2)
 # bias and ring start within 20 ns in the DCO's start-up runs; no wake-up bench exists yet
@@ -39,7 +35,16 @@ WAKE_S = 20e-9
 
 
 def workers():
-    return max(1, int(os.environ.get("ISHLOCK_WORKERS", "3")))
+    return max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
+
+
+def cpu_minutes():
+    """CPU of this script and every simulation it started."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def run_folder(mode, corner):
@@ -50,18 +55,19 @@ def run_folder(mode, corner):
 
 
 def all_cells():
+    """Leaf cells of the IP; the loop's decks drive it through the project's own buffers, so no kit cell."""
     names = []
-    for cell in dco_cells() + divider_cells() + tdc_cells() + ["lane_input", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]:
-        if cell not in names:
+    for cell in dco_cells() + divider_cells() + tdc_cells() + ["lane_input", "bit_buffer"]:
+        if cell not in names and not cell.endswith("_ASAP7_75t_R"):
             names.append(cell)
     return names
 
 
 def gains():
     """Kp and Ki of the logic's register defaults, as the model takes them."""
-    defaults = {name: entry[1] for name, entry in cosim.PRESETS.items()}
-    shift = lambda value: 2.0 ** -value if value else 0.0
-    return shift(defaults["kp_a"]) + shift(defaults["kp_b"]), shift(defaults["ki_c"]) + shift(defaults["ki_d"])
+    from model.registers import reset_gains
+
+    return reset_gains()
 
 
 def model_params(corner, rows, trim):
@@ -82,187 +88,189 @@ def model_params(corner, rows, trim):
     }
 
 
-def short_runs():
-    """Run lengths that fit the bench time: 1.6 ns of DCO after start-up at a 2 ps step, one trim window."""
-    dco.RUN_S = 1.6e-9
-    dco.MAX_STEP = "2p"
-    tdc.TRIM_WINDOWS = 1
-    tdc.TRIM_RUNS = 1
+class Report:
+    """Figures printed as `name = value`, each with the run that made it; a name may hold several values."""
+
+    def __init__(self):
+        self.values = []
+        self.runs = {}
+
+    def add(self, name, value, run):
+        self.values.append((name, float(value)))
+        self.runs.setdefault(name, run)
+
+    def figures(self):
+        return {name: value for name, value in self.values}
+
+    def print(self, stream=sys.stdout):
+        for name, value in self.values:
+            print(f"{name} = {value:.6g}", file=stream)
+        print("runs:", file=stream)
+        for name, run in self.runs.items():
+            print(f"  {name}: {run}", file=stream)
 
 
-def model_figures(corner, folder, dco_table, trim, figures, runs):
+def model_figures(corner, folder, dco_table, trim, report):
     params = validate(model_params(corner, dco_table, trim))
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
-    margin = model_loop.margins(params)
-    figures["model_phase_margin_deg"] = min(entry.phase_margin_deg for entry in margin.values())
-    figures["model_bandwidth_mhz"] = margin["nominal"].bandwidth_hz / 1e6
-    figures["model_bandwidth_low_mhz"] = margin["low"].bandwidth_hz / 1e6
-    figures["model_bandwidth_high_mhz"] = margin["high"].bandwidth_hz / 1e6
+    fitted = "model fitted to this corner's DCO tuning runs and TDC trim"
+    for case in model_loop.margin_cases(params):
+        report.add("model_phase_margin_deg", case.phase_margin_deg, f"{fitted}, each N at its lock codes, "
+                   "nominal and ±25 % loop gain")
+        report.add("model_bandwidth_mhz", case.bandwidth_hz / 1e6, f"{fitted}, each N at its lock codes, "
+                   "nominal and ±25 % loop gain")
     cold = [cold_lock_time(params, np.random.default_rng(seed))[0] for seed in COLD_LOCK_SEEDS]
-    figures["model_cold_lock_us"] = max(cold) * 1e6
-    figures["model_relock_ns"] = relock_worst(params)["time_s"] * 1e9
-    figures["band_search_margin_pct"] = band_search_margin(params)["margin_pct"]
-    for name in ("model_phase_margin_deg", "model_bandwidth_mhz", "model_bandwidth_low_mhz",
-                 "model_bandwidth_high_mhz", "model_cold_lock_us", "model_relock_ns", "band_search_margin_pct"):
-        runs[name] = "model fitted to this corner's DCO tuning table and TDC trim"
+    report.add("model_cold_lock_us", max(cold) * 1e6, f"{fitted}, worst of {len(cold)} seeds")
+    report.add("model_relock_ns", relock_worst(params)["time_s"] * 1e9, f"{fitted}, worst of 200 trials")
+    report.add("band_search_margin_pct", band_search_margin(params)["margin_pct"], fitted)
     return params
 
 
-def blocks(corner, folder, figures, runs):
-    """Every band at FINE 0, 256 and 511, the TDC's trim, then the model fitted to them."""
-    count = workers()
-    points = [(band, fine) for band in range(dco.BANDS) for fine in dco.FINE_CODES]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
-        tuning = dco.tuning_points(corner, folder / "dco", points, max(1, count - 1))
-        trim = tdc_job.result()
-    table = dco.tuning_summary(tuning, corner)
-
-    figures["dco_low_ghz"] = table["dco_low_ghz"]
-    figures["dco_high_ghz"] = table["dco_high_ghz"]
-    figures["band_overlap_pct"] = table["band_overlap_pct"]
-    figures["fine_margin_pct"] = table["fine_margin_pct"]
-    for name in ("dco_low_ghz", "dco_high_ghz", "band_overlap_pct", "fine_margin_pct"):
-        runs[name] = "DCO tuning runs, schematic transistors, every band at FINE 0, 256 and 511"
-    figures["tdc_lsb_ps"] = trim["lsb_ps"]
-    figures["tdc_n_ref"] = trim["n_ref"]
-    figures["tdc_ring_cycles"] = trim["max_ring_cycles"]
-    for name in ("tdc_lsb_ps", "tdc_n_ref", "tdc_ring_cycles"):
-        runs[name] = "TDC trim run, schematic transistors, one trim window"
-    params = model_figures(corner, folder, table["freq_hz"], trim, figures, runs)
-    return params, table
-
-
-def loop_codes(corner, folder):
-    """The band nearest N times the reference at FINE 256, from a few bands, and its three points."""
-    count = workers()
-    target = (14 + RATIO) * loop.F_REF
-    probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS], count)
-    nearest = min(probe, key=lambda point: abs(np.log(point["freq_hz"] / target)))["band"]
-    points = dco.tuning_points(corner, folder / "dco_band", [(nearest, fine) for fine in dco.FINE_CODES], count)
-    return nearest, [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
-
-
-def loop_runs(corner, folder, figures, runs, results):
-    """The settling run from the lock codes with START_ERROR_S of phase error, and the model from the same start."""
-    cells = all_cells()
+def blocks(corner, folder, report):
+    """Both ends of every band and the middles that the ratios use, the TDC's trim, then the model."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
-        band, band_row = loop_codes(corner, folder)
+        table = dco.measure_bands(corner, folder / "dco", max(1, workers() - 1))
         trim = trim_job.result()
+    tuning = "DCO tuning runs, schematic transistors, FINE 0 and 511 of every band and 256 of the bands in use"
+    for name in ("dco_low_ghz", "dco_high_ghz", "band_overlap_pct", "fine_margin_pct"):
+        report.add(name, table[name], tuning)
+    report.add("tdc_lsb_ps", trim["lsb_ps"], "TDC trim run, schematic transistors")
+    report.add("tdc_n_ref", trim["n_ref"], "TDC trim run, schematic transistors")
+    # a band whose middle was not run is taken as straight between its ends
+    rows = [[low, mid if np.isfinite(mid) else (low + high) / 2, high] for low, mid, high in table["freq_hz"]]
+    model_figures(corner, folder, rows, trim, report)
+    return {"dco_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]]}
+
+
+def loop_start(corner, folder):
+    """The band nearest N times the reference at FINE 256 from a few bands, its three points, and the trim."""
+    target = (14 + RATIO) * loop.F_REF
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
+        probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS],
+                                  max(1, workers() - 1))
+        nearest = min(probe, key=lambda point: abs(np.log(point["freq_hz"] / target)))["band"]
+        points = dco.tuning_points(corner, folder / "dco_band", [(nearest, fine) for fine in dco.FINE_CODES],
+                                   max(1, workers() - 1))
+        trim = trim_job.result()
+    row = [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
     # the band in use alone, as band 0 of the model's table
-    params = model_params(corner, [band_row], trim)
+    params = validate(model_params(corner, [row], trim), whole_table=False)
     _, fine = model_loop.lock_codes(params, params["ratio_n"])
-    fine = int(round(fine))
-    t_target = model_loop.t_target(params)
-    presets = {"band": band, "fine": fine, "ratio": RATIO, "n_ref": int(round(trim["n_ref"])), "release": 2}
-    figures["loop_band"] = band
-    figures["loop_fine_preset"] = fine
+    start = loop.LoopStart(band=nearest, fine=int(round(fine)), ratio=params["ratio_n"],
+                           n_ref=int(round(trim["n_ref"])), t_target_s=model_loop.t_target(params))
+    return start, row, params
 
-    settle_run = loop.run_settle(folder / "settle", corner, presets, band_row, START_ERROR_S, t_target,
-                                 SETTLE_CYCLES, cells)
-    errors = settle_run["phase_error_s"]
-    figures["lock_error_ps"] = measure.lock_error(errors) * 1e12
-    runs["lock_error_ps"] = ("settling run: transistor TDC and reference buffer, co-simulated logic, "
-                             "behavioural oscillator and divider fitted to this corner's DCO runs")
-    figures["settle_run_s"] = settle_run["seconds"]
 
-    trace = settle(params, errors[0], len(errors), 0, fine, fine)
+def settling(corner, folder, start, row, params, report, results):
+    run = loop.settle_run(folder / "settle", corner, start, row, START_ERROR_S, SETTLE_CYCLES, all_cells())
+    errors = run["phase_error_s"]
+    name = ("settling run: transistor TDC and reference path, co-simulated logic, behavioural oscillator "
+            "and divider fitted to this corner's DCO runs")
+    report.add("lock_error_ps", measure.lock_error(errors) * 1e12, name + ", last 16 cycles")
+    report.add("settle_cpu_minutes", run["cpu_seconds"] / 60, name)
+    aligned = aligned_response(params, errors, 0, start.fine, 0)
+    report.add("model_error_pct", aligned.model_error_pct,
+               "model against the settling run from the first reading the logic acts on, 40 cycles")
     results["settle_phase_error_s"] = [float(value) for value in errors]
-    results["model_phase_error_s"] = [float(value) for value in trace.phase_error_s]
-    results["settle_fine"] = [int(value) for value in settle_run["fine"]]
-    cycles = min(40, len(errors))
-    figures["model_error_pct"] = model_error_pct(trace.phase_error_s[:cycles], errors[:cycles])
-    runs["model_error_pct"] = "model against the settling run, the same start, first 40 cycles"
-    return params, band, int(settle_run["fine"][-1]), t_target
+    results["model_phase_error_s"] = [float(value) for value in aligned.model_s]
+    results["settle_fine"] = [int(value) for value in run["fine"]]
 
 
-def transistor_runs(corner, folder, params, band, fine, t_target, figures, runs):
+def transistor_cycles(corner, folder, start, report, results):
     """Reference cycles of the whole IP on transistors, started in lock, with a phase step of REF.
 
-    A short run first finds where the divider's first edges fall; the long run then moves REF by
-    that much from the divider's release on, so the loop starts in lock.
+    A short run finds where the divider's first edge falls; the long run moves REF from its second
+    slow edge on by that much, so the loop starts in lock, and steps REF early by STEP_S after
+    LOCKED_CYCLES acting readings.
     """
     cells = all_cells()
-    presets = {"band": band, "fine": fine, "ratio": RATIO, "n_ref": int(round(params["n_ref"])), "release": 2}
-    ratio_n = params["ratio_n"]
+    _, slow, time, columns, _, cpu_align, options = loop.cycles_run(folder / "align", "align", corner, start, 2,
+                                                                    None, cells)
+    shift = loop.alignment_shift(time, columns, corner.vdd, slow, start.t_target_s)
+
+    total = 2 + LOCKED_CYCLES + STEP_CYCLES + 1
+    step_edge = 2 + LOCKED_CYCLES
+    shifts = np.zeros(total)
+    shifts[1:] += shift
+    shifts[step_edge:] -= STEP_S
+    # the long run keeps the alignment run's options, so the DCO's phase at the release is the same
+    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / "cycles", "cycles", corner, start, total,
+                                                           shifts, cells, options)
     half = corner.vdd / 2
+    name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
+    report.add("transistor_cpu_minutes", (cpu + cpu_align) / 60, name + ", with the alignment run")
 
-    fast, slow = loop.ref_schedule(ALIGN_CYCLES)
-    time, columns, seconds = loop.run_transistors(folder / "align", "align", corner, presets, fast, slow, cells)
-    offset, div = loop.lock_alignment(time, columns, corner.vdd, t_target)
-    figures["align_run_s"] = seconds
+    ref = measure.crossings(time, columns["refb"], half)
+    div = measure.crossings(time, columns["div"], half)
+    dco_edges = measure.crossings(time, columns["divclk"], half)
+    # the divider's first edge after its release comes a few DCO cycles in, so counting starts after it
+    div = div[div > slow[0] + loop.T_REF / 2]
+    report.add("count_error", measure.count_error(measure.cycle_counts(dco_edges, div), start.ratio), name)
 
-    total = int(np.searchsorted(slow, div[0])) + 1 + LOCKED_CYCLES + STEP_CYCLES
-    fast, slow = loop.ref_schedule(total)
-    aligned = slow > div[0] - loop.T_REF / 2
-    first = int(np.nonzero(aligned)[0][0])
-    step_index = first + LOCKED_CYCLES + 1
-    shifts = np.where(aligned, offset, 0.0)
-    shifts[step_index:] -= STEP_S
-    fast, slow = loop.ref_schedule(total, shifts)
-    time, columns, seconds = loop.run_transistors(folder / "cycles", "cycles", corner, presets, fast, slow, cells)
-    figures["transistor_run_s"] = seconds
+    # FINE that each reading leaves, half a period after the next REF edge
+    ref = ref[ref > slow[0] - loop.T_REF / 4]
+    samples = ref[2:] + loop.T_REF / 2
+    samples = samples[samples < time[-1]]
+    fine = loop.codes_per_cycle(time, columns, corner.vdd, samples)
+    # samples[k] follows the reading at slow edge k + 1; readings up to step_edge - 1 are locked
+    locked = fine[1: step_edge - 1]
+    after = fine[step_edge - 1: step_edge - 1 + STEP_CYCLES]
+    if locked.size != LOCKED_CYCLES or after.size != STEP_CYCLES:
+        raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
+    report.add("sign_errors", measure.sign_errors(after, np.mean(locked), +1), name)
 
-    ref = measure.crossings(time, columns["xip.refb"], half)
-    ref = ref[ref > slow[0] - loop.T_REF / 2]
-    div = measure.crossings(time, columns["xip.div"], half)
-    dco_edges = measure.crossings(time, columns["xip.divclk"], half)
-    figures["count_error"] = measure.count_error(measure.cycle_counts(dco_edges, div), ratio_n)
-
-    step_ref = int(np.searchsorted(ref, slow[step_index] - loop.T_REF / 4))
-    locked_refs = ref[(ref > div[0]) & (ref < ref[step_ref])]
+    locked_refs = ref[1: step_edge]
     ph0 = measure.crossings(time, columns["ph0"], half)
     window = ph0[(ph0 >= locked_refs[0]) & (ph0 <= locked_refs[-1])]
-    window = window[: (window.size - 1) // ratio_n * ratio_n + 1]
-    figures["ref_spur_dbc"] = measure.spur_dbc(window, loop.F_REF, ratio_n)
-    figures["active_power_mw"] = measure.average_power(time, columns["supply"], corner.vdd,
-                                                       locked_refs[0], locked_refs[-1]) * 1e3
-
-    samples = ref + loop.T_REF / 2
-    fine_codes = loop.codes_per_cycle(time, {port: columns[f"xip.{port}"] for port in loop.CODE_PORTS},
-                                      corner.vdd, samples[samples < time[-1]])
-    fine_locked = np.mean(fine_codes[step_ref - LOCKED_CYCLES + 1: step_ref])
-    after = fine_codes[step_ref + 1: step_ref + 1 + STEP_CYCLES]
-    figures["sign_errors"] = measure.sign_errors(after, fine_locked, +1)
-    for name in ("count_error", "ref_spur_dbc", "active_power_mw", "sign_errors"):
-        runs[name] = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
+    window = window[: (window.size - 1) // start.ratio * start.ratio + 1]
+    report.add("ref_spur_dbc", measure.spur_dbc(window, loop.F_REF, start.ratio), name + ", locked cycles")
+    report.add("active_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
+                                                       locked_refs[-1]) * 1e3, name + ", locked cycles, analog only")
+    results["transistor_fine"] = [int(value) for value in fine]
+    results["alignment_shift_s"] = shift
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("blocks", "loop"):
-        print("usage: python3 -m benches.run blocks|loop", file=sys.stderr)
+    if len(argv) not in (1, 3) or argv[0] not in ("blocks", "loop") or len(argv) == 3 and argv[1] != "--corner":
+        print("usage: python3 -m benches.run blocks|loop [--corner NAME]", file=sys.stderr)
         return 2
     mode = argv[0]
-    corner = Corner.from_env()
+    if "SIGNOFF_CORNER" in os.environ:
+        corner = Corner.from_env()
+    else:
+        try:
+            corner = corner_named(argv[2] if len(argv) == 3 else "tt")
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 2
     folder = run_folder(mode, corner)
-    figures, runs = {}, {}
+    report = Report()
     results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}"}
-    started = clock.time()
     try:
         cosim.build_logic()
-        short_runs()
         if mode == "blocks":
-            params, table = blocks(corner, folder, figures, runs)
-            results["dco_freq_hz"] = [[float(value) for value in row] for row in table["freq_hz"]]
+            results.update(blocks(corner, folder, report))
         else:
-            params, band, fine, t_target = loop_runs(corner, folder, figures, runs, results)
-            transistor_runs(corner, folder, params, band, fine, t_target, figures, runs)
+            start, row, params = loop_start(corner, folder)
+            report.add("loop_band", start.band, "DCO probe at FINE 256")
+            report.add("loop_fine_preset", start.fine, "model lock codes of the probed band")
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = [pool.submit(settling, corner, folder, start, row, params, report, results),
+                        pool.submit(transistor_cycles, corner, folder, start, report, results)]
+                for job in jobs:
+                    job.result()
     except (SimulationError, ValueError, KeyError, OSError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        report.print()
         traceback.print_exc()
         print(f"{mode} bench failed at corner {corner.name}: {error}", file=sys.stderr)
         return 1
-    figures[f"{mode}_bench_s"] = clock.time() - started
-    results["figures"] = figures
-    results["runs"] = runs
+    report.add("cpu_minutes", cpu_minutes(), f"the {mode} bench and every simulation it started")
+    results["figures"] = report.figures()
+    results["runs"] = report.runs
     (folder / "results.json").write_text(json.dumps(results, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("runs:")
-    for name, run in runs.items():
-        print(f"  {name}: {run}")
+    report.print()
     return 0
 
 

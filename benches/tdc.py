@@ -1,160 +1,100 @@
-"""Benches of the gated ring TDC."""
+"""Benches of the gated ring TDC: trim, window sweep, parked node, noise shaping and the counted tap."""
 
+import os
+import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from benches import tdc_decode
-from benches.common import Corner, SimulationError, read_measures, run_ngspice, write_deck
+from benches.common import ROOT, Corner, SimulationError, read_measures, run_ngspice, write_deck
 
+BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
+TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
+SLOTS = 40
 REF_PERIOD = 4e-9
-EDGE = 15e-12
+SHORT_PERIOD = 2e-9
+SWEEP_PERIOD = 1.5e-9
 FIRST_REF = 3e-9
-RESET_RELEASE = 0.7e-9
-ENABLE_AT = 1.5e-9
-MAX_STEP = 1e-12
-DIV_HIGH = 1e-9
+BASELINE_AT = 2.5e-9
+MAX_STEP = 5e-12
+RETRY_STEP = 2e-12
 
 STATE = [f"s{i}" for i in range(7)]
-COUNT_A = [f"ca{k}" for k in range(6)]
-COUNT_B = [f"cb{k}" for k in range(6)]
-OUTPUTS = STATE + COUNT_A + COUNT_B + ["sign", "busy"]
-PROBES = ["ref", "div", *OUTPUTS, "xtdc.r0", "xtdc.xring.run_p"]
+COUNT = [f"ca{k}" for k in range(6)]
+OUTPUTS = STATE + COUNT + ["sign", "busy"]
+PROBES = ["ref", "div", *OUTPUTS, "xtdc.r0", "xtdc.t0", "xtdc.win"]
 
-LEAF_CELLS = ["toggle_flop", "cycle_counter", "gated_ring", "pfd_window"]
-KIT_CELLS = [
-    "BUFx2_ASAP7_75t_R",
-    "INVx1_ASAP7_75t_R",
-    "INVx2_ASAP7_75t_R",
-    "DFFASRHQNx1_ASAP7_75t_R",
-    "HB1xp67_ASAP7_75t_R",
-    "NOR2xp33_ASAP7_75t_R",
-    "NOR3xp33_ASAP7_75t_R",
-    "NOR4xp25_ASAP7_75t_R",
-    "NAND2xp5_ASAP7_75t_R",
-    "XOR2xp5_ASAP7_75t_R",
-    "XNOR2xp5_ASAP7_75t_R",
-]
+LEAF_CELLS = ["bit_buffer", "toggle_flop", "reset_flop", "cycle_counter", "schmitt_tap", "gated_ring", "pfd_window"]
+
+TRIM_WINDOWS = 2
+SWEEP_HALF_SPAN = 5
+SWEEP_STEP = 1e-12
+LOCATE_WINDOW = 260e-12
+PARK_LEVELS = 7
+KNOWN_WINDOW = 250e-12
+SHAPING_WINDOWS = 33
+SHAPING_BASE = 80e-12
+SHAPING_SEED = 7
 
 
 def tdc_cells():
-    """Leaf and kit cells that a TDC deck needs."""
-    return LEAF_CELLS + KIT_CELLS
+    """Leaf cells that a TDC deck needs; the TDC uses no kit cell."""
+    return list(LEAF_CELLS)
 
 
 @dataclass
-class Cycle:
-    """One reference cycle: DIV's edge relative to REF's (None: no DIV edge), trim mode, reset after sampling."""
+class Slot:
+    """One reference period: DIV's source edge after REF's (None: no DIV edge), trim mode, reset after the sample."""
 
     window: float | None = None
     trim: bool = False
     reset_after: bool = False
 
 
-def ref_rise(k):
-    return FIRST_REF + k * REF_PERIOD
+def ref_rise(k, period=REF_PERIOD):
+    return FIRST_REF + k * period
 
 
-def ref_fall(k):
-    return ref_rise(k) + REF_PERIOD / 2
+def ref_fall(k, period=REF_PERIOD):
+    return ref_rise(k, period) + period / 2
 
 
-def pwl(initial, changes):
-    """A PWL source text with EDGE-long ramps at each (time, level) change."""
-    points = [(0.0, initial)]
-    level = initial
-    for time, value in sorted(changes):
-        if value == level:
-            continue
-        if time - EDGE <= points[-1][0]:
-            raise ValueError(f"edges at {time:.4g} s overlap")
-        points.append((time - EDGE, level))
-        points.append((time, value))
-        level = value
-    return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points) + ")"
-
-
-def driver(name, node, source, cell="INVx1_ASAP7_75t_R", last="INVx2_ASAP7_75t_R"):
-    """A logic-level source through two kit cells on the bench supply."""
-    return (
-        f"v{name} {name}_src 0 {source}\n"
-        f"xd{name}a 0 vbench {name}_src {name}_mid {cell}\n"
-        f"xd{name}b 0 vbench {name}_mid {node} {last}"
-    )
-
-
-def clock_driver(name, node, source):
-    """REF and DIV both come through two kit buffers, so their pin skew follows the source skew."""
-    return driver(name, node, source, "BUFx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
-
-
-def schedule(cycles, vdd):
-    """Sources and the stop time for a list of cycles."""
-    high = f"{vdd:g}"
-    count = len(cycles)
-    div, enable, trim, reset = [], [], [], [(RESET_RELEASE, 0)]
-    trimming = False
-    for k, cycle in enumerate(cycles):
-        start = ref_rise(k)
-        if cycle.trim != trimming:
-            trim.append((ref_fall(k - 1) + 0.4e-9, high if cycle.trim else 0))
-            trimming = cycle.trim
-        if cycle.window is not None:
-            edge = start + cycle.window
-            div += [(edge, high), (edge + DIV_HIGH, 0)]
-        if cycle.reset_after:
-            reset += [(ref_fall(k) + 0.3e-9, high), (ref_fall(k) + 1.1e-9, 0)]
-    enable.append((ENABLE_AT, high))
-    stop = ref_fall(count - 1) + 0.2e-9
-    text = "\n".join([
-        clock_driver("ref", "ref", f"pulse({high} 0 {ref_fall(-1) - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
-                                   f"{REF_PERIOD / 2 - EDGE:.6g} {REF_PERIOD:g})"),
-        clock_driver("div", "div", pwl(0, div)),
-        driver("en", "tdc_en", pwl(0, enable)),
-        driver("trim", "tdc_trim", pwl(0, trim)),
-        driver("reset", "tdc_reset", pwl(high, reset)),
-    ])
-    return text, stop
-
-
-def tdc_body(cycles, corner, power_from=0):
-    sources, stop = schedule(cycles, corner.vdd)
-    loads = "\n".join(f"xl{name} 0 vbench {name} {name}_load INVx1_ASAP7_75t_R" for name in OUTPUTS)
-    probes = " ".join(f"v({name})" for name in PROBES)
-    measure_from, measure_to = ref_rise(power_from), min(ref_rise(len(cycles)), stop)
-    # the control block ends with quit, or batch mode would simulate the deck a second time
-    return f"""
-vdd vdd 0 pwl(0 0 300p {{vdd}})
-vbench vbench 0 pwl(0 0 300p {{vdd}})
-{sources}
-cref ref 0 {{1f*wire*cscale}}
-cdiv div 0 {{1f*wire*cscale}}
-xtdc vdd 0 ref div tdc_en tdc_trim tdc_reset s0 s1 s2 s3 s4 s5 s6
-+ ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 sign busy tdc
-{loads}
-.option method=trap
-.tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic
-.meas tran supply_current avg i(vdd) from={measure_from:.6g} to={measure_to:.6g}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave.txt {probes}
-quit 0
-.endc
-"""
+def slot_params(slots, stop, max_step, period=REF_PERIOD):
+    """The .param lines that fill the bench deck's slots; unused slots stay idle."""
+    slots = list(slots)
+    if not 0 < len(slots) <= SLOTS:
+        raise ValueError(f"a run takes 1 to {SLOTS} slots, got {len(slots)}")
+    for k, slot in enumerate(slots):
+        if slot.window is not None and not -0.1 * period < slot.window < 0.5 * period:
+            raise ValueError(f"slot {k} has DIV {slot.window:g} s from REF, outside the slot's window range")
+    padded = slots + [Slot()] * (SLOTS - len(slots))
+    values = {
+        "div": [slot.window or 0.0 for slot in padded],
+        "has": [int(slot.window is not None) for slot in padded],
+        "trim": [int(slot.trim) for slot in padded],
+        "reset": [int(slot.reset_after) for slot in padded],
+    }
+    lines = [f".param period={period:g} stop={stop:.6g} maxstep={max_step:g}"]
+    for key, column in values.items():
+        lines.append(".param " + " ".join(f"{key}{k + 1}={value:.6g}" for k, value in enumerate(column)))
+    return lines
 
 
 @dataclass
 class Run:
-    """A finished TDC run: its waveform columns and the supply current."""
+    """A finished TDC run: its waveform columns, supply current and simulator statistics."""
 
     time: np.ndarray
     columns: dict
     vdd: float
-    supply_current: float
+    supply_current: float = 0.0
+    stats: dict = field(default_factory=dict)
+    name: str = ""
+    period: float = REF_PERIOD
 
     def signal(self, name):
         if name not in self.columns:
@@ -162,26 +102,69 @@ class Run:
         return self.columns[name]
 
 
-def simulate(cycles, corner, folder, power_from=0):
+def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
+    """Run the bench deck with SLOTS in FOLDER and read its waveforms.
+
+    A run that stalls with "timestep too small" is run once more at a smaller step, because
+    the stall depends on the step sequence (see the TDC bench convergence note).
+    """
     folder = Path(folder)
-    deck = write_deck(folder, "tdc", "gated ring TDC bench", corner, tdc_body(cycles, corner, power_from),
-                      cells=tdc_cells(), levels=["tdc.sp"])
-    log = run_ngspice(deck)
-    current = read_measures(log, ["supply_current"])["supply_current"]
-    return waveform_run(folder / "wave.txt", corner.vdd, current)
+    stop = ref_fall(len(slots) - 1, period) + 0.2e-9
+    for step in (MAX_STEP, RETRY_STEP):
+        body = "\n".join(slot_params(slots, stop, step, period) + [f".include {BENCH_DECK}"])
+        deck = write_deck(folder, name, f"gated ring TDC bench, {name}", corner, body,
+                          cells=tdc_cells(), levels=["tdc.sp"])
+        try:
+            log = run_ngspice(deck)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == RETRY_STEP:
+                raise SimulationError(f"run {name}: {error}") from error
+    try:
+        current = read_measures(log, ["supply_current"])["supply_current"]
+        run = waveform_run(folder / "wave.txt", corner.vdd, current)
+    except SimulationError as error:
+        raise SimulationError(f"run {name}: {error}") from error
+    run.stats = simulator_stats(log)
+    run.stats["max_step_ps"] = step * 1e12
+    run.name, run.period = name, period
+    return run
 
 
-def waveform_run(path, vdd, current):
+STAT_LINES = {
+    "Total analysis time": "cpu_s",
+    "Transient timepoints": "steps",
+    "Transient iterations": "iterations",
+    "Circuit Equations": "equations",
+}
+
+
+def simulator_stats(log):
+    """CPU seconds, steps, iterations and equations that ngspice printed."""
+    found = {}
+    for line in log.splitlines():
+        for label, key in STAT_LINES.items():
+            if line.strip().startswith(label) and "=" in line:
+                try:
+                    found[key] = float(line.split("=")[-1].split()[0])
+                except ValueError:
+                    continue
+    return found
+
+
+def waveform_run(path, vdd, current=0.0):
     """Columns of a single-scale wrdata table with a header line, keyed by probe name."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing waveform file {path}")
     with open(path) as table:
         header = table.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
     expected = ["time"] + [f"v({probe})" for probe in PROBES]
-    if header != expected or data.shape[1] != len(expected):
+    if header != expected:
         raise SimulationError(f"waveform {path} has columns {header[:4]}... , not the bench's probes")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(expected) or data.shape[0] < 2:
+        raise SimulationError(f"waveform {path} has {data.shape} values, not the bench's probes")
     columns = {probe: data[:, i + 1] for i, probe in enumerate(PROBES)}
     return Run(data[:, 0], columns, vdd, current)
 
@@ -211,30 +194,21 @@ def bits_at(time, values, instants, threshold):
 @dataclass
 class Reading:
     state: tuple
-    ca: tuple
-    cb: tuple
+    count: tuple
     sign: int
     busy: int
 
     @property
     def position(self):
-        return tdc_decode.position(self.state, self.ca, self.cb)
+        return tdc_decode.position(self.state, self.count)
 
 
 def readings(run, instants):
     """Outputs at each instant, as the logic samples them."""
     half = run.vdd / 2
     bits = {name: bits_at(run.time, run.signal(name), instants, half) for name in OUTPUTS}
-    found = []
-    for i in range(len(instants)):
-        found.append(Reading(
-            tuple(bits[name][i] for name in STATE),
-            tuple(bits[name][i] for name in COUNT_A),
-            tuple(bits[name][i] for name in COUNT_B),
-            bits["sign"][i],
-            bits["busy"][i],
-        ))
-    return found
+    return [Reading(tuple(bits[name][i] for name in STATE), tuple(bits[name][i] for name in COUNT),
+                    bits["sign"][i], bits["busy"][i]) for i in range(len(instants))]
 
 
 def ref_edges(run):
@@ -244,279 +218,464 @@ def ref_edges(run):
     return crossings(run.time, ref, half, True), crossings(run.time, ref, half, False)
 
 
-def div_edges(run):
-    return crossings(run.time, run.signal("div"), run.vdd / 2, True)
-
-
-def closed_readings(run, falls):
-    """Readings at REF falling edges; every one must see the window closed."""
-    found = readings(run, falls)
-    for instant, reading in zip(falls, found):
+def closed_positions(run, instants):
+    """Positions at INSTANTS; every sample must see the window closed."""
+    found = readings(run, instants)
+    for instant, reading in zip(instants, found):
         if reading.busy:
             raise SimulationError(f"window still open at the sample at {instant * 1e9:.3f} ns")
+    return [reading.position for reading in found]
+
+
+def slot_samples(run, slots):
+    """The baseline instant before the first REF edge and REF's falling edge in each of SLOTS (indices)."""
+    _, falls = ref_edges(run)
+    samples = []
+    for k in slots:
+        near = falls[np.abs(falls - ref_fall(k, run.period)) < 0.2 * run.period]
+        if len(near) != 1:
+            raise SimulationError(f"slot {k} has {len(near)} REF falling edges at the pin")
+        samples.append(float(near[0]))
+    return [BASELINE_AT] + samples
+
+
+def baseline_checked(run, count, slots=None):
+    """Positions at the baseline and after each of COUNT slots (or the SLOTS given); the baseline must read 0."""
+    samples = slot_samples(run, range(count) if slots is None else slots)
+    positions = closed_positions(run, samples)
+    if positions[0] != 0:
+        raise SimulationError(f"the reading after reset is position {positions[0]}, not 0")
+    return positions, samples
+
+
+def pin_skews(run, count):
+    """DIV's pin edge minus REF's in each slot that has a DIV edge (None elsewhere)."""
+    half = run.vdd / 2
+    rises, _ = ref_edges(run)
+    divs = crossings(run.time, run.signal("div"), half, True)
+    found = []
+    for k in range(count):
+        start = ref_rise(k, run.period)
+        ref_pin = rises[np.abs(rises - start) < 0.2 * run.period]
+        div_pin = divs[(divs > start - 0.2 * run.period) & (divs < start + 0.6 * run.period)]
+        if len(ref_pin) != 1 or len(div_pin) > 1:
+            raise SimulationError(f"slot {k} has {len(ref_pin)} REF and {len(div_pin)} DIV edges")
+        found.append(float(div_pin[0] - ref_pin[0]) if len(div_pin) else None)
     return found
 
 
-def sweep_steps(counts):
-    """Largest step between neighbouring sweep points (in LSB) and whether the counts never fall."""
+def level_at(run, name, instants):
+    return np.interp(np.asarray(instants, dtype=float), run.time, run.signal(name))
+
+
+# measurements
+
+def sweep_deviation(counts):
+    """Largest distance, in LSB, of a swept count from the integer unit step that fits it best."""
     counts = np.asarray(counts, dtype=float)
-    if counts.size < 2:
-        raise ValueError("a sweep needs two or more points")
-    steps = np.diff(counts)
-    return float(np.max(np.abs(steps))), bool(np.all(steps >= 0))
+    if counts.size < 2 or not np.all(np.isfinite(counts)):
+        raise ValueError("a sweep needs two or more finite counts")
+    best = np.inf
+    for split in range(counts.size + 1):
+        levels = counts - (np.arange(counts.size) >= split)
+        middle = (levels.max() + levels.min()) / 2
+        for low in (np.floor(middle), np.ceil(middle)):
+            best = min(best, float(np.max(np.abs(levels - low))))
+    return best
 
 
-def shaping_error(counts, windows, lsb, offset=0.0):
-    """Largest distance, in LSB, between the running sums of counts and of (window + offset) / lsb."""
+def shaping_fit(counts, windows, lsb):
+    """Largest distance, in stages, of the summed counts from summed window time over LSB.
+
+    A constant offset per window (within two stages) and the starting residue are fitted so that
+    the largest distance is least; it returns that distance and the offset in the unit of WINDOWS.
+    """
+    counts = np.asarray(counts, dtype=float)
+    windows = np.asarray(windows, dtype=float)
+    if counts.shape != windows.shape or counts.size < 3:
+        raise ValueError("counts and windows must be equal lists of three or more")
+    if not lsb > 0:
+        raise ValueError(f"lsb must be positive, got {lsb}")
+    error = np.cumsum(counts) - np.cumsum(windows) / lsb
+    index = np.arange(1, counts.size + 1, dtype=float)
+    slopes = np.linspace(-2.0, 2.0, 4001)
+    residual = error[None, :] - slopes[:, None] * index[None, :]
+    spread = (residual.max(axis=1) - residual.min(axis=1)) / 2
+    best = int(np.argmin(spread))
+    return float(spread[best]), float(slopes[best] * lsb)
+
+
+def parked_errors(counts, windows, offset, lsb):
+    """Error, in LSB, of each known window's count against its length plus the fitted offset per window."""
     counts = np.asarray(counts, dtype=float)
     windows = np.asarray(windows, dtype=float)
     if counts.shape != windows.shape or counts.size == 0:
         raise ValueError("counts and windows must be equal, non-empty lists")
     if not lsb > 0:
         raise ValueError(f"lsb must be positive, got {lsb}")
-    error = np.cumsum(counts) - np.cumsum(windows + offset) / lsb
-    return float(np.max(np.abs(error)))
+    return counts - (windows + offset) / lsb
 
 
-def minimum_window(skews, peaks, level):
-    """Smallest skew from which every larger skew drives the ring's gate past LEVEL."""
-    skews = np.asarray(skews, dtype=float)
-    peaks = np.asarray(peaks, dtype=float)
-    if skews.shape != peaks.shape or skews.size == 0:
-        raise ValueError("skews and peaks must be equal, non-empty lists")
-    order = np.argsort(skews)
-    skews, passed = skews[order], peaks[order] > level
-    if not passed[-1]:
-        raise ValueError("no skew opened the window")
-    first = len(passed) - np.argmin(passed[::-1]) if not passed.all() else 0
-    return float(skews[first])
+# runs
+
+def trim_slots(windows=TRIM_WINDOWS):
+    """Trim windows from the first REF edge, each opened in one slot and closed in the next.
+
+    A REF edge without trim or DIV would open a window that only DIV closes, so no slot is idle.
+    """
+    return [Slot(trim=True) for _ in range(2 * windows)]
 
 
-TRIM_WINDOWS = 8
-TRIM_RUNS = 2
-LOCK_WINDOW = 100e-12
-LOCATE_WINDOW = 400e-12
-SHAPING_WINDOWS = 12
-SWEEP_HALF_SPAN = 8
-SWEEP_STEP = 1e-12
-COUNTED_RISE = 15
-
-
-def cycle_edges(run, count):
-    """REF and DIV pin edges and the ring gate's open time for each cycle with a DIV edge."""
-    half = run.vdd / 2
-    rises, falls = ref_edges(run)
-    gate = run.signal("xtdc.xring.run_p")
-    opens = crossings(run.time, gate, half, True)
-    shuts = crossings(run.time, gate, half, False)
-    divs = div_edges(run)
-    found = []
-    for k in range(count):
-        ref_pin = rises[(rises > ref_rise(k) - 0.2e-9) & (rises < ref_rise(k) + 0.5e-9)]
-        div_pin = divs[(divs > ref_rise(k) - 1e-9) & (divs < ref_rise(k) + 1.9e-9)]
-        if len(ref_pin) != 1 or len(div_pin) != 1:
-            raise SimulationError(f"cycle {k} has {len(ref_pin)} REF and {len(div_pin)} DIV edges")
-        first = min(ref_pin[0], div_pin[0])
-        opened = opens[(opens > first) & (opens < first + 0.5e-9)]
-        closed = shuts[(shuts > first) & (shuts < first + 2e-9)]
-        gate_time = float(closed[0] - opened[0]) if len(opened) and len(closed) else 0.0
-        found.append((float(ref_pin[0]), float(div_pin[0]), gate_time))
-    return found
-
-
-def positions_at_falls(run, falls):
-    return [reading.position for reading in closed_readings(run, falls)]
-
-
-def baseline_checked(run):
-    """Sample instants after the reset; the first one must read the reset state."""
-    _, falls = ref_edges(run)
-    first = readings(run, falls[:1])[0]
-    if first.position != 0 or first.busy:
-        raise SimulationError(f"reading after reset is {first}, not the reset state")
-    return falls
-
-
-def trim_counts(run):
-    """Stage counts of the trim windows (each one REF period) and the REF period at the pin."""
-    falls = baseline_checked(run)
-    rises, _ = ref_edges(run)
-    taken = [falls[0]] + [falls[k + 1] for k in range(1, len(falls) - 1, 2)]
-    counts = tdc_decode.stage_counts(positions_at_falls(run, taken))
-    return counts, float(np.mean(np.diff(rises[1:])))
-
-
-def locate_counted_edges(run):
-    """Pin skews that park the ring on s0's second rising edge, from the reset-started locate window."""
-    half = run.vdd / 2
-    ref_pin, div_pin, _ = cycle_edges(run, 1)[0]
-    r0 = run.signal("xtdc.r0")
-    gate = run.signal("xtdc.xring.run_p")
-    rising = crossings(run.time, r0, half, True)
-    rising = rising[rising > ref_pin]
-    shut = crossings(run.time, gate, half, False)
-    shut = shut[shut > div_pin][0]
-    if len(rising) < 2:
-        raise SimulationError("the locate window did not reach s0's second rising edge")
-    stop_latency = shut - div_pin
-    return float(rising[1] - stop_latency - ref_pin)
-
-
-def shaping_result(run, lsb):
-    """Noise shaping over the windows after the locate cycle, and the gate's mean offset from the pin skew."""
-    falls = baseline_checked(run)
-    edges = cycle_edges(run, SHAPING_WINDOWS + 1)[1:]
-    skews = np.array([div - ref for ref, div, _ in edges])
-    gates = np.array([gate for _, _, gate in edges])
-    positions = positions_at_falls(run, falls[1:SHAPING_WINDOWS + 2])
+def trim_result(run, windows=TRIM_WINDOWS):
+    """Stage counts of the trim windows and the REF period at the pin."""
+    positions, _ = baseline_checked(run, 2 * windows, [1 + 2 * i for i in range(windows)])
     counts = tdc_decode.stage_counts(positions)
-    offset = float(np.mean(gates - skews))
-    return {
-        "counts": counts,
-        "skews_ps": (skews * 1e12).tolist(),
-        "window_offset_ps": offset * 1e12,
-        "shaping_error_lsb": shaping_error(counts, skews, lsb, offset),
-        "shaping_error_raw_lsb": shaping_error(counts, skews, lsb),
-    }
+    rises, _ = ref_edges(run)
+    rises = rises[rises > FIRST_REF - 0.5e-9]
+    if len(rises) < 2:
+        raise SimulationError("the trim run has fewer than two REF edges")
+    return counts, float(np.mean(np.diff(rises)))
 
 
-def sweep_points(run):
-    """Pin skew and decoded count of each reset-started sweep window."""
-    falls = baseline_checked(run)
-    count = len(falls) - 1
-    edges = cycle_edges(run, count)
-    positions = positions_at_falls(run, falls[1:])
-    return [(div - ref, position) for (ref, div, _), position in zip(edges, positions)]
-
-
-def pfd_body(skews, corner):
-    """The PFD and the ring it gates, with REF and DIV skews stepped once per 1 ns cycle."""
-    high = f"{corner.vdd:g}"
-    period = 1e-9
-    start = 1e-9
-    div = []
-    for k, skew in enumerate(skews):
-        edge = start + k * period + skew
-        div += [(edge, high), (edge + 0.4e-9, 0)]
-    stop = start + len(skews) * period
-    return f"""
-vdd vdd 0 pwl(0 0 300p {{vdd}})
-vbench vbench 0 pwl(0 0 300p {{vdd}})
-{clock_driver("ref", "ref", f"pulse(0 {high} {start - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} {period:g})")}
-{clock_driver("div", "div", pwl(0, div))}
-{driver("reset", "rst", pwl(high, [(0.5e-9, 0)]))}
-cref ref 0 {{1f*wire*cscale}}
-cdiv div 0 {{1f*wire*cscale}}
-xpfd ref div vdd 0 rst win win_n sign busy vdd 0 pfd_window
-xring win win_n rst r0 r1 r2 r3 r4 r5 r6 tick_p tick_n vdd 0 gated_ring
-.option method=trap
-.tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata pfd.txt v(ref) v(div) v(xring.run_p)
-quit 0
-.endc
-"""
-
-
-def pfd_minimum_window(corner, folder, skews):
-    folder = Path(folder)
-    deck = write_deck(folder, "pfd", "PFD minimum window bench", corner, pfd_body(skews, corner),
-                      cells=tdc_cells())
-    run_ngspice(deck)
-    data = np.loadtxt(folder / "pfd.txt", skiprows=1, ndmin=2)
-    if data.shape[1] != 4:
-        raise SimulationError("PFD waveform has the wrong columns")
-    time, ref, div, gate = data.T
-    half = corner.vdd / 2
-    rises = crossings(time, ref, half, True)
-    divs = crossings(time, div, half, True)
-    peaks, measured = [], []
-    for rise in rises[: len(skews)]:
-        div_edge = divs[np.argmin(np.abs(divs - rise))]
-        inside = (time > rise) & (time < rise + 0.8e-9)
-        peaks.append(float(gate[inside].max()))
-        measured.append(float(div_edge - rise))
-    return minimum_window(measured, peaks, half), measured, peaks
-
-
-def _parallel(jobs, workers):
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def measure_trim(corner=None, folder=".", workers=2):
-    """lsb_ps, n_ref and the largest ring-cycle count in one REF period, from eight trim windows."""
-    corner = corner or Corner.from_env()
-    folder = Path(folder)
-    windows = TRIM_WINDOWS // TRIM_RUNS
-    cycles = [Cycle(window=LOCK_WINDOW, trim=True) for _ in range(2 * windows)]
-    jobs = {f"trim{i}": (lambda i=i: simulate(cycles, corner, folder / f"trim{i}")) for i in range(TRIM_RUNS)}
-    runs = _parallel(jobs, workers)
-    counts, periods = [], []
-    for name in sorted(runs):
-        found, period = trim_counts(runs[name])
-        counts += found
-        periods.append(period)
-    if len(counts) != TRIM_WINDOWS:
-        raise SimulationError(f"{len(counts)} trim windows read, {TRIM_WINDOWS} expected")
+def trim_run(corner, folder):
+    """The trim figures and the run they came from."""
+    run = simulate(trim_slots(), corner, Path(folder) / "trim", "trim")
+    counts, period = trim_result(run)
+    if len(counts) != TRIM_WINDOWS or min(counts) <= 0:
+        raise SimulationError(f"trim windows read {counts}")
     n_ref = float(np.mean(counts))
     return {
         "trim_counts": counts,
         "n_ref": n_ref,
-        "lsb_ps": float(np.mean(periods)) / n_ref * 1e12,
+        "lsb_ps": period / n_ref * 1e12,
         "max_ring_cycles": max(counts) / tdc_decode.PHASES,
+    }, run
+
+
+def measure_trim(corner=None, folder=".", workers=2):
+    """lsb_ps, n_ref and the largest ring-cycle count in one REF period, from the trim windows (one run)."""
+    figures, _ = trim_run(corner or Corner.from_env(), folder)
+    return figures
+
+
+def locate_slots():
+    return [Slot(window=LOCATE_WINDOW, reset_after=True)]
+
+
+def counted_edges(run):
+    """Source windows that stop the ring on s0's second rising edge (15 stages) and second falling edge (22).
+
+    The ring keeps moving while its gate shuts, and by an amount that depends on the window's
+    length, so the locate window is about as long as the swept ones and its effective stop is
+    taken from its own reading: the last transition it counted.
+    """
+    half = run.vdd / 2
+    positions, _ = baseline_checked(run, 1)
+    counted = positions[1]
+    skew = pin_skews(run, 1)[0]
+    rises, _ = ref_edges(run)
+    start = rises[np.abs(rises - ref_rise(0, run.period)) < 0.2 * run.period][0]
+    up = crossings(run.time, run.signal("xtdc.r0"), half, True)
+    up = up[(up > start) & (up < start + skew + 0.5 * run.period)]
+    if len(up) < 2 or counted < 15:
+        raise SimulationError(f"the locate window counted {counted} stages, too few to find s0's edges")
+    stage = (up[1] - up[0]) / tdc_decode.PHASES
+    transition = lambda n: up[0] + (n - 1) * stage
+    latency = transition(counted) - (start + skew)
+    source_offset = LOCATE_WINDOW - skew
+    return {
+        "rising": float(transition(15) - latency - start + source_offset),
+        "falling": float(transition(22) - latency - start + source_offset),
+        "stage": float(stage),
     }
 
 
-def measure_tdc(corner=None, folder=".", workers=2):
-    """Every TDC figure at one corner: trim, window sweep, noise shaping, power and the PFD's minimum window."""
-    corner = corner or Corner.from_env()
+def calibration_slots(edges):
+    """Two windows near each counted edge, to see where the parked s0 meets the tap's thresholds."""
+    stage = edges["stage"]
+    windows = [edges["rising"], edges["rising"] + 0.8 * stage, edges["falling"] - 0.8 * stage, edges["falling"]]
+    return [Slot(window=w, reset_after=True) for w in windows], windows
+
+
+def edge_estimate(windows, levels, target, bracketed):
+    """Window at which the parked level reaches TARGET, between or beyond two windows.
+
+    Where the two windows already bracket the count's step and the estimate falls outside them, the
+    middle of the pair is taken, because the tap switches on the node's level before the gate's
+    kick, not on its parked level.
+    """
+    (w0, w1), (v0, v1) = windows, levels
+    if abs(v1 - v0) < 1e-3:
+        raise SimulationError(f"the parked s0 did not move between windows {w0:.4g} and {w1:.4g} s")
+    estimate = w0 + (target - v0) * (w1 - w0) / (v1 - v0)
+    if bracketed and not min(w0, w1) <= estimate <= max(w0, w1):
+        estimate = (w0 + w1) / 2
+    return float(estimate)
+
+
+def refined_edges(run, windows, rising_v, falling_v):
+    """Windows at which the parked s0 reaches the tap's upper threshold rising and its lower one falling."""
+    positions, samples = baseline_checked(run, len(windows))
+    levels = level_at(run, "xtdc.r0", samples[1:])
+    positions = positions[1:]
+    return {
+        "rising": edge_estimate(windows[0:2], levels[0:2], rising_v, positions[0] < 15 <= positions[1]),
+        "falling": edge_estimate(windows[2:4], levels[2:4], falling_v, positions[2] < 22 <= positions[3]),
+    }
+
+
+def sweep_slots(edges):
+    windows = []
+    for centre in (edges["rising"], edges["falling"]):
+        windows += [centre + (i - SWEEP_HALF_SPAN) * SWEEP_STEP for i in range(2 * SWEEP_HALF_SPAN + 1)]
+    return [Slot(window=w, reset_after=True) for w in windows], windows
+
+
+def sweep_result(run, count):
+    positions, samples = baseline_checked(run, count)
+    skews = pin_skews(run, count)
+    levels = level_at(run, "xtdc.r0", samples[1:])
+    return skews, positions[1:], levels
+
+
+def park_windows(sweep_windows, sweep_counts):
+    """First windows stepped evenly between the last swept window that left s0 uncounted and the first that counted it.
+
+    Their parked levels step across the level at which the tap keeps the count after the gate's kick,
+    a few millivolts apart, since the sweep's 1 ps moves the parked s0 by 20 to 40 mV.
+    """
+    counts = np.asarray(sweep_counts)
+    found = np.nonzero(counts >= 15)[0]
+    if not len(found) or found[0] == 0:
+        raise SimulationError("the rising sweep did not cross s0's counted edge")
+    k = found[0]
+    return [float(w) for w in np.linspace(sweep_windows[k - 1], sweep_windows[k], PARK_LEVELS)]
+
+
+def park_slots(first_windows):
+    slots = []
+    for window in first_windows:
+        slots += [Slot(window=window), Slot(window=KNOWN_WINDOW, reset_after=True)]
+    return slots
+
+
+def park_result(run, count, offset, lsb):
+    """Errors of the known second windows, the parked levels of s0 and the largest gating kick."""
+    positions, samples = baseline_checked(run, 2 * count)
+    skews = pin_skews(run, 2 * count)
+    known = [skews[2 * i + 1] for i in range(count)]
+    counts = [tdc_decode.stage_count(positions[1 + 2 * i], positions[2 + 2 * i]) for i in range(count)]
+    parked = level_at(run, "xtdc.r0", [samples[1 + 2 * i] for i in range(count)])
+    errors = parked_errors(counts, known, offset, lsb)
+    return errors, parked, gating_kick(run, count)
+
+
+def gating_kick(run, count):
+    """Largest fall of the parked s0 while the gate shuts after the first window and opens for the second."""
+    half = run.vdd / 2
+    gate = run.signal("xtdc.win")
+    shut = crossings(run.time, gate, half, False)
+    opened = crossings(run.time, gate, half, True)
+    _, falls = ref_edges(run)
+    worst = 0.0
+    for i in range(count):
+        first, second = ref_rise(2 * i, run.period), ref_rise(2 * i + 1, run.period)
+        close = shut[(shut > first) & (shut < first + 0.5 * run.period)]
+        reopen = opened[(opened > second - 0.1 * run.period) & (opened < second + 0.5 * run.period)]
+        sample = falls[np.abs(falls - ref_fall(2 * i, run.period)) < 0.2 * run.period]
+        if not len(close) or not len(reopen) or not len(sample):
+            raise SimulationError(f"park pair {i} has no gate edges to measure the kick")
+        at_close, parked, at_open = level_at(run, "xtdc.r0", [close[0], sample[0], reopen[0]])
+        worst = max(worst, at_close - parked, parked - at_open)
+    return worst
+
+
+def shaping_windows(lsb, seed=SHAPING_SEED):
+    """Dithered source windows: whole stages drawn at random, the first half ending late in a stage, the rest early.
+
+    A TDC that loses its residue gains the first half's fractions and then loses the second half's,
+    so its summed count leaves the summed gate time by several stages, while a shaping one stays within one.
+    """
+    rng = np.random.default_rng(seed)
+    half = SHAPING_WINDOWS // 2
+    fractions = np.concatenate([0.73 + 0.04 * rng.random(half), 0.23 + 0.04 * rng.random(SHAPING_WINDOWS - half)])
+    stages = rng.integers(0, 4, SHAPING_WINDOWS)
+    return SHAPING_BASE + (stages + fractions) * lsb
+
+
+def shaping_slots(lsb):
+    return [Slot(window=float(w)) for w in shaping_windows(lsb)]
+
+
+def shaping_result(run, lsb):
+    """Shaping figure over the windows after the first, which starts from reset and so has its own offset."""
+    positions, _ = baseline_checked(run, SHAPING_WINDOWS)
+    counts = tdc_decode.stage_counts(positions[1:])
+    skews = pin_skews(run, SHAPING_WINDOWS)[1:]
+    if any(skew is None for skew in skews):
+        raise SimulationError("a shaping window has no DIV edge")
+    error, offset = shaping_fit(counts, skews, lsb)
+    return error, offset, counts
+
+
+def measure_tap(corner, folder):
+    """The counted tap's thresholds from its own deck, ramped slowly up and down."""
     folder = Path(folder)
-    shaping_cycles = [Cycle(window=LOCATE_WINDOW, reset_after=True)]
-    shaping_cycles += [Cycle(window=LOCK_WINDOW) for _ in range(SHAPING_WINDOWS)]
-    first = _parallel({
-        "trim": lambda: measure_trim(corner, folder, workers=max(1, workers - 1)),
-        "shaping": lambda: simulate(shaping_cycles, corner, folder / "shaping", power_from=1),
-    }, workers)
-    trim, shaping_run = first["trim"], first["shaping"]
-    lsb = trim["lsb_ps"] * 1e-12
-
-    centre = locate_counted_edges(shaping_run)
-    delay = shaping_source_offset(shaping_run)
-    windows = [centre + (i - SWEEP_HALF_SPAN) * SWEEP_STEP + delay for i in range(2 * SWEEP_HALF_SPAN + 1)]
-    halves = [windows[0::2], windows[1::2]]
-    jobs = {f"sweep{i}": (lambda part=part, i=i: simulate(
-        [Cycle(window=w, reset_after=True) for w in part], corner, folder / f"sweep{i}")) for i, part in enumerate(halves)}
-    skews = [i * 6e-12 for i in range(17)]
-    jobs["pfd"] = lambda: pfd_minimum_window(corner, folder / "pfd", skews)
-    second = _parallel(jobs, workers)
-
-    points = sorted(p for name in ("sweep0", "sweep1") for p in sweep_points(second[name]))
-    sweep_counts = [position for _, position in points]
-    max_step, monotonic = sweep_steps(sweep_counts)
-    shaping = shaping_result(shaping_run, lsb)
-    minimum, _, _ = second["pfd"]
-    result = dict(trim)
-    result.update({
-        "sweep_skews_ps": [skew * 1e12 for skew, _ in points],
-        "sweep_counts": sweep_counts,
-        "sweep_max_step_lsb": max_step,
-        "sweep_monotonic": monotonic,
-        "shaping_counts": shaping["counts"],
-        "shaping_error_lsb": shaping["shaping_error_lsb"],
-        "shaping_error_raw_lsb": shaping["shaping_error_raw_lsb"],
-        "window_offset_ps": shaping["window_offset_ps"],
-        "power_uw": -shaping_run.supply_current * corner.vdd * 1e6,
-        "pfd_minimum_window_ps": minimum * 1e12,
-    })
-    return result
+    deck = write_deck(folder, "tap", "counted tap hysteresis", corner, f".include {TAP_DECK}", cells=tdc_cells())
+    log = run_ngspice(deck)
+    found = read_measures(log, ["rising_v", "falling_v"])
+    if not 0 < found["falling_v"] < found["rising_v"] < corner.vdd:
+        raise SimulationError(f"tap thresholds {found} are out of order")
+    return {**found, "stats": simulator_stats(log)}
 
 
-def shaping_source_offset(run):
-    """DIV source time minus pin skew in the locate cycle, to turn pin skews into source windows."""
-    ref_pin, div_pin, _ = cycle_edges(run, 1)[0]
-    return LOCATE_WINDOW - (div_pin - ref_pin)
+class Bench:
+    """Every TDC figure at one corner, each with the run it came from."""
+
+    def __init__(self, corner, folder, workers):
+        self.corner, self.folder, self.workers = corner, Path(folder), workers
+        self.figures, self.sources, self.costs, self.details = {}, {}, {}, {}
+        self.stage = "locate"
+
+    def record(self, name, value, run):
+        self.figures[name] = float(value)
+        self.sources[name] = run
+
+    def cost(self, run):
+        self.costs[run.name] = run.stats
+
+    def run(self):
+        corner, folder = self.corner, self.folder
+        with ThreadPoolExecutor(max_workers=max(1, min(2, self.workers))) as pool:
+            trim_job = pool.submit(trim_run, corner, folder)
+            locate_job = pool.submit(simulate, locate_slots(), corner, folder / "locate", "locate", SWEEP_PERIOD)
+            locate = locate_job.result()
+            tap = pool.submit(measure_tap, corner, folder / "tap").result()
+            self.stage = "locate"
+            guesses, guess_windows = calibration_slots(counted_edges(locate))
+            calibration = pool.submit(simulate, guesses, corner, folder / "calibrate", "calibrate",
+                                      SWEEP_PERIOD).result()
+            self.stage = "calibrate"
+            edges = refined_edges(calibration, guess_windows, tap["rising_v"], tap["falling_v"])
+            slots, windows = sweep_slots(edges)
+            sweep_job = pool.submit(simulate, slots, corner, folder / "sweep", "sweep", SWEEP_PERIOD)
+            trim, trimmed = trim_job.result()
+            shaping_job = pool.submit(simulate, shaping_slots(trim["lsb_ps"] * 1e-12), corner, folder / "shaping", "shaping")
+            sweep = sweep_job.result()
+
+            self.stage = "sweep"
+            skews, counts, levels = sweep_result(sweep, len(slots))
+            half = len(slots) // 2
+            first_windows = park_windows(windows[:half], counts[:half])
+            park_job = pool.submit(simulate, park_slots(first_windows), corner, folder / "park", "park", SHORT_PERIOD)
+            shaping = shaping_job.result()
+            park = park_job.result()
+        for run in (trimmed, locate, calibration, sweep, shaping, park):
+            self.cost(run)
+
+        self.stage = "trim"
+        lsb = trim["lsb_ps"] * 1e-12
+        self.record("tdc_n_ref", trim["n_ref"], "trim")
+        self.record("tdc_lsb_ps", trim["lsb_ps"], "trim")
+
+        self.stage = "sweep"
+        deviation = max(sweep_deviation(counts[:half]), sweep_deviation(counts[half:]))
+        self.record("tdc_sweep_step_lsb", deviation, "sweep")
+
+        self.stage = "shaping"
+        error, offset, shaping_counts = shaping_result(shaping, lsb)
+        self.record("tdc_shaping_error_stages", error, "shaping")
+
+        self.stage = "sweep"
+        short_lsb, _ = sweep_scale(skews, counts, half)
+        self.stage = "park"
+        errors, parked, kick = park_result(park, len(first_windows), offset, lsb)
+        self.record("tdc_parked_error_lsb", np.max(np.abs(errors)), "park")
+        self.record("tdc_tap_hysteresis_mv", (tap["rising_v"] - tap["falling_v"]) * 1e3, "tap")
+        self.record("tdc_gating_kick_mv", kick * 1e3, "park")
+        self.details = {
+            "trim_counts": trim["trim_counts"],
+            "sweep_skews_ps": [round(skew * 1e12, 2) for skew in skews],
+            "sweep_counts": counts,
+            "shaping_counts": shaping_counts,
+            "shaping_offset_ps": offset * 1e12,
+            "short_lsb_ps": short_lsb * 1e12,
+            "parked_levels_mv": [round(level * 1e3, 1) for level in parked],
+            "parked_errors_lsb": [round(float(e), 3) for e in errors],
+            "tap_thresholds_mv": [round(tap["rising_v"] * 1e3, 1), round(tap["falling_v"] * 1e3, 1)],
+        }
+        return self.figures
+
+
+def sweep_scale(skews, counts, half):
+    """Short-window LSB and start-up offset from the windows where s0's tap counts (15) and falls (22)."""
+    counts = np.asarray(counts)
+
+    def first_reaching(start, stop, level):
+        found = np.nonzero(counts[start:stop] >= level)[0]
+        if not len(found) or found[0] == 0:
+            raise SimulationError(f"the sweep did not cross position {level}")
+        k = start + found[0]
+        return (skews[k - 1] + skews[k]) / 2
+
+    rising = first_reaching(0, half, 15)
+    falling = first_reaching(half, len(counts), 22)
+    lsb = (falling - rising) / 7
+    if not lsb > 0:
+        raise SimulationError("the swept edges are in the wrong order")
+    return lsb, rising - 15 * lsb
+
+
+LIMITS = {
+    "tdc_sweep_step_lsb": 1.0,
+    "tdc_parked_error_lsb": 1.0,
+    "tdc_shaping_error_stages": 1.0,
+}
+
+
+def failures(figures):
+    """Rows over their limit, and a tap whose hysteresis does not exceed the gating kick."""
+    found = [name for name, limit in LIMITS.items() if not figures[name] <= limit]
+    if not figures["tdc_tap_hysteresis_mv"] > figures["tdc_gating_kick_mv"]:
+        found.append("tdc_tap_hysteresis_mv")
+    return found
+
+
+def cpu_minutes():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def main():
+    corner = Corner.from_env()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"tdc-{corner.name}")
+    workers = max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
+    bench = Bench(corner, folder, workers)
+    try:
+        figures = bench.run()
+    except (SimulationError, ValueError, tdc_decode.DecodeError) as error:
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        where = "" if str(error).startswith("run ") else f"run {bench.stage}: "
+        print(f"TDC bench failed: {where}{error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print("runs:")
+    for name, run in bench.sources.items():
+        print(f"  {name}: {run} ({folder / run})")
+    for name, stats in bench.costs.items():
+        print(f"  {name} cost: " + ", ".join(f"{key} {value:g}" for key, value in sorted(stats.items())))
+    failed = failures(figures)
+    if failed:
+        print("TDC bench failed: " + ", ".join(f"{name} from run {bench.sources[name]}" for name in failed),
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

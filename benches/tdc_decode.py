@@ -18,15 +18,30 @@ def _bits(values, width, what):
     return values
 
 
-def ring_phase(state):
-    """Phase p (0..13) of the ring state s0..s6; a pattern that no phase gives raises."""
+def _flipped(state):
     state = _bits(state, STAGES, "state")
-    flipped = [bit ^ reset for bit, reset in zip(state, RESET_STATE)]
-    ones = sum(flipped)
-    phase = ones if flipped[0] else (PHASES - ones) % PHASES
-    if ring_state(phase) != state:
-        raise DecodeError(f"state {state} is no phase of the ring")
-    return phase
+    return [bit ^ reset for bit, reset in zip(state, RESET_STATE)]
+
+
+def ring_phase(state):
+    """Phase p (0..13) of the state s0..s6, read from s1..s6 with s0 only breaking ties.
+
+    s0 is the counted tap, so the count agrees with it even where s1 has already moved. A pattern
+    of s1..s6 more than one stage from any phase raises.
+    """
+    flipped = _flipped(state)
+    inner = tuple(flipped[1:])
+    if min(sum(a != b for a, b in zip(inner, pattern)) for pattern in THERMOMETERS) > 1:
+        raise DecodeError(f"state {tuple(state)} is no phase of the ring")
+    counted = flipped[0]
+    moved = sum(inner)
+    if inner[0] and not inner[-1]:
+        return 1 + moved
+    if inner[-1] and not inner[0]:
+        return PHASES - moved
+    if inner[0]:
+        return 7 if counted else 8
+    return 1 if counted else 0
 
 
 def ring_state(phase):
@@ -40,23 +55,36 @@ def ring_state(phase):
     return tuple(bit ^ reset for bit, reset in zip(flipped, RESET_STATE))
 
 
+def _thermometers():
+    """Flip patterns of s1..s6 that a ring phase gives."""
+    found = set()
+    for phase in range(PHASES):
+        found.add(tuple(ring_state(phase)[i] ^ RESET_STATE[i] for i in range(1, STAGES)))
+    return found
+
+
+THERMOMETERS = _thermometers()
+
+
 def counter_value(bits):
     """Counter bits, least significant first, as an integer."""
     bits = _bits(bits, COUNTER_BITS, "counter")
     return sum(bit << k for k, bit in enumerate(bits))
 
 
-def position(state, ca, cb):
-    """Cumulative position P modulo 896, from the counter far from its own counted edge."""
+def position(state, count):
+    """Cumulative position P modulo 896 from the state and the count of s0's rising edges.
+
+    The count and s0's tap agree, so s0 says which half of the counted cycle the ring is in,
+    and the phase is placed in the 14-stage span around that half.
+    """
     phase = ring_phase(state)
-    rising = counter_value(ca)
-    falling = counter_value(cb)
-    if 4 <= phase <= 10:
-        total = PHASES * (rising - 1) + phase
-    elif phase >= 11:
-        total = PHASES * (falling - 1) + phase
+    counted = _flipped(state)[0]
+    cycles = counter_value(count)
+    if counted:
+        total = PHASES * cycles + (phase + 3) % PHASES - 17
     else:
-        total = PHASES * falling + phase
+        total = PHASES * cycles + (phase + 10) % PHASES - 10
     return total % MODULUS
 
 

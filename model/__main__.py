@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .loop import margins
+from .loop import margin_cases
 from .params import ParameterError, load_params
 from .sequence import band_search_margin, cold_lock_time, relock_worst
 
@@ -10,16 +10,19 @@ COLD_LOCK_SEEDS = range(1, 9)
 
 
 def figures(params):
-    loop = margins(params)["nominal"]
+    """Figures as (name, value, label) rows; the loop's two figures once for each ratio and gain case."""
+    rows = []
+    for case in margin_cases(params):
+        rows.append(("model_phase_margin_deg", case.phase_margin_deg, case.label))
+        rows.append(("model_bandwidth_mhz", case.bandwidth_hz / 1e6, case.label))
     cold = max(cold_lock_time(params, np.random.default_rng(seed))[0] for seed in COLD_LOCK_SEEDS)
-    relock = relock_worst(params)["time_s"]
-    return {
-        "model_phase_margin_deg": loop.phase_margin_deg,
-        "model_bandwidth_mhz": loop.bandwidth_hz / 1e6,
-        "model_cold_lock_us": cold * 1e6,
-        "model_relock_ns": relock * 1e9,
-        "band_search_margin_pct": band_search_margin(params)["margin_pct"],
-    }
+    relock = relock_worst(params)
+    margin = band_search_margin(params)
+    rows.append(("model_cold_lock_us", cold * 1e6, f"N = {params['ratio_n']}, worst of {len(COLD_LOCK_SEEDS)} seeds"))
+    worst = f"loop gain x{relock['gain_scale']:g}, drift {relock['drift']:+.0%}, FINE {relock['direction']}"
+    rows.append(("model_relock_ns", relock["time_s"] * 1e9, f"N = {params['ratio_n']}, worst trial at {worst}"))
+    rows.append(("band_search_margin_pct", margin["margin_pct"], f"N = {margin['ratio_n']}, band {margin['band']}"))
+    return rows
 
 
 def main(argv):
@@ -31,8 +34,12 @@ def main(argv):
     except (OSError, ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(params).items():
+    rows = figures(params)
+    for name, value, _ in rows:
         print(f"{name} = {value:.6g}")
+    print("cases, in the order printed:")
+    for name, _, label in rows:
+        print(f"  {name}: {label}")
     return 0
 
 

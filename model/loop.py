@@ -10,6 +10,7 @@ from .params import FINE_MAX, FINE_POINTS, FRACTION_BITS, SHIFT_MAX, ParameterEr
 CROSSOVER_HZ = 8.5e6
 ZERO_RATIO = 5.0
 GAIN_SPREAD = 0.25
+OUTPUT_RATIOS = (14, 15, 16, 17)
 
 # the specification's loop rows
 PHASE_MARGIN_MIN_DEG = 50.0
@@ -96,12 +97,23 @@ def t_target(params, n_ref=None):
     return params["target_units"] * (1 << FRACTION_BITS) / gain * params["tdc_lsb_s"]
 
 
-def loop_gain(params, band=None, fine=None):
-    """K_TDC * K_DCO * T / N, the loop's gain per cycle for Kp = 1, at the lock codes unless given."""
+def loop_gain(params, band=None, fine=None, n=None):
+    """K_TDC * K_DCO * T / N, the loop's gain per cycle for Kp = 1; N defaults to the set's ratio, the codes to N's lock codes."""
+    n = params["ratio_n"] if n is None else n
     if band is None:
-        band, fine = lock_codes(params, params["ratio_n"])
+        band, fine = lock_codes(params, n)
     k_dco = kdco_at(params, band, fine)
-    return k_tdc(params) * k_dco * period(params) / params["ratio_n"]
+    return k_tdc(params) * k_dco * period(params) / n
+
+
+def design_loop_gain(params, crossover_hz=CROSSOVER_HZ):
+    """The loop gain at which the register Kp and Ki cross over at CROSSOVER_HZ in s.
+
+    |L(j wc)| = (g / (wc T)) sqrt(Kp^2 + (Ki / (wc T))^2) = 1. Scaling Kp and Ki by the ratio of this
+    gain to the measured one, as band search is to do, runs the loop at this gain.
+    """
+    wct = 2 * math.pi * crossover_hz * period(params)
+    return wct / math.hypot(params["kp"], params["ki"] / wct)
 
 
 def controller_z(kp, ki):
@@ -161,13 +173,64 @@ def loop_margins(gain, kp, ki, delay_cycles, f_ref):
     return Margins(phase_margin, crossover, bandwidth)
 
 
+def gain_cases(spread=GAIN_SPREAD):
+    return (("nominal", 1.0), ("low", 1 - spread), ("high", 1 + spread))
+
+
 def margins(params, spread=GAIN_SPREAD):
     """Margins at the lock codes, nominal and with the loop gain low and high by SPREAD."""
     gain = loop_gain(params)
     result = {}
-    for name, scale in (("nominal", 1.0), ("low", 1 - spread), ("high", 1 + spread)):
+    for name, scale in gain_cases(spread):
         result[name] = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
     return result
+
+
+@dataclass(frozen=True)
+class MarginCase:
+    label: str
+    ratio_n: int
+    gain_case: str
+    gain_scale: float
+    band: int
+    fine: float
+    k_dco_hz: float
+    loop_gain: float
+    phase_margin_deg: float
+    crossover_hz: float
+    bandwidth_hz: float
+
+    def holds(self):
+        return holds_limits(self)
+
+
+def case_label(n, name, spread=GAIN_SPREAD):
+    if name == "nominal":
+        return f"N = {n}, nominal loop gain"
+    sign = "-" if name == "low" else "+"
+    return f"N = {n}, loop gain {sign}{100 * spread:.0f}%"
+
+
+def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=False):
+    """Margins for every output ratio, each at its own lock codes, nominal and with the loop gain off by SPREAD.
+
+    Each N takes K_DCO at the band and FINE that lock_codes chooses for it. With GAIN_SCALING the
+    loop runs at design_loop_gain instead, as after band search has scaled Kp and Ki.
+    """
+    cases = []
+    for n in ratios:
+        band, fine = lock_codes(params, n)
+        k_dco = kdco_at(params, band, fine)
+        gain = design_loop_gain(params) if gain_scaling else loop_gain(params, band, fine, n)
+        for name, scale in gain_cases(spread):
+            result = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
+            cases.append(
+                MarginCase(
+                    case_label(n, name, spread), n, name, scale, band, fine, k_dco, gain * scale,
+                    result.phase_margin_deg, result.crossover_hz, result.bandwidth_hz,
+                )
+            )
+    return cases
 
 
 def _shift_gains():

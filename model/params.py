@@ -56,9 +56,9 @@ def shift_pair(gain, name="gain"):
     raise ParameterError(f"{name}: {gain!r} is not a sum of two powers of two (shifts 1 to {SHIFT_MAX}, 0 for none)")
 
 
-def _bands(table):
-    if not isinstance(table, list) or len(table) != BANDS:
-        raise ParameterError(f"band_freq_hz: need {BANDS} bands")
+def _bands(table, whole=True):
+    if not isinstance(table, list) or not table or len(table) > BANDS or whole and len(table) != BANDS:
+        raise ParameterError(f"band_freq_hz: need {BANDS if whole else f'1 to {BANDS}'} bands")
     bands = []
     for band, row in enumerate(table):
         if not isinstance(row, list) or len(row) != len(FINE_POINTS):
@@ -81,8 +81,12 @@ def _bands(table):
     return bands
 
 
-def validate(params):
-    """A checked copy of PARAMS; every missing, unknown or garbled key raises ParameterError."""
+def validate(params, whole_table=True):
+    """A checked copy of PARAMS; every missing, unknown or garbled key raises ParameterError.
+
+    A run that uses one band alone passes that band as the whole table, with WHOLE_TABLE false;
+    band search and cold lock need every band.
+    """
     if not isinstance(params, dict):
         raise ParameterError("parameters must be a mapping")
     missing = [key for key in KEYS if key not in params]
@@ -102,7 +106,7 @@ def validate(params):
         checked["source"] = params["source"]
     checked["f_ref_hz"] = _number(params, "f_ref_hz", 1e6, 1e10)
     checked["ratio_n"] = _number(params, "ratio_n", 14, 17, integer=True)
-    checked["band_freq_hz"] = _bands(params["band_freq_hz"])
+    checked["band_freq_hz"] = _bands(params["band_freq_hz"], whole_table)
     checked["tdc_lsb_s"] = _number(params, "tdc_lsb_s", 1e-13, 1e-9)
     checked["n_ref"] = _number(params, "n_ref", 16, RING_PHASES * COUNTER_CYCLES - 1)
     checked["kp"] = _number(params, "kp", 0, 2)

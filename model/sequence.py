@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .loop import (
+    OUTPUT_RATIOS,
     band_frequency,
     fine_for_frequency,
     kdco_at,
@@ -30,7 +31,6 @@ ACQUIRE_CYCLES = 700
 PRELOAD_CYCLES = 4
 RELOCK_BOOST = (1, 2, 40)
 RELOCK_CYCLES = 160
-OUTPUT_RATIOS = (14, 15, 16, 17)
 GAIN_CASES = (0.75, 1.0, 1.25)
 DRIFT_CASES = (0.01, -0.01)
 

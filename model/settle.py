@@ -180,3 +180,75 @@ def model_error_pct(model_seq, transistor_seq):
     if scale == 0:
         raise ValueError("the transistors' sequence is all zero")
     return 100 * math.sqrt(np.mean((model - reference) ** 2)) / scale
+
+
+# The sequencer raises DIV_RUN on REF edge r and TDC_EN on the falling edge after it. The window
+# that REF edge r + 1 opens is the baseline, and that of r + 2 the first reading the filter acts on
+# (FINE loads on r + 3). A busy baseline sample is repeated, which moves this one edge later.
+ACTING_EDGE_AFTER_RELEASE = 2
+AGREEMENT_CYCLES = 40
+
+
+class Aligned(NamedTuple):
+    start: int
+    measured_s: np.ndarray
+    model_s: np.ndarray
+    fine: np.ndarray
+    model_error_pct: float
+
+
+def _edges(values, name, least):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise ValueError(f"{name}: need at least {least} edges")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: NaN or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edges do not rise in time")
+    return edges
+
+
+def first_acting_edge(ref_edges_s, div_edges_s, release_s, t_target_s):
+    """Index, among DIV_EDGES_S, of the DIV edge whose window is the first reading the logic acts on.
+
+    RELEASE_S is when DIV_RUN rises; each DIV edge pairs with the REF edge nearest to it less T_TARGET_S.
+    """
+    ref = _edges(ref_edges_s, "REF edges", 2)
+    div = _edges(div_edges_s, "DIV edges", 1)
+    released = np.nonzero(ref <= release_s)[0]
+    if released.size == 0:
+        raise ValueError("DIV_RUN rises before the first REF edge")
+    acting = released[-1] + ACTING_EDGE_AFTER_RELEASE
+    if acting >= ref.size:
+        raise ValueError("the run ends before the first reading the logic acts on")
+    paired = np.array([np.argmin(np.abs(edge - t_target_s - ref)) for edge in div])
+    found = np.nonzero(paired == acting)[0]
+    if found.size == 0:
+        raise ValueError(f"no DIV edge pairs with REF edge {acting}, the first acting reading")
+    return int(found[0])
+
+
+def aligned_response(params, errors_s, band, fine, start, cycles=AGREEMENT_CYCLES):
+    """The model's response from the run's first acting reading, aligned with the measured one.
+
+    ERRORS_S are the measured phase errors from the run's first DIV edge and START the index of
+    the first reading the logic acts on (first_acting_edge). The model starts there with the same
+    phase error, FINE and integrator, and acts on its first reading. Both sequences are returned
+    from START on, and model_error_pct is taken over the CYCLES cycles after the start.
+    """
+    measured = np.asarray(errors_s, dtype=float)
+    if measured.ndim != 1:
+        raise ValueError("phase errors must be one-dimensional")
+    if isinstance(start, bool) or int(start) != start or start < 0:
+        raise ValueError(f"start must be a cycle index, not {start!r}")
+    start = int(start)
+    if measured.size < start + cycles + 1:
+        raise ValueError(f"{measured.size} cycles measured, {start + cycles + 1} needed from the start")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("the measured phase errors hold NaN or infinity")
+
+    measured = measured[start:]
+    trace = settle(params, measured[0], measured.size, band, fine, fine, baseline=False)
+    after = slice(1, cycles + 1)
+    error_pct = model_error_pct(trace.phase_error_s[after], measured[after])
+    return Aligned(start, measured, trace.phase_error_s, trace.fine, error_pct)

@@ -11,8 +11,7 @@ module ishlock_logic (
   output logic [15:0] reg_rdata,
 
   input  logic [6:0]  gro_state,
-  input  logic [5:0]  gro_count_a,
-  input  logic [5:0]  gro_count_b,
+  input  logic [5:0]  gro_count,
   input  logic        tdc_sign,
   input  logic        tdc_busy,
 
@@ -173,8 +172,7 @@ module ishlock_logic (
     .ref_clk     (ref_clk),
     .rst_n       (rst_sync_n),
     .gro_state   (gro_state),
-    .gro_count_a (gro_count_a),
-    .gro_count_b (gro_count_b),
+    .gro_count   (gro_count),
     .tdc_sign    (tdc_sign),
     .tdc_busy    (tdc_busy),
     .take        (take),

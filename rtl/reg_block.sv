@@ -39,6 +39,13 @@ module reg_block (
   localparam logic [3:0] ADDR_CODES   = 4'd9;
   localparam logic [3:0] ADDR_GAIN    = 4'd10;
 
+  // Reset gains at the loop's design point. The model and the benches parse these
+  // four lines, so their names and the sized decimal form must stay.
+  localparam logic [3:0] KP_SHIFT_A_RESET = 4'd1;
+  localparam logic [3:0] KP_SHIFT_B_RESET = 4'd3;
+  localparam logic [3:0] KI_SHIFT_C_RESET = 4'd5;
+  localparam logic [3:0] KI_SHIFT_D_RESET = 4'd0;
+
   // writable presets
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -47,10 +54,10 @@ module reg_block (
       ratio         <= 2'd2;
       n_ref         <= 10'd330;
       target        <= 10'd24;
-      kp_shift_a    <= 4'd1;
-      kp_shift_b    <= 4'd4;
-      ki_shift_c    <= 4'd6;
-      ki_shift_d    <= 4'd7;
+      kp_shift_a    <= KP_SHIFT_A_RESET;
+      kp_shift_b    <= KP_SHIFT_B_RESET;
+      ki_shift_c    <= KI_SHIFT_C_RESET;
+      ki_shift_d    <= KI_SHIFT_D_RESET;
       release_delay <= 4'd4;
     end else if (reg_write) begin
       case (reg_addr)

@@ -29,6 +29,7 @@ module sequencer (
   logic [3:0] cycle;
   logic [3:0] release_cycle;
   logic       rebase;
+  logic       tdc_arm;
 
   // the divider never starts while the TDC is still in reset
   assign release_cycle = (release_delay < 4'd2) ? 4'd2 : release_delay;
@@ -42,7 +43,7 @@ module sequencer (
       dco_en    <= 1'b0;
       tdc_reset <= 1'b0;
       div_run   <= 1'b0;
-      tdc_en    <= 1'b0;
+      tdc_arm   <= 1'b0;
       ph_en     <= 1'b0;
     end else if (!run_request) begin
       state     <= IDLE;
@@ -52,7 +53,7 @@ module sequencer (
       dco_en    <= 1'b0;
       tdc_reset <= 1'b0;
       div_run   <= 1'b0;
-      tdc_en    <= 1'b0;
+      tdc_arm   <= 1'b0;
       ph_en     <= 1'b0;
     end else begin
       case (state)
@@ -69,13 +70,12 @@ module sequencer (
             tdc_reset <= 1'b0;
           if (cycle >= release_cycle) begin
             div_run <= 1'b1;
+            tdc_arm <= 1'b1;
             state   <= ARM;
           end
         end
-        ARM: begin
-          tdc_en <= 1'b1;
-          state  <= BASELINE;
-        end
+        ARM:
+          state <= BASELINE;
         BASELINE:
           if (!sample_busy && gain_valid) begin
             ph_en <= 1'b1;
@@ -87,6 +87,15 @@ module sequencer (
           state <= IDLE;
       endcase
     end
+
+  // The PFD is armed on the falling edge after the divider's release, so the first window opens
+  // on a REF edge. Armed just after a REF edge, it let the first DIV edge open a window that only
+  // the next REF edge closed.
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      tdc_en <= 1'b0;
+    else
+      tdc_en <= tdc_arm && run_request;
 
   // Strobes for the sample taken on the last falling edge. A busy sample means
   // DIV is over half a period late, so the filter gets the largest late error

@@ -4,8 +4,7 @@ module tdc_decode (
   input  logic               ref_clk,
   input  logic               rst_n,
   input  logic [6:0]         gro_state,
-  input  logic [5:0]         gro_count_a,
-  input  logic [5:0]         gro_count_b,
+  input  logic [5:0]         gro_count,
   input  logic               tdc_sign,
   input  logic               tdc_busy,
   input  logic               take,
@@ -24,11 +23,15 @@ module tdc_decode (
   localparam logic signed [17:0] BUSY_ERROR = 18'sd512;
 
   logic [6:0]  state_q;
-  logic [5:0]  count_a_q;
-  logic [5:0]  count_b_q;
+  logic [5:0]  count_q;
   logic [9:0]  previous;
 
-  logic [5:0]  cycles;
+  logic [6:0]  flipped;
+  logic [2:0]  moved;
+  logic        counted;
+  logic [4:0]  shifted;
+  logic [3:0]  offset;
+  logic signed [11:0] cumulative;
   logic [10:0] difference;
   logic signed [10:0] stages_signed;
   logic signed [27:0] product;
@@ -37,41 +40,40 @@ module tdc_decode (
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state_q     <= RING_RESET;
-      count_a_q   <= 6'd0;
-      count_b_q   <= 6'd0;
+      count_q     <= 6'd0;
       sample_sign <= 1'b0;
       sample_busy <= 1'b0;
     end else begin
       state_q     <= gro_state;
-      count_a_q   <= gro_count_a;
-      count_b_q   <= gro_count_b;
+      count_q     <= gro_count;
       sample_sign <= tdc_sign;
       sample_busy <= tdc_busy;
     end
 
-  // ring phase from the stages that moved since reset
-  function automatic logic [3:0] phase_of(input logic [6:0] state);
-    logic [6:0] flipped;
-    logic [2:0] ones;
-    flipped = state ^ RING_RESET;
-    ones = 3'd0;
-    for (int stage = 0; stage < 7; stage++)
-      ones = ones + {2'd0, flipped[stage]};
-    if (flipped[0])
-      phase_of = {1'b0, ones};
-    else if (ones == 3'd0)
-      phase_of = 4'd0;
+  // ring phase from s1..s6; s0 only picks the half of the counted cycle, as the count agrees with it
+  assign flipped = state_q ^ RING_RESET;
+  assign counted = flipped[0];
+
+  always_comb begin
+    moved = 3'd0;
+    for (int stage = 1; stage < 7; stage++)
+      moved = moved + {2'd0, flipped[stage]};
+    if (flipped[1] && !flipped[6])
+      ring_phase = 4'd1 + {1'b0, moved};
+    else if (!flipped[1] && flipped[6])
+      ring_phase = 4'd14 - {1'b0, moved};
+    else if (flipped[1])
+      ring_phase = counted ? 4'd7 : 4'd8;
     else
-      phase_of = 4'd14 - {1'b0, ones};
-  endfunction
+      ring_phase = counted ? 4'd1 : 4'd0;
+  end
 
-  assign ring_phase = phase_of(state_q);
-
-  // cumulative position, each counter read far from its own edge
-  assign cycles = (ring_phase >= 4'd4 && ring_phase <= 4'd10) ? count_a_q - 6'd1
-                : (ring_phase >= 4'd11) ? count_b_q - 6'd1
-                : count_b_q;
-  assign position = 10'(cycles * 10'd14) + {6'd0, ring_phase};
+  // cumulative position: the phase placed in the half cycle that s0's tap and the count give
+  assign shifted = {1'b0, ring_phase} + (counted ? 5'd3 : 5'd10);
+  assign offset = (shifted >= 5'd14) ? 4'(shifted - 5'd14) : shifted[3:0];
+  assign cumulative = $signed({2'd0, 10'(count_q * 10'd14)}) + $signed({8'd0, offset})
+                    - (counted ? 12'sd17 : 12'sd10);
+  assign position = (cumulative < 0) ? 10'(cumulative + 12'sd896) : cumulative[9:0];
 
   // stage count of the window and the scaled phase error
   assign difference = {1'b0, position} - {1'b0, previous};

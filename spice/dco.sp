@@ -3,57 +3,58 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk
 
 * enables
-xbuf_bias_en vss vdd bias_en bias_en_q BUFx2_ASAP7_75t_R
-xbuf_dco_en vss vdd dco_en dco_en_q BUFx2_ASAP7_75t_R
-xbuf_ph_en vss vdd ph_en ph_en_q BUFx2_ASAP7_75t_R
+xbuf_bias_en bias_en bias_en_q vdd vss bit_buffer
+xbuf_dco_en dco_en dco_en_q vdd vss bit_buffer
+xbuf_ph_en ph_en ph_en_q vdd vss bit_buffer
 
 * band and fine codes
-xbuf_band0 vss vdd band0 band0_q BUFx2_ASAP7_75t_R
-xbuf_band1 vss vdd band1 band1_q BUFx2_ASAP7_75t_R
-xbuf_band2 vss vdd band2 band2_q BUFx2_ASAP7_75t_R
-xbuf_band3 vss vdd band3 band3_q BUFx2_ASAP7_75t_R
-xbuf_band4 vss vdd band4 band4_q BUFx2_ASAP7_75t_R
-xbuf_t1 vss vdd t1 t1_q BUFx2_ASAP7_75t_R
-xbuf_t2 vss vdd t2 t2_q BUFx2_ASAP7_75t_R
-xbuf_t3 vss vdd t3 t3_q BUFx2_ASAP7_75t_R
-xbuf_t4 vss vdd t4 t4_q BUFx2_ASAP7_75t_R
-xbuf_t5 vss vdd t5 t5_q BUFx2_ASAP7_75t_R
-xbuf_t6 vss vdd t6 t6_q BUFx2_ASAP7_75t_R
-xbuf_t7 vss vdd t7 t7_q BUFx2_ASAP7_75t_R
-xbuf_t8 vss vdd t8 t8_q BUFx2_ASAP7_75t_R
-xbuf_t9 vss vdd t9 t9_q BUFx2_ASAP7_75t_R
-xbuf_t10 vss vdd t10 t10_q BUFx2_ASAP7_75t_R
-xbuf_t11 vss vdd t11 t11_q BUFx2_ASAP7_75t_R
-xbuf_t12 vss vdd t12 t12_q BUFx2_ASAP7_75t_R
-xbuf_t13 vss vdd t13 t13_q BUFx2_ASAP7_75t_R
-xbuf_t14 vss vdd t14 t14_q BUFx2_ASAP7_75t_R
-xbuf_t15 vss vdd t15 t15_q BUFx2_ASAP7_75t_R
-xbuf_b0 vss vdd b0 b0_q BUFx2_ASAP7_75t_R
-xbuf_b1 vss vdd b1 b1_q BUFx2_ASAP7_75t_R
-xbuf_b2 vss vdd b2 b2_q BUFx2_ASAP7_75t_R
-xbuf_b3 vss vdd b3 b3_q BUFx2_ASAP7_75t_R
-xbuf_b4 vss vdd b4 b4_q BUFx2_ASAP7_75t_R
+xbuf_band0 band0 band0_q vdd vss bit_buffer
+xbuf_band1 band1 band1_q vdd vss bit_buffer
+xbuf_band2 band2 band2_q vdd vss bit_buffer
+xbuf_band3 band3 band3_q vdd vss bit_buffer
+xbuf_band4 band4 band4_q vdd vss bit_buffer
+xbuf_t1 t1 t1_q vdd vss bit_buffer
+xbuf_t2 t2 t2_q vdd vss bit_buffer
+xbuf_t3 t3 t3_q vdd vss bit_buffer
+xbuf_t4 t4 t4_q vdd vss bit_buffer
+xbuf_t5 t5 t5_q vdd vss bit_buffer
+xbuf_t6 t6 t6_q vdd vss bit_buffer
+xbuf_t7 t7 t7_q vdd vss bit_buffer
+xbuf_t8 t8 t8_q vdd vss bit_buffer
+xbuf_t9 t9 t9_q vdd vss bit_buffer
+xbuf_t10 t10 t10_q vdd vss bit_buffer
+xbuf_t11 t11 t11_q vdd vss bit_buffer
+xbuf_t12 t12 t12_q vdd vss bit_buffer
+xbuf_t13 t13 t13_q vdd vss bit_buffer
+xbuf_t14 t14 t14_q vdd vss bit_buffer
+xbuf_t15 t15 t15_q vdd vss bit_buffer
+xbuf_b0 b0 b0_q vdd vss bit_buffer
+xbuf_b1 b1 b1_q vdd vss bit_buffer
+xbuf_b2 b2 b2_q vdd vss bit_buffer
+xbuf_b3 b3 b3_q vdd vss bit_buffer
+xbuf_b4 b4 b4_q vdd vss bit_buffer
 
 * replica bias and starving device
-xbias bias_en_q dco_en_q vr vtop vdd vss replica_bias
+xbias bias_en_q dco_en_q vr vtop vdd vss nb run replica_bias
 
-* fine DAC, 15 segments of 32 LSB and the binary LSBs, all across the replica's reference resistor
-xseg1 t1_q vr vss dac_segment
-xseg2 t2_q vr vss dac_segment
-xseg3 t3_q vr vss dac_segment
-xseg4 t4_q vr vss dac_segment
-xseg5 t5_q vr vss dac_segment
-xseg6 t6_q vr vss dac_segment
-xseg7 t7_q vr vss dac_segment
-xseg8 t8_q vr vss dac_segment
-xseg9 t9_q vr vss dac_segment
-xseg10 t10_q vr vss dac_segment
-xseg11 t11_q vr vss dac_segment
-xseg12 t12_q vr vss dac_segment
-xseg13 t13_q vr vss dac_segment
-xseg14 t14_q vr vss dac_segment
-xseg15 t15_q vr vss dac_segment
-xbin b0_q b1_q b2_q b3_q b4_q vr vss dac_binary
+* fine DAC, 15 segments of 32 LSB and the binary LSBs, steered between vr and the held dump node
+xhold run nb vr vdump vdd vss dump_holder
+xseg1 t1_q vr vdump vdd vss dac_segment
+xseg2 t2_q vr vdump vdd vss dac_segment
+xseg3 t3_q vr vdump vdd vss dac_segment
+xseg4 t4_q vr vdump vdd vss dac_segment
+xseg5 t5_q vr vdump vdd vss dac_segment
+xseg6 t6_q vr vdump vdd vss dac_segment
+xseg7 t7_q vr vdump vdd vss dac_segment
+xseg8 t8_q vr vdump vdd vss dac_segment
+xseg9 t9_q vr vdump vdd vss dac_segment
+xseg10 t10_q vr vdump vdd vss dac_segment
+xseg11 t11_q vr vdump vdd vss dac_segment
+xseg12 t12_q vr vdump vdd vss dac_segment
+xseg13 t13_q vr vdump vdd vss dac_segment
+xseg14 t14_q vr vdump vdd vss dac_segment
+xseg15 t15_q vr vdump vdd vss dac_segment
+xbin b0_q b1_q b2_q b3_q b4_q vr vdump vdd vss dac_binary
 
 * ring, the crossing is at stage 0
 xstage0 r3n r3p r0p r0n vtop vss ring_stage
@@ -72,7 +73,7 @@ xband3p band0_q band1_q band2_q band3_q band4_q r3p vss band_bank
 xband3n band0_q band1_q band2_q band3_q band4_q r3n vss band_bank
 
 * phase buffers, divider clock buffer and dummy loads
-xphases vdd vss ph_en_q r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
+xphases vdd vss ph_en_q dco_en_q r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk phases
 
 * wire loads
 cw_bias_en_q bias_en_q vss {0.15f*wire*cscale}

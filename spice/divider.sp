@@ -1,9 +1,9 @@
 .subckt divider vdd vss clk div_run ratio0 ratio1 div
 
 * logic bits
-xbuf_run vss vdd div_run run BUFx2_ASAP7_75t_R
-xbuf_ratio0 vss vdd ratio0 ratio0_buf BUFx2_ASAP7_75t_R
-xbuf_ratio1 vss vdd ratio1 ratio1_buf BUFx2_ASAP7_75t_R
+xbuf_run div_run run vdd vss bit_buffer
+xbuf_ratio0 ratio0 ratio0_buf vdd vss bit_buffer
+xbuf_ratio1 ratio1 ratio1_buf vdd vss bit_buffer
 
 * pout clocks the counter and the retiming flop and feeds back into flop A
 xprescaler clk run mcb pout vdd vss tspc_prescaler

@@ -1,11 +1,11 @@
 .subckt ishlock vdd vss ref rst_n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lock cal_fail
 
 * reference buffer
-xrefbuf0 vss vdd ref refi BUFx2_ASAP7_75t_R
-xrefbuf1 vss vdd refi refb BUFx4_ASAP7_75t_R
+xrefbuf0 ref refi vdd vss bit_buffer
+xrefbuf1 refi refb vdd vss bit_buffer
 
 * logic at the reference rate
-xlogic vdd vss refb rst_n sign busy s0 s1 s2 s3 s4 s5 s6 ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5
+xlogic vdd vss refb rst_n sign busy s0 s1 s2 s3 s4 s5 s6 ca0 ca1 ca2 ca3 ca4 ca5
 + band0 band1 band2 band3 band4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4
 + bias_en dco_en ph_en div_run tdc_en tdc_trim tdc_reset ratio0 ratio1 lock cal_fail logic
 
@@ -15,7 +15,7 @@ xdco vdd vss bias_en dco_en ph_en band0 band1 band2 band3 band4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk dco
 xdiv vdd vss divclk div_run ratio0 ratio1 div divider
 xtdc vdd vss refb div tdc_en tdc_trim tdc_reset s0 s1 s2 s3 s4 s5 s6
-+ ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 sign busy tdc
++ ca0 ca1 ca2 ca3 ca4 ca5 sign busy tdc
 
 * wire loads: 1 fF on REF, DIV and each code bit, 0.15 fF on every other net
 cw_refb refb vss {1f*wire*cscale}
@@ -71,12 +71,6 @@ cw_ca2 ca2 vss {0.15f*wire*cscale}
 cw_ca3 ca3 vss {0.15f*wire*cscale}
 cw_ca4 ca4 vss {0.15f*wire*cscale}
 cw_ca5 ca5 vss {0.15f*wire*cscale}
-cw_cb0 cb0 vss {0.15f*wire*cscale}
-cw_cb1 cb1 vss {0.15f*wire*cscale}
-cw_cb2 cb2 vss {0.15f*wire*cscale}
-cw_cb3 cb3 vss {0.15f*wire*cscale}
-cw_cb4 cb4 vss {0.15f*wire*cscale}
-cw_cb5 cb5 vss {0.15f*wire*cscale}
 cw_lock lock vss {0.15f*wire*cscale}
 cw_cal_fail cal_fail vss {0.15f*wire*cscale}
 

@@ -1,14 +1,16 @@
 * phase path: eight phase buffers, averaging network, divider clock buffer and dummy loads
 
-.subckt phases vdd vss ph_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk
+.subckt phases vdd vss ph_en dco_en r0p r0n r1p r1n r2p r2n r3p r3n ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk
 
 * enable
-XEN vss vdd ph_en on BUFx2_ASAP7_75t_R
-XOFF vss vdd on off INVx1_ASAP7_75t_R
+XEN ph_en on vdd vss bit_buffer
+XOFF on off vdd vss enable_inverter
+XDCOOFF dco_en dco_off vdd vss enable_inverter
+
 * the gate enable waits two divider clock cycles after the buffers are biased, and each buffer's
 * latch takes it only while its own phase is low, so no runt pulse leaves on release
-XS1 vss vdd divclk vdd on vdd s1 DFFASRHQNx1_ASAP7_75t_R
-XS2 vss vdd divclk s1 vdd on en DFFASRHQNx1_ASAP7_75t_R
+XS1 divclk vdd on s1 vdd vss sync_flop
+XS2 divclk s1 on en vdd vss sync_flop
 
 * phase buffers; buffer k and buffer k+4 read the same ring stage with swapped inputs
 XB0 r0p r0n off en a0 b0 ph0 vdd vss phase_buffer
@@ -21,8 +23,8 @@ XB6 r2n r2p off en a6 b6 ph6 vdd vss phase_buffer
 XB7 r3n r3p off en a7 b7 ph7 vdd vss phase_buffer
 XAVG a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 phase_avg
 
-* divider clock, biased whenever the ring runs because ph_en does not gate it
-XB8 r0p r0n vss vdd apd and divclk vdd vss phase_buffer
+* divider clock, biased while the DCO runs and not gated by ph_en
+XB8 r0p r0n dco_off vdd apd and divclk vdd vss phase_buffer
 
 * dummy inputs, so every ring stage carries three buffer inputs
 XD1 r1p r1n off vdd vss dummy_load
@@ -34,5 +36,6 @@ CW1 on vss {0.15f*wire*cscale}
 CW2 off vss {0.15f*wire*cscale}
 CW3 s1 vss {0.15f*wire*cscale}
 CW4 en vss {0.15f*wire*cscale}
+CW5 dco_off vss {0.15f*wire*cscale}
 
 .ends phases

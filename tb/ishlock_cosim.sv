@@ -2,8 +2,7 @@
 
 // Bit order of the d_cosim vectors (ports [0:n], so index 0 is the first node
 // on the d_cosim line):
-//   from_analog   0 ref, 1 rst_n, 2 sign, 3 busy, 4..10 s0..s6, 11..16 ca0..ca5,
-//                 17..22 cb0..cb5
+//   from_analog   0 ref, 1 rst_n, 2 sign, 3 busy, 4..10 s0..s6, 11..16 ca0..ca5
 //   code_bits     0..4 band0..band4, 5..19 t1..t15, 20..24 b0..b4
 //   control_bits  0 bias_en, 1 dco_en, 2 ph_en, 3 div_run, 4 tdc_en, 5 tdc_trim,
 //                 6 tdc_reset, 7 ratio0, 8 ratio1, 9 lock, 10 cal_fail
@@ -12,26 +11,17 @@
 // orders inputs before outputs and outputs by declaration, so d_cosim sees
 // the 36 outputs as code_bits followed by control_bits.
 module ishlock_cosim (
-  input  wire [0:22] from_analog,
+  input  wire [0:16] from_analog,
   output wire [0:24] code_bits,
   output wire [0:10] control_bits
 );
-
-  localparam logic [3:0] ADDR_BAND    = 4'd0;
-  localparam logic [3:0] ADDR_FINE    = 4'd1;
-  localparam logic [3:0] ADDR_RATIO   = 4'd2;
-  localparam logic [3:0] ADDR_NREF    = 4'd3;
-  localparam logic [3:0] ADDR_TARGET  = 4'd4;
-  localparam logic [3:0] ADDR_GAINS   = 4'd5;
-  localparam logic [3:0] ADDR_RELEASE = 4'd6;
 
   wire        ref_clk = from_analog[0];
   wire        rst_n = from_analog[1];
   wire        tdc_sign = from_analog[2];
   wire        tdc_busy = from_analog[3];
   wire [6:0]  gro_state;
-  wire [5:0]  gro_count_a;
-  wire [5:0]  gro_count_b;
+  wire [5:0]  gro_count;
 
   wire [4:0]  band;
   wire [15:1] fine_thermometer;
@@ -45,24 +35,23 @@ module ishlock_cosim (
   logic [15:0] reg_wdata = 16'd0;
   logic       reg_write = 1'b0;
 
-  // presets, plusargs in lower case because ngspice lowers sim_args
-  integer band_preset = 16;
-  integer fine_preset = 256;
-  integer ratio_preset = 2;
-  integer n_ref_preset = 330;
-  integer target_preset = 24;
-  integer kp_a = 1;
-  integer kp_b = 4;
-  integer ki_c = 6;
-  integer ki_d = 7;
-  integer release_preset = 4;
+  // presets, every one a plusarg in lower case because ngspice lowers sim_args
+  integer band_preset;
+  integer fine_preset;
+  integer ratio_preset;
+  integer n_ref_preset;
+  integer target_preset;
+  integer kp_a;
+  integer kp_b;
+  integer ki_c;
+  integer ki_d;
+  integer release_preset;
 
   for (genvar i = 0; i < 7; i++) begin : state_bits
     assign gro_state[i] = from_analog[4 + i];
   end
   for (genvar i = 0; i < 6; i++) begin : count_bits
-    assign gro_count_a[i] = from_analog[11 + i];
-    assign gro_count_b[i] = from_analog[17 + i];
+    assign gro_count[i] = from_analog[11 + i];
   end
 
   for (genvar i = 0; i < 5; i++) begin : band_out
@@ -85,8 +74,7 @@ module ishlock_cosim (
     .reg_write        (reg_write),
     .reg_rdata        (reg_rdata),
     .gro_state        (gro_state),
-    .gro_count_a      (gro_count_a),
-    .gro_count_b      (gro_count_b),
+    .gro_count        (gro_count),
     .tdc_sign         (tdc_sign),
     .tdc_busy         (tdc_busy),
     .band             (band),
@@ -105,47 +93,33 @@ module ishlock_cosim (
   );
 
   initial begin
-    void'($value$plusargs("band=%d", band_preset));
-    void'($value$plusargs("fine=%d", fine_preset));
-    void'($value$plusargs("ratio=%d", ratio_preset));
-    void'($value$plusargs("nref=%d", n_ref_preset));
-    void'($value$plusargs("target=%d", target_preset));
-    void'($value$plusargs("kpa=%d", kp_a));
-    void'($value$plusargs("kpb=%d", kp_b));
-    void'($value$plusargs("kic=%d", ki_c));
-    void'($value$plusargs("kid=%d", ki_d));
-    void'($value$plusargs("release=%d", release_preset));
+    if (!$value$plusargs("band=%d", band_preset)) $fatal(1, "missing plusarg +band");
+    if (!$value$plusargs("fine=%d", fine_preset)) $fatal(1, "missing plusarg +fine");
+    if (!$value$plusargs("ratio=%d", ratio_preset)) $fatal(1, "missing plusarg +ratio");
+    if (!$value$plusargs("nref=%d", n_ref_preset)) $fatal(1, "missing plusarg +nref");
+    if (!$value$plusargs("target=%d", target_preset)) $fatal(1, "missing plusarg +target");
+    if (!$value$plusargs("kpa=%d", kp_a)) $fatal(1, "missing plusarg +kpa");
+    if (!$value$plusargs("kpb=%d", kp_b)) $fatal(1, "missing plusarg +kpb");
+    if (!$value$plusargs("kic=%d", ki_c)) $fatal(1, "missing plusarg +kic");
+    if (!$value$plusargs("kid=%d", ki_d)) $fatal(1, "missing plusarg +kid");
+    if (!$value$plusargs("release=%d", release_preset)) $fatal(1, "missing plusarg +release");
     $display("ishlock_cosim presets band=%0d fine=%0d ratio=%0d nref=%0d target=%0d kpa=%0d kpb=%0d kic=%0d kid=%0d release=%0d",
              band_preset, fine_preset, ratio_preset, n_ref_preset, target_preset,
              kp_a, kp_b, ki_c, ki_d, release_preset);
-  end
 
-  task automatic write_register(input logic [3:0] address, input integer value);
-    @(negedge ref_clk);
-    reg_addr = address;
-    reg_wdata = value[15:0];
-    reg_write = 1'b1;
-  endtask
-
-  // Hold STANDBY until every preset is written, so the logic leaves idle with
-  // the run's codes and the start-up is a cold start. Repeated after each reset.
-  always begin
-    wait (rst_n === 1'b1);
-    repeat (3) @(posedge ref_clk);
-    write_register(ADDR_NREF, n_ref_preset);
-    write_register(ADDR_BAND, band_preset);
-    write_register(ADDR_FINE, fine_preset);
-    write_register(ADDR_RATIO, ratio_preset);
-    write_register(ADDR_TARGET, target_preset);
-    write_register(ADDR_GAINS, (ki_d << 12) | (ki_c << 8) | (kp_b << 4) | kp_a);
-    write_register(ADDR_RELEASE, release_preset);
-    @(negedge ref_clk);
-    reg_write = 1'b0;
+    // Presets are forced onto the register block's outputs from time zero, so a run spends no
+    // reference cycles on register writes and leaves reset straight into a cold start.
+    force logic_core.band_preset   = band_preset[4:0];
+    force logic_core.fine_preset   = fine_preset[8:0];
+    force logic_core.ratio         = ratio_preset[1:0];
+    force logic_core.n_ref_preset  = n_ref_preset[9:0];
+    force logic_core.target        = target_preset[9:0];
+    force logic_core.kp_shift_a    = kp_a[3:0];
+    force logic_core.kp_shift_b    = kp_b[3:0];
+    force logic_core.ki_shift_c    = ki_c[3:0];
+    force logic_core.ki_shift_d    = ki_d[3:0];
+    force logic_core.release_delay = release_preset[3:0];
     standby = 1'b0;
-    $display("%0t ps ishlock_cosim presets written", $time);
-    wait (rst_n === 1'b0);
-    reg_write = 1'b0;
-    standby = 1'b1;
   end
 
 endmodule

@@ -54,19 +54,16 @@ module tb_logic;
 
   logic        use_model = 1'b0;
   logic [6:0]  drive_state = 7'b0101010;
-  logic [5:0]  drive_count_a = 6'd0;
-  logic [5:0]  drive_count_b = 6'd0;
+  logic [5:0]  drive_count = 6'd0;
   logic        drive_sign = 1'b0;
   logic        drive_busy = 1'b0;
   logic [6:0]  model_state = 7'b0101010;
-  logic [5:0]  model_count_a = 6'd0;
-  logic [5:0]  model_count_b = 6'd0;
+  logic [5:0]  model_count = 6'd0;
   logic        model_sign = 1'b0;
   logic        model_busy = 1'b0;
 
   wire  [6:0]  gro_state = use_model ? model_state : drive_state;
-  wire  [5:0]  gro_count_a = use_model ? model_count_a : drive_count_a;
-  wire  [5:0]  gro_count_b = use_model ? model_count_b : drive_count_b;
+  wire  [5:0]  gro_count = use_model ? model_count : drive_count;
   wire         tdc_sign = use_model ? model_sign : drive_sign;
   wire         tdc_busy = use_model ? model_busy : drive_busy;
 
@@ -85,8 +82,7 @@ module tb_logic;
     .reg_write        (reg_write),
     .reg_rdata        (reg_rdata),
     .gro_state        (gro_state),
-    .gro_count_a      (gro_count_a),
-    .gro_count_b      (gro_count_b),
+    .gro_count        (gro_count),
     .tdc_sign         (tdc_sign),
     .tdc_busy         (tdc_busy),
     .band             (band),
@@ -106,8 +102,7 @@ module tb_logic;
 
   // decode and divider on their own, driven directly
   logic [6:0]         unit_state = 7'b0101010;
-  logic [5:0]         unit_count_a = 6'd0;
-  logic [5:0]         unit_count_b = 6'd0;
+  logic [5:0]         unit_count = 6'd0;
   logic               unit_sign = 1'b0;
   logic               unit_busy = 1'b0;
   logic               unit_take = 1'b0;
@@ -125,8 +120,7 @@ module tb_logic;
     .ref_clk     (ref_clk),
     .rst_n       (rst_n),
     .gro_state   (unit_state),
-    .gro_count_a (unit_count_a),
-    .gro_count_b (unit_count_b),
+    .gro_count   (unit_count),
     .tdc_sign    (unit_sign),
     .tdc_busy    (unit_busy),
     .take        (unit_take),
@@ -183,7 +177,7 @@ module tb_logic;
       $display("UNKNOWN at %0d ps: outputs %b", $time, outputs);
     end
 
-  // behavioural TDC: PFD window, gated ring of STAGE_DELAY stages, two counters
+  // behavioural TDC: PFD window, gated ring of STAGE_DELAY stages, counter of s0's rising edges
   localparam logic [1:0] PFD_IDLE = 2'd0, PFD_REF = 2'd1, PFD_DIV = 2'd2;
   logic [1:0] pfd_state = PFD_IDLE;
   real        window_open;
@@ -196,8 +190,7 @@ module tb_logic;
     integer transitions;
     transitions = $rtoi(ring_position);
     model_state = ring_state(transitions);
-    model_count_a = 6'(((transitions + 13) / 14) % 64);
-    model_count_b = 6'(((transitions + 6) / 14) % 64);
+    model_count = 6'(((transitions + 13) / 14) % 64);
   endtask
 
   task automatic close_window(input bit late);
@@ -293,8 +286,7 @@ module tb_logic;
   // ring seen after TRANSITIONS stage transitions since reset
   task automatic drive_ring(input integer transitions, input bit late, input bit busy);
     drive_state = ring_state(transitions);
-    drive_count_a = 6'(((transitions + 13) / 14) % 64);
-    drive_count_b = 6'(((transitions + 6) / 14) % 64);
+    drive_count = 6'(((transitions + 13) / 14) % 64);
     drive_sign = late;
     drive_busy = busy;
   endtask
@@ -313,13 +305,12 @@ module tb_logic;
             $sformatf("%s: integrator %0d, expected %0d", what, dut.integrator, expected_integrator));
   endtask
 
-  task automatic decode_case(input logic [6:0] state, input integer count_a, input integer count_b,
+  task automatic decode_case(input logic [6:0] state, input integer count,
                              input integer expected_phase, input integer expected_position,
                              input string what);
     @(posedge ref_clk);
     unit_state = state;
-    unit_count_a = 6'(count_a);
-    unit_count_b = 6'(count_b);
+    unit_count = 6'(count);
     @(negedge ref_clk);
     #1;
     check(unit_phase == expected_phase && unit_position == expected_position,
@@ -332,15 +323,13 @@ module tb_logic;
                                  input integer expected_error, input string what);
     @(posedge ref_clk);
     unit_state = ring_state(previous_transitions);
-    unit_count_a = 6'(((previous_transitions + 13) / 14) % 64);
-    unit_count_b = 6'(((previous_transitions + 6) / 14) % 64);
+    unit_count = 6'(((previous_transitions + 13) / 14) % 64);
     unit_take = 1'b1;
     @(posedge ref_clk);
     #1;
     unit_take = 1'b0;
     unit_state = ring_state(transitions);
-    unit_count_a = 6'(((transitions + 13) / 14) % 64);
-    unit_count_b = 6'(((transitions + 6) / 14) % 64);
+    unit_count = 6'(((transitions + 13) / 14) % 64);
     unit_sign = late;
     @(negedge ref_clk);
     #1;
@@ -379,32 +368,29 @@ module tb_logic;
 
     // ring phase and position, hand-worked
     rst_n = 1'b1;
-    decode_case(7'b0101010,  0,  0,  0,   0, "reset state");
-    decode_case(7'b0101011,  1,  0,  1,   1, "p 1");
-    decode_case(7'b0101011,  0,  0,  1,   1, "p 1, ca not yet counted");
-    decode_case(7'b0101001,  1,  0,  2,   2, "p 2");
-    decode_case(7'b0101101,  1,  0,  3,   3, "p 3");
-    decode_case(7'b0100101,  1,  0,  4,   4, "p 4");
-    decode_case(7'b0110101,  1,  0,  5,   5, "p 5");
-    decode_case(7'b0010101,  1,  0,  6,   6, "p 6");
-    decode_case(7'b1010101,  1,  0,  7,   7, "p 7");
-    decode_case(7'b1010100,  1,  1,  8,   8, "p 8");
-    decode_case(7'b1010100,  1,  0,  8,   8, "p 8, cb not yet counted");
-    decode_case(7'b1010110,  1,  1,  9,   9, "p 9");
-    decode_case(7'b1010010,  1,  1, 10,  10, "p 10");
-    decode_case(7'b1011010,  1,  1, 11,  11, "p 11");
-    decode_case(7'b1011010,  2,  1, 11,  11, "p 11, ca ignored");
-    decode_case(7'b1001010,  1,  1, 12,  12, "p 12");
-    decode_case(7'b1101010,  1,  1, 13,  13, "p 13");
-    decode_case(7'b0101010,  1,  1,  0,  14, "one ring cycle");
-    decode_case(7'b0101011,  6,  5,  1,  71, "p 1 after five cycles");
-    decode_case(7'b0101011,  5,  5,  1,  71, "p 1 after five cycles, ca late");
-    decode_case(7'b1010100,  6,  5,  8,  78, "p 8 after five cycles, cb late");
-    decode_case(7'b0101101,  5, 63,  3, 885, "p 3 with cb at 63");
-    decode_case(7'b1010100,  0,  0,  8, 890, "p 8 with ca wrapped");
-    decode_case(7'b0110101,  0, 63,  5, 887, "p 5 with ca wrapped");
-    decode_case(7'b1101010,  0,  0, 13, 895, "last position");
-    decode_case(7'b0101010,  0,  0,  0,   0, "position 896 wraps to 0");
+    decode_case(7'b0101010,  0,  0,   0, "reset state");
+    decode_case(7'b0101011,  1,  1,   1, "p 1");
+    decode_case(7'b0101001,  1,  2,   2, "p 2");
+    decode_case(7'b0101101,  1,  3,   3, "p 3");
+    decode_case(7'b0100101,  1,  4,   4, "p 4");
+    decode_case(7'b0110101,  1,  5,   5, "p 5");
+    decode_case(7'b0010101,  1,  6,   6, "p 6");
+    decode_case(7'b1010101,  1,  7,   7, "p 7");
+    decode_case(7'b1010100,  1,  8,   8, "p 8");
+    decode_case(7'b1010110,  1,  9,   9, "p 9");
+    decode_case(7'b1010010,  1, 10,  10, "p 10");
+    decode_case(7'b1011010,  1, 11,  11, "p 11");
+    decode_case(7'b1001010,  1, 12,  12, "p 12");
+    decode_case(7'b1101010,  1, 13,  13, "p 13");
+    decode_case(7'b0101010,  1,  0,  14, "one ring cycle");
+    decode_case(7'b0101000,  1,  2,  16, "p 2, s0's tap not yet over its threshold");
+    decode_case(7'b1010111,  6,  9,  79, "p 9, s0's tap not yet under its threshold");
+    decode_case(7'b0101011,  6,  1,  71, "p 1 after five cycles");
+    decode_case(7'b0101101, 63,  3, 871, "p 3 with the count at 63");
+    decode_case(7'b1010100,  0,  8, 890, "p 8 with the count wrapped");
+    decode_case(7'b0101011,  0,  1, 883, "p 1 with the count wrapped");
+    decode_case(7'b1101010,  0, 13, 895, "last position");
+    decode_case(7'b0101010,  0,  0,   0, "position 896 wraps to 0");
 
     // differences and scaled error, gain 3177 for N_ref 330
     difference_case(100, 108, 1'b1,   8,   24, "8 stages late");
@@ -458,7 +444,8 @@ module tb_logic;
     @(posedge div_run);
     check(cycle - start_cycle == 4, $sformatf("div_run %0d cycles after bias_en", cycle - start_cycle));
     @(posedge tdc_en);
-    check(cycle - start_cycle == 5, $sformatf("tdc_en %0d cycles after bias_en", cycle - start_cycle));
+    check(cycle - start_cycle == 4 && !ref_clk, $sformatf("tdc_en %0d cycles after bias_en", cycle - start_cycle));
+    @(posedge ref_clk);
 
     // baseline reading 100 is discarded, then hand-worked PI steps (Kp 0.75, Ki 1/32)
     @(posedge ref_clk);

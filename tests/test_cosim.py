@@ -9,7 +9,7 @@ from benches import cosim
 from benches.common import ROOT
 
 EXPECTED_PORTS = (
-    "vdd vss ref rst_n sign busy s0 s1 s2 s3 s4 s5 s6 ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 "
+    "vdd vss ref rst_n sign busy s0 s1 s2 s3 s4 s5 s6 ca0 ca1 ca2 ca3 ca4 ca5 "
     "band0 band1 band2 band3 band4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3 b4 "
     "bias_en dco_en ph_en div_run tdc_en tdc_trim tdc_reset ratio0 ratio1 lock cal_fail"
 ).split()
@@ -49,12 +49,12 @@ def test_subckt_ports_in_order(subckt):
 
 def test_bridges_follow_the_port_order(subckt):
     sensed = re.findall(r"%vd\((\w+) vss\)", statement(subckt, "alogic_in"))
-    assert sensed == EXPECTED_PORTS[2:25]
+    assert sensed == EXPECTED_PORTS[2:19]
     driven = re.findall(r"\[([^\]]*)\]", statement(subckt, "alogic_out"))[1].split()
-    assert driven == EXPECTED_PORTS[25:]
+    assert driven == EXPECTED_PORTS[19:]
     core = re.findall(r"\[([^\]]*)\]", statement(subckt, "alogic_core"))
-    assert [name[2:] for name in core[0].split()] == EXPECTED_PORTS[2:25]
-    assert [name[2:] for name in core[1].split()] == EXPECTED_PORTS[25:]
+    assert [name[2:] for name in core[0].split()] == EXPECTED_PORTS[2:19]
+    assert [name[2:] for name in core[1].split()] == EXPECTED_PORTS[19:]
 
 
 def test_every_xspice_delay_set_and_none_at_1ns(subckt):
@@ -89,9 +89,12 @@ def test_presets_reach_the_wrapper(tmp_path, subckt):
     )
     assert proc.returncode == 0, proc.stderr
     line = [text for text in proc.stdout.splitlines() if text.startswith("ishlock_cosim presets")]
-    assert line == [
-        "ishlock_cosim presets band=7 fine=300 ratio=2 nref=333 target=24 kpa=1 kpb=3 kic=6 kid=7 release=4"
-    ]
+    # the subckt's presets (band 7, FINE 300, N_ref 333, Kp shift b 3), the others at their defaults
+    defaults = {name: entry[1] for name, entry in cosim.PRESETS.items()}
+    expected = (f"ishlock_cosim presets band=7 fine=300 ratio={defaults['ratio']} nref=333 "
+                f"target={defaults['target']} kpa={defaults['kp_a']} kpb=3 kic={defaults['ki_c']} "
+                f"kid={defaults['ki_d']} release={defaults['release']}")
+    assert line == [expected]
 
 
 def test_missing_vvp_raises(tmp_path):

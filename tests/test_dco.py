@@ -13,7 +13,7 @@ def table(rows):
     return np.asarray(rows, dtype=float) * 1e9
 
 
-# edges and frequency
+# edges
 
 def test_rising_edges_known_times():
     time = np.linspace(0, 4e-9, 40001)
@@ -43,49 +43,6 @@ def test_rising_edges_reject_garbled_input():
         dco.rising_edges(time, wave, 0.35)
     with pytest.raises(dco.MeasureError):
         dco.rising_edges([], [], 0.35)
-
-
-def test_frequency_known_answer_and_skip():
-    time = np.linspace(0, 4e-9, 80001)
-    wave = square(time, 1 / 4e9, delay=10e-12)
-    edges = dco.rising_edges(time, wave, 0.35)
-    assert dco.frequency(edges) == pytest.approx(4e9, rel=1e-4)
-    slow_start = np.concatenate([[0.1e-9, 0.9e-9], edges[edges > 1e-9]])
-    assert dco.frequency(slow_start) == pytest.approx(4e9, rel=1e-4)
-    assert dco.frequency(slow_start, skip=0.0) == pytest.approx(4e9, rel=1e-4)
-
-
-def test_frequency_drops_a_late_first_pulse():
-    # PH0 released at 1.0 ns, one pulse swallowed, then a steady 578 ps period (ss_hot, band 31)
-    edges = np.array([1000.6, 2222.7, 2800.3, 3378.3, 3956.3]) * 1e-12
-    assert dco.frequency(edges) == pytest.approx(1 / 578e-12, rel=1e-3)
-    assert 3 / (edges[3] - edges[0]) < 0.8 / 578e-12
-
-
-def test_settled_edges_keep_a_steady_train():
-    edges = 1e-9 + np.arange(8) * 250e-12
-    assert np.array_equal(dco.settled_edges(edges), edges)
-    late = np.concatenate([[0.5e-9], edges])
-    assert np.array_equal(dco.settled_edges(late), edges)
-    with pytest.raises(dco.MeasureError):
-        dco.settled_edges([1e-9])
-
-
-def test_frequency_tells_a_factor_of_two():
-    edges = 1e-9 + np.arange(12) * 200e-12
-    assert dco.frequency(edges) == pytest.approx(5e9, rel=1e-9)
-    assert dco.frequency(edges[::2]) == pytest.approx(2.5e9, rel=1e-9)
-
-
-def test_frequency_rejects_bad_edges():
-    with pytest.raises(dco.MeasureError):
-        dco.frequency([1.1e-9, 1.3e-9])
-    with pytest.raises(dco.MeasureError):
-        dco.frequency([1.5e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9])
-    with pytest.raises(dco.MeasureError):
-        dco.frequency([1.2e-9, np.nan, 1.6e-9, 1.8e-9, 2.0e-9])
-    with pytest.raises(dco.MeasureError):
-        dco.frequency(np.arange(10) * 1e-10)
 
 
 # band overlap
@@ -119,9 +76,20 @@ def test_band_overlap_rejects_a_broken_table():
     with pytest.raises(dco.MeasureError):
         dco.band_overlap_pct(table([[5.0, 5.2, 5.4]]))
     with pytest.raises(dco.MeasureError):
-        dco.band_overlap_pct(table([[5.0, np.nan, 5.4], [4.8, 5.0, 5.2]]))
+        dco.band_overlap_pct(table([[np.nan, 5.2, 5.4], [4.8, 5.0, 5.2]]))
+    with pytest.raises(dco.MeasureError):
+        dco.band_overlap_pct(table([[5.0, 5.2, 5.4], [4.8, 5.0, np.nan]]))
     with pytest.raises(dco.MeasureError):
         dco.band_overlap_pct(table([[5.0, 0.0, 5.4], [4.8, 5.0, 5.2]]))
+    with pytest.raises(dco.MeasureError):
+        dco.band_overlap_pct(table([[5.0, np.inf, 5.4], [4.8, 5.0, 5.2]]))
+
+
+def test_band_overlap_needs_only_the_ends():
+    full = table([[5.0, 5.4, 5.8], [4.8, 5.2, 5.6], [4.6, 5.0, 5.4]])
+    ends = full.copy()
+    ends[:, dco.MID_INDEX] = np.nan
+    assert dco.band_overlap_pct(ends) == pytest.approx(dco.band_overlap_pct(full))
 
 
 # gain and fine margin
@@ -265,3 +233,236 @@ def test_mean_after_and_steps():
     assert dco.accepted_steps("Total iterations = 9\nAccepted timepoints = 3516\n") == 3516
     with pytest.raises(dco.MeasureError):
         dco.accepted_steps("no report")
+
+
+def test_kdco_chord_where_mid_scale_is_missing():
+    rows = table([[4.0, np.nan, 4.511], [3.0, 3.2, 3.4]])
+    slopes = dco.kdco_hz_per_lsb(rows)
+    assert slopes[0] == pytest.approx(1e6, rel=1e-9)
+    assert slopes[1] == pytest.approx(0.4e9 / 511, rel=1e-4)
+
+
+def test_fine_margin_with_mid_scale_of_few_bands():
+    freq = table([[4.1, np.nan, 4.7], [3.8, 4.05, 4.3], [3.6, np.nan, 4.0], [3.35, 3.55, 3.75]])
+    assert dco.band_for(freq, 4.0e9) == 1
+    assert dco.band_for(freq, 4.4e9) == 0
+    assert dco.fine_margin_pct(freq, targets=(4.0e9,)) == pytest.approx(100 * 0.2 / 4.0)
+    assert dco.ratio_bands(freq, ratios=(14, 16)) == [3, 1]
+
+
+# slot frequency
+
+def differential(time, period, duty=0.5, delay=0.0, swing=0.4):
+    phase = ((time - delay) / period) % 1.0
+    return np.where(phase < duty, swing, -swing) + 0.0 * time
+
+
+def test_window_frequency_known_answer_both_edges():
+    time = np.linspace(0, 3e-9, 300001)
+    wave = differential(time, 1 / 4e9, duty=0.4, delay=13e-12)
+    times, signs = dco.crossings(time, wave)
+    freq, drift = dco.window_frequency(times, signs, 0.5e-9, 3e-9)
+    assert freq == pytest.approx(4e9, rel=1e-5)
+    assert abs(drift) < 1e-3
+
+
+def test_window_frequency_tells_a_factor_of_two_and_a_drift():
+    time = np.linspace(0, 4e-9, 400001)
+    slow = differential(time, 1 / 2e9)
+    times, signs = dco.crossings(time, slow)
+    assert dco.window_frequency(times, signs, 0.2e-9, 4e-9)[0] == pytest.approx(2e9, rel=1e-5)
+    chirp = np.sin(2 * np.pi * (3e9 * time + 0.5 * 0.25e18 * time ** 2))
+    times, signs = dco.crossings(time, chirp)
+    freq, drift = dco.window_frequency(times, signs, 0.0, 4e-9)
+    assert freq == pytest.approx(3e9 + 0.25e18 * 2e-9, rel=1e-2)
+    assert drift > 5
+
+
+def test_window_frequency_slots_of_one_record():
+    time = np.linspace(0, 2e-9, 200001)
+    wave = np.where(time < 1e-9, differential(time, 1 / 5e9), differential(time, 1 / 4e9, delay=1e-9))
+    times, signs = dco.crossings(time, wave)
+    assert dco.window_frequency(times, signs, 0.1e-9, 1e-9)[0] == pytest.approx(5e9, rel=1e-4)
+    assert dco.window_frequency(times, signs, 1.1e-9, 2e-9)[0] == pytest.approx(4e9, rel=1e-4)
+
+
+def test_window_frequency_rejects_bad_input():
+    time = np.linspace(0, 1e-9, 10001)
+    times, signs = dco.crossings(time, differential(time, 1 / 4e9))
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(times, signs, 0.0, 0.3e-9)
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(times, signs, 0.5e-9, 0.4e-9)
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(times, signs[:-1], 0.0, 1e-9)
+    same = np.ones_like(signs)
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(times, same, 0.0, 1e-9)
+    broken = times.copy()
+    broken[2] = np.nan
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(broken, signs, 0.0, 1e-9)
+    with pytest.raises(dco.MeasureError):
+        dco.crossings(time, np.zeros(10))
+
+
+# tuning runs
+
+def test_sweep_changes_fine_once_per_code():
+    points = [(1, 0), (0, 511), (0, 0), (1, 511), (2, 0), (2, 256), (2, 511)]
+    assert dco.sweep(points) == [(0, 0), (1, 0), (2, 0), (2, 256), (2, 511), (1, 511), (0, 511)]
+    ends = dco.sweep([(band, fine) for band in range(32) for fine in (0, 511)])
+    assert sum(1 for a, b in zip(ends, ends[1:]) if a[1] != b[1]) == 1
+
+
+def test_slot_plan_settles_longer_after_a_fine_step():
+    starts, windows, stop = dco.slot_plan([(0, 0), (31, 0), (31, 511)])
+    assert starts[0] == 0.0
+    assert windows[0][0] == pytest.approx(dco.SETTLE_FINE_S)
+    assert windows[1][0] - starts[1] == pytest.approx(dco.SETTLE_BAND_S)
+    assert windows[2][0] - starts[2] == pytest.approx(dco.SETTLE_FINE_S)
+    slow = windows[1][1] - windows[1][0]
+    fast = windows[0][1] - windows[0][0]
+    assert slow / fast == pytest.approx(1 + 31 * dco.BAND_SLOWING)
+    assert stop == pytest.approx(windows[2][1])
+    assert all(a < b for a, b in zip(starts, starts[1:]))
+
+
+def test_chunks_split_evenly():
+    points = [(band, 0) for band in range(64)]
+    groups = dco.chunks(points, slots=12, workers=2)
+    assert len(groups) == 6
+    assert sum(len(group) for group in groups) == 64
+    assert max(len(group) for group in groups) <= 12
+    assert [point for group in groups for point in group] == points
+    assert len(dco.chunks(points[:3], slots=12, workers=2)) == 2
+    with pytest.raises(ValueError):
+        dco.chunks([], slots=12)
+
+
+def test_tune_params_pad_and_check():
+    lines = dco.tune_params([(9, 0), (9, 511)], step="5p")
+    starts, _, stop = dco.slot_plan([(9, 0), (9, 511)])
+    assert lines[0] == f".param stop={stop:.12g} maxstep=5p"
+    at = [float(item.split("=")[1]) for item in lines[1].split()[1:]]
+    assert len(at) == dco.SLOTS - 1
+    assert at[0] == pytest.approx(starts[1])
+    assert all(a < b for a, b in zip(at, at[1:]))
+    assert at[1] > stop
+    assert lines[2].split()[1:4] == ["band1=9", "band2=9", "band3=9"]
+    fines = lines[3].split()[1:]
+    assert fines[:3] == ["fine1=0", "fine2=511", "fine3=511"]
+    assert len(fines) == dco.SLOTS
+    with pytest.raises(ValueError):
+        dco.tune_params([])
+    with pytest.raises(ValueError):
+        dco.tune_params([(0, 512)])
+    with pytest.raises(ValueError):
+        dco.tune_params([(0, 0)] * (dco.SLOTS + 1))
+
+
+def test_tune_deck_carries_every_slot():
+    text = dco.TUNE_DECK.read_text()
+    for slot in range(2, dco.SLOTS + 1):
+        assert f"{{at{slot}+edge}}" in text
+    for slot in range(1, dco.SLOTS + 1):
+        assert f"codebit(band{slot},4)" in text
+        assert f"thermbit(fine{slot},15)" in text
+    for pin in dco.DCO_PINS:
+        assert f"v{pin} {pin}_src 0" in text
+    for vector in dco.TUNE_VECTORS:
+        assert text.count(vector) >= 2
+
+
+# bias offsets and standby
+
+def test_shift_summary_known_answer_and_worst_in_either_order():
+    first = dco.shift_summary(4e9, {"xbias.nreplica": 4.04e9, "xbias.nstarve": 3.98e9})
+    second = dco.shift_summary(4e9, {"xbias.nstarve": 3.98e9, "xbias.nreplica": 4.04e9})
+    for summary in (first, second):
+        assert summary["worst_device"] == "xbias.nreplica"
+        assert summary["dco_bias_shift_pct_per_10mv"] == pytest.approx(1.0)
+        assert summary["shift_pct"]["xbias.nstarve"] == pytest.approx(-0.5)
+        assert summary["three_sigma_pct"] == pytest.approx(3 * np.sqrt(1.0 + 0.25))
+    falling = dco.shift_summary(4e9, {"xbias.nampa": 3.9e9, "xbias.nampb": 4.01e9})
+    assert falling["worst_device"] == "xbias.nampa"
+    assert falling["dco_bias_shift_pct_per_10mv"] == pytest.approx(2.5)
+
+
+def test_shift_summary_rejects_missing_runs():
+    with pytest.raises(dco.MeasureError):
+        dco.shift_summary(4e9, {})
+    with pytest.raises(dco.MeasureError):
+        dco.shift_summary(float("nan"), {"xbias.nreplica": 4e9})
+    with pytest.raises(dco.MeasureError):
+        dco.shift_summary(4e9, {"xbias.nreplica": float("nan")})
+
+
+def test_offset_lines_and_their_echo():
+    lines = dco.offset_lines("xbias.nreplica")
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "alter @n.xdco.xbias.nreplica[delvtrand] = 0.01" in lines
+    log = "@n.xdco.xbias.nreplica[delvtrand] = 1.000000e-02\n"
+    assert dco.applied_offset(log, "xbias.nreplica") == pytest.approx(0.01)
+    with pytest.raises(dco.MeasureError):
+        dco.applied_offset(log, "xbias.nstarve")
+    with pytest.raises(ValueError):
+        dco.offset_lines("nreplica")
+
+
+def test_standby_summary_takes_the_last_nanosecond():
+    time = np.linspace(0, 6e-9, 6001)
+    current = np.where(time < 4e-9, -1e-3, np.where(time < 5e-9, -3e-9, -1e-9))
+    summary = dco.standby_summary(time, current, 6e-9)
+    assert summary["standby_current_a"] == pytest.approx(1e-9, rel=1e-2)
+    assert summary["standby_current_before_a"] == pytest.approx(3e-9, rel=1e-2)
+    with pytest.raises(dco.MeasureError):
+        dco.standby_summary(time[:3000], current[:3000], 6e-9)
+    with pytest.raises(dco.MeasureError):
+        dco.standby_summary(time, current[:-1], 6e-9)
+
+
+def test_parse_points():
+    assert dco.parse_points(["9,256", " 0,511"]) == [(9, 256), (0, 511)]
+    with pytest.raises(ValueError):
+        dco.parse_points(["9;256"])
+    with pytest.raises(ValueError):
+        dco.parse_points(["32,0"])
+
+
+def test_band_estimates_known_answer():
+    guess = dco.band_estimates(6.2e9, 2.2e9)
+    assert guess[0] == pytest.approx(6.2e9)
+    assert guess[31] == pytest.approx(2.2e9)
+    assert guess[10] == pytest.approx(6.2e9 / (1 + 10 * (6.2 / 2.2 - 1) / 31))
+    with pytest.raises(dco.MeasureError):
+        dco.band_estimates(2.2e9, 6.2e9)
+    with pytest.raises(dco.MeasureError):
+        dco.band_estimates(float("nan"), 2.2e9)
+
+
+def test_slot_plan_windows_follow_the_estimates():
+    points = [(0, 0), (1, 0)]
+    _, windows, _ = dco.slot_plan(points, {(0, 0): 6e9, (1, 0): 3e9})
+    fast = windows[0][1] - windows[0][0]
+    slow = windows[1][1] - windows[1][0]
+    assert fast == pytest.approx(dco.WINDOW_PERIODS / (dco.ESTIMATE_MARGIN * 6e9))
+    assert slow == pytest.approx(2 * fast)
+    _, floor, _ = dco.slot_plan(points)
+    assert floor[0][1] - floor[0][0] == pytest.approx(dco.WINDOW_PERIODS / dco.FLOOR_HZ)
+
+
+def test_cold_start_settles_longer_and_is_recognised(tmp_path):
+    points = [(0, 0), (1, 0)]
+    _, warm, _ = dco.slot_plan(points)
+    _, cold, _ = dco.slot_plan(points, cold=True)
+    assert warm[0][0] == pytest.approx(dco.SETTLE_FINE_S)
+    assert cold[0][0] == pytest.approx(dco.SETTLE_COLD_S)
+    assert cold[1][0] - cold[0][1] == pytest.approx(warm[1][0] - warm[0][1])
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n")
+    assert not dco.operating_point_failed(deck)
+    (tmp_path / "run.log").write_text("Error: The operating point could not be simulated successfully.\n")
+    assert dco.operating_point_failed(deck)
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    assert not dco.operating_point_failed(deck)

@@ -1,6 +1,8 @@
 import copy
 import json
 import math
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,27 +12,39 @@ from scipy.signal import lfilter
 from model import (
     Loop,
     ParameterError,
+    RegisterError,
+    aligned_response,
+    band_frequency,
     band_search_margin,
     cold_lock_time,
     controller_z,
     design_gains,
+    design_loop_gain,
+    first_acting_edge,
     kdco_at,
     load_params,
     lock_codes,
     loop_margins,
+    margin_cases,
     margins,
     model_error_pct,
     relock_time,
+    reset_gains,
+    reset_shifts,
     settle,
     settled_cycle,
     t_target,
     validate,
 )
 from model.__main__ import main
-from model.loop import scaled_bands
+from model.loop import open_loop_s, scaled_bands
+from model.registers import REG_BLOCK
+from model.settle import ACTING_EDGE_AFTER_RELEASE
 from model.sequence import band_search, greatest, least, trim_n_ref
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_tt_example.json"
+# the settling run's first DIV edge pairs with the release edge
+START = ACTING_EDGE_AFTER_RELEASE
 
 # a linear DCO whose band 16 runs at exactly 4 GHz at FINE 256, and a TDC of exactly 256 stages a period
 K_DCO = 1.953125e6
@@ -126,6 +140,71 @@ def test_broken_json_raises(tmp_path):
         load_params(tmp_path / "absent.json")
 
 
+# register defaults
+
+
+def register_block(tmp_path, **shifts):
+    """A copy of the register block with some reset shift lines rewritten."""
+    text = REG_BLOCK.read_text()
+    for field, literal in shifts.items():
+        name = field.upper() + "_RESET"
+        text, count = re.subn(rf"({name}\s*=\s*)[^;]*;", rf"\g<1>{literal};", text)
+        assert count == 1
+    path = tmp_path / "reg_block.sv"
+    path.write_text(text)
+    return path
+
+
+def test_reset_gains_of_the_register_block():
+    assert reset_shifts() == {"kp_shift_a": 1, "kp_shift_b": 3, "ki_shift_c": 5, "ki_shift_d": 0}
+    assert reset_gains() == (0.625, 0.03125)
+
+
+def test_reset_gains_follow_the_file(tmp_path):
+    path = register_block(tmp_path, kp_shift_a="4'd2", kp_shift_b="4'd0", ki_shift_c="4'd6", ki_shift_d="4'd7")
+    assert reset_gains(path) == (0.25, 2.0**-6 + 2.0**-7)
+
+
+@pytest.mark.parametrize(
+    "shifts",
+    [
+        {"kp_shift_b": "4'h3"},
+        {"ki_shift_c": "5"},
+        {"ki_shift_c": "4'd16"},
+        {"kp_shift_a": "4'd0", "kp_shift_b": "4'd0"},
+    ],
+)
+def test_garbled_reset_gain_raises(tmp_path, shifts):
+    with pytest.raises(RegisterError):
+        reset_gains(register_block(tmp_path, **shifts))
+
+
+def test_missing_or_doubled_reset_gain_raises(tmp_path):
+    text = REG_BLOCK.read_text()
+    line = re.search(r".*KI_SHIFT_D_RESET\s*=.*\n", text).group(0)
+    missing = tmp_path / "missing.sv"
+    missing.write_text(text.replace(line, ""))
+    with pytest.raises(RegisterError, match="KI_SHIFT_D_RESET"):
+        reset_shifts(missing)
+    doubled = tmp_path / "doubled.sv"
+    doubled.write_text(text.replace(line, line + line))
+    with pytest.raises(RegisterError, match="twice"):
+        reset_shifts(doubled)
+    with pytest.raises(OSError):
+        reset_shifts(tmp_path / "absent.sv")
+
+
+def test_benches_and_example_take_the_register_gains():
+    from benches import cosim, run
+
+    assert run.gains() == reset_gains()
+    shifts = reset_shifts()
+    for preset, field in (("kp_a", "kp_shift_a"), ("kp_b", "kp_shift_b"), ("ki_c", "ki_shift_c"), ("ki_d", "ki_shift_d")):
+        assert cosim.PRESETS[preset][1] == shifts[field]
+    params = load_params(EXAMPLE)
+    assert (params["kp"], params["ki"]) == reset_gains()
+
+
 # bands and codes
 
 
@@ -208,6 +287,68 @@ def test_example_margins_over_gain_spread():
     assert 10e6 < result["low"].bandwidth_hz and result["high"].bandwidth_hz < 25e6
 
 
+def test_margin_cases_take_each_ratio_at_its_own_gain():
+    # K_TDC is 1024 units a period, so the loop gain at N is 1024 K_DCO T / N; band 16 at 4 GHz
+    # gives 0.5 for N = 16, and the band that N = 14 locks in gets twice the DAC gain
+    params = linear_params()
+    steep_band, _ = lock_codes(params, 14)
+    mid = params["band_freq_hz"][steep_band][1]
+    slope = 2 * kdco_at(params, steep_band, 256)
+    params["band_freq_hz"][steep_band] = [mid - 256 * slope, mid, mid + 255 * slope]
+    cases = margin_cases(params)
+    assert [(case.ratio_n, case.gain_case) for case in cases] == [
+        (n, name) for n in (14, 15, 16, 17) for name in ("nominal", "low", "high")
+    ]
+    assert len({case.label for case in cases}) == 12
+    for case in cases:
+        band, fine = lock_codes(params, case.ratio_n)
+        assert (case.band, case.fine) == (band, fine)
+        expected = 1024 * kdco_at(params, band, fine) * 4e-9 / case.ratio_n * case.gain_scale
+        assert case.loop_gain == pytest.approx(expected, rel=1e-12)
+        by_hand = loop_margins(expected, params["kp"], params["ki"], 1.5, 250e6)
+        assert case.phase_margin_deg == pytest.approx(by_hand.phase_margin_deg, abs=1e-9)
+        assert case.bandwidth_hz == pytest.approx(by_hand.bandwidth_hz, rel=1e-9)
+    by_ratio = {(case.ratio_n, case.gain_case): case for case in cases}
+    assert by_ratio[16, "nominal"].loop_gain == pytest.approx(0.5, rel=1e-12)
+    assert by_ratio[16, "low"].loop_gain == pytest.approx(0.375, rel=1e-12)
+    assert by_ratio[16, "high"].loop_gain == pytest.approx(0.625, rel=1e-12)
+    assert by_ratio[14, "nominal"].loop_gain == pytest.approx(2 * 0.5 * 16 / 14 * 3.5 / 4, rel=0.02)
+    for n in (14, 15, 16, 17):
+        low, nominal, high = (by_ratio[n, name].bandwidth_hz for name in ("low", "nominal", "high"))
+        assert low < nominal < high
+    assert "-25%" in by_ratio[15, "low"].label and "+25%" in by_ratio[15, "high"].label
+
+
+def test_design_loop_gain_crosses_at_the_design_point():
+    params = load_params(EXAMPLE)
+    gain = design_loop_gain(params)
+    t = 4e-9
+    # L(s) with K_TDC K_DCO / N = gain / T
+    magnitude = abs(open_loop_s(gain / t, 1.0, 1, params["kp"], params["ki"], t, 0, 2j * math.pi * 8.5e6))
+    assert magnitude == pytest.approx(1, rel=1e-9)
+    scaled = margin_cases(params, gain_scaling=True)
+    for case in scaled:
+        assert case.loop_gain == pytest.approx(gain * case.gain_scale, rel=1e-12)
+    assert len({round(case.bandwidth_hz) for case in scaled if case.gain_case == "nominal"}) == 1
+
+
+def test_example_holds_the_loop_rows_for_every_ratio():
+    cases = margin_cases(load_params(EXAMPLE))
+    assert len(cases) == 12
+    assert all(case.holds() for case in cases)
+    assert min(case.phase_margin_deg for case in cases) > 55
+
+
+def test_earlier_gains_miss_the_bandwidth_floor_at_low_gain():
+    params = dict(load_params(EXAMPLE), kp=0.5625, ki=2.0**-6 + 2.0**-7)
+    for case in margin_cases(params):
+        if case.gain_case == "low":
+            assert 8.5e6 < case.bandwidth_hz < 10e6
+            assert not case.holds()
+        else:
+            assert case.holds()
+
+
 # settling
 
 
@@ -272,6 +413,129 @@ def test_model_error_known_answer_and_bad_input():
         model_error_pct([1.0, float("nan")], [1.0, 2.0])
     with pytest.raises(ValueError):
         model_error_pct([1.0, 2.0], [0.0, 0.0])
+
+
+SEQUENCER_BENCH = """`timescale 1ns/1ps
+module sequencer_edges;
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic run_request = 1'b0;
+  logic bias_en, dco_en, tdc_reset, div_run, tdc_en, ph_en, preset, take, update, running;
+  integer edge_count = 0;
+  integer release_edge = -1;
+  integer first_window = -1;
+  integer baseline = -1;
+  integer acting = -1;
+
+  sequencer dut (
+    .ref_clk, .rst_n, .run_request, .gain_valid(1'b1), .release_delay(4'd2), .sample_busy(1'b0),
+    .bias_en, .dco_en, .tdc_reset, .div_run, .tdc_en, .ph_en, .preset, .take, .update, .running
+  );
+
+  always #2 ref_clk = ~ref_clk;
+
+  // values before this edge's update; a strobe acts on the window of the edge before
+  always @(posedge ref_clk) begin
+    if (div_run && release_edge < 0) release_edge = edge_count - 1;
+    if (tdc_en && first_window < 0) first_window = edge_count;
+    if (take && !running && baseline < 0) baseline = edge_count - 1;
+    if (update && acting < 0) acting = edge_count - 1;
+    edge_count = edge_count + 1;
+  end
+
+  initial begin
+    #5 rst_n = 1'b1;
+    #4 run_request = 1'b1;
+    #160 $display("edges %0d %0d %0d %0d", release_edge, first_window, baseline, acting);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_acting_edge_follows_the_sequencer(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    bench = tmp_path / "sequencer_edges.sv"
+    bench.write_text(SEQUENCER_BENCH)
+    image = tmp_path / "sequencer_edges.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "sequencer_edges",
+                    str(root / "rtl" / "sequencer.sv"), str(bench)], check=True, timeout=60)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=60).stdout
+    release, first_window, baseline, acting = (int(word) for word in re.search(r"edges (.*)", output).group(1).split())
+    assert release >= 0 and first_window == baseline == acting - 1
+    assert acting - release == ACTING_EDGE_AFTER_RELEASE
+
+
+def logic_run(params, error_s, cycles, band, fine):
+    """A run as measured from its first DIV edge, which pairs with the release edge."""
+    drift = params["ratio_n"] / band_frequency(params, band, fine) - 4e-9
+    before = error_s - drift * np.arange(ACTING_EDGE_AFTER_RELEASE, 0, -1)
+    trace = settle(params, error_s, cycles - ACTING_EDGE_AFTER_RELEASE, band, fine, fine, baseline=False)
+    return np.r_[before, trace.phase_error_s]
+
+
+def test_aligned_response_of_the_same_loop():
+    params = load_params(EXAMPLE)
+    band, fine = lock_codes(params, 16)
+    measured = logic_run(params, 200e-12, 60, band, round(fine))
+    aligned = aligned_response(params, measured, band, round(fine), START)
+    assert aligned.start == START
+    assert aligned.measured_s.size == aligned.model_s.size == 60 - START
+    assert aligned.model_s[0] == measured[START]
+    assert aligned.model_error_pct == 0
+    assert aligned.fine[0] != round(fine)
+
+
+def test_aligned_response_of_a_scaled_response():
+    params = load_params(EXAMPLE)
+    band, fine = lock_codes(params, 16)
+    measured = logic_run(params, 200e-12, 60, band, round(fine))
+    measured[START + 1:] *= 1.5
+    # rms(m - 1.5 m) / rms(1.5 m)
+    assert aligned_response(params, measured, band, round(fine), START).model_error_pct == pytest.approx(100 / 3)
+
+
+def test_aligned_response_of_a_run_one_cycle_off():
+    params = load_params(EXAMPLE)
+    band, fine = lock_codes(params, 16)
+    measured = logic_run(params, 200e-12, 60, band, round(fine))
+    late = np.r_[measured[0], measured[:-1]]
+    early = np.r_[measured[1:], measured[-1]]
+    for shifted in (late, early):
+        assert aligned_response(params, shifted, band, round(fine), START).model_error_pct > 20
+
+
+def test_aligned_response_bad_input():
+    params = load_params(EXAMPLE)
+    band, fine = lock_codes(params, 16)
+    measured = logic_run(params, 200e-12, 60, band, round(fine))
+    with pytest.raises(ValueError, match="needed"):
+        aligned_response(params, measured[: START + 40], band, round(fine), START)
+    aligned_response(params, measured[: START + 41], band, round(fine), START)
+    broken = measured.copy()
+    broken[20] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        aligned_response(params, broken, band, round(fine), START)
+    for start in (-1, 2.5, True):
+        with pytest.raises(ValueError, match="start"):
+            aligned_response(params, measured, band, round(fine), start)
+
+
+def test_first_acting_edge():
+    ref = 1e-9 + 4e-9 * np.arange(12)
+    target = 94e-12
+    release = ref[2] + 40e-12
+    # a divider whose first edge follows the release edge, and one a reference period later
+    assert first_acting_edge(ref, ref[2:] + target + 200e-12, release, target) == 2
+    assert first_acting_edge(ref, ref[3:] + target - 150e-12, release, target) == 1
+    with pytest.raises(ValueError):
+        first_acting_edge(ref, ref[2:] + target, ref[0] - 1e-9, target)
+    with pytest.raises(ValueError, match="ends"):
+        first_acting_edge(ref[:4], ref[2:4] + target, release, target)
+    with pytest.raises(ValueError, match="pairs"):
+        first_acting_edge(ref, ref[2:4] + target, release, target)
+    with pytest.raises(ValueError):
+        first_acting_edge(ref[::-1], ref[2:] + target, release, target)
 
 
 # worst cases
@@ -346,15 +610,18 @@ def test_cold_lock_on_example():
 def test_command_prints_figures(tmp_path, capsys):
     assert main([str(EXAMPLE)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    names = [line.split(" = ")[0] for line in lines]
-    assert names == [
-        "model_phase_margin_deg",
-        "model_bandwidth_mhz",
+    figures = lines[: lines.index("cases, in the order printed:")]
+    names = [line.split(" = ")[0] for line in figures]
+    assert names == ["model_phase_margin_deg", "model_bandwidth_mhz"] * 12 + [
         "model_cold_lock_us",
         "model_relock_ns",
         "band_search_margin_pct",
     ]
-    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in figures)
+    labels = lines[len(figures) + 1:]
+    assert len(labels) == len(figures)
+    assert labels[0] == "  model_phase_margin_deg: N = 14, nominal loop gain"
+    assert labels[23] == "  model_bandwidth_mhz: N = 17, loop gain +25%"
     broken = tmp_path / "broken.json"
     broken.write_text("[]")
     assert main([str(broken)]) != 0

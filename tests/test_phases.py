@@ -168,3 +168,13 @@ def test_pulse_widths_pairs_rise_with_next_fall():
     assert widths == pytest.approx(np.full(widths.size, PERIOD / 2), abs=1e-15)
     runt = np.where((TIME > 650e-12) & (TIME < 660e-12), VDD, 0.0)
     assert phases.pulse_widths(TIME, runt, VDD / 2) == pytest.approx([10e-12], abs=0.5e-12)
+
+
+def test_phase_path_ports_and_cells():
+    level = mismatch.ROOT / "spice" / "phases.sp"
+    bodies = phases._subckt_bodies([level])
+    header = next(line for line in level.read_text().splitlines() if line.startswith(".subckt phases"))
+    assert header.split()[2:6] == ["vdd", "vss", "ph_en", "dco_en"]
+    called = {tokens[-1] for tokens in bodies["phases"] if tokens[0][0].upper() == "X"}
+    assert not any(name.endswith("_ASAP7_75t_R") for name in called)
+    assert {"bit_buffer", "enable_inverter", "sync_flop", "phase_buffer"} <= called

@@ -10,11 +10,10 @@ def bits(value):
 
 
 def reading_after(transitions):
-    """State and counters after TRANSITIONS stage transitions from reset, with no disagreement."""
+    """State and count after TRANSITIONS stage transitions from reset, s0's tap on time."""
     phase = transitions % 14
     rising = sum(1 for n in range(1, transitions + 1) if n % 14 == 1) % 64
-    falling = sum(1 for n in range(1, transitions + 1) if n % 14 == 8) % 64
-    return tdc_decode.ring_state(phase), bits(rising), bits(falling)
+    return tdc_decode.ring_state(phase), bits(rising)
 
 
 # ring phase
@@ -40,10 +39,9 @@ def test_known_phases():
 
 
 @pytest.mark.parametrize("state", [
-    (1, 1, 1, 1, 0, 1, 0),
-    (0, 1, 1, 1, 0, 1, 0),
-    (1, 1, 0, 0, 0, 1, 0),
-    (1, 1, 1, 1, 1, 1, 1),
+    (0, 0, 1, 1, 0, 0, 1),
+    (0, 0, 0, 0, 0, 0, 0),
+    (0, 1, 1, 1, 0, 0, 0),
 ])
 def test_garbled_state_raises(state):
     with pytest.raises(DecodeError):
@@ -63,29 +61,33 @@ def test_position_counts_every_transition(transitions):
     assert tdc_decode.position(*reading_after(transitions)) == transitions % 896
 
 
-def test_counter_choice_at_the_rising_edge():
-    # parked on s0's rising edge: the state still reads phase 0, but ca has already counted
-    state = tdc_decode.ring_state(0)
-    assert tdc_decode.position(state, bits(2), bits(1)) == 14
-    # state has moved to phase 1, ca has not counted yet: cb decides, so both agree
-    state = tdc_decode.ring_state(1)
-    assert tdc_decode.position(state, bits(1), bits(1)) == 15
-    assert tdc_decode.position(state, bits(2), bits(1)) == 15
+def test_s0_tap_late_on_its_rising_edge():
+    # s1 has followed s0 but s0's tap is still under its upper threshold and nothing is counted
+    state = (0, 0, 0, 1, 0, 1, 0)
+    assert tdc_decode.ring_phase(state) == 2
+    assert tdc_decode.position(state, bits(1)) == 16
+    assert tdc_decode.position(state, bits(0)) == 2
 
 
-def test_counter_choice_at_the_falling_edge():
-    state = tdc_decode.ring_state(7)
-    assert tdc_decode.position(state, bits(2), bits(2)) == 21
-    state = tdc_decode.ring_state(8)
-    assert tdc_decode.position(state, bits(2), bits(1)) == 22
-    assert tdc_decode.position(state, bits(2), bits(2)) == 22
+def test_s0_tap_late_on_its_falling_edge():
+    # s1 has flipped back but s0's tap is still over its lower threshold
+    state = (1, 1, 1, 0, 1, 0, 1)
+    assert tdc_decode.ring_phase(state) == 9
+    assert tdc_decode.position(state, bits(6)) == 14 * 5 + 9
 
 
-def test_counter_picked_by_phase_uses_the_right_one():
-    # ca and cb disagree by a whole cycle: the answer shows which one was read
-    assert tdc_decode.position(tdc_decode.ring_state(5), bits(3), bits(9)) == 14 * 2 + 5
-    assert tdc_decode.position(tdc_decode.ring_state(12), bits(3), bits(9)) == 14 * 8 + 12
-    assert tdc_decode.position(tdc_decode.ring_state(2), bits(3), bits(9)) == 14 * 9 + 2
+def test_s0_bit_breaks_the_ties():
+    assert tdc_decode.position(tdc_decode.ring_state(0), bits(3)) == 42
+    assert tdc_decode.position(tdc_decode.ring_state(1), bits(3)) == 29
+    assert tdc_decode.position(tdc_decode.ring_state(7), bits(3)) == 35
+    assert tdc_decode.position(tdc_decode.ring_state(8), bits(3)) == 36
+
+
+def test_count_moves_position_by_whole_cycles():
+    state = tdc_decode.ring_state(5)
+    assert tdc_decode.position(state, bits(2)) == 14 + 5
+    assert tdc_decode.position(state, bits(9)) == 14 * 8 + 5
+    assert tdc_decode.position(state, bits(0)) == 896 - 14 + 5
 
 
 def test_counter_bits_are_least_significant_first():
@@ -96,7 +98,7 @@ def test_counter_bits_are_least_significant_first():
 @pytest.mark.parametrize("counter", [(1, 0, 0, 0, 0), (1, 0, 0, 0, 0, 2), None])
 def test_garbled_counter_raises(counter):
     with pytest.raises((DecodeError, TypeError)):
-        tdc_decode.position(tdc_decode.ring_state(5), counter, bits(0))
+        tdc_decode.position(tdc_decode.ring_state(5), counter)
 
 
 # stage counts and sign
@@ -161,57 +163,154 @@ def test_bits_at_threshold_and_range():
         tdc.bits_at(time, values, [2.5], 0.35)
 
 
-def test_sweep_steps():
-    assert tdc.sweep_steps([14, 14, 15, 15, 16]) == (1.0, True)
-    assert tdc.sweep_steps([14, 15, 14, 15]) == (1.0, False)
-    assert tdc.sweep_steps([14, 16, 16]) == (2.0, True)
-    assert tdc.sweep_steps([16, 14]) == (2.0, False)
+def test_sweep_deviation_of_clean_steps_is_zero():
+    assert tdc.sweep_deviation([14, 14, 14, 15, 15, 15, 15]) == 0
+    assert tdc.sweep_deviation([21, 21, 21, 21, 21, 22, 22]) == 0
+    assert tdc.sweep_deviation([15, 15, 15, 15]) == 0
+
+
+def test_sweep_deviation_sees_a_bubble_and_a_lost_cycle():
+    # one step back and forth stays within one LSB, a whole ring cycle does not
+    assert tdc.sweep_deviation([14, 15, 14, 15, 15]) == 1
+    assert tdc.sweep_deviation([14, 14, 29, 15, 15]) == 7
+    assert tdc.sweep_deviation([15, 15, 1, 1, 1]) == 7
+    # a step of two is one LSB from the best unit step, up or down
+    assert tdc.sweep_deviation([14, 14, 16, 16]) == 1
+    assert tdc.sweep_deviation([16, 16, 14, 14]) == 1
+    assert tdc.sweep_deviation([14, 14, 17, 17]) == 1
+    assert tdc.sweep_deviation([14, 14, 18, 18]) == 2
+
+
+def test_sweep_deviation_rejects_bad_input():
     with pytest.raises(ValueError):
-        tdc.sweep_steps([14])
-
-
-def test_shaping_error_known_answer():
-    lsb = 12.0
-    windows = [100.0] * 12
-    # first-order shaped counts: the running sum tracks time within one stage
-    exact = np.cumsum(windows) / lsb
-    counts = np.diff(np.concatenate([[0.0], np.floor(exact)]))
-    assert tdc.shaping_error(counts, windows, lsb) < 1.0
-    # counts truncated afresh every window drift away
-    counts = np.floor(np.array(windows) / lsb)
-    assert tdc.shaping_error(counts, windows, lsb) == pytest.approx(12 * (100 / 12 - 8))
-    # a constant window offset is removed when given
-    counts = np.diff(np.concatenate([[0.0], np.floor(np.cumsum(np.array(windows) + 6.0) / lsb)]))
-    assert tdc.shaping_error(counts, windows, lsb, offset=6.0) < 1.0
-    assert tdc.shaping_error(counts, windows, lsb) > 5.0
-
-
-def test_shaping_error_rejects_bad_input():
+        tdc.sweep_deviation([14])
     with pytest.raises(ValueError):
-        tdc.shaping_error([8, 8], [100.0], 12.0)
-    with pytest.raises(ValueError):
-        tdc.shaping_error([8], [100.0], 0.0)
+        tdc.sweep_deviation([14, float("nan"), 15])
 
 
-def test_minimum_window():
-    skews = [0, 4, 8, 12, 16, 20]
-    assert tdc.minimum_window(skews, [0.0, 0.1, 0.2, 0.5, 0.6, 0.7], 0.35) == 12
-    assert tdc.minimum_window(skews[::-1], [0.7, 0.6, 0.5, 0.2, 0.1, 0.0], 0.35) == 12
-    # a pulse that passes once below a failing skew does not count
-    assert tdc.minimum_window(skews, [0.0, 0.5, 0.2, 0.5, 0.6, 0.7], 0.35) == 12
+def shaped(windows, lsb, offset, residue=0.3):
+    exact = np.cumsum(np.asarray(windows) + offset) / lsb + residue
+    return np.diff(np.concatenate([[np.floor(residue)], np.floor(exact)]))
+
+
+@pytest.mark.parametrize("offset", [0.0, 2.5, 6.0, 8.5])
+def test_shaping_fit_of_a_first_order_shaper(offset):
+    windows = tdc.shaping_windows(10.0)
+    error, fitted = tdc.shaping_fit(shaped(windows, 10.0, offset), windows, 10.0)
+    assert error <= 0.5
+    assert fitted == pytest.approx(offset, abs=1.0)
+
+
+# an offset that puts one half's fractions on a stage boundary (a quarter stage from 0 or 1) hides it
+@pytest.mark.parametrize("offset", [0.0, 1.5, 6.0, 8.5])
+def test_shaping_fit_sees_a_quantiser_that_forgets_its_residue(offset):
+    windows = tdc.shaping_windows(10.0)
+    counts = np.floor((windows + offset) / 10.0)
+    error, _ = tdc.shaping_fit(counts, windows, 10.0)
+    assert error > 1.5
+
+
+def test_shaping_windows_are_fixed_and_dithered():
+    windows = tdc.shaping_windows(10e-12)
+    assert len(windows) >= 32
+    assert np.array_equal(windows, tdc.shaping_windows(10e-12))
+    fractions = ((windows - tdc.SHAPING_BASE) / 10e-12) % 1
+    assert np.all(fractions[:16] > 0.7) and np.all(fractions[16:] < 0.3)
+    assert len(set(np.round(windows * 1e12))) > 12
+
+
+def test_shaping_fit_sees_a_lost_cycle():
+    windows = tdc.shaping_windows(10.0)
+    counts = shaped(windows, 10.0, 6.0)
+    counts[16] += 14
+    error, _ = tdc.shaping_fit(counts, windows, 10.0)
+    assert error > 5.0
+
+
+def test_shaping_fit_rejects_bad_input():
     with pytest.raises(ValueError):
-        tdc.minimum_window(skews, [0.0] * 6, 0.35)
+        tdc.shaping_fit([8, 8, 8], [100.0, 100.0], 12.0)
+    with pytest.raises(ValueError):
+        tdc.shaping_fit([8, 8, 8], [100.0, 100.0, 100.0], 0.0)
+
+
+def test_parked_errors_known_answer():
+    # 10 ps stages and 14 ps lost a window: a 254 ps window reads 24 stages
+    errors = tdc.parked_errors([24, 38, 23], [254e-12, 254e-12, 254e-12], -14e-12, 10e-12)
+    assert errors == pytest.approx([0.0, 14.0, -1.0])
+    with pytest.raises(ValueError):
+        tdc.parked_errors([24], [254e-12], 0.0, 0.0)
+    with pytest.raises(ValueError):
+        tdc.parked_errors([], [], 0.0, 10e-12)
+
+
+def test_sweep_scale_from_the_two_edges():
+    skews = [150e-12, 151e-12, 152e-12, 220e-12, 221e-12, 222e-12]
+    lsb, dead = tdc.sweep_scale(skews, [14, 15, 15, 21, 21, 22], 3)
+    assert lsb == pytest.approx(70e-12 / 7)
+    assert dead == pytest.approx(150.5e-12 - 15 * lsb)
+    # a step of two at the counted edge still marks it
+    lsb, _ = tdc.sweep_scale(skews, [14, 16, 16, 20, 21, 22], 3)
+    assert lsb == pytest.approx(70e-12 / 7)
+    with pytest.raises(tdc.SimulationError):
+        tdc.sweep_scale(skews, [15, 15, 15, 21, 21, 22], 3)
+    with pytest.raises(tdc.SimulationError):
+        tdc.sweep_scale(skews, [14, 15, 15, 20, 21, 21], 3)
+
+
+def test_edge_estimate_interpolates_and_keeps_a_bracketed_step():
+    assert tdc.edge_estimate([160.0, 168.0], [0.30, 0.50], 0.45, False) == pytest.approx(166.0)
+    assert tdc.edge_estimate([250.0, 259.0], [0.21, 0.03], 0.23, False) == pytest.approx(249.0)
+    assert tdc.edge_estimate([250.0, 259.0], [0.21, 0.03], 0.23, True) == pytest.approx(254.5)
+    assert tdc.edge_estimate([160.0, 168.0], [0.30, 0.80], 0.45, True) == pytest.approx(162.4)
+    with pytest.raises(tdc.SimulationError):
+        tdc.edge_estimate([160.0, 168.0], [0.30, 0.3001], 0.45, False)
+
+
+def test_park_windows_straddle_the_counted_edge():
+    windows = tdc.park_windows([160e-12, 161e-12, 162e-12, 163e-12], [14, 14, 16, 16])
+    assert len(windows) == tdc.PARK_LEVELS
+    assert windows[0] == pytest.approx(161e-12) and windows[-1] == pytest.approx(162e-12)
+    with pytest.raises(tdc.SimulationError):
+        tdc.park_windows([160e-12, 161e-12], [14, 14])
+    with pytest.raises(tdc.SimulationError):
+        tdc.park_windows([160e-12, 161e-12], [15, 16])
+
+
+def test_slot_params_fill_every_slot():
+    lines = tdc.slot_params([tdc.Slot(window=100e-12), tdc.Slot(trim=True, reset_after=True)], 12e-9, 5e-12)
+    assert lines[0] == ".param period=4e-09 stop=1.2e-08 maxstep=5e-12"
+    div = lines[1].split()
+    assert div[1] == "div1=1e-10" and div[2] == "div2=0" and len(div) == tdc.SLOTS + 1
+    assert lines[2].split()[1:3] == ["has1=1", "has2=0"]
+    assert lines[3].split()[1:3] == ["trim1=0", "trim2=1"]
+    assert lines[4].split()[1:3] == ["reset1=0", "reset2=1"]
+
+
+def test_slot_params_reject_bad_slots():
+    with pytest.raises(ValueError):
+        tdc.slot_params([], 1e-9, 5e-12)
+    with pytest.raises(ValueError):
+        tdc.slot_params([tdc.Slot()] * (tdc.SLOTS + 1), 1e-9, 5e-12)
+    with pytest.raises(ValueError):
+        tdc.slot_params([tdc.Slot(window=3e-9)], 1e-9, 5e-12)
+
+
+def test_simulator_stats_read_the_log():
+    log = "Total analysis time (seconds) = 12.5\nTransient timepoints = 812\nTransient iterations = 2301\n"
+    assert tdc.simulator_stats(log) == {"cpu_s": 12.5, "steps": 812.0, "iterations": 2301.0}
+    assert tdc.simulator_stats("nothing here") == {}
 
 
 # runs read from waveforms
 
 def synthetic_run(tmp_path, samples):
-    """A wave file with the bench's probes; SAMPLES maps a probe to its level, REF toggles once."""
-    time = np.linspace(0.0, 4e-9, 401)
+    """A wave file with the bench's probes; SAMPLES maps a probe to its level, REF rises at 3 ns and falls at 5 ns."""
+    time = np.linspace(0.0, 6e-9, 601)
     columns = [time]
     for probe in tdc.PROBES:
         if probe == "ref":
-            columns.append(np.where((time > 1e-9) & (time < 3e-9), 0.7, 0.0))
+            columns.append(np.where((time > 3e-9) & (time < 5e-9), 0.7, 0.0))
         else:
             columns.append(np.full_like(time, 0.7 * samples.get(probe, 0)))
     path = tmp_path / "wave.txt"
@@ -223,27 +322,30 @@ def synthetic_run(tmp_path, samples):
 def test_readings_decode_a_known_state(tmp_path):
     state = tdc_decode.ring_state(5)
     levels = {f"s{i}": bit for i, bit in enumerate(state)}
-    levels.update({"ca1": 1, "cb0": 1, "sign": 1})
+    levels.update({"ca1": 1, "sign": 1})
     run = synthetic_run(tmp_path, levels)
-    _, falls = tdc.ref_edges(run)
-    assert np.allclose(falls, [3e-9], atol=2e-11)
-    reading = tdc.closed_readings(run, falls)[0]
+    assert np.allclose(tdc.slot_samples(run, [0]), [2.5e-9, 5e-9], atol=2e-11)
+    reading = tdc.readings(run, [5e-9])[0]
     assert reading.position == 14 * (2 - 1) + 5
     assert reading.sign == 1
 
 
+def test_baseline_must_be_the_reset_state(tmp_path):
+    run = synthetic_run(tmp_path, {"ca0": 1, "s0": 1, "s1": 1, "s3": 1, "s5": 1})
+    with pytest.raises(tdc.SimulationError):
+        tdc.baseline_checked(run, 1)
+
+
 def test_open_window_at_a_sample_raises(tmp_path):
     run = synthetic_run(tmp_path, {"busy": 1})
-    _, falls = tdc.ref_edges(run)
     with pytest.raises(tdc.SimulationError):
-        tdc.closed_readings(run, falls)
+        tdc.closed_positions(run, [5e-9])
 
 
 def test_garbled_state_in_a_run_raises(tmp_path):
-    run = synthetic_run(tmp_path, {"s0": 1, "s1": 1, "s2": 1, "s3": 1, "s5": 1})
-    _, falls = tdc.ref_edges(run)
+    run = synthetic_run(tmp_path, {"sign": 1})
     with pytest.raises(DecodeError):
-        tdc.positions_at_falls(run, falls)
+        tdc.closed_positions(run, [5e-9])
 
 
 def test_missing_or_foreign_wave_file_raises(tmp_path):
@@ -255,7 +357,16 @@ def test_missing_or_foreign_wave_file_raises(tmp_path):
         tdc.waveform_run(path, 0.7, 0.0)
 
 
-def test_cells_include_leaves_and_kit():
+def test_failures_name_the_rows_over_their_limits():
+    figures = {"tdc_sweep_step_lsb": 0, "tdc_parked_error_lsb": 1, "tdc_shaping_error_stages": 0.6,
+               "tdc_tap_hysteresis_mv": 190, "tdc_gating_kick_mv": 40}
+    assert tdc.failures(figures) == []
+    assert tdc.failures({**figures, "tdc_parked_error_lsb": 14}) == ["tdc_parked_error_lsb"]
+    assert tdc.failures({**figures, "tdc_gating_kick_mv": 200}) == ["tdc_tap_hysteresis_mv"]
+    assert tdc.failures({**figures, "tdc_shaping_error_stages": float("nan")}) == ["tdc_shaping_error_stages"]
+
+
+def test_cells_are_the_projects_own():
     cells = tdc.tdc_cells()
-    assert {"gated_ring", "cycle_counter", "toggle_flop", "pfd_window"} <= set(cells)
-    assert "DFFASRHQNx1_ASAP7_75t_R" in cells and "BUFx2_ASAP7_75t_R" in cells
+    assert {"gated_ring", "cycle_counter", "toggle_flop", "reset_flop", "schmitt_tap", "pfd_window"} <= set(cells)
+    assert not any(cell.endswith("_ASAP7_75t_R") for cell in cells)

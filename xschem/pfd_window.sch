@@ -15,209 +15,486 @@ C {opin.sym} -100 280 0 0 {name=p8 lab=sign}
 C {opin.sym} -100 320 0 0 {name=p9 lab=busy}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=vss}
-T {phase detector: two kit flip-flops, held in reset while disabled, in reset or in trim} 60 -90 0 0 0.2 0.2 {}
-C {kit_dffasrhqnx1.sym} 180 0 0 0 {name=U1}
-C {lab_pin.sym} 180 70 0 1 {name=l1 lab=vss}
-C {lab_pin.sym} 180 -70 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=ref}
-C {lab_pin.sym} 100 -10 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 100 10 0 0 {name=l5 lab=rn}
-C {lab_pin.sym} 100 30 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=upn}
-C {kit_dffasrhqnx1.sym} 480 0 0 0 {name=U2}
-C {lab_pin.sym} 480 70 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 480 -70 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 400 -30 0 0 {name=l10 lab=div}
-C {lab_pin.sym} 400 -10 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 400 10 0 0 {name=l12 lab=rn}
-C {lab_pin.sym} 400 30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 560 -30 0 1 {name=l14 lab=dnn}
-C {kit_invx1.sym} 780 0 0 0 {name=U3}
-C {lab_pin.sym} 780 40 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 780 -40 0 1 {name=l16 lab=vdd}
-C {lab_pin.sym} 700 0 0 0 {name=l17 lab=en}
-C {lab_pin.sym} 860 0 0 1 {name=l18 lab=en_n}
-C {kit_invx1.sym} 1080 0 0 0 {name=U4}
-C {lab_pin.sym} 1080 40 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1080 -40 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 1000 0 0 0 {name=l21 lab=trim}
-C {lab_pin.sym} 1160 0 0 1 {name=l22 lab=trim_n}
-T {reset path: hold buffers give at least 40 ps at ff_cold so both flops always clear} 60 170 0 0 0.2 0.2 {}
-C {kit_nor2xp33.sym} 180 260 0 0 {name=U5}
-C {lab_pin.sym} 180 310 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 180 210 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 100 250 0 0 {name=l25 lab=upn}
-C {lab_pin.sym} 100 270 0 0 {name=l26 lab=dnn}
-C {lab_pin.sym} 260 250 0 1 {name=l27 lab=both}
-C {kit_hb1xp67.sym} 480 260 0 0 {name=U6}
-C {lab_pin.sym} 480 300 0 1 {name=l28 lab=vss}
-C {lab_pin.sym} 480 220 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 400 260 0 0 {name=l30 lab=both}
-C {lab_pin.sym} 560 260 0 1 {name=l31 lab=dl0}
-C {kit_hb1xp67.sym} 780 260 0 0 {name=U7}
-C {lab_pin.sym} 780 300 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 780 220 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 700 260 0 0 {name=l34 lab=dl0}
-C {lab_pin.sym} 860 260 0 1 {name=l35 lab=dl1}
-C {kit_hb1xp67.sym} 1080 260 0 0 {name=U8}
-C {lab_pin.sym} 1080 300 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 1080 220 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1000 260 0 0 {name=l38 lab=dl1}
-C {lab_pin.sym} 1160 260 0 1 {name=l39 lab=both_d}
-C {kit_nor4xp25.sym} 1380 260 0 0 {name=U9}
-C {lab_pin.sym} 1380 330 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 1380 190 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1300 290 0 0 {name=l42 lab=en_n}
-C {lab_pin.sym} 1300 270 0 0 {name=l43 lab=trim}
-C {lab_pin.sym} 1300 250 0 0 {name=l44 lab=rst}
-C {lab_pin.sym} 1300 230 0 0 {name=l45 lab=both_d}
-C {lab_pin.sym} 1460 230 0 1 {name=l46 lab=rn}
-T {window: matched XOR and XNOR, then NAND and NOR give both polarities with equal delay} 60 430 0 0 0.2 0.2 {}
-C {kit_xor2xp5.sym} 180 520 0 0 {name=U10}
-C {lab_pin.sym} 180 570 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 180 470 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 100 510 0 0 {name=l49 lab=upn}
-C {lab_pin.sym} 100 530 0 0 {name=l50 lab=dnn}
-C {lab_pin.sym} 260 510 0 1 {name=l51 lab=x}
-C {kit_xnor2xp5.sym} 480 520 0 0 {name=U11}
-C {lab_pin.sym} 480 570 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 480 470 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 400 510 0 0 {name=l54 lab=upn}
-C {lab_pin.sym} 400 530 0 0 {name=l55 lab=dnn}
-C {lab_pin.sym} 560 510 0 1 {name=l56 lab=xn}
-C {kit_nand2xp5.sym} 780 520 0 0 {name=U12}
-C {lab_pin.sym} 780 570 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 780 470 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 700 510 0 0 {name=l59 lab=xn}
-C {lab_pin.sym} 700 530 0 0 {name=l60 lab=qnt}
-C {lab_pin.sym} 860 510 0 1 {name=l61 lab=win}
-C {kit_nor2xp33.sym} 1080 520 0 0 {name=U13}
-C {lab_pin.sym} 1080 570 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 1080 470 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1000 510 0 0 {name=l64 lab=x}
-C {lab_pin.sym} 1000 530 0 0 {name=l65 lab=tog}
-C {lab_pin.sym} 1160 510 0 1 {name=l66 lab=win_n}
-T {trim toggle: opens the window for every other reference period} 60 690 0 0 0.2 0.2 {}
-C {kit_dffasrhqnx1.sym} 180 780 0 0 {name=U14}
-C {lab_pin.sym} 180 850 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 180 710 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 100 750 0 0 {name=l69 lab=ref}
-C {lab_pin.sym} 100 770 0 0 {name=l70 lab=qnt}
-C {lab_pin.sym} 100 790 0 0 {name=l71 lab=tren}
-C {lab_pin.sym} 100 810 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 260 750 0 1 {name=l73 lab=qnt}
-C {kit_nor3xp33.sym} 480 780 0 0 {name=U15}
-C {lab_pin.sym} 480 840 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 480 720 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 400 760 0 0 {name=l76 lab=trim_n}
-C {lab_pin.sym} 400 780 0 0 {name=l77 lab=en_n}
-C {lab_pin.sym} 400 800 0 0 {name=l78 lab=rst}
-C {lab_pin.sym} 560 760 0 1 {name=l79 lab=tren}
-C {kit_invx1.sym} 780 780 0 0 {name=U16}
-C {lab_pin.sym} 780 820 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 780 740 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 700 780 0 0 {name=l82 lab=qnt}
-C {lab_pin.sym} 860 780 0 1 {name=l83 lab=tog}
-T {sign: DN sampled by UP through matched inverters, so the decision point is centred; forced to 1 when idle or in trim} 60 950 0 0 0.2 0.2 {}
-C {kit_invx1.sym} 180 1040 0 0 {name=U17}
-C {lab_pin.sym} 180 1080 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 180 1000 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 100 1040 0 0 {name=l86 lab=upn}
-C {lab_pin.sym} 260 1040 0 1 {name=l87 lab=up}
-C {kit_invx1.sym} 480 1040 0 0 {name=U18}
-C {lab_pin.sym} 480 1080 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 480 1000 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 400 1040 0 0 {name=l90 lab=dnn}
-C {lab_pin.sym} 560 1040 0 1 {name=l91 lab=dn}
-C {kit_dffasrhqnx1.sym} 780 1040 0 0 {name=U19}
-C {lab_pin.sym} 780 1110 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 780 970 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 700 1010 0 0 {name=l94 lab=up}
-C {lab_pin.sym} 700 1030 0 0 {name=l95 lab=dn}
-C {lab_pin.sym} 700 1050 0 0 {name=l96 lab=sgr}
-C {lab_pin.sym} 700 1070 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 860 1010 0 1 {name=l98 lab=sign}
-C {kit_nor2xp33.sym} 1080 1040 0 0 {name=U20}
-C {lab_pin.sym} 1080 1090 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1080 990 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 1000 1030 0 0 {name=l101 lab=trim}
-C {lab_pin.sym} 1000 1050 0 0 {name=l102 lab=en_n}
-C {lab_pin.sym} 1160 1030 0 1 {name=l103 lab=sgr}
-T {busy: the window buffered, with an equal dummy on its complement} 60 1210 0 0 0.2 0.2 {}
-C {kit_bufx2.sym} 180 1300 0 0 {name=U21}
-C {lab_pin.sym} 180 1340 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 180 1260 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 100 1300 0 0 {name=l106 lab=win}
-C {lab_pin.sym} 260 1300 0 1 {name=l107 lab=busy}
-C {kit_bufx2.sym} 480 1300 0 0 {name=U22}
-C {lab_pin.sym} 480 1340 0 1 {name=l108 lab=vss}
-C {lab_pin.sym} 480 1260 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 400 1300 0 0 {name=l110 lab=win_n}
-C {lab_pin.sym} 560 1300 0 1 {name=l111 lab=busy_dummy}
-T {wire loads} 60 1470 0 0 0.2 0.2 {}
-C {capa.sym} 100 1560 0 0 {name=Cupn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 100 1530 0 1 {name=l112 lab=upn}
-C {lab_pin.sym} 100 1590 0 1 {name=l113 lab=vss}
-C {capa.sym} 210 1560 0 0 {name=Cdnn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 210 1530 0 1 {name=l114 lab=dnn}
-C {lab_pin.sym} 210 1590 0 1 {name=l115 lab=vss}
-C {capa.sym} 320 1560 0 0 {name=Cen_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 320 1530 0 1 {name=l116 lab=en_n}
-C {lab_pin.sym} 320 1590 0 1 {name=l117 lab=vss}
-C {capa.sym} 430 1560 0 0 {name=Ctrim_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 430 1530 0 1 {name=l118 lab=trim_n}
-C {lab_pin.sym} 430 1590 0 1 {name=l119 lab=vss}
-C {capa.sym} 540 1560 0 0 {name=Cboth m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 540 1530 0 1 {name=l120 lab=both}
-C {lab_pin.sym} 540 1590 0 1 {name=l121 lab=vss}
-C {capa.sym} 650 1560 0 0 {name=Cdl0 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 650 1530 0 1 {name=l122 lab=dl0}
-C {lab_pin.sym} 650 1590 0 1 {name=l123 lab=vss}
-C {capa.sym} 760 1560 0 0 {name=Cdl1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 760 1530 0 1 {name=l124 lab=dl1}
-C {lab_pin.sym} 760 1590 0 1 {name=l125 lab=vss}
-C {capa.sym} 870 1560 0 0 {name=Cboth_d m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 870 1530 0 1 {name=l126 lab=both_d}
-C {lab_pin.sym} 870 1590 0 1 {name=l127 lab=vss}
-C {capa.sym} 980 1560 0 0 {name=Crn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 980 1530 0 1 {name=l128 lab=rn}
-C {lab_pin.sym} 980 1590 0 1 {name=l129 lab=vss}
-C {capa.sym} 1090 1560 0 0 {name=Cx m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1090 1530 0 1 {name=l130 lab=x}
-C {lab_pin.sym} 1090 1590 0 1 {name=l131 lab=vss}
-C {capa.sym} 1200 1560 0 0 {name=Cxn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 1530 0 1 {name=l132 lab=xn}
-C {lab_pin.sym} 1200 1590 0 1 {name=l133 lab=vss}
-C {capa.sym} 1310 1560 0 0 {name=Cwin m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1310 1530 0 1 {name=l134 lab=win}
-C {lab_pin.sym} 1310 1590 0 1 {name=l135 lab=vss}
-C {capa.sym} 1420 1560 0 0 {name=Cwin_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1420 1530 0 1 {name=l136 lab=win_n}
-C {lab_pin.sym} 1420 1590 0 1 {name=l137 lab=vss}
-C {capa.sym} 1530 1560 0 0 {name=Cqnt m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1530 1530 0 1 {name=l138 lab=qnt}
-C {lab_pin.sym} 1530 1590 0 1 {name=l139 lab=vss}
-C {capa.sym} 1640 1560 0 0 {name=Ctren m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1640 1530 0 1 {name=l140 lab=tren}
-C {lab_pin.sym} 1640 1590 0 1 {name=l141 lab=vss}
-C {capa.sym} 1750 1560 0 0 {name=Ctog m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1750 1530 0 1 {name=l142 lab=tog}
-C {lab_pin.sym} 1750 1590 0 1 {name=l143 lab=vss}
-C {capa.sym} 1860 1560 0 0 {name=Cup m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1860 1530 0 1 {name=l144 lab=up}
-C {lab_pin.sym} 1860 1590 0 1 {name=l145 lab=vss}
-C {capa.sym} 1970 1560 0 0 {name=Cdn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1970 1530 0 1 {name=l146 lab=dn}
-C {lab_pin.sym} 1970 1590 0 1 {name=l147 lab=vss}
-C {capa.sym} 2080 1560 0 0 {name=Csign m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2080 1530 0 1 {name=l148 lab=sign}
-C {lab_pin.sym} 2080 1590 0 1 {name=l149 lab=vss}
-C {capa.sym} 2190 1560 0 0 {name=Csgr m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2190 1530 0 1 {name=l150 lab=sgr}
-C {lab_pin.sym} 2190 1590 0 1 {name=l151 lab=vss}
-C {capa.sym} 2300 1560 0 0 {name=Cbusy m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2300 1530 0 1 {name=l152 lab=busy}
-C {lab_pin.sym} 2300 1590 0 1 {name=l153 lab=vss}
-C {capa.sym} 2410 1560 0 0 {name=Cbusy_dummy m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2410 1530 0 1 {name=l154 lab=busy_dummy}
-C {lab_pin.sym} 2410 1590 0 1 {name=l155 lab=vss}
+T {control: the phase flops run only when enabled, out of reset and out of trim; the trim toggle only in trim} 60 -90 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 0 0 0 {name=Nenbp nfin=1 l=20n}
+C {lab_pin.sym} 80 0 0 0 {name=l1 lab=en}
+C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=en_n}
+C {lab_pin.sym} 120 0 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 120 30 0 1 {name=l4 lab=vdd}
+C {nmos_rvt.sym} 270 0 0 0 {name=Nenbn nfin=1 l=20n}
+C {lab_pin.sym} 250 0 0 0 {name=l5 lab=en}
+C {lab_pin.sym} 290 -30 0 1 {name=l6 lab=en_n}
+C {lab_pin.sym} 290 0 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 290 30 0 1 {name=l8 lab=vss}
+C {pmos_rvt.sym} 440 0 0 0 {name=Ntrimbp nfin=1 l=20n}
+C {lab_pin.sym} 420 0 0 0 {name=l9 lab=trim}
+C {lab_pin.sym} 460 -30 0 1 {name=l10 lab=trim_n}
+C {lab_pin.sym} 460 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 460 30 0 1 {name=l12 lab=vdd}
+C {nmos_rvt.sym} 610 0 0 0 {name=Ntrimbn nfin=1 l=20n}
+C {lab_pin.sym} 590 0 0 0 {name=l13 lab=trim}
+C {lab_pin.sym} 630 -30 0 1 {name=l14 lab=trim_n}
+C {lab_pin.sym} 630 0 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 630 30 0 1 {name=l16 lab=vss}
+C {pmos_rvt.sym} 780 0 0 0 {name=Nholdp1 nfin=1 l=20n}
+C {lab_pin.sym} 760 0 0 0 {name=l17 lab=rst}
+C {lab_pin.sym} 800 -30 0 1 {name=l18 lab=hold1}
+C {lab_pin.sym} 800 0 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 800 30 0 1 {name=l20 lab=vdd}
+C {pmos_rvt.sym} 950 0 0 0 {name=Nholdp2 nfin=1 l=20n}
+C {lab_pin.sym} 930 0 0 0 {name=l21 lab=trim}
+C {lab_pin.sym} 970 -30 0 1 {name=l22 lab=hold2}
+C {lab_pin.sym} 970 0 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 970 30 0 1 {name=l24 lab=hold1}
+C {pmos_rvt.sym} 1120 0 0 0 {name=Nholdp3 nfin=1 l=20n}
+C {lab_pin.sym} 1100 0 0 0 {name=l25 lab=en_n}
+C {lab_pin.sym} 1140 -30 0 1 {name=l26 lab=run}
+C {lab_pin.sym} 1140 0 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1140 30 0 1 {name=l28 lab=hold2}
+C {nmos_rvt.sym} 1290 0 0 0 {name=Nholdn1 nfin=1 l=20n}
+C {lab_pin.sym} 1270 0 0 0 {name=l29 lab=rst}
+C {lab_pin.sym} 1310 -30 0 1 {name=l30 lab=run}
+C {lab_pin.sym} 1310 0 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1310 30 0 1 {name=l32 lab=vss}
+C {nmos_rvt.sym} 1460 0 0 0 {name=Nholdn2 nfin=1 l=20n}
+C {lab_pin.sym} 1440 0 0 0 {name=l33 lab=trim}
+C {lab_pin.sym} 1480 -30 0 1 {name=l34 lab=run}
+C {lab_pin.sym} 1480 0 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1480 30 0 1 {name=l36 lab=vss}
+C {nmos_rvt.sym} 1630 0 0 0 {name=Nholdn3 nfin=1 l=20n}
+C {lab_pin.sym} 1610 0 0 0 {name=l37 lab=en_n}
+C {lab_pin.sym} 1650 -30 0 1 {name=l38 lab=run}
+C {lab_pin.sym} 1650 0 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1650 30 0 1 {name=l40 lab=vss}
+C {pmos_rvt.sym} 1800 0 0 0 {name=Nholdp nfin=1 l=20n}
+C {lab_pin.sym} 1780 0 0 0 {name=l41 lab=run}
+C {lab_pin.sym} 1820 -30 0 1 {name=l42 lab=hold}
+C {lab_pin.sym} 1820 0 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1820 30 0 1 {name=l44 lab=vdd}
+C {nmos_rvt.sym} 1970 0 0 0 {name=Nholdn nfin=1 l=20n}
+C {lab_pin.sym} 1950 0 0 0 {name=l45 lab=run}
+C {lab_pin.sym} 1990 -30 0 1 {name=l46 lab=hold}
+C {lab_pin.sym} 1990 0 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1990 30 0 1 {name=l48 lab=vss}
+T {trim toggle control: reset unless trim is set} 60 170 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 260 0 0 {name=Ntogp1 nfin=1 l=20n}
+C {lab_pin.sym} 80 260 0 0 {name=l49 lab=rst}
+C {lab_pin.sym} 120 230 0 1 {name=l50 lab=tog1}
+C {lab_pin.sym} 120 260 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 120 290 0 1 {name=l52 lab=vdd}
+C {pmos_rvt.sym} 270 260 0 0 {name=Ntogp2 nfin=1 l=20n}
+C {lab_pin.sym} 250 260 0 0 {name=l53 lab=trim_n}
+C {lab_pin.sym} 290 230 0 1 {name=l54 lab=tog2}
+C {lab_pin.sym} 290 260 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 290 290 0 1 {name=l56 lab=tog1}
+C {pmos_rvt.sym} 440 260 0 0 {name=Ntogp3 nfin=1 l=20n}
+C {lab_pin.sym} 420 260 0 0 {name=l57 lab=en_n}
+C {lab_pin.sym} 460 230 0 1 {name=l58 lab=tog_run}
+C {lab_pin.sym} 460 260 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 460 290 0 1 {name=l60 lab=tog2}
+C {nmos_rvt.sym} 610 260 0 0 {name=Ntogn1 nfin=1 l=20n}
+C {lab_pin.sym} 590 260 0 0 {name=l61 lab=rst}
+C {lab_pin.sym} 630 230 0 1 {name=l62 lab=tog_run}
+C {lab_pin.sym} 630 260 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 630 290 0 1 {name=l64 lab=vss}
+C {nmos_rvt.sym} 780 260 0 0 {name=Ntogn2 nfin=1 l=20n}
+C {lab_pin.sym} 760 260 0 0 {name=l65 lab=trim_n}
+C {lab_pin.sym} 800 230 0 1 {name=l66 lab=tog_run}
+C {lab_pin.sym} 800 260 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 800 290 0 1 {name=l68 lab=vss}
+C {nmos_rvt.sym} 950 260 0 0 {name=Ntogn3 nfin=1 l=20n}
+C {lab_pin.sym} 930 260 0 0 {name=l69 lab=en_n}
+C {lab_pin.sym} 970 230 0 1 {name=l70 lab=tog_run}
+C {lab_pin.sym} 970 260 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 970 290 0 1 {name=l72 lab=vss}
+C {pmos_rvt.sym} 1120 260 0 0 {name=Ntogrp nfin=1 l=20n}
+C {lab_pin.sym} 1100 260 0 0 {name=l73 lab=tog_run}
+C {lab_pin.sym} 1140 230 0 1 {name=l74 lab=tog_rst}
+C {lab_pin.sym} 1140 260 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1140 290 0 1 {name=l76 lab=vdd}
+C {nmos_rvt.sym} 1290 260 0 0 {name=Ntogrn nfin=1 l=20n}
+C {lab_pin.sym} 1270 260 0 0 {name=l77 lab=tog_run}
+C {lab_pin.sym} 1310 230 0 1 {name=l78 lab=tog_rst}
+C {lab_pin.sym} 1310 260 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1310 290 0 1 {name=l80 lab=vss}
+T {phase flops: UP on REF, DN on DIV, both cleared by clear} 60 430 0 0 0.2 0.2 {}
+C {reset_flop.sym} 180 520 0 0 {name=up}
+C {lab_pin.sym} 100 500 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 100 520 0 0 {name=l82 lab=ref}
+C {lab_pin.sym} 100 540 0 0 {name=l83 lab=clear}
+C {lab_pin.sym} 260 500 0 1 {name=l84 lab=up}
+C {lab_pin.sym} 260 520 0 1 {name=l85 lab=up_n}
+C {lab_pin.sym} 180 460 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 180 580 0 1 {name=l87 lab=vss}
+C {reset_flop.sym} 480 520 0 0 {name=dn}
+C {lab_pin.sym} 400 500 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 400 520 0 0 {name=l89 lab=div}
+C {lab_pin.sym} 400 540 0 0 {name=l90 lab=clear}
+C {lab_pin.sym} 560 500 0 1 {name=l91 lab=dn}
+C {lab_pin.sym} 560 520 0 1 {name=l92 lab=dn_n}
+C {lab_pin.sym} 480 460 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 480 580 0 1 {name=l94 lab=vss}
+T {reset delay: NAND, four 1-fin inverters each loaded by 1f and a NAND give at least 40 ps at ff_cold, so both flops always reach a full level} 60 690 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 780 0 0 {name=Nbothpu nfin=1 l=20n}
+C {lab_pin.sym} 80 780 0 0 {name=l95 lab=up}
+C {lab_pin.sym} 120 750 0 1 {name=l96 lab=both_n}
+C {lab_pin.sym} 120 780 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 120 810 0 1 {name=l98 lab=vdd}
+C {pmos_rvt.sym} 270 780 0 0 {name=Nbothpd nfin=1 l=20n}
+C {lab_pin.sym} 250 780 0 0 {name=l99 lab=dn}
+C {lab_pin.sym} 290 750 0 1 {name=l100 lab=both_n}
+C {lab_pin.sym} 290 780 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 290 810 0 1 {name=l102 lab=vdd}
+C {nmos_rvt.sym} 440 780 0 0 {name=Nbothnu nfin=1 l=20n}
+C {lab_pin.sym} 420 780 0 0 {name=l103 lab=up}
+C {lab_pin.sym} 460 750 0 1 {name=l104 lab=both_n}
+C {lab_pin.sym} 460 780 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 460 810 0 1 {name=l106 lab=bothx}
+C {nmos_rvt.sym} 610 780 0 0 {name=Nbothnd nfin=1 l=20n}
+C {lab_pin.sym} 590 780 0 0 {name=l107 lab=dn}
+C {lab_pin.sym} 630 750 0 1 {name=l108 lab=bothx}
+C {lab_pin.sym} 630 780 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 630 810 0 1 {name=l110 lab=vss}
+C {pmos_rvt.sym} 780 780 0 0 {name=Ndelay1p nfin=1 l=20n}
+C {lab_pin.sym} 760 780 0 0 {name=l111 lab=both_n}
+C {lab_pin.sym} 800 750 0 1 {name=l112 lab=delay1}
+C {lab_pin.sym} 800 780 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 800 810 0 1 {name=l114 lab=vdd}
+C {nmos_rvt.sym} 950 780 0 0 {name=Ndelay1n nfin=1 l=20n}
+C {lab_pin.sym} 930 780 0 0 {name=l115 lab=both_n}
+C {lab_pin.sym} 970 750 0 1 {name=l116 lab=delay1}
+C {lab_pin.sym} 970 780 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 970 810 0 1 {name=l118 lab=vss}
+C {pmos_rvt.sym} 1120 780 0 0 {name=Ndelay2p nfin=1 l=20n}
+C {lab_pin.sym} 1100 780 0 0 {name=l119 lab=delay1}
+C {lab_pin.sym} 1140 750 0 1 {name=l120 lab=delay2}
+C {lab_pin.sym} 1140 780 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1140 810 0 1 {name=l122 lab=vdd}
+C {nmos_rvt.sym} 1290 780 0 0 {name=Ndelay2n nfin=1 l=20n}
+C {lab_pin.sym} 1270 780 0 0 {name=l123 lab=delay1}
+C {lab_pin.sym} 1310 750 0 1 {name=l124 lab=delay2}
+C {lab_pin.sym} 1310 780 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 1310 810 0 1 {name=l126 lab=vss}
+C {pmos_rvt.sym} 1460 780 0 0 {name=Ndelay3p nfin=1 l=20n}
+C {lab_pin.sym} 1440 780 0 0 {name=l127 lab=delay2}
+C {lab_pin.sym} 1480 750 0 1 {name=l128 lab=delay3}
+C {lab_pin.sym} 1480 780 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1480 810 0 1 {name=l130 lab=vdd}
+C {nmos_rvt.sym} 1630 780 0 0 {name=Ndelay3n nfin=1 l=20n}
+C {lab_pin.sym} 1610 780 0 0 {name=l131 lab=delay2}
+C {lab_pin.sym} 1650 750 0 1 {name=l132 lab=delay3}
+C {lab_pin.sym} 1650 780 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 1650 810 0 1 {name=l134 lab=vss}
+C {pmos_rvt.sym} 1800 780 0 0 {name=Ndelay4p nfin=1 l=20n}
+C {lab_pin.sym} 1780 780 0 0 {name=l135 lab=delay3}
+C {lab_pin.sym} 1820 750 0 1 {name=l136 lab=delay4}
+C {lab_pin.sym} 1820 780 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 1820 810 0 1 {name=l138 lab=vdd}
+C {nmos_rvt.sym} 1970 780 0 0 {name=Ndelay4n nfin=1 l=20n}
+C {lab_pin.sym} 1950 780 0 0 {name=l139 lab=delay3}
+C {lab_pin.sym} 1990 750 0 1 {name=l140 lab=delay4}
+C {lab_pin.sym} 1990 780 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1990 810 0 1 {name=l142 lab=vss}
+C {capa.sym} 2140 780 0 0 {name=Cslow1 m=1 value="\{1f*cscale\}"}
+C {lab_pin.sym} 2140 750 0 1 {name=l143 lab=delay1}
+C {lab_pin.sym} 2140 810 0 1 {name=l144 lab=vss}
+C {capa.sym} 2250 780 0 0 {name=Cslow2 m=1 value="\{1f*cscale\}"}
+C {lab_pin.sym} 2250 750 0 1 {name=l145 lab=delay2}
+C {lab_pin.sym} 2250 810 0 1 {name=l146 lab=vss}
+C {capa.sym} 2360 780 0 0 {name=Cslow3 m=1 value="\{1f*cscale\}"}
+C {lab_pin.sym} 2360 750 0 1 {name=l147 lab=delay3}
+C {lab_pin.sym} 2360 810 0 1 {name=l148 lab=vss}
+C {capa.sym} 2470 780 0 0 {name=Cslow4 m=1 value="\{1f*cscale\}"}
+C {lab_pin.sym} 2470 750 0 1 {name=l149 lab=delay4}
+C {lab_pin.sym} 2470 810 0 1 {name=l150 lab=vss}
+T {clear: the delayed coincidence, or hold} 60 950 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 1040 0 0 {name=Nclearpr nfin=1 l=20n}
+C {lab_pin.sym} 80 1040 0 0 {name=l151 lab=run}
+C {lab_pin.sym} 120 1010 0 1 {name=l152 lab=clear}
+C {lab_pin.sym} 120 1040 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 1070 0 1 {name=l154 lab=vdd}
+C {pmos_rvt.sym} 270 1040 0 0 {name=Nclearpd nfin=1 l=20n}
+C {lab_pin.sym} 250 1040 0 0 {name=l155 lab=delay4}
+C {lab_pin.sym} 290 1010 0 1 {name=l156 lab=clear}
+C {lab_pin.sym} 290 1040 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 290 1070 0 1 {name=l158 lab=vdd}
+C {nmos_rvt.sym} 440 1040 0 0 {name=Nclearnr nfin=1 l=20n}
+C {lab_pin.sym} 420 1040 0 0 {name=l159 lab=run}
+C {lab_pin.sym} 460 1010 0 1 {name=l160 lab=clear}
+C {lab_pin.sym} 460 1040 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 460 1070 0 1 {name=l162 lab=clearx}
+C {nmos_rvt.sym} 610 1040 0 0 {name=Nclearnd nfin=1 l=20n}
+C {lab_pin.sym} 590 1040 0 0 {name=l163 lab=delay4}
+C {lab_pin.sym} 630 1010 0 1 {name=l164 lab=clearx}
+C {lab_pin.sym} 630 1040 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 630 1070 0 1 {name=l166 lab=vss}
+T {trim window: a toggle on REF gives exactly one reference period every other period} 60 1210 0 0 0.2 0.2 {}
+C {toggle_flop.sym} 180 1300 0 0 {name=trim_toggle}
+C {lab_pin.sym} 100 1280 0 0 {name=l167 lab=ref}
+C {lab_pin.sym} 100 1300 0 0 {name=l168 lab=tog_rst}
+C {lab_pin.sym} 100 1320 0 0 {name=l169 lab=tog_run}
+C {lab_pin.sym} 260 1280 0 1 {name=l170 lab=tq}
+C {lab_pin.sym} 260 1300 0 1 {name=l171 lab=tq_n}
+C {lab_pin.sym} 180 1240 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 180 1360 0 1 {name=l173 lab=vss}
+T {sign: DN sampled by UP, held through every window and cleared by hold, read as 1 when REF came first} 60 1470 0 0 0.2 0.2 {}
+C {reset_flop.sym} 180 1560 0 0 {name=sign_flop}
+C {lab_pin.sym} 100 1540 0 0 {name=l174 lab=dn}
+C {lab_pin.sym} 100 1560 0 0 {name=l175 lab=up}
+C {lab_pin.sym} 100 1580 0 0 {name=l176 lab=hold}
+C {lab_pin.sym} 260 1540 0 1 {name=l177 lab=div_first}
+C {lab_pin.sym} 260 1560 0 1 {name=l178 lab=sign}
+C {lab_pin.sym} 180 1500 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 180 1620 0 1 {name=l180 lab=vss}
+T {window low: not (UP xor DN or trim window), 1-fin complex gate} 60 1730 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 1820 0 0 {name=Nwlnu nfin=1 l=20n}
+C {lab_pin.sym} 80 1820 0 0 {name=l181 lab=up}
+C {lab_pin.sym} 120 1790 0 1 {name=l182 lab=wl}
+C {lab_pin.sym} 120 1820 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 120 1850 0 1 {name=l184 lab=wl1}
+C {nmos_rvt.sym} 270 1820 0 0 {name=Nwlnd nfin=1 l=20n}
+C {lab_pin.sym} 250 1820 0 0 {name=l185 lab=dn_n}
+C {lab_pin.sym} 290 1790 0 1 {name=l186 lab=wl1}
+C {lab_pin.sym} 290 1820 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 290 1850 0 1 {name=l188 lab=vss}
+C {nmos_rvt.sym} 440 1820 0 0 {name=Nwlnun nfin=1 l=20n}
+C {lab_pin.sym} 420 1820 0 0 {name=l189 lab=up_n}
+C {lab_pin.sym} 460 1790 0 1 {name=l190 lab=wl}
+C {lab_pin.sym} 460 1820 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 460 1850 0 1 {name=l192 lab=wl2}
+C {nmos_rvt.sym} 610 1820 0 0 {name=Nwlndn nfin=1 l=20n}
+C {lab_pin.sym} 590 1820 0 0 {name=l193 lab=dn}
+C {lab_pin.sym} 630 1790 0 1 {name=l194 lab=wl2}
+C {lab_pin.sym} 630 1820 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 630 1850 0 1 {name=l196 lab=vss}
+C {nmos_rvt.sym} 780 1820 0 0 {name=Nwlnt nfin=1 l=20n}
+C {lab_pin.sym} 760 1820 0 0 {name=l197 lab=tq}
+C {lab_pin.sym} 800 1790 0 1 {name=l198 lab=wl}
+C {lab_pin.sym} 800 1820 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 800 1850 0 1 {name=l200 lab=vss}
+C {pmos_rvt.sym} 950 1820 0 0 {name=Nwlpu nfin=1 l=20n}
+C {lab_pin.sym} 930 1820 0 0 {name=l201 lab=up}
+C {lab_pin.sym} 970 1790 0 1 {name=l202 lab=wl3}
+C {lab_pin.sym} 970 1820 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 970 1850 0 1 {name=l204 lab=vdd}
+C {pmos_rvt.sym} 1120 1820 0 0 {name=Nwlpd nfin=1 l=20n}
+C {lab_pin.sym} 1100 1820 0 0 {name=l205 lab=dn_n}
+C {lab_pin.sym} 1140 1790 0 1 {name=l206 lab=wl3}
+C {lab_pin.sym} 1140 1820 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 1140 1850 0 1 {name=l208 lab=vdd}
+C {pmos_rvt.sym} 1290 1820 0 0 {name=Nwlpun nfin=1 l=20n}
+C {lab_pin.sym} 1270 1820 0 0 {name=l209 lab=up_n}
+C {lab_pin.sym} 1310 1790 0 1 {name=l210 lab=wl4}
+C {lab_pin.sym} 1310 1820 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1310 1850 0 1 {name=l212 lab=wl3}
+C {pmos_rvt.sym} 1460 1820 0 0 {name=Nwlpdn nfin=1 l=20n}
+C {lab_pin.sym} 1440 1820 0 0 {name=l213 lab=dn}
+C {lab_pin.sym} 1480 1790 0 1 {name=l214 lab=wl4}
+C {lab_pin.sym} 1480 1820 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1480 1850 0 1 {name=l216 lab=wl3}
+C {pmos_rvt.sym} 1630 1820 0 0 {name=Nwlpt nfin=1 l=20n}
+C {lab_pin.sym} 1610 1820 0 0 {name=l217 lab=tq}
+C {lab_pin.sym} 1650 1790 0 1 {name=l218 lab=wl}
+C {lab_pin.sym} 1650 1820 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1650 1850 0 1 {name=l220 lab=wl4}
+T {window high: the same gate on the other polarities, so both window edges see equal delays} 60 1990 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 2080 0 0 {name=Nwhnu nfin=1 l=20n}
+C {lab_pin.sym} 80 2080 0 0 {name=l221 lab=up}
+C {lab_pin.sym} 120 2050 0 1 {name=l222 lab=wh1}
+C {lab_pin.sym} 120 2080 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 120 2110 0 1 {name=l224 lab=wh2}
+C {nmos_rvt.sym} 270 2080 0 0 {name=Nwhnd nfin=1 l=20n}
+C {lab_pin.sym} 250 2080 0 0 {name=l225 lab=dn}
+C {lab_pin.sym} 290 2050 0 1 {name=l226 lab=wh2}
+C {lab_pin.sym} 290 2080 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 290 2110 0 1 {name=l228 lab=vss}
+C {nmos_rvt.sym} 440 2080 0 0 {name=Nwhnun nfin=1 l=20n}
+C {lab_pin.sym} 420 2080 0 0 {name=l229 lab=up_n}
+C {lab_pin.sym} 460 2050 0 1 {name=l230 lab=wh1}
+C {lab_pin.sym} 460 2080 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 460 2110 0 1 {name=l232 lab=wh3}
+C {nmos_rvt.sym} 610 2080 0 0 {name=Nwhndn nfin=1 l=20n}
+C {lab_pin.sym} 590 2080 0 0 {name=l233 lab=dn_n}
+C {lab_pin.sym} 630 2050 0 1 {name=l234 lab=wh3}
+C {lab_pin.sym} 630 2080 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 630 2110 0 1 {name=l236 lab=vss}
+C {nmos_rvt.sym} 780 2080 0 0 {name=Nwhnt nfin=1 l=20n}
+C {lab_pin.sym} 760 2080 0 0 {name=l237 lab=tq_n}
+C {lab_pin.sym} 800 2050 0 1 {name=l238 lab=wh}
+C {lab_pin.sym} 800 2080 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 800 2110 0 1 {name=l240 lab=wh1}
+C {pmos_rvt.sym} 950 2080 0 0 {name=Nwhpu nfin=1 l=20n}
+C {lab_pin.sym} 930 2080 0 0 {name=l241 lab=up}
+C {lab_pin.sym} 970 2050 0 1 {name=l242 lab=wh4}
+C {lab_pin.sym} 970 2080 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 970 2110 0 1 {name=l244 lab=vdd}
+C {pmos_rvt.sym} 1120 2080 0 0 {name=Nwhpd nfin=1 l=20n}
+C {lab_pin.sym} 1100 2080 0 0 {name=l245 lab=dn}
+C {lab_pin.sym} 1140 2050 0 1 {name=l246 lab=wh4}
+C {lab_pin.sym} 1140 2080 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 1140 2110 0 1 {name=l248 lab=vdd}
+C {pmos_rvt.sym} 1290 2080 0 0 {name=Nwhpun nfin=1 l=20n}
+C {lab_pin.sym} 1270 2080 0 0 {name=l249 lab=up_n}
+C {lab_pin.sym} 1310 2050 0 1 {name=l250 lab=wh}
+C {lab_pin.sym} 1310 2080 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 1310 2110 0 1 {name=l252 lab=wh4}
+C {pmos_rvt.sym} 1460 2080 0 0 {name=Nwhpdn nfin=1 l=20n}
+C {lab_pin.sym} 1440 2080 0 0 {name=l253 lab=dn_n}
+C {lab_pin.sym} 1480 2050 0 1 {name=l254 lab=wh}
+C {lab_pin.sym} 1480 2080 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 1480 2110 0 1 {name=l256 lab=wh4}
+C {pmos_rvt.sym} 1630 2080 0 0 {name=Nwhpt nfin=1 l=20n}
+C {lab_pin.sym} 1610 2080 0 0 {name=l257 lab=tq_n}
+C {lab_pin.sym} 1650 2050 0 1 {name=l258 lab=wh}
+C {lab_pin.sym} 1650 2080 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 1650 2110 0 1 {name=l260 lab=vdd}
+T {gate drivers: 4 fins each for the seven 2-fin footers or headers} 60 2250 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 2340 0 0 {name=Nwinp nfin=4 l=20n}
+C {lab_pin.sym} 80 2340 0 0 {name=l261 lab=wl}
+C {lab_pin.sym} 120 2310 0 1 {name=l262 lab=win}
+C {lab_pin.sym} 120 2340 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 120 2370 0 1 {name=l264 lab=vdd}
+C {nmos_rvt.sym} 270 2340 0 0 {name=Nwinn nfin=4 l=20n}
+C {lab_pin.sym} 250 2340 0 0 {name=l265 lab=wl}
+C {lab_pin.sym} 290 2310 0 1 {name=l266 lab=win}
+C {lab_pin.sym} 290 2340 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 290 2370 0 1 {name=l268 lab=vss}
+C {pmos_rvt.sym} 440 2340 0 0 {name=Nwinbp nfin=4 l=20n}
+C {lab_pin.sym} 420 2340 0 0 {name=l269 lab=wh}
+C {lab_pin.sym} 460 2310 0 1 {name=l270 lab=win_n}
+C {lab_pin.sym} 460 2340 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 460 2370 0 1 {name=l272 lab=vdd}
+C {nmos_rvt.sym} 610 2340 0 0 {name=Nwinbn nfin=4 l=20n}
+C {lab_pin.sym} 590 2340 0 0 {name=l273 lab=wh}
+C {lab_pin.sym} 630 2310 0 1 {name=l274 lab=win_n}
+C {lab_pin.sym} 630 2340 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 630 2370 0 1 {name=l276 lab=vss}
+T {busy: the window, 1 fin} 60 2510 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 2600 0 0 {name=Nbusyp nfin=1 l=20n}
+C {lab_pin.sym} 80 2600 0 0 {name=l277 lab=win_n}
+C {lab_pin.sym} 120 2570 0 1 {name=l278 lab=busy}
+C {lab_pin.sym} 120 2600 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 120 2630 0 1 {name=l280 lab=vdd}
+C {nmos_rvt.sym} 270 2600 0 0 {name=Nbusyn nfin=1 l=20n}
+C {lab_pin.sym} 250 2600 0 0 {name=l281 lab=win_n}
+C {lab_pin.sym} 290 2570 0 1 {name=l282 lab=busy}
+C {lab_pin.sym} 290 2600 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 290 2630 0 1 {name=l284 lab=vss}
+T {wire loads} 60 2770 0 0 0.2 0.2 {}
+C {capa.sym} 100 2860 0 0 {name=Cen_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 2830 0 1 {name=l285 lab=en_n}
+C {lab_pin.sym} 100 2890 0 1 {name=l286 lab=vss}
+C {capa.sym} 210 2860 0 0 {name=Ctrim_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 210 2830 0 1 {name=l287 lab=trim_n}
+C {lab_pin.sym} 210 2890 0 1 {name=l288 lab=vss}
+C {capa.sym} 320 2860 0 0 {name=Chold1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 320 2830 0 1 {name=l289 lab=hold1}
+C {lab_pin.sym} 320 2890 0 1 {name=l290 lab=vss}
+C {capa.sym} 430 2860 0 0 {name=Chold2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 430 2830 0 1 {name=l291 lab=hold2}
+C {lab_pin.sym} 430 2890 0 1 {name=l292 lab=vss}
+C {capa.sym} 540 2860 0 0 {name=Crun m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 540 2830 0 1 {name=l293 lab=run}
+C {lab_pin.sym} 540 2890 0 1 {name=l294 lab=vss}
+C {capa.sym} 650 2860 0 0 {name=Chold m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 650 2830 0 1 {name=l295 lab=hold}
+C {lab_pin.sym} 650 2890 0 1 {name=l296 lab=vss}
+C {capa.sym} 760 2860 0 0 {name=Ctog1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 760 2830 0 1 {name=l297 lab=tog1}
+C {lab_pin.sym} 760 2890 0 1 {name=l298 lab=vss}
+C {capa.sym} 870 2860 0 0 {name=Ctog2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 870 2830 0 1 {name=l299 lab=tog2}
+C {lab_pin.sym} 870 2890 0 1 {name=l300 lab=vss}
+C {capa.sym} 980 2860 0 0 {name=Ctog_run m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 980 2830 0 1 {name=l301 lab=tog_run}
+C {lab_pin.sym} 980 2890 0 1 {name=l302 lab=vss}
+C {capa.sym} 1090 2860 0 0 {name=Ctog_rst m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1090 2830 0 1 {name=l303 lab=tog_rst}
+C {lab_pin.sym} 1090 2890 0 1 {name=l304 lab=vss}
+C {capa.sym} 1200 2860 0 0 {name=Cclear m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 2830 0 1 {name=l305 lab=clear}
+C {lab_pin.sym} 1200 2890 0 1 {name=l306 lab=vss}
+C {capa.sym} 1310 2860 0 0 {name=Cup m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1310 2830 0 1 {name=l307 lab=up}
+C {lab_pin.sym} 1310 2890 0 1 {name=l308 lab=vss}
+C {capa.sym} 1420 2860 0 0 {name=Cup_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1420 2830 0 1 {name=l309 lab=up_n}
+C {lab_pin.sym} 1420 2890 0 1 {name=l310 lab=vss}
+C {capa.sym} 1530 2860 0 0 {name=Cdn m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1530 2830 0 1 {name=l311 lab=dn}
+C {lab_pin.sym} 1530 2890 0 1 {name=l312 lab=vss}
+C {capa.sym} 1640 2860 0 0 {name=Cdn_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1640 2830 0 1 {name=l313 lab=dn_n}
+C {lab_pin.sym} 1640 2890 0 1 {name=l314 lab=vss}
+C {capa.sym} 1750 2860 0 0 {name=Cboth_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1750 2830 0 1 {name=l315 lab=both_n}
+C {lab_pin.sym} 1750 2890 0 1 {name=l316 lab=vss}
+C {capa.sym} 1860 2860 0 0 {name=Cbothx m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1860 2830 0 1 {name=l317 lab=bothx}
+C {lab_pin.sym} 1860 2890 0 1 {name=l318 lab=vss}
+C {capa.sym} 1970 2860 0 0 {name=Cdelay1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1970 2830 0 1 {name=l319 lab=delay1}
+C {lab_pin.sym} 1970 2890 0 1 {name=l320 lab=vss}
+C {capa.sym} 2080 2860 0 0 {name=Cdelay2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2080 2830 0 1 {name=l321 lab=delay2}
+C {lab_pin.sym} 2080 2890 0 1 {name=l322 lab=vss}
+C {capa.sym} 2190 2860 0 0 {name=Cdelay3 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2190 2830 0 1 {name=l323 lab=delay3}
+C {lab_pin.sym} 2190 2890 0 1 {name=l324 lab=vss}
+C {capa.sym} 2300 2860 0 0 {name=Cdelay4 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2300 2830 0 1 {name=l325 lab=delay4}
+C {lab_pin.sym} 2300 2890 0 1 {name=l326 lab=vss}
+C {capa.sym} 2410 2860 0 0 {name=Cclearx m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2410 2830 0 1 {name=l327 lab=clearx}
+C {lab_pin.sym} 2410 2890 0 1 {name=l328 lab=vss}
+C {capa.sym} 2520 2860 0 0 {name=Ctq m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2520 2830 0 1 {name=l329 lab=tq}
+C {lab_pin.sym} 2520 2890 0 1 {name=l330 lab=vss}
+C {capa.sym} 2630 2860 0 0 {name=Ctq_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2630 2830 0 1 {name=l331 lab=tq_n}
+C {lab_pin.sym} 2630 2890 0 1 {name=l332 lab=vss}
+C {capa.sym} 2740 2860 0 0 {name=Cdiv_first m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2740 2830 0 1 {name=l333 lab=div_first}
+C {lab_pin.sym} 2740 2890 0 1 {name=l334 lab=vss}
+C {capa.sym} 2850 2860 0 0 {name=Csign m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2850 2830 0 1 {name=l335 lab=sign}
+C {lab_pin.sym} 2850 2890 0 1 {name=l336 lab=vss}
+C {capa.sym} 2960 2860 0 0 {name=Cwl m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2960 2830 0 1 {name=l337 lab=wl}
+C {lab_pin.sym} 2960 2890 0 1 {name=l338 lab=vss}
+C {capa.sym} 3070 2860 0 0 {name=Cwl1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3070 2830 0 1 {name=l339 lab=wl1}
+C {lab_pin.sym} 3070 2890 0 1 {name=l340 lab=vss}
+C {capa.sym} 3180 2860 0 0 {name=Cwl2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3180 2830 0 1 {name=l341 lab=wl2}
+C {lab_pin.sym} 3180 2890 0 1 {name=l342 lab=vss}
+C {capa.sym} 3290 2860 0 0 {name=Cwl3 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3290 2830 0 1 {name=l343 lab=wl3}
+C {lab_pin.sym} 3290 2890 0 1 {name=l344 lab=vss}
+C {capa.sym} 3400 2860 0 0 {name=Cwl4 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3400 2830 0 1 {name=l345 lab=wl4}
+C {lab_pin.sym} 3400 2890 0 1 {name=l346 lab=vss}
+C {capa.sym} 3510 2860 0 0 {name=Cwh1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3510 2830 0 1 {name=l347 lab=wh1}
+C {lab_pin.sym} 3510 2890 0 1 {name=l348 lab=vss}
+C {capa.sym} 3620 2860 0 0 {name=Cwh2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3620 2830 0 1 {name=l349 lab=wh2}
+C {lab_pin.sym} 3620 2890 0 1 {name=l350 lab=vss}
+C {capa.sym} 3730 2860 0 0 {name=Cwh3 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3730 2830 0 1 {name=l351 lab=wh3}
+C {lab_pin.sym} 3730 2890 0 1 {name=l352 lab=vss}
+C {capa.sym} 3840 2860 0 0 {name=Cwh m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3840 2830 0 1 {name=l353 lab=wh}
+C {lab_pin.sym} 3840 2890 0 1 {name=l354 lab=vss}
+C {capa.sym} 3950 2860 0 0 {name=Cwh4 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3950 2830 0 1 {name=l355 lab=wh4}
+C {lab_pin.sym} 3950 2890 0 1 {name=l356 lab=vss}
+C {capa.sym} 4060 2860 0 0 {name=Cwin m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4060 2830 0 1 {name=l357 lab=win}
+C {lab_pin.sym} 4060 2890 0 1 {name=l358 lab=vss}
+C {capa.sym} 4170 2860 0 0 {name=Cwin_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4170 2830 0 1 {name=l359 lab=win_n}
+C {lab_pin.sym} 4170 2890 0 1 {name=l360 lab=vss}
+C {capa.sym} 4280 2860 0 0 {name=Cbusy m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4280 2830 0 1 {name=l361 lab=busy}
+C {lab_pin.sym} 4280 2890 0 1 {name=l362 lab=vss}

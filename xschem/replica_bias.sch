@@ -10,6 +10,8 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vr}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vtop}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {opin.sym} -150 240 0 0 {name=p7 lab=nb}
+C {opin.sym} -150 280 0 0 {name=p8 lab=run}
 T {run is bias_en and dco_en; minimum devices, static in operation} 60 30 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 100 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} 80 100 0 0 {name=l1 lab=bias_en}
@@ -41,23 +43,23 @@ C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=runb}
 C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=run}
 C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
-T {amplifier: vtop against the replica drain; minimum length keeps it working at a low common mode during start-up} 60 190 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 100 260 0 0 {name=N7 nfin=8 l=20n}
-C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vtop}
+T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up} 60 190 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 260 0 0 {name=Nampa nfin=8 l=20n}
+C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 120 230 0 1 {name=l26 lab=a}
 C {lab_pin.sym} 120 260 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 290 0 1 {name=l28 lab=tail}
-C {nmos_rvt.sym} 320 260 0 0 {name=N8 nfin=8 l=20n}
+C {nmos_rvt.sym} 320 260 0 0 {name=Nampb nfin=8 l=20n}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=vr}
 C {lab_pin.sym} 340 230 0 1 {name=l30 lab=amp}
 C {lab_pin.sym} 340 260 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 340 290 0 1 {name=l32 lab=tail}
-C {pmos_rvt.sym} 540 260 0 0 {name=N9 nfin=4 l=40n}
+C {pmos_rvt.sym} 540 260 0 0 {name=Nloada nfin=4 l=40n}
 C {lab_pin.sym} 520 260 0 0 {name=l33 lab=a}
 C {lab_pin.sym} 560 230 0 1 {name=l34 lab=a}
 C {lab_pin.sym} 560 260 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 560 290 0 1 {name=l36 lab=vdd}
-C {pmos_rvt.sym} 760 260 0 0 {name=N10 nfin=4 l=40n}
+C {pmos_rvt.sym} 760 260 0 0 {name=Nloadb nfin=4 l=40n}
 C {lab_pin.sym} 740 260 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 780 230 0 1 {name=l38 lab=amp}
 C {lab_pin.sym} 780 260 0 1 {name=l39 lab=vdd}
@@ -74,7 +76,7 @@ T {tail current mirrored from a resistor reference, both switched off by bias_en
 C {res.sym} 100 420 0 0 {name=R1 value="\{13k*rscale\}" m=1}
 C {lab_pin.sym} 100 390 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 100 450 0 1 {name=l48 lab=nb}
-C {nmos_rvt.sym} 320 420 0 0 {name=N26 nfin=4 l=20n}
+C {nmos_rvt.sym} 320 420 0 0 {name=Ntailref nfin=4 l=20n}
 C {lab_pin.sym} 300 420 0 0 {name=l49 lab=nb}
 C {lab_pin.sym} 340 390 0 1 {name=l50 lab=nb}
 C {lab_pin.sym} 340 420 0 1 {name=l51 lab=vss}
@@ -84,7 +86,7 @@ C {lab_pin.sym} 520 420 0 0 {name=l53 lab=bias_en}
 C {lab_pin.sym} 560 390 0 1 {name=l54 lab=t2}
 C {lab_pin.sym} 560 420 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 560 450 0 1 {name=l56 lab=vss}
-C {nmos_rvt.sym} 760 420 0 0 {name=N11 nfin=4 l=20n}
+C {nmos_rvt.sym} 760 420 0 0 {name=Ntail nfin=4 l=20n}
 C {lab_pin.sym} 740 420 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 780 390 0 1 {name=l58 lab=tail}
 C {lab_pin.sym} 780 420 0 1 {name=l59 lab=vss}
@@ -94,8 +96,8 @@ C {lab_pin.sym} 960 420 0 0 {name=l61 lab=bias_en}
 C {lab_pin.sym} 1000 390 0 1 {name=l62 lab=t1}
 C {lab_pin.sym} 1000 420 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1000 450 0 1 {name=l64 lab=vss}
-T {level shift from the amplifier to the pMOS gate line; the diode current is two thirds of the replica current} 60 510 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 100 580 0 0 {name=N13 nfin=8 l=20n}
+T {level shift from the amplifier to the pMOS gate line. 16 fins, because ss_hot at FINE 511 needs vbp at 0.15 V and 8 fins stopped at 0.14 V} 60 510 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 580 0 0 {name=Nshift nfin=16 l=20n}
 C {lab_pin.sym} 80 580 0 0 {name=l65 lab=amp}
 C {lab_pin.sym} 120 550 0 1 {name=l66 lab=vbp}
 C {lab_pin.sym} 120 580 0 1 {name=l67 lab=vss}
@@ -105,7 +107,7 @@ C {lab_pin.sym} 300 580 0 0 {name=l69 lab=run}
 C {lab_pin.sym} 340 550 0 1 {name=l70 lab=n2}
 C {lab_pin.sym} 340 580 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 340 610 0 1 {name=l72 lab=vss}
-C {pmos_rvt.sym} 540 580 0 0 {name=N15 nfin=8 l=40n}
+C {pmos_rvt.sym} 540 580 0 0 {name=Ndiode nfin=8 l=40n}
 C {lab_pin.sym} 520 580 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 560 550 0 1 {name=l74 lab=vbp}
 C {lab_pin.sym} 560 580 0 1 {name=l75 lab=vdd}
@@ -115,17 +117,17 @@ C {lab_pin.sym} 740 580 0 0 {name=l77 lab=run}
 C {lab_pin.sym} 780 550 0 1 {name=l78 lab=vbp}
 C {lab_pin.sym} 780 580 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 780 610 0 1 {name=l80 lab=vdd}
-T {replica and starving device, same length, ratio 192:12; with the replica drain held at vtop the ring current follows the conductance on vr; 400 fF holds the vtop ripple near 5 mV} 60 670 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 100 740 0 0 {name=N17 nfin=12 l=40n}
+T {replica and starving device at a 1:16 ratio of fins and degeneration: the ring current is sixteen times vref times the conductance on vr. Fins and source resistors are set for overdrive and degeneration within the ss_hot headroom. 400 fF holds the vtop ripple near 5 mV.} 60 670 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 740 0 0 {name=Nreplica nfin=16 l=40n}
 C {lab_pin.sym} 80 740 0 0 {name=l81 lab=vbp}
 C {lab_pin.sym} 120 710 0 1 {name=l82 lab=vr}
 C {lab_pin.sym} 120 740 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 120 770 0 1 {name=l84 lab=vdd}
-C {pmos_rvt.sym} 320 740 0 0 {name=N18 nfin=192 l=40n}
+C {lab_pin.sym} 120 770 0 1 {name=l84 lab=sr}
+C {pmos_rvt.sym} 320 740 0 0 {name=Nstarve nfin=256 l=40n}
 C {lab_pin.sym} 300 740 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} 340 710 0 1 {name=l86 lab=vtop}
 C {lab_pin.sym} 340 740 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 340 770 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 340 770 0 1 {name=l88 lab=sv}
 C {res.sym} 540 740 0 0 {name=R2 value="\{11.6k*rscale\}" m=1}
 C {lab_pin.sym} 540 710 0 1 {name=l89 lab=vr}
 C {lab_pin.sym} 540 770 0 1 {name=l90 lab=vss}
@@ -137,6 +139,12 @@ C {lab_pin.sym} 960 740 0 0 {name=l93 lab=runb}
 C {lab_pin.sym} 1000 710 0 1 {name=l94 lab=vtop}
 C {lab_pin.sym} 1000 740 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1000 770 0 1 {name=l96 lab=vss}
+C {res.sym} 1200 740 0 0 {name=Rreplica value="\{800*rscale\}" m=1}
+C {lab_pin.sym} 1200 710 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1200 770 0 1 {name=l152 lab=sr}
+C {res.sym} 1420 740 0 0 {name=Rstarve value="\{50*rscale\}" m=1}
+C {lab_pin.sym} 1420 710 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1420 770 0 1 {name=l154 lab=sv}
 T {start-up: below about 0.4 V on vtop it pulls the gate line down and lifts the amplifier output; long devices keep its crowbar current small} 60 830 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 900 0 0 {name=N20 nfin=2 l=20n}
 C {lab_pin.sym} 80 900 0 0 {name=l97 lab=runb}
@@ -214,3 +222,27 @@ C {lab_pin.sym} 320 1410 0 1 {name=l148 lab=vss}
 C {capa.sym} 540 1380 0 0 {name=Cw14 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 540 1350 0 1 {name=l149 lab=st}
 C {lab_pin.sym} 540 1410 0 1 {name=l150 lab=vss}
+C {capa.sym} 760 1380 0 0 {name=Cw15 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 760 1350 0 1 {name=l155 lab=sr}
+C {lab_pin.sym} 760 1410 0 1 {name=l156 lab=vss}
+C {capa.sym} 980 1380 0 0 {name=Cw16 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 980 1350 0 1 {name=l157 lab=sv}
+C {lab_pin.sym} 980 1410 0 1 {name=l158 lab=vss}
+T {reference for the replica drain, two thirds of vdd. A fixed voltage rather than vtop, because the ring itself behaves nearly as a conductance and a bias that copies one settles slowly and amplifies offsets} 60 1480 0 0 0.2 0.2 {}
+C {res.sym} 100 1550 0 0 {name=Rrefa value="\{24k*rscale\}" m=1}
+C {lab_pin.sym} 100 1520 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 100 1580 0 1 {name=l160 lab=vref}
+C {res.sym} 320 1550 0 0 {name=Rrefb value="\{46k*rscale\}" m=1}
+C {lab_pin.sym} 320 1520 0 1 {name=l161 lab=vref}
+C {lab_pin.sym} 320 1580 0 1 {name=l162 lab=rb}
+C {nmos_rvt.sym} 540 1550 0 0 {name=Nrefen nfin=2 l=20n}
+C {lab_pin.sym} 520 1550 0 0 {name=l163 lab=run}
+C {lab_pin.sym} 560 1520 0 1 {name=l164 lab=rb}
+C {lab_pin.sym} 560 1550 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 560 1580 0 1 {name=l166 lab=vss}
+C {capa.sym} 1200 1380 0 0 {name=Cw17 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 1350 0 1 {name=l167 lab=vref}
+C {lab_pin.sym} 1200 1410 0 1 {name=l168 lab=vss}
+C {capa.sym} 100 1700 0 0 {name=Cw18 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 1670 0 1 {name=l169 lab=rb}
+C {lab_pin.sym} 100 1730 0 1 {name=l170 lab=vss}

@@ -42,7 +42,7 @@ Address Name     Fields                                              Reset
 2       RATIO    [1:0] RATIO, N = 14 + RATIO                         2
 3       NREF     [9:0] stage transitions in one REF period           330
 4       TARGET   [9:0] phase target in units of T/1024               24
-5       GAINS    [3:0] a, [7:4] b, [11:8] c, [15:12] d               0x7641
+5       GAINS    [3:0] a, [7:4] b, [11:8] c, [15:12] d               0x0531
 6       RELEASE  [3:0] cycles from BIAS_EN to DIV_RUN                4
 8       STATUS   [0] LOCK, [1] CAL_FAIL, [2] running, [3] gain valid read only
 9       CODES    [8:0] FINE, [13:9] BAND                             read only
@@ -50,7 +50,7 @@ Address Name     Fields                                              Reset
 ======= ======== =================================================== =======
 
 Kp = 2^-a + 2^-b and Ki = 2^-c + 2^-d, and a field of 0 removes its term.
-The reset gains give Kp = 0.5625 and Ki = 0.0234 code per unit of phase error.
+The reset gains give Kp = 0.625 and Ki = 0.03125 code per unit of phase error.
 A RELEASE below 2 acts as 2, so the divider never starts while the TDC is
 still in reset.
 

@@ -1,10 +1,30 @@
-Shift-pair gains and the bandwidth at low loop gain
-===================================================
+Register gains
+==============
 
-On the typical example the ideal gains for 8.5 MHz with the zero five times lower are Kp = 0.666
-and Ki = 0.0285. The shift pairs nearest that point in crossover and zero ratio, Kp = 0.625 and
-Ki = 0.0234, gave 14.1 MHz nominal but 9.7 MHz with the loop gain 25% low (``margins`` on the
-example), under the specification's 10 MHz. ``design_gains`` now ranks the pairs by their distance
-from the design point and keeps the first whose discrete loop holds at least 50° and 10 to 25 MHz
-at both ends of the ±25% spread. That gives Ki = 0.03125, a zero ratio of about 4, 59° and 14.8 MHz
-nominal, and 10.3 to 20.6 MHz over the spread.
+The PI filter's gains are set by four shift fields of the GAINS register, with Kp = 2^-a + 2^-b and
+Ki = 2^-c + 2^-d per cycle, and a field of 0 adds nothing. Their reset values are the gains at the
+loop's design point (a crossover of 8.5 MHz with the zero about five times lower).
+
+=====  =====  ======  ==========================
+Gain   Shift  Shift   Value
+=====  =====  ======  ==========================
+Kp     a = 1  b = 3   0.625 LSB per unit
+Ki     c = 5  d = 0   0.03125 LSB per unit, cycle
+=====  =====  ======  ==========================
+
+The reset values are written once, as the localparams ``KP_SHIFT_A_RESET`` to ``KI_SHIFT_D_RESET`` of
+the register block. ``model.registers.reset_gains`` reads them from there, and the co-simulation
+presets and the bench script take their gain defaults from the same reader. A missing, doubled or
+unreadable field stops the reader with ``RegisterError``.
+
+The earlier defaults, Kp = 0.5625 and Ki = 0.0234, crossed over lower. On the typical example they
+gave 8.8 to 9.1 MHz at every N with the loop gain 25% low, under the specification's 10 MHz floor.
+``design_gains`` ranks the shift pairs by their distance from the design point and keeps the first
+whose discrete loop holds at least 50° and 10 to 25 MHz at both ends of the ±25% spread, and on the
+typical example that is the pair above.
+
+Band search is to measure the DCO gain of the chosen band and scale Kp and Ki so that the loop runs
+at ``design_loop_gain``, the gain at which the register Kp and Ki cross over at 8.5 MHz in s. With
+the scaling, every N and corner gives the same margins (58.7°, 16.0 MHz nominal, 11.0 to 22.5 MHz
+over the ±25% spread on the typical example, ``margin_cases(params, gain_scaling=True)``). The
+logic does not scale yet, so the loop rows are judged on the measured gain at each N.

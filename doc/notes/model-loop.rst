@@ -63,8 +63,9 @@ Sequences
 band search (five binary steps and the nearer of two bands over four restarts, 72 cycles in all)
 and the acquisition with doubled gains until ``|e_err| <= 8`` for 32 cycles. ``relock_time`` takes the
 wake time, the baseline and the discarded first difference, reads the drift over four cycles,
-preloads the integrator with it through 1 / (K_TDC K_DCO T / N), and runs Kp x2 and Ki x4 for 16
-cycles. Both report the time from which the mean absolute phase error over 8 cycles stays within 20 ps.
+preloads the integrator with it through 1 / (K_TDC K_DCO T / N), and runs Kp x2 and Ki x4 for the
+boost cycles of the note "Relock with a 16-cycle boost". Both report the time from which the mean
+absolute phase error over 8 cycles stays within 20 ps.
 
 ``band_search_margin`` and ``relock_worst`` place the target midway between two bands'
 mid-scale frequencies, moved by the reading's error (two TDC LSB against T) so that the search keeps
@@ -72,25 +73,59 @@ the farther band, with the DAC gain 20% low. The relock case also takes the loop
 and 1.25 on top of that DAC gain, a drift of 1% either way and a restart offset drawn uniformly
 within ±0.6 ns.
 
+Margins for every ratio
+-----------------------
+
+``margin_cases`` gives the phase margin and the closed-loop bandwidth for N = 14 to 17, each at
+nominal loop gain and 25% low and high, with a label for each case. Every N is judged on its own
+K_DCO, the slope of the band's curve at the band and FINE that ``lock_codes`` chooses for that N.
+The command prints the two figures once for each of the twelve cases, in the order N = 14 to 17 and
+nominal, low, high, and then the labels in the same order.
+
+Comparison with the settling run
+--------------------------------
+
+The logic acts on the TDC from its second window. DIV_RUN rises on REF edge r and TDC_EN on the
+falling edge after it, so the window of r + 1 is the baseline and the window of r + 2 is the first
+reading the filter acts on, with FINE loaded on r + 3. A busy baseline sample is repeated and moves
+this one edge later. ``first_acting_edge`` finds that reading among a run's DIV edges from the REF
+edges, the DIV edges and the time at which DIV_RUN rises, and a test runs the sequencer in Icarus to
+hold the count of edges to the logic. When a run's first DIV edge pairs with the release edge, the
+first acting reading is its third DIV edge (index 2).
+
+``aligned_response(params, errors_s, band, fine, start)`` starts the model at that reading, with the
+measured phase error there, the preset FINE and the integrator at that FINE, and has the model act on
+its first reading. Both sequences are returned from the start, index for index, with
+``model_error_pct``, the rms difference over the 40 cycles after the start as a percentage of the rms
+of the measured response over the same cycles. A response 1.5 times the model's reads 33.3%, and
+the same run misaligned by one cycle reads 21 to 30% on the typical example, so a one-cycle slip alone
+fails the specification's 20%.
+
 Results on the typical example
 ------------------------------
 
 These come from ``python3 -m model tests/cases/model_tt_example.json``, a typical-corner set made
 for the tests (bands from 2.4 to 6 GHz, about 16% of fine range, 12 ps stages, N_ref 333). No block
-bench has produced a parameter set yet, so no corner has been run.
+bench has produced a parameter set yet, so no corner has been run. The gains are the register
+defaults of the note "Register gains".
+
+==  ====  =====  ===============  ===============  ===============  ===============
+N   Band  FINE   K_DCO (MHz/LSB)  Nominal          Loop gain -25%   Loop gain +25%
+==  ====  =====  ===============  ===============  ===============  ===============
+14  16    247.0  1.089            58.9°, 15.1 MHz  59.3°, 10.5 MHz  57.1°, 21.0 MHz
+15  13    238.8  1.171            58.9°, 15.1 MHz  59.3°, 10.5 MHz  57.0°, 21.1 MHz
+16  11    283.4  1.228            59.0°, 14.8 MHz  59.3°, 10.3 MHz  57.2°, 20.6 MHz
+17  8     217.1  1.337            58.9°, 15.3 MHz  59.4°, 10.6 MHz  56.9°, 21.4 MHz
+==  ====  =====  ===============  ===============  ===============  ===============
+
+Every case holds the specification's 50° and 10 to 25 MHz. The least margin to the bandwidth floor
+is 0.31 MHz, at N = 16 with the loop gain 25% low.
 
 ==========================  ===========================  =========
 Figure                      Value                        Limit
 ==========================  ===========================  =========
-Kp, Ki                      0.625, 0.03125
 Crossover, zero (s design)  8.06 MHz, 1.99 MHz
-Phase margin                59.0° (57.2° to 59.3°)       >= 50°
-Bandwidth                   14.8 MHz (10.3 to 20.6 MHz)  10 to 25 MHz
 Cold lock, worst of 8       0.54 µs                      <= 3 µs
-Relock, worst of 200        332 ns                       <= 250 ns
+Relock, worst of 200        176 ns                       <= 250 ns
 Band-search margin          3.2% (132 LSB), N = 17       none
 ==========================  ===========================  =========
-
-Kp is set by shifts 1 and 3 and Ki by shift 5 alone. The ranges in parentheses are for the loop
-gain 25% low and high. The relock row is not met with the 16-cycle boost, as the note "Relock with
-a 16-cycle boost" explains.

@@ -15,7 +15,7 @@ while the PI output lies beyond a FINE rail gives 176 ns (``hold_at_rail=True``)
 raised cycles are enough. The raised loop has 41° of margin at nominal gain and 34° at +25%, which
 is acceptable for a transient. The PI filter in the logic now drops an integrator step toward a rail
 while the output lies beyond it, and the model does the same by default. The relock sequence in the
-model keeps the raised gains for 40 cycles, because with the register gains designed from the DCO's
-measured gain at tt (Kp 0.5625, Ki 0.0234) a 28-cycle boost read 264 ns and a 40-cycle boost 196 ns
-over 100 trials. The standby exit in the logic is not built yet, so the 40-cycle boost is the
+model keeps the raised gains for 40 cycles. With the register gains at the design point (the note
+"Register gains") the worst of 200 trials reads 288 ns with a 16-cycle boost, 180 ns with 28 cycles
+and 176 ns with 40. The standby exit in the logic is not built yet, so the 40-cycle boost is the
 model's part of the plan until the logic carries it.

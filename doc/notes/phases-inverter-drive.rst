@@ -12,4 +12,6 @@ weak inversion, where 10 mV changes its current by about 30 %.
 The inverter now reads the an node, whose falling edge turns on the pMOS with up to
 0.6 V of drive, and it is 16 fins wide against an 8-fin nMOS, with a second inverter
 to buffer it from the gate. In the same 8.3 GHz setting the shift then cost 0.5 ps
-(run U). That inverter is still the largest single term of the budget.
+(run U). The inverter (now an 8-fin pMOS and a 4-fin slvt nMOS) reads the loads of a second
+differential pair, which swing from 0 to about 0.48 V, and its pMOS costs 0.44 ps rms over
+the spacings at 3.63 GHz.

@@ -3,26 +3,29 @@ TDC bench convergence
 
 The first TDC decks stopped with "timestep too small", either in the operating point or a few
 nanoseconds into the transient, and always at a node inside one of the kit's ``DFFASRHQNx1``
-flip-flops of the PFD.
+flip-flops of the PFD. They ran with ``chgtol=1e-17`` at a 1 ps step on the default solver, at about
+60 s of CPU per simulated nanosecond.
 
-The full TDC has no operating point under either solver (the parked ring and the flip-flops leave
-nodes that only leakage defines), so every TDC deck starts with ``uic`` and a 300 ps supply ramp
-while tdc_reset is held high, which puts the ring, the counters and the flip-flops in their reset
-states.
+The TDC now has no kit cell, and its decks run at the default ``chgtol``. That alone did not make them
+converge. With a 20 ps largest step the bench deck stalled at 0.2 ns during a supply ramp, at the
+release of tdc_reset, or at the first REF edge, whatever the solver, gear integration, gmin or shunt
+resistance. The default charge tolerance (10 fC) is far above the charge on any node of the TDC
+(well under 1 fC), so the truncation-error estimate never limits the step. A step that jumps over a
+whole gate transition then leaves a state from which Newton does not converge at any smaller step.
+With ``chgtol`` at 1e-16 or 1e-17 the supply ramp still stalled, and at 1e-18 the run crept through the
+ring at about 55 s of CPU per nanosecond.
 
-Before the kit's 10 µΩ shorts were raised to 1 mΩ in ``kit_netlist``, a lone ``DFFASRHQNx1`` needed
-13 Newton iterations per time point on the default Sparse solver and only 2 on KLU, so the decks
-were moved to KLU. With KLU the transient then failed at the release of the flip-flops' RESETN
-whenever the step before it was longer than about 3 ps, and, at a 1 ps step, both long runs at tt
-(trim and noise shaping) failed at the same instant, the REF falling edge at 9 ns, in the DN
-flip-flop. The same trim deck on the Sparse solver, with the shorts at 1 mΩ, ran through that edge,
-so the TDC decks use the default solver again. Sparse costs about 60 s of CPU per simulated
-nanosecond against 36 s on KLU.
+The bench deck therefore runs on KLU with the supplies at full value from the start (``uic``,
+tdc_reset high), so no latch passes through its balanced point during a ramp, and with a largest
+step of 5 ps, which the ring's stage delay of about 10 ps tolerates (2 ps and 5 ps runs of the same
+windows differed by at most one stage in a short window and by 1 % over a trim period). A run that
+stalls is repeated once at 2 ps, and the step each run used is printed with its cost. Because the
+step is bounded by the largest step rather than by truncation error, the idle time between windows
+costs as many steps as the ring's running time, which dominates the bench's cost (TDC cost note).
 
-A piecewise-linear source with a corner every picosecond was tried, to hold 1 ps only around the
-windows and allow longer steps in between. ngspice cuts the step after every breakpoint, so the ring
-ran at 0.22 ps steps. The source was removed, and the step is held at 1 ps for the whole run.
+A REF edge without a DIV edge or trim opens a window that only the next DIV edge closes, so every
+slot of a bench run has a DIV edge or trim, and the reading before the first REF edge is the baseline.
 
 In batch mode ngspice runs the deck's ``.tran`` once for the batch and again for the ``run`` in the
-``.control`` block that writes the waveforms, which doubled every TDC run (two "Total analysis time"
-lines in one log). The control block now ends with ``quit 0`` after ``wrdata``.
+``.control`` block that writes the waveforms, so the control block ends with ``quit 0`` after
+``wrdata``.

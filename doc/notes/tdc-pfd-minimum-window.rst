@@ -1,19 +1,19 @@
 TDC window dead zone
 ====================
 
-The PFD's window reaches the ring's header and footer through an XOR2xp5 and XNOR2xp5 pair, a
-NAND2xp5 and NOR2xp33 pair, and two inverters per polarity that drive the 42 fins of gating devices.
-In the first PFD deck at tt (PFD and gated ring alone, REF and DIV through kit inverters, 1 ns per
-cycle, pin skews from -8 ps to +32 ps in 4 ps steps) the ring's footer gate never rose above 3 mV,
-so no window shorter than about 32 ps reaches the ring. The minimum-size kit gates and the heavily
-loaded drivers swallow the short XOR pulse.
+In the first PFD the window reached the ring's header and footer through an XOR2xp5 and XNOR2xp5
+pair, a NAND2xp5 and NOR2xp33 pair, and two inverters per polarity that drove the 42 fins of gating
+devices. In the first PFD deck at tt (pin skews from -8 ps to +32 ps in 4 ps steps) the ring's footer
+gate never rose above 3 mV, so no window shorter than about 32 ps reached the ring. The minimum-size
+kit gates and the heavily loaded drivers swallowed the short XOR pulse. Inside the dead zone a reading
+gives D = 0, and the sign is still latched correctly. The locked window is held near 94 ps by the
+logic's TARGET, well above this dead zone.
 
-The locked window is held near 94 ps by the logic's TARGET, well above this dead zone, so the loop
-does not work inside it once locked. Inside the dead zone a reading gives D = 0, and the sign is still
-latched correctly because the sign flip-flop samples DN with UP directly. Larger kit gates (XOR2x1,
-NAND2x1) in the window path would shorten the dead zone and were not tried.
-
-The same deck also shows the window's latency. From the REF pin to the footer gate takes about
-132 ps, and from the DIV pin about 124 ps, so the ring runs about 8.5 ps less than the pin skew
-(run e1 at tt: 372.8 ps at the pins, 364.4 ps at the gate). The offset is constant and is absorbed by
-TARGET.
+The PFD now has no kit cell. Each polarity of the window comes from one 1-fin complex gate of UP,
+DN, their complements and the trim toggle, followed by a 4-fin driver for the seven 2-fin footers
+or headers, so both window edges see one gate and one driver. The gate opens about 85 ps after
+REF's pin and shuts about 108 ps after DIV's pin at tt, so the ring runs about 23 ps longer than the
+pin skew while its gate is above half the supply. Part of that time is lost while the gate turns on
+and off, and the shaping run at tt fits a net offset of about -15 ps a window (1.5 stages short of
+the pin skew). The offset is constant and is absorbed by TARGET. The dead zone of the new PFD was not
+measured.

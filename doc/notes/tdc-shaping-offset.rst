@@ -1,18 +1,25 @@
 TDC noise shaping short of one stage
 ====================================
 
-The noise-shaping run at tt (six windows of 91.7 ps at the pins, no reset between them, run
-``tt/shaping``) decoded 7, 8, 8, 8, 7 and 7 stages. The ring's gate was open for 83.4 ps each time,
-which at the long-window LSB of 11.30 ps is 7.38 stages a window. The running sum of counts stayed
-between -0.38 and +1.47 stages of the running sum of gate time over the LSB, and came back to +0.70
-after the sixth window, so the residue carries over and the error does not grow as it would with a
-reset each window (that case would lose up to a stage every window). It still exceeds the one-stage
-bound by about half a stage.
+The first noise-shaping run at tt (six windows of 91.7 ps at the pins, no reset between them)
+decoded 7, 8, 8, 8, 7 and 7 stages. The ring's gate was open for 83.4 ps each time, which at the
+long-window LSB of 11.30 ps is 7.38 stages a window. The running sum of counts stayed between -0.38
+and +1.47 stages of the running sum of gate time over the LSB. The counts ran 0.12 stages a window
+ahead of the gate time, a constant gain of the kind that TARGET absorbs with the window offset.
 
-The counts run 0.12 stages a window ahead of the gate time, about 1.4 ps. A ring that restarts from a
-parked node gains that much on each short window compared with the mean stage delay of a 4 ns
-window, most likely because the stage that was parked part-way resumes from its partial level while
-the header and footer are still turning on. A constant gain of this kind is absorbed with the window
-offset by TARGET, but it makes a short-window LSB differ from the trim's LSB. Fitting the offset from
-the counts themselves would remove it from the figure and was not done. The run used six windows
-instead of twelve to fit the time left.
+Such a run cannot tell a shaping TDC from one that loses its residue every window. With equal
+windows a quantiser that truncates afresh makes the same error every time, and a fitted offset
+removes it. With windows of uniformly random length and a least-squares offset, a truncating
+quantiser over 32 windows read 0.74 to 1.03 stages, no worse than a shaping one.
+
+The shaping run now uses 32 windows whose whole number of stages is drawn at random (fixed seed)
+and whose fraction of a stage, at the trim's LSB, is about 0.75 in the first half and about 0.25 in
+the second. A quantiser that loses its residue gains about a quarter of a stage a window in one half
+and loses it in the other, so its summed count leaves the summed window time by about two stages,
+while a shaping one stays within half a stage. The offset per window and the starting residue are
+fitted so that the largest distance is least, and that distance is the figure. Only an offset that
+puts one half's fractions on a stage boundary (within about 0.02 of a stage) hides a lost residue.
+
+The first run of the new TDC at tt with uniform dither read 1.29 stages with the offset removed.
+Its residuals jump by about one stage where s0 parks just over the tap's upper threshold, where the
+window sweep also read a step of two stages (TDC counted edge note).

@@ -1,0 +1,23 @@
+* counted tap: s0's Schmitt tap ramped slowly up and then down, loaded as in the TDC
+
+* expects vdd, cscale and wire from the corner
+.param ramp=20n settle=0.5n
+vsupply vdd 0 {vdd}
+vin in 0 pwl(0 0 {settle} 0 {settle+ramp} {vdd} {settle+2*ramp} 0)
+cw_in in 0 {0.15f*wire*cscale}
+
+* the counter's first flop and the state buffer, as on the tap in the TDC
+xtap in tick vdd 0 schmitt_tap
+xflop tick 0 vdd q qn vdd 0 toggle_flop
+xread tick s0 vdd 0 bit_buffer
+
+* a ramp of about 0.2 mV/ps reads each threshold within a millivolt or two
+.option method=trap klu
+.tran 2p {settle+2*ramp} 0 2p uic
+.meas tran rising_v find v(in) when v(tick)={vdd/2} rise=1 td={settle}
+.meas tran falling_v find v(in) when v(tick)={vdd/2} fall=1 td={settle}
+
+.control
+run
+quit 0
+.endc

@@ -1,0 +1,25 @@
+TDC counted edge in the window sweep
+====================================
+
+The window sweep looks for the window lengths at which s0's tap counts its second rising edge
+(position 15) and falls for the second time (position 22). The first sweep at tt was centred on
+the windows at which a 400 ps locate window's ring node s0 crossed mid-supply, less the latency from
+DIV's pin to the gate's half level, and read 12 to 13 and 20 where 14 to 15 and 21 to 22 were
+wanted. The ring keeps moving while its gate shuts, by about 10 ps after a 400 ps window and about
+20 ps after a 150 ps one, so a latency taken from a long window misplaces short ones.
+
+A second attempt took the effective stop from the locate window's own reading (a 200 ps window, as
+long as the swept ones) and still placed the rising edge about 9 ps early. Near the end of a window
+the ring slows, so the parked level of s0 climbs only about 20 mV a picosecond of window, and the tap
+counts at its upper threshold (about 0.45 V at tt), well above mid-supply. The bench now runs a
+short calibration run of four windows, two either side of each guessed edge, and places each
+sweep where the parked s0 reaches the tap's upper threshold (rising) or lower threshold (falling),
+interpolated between the two windows.
+
+Across the rising edge the sweep then read 14 and then 16 with no 15. The window that first lifts
+s0 past the tap's upper threshold also leaves s1 past its buffer's threshold, because s1's stage
+switches near mid-supply while the tap waits until 0.45 V. The decode gives 16 for that state, one
+stage early, which is within the one-LSB limit of the sweep but adds a stage-sized residual to the
+shaping run. A tap with 2-fin stacks against 1-fin feedback lowered the upper threshold by about
+45 mV, but its switching kicks s0 through the larger input devices, so the parked level is no longer
+monotonic in the window and the calibration misplaced both sweeps. The tap keeps 1-fin stacks.
