@@ -162,6 +162,39 @@ ring too little voltage at ss_hot.
 
 The run took 539 CPU seconds (12 runs of one slot).
 
+Corners
+-------
+
+``measure_bands`` was run once at ss_hot (0.665 V, 105 C, passives 1.15) and at ff_cold (0.735 V,
+−20 C, passives 0.85) with the same netlists as the tt table. The ss_hot run stopped after four of
+its seven runs when the deck changed under it and was finished from its own run folders, so its
+cost is the sum of the runs.
+
+=====================================  =============  =============  =============
+Figure                                 ss_hot         tt             ff_cold
+=====================================  =============  =============  =============
+dco_low_ghz                            1.762          2.288          2.992
+dco_high_ghz                           5.181          6.148          7.095
+band_overlap_pct                       9.6            12.4           13.9
+fine_margin_pct                        5.42           7.28           8.70
+Largest band step (%)                  4.8            4.0            3.8
+DAC full scale (% of band centre)      14.3 to 16.4   16.7 to 19.0   17.7 to 20.1
+Bands for N = 14 to 17                 8, 6, 5, 3     16, 13, 11, 9  28, 24, 20, 18
+kdco near 4 GHz (MHz/LSB)              1.165 (b. 5)   1.391 (b. 11)  1.544 (b. 20)
+vbp at band 0, FINE 511 (V)            0.181          0.210          0.241
+CPU seconds                            999            1,314          2,108
+=====================================  =============  =============  =============
+
+Every corner covers 3.5 to 4.25 GHz with overlaps near 10 % or more. With the 3σ shift of the
+bias devices on top (the section above), a slow die at ss_hot would need 5.19 GHz in band 0 at
+FINE 511, against 5.18 GHz, and a fast die at ff_cold 2.87 GHz in band 31 at FINE 0, against
+2.99 GHz, so the range is not covered there.
+
+At ff_cold every run fell back to ``uic`` (the operating point did not converge), which with the
+failed attempts explains most of its cost. Its FINE 511 points drifted by up to 1.7 % between the
+halves of their windows (bands 0, 2, 15 and 19), against at most 0.23 % at ss_hot and 0.14 % at
+tt, so the ff_cold FINE 511 column is uncertain by about 1 % and needs longer settling there.
+
 Enable, start-up and standby
 ----------------------------
 

@@ -27,10 +27,10 @@ band1 to band12     BAND of each slot
 fine1 to fine12     FINE of each slot
 ==================  ==============================================================================
 
-The run deck sets ``.option method=trap chgtol=1e-16`` and the analysis, ``.tran {maxstep} {stop}``,
-or with ``uic`` where the operating point fails (see the note on the DCO bench start). The corner's header sets vdd, rscale,
-cscale, wire and the models, and the deck writes the crossing nodes, the starving device's current,
-vtop, vbp, vr and vdump to ``dco_tune.dat``.
+The run deck sets ``.option method=trap chgtol=1e-16`` and the analysis, ``.tran {maxstep}
+{stop}``, or the same with ``uic`` where the operating point fails (see the note on the DCO bench
+start). The corner's header sets vdd, rscale, cscale, wire and the models, and the deck writes the
+crossing nodes, the starving device's current, vtop, vbp, vr and vdump to ``dco_tune.dat``.
 
 Band table
 ----------
@@ -67,6 +67,9 @@ Truncation error sets the step               Three slots at a 1 ps cap          
 (trap, chgtol 1e-16, 10 ps cap)
 ===========================================  =========================================  ===========
 
+On the final netlists band 10 at FINE 0 read 3,700.5 MHz as the first slot of a three-slot run
+and 3,699.4 MHz as the eleventh slot of a band-table run with its shorter window (0.03 %).
+
 The kit buffers were removed from the phase path by its own design at the same time, so the first
 row compares the two netlists as they stood before and after both changes (equations 5,451 and
 1,506). A 5 ps cap with the default charge tolerance read 0.20 to 0.26 % low and was not kept. The
@@ -89,6 +92,7 @@ Three slots from the operating point, 1 ps                  100 to 126 s  3,382 
 Three slots, truncation-bounded, 10 ps cap                  71 s          1,262
 Band table, windows from a 3.5 GHz floor (64 ends, 4 mid)    1,242 s       22,277
 Band table as it stands (probe, 64 ends, 4 mid, 8 runs)     1,314 s       26,952
+The same at ss_hot (7 runs)                                 999 s         19,757
 Standby run, 20 ns                                          28 s          —
 ==========================================================  ============  ===============
 
