@@ -21,12 +21,15 @@ RESET_RELEASE = 150e-12
 # REF runs at 4 GHz while the logic leaves reset and enables the bias and DCO (the fifth edge),
 # then waits for the bias to settle before the edge that releases the divider. Nothing analog
 # runs before the enable, so the fast edges only save reference periods of idle simulation.
+# The logic's gain from N_ref is valid at the ninth edge, and the divider is released on the
+# thirteenth (RELEASE cycles after the enable), so the first window after the release is the baseline
+# and the next one the first that the filter acts on.
 FIRST_EDGE = 300e-12
 FAST_PERIOD = 250e-12
-FAST_EDGES = 6
+FAST_EDGES = 12
 ENABLE_EDGE = 4
 BIAS_WAIT = 1.5e-9
-RELEASE = 2
+RELEASE = 8
 
 SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
 CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
@@ -40,11 +43,11 @@ def ref_schedule(slow_cycles, shifts=None):
     """REF rising edges: FAST_EDGES at 4 GHz, then SLOW_CYCLES at 250 MHz, the first of which
     releases the divider; slow edge k moves by SHIFTS[k]."""
     fast = FIRST_EDGE + FAST_PERIOD * np.arange(FAST_EDGES)
-    release = fast[ENABLE_EDGE] + BIAS_WAIT
+    release = max(fast[ENABLE_EDGE] + BIAS_WAIT, fast[-1] + FAST_PERIOD)
     slow = release + T_REF * np.arange(slow_cycles)
     if shifts is not None:
         slow = slow + np.asarray(shifts, dtype=float)
-    if np.any(np.diff(slow) < T_REF / 2) or slow[0] <= fast[-1] + FAST_PERIOD:
+    if np.any(np.diff(slow) < T_REF / 2) or slow[0] < fast[-1] + FAST_PERIOD:
         raise ValueError("REF schedule with edges closer than half a period")
     return fast, slow
 
@@ -216,6 +219,27 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=
     time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)
     check_release(time, columns, corner.vdd, slow)
     return fast, slow, time, columns, seconds, cpu, extra
+
+
+def ring_frequency(time, columns, vdd, span=2e-9):
+    """The DCO's frequency from the divider clock's rising edges in the last SPAN of a run."""
+    edges = measure.crossings(time, columns["divclk"], vdd / 2)
+    edges = edges[edges > time[-1] - span]
+    if edges.size < 4:
+        raise SimulationError(f"{edges.size} divider clock edges in the last {span * 1e9:g} ns")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def fine_for(band_freq_hz, fine, measured_hz, target_hz):
+    """FINE that moves the ring from MEASURED_HZ at FINE to TARGET_HZ, with the band's slope there."""
+    c2, c1, _ = np.polyfit([0.0, 256.0, 511.0], np.asarray(band_freq_hz, dtype=float), 2)
+    slope = 2 * c2 * fine + c1
+    if not slope > 0:
+        raise SimulationError("the band's frequency does not rise with FINE")
+    code = int(round(fine + (target_hz - measured_hz) / slope))
+    if not 0 <= code <= 511:
+        raise SimulationError(f"FINE {code} needed to reach {target_hz / 1e9:.4g} GHz lies outside the DAC")
+    return code
 
 
 def alignment_shift(time, columns, vdd, slow, t_target_s):

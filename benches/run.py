@@ -1,5 +1,6 @@
 """Bench script of ishlock, as the blocks bench or the loop bench."""
 
+import dataclasses
 import json
 import os
 import resource
@@ -178,16 +179,28 @@ def settling(corner, folder, start, row, params, report, results):
     results["settle_fine"] = [int(value) for value in run["fine"]]
 
 
-def transistor_cycles(corner, folder, start, report, results):
+def transistor_cycles(corner, folder, start, row, report, results):
     """Reference cycles of the whole IP on transistors, started in lock, with a phase step of REF.
 
-    A short run finds where the divider's first edge falls; the long run moves REF from its second
-    slow edge on by that much, so the loop starts in lock, and steps REF early by STEP_S after
-    LOCKED_CYCLES acting readings.
+    A short run measures the ring at the preset FINE; where it is off N times the reference by more
+    than a LSB, FINE moves by the band's slope and the short run is repeated. Its first window's DIV
+    edge gives the shift of REF, from the second slow edge on, that starts the loop in lock. The
+    long run then steps REF early by STEP_S after LOCKED_CYCLES acting readings.
     """
     cells = all_cells()
-    _, slow, time, columns, _, cpu_align, options = loop.cycles_run(folder / "align", "align", corner, start, 2,
-                                                                    None, cells)
+    target = start.ratio * loop.F_REF
+    cpu_align = 0.0
+    for attempt in ("align", "realign"):
+        _, slow, time, columns, _, cpu, options = loop.cycles_run(folder / attempt, "align", corner, start, 2,
+                                                                  None, cells)
+        cpu_align += cpu
+        measured = loop.ring_frequency(time, columns, corner.vdd)
+        fine = loop.fine_for(row, start.fine, measured, target)
+        results[f"{attempt}_ring_hz"] = measured
+        if fine == start.fine or attempt == "realign":
+            break
+        start = dataclasses.replace(start, fine=fine)
+    report.add("transistor_fine_preset", start.fine, "alignment runs on schematic transistors (whole IP)")
     shift = loop.alignment_shift(time, columns, corner.vdd, slow, start.t_target_s)
 
     total = 2 + LOCKED_CYCLES + STEP_CYCLES + 1
@@ -210,7 +223,7 @@ def transistor_cycles(corner, folder, start, report, results):
     report.add("count_error", measure.count_error(measure.cycle_counts(dco_edges, div), start.ratio), name)
 
     # FINE that each reading leaves, half a period after the next REF edge
-    ref = ref[ref > slow[0] - loop.T_REF / 4]
+    ref = ref[ref > slow[0] - loop.FAST_PERIOD / 2]
     samples = ref[2:] + loop.T_REF / 2
     samples = samples[samples < time[-1]]
     fine = loop.codes_per_cycle(time, columns, corner.vdd, samples)
@@ -226,8 +239,9 @@ def transistor_cycles(corner, folder, start, report, results):
     window = ph0[(ph0 >= locked_refs[0]) & (ph0 <= locked_refs[-1])]
     window = window[: (window.size - 1) // start.ratio * start.ratio + 1]
     report.add("ref_spur_dbc", measure.spur_dbc(window, loop.F_REF, start.ratio), name + ", locked cycles")
-    report.add("active_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
-                                                       locked_refs[-1]) * 1e3, name + ", locked cycles, analog only")
+    # active power counts the logic too, whose synthesised netlist does not exist yet
+    report.add("analog_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
+                                                       locked_refs[-1]) * 1e3, name + ", locked cycles")
     results["transistor_fine"] = [int(value) for value in fine]
     results["alignment_shift_s"] = shift
 
@@ -258,7 +272,7 @@ def main(argv):
             report.add("loop_fine_preset", start.fine, "model lock codes of the probed band")
             with ThreadPoolExecutor(max_workers=2) as pool:
                 jobs = [pool.submit(settling, corner, folder, start, row, params, report, results),
-                        pool.submit(transistor_cycles, corner, folder, start, report, results)]
+                        pool.submit(transistor_cycles, corner, folder, start, row, report, results)]
                 for job in jobs:
                     job.result()
     except (SimulationError, ValueError, KeyError, OSError) as error:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import tdc_decode
-from benches.common import ROOT, Corner, SimulationError, read_measures, run_ngspice, write_deck
+from benches.common import ROOT, Corner, SimulationError, corner_named, read_measures, run_ngspice, write_deck
 
 BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
@@ -391,36 +391,37 @@ def counted_edges(run):
 
 
 def calibration_slots(edges):
-    """Two windows near each counted edge, to see where the parked s0 meets the tap's thresholds."""
+    """Two windows near each counted edge, 0.7 stage apart, to see which side of each the count steps."""
     stage = edges["stage"]
-    windows = [edges["rising"], edges["rising"] + 0.8 * stage, edges["falling"] - 0.8 * stage, edges["falling"]]
+    windows = [edges["rising"], edges["rising"] + 0.7 * stage, edges["falling"] - 0.7 * stage, edges["falling"]]
     return [Slot(window=w, reset_after=True) for w in windows], windows
 
 
-def edge_estimate(windows, levels, target, bracketed):
-    """Window at which the parked level reaches TARGET, between or beyond two windows.
+def edge_estimate(windows, positions, position):
+    """Window near which the count first reaches POSITION, from two windows.
 
-    Where the two windows already bracket the count's step and the estimate falls outside them, the
-    middle of the pair is taken, because the tap switches on the node's level before the gate's
-    kick, not on its parked level.
+    The middle of the pair where they bracket the step, else half their spacing beyond the nearer
+    one. The parked level is no guide, because the tap switches on the node's level before the
+    gate's kick.
     """
-    (w0, w1), (v0, v1) = windows, levels
-    if abs(v1 - v0) < 1e-3:
-        raise SimulationError(f"the parked s0 did not move between windows {w0:.4g} and {w1:.4g} s")
-    estimate = w0 + (target - v0) * (w1 - w0) / (v1 - v0)
-    if bracketed and not min(w0, w1) <= estimate <= max(w0, w1):
-        estimate = (w0 + w1) / 2
-    return float(estimate)
+    (w0, w1), (p0, p1) = windows, positions
+    spacing = w1 - w0
+    if not spacing > 0:
+        raise ValueError("calibration windows must increase")
+    if p0 < position <= p1:
+        return float((w0 + w1) / 2)
+    if p0 >= position:
+        return float(w0 - spacing / 2)
+    return float(w1 + spacing / 2)
 
 
-def refined_edges(run, windows, rising_v, falling_v):
-    """Windows at which the parked s0 reaches the tap's upper threshold rising and its lower one falling."""
-    positions, samples = baseline_checked(run, len(windows))
-    levels = level_at(run, "xtdc.r0", samples[1:])
+def refined_edges(run, windows):
+    """Windows near which s0's tap counts its second rising edge (15) and falls for the second time (22)."""
+    positions, _ = baseline_checked(run, len(windows))
     positions = positions[1:]
     return {
-        "rising": edge_estimate(windows[0:2], levels[0:2], rising_v, positions[0] < 15 <= positions[1]),
-        "falling": edge_estimate(windows[2:4], levels[2:4], falling_v, positions[2] < 22 <= positions[3]),
+        "rising": edge_estimate(windows[0:2], positions[0:2], 15),
+        "falling": edge_estimate(windows[2:4], positions[2:4], 22),
     }
 
 
@@ -556,7 +557,7 @@ class Bench:
             calibration = pool.submit(simulate, guesses, corner, folder / "calibrate", "calibrate",
                                       SWEEP_PERIOD).result()
             self.stage = "calibrate"
-            edges = refined_edges(calibration, guess_windows, tap["rising_v"], tap["falling_v"])
+            edges = refined_edges(calibration, guess_windows)
             slots, windows = sweep_slots(edges)
             sweep_job = pool.submit(simulate, slots, corner, folder / "sweep", "sweep", SWEEP_PERIOD)
             trim, trimmed = trim_job.result()
@@ -593,6 +594,7 @@ class Bench:
         self.record("tdc_parked_error_lsb", np.max(np.abs(errors)), "park")
         self.record("tdc_tap_hysteresis_mv", (tap["rising_v"] - tap["falling_v"]) * 1e3, "tap")
         self.record("tdc_gating_kick_mv", kick * 1e3, "park")
+        self.record("tdc_tap_margin_mv", self.figures["tdc_tap_hysteresis_mv"] - kick * 1e3, "tap")
         self.details = {
             "trim_counts": trim["trim_counts"],
             "sweep_skews_ps": [round(skew * 1e12, 2) for skew in skews],
@@ -626,21 +628,6 @@ def sweep_scale(skews, counts, half):
     return lsb, rising - 15 * lsb
 
 
-LIMITS = {
-    "tdc_sweep_step_lsb": 1.0,
-    "tdc_parked_error_lsb": 1.0,
-    "tdc_shaping_error_stages": 1.0,
-}
-
-
-def failures(figures):
-    """Rows over their limit, and a tap whose hysteresis does not exceed the gating kick."""
-    found = [name for name, limit in LIMITS.items() if not figures[name] <= limit]
-    if not figures["tdc_tap_hysteresis_mv"] > figures["tdc_gating_kick_mv"]:
-        found.append("tdc_tap_hysteresis_mv")
-    return found
-
-
 def cpu_minutes():
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
@@ -649,8 +636,19 @@ def cpu_minutes():
     return total / 60
 
 
-def main():
-    corner = Corner.from_env()
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and (len(argv) != 2 or argv[0] != "--corner"):
+        print("usage: python3 -m benches.tdc [--corner NAME]", file=sys.stderr)
+        return 2
+    if "SIGNOFF_CORNER" in os.environ or not argv:
+        corner = Corner.from_env()
+    else:
+        try:
+            corner = corner_named(argv[1])
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"tdc-{corner.name}")
     workers = max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
     bench = Bench(corner, folder, workers)
@@ -669,11 +667,6 @@ def main():
         print(f"  {name}: {run} ({folder / run})")
     for name, stats in bench.costs.items():
         print(f"  {name} cost: " + ", ".join(f"{key} {value:g}" for key, value in sorted(stats.items())))
-    failed = failures(figures)
-    if failed:
-        print("TDC bench failed: " + ", ".join(f"{name} from run {bench.sources[name]}" for name in failed),
-              file=sys.stderr)
-        return 1
     return 0
 
 

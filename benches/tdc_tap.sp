@@ -11,7 +11,8 @@ xtap in tick vdd 0 schmitt_tap
 xflop tick 0 vdd q qn vdd 0 toggle_flop
 xread tick s0 vdd 0 bit_buffer
 
-* a ramp of about 0.2 mV/ps reads each threshold within a millivolt or two
+* the tap switches slowly near its thresholds, so even this ramp reads them about 20 mV outside
+* the DC values (451 mV and 255 mV at tt), and a DC sweep does not converge at ff_cold
 .option method=trap klu
 .tran 2p {settle+2*ramp} 0 2p uic
 .meas tran rising_v find v(in) when v(tick)={vdd/2} rise=1 td={settle}

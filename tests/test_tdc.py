@@ -258,13 +258,13 @@ def test_sweep_scale_from_the_two_edges():
         tdc.sweep_scale(skews, [14, 15, 15, 20, 21, 21], 3)
 
 
-def test_edge_estimate_interpolates_and_keeps_a_bracketed_step():
-    assert tdc.edge_estimate([160.0, 168.0], [0.30, 0.50], 0.45, False) == pytest.approx(166.0)
-    assert tdc.edge_estimate([250.0, 259.0], [0.21, 0.03], 0.23, False) == pytest.approx(249.0)
-    assert tdc.edge_estimate([250.0, 259.0], [0.21, 0.03], 0.23, True) == pytest.approx(254.5)
-    assert tdc.edge_estimate([160.0, 168.0], [0.30, 0.80], 0.45, True) == pytest.approx(162.4)
-    with pytest.raises(tdc.SimulationError):
-        tdc.edge_estimate([160.0, 168.0], [0.30, 0.3001], 0.45, False)
+def test_edge_estimate_from_two_windows():
+    assert tdc.edge_estimate([160.0, 168.0], [14, 16], 15) == pytest.approx(164.0)
+    assert tdc.edge_estimate([250.0, 258.0], [22, 22], 22) == pytest.approx(246.0)
+    assert tdc.edge_estimate([250.0, 258.0], [20, 21], 22) == pytest.approx(262.0)
+    assert tdc.edge_estimate([160.0, 168.0], [14, 15], 15) == pytest.approx(164.0)
+    with pytest.raises(ValueError):
+        tdc.edge_estimate([168.0, 160.0], [14, 16], 15)
 
 
 def test_park_windows_straddle_the_counted_edge():
@@ -357,16 +357,12 @@ def test_missing_or_foreign_wave_file_raises(tmp_path):
         tdc.waveform_run(path, 0.7, 0.0)
 
 
-def test_failures_name_the_rows_over_their_limits():
-    figures = {"tdc_sweep_step_lsb": 0, "tdc_parked_error_lsb": 1, "tdc_shaping_error_stages": 0.6,
-               "tdc_tap_hysteresis_mv": 190, "tdc_gating_kick_mv": 40}
-    assert tdc.failures(figures) == []
-    assert tdc.failures({**figures, "tdc_parked_error_lsb": 14}) == ["tdc_parked_error_lsb"]
-    assert tdc.failures({**figures, "tdc_gating_kick_mv": 200}) == ["tdc_tap_hysteresis_mv"]
-    assert tdc.failures({**figures, "tdc_shaping_error_stages": float("nan")}) == ["tdc_shaping_error_stages"]
-
-
 def test_cells_are_the_projects_own():
     cells = tdc.tdc_cells()
     assert {"gated_ring", "cycle_counter", "toggle_flop", "reset_flop", "schmitt_tap", "pfd_window"} <= set(cells)
     assert not any(cell.endswith("_ASAP7_75t_R") for cell in cells)
+
+
+def test_main_rejects_a_bad_command_line(capsys):
+    assert tdc.main(["--corners", "tt"]) == 2
+    assert tdc.main(["--corner"]) == 2

@@ -134,7 +134,7 @@ C {lab_pin.sym} 560 500 0 1 {name=l91 lab=dn}
 C {lab_pin.sym} 560 520 0 1 {name=l92 lab=dn_n}
 C {lab_pin.sym} 480 460 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 480 580 0 1 {name=l94 lab=vss}
-T {reset delay: NAND, four 1-fin inverters each loaded by 1f and a NAND give at least 40 ps at ff_cold, so both flops always reach a full level} 60 690 0 0 0.2 0.2 {}
+T {reset delay: NAND, four 1-fin inverters each loaded by 1f and a NAND, for at least 40 ps at ff_cold, so both flops always reach a full level} 60 690 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 780 0 0 {name=Nbothpu nfin=1 l=20n}
 C {lab_pin.sym} 80 780 0 0 {name=l95 lab=up}
 C {lab_pin.sym} 120 750 0 1 {name=l96 lab=both_n}

@@ -17,3 +17,10 @@ pin skew while its gate is above half the supply. Part of that time is lost whil
 and off, and the shaping run at tt fits a net offset of about -15 ps a window (1.5 stages short of
 the pin skew). The offset is constant and is absorbed by TARGET. The dead zone of the new PFD was not
 measured.
+
+The PFD's reset delay was left out in one run at tt (the clear taken from UP and DN before the four
+delay inverters). The trim, locate and calibration runs read exactly what the complete PFD reads, so
+the bench cannot see that slip: its shortest window is about 80 ps, far from the small skews where a
+short reset pulse leaves a flip-flop's master half set. The deliberate test bug of the TDC bench is
+therefore a counter clocked from the ring node s0 instead of its tap, which the window sweep reads as
+a step of seven LSB.

@@ -20,6 +20,8 @@ while a shaping one stays within half a stage. The offset per window and the sta
 fitted so that the largest distance is least, and that distance is the figure. Only an offset that
 puts one half's fractions on a stage boundary (within about 0.02 of a stage) hides a lost residue.
 
-The first run of the new TDC at tt with uniform dither read 1.29 stages with the offset removed.
-Its residuals jump by about one stage where s0 parks just over the tap's upper threshold, where the
-window sweep also read a step of two stages (TDC counted edge note).
+The first window of the run starts from reset, which has its own offset, so it is left out of the
+fit and 32 windows remain. The first run of the present TDC at tt with uniform dither read 1.29
+stages; with the dither above and the first window left out it read 0.86 stages, with an offset of
+-14.6 ps a window. Its largest residuals are where s0 parks just over the tap's upper threshold, where
+the window sweep reads a step of two stages (TDC counted edge note).

@@ -1,0 +1,143 @@
+import io
+
+import numpy as np
+import pytest
+
+from benches import loop
+from benches.common import SimulationError
+from benches.run import Report
+
+VDD = 0.7
+TARGET = 24 / 1024 * loop.T_REF
+
+
+def square(time, rises, width):
+    """A rail-to-rail wave, high for WIDTH after each of RISES, with 10 ps edges."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / 10e-12 + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / 10e-12 + 0.5, 0, 1)
+        wave = np.maximum(wave, VDD * (up - down))
+    return wave
+
+
+def run_columns(slow, div_edges, arm_at, release_at, fine=300):
+    time = np.arange(0, slow[-1] + loop.T_REF, 1e-12)
+    columns = {
+        "refb": square(time, slow, loop.T_REF / 2),
+        "div": square(time, div_edges, 1e-9),
+        "tdc_en": VDD * (time > arm_at),
+        "div_run": VDD * (time > release_at),
+    }
+    segments, binary = divmod(fine, 32)
+    for i in range(1, 16):
+        columns[f"t{i}"] = np.full_like(time, VDD if i <= segments else 0.0)
+    for i in range(5):
+        columns[f"b{i}"] = np.full_like(time, VDD if binary >> i & 1 else 0.0)
+    return time, columns
+
+
+def test_schedule_releases_after_the_bias_wait():
+    fast, slow = loop.ref_schedule(3)
+    assert fast.size == loop.FAST_EDGES
+    assert np.allclose(np.diff(fast), loop.FAST_PERIOD)
+    assert slow[0] >= fast[loop.ENABLE_EDGE] + loop.BIAS_WAIT
+    assert slow[0] == pytest.approx(fast[-1] + loop.FAST_PERIOD)
+    assert np.allclose(np.diff(slow), loop.T_REF)
+
+
+def test_schedule_applies_shifts_edge_by_edge():
+    _, slow = loop.ref_schedule(3, [0.0, 100e-12, 40e-12])
+    assert np.diff(slow) * 1e12 == pytest.approx([4100, 3940])
+    with pytest.raises(ValueError):
+        loop.ref_schedule(3, [0.0, -2.5e-9, 0.0])
+
+
+def test_ref_source_has_both_edges_of_every_cycle():
+    fast, slow = loop.ref_schedule(2)
+    text = loop.ref_source(fast, slow)
+    assert text.startswith("vrefsrc refsrc vss pwl(")
+    assert text.count("{vdd}") == 2 * (fast.size + slow.size)
+    times = [float(line.split()[1]) for line in text.splitlines()[1:-1]]
+    assert times == sorted(times)
+
+
+def test_alignment_skips_the_release_edge():
+    _, slow = loop.ref_schedule(3)
+    # the release edge 450 ps in, then the first window's edge 500 ps after REF
+    time, columns = run_columns(slow, [slow[0] + 450e-12, slow[1] + 500e-12], slow[0] + 2e-9, slow[0] + 40e-12)
+    shift = loop.alignment_shift(time, columns, VDD, slow, TARGET)
+    assert shift == pytest.approx(500e-12 - TARGET, abs=1e-12)
+
+
+def test_alignment_sign_follows_an_early_div():
+    _, slow = loop.ref_schedule(3)
+    time, columns = run_columns(slow, [slow[1] + 20e-12], slow[0] + 2e-9, slow[0] + 40e-12)
+    assert loop.alignment_shift(time, columns, VDD, slow, TARGET) == pytest.approx(20e-12 - TARGET, abs=1e-12)
+
+
+def test_alignment_without_a_window_edge_fails():
+    _, slow = loop.ref_schedule(3)
+    time, columns = run_columns(slow, [slow[0] + 450e-12], slow[0] + 2e-9, slow[0] + 40e-12)
+    with pytest.raises(SimulationError):
+        loop.alignment_shift(time, columns, VDD, slow, TARGET)
+
+
+def test_phase_record_starts_at_the_first_acting_reading():
+    _, slow = loop.ref_schedule(6)
+    late = [150e-12, 120e-12, 90e-12, 60e-12, 30e-12]
+    div = [slow[0] + 300e-12] + [slow[k + 1] + TARGET + error for k, error in enumerate(late)]
+    time, columns = run_columns(slow, div, slow[0] + 2e-9, slow[0] + 40e-12, fine=300)
+    record = loop.phase_record(time, columns, VDD, TARGET, 1.0, 2.0)
+    # the baseline window (150 ps) is not acted on
+    assert record["phase_error_s"] * 1e12 == pytest.approx([120, 90, 60, 30], abs=0.5)
+    assert list(record["fine"]) == [300] * (record["fine"].size)
+    assert record["fine"].size == 3
+
+
+def test_phase_record_without_arming_fails():
+    _, slow = loop.ref_schedule(4)
+    time, columns = run_columns(slow, [slow[1] + TARGET, slow[2] + TARGET], 1.0, slow[0] + 40e-12)
+    with pytest.raises(SimulationError):
+        loop.phase_record(time, columns, VDD, TARGET, 0, 0)
+
+
+def test_release_must_follow_the_first_slow_edge():
+    _, slow = loop.ref_schedule(3)
+    time, columns = run_columns(slow, [slow[1] + TARGET], slow[0] + 2e-9, slow[0] + 40e-12)
+    assert loop.check_release(time, columns, VDD, slow) == pytest.approx(slow[0] + 40e-12, abs=2e-12)
+    time, columns = run_columns(slow, [slow[1] + TARGET], slow[0] + 2e-9, slow[1] + 40e-12)
+    with pytest.raises(SimulationError):
+        loop.check_release(time, columns, VDD, slow)
+
+
+def test_report_keeps_every_value_of_a_name_in_order():
+    report = Report()
+    report.add("model_bandwidth_mhz", 15.1, "model")
+    report.add("model_bandwidth_mhz", 10.4, "model")
+    report.add("lock_error_ps", 3.0, "settling run")
+    stream = io.StringIO()
+    report.print(stream)
+    lines = stream.getvalue().splitlines()
+    assert lines[:3] == ["model_bandwidth_mhz = 15.1", "model_bandwidth_mhz = 10.4", "lock_error_ps = 3"]
+    assert "  lock_error_ps: settling run" in lines
+
+
+def test_fine_for_moves_along_the_band():
+    row = [3.6e9, 4.0e9, 4.36e9]
+    # a ring 1.4 % fast near FINE 200 must come down about 56 MHz at about 1.45 MHz an LSB
+    code = loop.fine_for(row, 200, 4.056e9, 4.0e9)
+    assert 155 <= code <= 165
+    assert loop.fine_for(row, 200, 3.95e9, 4.0e9) > 200
+    with pytest.raises(SimulationError):
+        loop.fine_for(row, 500, 3.5e9, 4.0e9)
+    with pytest.raises(SimulationError):
+        loop.fine_for([4.4e9, 4.0e9, 3.6e9], 200, 3.9e9, 4.0e9)
+
+
+def test_ring_frequency_from_the_last_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    columns = {"divclk": square(time, np.arange(0.1e-9, 10e-9, 250e-12), 125e-12)}
+    assert loop.ring_frequency(time, columns, VDD) == pytest.approx(4e9, rel=1e-3)
+    with pytest.raises(SimulationError):
+        loop.ring_frequency(time, {"divclk": np.zeros_like(time)}, VDD)
