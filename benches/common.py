@@ -1,6 +1,7 @@
 """Deck writing and ngspice runs shared by every bench of ishlock."""
 
 import os
+import resource
 import re
 import subprocess
 import threading
@@ -60,6 +61,15 @@ def corner_named(name, limits=ROOT / "signoff" / "ishlock.limits.toml"):
                           wire=float(params.get("wire", 1)))
     known = ", ".join(entry["name"] for entry in corners)
     raise ValueError(f"no corner {name} in {limits.name} (corners: {known})")
+
+
+def cpu_minutes():
+    """CPU of this process and of every simulation it started and waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def pdk_root():

@@ -1,17 +1,15 @@
 """Spacing error of the eight phases over fixed mismatch seeds, each seed tuned to 3.5 GHz."""
 
 import os
-import resource
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches import dco
-from benches.common import ROOT, Corner, SimulationError, check_log, read_wrdata, write_deck
+from benches.common import ROOT, Corner, SimulationError, check_log, cpu_minutes, read_wrdata, write_deck
 from benches.phases import PHASES, crossings, step_cost
 
 SEED_DECK = ROOT / "benches" / "mismatch_seed.sp"
@@ -248,15 +246,9 @@ def measure_spacing(corner, folder, seeds=SEEDS, workers=2):
     return {"errors_ps": errors, "runs": runs, "failures": [], **spacing_statistics(errors)}
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     corner = Corner.from_env()
-    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ishlock-mismatch-")
+    folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / f"mismatch-{corner.name}")
     try:
         result = measure_spacing(corner, folder, workers=workers_from_env())
     except SimulationError as error:

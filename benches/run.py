@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import os
-import resource
 import sys
 import time as clock
 import traceback
@@ -14,7 +13,7 @@ import numpy as np
 
 from benches import cosim, dco, loop, tdc
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError, corner_named
+from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes
 from benches.dco import dco_cells
 from benches.divider import divider_cells
 from benches.tdc import tdc_cells
@@ -37,15 +36,6 @@ WAKE_S = 20e-9
 
 def workers():
     return max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
-
-
-def cpu_minutes():
-    """CPU of this script and every simulation it started."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def run_folder(mode, corner):

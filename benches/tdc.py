@@ -1,7 +1,6 @@
 """Benches of the gated ring TDC: trim, window sweep, parked node, noise shaping and the counted tap."""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -10,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import tdc_decode
-from benches.common import ROOT, Corner, SimulationError, corner_named, read_measures, run_ngspice, write_deck
+from benches.common import (ROOT, Corner, SimulationError, corner_named, cpu_minutes, read_measures, run_ngspice,
+                            write_deck)
 
 BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
@@ -626,14 +626,6 @@ def sweep_scale(skews, counts, half):
     if not lsb > 0:
         raise SimulationError("the swept edges are in the wrong order")
     return lsb, rising - 15 * lsb
-
-
-def cpu_minutes():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 def main(argv=None):

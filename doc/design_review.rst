@@ -58,9 +58,11 @@ part is not built yet names the case that will cover it, and that part stands in
      - When the gated ring parks on the counted edge, counter and state can disagree by one ring
        cycle.
      - serious
-     - Two counters half a ring cycle apart, ca on the rising and cb on the falling edge of s0, and
-       the decode takes the one that is far from its own edge.
-     - The TDC sweep of the window's end across the rising edge of s0 in 1 ps steps read 13, 14, 14, 14, 14 and 15 stages, monotonic within one LSB (transistors, tt). The falling edge that cb counts was not swept.
+     - One counter, clocked by the regenerative tap whose output the logic reads as s0, so count and
+       state agree when the ring stops on the counted edge.
+     - The TDC bench sweeps the window's end across both edges of the counted tap in 1 ps steps
+       (row tdc_sweep, at most one LSB from a unit step, met at tt, ss_hot and ff_cold in the TDC
+       runs of this revision).
    * - R7
      - REF keeps clocking about 400 flip-flops in standby, about 0.1 to 0.15 mW that a bench
        counting only leakage would miss.
@@ -73,7 +75,8 @@ part is not built yet names the case that will cover it, and that part stands in
        corner.
      - minor
      - The speed was measured first, and the loop bench uses the two-run form.
-     - The speed run (doc/speed.rst) and the settling-run note (doc/notes/loop-settling-cost.rst). The settling run takes about four CPU-minutes a reference cycle, so the loop bench does not finish within its time limit and its rows stand in ``signoff/pending``.
+     - The speed run (doc/speed.rst) and the loop note (doc/notes/loop-settling-cost.rst): the
+       settling run takes 19 CPU-minutes and the transistor cycles 38 at tt.
    * - C1
      - Holding parked gated-ring nodes at the rails erases the residue that carries between
        windows, so a 100 ps window with 12 ps stages reads 8 every time and its error never
@@ -81,7 +84,9 @@ part is not built yet names the case that will cover it, and that part stands in
      - serious
      - No keeper or clamp acts on a ring node. Parked nodes float and keep their charge, and their
        leakage is kept small instead.
-     - The TDC shaping run repeats a 92 ps window six times without reset. The summed count strayed by 1.47 stages from the summed time at the ring's gate, against one stage, so this case is still open (doc/notes/tdc-shaping-offset.rst).
+     - The TDC bench's shaping run of 33 windows of dithered length (row tdc_shaping) reads 0.86
+       stages at tt, against one stage; at ss_hot short windows read nothing, so the row is
+       pending (doc/notes/tdc-shaping-offset.rst).
    * - C2
      - A 10 mV threshold offset on a current source of 32 LSB makes the DAC's carries step back by
        several LSB, so the loop hunts across the gap.
@@ -117,3 +122,130 @@ part is not built yet names the case that will cover it, and that part stands in
      - A register write that changes RATIO clears LOCK and CODES_VALID and starts a band search.
      - Logic bench case of a ratio change followed by standby and a drift (not built yet, listed in
        ``signoff/pending``).
+
+Review of the first loop
+------------------------
+
+The first loop was read again as it was built, with its waveforms, benches and measured costs, and
+the plan was revised (L1 to L13). The revised plan was then reviewed once more (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The settling deck took 21 to 24 ms a Newton iteration, the whole IP about 250 s a nanosecond,
+       and every bench stopped at its time limit in CI.
+     - serious
+     - No kit cells in the loop's decks, the TDC and the phase path. Presets forced at time zero.
+       Each bench prints its CPU minutes and takes its worker count from ``ISHLOCK_WORKERS``.
+     - The settling deck is 1,213 equations at 8.4 ms an iteration and the whole IP 23 s a
+       nanosecond (doc/notes/loop-settling-cost.rst). The budgets are still missed: settling run
+       19, transistor cycles 38, blocks about 22 and TDC 11 to 14 core-minutes at tt.
+   * - L2
+     - The PFD armed just after a REF edge let the first window stay open 3.7 ns.
+     - serious
+     - TDC_EN rises on the falling edge after the divider's release.
+     - ``rtl/sequencer.sv`` and the logic bench's start-up check (tdc_en half a cycle after
+       div_run).
+   * - L3
+     - 10 mV on one ring inverter device moved a spacing by 0.81 ps.
+     - serious
+     - Overdrive chosen for the least delay per millivolt, resistive interpolation of the ring's
+       phases.
+     - Still open. A 32-fin slvt stage cut the ring's share at a fixed bias but shrank the DAC's
+       range and was withdrawn; the resistive interpolation slowed the buffers more than it helped
+       (doc/notes/phases-ring-change.rst, doc/notes/phases-ring-interpolation.rst).
+   * - L4
+     - The buffer's first inverter read a 13 mV/ps node alone.
+     - serious
+     - A second differential stage reads the averaged pairs before any single-ended device.
+     - The buffers' share fell from 1.81 to 0.54 ps² a spacing, but the row reads 9.68 ps
+       (doc/notes/phases-budget.rst), so phase_spacing stands in ``signoff/pending``.
+   * - L5
+     - 10 mV on the 12-fin replica moved the period by 9.6 %.
+     - serious
+     - Bias devices with overdrive and source degeneration, the replica's amplifier held to a
+       fixed reference.
+     - The blocks bench's one-device bias runs read 4.9 % per 10 mV at worst (3 sigma about 22 %),
+       which the range no longer covers at ss_hot and ff_cold; the seeded range run is not run yet
+       (doc/notes/dco-design.rst).
+   * - L6
+     - The shaping test could not see shaping, and the TDC was oversized.
+     - serious
+     - One counter on the counted tap, fewer and complementary gating devices, a shaping run of 33
+       windows with its offset fitted, and a park run.
+     - TDC bench rows tdc_shaping, tdc_parked, tdc_sweep and tdc_tap_margin at every corner. The
+       TDC is 427 transistors with no kit cells; shaping reads 0.86 stages at tt and the park row
+       misses (1.42 LSB), so both stand in ``signoff/pending``.
+   * - L7
+     - The DAC legs were switched to ground on the replica's node.
+     - serious
+     - Each leg steered by a pMOS pair between the summing node and a dump node held by its own
+       amplifier.
+     - ``xschem/dump_holder.sch``; the DAC's carry run over seeds has not been run on the new DAC.
+   * - L8
+     - The divider clock buffer drew 111 µA in standby.
+     - minor
+     - Its bias is gated by the DCO's enable.
+     - Standby operating points of the phase path: 62 nA with both enables low.
+   * - L9
+     - The mismatch bench compared seeds at different frequencies.
+     - serious
+     - Each seed is tuned to 3.5 GHz by one corrective run.
+     - The mismatch bench: all 40 seeds between 3.464 and 3.550 GHz.
+   * - L10
+     - The first register gains gave 8.8 to 9.1 MHz at -25 % loop gain.
+     - serious
+     - Kp 0.625 and Ki 0.03125 by default, read by the model from the register block.
+     - The blocks bench prints the margin and bandwidth of every N at nominal and ±25 % gain.
+   * - L11
+     - The relock figure rests on sequences the logic does not have.
+     - serious
+     - The boost length is a register shared by logic and model, and the wake time comes from a
+       bench.
+     - Still open: the standby logic and the wake-up bench are not built (``signoff/pending``).
+   * - L12
+     - The model comparison started two cycles before the logic acts.
+     - serious
+     - Both start from the first reading the filter acts on.
+     - ``model.settle.aligned_response`` and the loop bench (model_error_pct); the start also waits
+       for the logic's gain to be valid (doc/notes/loop-settling-cost.rst).
+   * - L13
+     - The main job ran for hours in silence and would overwrite a committed plot.
+     - minor
+     - The main job is ``make loop``, with a line as each run starts and ends, runs under build/
+       and plots from ``make plots``.
+     - README; the main job takes about 40 minutes of wall time at tt on an idle machine, over the
+       20 minutes asked.
+   * - F1
+     - An unaveraged input pair over a 27 mV/ps node uses more than the whole spacing budget.
+     - serious
+     - The input pairs drive the averaging network and a differential stage reads it.
+     - Mismatch bench (row phase_spacing, still missed).
+   * - F2
+     - Degeneration to 2 % per 10 mV starves the ring at ss_hot.
+     - serious
+     - Overdrive first, then degeneration as far as ss_hot headroom allows.
+     - The top band reaches 5.18 GHz at ss_hot with 4.9 % per 10 mV on the worst bias device.
+   * - F3
+     - A RATIO write in standby or during calibration is lost or starts a loop that diverges.
+     - serious
+     - The register block keeps its clock and a pending flag is taken at a safe point.
+     - Logic bench cases (not built yet, ``signoff/pending``).
+   * - F4
+     - The first core-minute budgets did not fit the measured costs.
+     - serious
+     - Budgets re-tabled with the levers that reach them.
+     - Each bench prints cpu_minutes; the blocks, TDC and loop benches still exceed theirs.
+   * - F5
+     - The gating kick could make the counter count one edge twice.
+     - serious
+     - The counted tap has hysteresis above the largest kick.
+     - TDC row tdc_tap_margin: 242 mV of hysteresis against a kick of 5 mV at tt, 212 against 2.3
+       at ss_hot, 262 against 7.1 at ff_cold.

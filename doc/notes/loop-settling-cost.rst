@@ -1,36 +1,73 @@
-Settling run cost and convergence
-=================================
+Loop runs: cost and convergence
+===============================
 
-The settling run (transistor TDC and reference buffer, co-simulated logic, behavioural oscillator
-and divider) first stopped with "timestep too small" within the first nanosecond, at an internal gate
-node of a kit buffer. Four causes were found in short decks at tt.
+The loop bench has two runs beside each other after a short band probe and TDC trim. The settling
+run has the transistor TDC and reference path, the co-simulated logic and a behavioural oscillator
+and divider fitted to the band in use. The transistor run is the whole IP with its 32 lane inputs,
+started in lock, stepped by 60 ps after two locked readings and run for eight more cycles. Both
+decks are plain files (``benches/loop_settle.sp`` and ``benches/loop_cycles.sp``) around which the
+script writes the corner's header, the REF source and the logic's subcircuit.
 
-A kit cell driven straight from an ideal source, or from a kit bench driver during the supply ramp,
-stalls the step at its first gate node. A series resistor did not help. The failures moved with the
-step sequence rather than with any one event.
+Cost
+----
 
-A kit ``DFFASRHQNx1`` stalls at a reset release after a long step. With ``chgtol=1e-17`` (the
-default of 10 fC is a thousand times the charge on a 7 nm node) a lone flip-flop ran through a reset
-release at steps of up to 200 ps, where no setting of reltol, trtol, gmin, shunt resistance or gear
-integration had helped. The loop decks now run ``.option method=trap chgtol=1e-17`` on the default solver (KLU failed at a REF edge in the TDC's own runs).
+All figures are CPU time of one ngspice thread at tt.
 
-A control block that runs the analysis and writes the waveforms runs the analysis a second time in
-batch mode unless it ends with ``quit``. Both loop decks quit after writing.
+=========================================== ================================ ===============================
+Run                                         First loop                       Now
+=========================================== ================================ ===============================
+Settling deck                               7,707 equations, 21 to 24 ms an  1,213 equations, 8.4 ms an
+                                            iteration                        iteration
+Settling run                                22 cycles in 75 minutes          46 cycles in 19 minutes (44,849
+                                                                             steps, 133,389 iterations)
+Whole-IP deck                               13,649 equations                 3,433 equations
+Whole IP, per nanosecond with the ring      about 250 s                      about 23 s (205 steps, 4.8
+running                                                                      iterations a step)
+Transistor cycles with their start          about three hours (estimated)    38 minutes: an alignment run of
+                                                                             9 ns (2.8 minutes) and 53 ns
+                                                                             (20 minutes)
+=========================================== ================================ ===============================
 
-With those fixes the settling deck runs, but slowly. The TDC alone is 749 transistors (the PFD's kit
-cells 216, the gated ring 103, the two counters 292 and the 22 output buffers), and its extracted
-kit cells bring the deck to 7,700 equations. A Newton iteration takes about 20 ms, of which the
-BSIM-CMG evaluations are about three quarters (with the kit's schematic netlists in place of the
-extracted ones the deck has 1,860 equations and an iteration still takes 14.5 ms). The steps stay
-near 1 ps through the REF cycle, so one reference cycle of the settling run takes about five minutes
-on a loaded machine, and the 75 cycles of the run several hours.
+The kit cells left the loop's decks: every logic bit, the reference path and the bench drivers go
+through the project's ``bit_buffer``, and the TDC and phase path have their own flip-flops. That
+took the equations from 7,707 to 1,213 in the settling deck. The presets are forced onto the
+register block at time zero, so no reference cycle is spent writing registers.
 
-One settling run at tt did finish outside CI, on the default solver with ``chgtol=1e-17`` and a 20 ps
-largest step: 22 reference cycles in about 75 minutes on a machine shared with six other
-simulations. From 162 ps of phase error the loop settled within 12 ps in ten cycles, and FINE went
-from 256 to 289 and back to 257 (``doc/lock_transient.png``, band 9, the earlier register gains Kp
-0.75 and Ki 1/32). The run showed two faults of the bench. Its waveform file carries a header line,
-which the reader now skips, and the model starts correcting two cycles before the transistors,
-because the comparison starts at the first DIV edge while the logic takes its baseline only after
-tdc_en rises. Over the 17 cycles the model's error reads 40 %, so the comparison must start at the
-first reading the logic acts on before model_error_pct can mean anything.
+Both runs now cost more than the plan's budgets (10 and 25 core-minutes). Per step the cost is set
+by the BSIM-CMG evaluations of about 450 devices in the settling deck and 1,100 in the whole IP, and
+the step is held at 5 ps by the gated ring (below).
+
+Step and tolerances
+-------------------
+
+The gated ring holds its state between windows and has no operating point, so both decks start
+from a supply ramp with ``uic``. With a largest step of 10 or 20 ps both decks stopped with
+"timestep too small" at a TDC event (the supply ramp, the reset release, a window), on either
+solver and with gear integration. A 5 ps largest step on KLU runs. The settling deck also needs a
+charge tolerance of 1e-16 to pass the windows, and the whole IP runs at the default tolerance with
+one retry at 1e-16. At a 5 ps step with the default tolerance the ring's period read 234.55 ps
+against 234.0 ps at 1e-16 over the same 5 ns (0.23 %), which changes neither the cycle count nor the
+sign of a correction.
+
+A pacing source with a corner every 5 ps through each window, meant to let the step grow to 50 ps
+in between, made the settling run slower (457 steps a nanosecond against 240), because ngspice cuts
+its step at every breakpoint. It was removed.
+
+First reading the logic acts on
+-------------------------------
+
+The filter acts from the second window after the PFD is armed, and the model and the settling run
+are compared from there. The first loop compared them from the first DIV edge, two cycles early. A
+later fault moved the start once more: the logic's gain from N_ref becomes valid at the ninth REF
+edge after reset, and with the divider released at the seventh the baseline waited one cycle for
+it, so the comparison read 39.8 %. The divider is now released at the thirteenth edge (RELEASE 8),
+after the gain is valid.
+
+Started in lock
+---------------
+
+The whole IP ran about 1.5 % faster than the DCO tuning bench gave for the same band and FINE
+(4.057 GHz at band 10, FINE 200, where the tuning points gave 4.0 GHz; 4.040 GHz at band 11, FINE
+256 against 3.978 GHz). The transistor run therefore measures the ring in its alignment run, moves
+FINE by the band's slope and repeats the alignment run before the long one. The cause of the
+difference between the tuning bench and the whole IP has not been found yet.

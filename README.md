@@ -55,39 +55,39 @@ simulation, so the loop's rows are open and listed in `signoff/pending` with the
 
 ## Running it
 
-Two commands set up the tools' Python packages and run the main job, the typical closed loop
-(DCO tuning runs, the TDC's trim, the settling run and the transistor cycles), which writes its
-lock transient plot to `doc/lock_transient.png`. On this machine the settling run alone takes
-several hours, for the reason given in `doc/notes/loop-settling-cost.rst`.
+Before the commands below, the machine needs GNU make, Python 3.11, ngspice 45 with OSDI and the
+XSPICE code models (d_cosim), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
+`signoff`, the sign-off command. Two commands install the Python packages and run the main job,
+the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
+run and the transistor cycles side by side. It prints a line as each simulation starts and ends,
+writes its runs under `build/runs/loop-tt/`, and takes about 40 minutes of wall time on an idle
+machine with `ISHLOCK_WORKERS=2` (the default). `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
+another corner.
 
 ```
 python3 -m pip install -r requirements.txt
-make loop-plot
+make loop
 ```
 
-The tests (pytest on the measurements, the model and the co-simulation glue) run with
+The tests (pytest on the measurements, the model and the co-simulation glue, under a minute) run
+with `make test`. `make help` lists the other benches with their cost, and `make plots` writes the
+tuning curves and the lock transient into `doc/` from the runs of `make blocks` and `make loop`.
 
-```
-make test
-```
-
-The project needs the machine's ngspice (with OSDI and d_cosim), xschem, Icarus Verilog, the ASAP7
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/ishlock.toml` runs
-every bench at every corner and holds each figure to the specification's limits. Its last line is
-the verdict, and only `SIGNOFF PASS` is signed off. While this first loop stands, the verdict is
-`SIGNOFF OPEN`, and `signoff/pending` lists every figure not yet met and every part not yet built,
-each with its reason. `.ci/run` builds everything from source, runs the tests and the sign-off, and
-prints that list.
+`signoff run signoff/ishlock.toml` runs every bench at every corner and holds each figure to the
+specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While
+rows are still open the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every figure not yet
+met and every part not yet built, each with its reason. `.ci/run` builds everything from source,
+runs the tests and the sign-off, and prints that list.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells, the device and kit-cell symbols, xschemrc |
+| xschem/ | Leaf cells, the device symbols, xschemrc |
 | spice/ | dco.sp, phases.sp, divider.sp, tdc.sp and ishlock.sp |
 | rtl/, tb/ | SystemVerilog logic, its co-simulation wrapper and bench |
-| benches/ | The bench script, block benches and their measurements |
+| benches/ | The bench decks, the bench scripts and their measurements |
 | model/ | The phase-domain model |
 | signoff/ | ishlock.toml, the locked limits, pending |
-| tests/ | pytest tests, cases/, fixtures/, faults/ |
+| tests/ | pytest tests, cases/ and faults/ |
 | doc/ | datasheet.rst, design_review.rst, design notes and plots |
