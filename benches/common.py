@@ -82,6 +82,10 @@ def pdk_root():
 def header_lines(corner, seed=None):
     """The corner's models and parameters, as signoff writes them, plus mismatch off."""
     lines = []
+    # ngspice keeps the first seed it reads, and signoff's header sets one of its own, so a run's
+    # own seed goes ahead of the header or every seed of the mismatch bench draws the same sample
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
         if not Path(header).is_file():
@@ -97,8 +101,6 @@ def header_lines(corner, seed=None):
             f".param cscale={corner.cscale:g}",
             f".param wire={corner.wire:g}",
         ]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
     return lines
 
 

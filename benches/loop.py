@@ -197,9 +197,12 @@ def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
 LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
 
 
-# A run that stalls with "timestep too small" at the default charge tolerance is run again at a
-# tighter one, which converges through the gated ring's windows at about three times the steps.
-RETRY_OPTION = ".option chgtol=1e-16"
+# A run that stalls with "timestep too small" at the default charge tolerance, or whose KLU solve
+# reports a singular matrix (seen in the divider's counter at ff_cold), is run again on the Sparse
+# solver at a tighter tolerance, which converges through the gated ring's windows at about three
+# times the steps.
+RETRY_OPTION = ".option sparse chgtol=1e-16"
+RETRY_ON = ("timestep too small", "singular matrix")
 
 
 def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=""):
@@ -213,7 +216,7 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=
             seconds, cpu = run_timed(deck)
             break
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or extra == RETRY_OPTION:
+            if not any(cause in str(error).lower() for cause in RETRY_ON) or extra == RETRY_OPTION:
                 raise
             print(f"{name}: retried with {RETRY_OPTION}", file=sys.stderr, flush=True)
     time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)

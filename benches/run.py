@@ -25,11 +25,11 @@ from model.settle import aligned_response
 RATIO = 2
 SETTLE_CYCLES = 44
 START_ERROR_S = 200e-12
-LOCKED_CYCLES = 2
-STEP_CYCLES = 8
+LOCKED_CYCLES = 3
+STEP_CYCLES = 7
 STEP_S = 60e-12
 COLD_LOCK_SEEDS = range(1, 9)
-LOOP_PROBE_BANDS = range(4, 16, 2)
+LOOP_PROBE_BANDS = range(0, 32, 4)
 # bias and ring start within 20 ns in the DCO's start-up runs; no wake-up bench exists yet
 WAKE_S = 20e-9
 
@@ -134,22 +134,43 @@ def blocks(corner, folder, report):
     return {"dco_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]]}
 
 
+def band_for_target(probe, target):
+    """The band whose FINE 256 lies nearest TARGET, interpolated in log frequency between probed bands
+    (0 is the fastest band)."""
+    bands = np.array([point["band"] for point in probe], dtype=float)
+    logs = np.log([point["freq_hz"] for point in probe])
+    order = np.argsort(bands)
+    bands, logs = bands[order], logs[order]
+    if np.any(np.diff(logs) >= 0):
+        raise SimulationError("probed bands do not slow down with the band number")
+    estimate = np.interp(-np.log(target), -logs, bands)
+    return int(np.clip(round(float(estimate)), 0, 31))
+
+
 def loop_start(corner, folder):
-    """The band nearest N times the reference at FINE 256 from a few bands, its three points, and the trim."""
+    """The band that holds N times the reference, its three points, and the TDC's trim."""
     target = (14 + RATIO) * loop.F_REF
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
         probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS],
                                   max(1, workers() - 1))
-        nearest = min(probe, key=lambda point: abs(np.log(point["freq_hz"] / target)))["band"]
-        points = dco.tuning_points(corner, folder / "dco_band", [(nearest, fine) for fine in dco.FINE_CODES],
-                                   max(1, workers() - 1))
+        band = band_for_target(probe, target)
+        for attempt in range(3):
+            points = dco.tuning_points(corner, folder / f"dco_band{attempt}", [(band, fine) for fine in dco.FINE_CODES],
+                                       max(1, workers() - 1))
+            row = [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
+            if row[0] <= target <= row[2]:
+                break
+            band = band + 1 if target < row[0] else band - 1
+            if not 0 <= band <= 31:
+                raise SimulationError(f"no band holds {target / 1e9:g} GHz")
+        else:
+            raise SimulationError(f"three bands tried and none holds {target / 1e9:g} GHz")
         trim = trim_job.result()
-    row = [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
     # the band in use alone, as band 0 of the model's table
     params = validate(model_params(corner, [row], trim), whole_table=False)
     _, fine = model_loop.lock_codes(params, params["ratio_n"])
-    start = loop.LoopStart(band=nearest, fine=int(round(fine)), ratio=params["ratio_n"],
+    start = loop.LoopStart(band=band, fine=int(round(fine)), ratio=params["ratio_n"],
                            n_ref=int(round(trim["n_ref"])), t_target_s=model_loop.t_target(params))
     return start, row, params
 
@@ -224,11 +245,17 @@ def transistor_cycles(corner, folder, start, row, report, results):
         raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
     report.add("sign_errors", measure.sign_errors(after, np.mean(locked), +1), name)
 
-    locked_refs = ref[1: step_edge]
+    # the phases run from the first acting reading, and the REF step moves the ring only from the
+    # FINE update after it, so PH0 is in lock from the second slow edge to the stepped one
+    locked_refs = ref[2: step_edge + 1]
     ph0 = measure.crossings(time, columns["ph0"], half)
     window = ph0[(ph0 >= locked_refs[0]) & (ph0 <= locked_refs[-1])]
     window = window[: (window.size - 1) // start.ratio * start.ratio + 1]
-    report.add("ref_spur_dbc", measure.spur_dbc(window, loop.F_REF, start.ratio), name + ", locked cycles")
+    # a spur that cannot be measured is left unprinted, so its row alone fails and the others stand
+    try:
+        report.add("ref_spur_dbc", measure.spur_dbc(window, loop.F_REF, start.ratio), name + ", locked cycles")
+    except measure.MeasureError as error:
+        print(f"ref_spur_dbc not measured: {error}", file=sys.stderr)
     # active power counts the logic too, whose synthesised netlist does not exist yet
     report.add("analog_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
                                                        locked_refs[-1]) * 1e3, name + ", locked cycles")

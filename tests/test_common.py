@@ -28,3 +28,28 @@ def test_kit_shorts_raised_and_other_resistors_kept(tmp_path):
     assert text == ["r1 a b 1e-03 $l=2e-09", "r2 a c 1e-03", "r3 b c 2.5"]
     with pytest.raises(SimulationError):
         signoff_cells(tmp_path / "absent.spice", tmp_path)
+
+
+def test_own_seed_goes_ahead_of_the_signoff_header(tmp_path, monkeypatch):
+    from benches.common import Corner, header_lines
+
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    lines = header_lines(Corner(), seed=17)
+    assert lines == [".option seed=17", f".include {header}"]
+    assert header_lines(Corner()) == [f".include {header}"]
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    with pytest.raises(SimulationError):
+        header_lines(Corner(), seed=3)
+
+
+def test_corner_by_name_from_the_limits():
+    from benches.common import corner_named
+
+    hot = corner_named("ss_hot")
+    assert (hot.process, hot.vdd, hot.temp, hot.rscale) == ("ss", 0.665, 105.0, 1.15)
+    cold = corner_named("ff_cold")
+    assert (cold.process, cold.vdd, cold.temp, cold.cscale) == ("ff", 0.735, -20.0, 0.85)
+    with pytest.raises(ValueError):
+        corner_named("nokit_corner")

@@ -141,3 +141,15 @@ def test_ring_frequency_from_the_last_edges():
     assert loop.ring_frequency(time, columns, VDD) == pytest.approx(4e9, rel=1e-3)
     with pytest.raises(SimulationError):
         loop.ring_frequency(time, {"divclk": np.zeros_like(time)}, VDD)
+
+
+def test_band_for_target_interpolates_in_log_frequency():
+    from benches.run import band_for_target
+
+    probe = [{"band": band, "freq_hz": 6e9 * 0.96 ** band} for band in (0, 4, 8, 12)]
+    # 6 GHz times 0.96^10 is 3.99 GHz
+    assert band_for_target(probe, 4.0e9) == 10
+    assert band_for_target(list(reversed(probe)), 4.0e9) == 10
+    assert band_for_target(probe, 9e9) == 0
+    with pytest.raises(SimulationError):
+        band_for_target([{"band": 0, "freq_hz": 4e9}, {"band": 4, "freq_hz": 5e9}], 4.5e9)

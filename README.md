@@ -27,31 +27,34 @@ ring's current, and eight CML-to-CMOS buffers with a resistive averaging network
 
 ## Results
 
-Figures at the typical corner (tt, 0.7 V, 25 °C). Each comes from schematic transistors or from
-the model fitted to them, and names its run. The closed loop has not yet reached lock in
-simulation, so the loop's rows are open and listed in `signoff/pending` with the reason.
+Figures at the typical corner (tt, 0.7 V, 25 °C) of this revision, each from schematic transistors
+or from the model fitted to them, with the run that made it. The blocks and TDC figures come from
+a sign-off run in a fresh clone, and the loop and mismatch figures from `make loop` and
+`make mismatch` on the final netlists. `signoff/pending` lists every row that is not met, with its
+figure at the corner that misses.
 
-| Figure | Value | Specification | Source and run |
+| Figure | Value at tt | Specification | Source and run |
 |---|---|---|---|
-| DCO range over 32 bands and FINE | 2.19 to 5.87 GHz | 3.5 to 4.25 GHz covered at every corner | transistors, DCO tuning runs at tt (3.5 ns each at a 1 ps step) |
+| DCO range over 32 bands and FINE | 2.29 to 6.15 GHz | 3.5 to 4.25 GHz covered at every corner | transistors, blocks bench (both ends of every band) |
 | Least overlap of adjacent bands | 12.4 % | at least 2 % | transistors, same runs |
-| Largest band step | 4.0 % | | transistors, same runs |
-| FINE range left after the nearest band | 8.4 % | | transistors, same runs |
-| K_DCO in band 9 at mid-scale | 1.39 MHz per LSB | | transistors, same runs |
-| TDC LSB, N_ref | 11.3 ps, 354 | | transistors, TDC trim run at tt (two windows) |
-| TDC window swept across the counted edge | monotonic within 1 LSB | | transistors, TDC sweep at tt (six 1 ps steps) |
-| Divider counts, N = 14 to 17 at 3, 4.25 and 6.5 GHz | 12 of 12 exact, top above 12.6 GHz | must reach the DCO's top | transistors, divider bench at tt (`make divider`) |
-| Divider power at 4 GHz, N = 16; release latency | 14.8 µW; 2 cycles, 485 ps | | transistors, divider bench at tt |
-| Spacing error of the eight phases, 40 seeds | 7.25 ps | at most 2.5 ps | transistors, mismatch bench at tt |
-| Phase path power at 4 GHz with 32 lane inputs | 0.79 mW | | transistors, phase-path run at tt |
-| Phase margin, least over ±25 % loop gain | 58.8° | at least 50° | model fitted to the tt DCO and TDC runs |
-| Bandwidth (±25 % loop gain) | 14.8 MHz (10.2 to 20.8) | 10 to 25 MHz | model, same fit |
-| Cold lock, worst of 8 seeds | 0.50 µs | at most 3 µs | model, same fit |
-| Relock after a 1 % drift, worst of 200 trials | 196 ns | at most 250 ns | model, same fit |
-| Settling run from 162 ps of phase error | within 12 ps after 10 cycles, FINE 256 to 257 | | transistor TDC, co-simulated logic, behavioural DCO and divider, one run at tt outside CI (`doc/lock_transient.png`) |
-| Lock error, lock count and sign, spur, model agreement | not reached in CI | see `signoff/pending` | loop bench |
+| FINE range left after the nearest band | 7.3 % | | transistors, same runs |
+| TDC LSB, N_ref | 10.1 ps, 397 | | transistors, TDC trim run |
+| TDC sweep across both edges of the counted tap | 1 LSB from a unit step | at most 1 (own row) | transistors, TDC bench |
+| TDC shaping, 33 dithered windows | 0.86 stages | at most 1 (own row) | transistors, TDC bench |
+| TDC window after a parked node | 1.42 LSB off | at most 1 (own row) | transistors, TDC bench |
+| Phase margin, least over every N and ±25 % loop gain | 55.3° | at least 50° | model fitted to the blocks bench's runs |
+| Bandwidth over every N and ±25 % loop gain | 11.8 to 25.9 MHz | 10 to 25 MHz | model, same fit |
+| Cold lock, worst of 8 seeds | 0.52 µs | at most 3 µs | model, same fit |
+| Relock after a 1 % drift, worst of 200 trials | 172 ns | at most 250 ns | model, same fit |
+| Lock error, last 16 of 44 cycles | 7.4 ps | at most 20 ps | settling run: transistor TDC, co-simulated logic, behavioural DCO and divider |
+| Model against the settling run, 40 cycles | 35.8 % | at most 20 % | model and settling run from the first reading the logic acts on |
+| DCO cycles per reference period, 10 cycles | 0 off N | 0 | whole IP on transistors, started in lock |
+| Corrections of the wrong sign after a 60 ps step | 0 | 0 | same run |
+| Reference spur | -53.3 dBc | at most -35 dBc | same run, PH0 over the locked cycles |
+| Analog power in lock | 2.22 mW | 30 mW with the logic | same run (the logic's power is not counted yet) |
+| Spacing error of the eight phases, 40 seeds | 9.68 ps | at most 2.5 ps | transistors, mismatch bench (40 seeds, each tuned to 3.5 GHz) |
 | Integrated jitter | not estimated | at most 5 ps | no noise benches yet |
-| Active and standby power | not measured | 30 mW, 0.3 mW | loop and standby benches |
+| Standby power | not measured | at most 0.3 mW | no standby bench yet |
 
 ## Running it
 
