@@ -71,3 +71,20 @@ The whole IP ran about 1.5 % faster than the DCO tuning bench gave for the same 
 256 against 3.978 GHz). The transistor run therefore measures the ring in its alignment run, moves
 FINE by the band's slope and repeats the alignment run before the long one. The cause of the
 difference between the tuning bench and the whole IP has not been found yet.
+
+Faults met in the sign-off run
+------------------------------
+
+Three faults of the loop bench showed first in a whole sign-off run and are mended:
+
+- The band probe took the nearest of a few bands at FINE 256 between bands 4 and 14, and at
+  ff_cold the band that holds 4 GHz is about 21. The probe now runs every fourth band, picks the
+  band by interpolating the log of the frequency, and moves one band at a time until the target
+  lies between the band's ends.
+- The spur was taken over REF edges from the baseline window on, where the phases are still held
+  low, so PH0 had one edge in the window and the measure stopped the bench. The phases run from the
+  first acting reading, so the locked cycles are now three, and the spur and power are taken from
+  that reading to the stepped REF edge. A spur that still cannot be measured is left unprinted so
+  that its row alone fails.
+- At ff_cold KLU reported a singular matrix in the divider's counter during the alignment run. Such
+  a run is repeated on the Sparse solver at a charge tolerance of 1e-16.
