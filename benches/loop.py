@@ -197,11 +197,11 @@ def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
 LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
 
 
-# A run that stalls with "timestep too small" at the default charge tolerance, or whose KLU solve
-# reports a singular matrix (seen in the divider's counter at ff_cold), is run again on the Sparse
-# solver at a tighter tolerance, which converges through the gated ring's windows at about three
-# times the steps.
-RETRY_OPTION = ".option sparse chgtol=1e-16"
+# A run that stalls with "timestep too small" at the default charge tolerance is run again at a
+# tighter one, which converges through the gated ring's windows at about three times the steps.
+# The whole IP runs on the Sparse solver: KLU reported a singular matrix in the divider's counter
+# at ff_cold.
+RETRY_OPTION = ".option chgtol=1e-16"
 RETRY_ON = ("timestep too small", "singular matrix")
 
 

@@ -61,7 +61,7 @@ cw_ph7 ph7 vss {2f*wire*cscale}
 
 * The gated ring holds its state between windows and has no operating point, so the run starts
 * from a supply ramp.
-.option method=trap klu
+.option method=trap
 .tran 1p {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
