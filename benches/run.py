@@ -30,6 +30,10 @@ STEP_CYCLES = 7
 STEP_S = 60e-12
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
+# At ff_cold the whole IP stalls at the default charge tolerance and converges only at 1e-16, which
+# puts its transistor cycles near 80 CPU-minutes, so there they run outside the sign-off
+# (make loop CORNER=ff_cold) and their rows stand open at that corner.
+TRANSISTOR_CORNERS = ("tt", "ss_hot")
 # bias and ring start within 20 ns in the DCO's start-up runs; no wake-up bench exists yet
 WAKE_S = 20e-9
 
@@ -288,8 +292,11 @@ def main(argv):
             report.add("loop_band", start.band, "DCO probe at FINE 256")
             report.add("loop_fine_preset", start.fine, "model lock codes of the probed band")
             with ThreadPoolExecutor(max_workers=2) as pool:
-                jobs = [pool.submit(settling, corner, folder, start, row, params, report, results),
-                        pool.submit(transistor_cycles, corner, folder, start, row, report, results)]
+                jobs = [pool.submit(settling, corner, folder, start, row, params, report, results)]
+                if corner.name in TRANSISTOR_CORNERS or "SIGNOFF_DIR" not in os.environ:
+                    jobs.append(pool.submit(transistor_cycles, corner, folder, start, row, report, results))
+                else:
+                    print(f"transistor cycles not run at {corner.name} in the sign-off", file=sys.stderr)
                 for job in jobs:
                     job.result()
     except (SimulationError, ValueError, KeyError, OSError) as error:

@@ -43,9 +43,9 @@ Step and tolerances
 The gated ring holds its state between windows and has no operating point, so both decks start
 from a supply ramp with ``uic``. With a largest step of 10 or 20 ps both decks stopped with
 "timestep too small" at a TDC event (the supply ramp, the reset release, a window), on either
-solver and with gear integration. A 5 ps largest step on KLU runs. The settling deck also needs a
-charge tolerance of 1e-16 to pass the windows, and the whole IP runs at the default tolerance with
-one retry at 1e-16. At a 5 ps step with the default tolerance the ring's period read 234.55 ps
+solver and with gear integration. A 5 ps largest step runs. The settling deck runs on KLU and needs
+a charge tolerance of 1e-16 to pass the windows. The whole IP runs on the Sparse solver at the
+default tolerance, with one retry at 1e-16. At a 5 ps step with the default tolerance the ring's period read 234.55 ps
 against 234.0 ps at 1e-16 over the same 5 ns (0.23 %), which changes neither the cycle count nor the
 sign of a correction.
 
@@ -86,5 +86,5 @@ Three faults of the loop bench showed first in a whole sign-off run and are mend
   first acting reading, so the locked cycles are now three, and the spur and power are taken from
   that reading to the stepped REF edge. A spur that still cannot be measured is left unprinted so
   that its row alone fails.
-- At ff_cold KLU reported a singular matrix in the divider's counter during the alignment run. Such
-  a run is repeated on the Sparse solver at a charge tolerance of 1e-16.
+- At ff_cold KLU reported a singular matrix in the divider's counter during the alignment run, so
+  the whole IP now runs on the Sparse solver.
