@@ -98,11 +98,11 @@ Figure                                          tt           ss_hot       ff_col
 Band in use, FINE preset                        11, 272      5, 305       21, 275
 Lock error, last 16 of 44 cycles                7.4 ps       23.3 ps      2.8 ps       at most 20 ps
 Model against the settling run, 40 cycles       35.8 %       70.7 %       15.3 %       at most 20 %
-FINE of the transistor run after tuning         233          257          FF_FINE
-DCO cycles per reference period off N           0            0            FF_COUNT     0
-Corrections of the wrong sign, 7 after a step   0            0            FF_SIGN      0
-Reference spur, PH0 over the locked cycles      -53.3 dBc    -45.4 dBc    FF_SPUR      at most -35 dBc
-Analog power in lock                            2.22 mW      1.69 mW      FF_POWER     30 mW with the logic
+FINE of the transistor run after tuning         233          257          not run
+DCO cycles per reference period off N           0            0            not run      0
+Corrections of the wrong sign, 7 after a step   0            0            not run      0
+Reference spur, PH0 over the locked cycles      -53.3 dBc    -45.4 dBc    not run      at most -35 dBc
+Analog power in lock                            2.22 mW      1.69 mW      not run      30 mW with the logic
 =============================================== ============ ============ ============ =====================
 
 The lock error and the model's agreement come from the settling run (transistor TDC and reference
@@ -111,7 +111,10 @@ signs, the spur and the power come from the whole IP on transistors, with its 32
 started in lock: the ring is first run at the model's FINE and, being about 1.5 % fast at every
 corner, retuned by the band's slope before the long run. The mismatch bench's 40 seeds at tt,
 each tuned to 3.5 GHz, give a spacing error of 9.68 ps (spacing sigmas 2.4 to 3.0 ps) against
-2.5 ps. The logic's power is not counted, so the active-power row is open.
+2.5 ps. The logic's power is not counted, so the active-power row is open. At ff_cold the whole IP
+stalls at the default charge tolerance and converges only at 1e-16, about 80 CPU-minutes for its
+transistor cycles, so the sign-off runs them at tt and ss_hot only; a run at ff_cold outside the
+sign-off was started and not finished in this revision.
 
 Rows of the specification that are not met, and parts not built yet, are listed with their reasons
 in ``signoff/pending``.
@@ -136,8 +139,8 @@ Bench                               tt         ss_hot     ff_cold    Budget
 blocks                              21.1       15.4       32.7       20
 TDC                                 11.6       12.0       11.6       (in blocks)
 loop: settling run                  14.6       15.0       11.3       10
-loop: transistor cycles with start  26.5       26.0       FF_CPU     25
-loop, whole bench                   32.2       29.9       FF_TOTAL   40
+loop: transistor cycles with start  26.5       26.0       not run    25
+loop, whole bench                   32.2       29.9       not run    40
 mismatch (40 seeds)                 25.0                             40
 =================================== ========== ========== ========== ==========
 

@@ -18,14 +18,14 @@ Run                                         First loop                       Now
 =========================================== ================================ ===============================
 Settling deck                               7,707 equations, 21 to 24 ms an  1,213 equations, 8.4 ms an
                                             iteration                        iteration
-Settling run                                22 cycles in 75 minutes          46 cycles in 19 minutes (44,849
-                                                                             steps, 133,389 iterations)
+Settling run                                22 cycles in 75 minutes          46 cycles in 15 to 19 minutes
+                                                                             (44,849 steps, 133,389
+                                                                             iterations)
 Whole-IP deck                               13,649 equations                 3,433 equations
 Whole IP, per nanosecond with the ring      about 250 s                      about 23 s (205 steps, 4.8
 running                                                                      iterations a step)
-Transistor cycles with their start          about three hours (estimated)    38 minutes: an alignment run of
-                                                                             9 ns (2.8 minutes) and 53 ns
-                                                                             (20 minutes)
+Transistor cycles with their start          about three hours (estimated)    26 to 31 minutes: two alignment
+                                                                             runs of 9 ns and 53 ns of cycles
 =========================================== ================================ ===============================
 
 The kit cells left the loop's decks: every logic bit, the reference path and the bench drivers go
@@ -33,7 +33,8 @@ through the project's ``bit_buffer``, and the TDC and phase path have their own 
 took the equations from 7,707 to 1,213 in the settling deck. The presets are forced onto the
 register block at time zero, so no reference cycle is spent writing registers.
 
-Both runs now cost more than the plan's budgets (10 and 25 core-minutes). Per step the cost is set
+Both runs still cost more than the plan's budgets (10 and 25 core-minutes): at tt the whole loop
+bench took 37 CPU-minutes and about 30 minutes of wall time, its two long runs side by side. Per step the cost is set
 by the BSIM-CMG evaluations of about 450 devices in the settling deck and 1,100 in the whole IP, and
 the step is held at 5 ps by the gated ring (below).
 
