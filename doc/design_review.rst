@@ -76,7 +76,8 @@ part is not built yet names the case that will cover it, and that part stands in
      - minor
      - The speed was measured first, and the loop bench uses the two-run form.
      - The speed run (doc/speed.rst) and the loop note (doc/notes/loop-settling-cost.rst): the
-       settling run takes 19 CPU-minutes and the transistor cycles 38 at tt.
+       settling run takes 15 to 17 CPU-minutes and the transistor cycles with their start 27 to 31
+       at tt.
    * - C1
      - Holding parked gated-ring nodes at the rails erases the residue that carries between
        windows, so a 100 ps window with 12 ps stages reads 8 every time and its error never
@@ -146,7 +147,8 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
        Each bench prints its CPU minutes and takes its worker count from ``ISHLOCK_WORKERS``.
      - The settling deck is 1,213 equations at 8.4 ms an iteration and the whole IP 23 s a
        nanosecond (doc/notes/loop-settling-cost.rst). The budgets are still missed: settling run
-       19, transistor cycles 38, blocks about 22 and TDC 11 to 14 core-minutes at tt.
+       15 to 17, transistor cycles with their start 27 to 31, blocks 21 and TDC 12 core-minutes at
+       tt.
    * - L2
      - The PFD armed just after a REF edge let the first window stay open 3.7 ns.
      - serious
@@ -221,7 +223,7 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - minor
      - The main job is ``make loop``, with a line as each run starts and ends, runs under build/
        and plots from ``make plots``.
-     - README; the main job takes about 40 minutes of wall time at tt on an idle machine, over the
+     - README; the main job takes about 30 minutes of wall time at tt on an idle machine, over the
        20 minutes asked.
    * - F1
      - An unaveraged input pair over a 27 mV/ps node uses more than the whole spacing budget.

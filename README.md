@@ -63,7 +63,7 @@ XSPICE code models (d_cosim), xschem, Icarus Verilog 13, the ASAP7 kit under `$P
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
 run and the transistor cycles side by side. It prints a line as each simulation starts and ends,
-writes its runs under `build/runs/loop-tt/`, and takes about 40 minutes of wall time on an idle
+writes its runs under `build/runs/loop-tt/`, and takes about 30 minutes of wall time on an idle
 machine with `ISHLOCK_WORKERS=2` (the default). `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
 another corner.
 
