@@ -26,14 +26,15 @@ build/logic/ishlock_cosim.vvp: $(RTL) tb/ishlock_cosim.sv
 	iverilog -g2012 -o $@ -s ishlock_cosim $(RTL) tb/ishlock_cosim.sv
 
 .PHONY: logic-bench
-logic-bench: build/logic/tb_logic.vvp
-	vvp -n build/logic/tb_logic.vvp
+logic-bench:
+	$(PYTHON) -m benches.logic
 
 build/logic/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s tb_logic $(RTL) tb/tb_logic.sv
 
-test: all
+test: all build/logic/tb_logic.vvp
+	vvp -n build/logic/tb_logic.vvp
 	$(PYTHON) -m pytest -q tests
 
 # benches outside signoff, at CORNER (tt, ss_hot or ff_cold), each run under build/runs/
@@ -45,6 +46,8 @@ help:
 	@echo "make tdc        the TDC bench at CORNER (about 6 CPU-minutes)"
 	@echo "make mismatch   phase spacing over 40 seeds at tt (about 40 CPU-minutes)"
 	@echo "make divider    divider counts up to the DCO's top at CORNER (about 26 CPU-minutes)"
+	@echo "make dco-seeded the DCO's range ends at CORNER with mismatch, five seeds"
+	@echo "make logic-bench  the logic's self-checking bench and reset test in Icarus (under 2 CPU-minutes)"
 	@echo "make plots      tuning curves and lock transient into doc/ from the runs of blocks and loop at CORNER"
 
 loop: all
@@ -61,6 +64,9 @@ mismatch: all
 
 divider: all
 	$(PYTHON) -m benches.divider --corner $(CORNER) --folder build/runs/divider-$(CORNER)
+
+dco-seeded: all
+	$(PYTHON) -m benches.dco $(CORNER) build/runs/dco-seeded-$(CORNER) --seeded
 
 plots:
 	$(PYTHON) -m benches.plots build/runs/blocks-$(CORNER) build/runs/loop-$(CORNER) doc

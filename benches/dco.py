@@ -1,5 +1,6 @@
 """DCO bench: tuning table over bands and fine codes, DAC steps under mismatch."""
 
+import os
 import re
 import resource
 from concurrent.futures import ProcessPoolExecutor
@@ -13,6 +14,7 @@ from benches.common import (
     XSCHEM_BUILD,
     Corner,
     SimulationError,
+    cpu_minutes,
     read_measures,
     read_wrdata,
     run_ngspice,
@@ -32,22 +34,25 @@ RATIOS = (14, 15, 16, 17)
 # tuning deck: codes stepped in slots of one transient
 TUNE_DECK = ROOT / "benches" / "dco_tune.sp"
 TUNE_DATA = "dco_tune.dat"
-SLOTS = 12
+SLOTS = 32
 # a slot settles for SETTLE_BAND_S after a band step, SETTLE_FINE_S after a FINE step, then
-# measures WINDOW_PERIODS periods of the slowest frequency the band can have at any corner
-SETTLE_BAND_S = 0.2e-9
+# measures WINDOW_PERIODS periods of the slowest frequency the band can have at any corner, so
+# at least three crossings, which span one period whatever the duty cycle
+SETTLE_BAND_S = 0.3e-9
 SETTLE_FINE_S = 0.8e-9
 # where the operating point of the held ring does not converge (ff_cold) the run starts with uic,
 # and the bias needs about 0.8 ns from zero
 SETTLE_COLD_S = 1.5e-9
-WINDOW_PERIODS = 2.0
+WINDOW_PERIODS = 1.5
+MINIMUM_CROSSINGS = 3
 FLOOR_HZ = 2.5e9
 BAND_SLOWING = 0.041
-# a slot whose frequency was estimated from earlier runs measures two periods of 85 % of it, so at
-# least four crossings
-ESTIMATE_MARGIN = 0.85
+# a slot whose frequency was estimated from earlier runs takes its window from 90 % of it
+ESTIMATE_MARGIN = 0.9
+FINE_RISE = 1.1
 # trap with the charge tolerance low enough that truncation error sets the step; the 5 ps cap only
-# keeps the long steps between edges from failing (see the note on the tuning time step)
+# keeps the long steps between edges from failing. 2e-16 read within 0.1 % at tt but stopped on
+# "timestep too small" in runs at ff_cold (see the note on the tuning bench)
 TUNE_STEP = "5p"
 TUNE_OPTIONS = ".option method=trap chgtol=1e-16"
 TUNE_VECTORS = ("v(xdco.r0p)", "v(xdco.r0n)", "@n.xdco.xbias.nstarve[ids]", "v(xdco.vtop)", "v(xdco.xbias.vbp)",
@@ -403,15 +408,17 @@ def chunks(points, slots=SLOTS, workers=1):
 def slot_plan(points, estimates=None, cold=False):
     """Start time and measuring window of every slot, and the run's length.
 
-    ESTIMATES maps (band, fine) to an expected frequency; other points get the band's floor. A COLD
-    run starts with uic, so its first slot settles for longer.
+    A slot settles for SETTLE_BAND_S after a step to the next band and for SETTLE_FINE_S after any
+    other change. ESTIMATES maps (band, fine) to an expected frequency; other points get the band's
+    floor. A COLD run starts with uic, so its first slot settles for longer.
     """
     estimates = estimates or {}
     starts, windows = [], []
     now = 0.0
     previous = None
     for band, fine in points:
-        settle = SETTLE_BAND_S if previous == fine else SETTLE_FINE_S
+        # a jump of more than one band disturbs the bias as much as a FINE step
+        settle = SETTLE_BAND_S if previous in ((band - 1, fine), (band + 1, fine)) else SETTLE_FINE_S
         if previous is None and cold:
             settle = SETTLE_COLD_S
         expected = estimates.get((band, fine))
@@ -420,7 +427,7 @@ def slot_plan(points, estimates=None, cold=False):
         starts.append(now)
         windows.append((now + settle, now + settle + window))
         now = round(now + settle + window, 15)
-        previous = fine
+        previous = (band, fine)
     return starts, windows, now
 
 
@@ -521,7 +528,7 @@ def read_tune(folder, points, windows=None):
     times, signs = crossings(time_s, column["r0p"] - column["r0n"])
     results = []
     for (band, fine), (start, stop) in zip(points, windows):
-        freq, drift = window_frequency(times, signs, start, stop, minimum_crossings=4)
+        freq, drift = window_frequency(times, signs, start, stop, minimum_crossings=MINIMUM_CROSSINGS)
         keep = (time_s >= start) & (time_s <= stop)
         result = {"band": band, "fine": fine, "freq_hz": freq, "drift_pct": drift,
                   "ring_current_a": mean_after(time_s, np.abs(column["starve_current"]), start, stop)}
@@ -539,37 +546,39 @@ def operating_point_failed(deck):
     return log.is_file() and "operating point could not be simulated" in log.read_text(errors="replace")
 
 
-def run_tune_deck(folder, name, corner, points, step=TUNE_STEP, levels=LEVELS, extra=(), estimates=None):
-    """Run one tuning deck, again with uic if its operating point fails; the log, CPU seconds and windows."""
+def run_tune_deck(folder, name, corner, points, step=TUNE_STEP, levels=LEVELS, extra=(), estimates=None,
+                  cold=False, seed=None, mismatch=0.0):
+    """Run one tuning deck, again with uic if its operating point fails (at once where COLD says it
+    will); the log, CPU seconds, windows and whether the run started with uic."""
     before = cpu_seconds()
-    cold = False
-    deck = write_tune_deck(folder, name, corner, points, step, levels, extra=extra, estimates=estimates)
+    deck = write_tune_deck(folder, name, corner, points, step, levels, seed, mismatch, extra, estimates, cold)
     try:
         log = run_ngspice(deck)
     except SimulationError:
-        if not operating_point_failed(deck):
+        if cold or not operating_point_failed(deck):
             raise
         cold = True
-        deck = write_tune_deck(folder, name, corner, points, step, levels, extra=extra, estimates=estimates,
-                               cold=True)
+        deck = write_tune_deck(folder, name, corner, points, step, levels, seed, mismatch, extra, estimates, cold)
         log = run_ngspice(deck)
-    return deck, log, cpu_seconds() - before, slot_plan(points, estimates, cold)[1]
+    return deck, log, cpu_seconds() - before, slot_plan(points, estimates, cold)[1], cold
 
 
 def _run_tune(task):
-    folder, name, corner, points, step, levels, estimates = task
-    deck, log, seconds, windows = run_tune_deck(folder, name, corner, points, step, levels, estimates=estimates)
+    folder, name, corner, points, step, levels, estimates, cold, seed, mismatch = task
+    deck, log, seconds, windows, cold = run_tune_deck(folder, name, corner, points, step, levels,
+                                                      estimates=estimates, cold=cold, seed=seed, mismatch=mismatch)
     results = read_tune(deck.parent, points, windows)
     steps = accepted_steps(log)
     for result in results:
         result.update({"run": name, "seconds": seconds, "steps": steps})
-    return {"run": name, "points": results, "cpu_seconds": seconds, "steps": steps}
+    return {"run": name, "points": results, "cpu_seconds": seconds, "steps": steps, "cold": cold}
 
 
-def tune_runs(corner, folder, points, workers=2, prefix="tune", step=TUNE_STEP, levels=LEVELS, estimates=None):
+def tune_runs(corner, folder, points, workers=2, prefix="tune", step=TUNE_STEP, levels=LEVELS, estimates=None,
+              cold=False, seed=None, mismatch=0.0):
     """Every point of POINTS in as few tuning runs as the slots and workers allow."""
     groups = chunks(sweep(points), SLOTS, workers)
-    tasks = [(str(folder), f"{prefix}{index:02d}", corner, group, step, levels, estimates)
+    tasks = [(str(folder), f"{prefix}{index:02d}", corner, group, step, levels, estimates, cold, seed, mismatch)
              for index, group in enumerate(groups)]
     with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(_run_tune, tasks))
@@ -626,13 +635,19 @@ def measure_bands(corner, folder, workers=2, levels=LEVELS):
     low, high = FINE_CODES[0], FINE_CODES[-1]
     probe = [(0, low), (BANDS - 1, low)]
     runs = tune_runs(corner, folder, probe, 1, prefix="probe", levels=levels)
+    # where the probe's operating point failed, every later run starts with uic at once
+    cold = runs[0]["cold"]
     found = {(p["band"], p["fine"]): p["freq_hz"] for run in runs for p in run["points"]}
     guess = band_estimates(found[(0, low)], found[(BANDS - 1, low)])
     estimates = {(band, fine): guess[band] for band in range(BANDS) for fine in FINE_CODES}
+    # FINE 511 runs 14 to 20 % above FINE 0 at every corner; taken as 10 % above, its window still
+    # spans WINDOW_PERIODS, because ESTIMATE_MARGIN times the rise stays under one
+    estimates.update({(band, high): FINE_RISE * guess[band] for band in range(BANDS)})
 
     # the probe's band 31 follows a jump of the whole band range, so every end is measured again
     ends = [(band, fine) for band in range(BANDS) for fine in (low, high)]
-    end_runs = tune_runs(corner, folder, ends, workers, prefix="ends", levels=levels, estimates=estimates)
+    end_runs = tune_runs(corner, folder, ends, workers, prefix="ends", levels=levels, estimates=estimates,
+                         cold=cold)
     runs += end_runs
     table = np.full((BANDS, len(FINE_CODES)), np.nan)
     for run in end_runs:
@@ -641,7 +656,7 @@ def measure_bands(corner, folder, workers=2, levels=LEVELS):
 
     bands = sorted(set(ratio_bands(table)))
     mid = {(band, FINE_CODES[MID_INDEX]): float(np.mean([table[band, 0], table[band, -1]])) for band in bands}
-    mid_runs = tune_runs(corner, folder, list(mid), 1, prefix="mid", levels=levels, estimates=mid)
+    mid_runs = tune_runs(corner, folder, list(mid), 1, prefix="mid", levels=levels, estimates=mid, cold=cold)
     for run in mid_runs:
         for point in run["points"]:
             table[point["band"], MID_INDEX] = point["freq_hz"]
@@ -652,6 +667,69 @@ def measure_bands(corner, folder, workers=2, levels=LEVELS):
     summary["cpu_seconds"] = float(sum(run["cpu_seconds"] for run in runs))
     summary["steps"] = int(sum(run["steps"] for run in runs))
     summary["runs"] = len(runs)
+    return summary
+
+
+# the bands nearest 3.5 and 4.25 GHz at FINE 256 in each corner's band table
+RANGE_BANDS = {"tt": (16, 9), "ss_hot": (8, 3), "ff_cold": (28, 17)}
+RANGE_SEEDS = (1, 2, 3, 4, 5)
+RANGE_LOW_HZ = 3.5e9
+RANGE_HIGH_HZ = 4.25e9
+
+
+def range_points(corner_name):
+    """The range's ends (slowest band at FINE 0, fastest at FINE 511) and both ends of the bands
+    next to the range's limits."""
+    if corner_name not in RANGE_BANDS:
+        raise ValueError(f"no range bands known for corner {corner_name}")
+    points = [(BANDS - 1, 0), (0, 511)]
+    for band in RANGE_BANDS[corner_name]:
+        points += [(band, 0), (band, 511)]
+    return points
+
+
+def seeded_summary(seed_points, low=RANGE_LOW_HZ, high=RANGE_HIGH_HZ):
+    """Lowest top and highest bottom of the DCO's range over seeds, with the shift each would need.
+
+    SEED_POINTS maps a seed to {(band, fine): frequency} holding the slowest band at FINE 0 and the
+    fastest at FINE 511."""
+    if not seed_points:
+        raise MeasureError("no seeds")
+    top, bottom = (0, 511), (BANDS - 1, 0)
+    tops, bottoms = {}, {}
+    for seed, points in seed_points.items():
+        for key, store in ((top, tops), (bottom, bottoms)):
+            if key not in points:
+                raise MeasureError(f"seed {seed}: band {key[0]} at FINE {key[1]} is missing")
+            value = float(points[key])
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"seed {seed}: band {key[0]} at FINE {key[1]} is not a positive frequency")
+            store[seed] = value
+    low_seed = min(tops, key=tops.get)
+    high_seed = max(bottoms, key=bottoms.get)
+    return {
+        "lowest_top_ghz": tops[low_seed] / 1e9,
+        "lowest_top_seed": low_seed,
+        "highest_bottom_ghz": bottoms[high_seed] / 1e9,
+        "highest_bottom_seed": high_seed,
+        "top_short_pct": max(0.0, 100.0 * (high / tops[low_seed] - 1)),
+        "bottom_short_pct": max(0.0, 100.0 * (1 - low / bottoms[high_seed])),
+        "covered": bool(tops[low_seed] >= high and bottoms[high_seed] <= low),
+    }
+
+
+def seeded_range(corner, folder, seeds=RANGE_SEEDS, workers=2, levels=LEVELS):
+    """The range's ends and the bands next to its limits with mismatch on, one tuning run a seed."""
+    points = sweep(range_points(corner.name))
+    tasks = [(str(Path(folder) / f"seed{seed:02d}"), "range", corner, points, TUNE_STEP, levels, None, False, seed,
+              1.0) for seed in seeds]
+    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = list(pool.map(_run_tune, tasks))
+    found = {seed: {(p["band"], p["fine"]): p["freq_hz"] for p in run["points"]} for seed, run in zip(seeds, runs)}
+    summary = seeded_summary(found)
+    summary["seeds"] = {str(seed): [[band, fine, value] for (band, fine), value in sorted(values.items())]
+                        for seed, values in found.items()}
+    summary["cpu_seconds"] = float(sum(run["cpu_seconds"] for run in runs))
     return summary
 
 
@@ -684,7 +762,7 @@ def applied_offset(log_text, device):
 def _run_offset(task):
     folder, name, corner, point, device, levels = task
     extra = offset_lines(device) if device else []
-    deck, log, seconds, windows = run_tune_deck(folder, name, corner, [point], levels=levels, extra=extra)
+    deck, log, seconds, windows, _ = run_tune_deck(folder, name, corner, [point], levels=levels, extra=extra)
     if device and abs(applied_offset(log, device) - BIAS_OFFSET_V) > 1e-6:
         raise SimulationError(f"{name}: the offset on {device} was not applied")
     result = read_tune(deck.parent, [point], windows)[0]
@@ -821,6 +899,14 @@ def table_summary(table, points, corner):
     }
 
 
+def workers_from_env(env=None):
+    env = os.environ if env is None else env
+    text = env.get("ISHLOCK_WORKERS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"ISHLOCK_WORKERS must be a whole number of at least 1, got {text!r}")
+    return int(text)
+
+
 CORNERS = {
     "tt": Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0),
     "ss_hot": Corner("ss_hot", "ss", 0.665, 105.0, 1.15, 1.15),
@@ -848,7 +934,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="DCO tuning table and bias runs at one corner")
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("folder")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, help="ngspice runs at a time (default ISHLOCK_WORKERS, else 2)")
     parser.add_argument("--points", nargs="*", help="BAND,FINE points in tuning runs instead of the table")
     parser.add_argument("--reference", nargs="*", help="BAND,FINE points, each from a supply ramp at a 1 ps step")
     parser.add_argument("--bias", action="store_true",
@@ -856,8 +942,20 @@ if __name__ == "__main__":
     parser.add_argument("--standby", action="store_true", help="supply current with the enables low")
     parser.add_argument("--dac", action="store_true", help="the DAC carries under mismatch")
     parser.add_argument("--seeds", type=int, default=40)
+    parser.add_argument("--seeded", action="store_true",
+                        help="the range's ends with mismatch on, over fixed seeds")
     args = parser.parse_args()
     chosen = CORNERS[args.corner]
+    if args.workers is None:
+        args.workers = workers_from_env()
+    if args.seeded:
+        summary = seeded_range(chosen, args.folder, workers=args.workers)
+        Path(args.folder, "summary.json").write_text(json.dumps(summary, indent=1))
+        for name in ("lowest_top_ghz", "highest_bottom_ghz", "top_short_pct", "bottom_short_pct"):
+            print(f"{name} = {summary[name]:.4f}")
+        print(f"covered = {int(summary['covered'])}")
+        print(f"cpu_minutes = {cpu_minutes():.3f}")
+        raise SystemExit(0)
     if args.dac:
         summary = dac_mismatch(chosen, args.folder, args.seeds, args.workers)
     elif args.standby:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim
+from benches import cosim, tdc_decode
 from benches import loop_measure as measure
 from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice, write_deck
 
@@ -35,8 +35,9 @@ SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
 CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 
 CODE_PORTS = [f"t{i}" for i in range(1, 16)] + [f"b{i}" for i in range(5)]
-SETTLE_PROBES = ["refb", "div", "sign", "busy", "tdc_en", "div_run"] + CODE_PORTS
-CYCLES_PROBES = ["refb", "div", "divclk", "ph0", "dco_en", "div_run"] + CODE_PORTS + ["supply"]
+TDC_PORTS = [f"s{i}" for i in range(tdc_decode.STAGES)] + [f"ca{i}" for i in range(tdc_decode.COUNTER_BITS)]
+SETTLE_PROBES = ["refb", "div", "sign", "busy", "tdc_en", "div_run"] + CODE_PORTS + TDC_PORTS
+CYCLES_PROBES = ["refb", "div", "divclk", "ph0", "dco_en", "ph_en", "div_run"] + CODE_PORTS + ["supply"]
 
 
 def ref_schedule(slow_cycles, shifts=None):
@@ -163,7 +164,41 @@ def settle_run(folder, corner, start, band_freq_hz, error_s, cycles, cells):
     seconds, cpu = run_timed(deck)
     time, columns = read_columns(folder / "settle.dat", SETTLE_PROBES)
     check_release(time, columns, corner.vdd, slow)
-    return phase_record(time, columns, corner.vdd, start.t_target_s, seconds, cpu)
+    record = phase_record(time, columns, corner.vdd, start.t_target_s, seconds, cpu)
+    record.update(tdc_windows(time, columns, corner.vdd))
+    return record
+
+
+def tdc_windows(time, columns, vdd):
+    """Pin skew of every window that REF opened and DIV closed after the PFD was armed, with the
+    stages the TDC counted in it, read as the logic reads them on REF's falling edges."""
+    half = vdd / 2
+    ref = measure.crossings(time, columns["refb"], half)
+    falling = measure.crossings(time, columns["refb"], half, rising=False)
+    armed = measure.crossings(time, columns["tdc_en"], half)
+    if armed.size == 0:
+        raise SimulationError("tdc_en never rose")
+    div = measure.crossings(time, columns["div"], half)
+    div = div[div > armed[0]]
+
+    def reading(at):
+        bits = [int(np.interp(at, time, columns[port]) > half) for port in TDC_PORTS]
+        return tdc_decode.position(bits[:tdc_decode.STAGES], bits[tdc_decode.STAGES:])
+
+    windows, stages = [], []
+    for edge in div:
+        opened = ref[(ref < edge) & (ref > edge - T_REF / 2)]
+        if opened.size == 0:
+            continue
+        before = falling[falling < opened[-1]]
+        after = falling[falling > edge]
+        if before.size == 0 or after.size == 0 or before[-1] < armed[0]:
+            continue
+        if np.interp(after[0], time, columns["busy"]) > half:
+            continue
+        windows.append(edge - opened[-1])
+        stages.append(tdc_decode.stage_count(reading(before[-1]), reading(after[0])))
+    return {"window_s": np.array(windows), "window_stages": np.array(stages)}
 
 
 def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
@@ -224,12 +259,19 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=
     return fast, slow, time, columns, seconds, cpu, extra
 
 
-def ring_frequency(time, columns, vdd, span=2e-9):
-    """The DCO's frequency from the divider clock's rising edges in the last SPAN of a run."""
+def ring_frequency(time, columns, vdd, settle=0.5e-9):
+    """The DCO's frequency from the divider clock's rising edges from SETTLE after PH_EN rose.
+
+    The phase buffers draw their bias only with PH_EN high, and the ring runs about 1.4 % faster
+    without that load, so the ring is measured as it runs in lock.
+    """
+    enabled = measure.crossings(time, columns["ph_en"], vdd / 2)
+    if enabled.size == 0:
+        raise SimulationError("ph_en never rose, so the ring was not measured with its load")
     edges = measure.crossings(time, columns["divclk"], vdd / 2)
-    edges = edges[edges > time[-1] - span]
+    edges = edges[edges > enabled[0] + settle]
     if edges.size < 4:
-        raise SimulationError(f"{edges.size} divider clock edges in the last {span * 1e9:g} ns")
+        raise SimulationError(f"{edges.size} divider clock edges after ph_en rose")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 

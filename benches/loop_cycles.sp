@@ -67,7 +67,7 @@ cw_ph7 ph7 vss {2f*wire*cscale}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata cycles.dat v(xip.refb) v(xip.div) v(xip.divclk) v(ph0) v(xip.dco_en) v(xip.div_run) v(xip.t1) v(xip.t2) v(xip.t3) v(xip.t4) v(xip.t5) v(xip.t6) v(xip.t7) v(xip.t8) v(xip.t9) v(xip.t10) v(xip.t11) v(xip.t12) v(xip.t13) v(xip.t14) v(xip.t15) v(xip.b0) v(xip.b1) v(xip.b2) v(xip.b3) v(xip.b4) i(vsupply)
+wrdata cycles.dat v(xip.refb) v(xip.div) v(xip.divclk) v(ph0) v(xip.dco_en) v(xip.ph_en) v(xip.div_run) v(xip.t1) v(xip.t2) v(xip.t3) v(xip.t4) v(xip.t5) v(xip.t6) v(xip.t7) v(xip.t8) v(xip.t9) v(xip.t10) v(xip.t11) v(xip.t12) v(xip.t13) v(xip.t14) v(xip.t15) v(xip.b0) v(xip.b1) v(xip.b2) v(xip.b3) v(xip.b4) i(vsupply)
 rusage all
 quit 0
 .endc

@@ -49,6 +49,17 @@ def phase_errors(ref_edges, div_edges, t_target):
     return np.array(errors)
 
 
+def window_offset(windows_s, stages, lsb_s, least=8):
+    """Mean of what the TDC read (stages times the LSB) less the pin skew of its window."""
+    windows = _finite_array(windows_s, "windows", least)
+    stages = _finite_array(stages, "stages", least)
+    if windows.size != stages.size:
+        raise MeasureError(f"{windows.size} windows against {stages.size} readings")
+    if not np.isfinite(lsb_s) or lsb_s <= 0:
+        raise MeasureError(f"the LSB must be positive, not {lsb_s}")
+    return float(np.mean(stages * lsb_s - windows))
+
+
 def lock_error(errors, last=16):
     """Mean of |phase error| over the last LAST cycles."""
     errors = _finite_array(errors, "phase errors", last)

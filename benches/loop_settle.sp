@@ -55,6 +55,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata settle.dat v(refb) v(div) v(sign) v(busy) v(tdc_en) v(div_run) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(b0) v(b1) v(b2) v(b3) v(b4)
++ v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(ca0) v(ca1) v(ca2) v(ca3) v(ca4) v(ca5)
 rusage all
 quit 0
 .endc

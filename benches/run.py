@@ -11,13 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim, dco, loop, tdc
+from benches import cosim, dco, loop, noise, tdc, wake
 from benches import loop_measure as measure
 from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes
 from benches.dco import dco_cells
 from benches.divider import divider_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
+from model import noise as model_noise
 from model.params import validate
 from model.sequence import band_search_margin, cold_lock_time, relock_worst
 from model.settle import aligned_response
@@ -34,8 +35,9 @@ LOOP_PROBE_BANDS = range(0, 32, 4)
 # puts its transistor cycles near 80 CPU-minutes, so there they run outside the sign-off
 # (make loop CORNER=ff_cold) and their rows stand open at that corner.
 TRANSISTOR_CORNERS = ("tt", "ss_hot")
-# bias and ring start within 20 ns in the DCO's start-up runs; no wake-up bench exists yet
-WAKE_S = 20e-9
+# the loop bench starts from preset codes and never wakes from standby, so it takes the wake wait's own
+# length, which the model checks against; the blocks bench measures the wake time at each corner
+LOOP_WAKE_CYCLES = 1
 
 
 def workers():
@@ -65,8 +67,9 @@ def gains():
     return reset_gains()
 
 
-def model_params(corner, rows, trim):
-    """The model's parameters from the DCO's tuning rows (band, then FINE 0, 256 and 511) and the TDC's trim."""
+def model_params(corner, rows, trim, wake_s):
+    """The model's parameters from the DCO's tuning rows (band, then FINE 0, 256 and 511), the TDC's trim
+    and the wake-up time."""
     kp, ki = gains()
     return {
         "corner": corner.name,
@@ -79,7 +82,7 @@ def model_params(corner, rows, trim):
         "ki": ki,
         "target_units": cosim.PRESETS["target"][1],
         "delay_cycles": 1.5,
-        "wake_s": WAKE_S,
+        "wake_s": wake_s,
     }
 
 
@@ -105,15 +108,15 @@ class Report:
             print(f"  {name}: {run}", file=stream)
 
 
-def model_figures(corner, folder, dco_table, trim, report):
-    params = validate(model_params(corner, dco_table, trim))
+def model_figures(corner, folder, dco_table, trim, wake_s, report):
+    params = validate(model_params(corner, dco_table, trim, wake_s))
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
-    fitted = "model fitted to this corner's DCO tuning runs and TDC trim"
+    fitted = "model fitted to this corner's DCO tuning runs, TDC trim and wake-up run"
+    cases = ("each N at its lock codes, loop gain scaled by the band search's DCO-gain measurement, "
+             "nominal and ±25 % about it")
     for case in model_loop.margin_cases(params):
-        report.add("model_phase_margin_deg", case.phase_margin_deg, f"{fitted}, each N at its lock codes, "
-                   "nominal and ±25 % loop gain")
-        report.add("model_bandwidth_mhz", case.bandwidth_hz / 1e6, f"{fitted}, each N at its lock codes, "
-                   "nominal and ±25 % loop gain")
+        report.add("model_phase_margin_deg", case.phase_margin_deg, f"{fitted}, {cases}")
+        report.add("model_bandwidth_mhz", case.bandwidth_hz / 1e6, f"{fitted}, {cases}")
     cold = [cold_lock_time(params, np.random.default_rng(seed))[0] for seed in COLD_LOCK_SEEDS]
     report.add("model_cold_lock_us", max(cold) * 1e6, f"{fitted}, worst of {len(cold)} seeds")
     report.add("model_relock_ns", relock_worst(params)["time_s"] * 1e9, f"{fitted}, worst of 200 trials")
@@ -122,7 +125,8 @@ def model_figures(corner, folder, dco_table, trim, report):
 
 
 def blocks(corner, folder, report):
-    """Both ends of every band and the middles that the ratios use, the TDC's trim, then the model."""
+    """Both ends of every band and the middles that the ratios use, the TDC's trim, the wake-up run, then
+    the model, the noise runs at its lock codes and the model's jitter."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
         table = dco.measure_bands(corner, folder / "dco", max(1, workers() - 1))
@@ -132,9 +136,24 @@ def blocks(corner, folder, report):
         report.add(name, table[name], tuning)
     report.add("tdc_lsb_ps", trim["lsb_ps"], "TDC trim run, schematic transistors")
     report.add("tdc_n_ref", trim["n_ref"], "TDC trim run, schematic transistors")
+
     # a band whose middle was not run is taken as straight between its ends
     rows = [[low, mid if np.isfinite(mid) else (low + high) / 2, high] for low, mid, high in table["freq_hz"]]
-    model_figures(corner, folder, rows, trim, report)
+    draft = validate(model_params(corner, rows, trim, 0.0))
+    band, fine = model_loop.lock_codes(draft, draft["ratio_n"])
+    woken = wake.measure(corner, folder / "wake", band=int(band), fine=int(round(fine)))
+    report.add("wake_ns", woken["wake_s"] * 1e9, f"wake-up run from standby, schematic transistors, band {woken['band']}")
+    params = model_figures(corner, folder, rows, trim, woken["wake_s"], report)
+
+    measured = noise.measure(corner, folder / "noise", workers(), params=params)
+    (folder / "noise.json").write_text(json.dumps(measured, indent=1))
+    estimate = ("model estimate from simulated sensitivities and device noise (ISF from charge kicks, .noise at "
+                "the cycle's bias points), loop gain scaled by the band search, "
+                "integrated 10 kHz to 100 MHz")
+    for name, result in model_noise.jitter_cases(params, measured):
+        report.add("model_jitter_ps", result["total"], f"{estimate}, nominal and ±25 % loop gain")
+        for source in model_noise.SOURCES:
+            report.add(f"model_jitter_{source}_ps", result[source], f"{estimate}, by source")
     return {"dco_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]]}
 
 
@@ -172,7 +191,7 @@ def loop_start(corner, folder):
             raise SimulationError(f"three bands tried and none holds {target / 1e9:g} GHz")
         trim = trim_job.result()
     # the band in use alone, as band 0 of the model's table
-    params = validate(model_params(corner, [row], trim), whole_table=False)
+    params = validate(model_params(corner, [row], trim, LOOP_WAKE_CYCLES * loop.T_REF), whole_table=False)
     _, fine = model_loop.lock_codes(params, params["ratio_n"])
     start = loop.LoopStart(band=band, fine=int(round(fine)), ratio=params["ratio_n"],
                            n_ref=int(round(trim["n_ref"])), t_target_s=model_loop.t_target(params))
@@ -184,8 +203,14 @@ def settling(corner, folder, start, row, params, report, results):
     errors = run["phase_error_s"]
     name = ("settling run: transistor TDC and reference path, co-simulated logic, behavioural oscillator "
             "and divider fitted to this corner's DCO runs")
-    report.add("lock_error_ps", measure.lock_error(errors) * 1e12, name + ", last 16 cycles")
+    # The logic holds its target in the TDC's own units, so the pin skew it holds is the target less
+    # the TDC's offset, read from every window of the run against the skew at its pins.
+    offset = measure.window_offset(run["window_s"], run["window_stages"], params["tdc_lsb_s"])
+    report.add("tdc_offset_ps", offset * 1e12, name + ", TDC reading less pin skew over every window")
+    report.add("lock_error_ps", measure.lock_error(errors + offset) * 1e12,
+               name + ", last 16 cycles, from the skew the logic holds")
     report.add("settle_cpu_minutes", run["cpu_seconds"] / 60, name)
+    params = validate({**params, "tdc_offset_s": offset}, whole_table=False)
     aligned = aligned_response(params, errors, 0, start.fine, 0)
     report.add("model_error_pct", aligned.model_error_pct,
                "model against the settling run from the first reading the logic acts on, 40 cycles")
@@ -205,14 +230,17 @@ def transistor_cycles(corner, folder, start, row, report, results):
     cells = all_cells()
     target = start.ratio * loop.F_REF
     cpu_align = 0.0
-    for attempt in ("align", "realign"):
-        _, slow, time, columns, _, cpu, options = loop.cycles_run(folder / attempt, "align", corner, start, 2,
-                                                                  None, cells)
+    # the first run goes on past PH_EN to measure the ring with its load; the second only places REF
+    for attempt, slow_cycles in (("align", 3), ("realign", 2)):
+        _, slow, time, columns, _, cpu, options = loop.cycles_run(folder / attempt, "align", corner, start,
+                                                                  slow_cycles, None, cells)
         cpu_align += cpu
+        if attempt == "realign":
+            break
         measured = loop.ring_frequency(time, columns, corner.vdd)
         fine = loop.fine_for(row, start.fine, measured, target)
-        results[f"{attempt}_ring_hz"] = measured
-        if fine == start.fine or attempt == "realign":
+        results["align_ring_hz"] = measured
+        if fine == start.fine:
             break
         start = dataclasses.replace(start, fine=fine)
     report.add("transistor_fine_preset", start.fine, "alignment runs on schematic transistors (whole IP)")

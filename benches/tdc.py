@@ -16,12 +16,12 @@ BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
 SLOTS = 40
 REF_PERIOD = 4e-9
-SHORT_PERIOD = 2e-9
-SWEEP_PERIOD = 1.5e-9
+REF_HIGH = 2e-9
+SHORT_PERIOD = 2.6e-9
 FIRST_REF = 3e-9
 BASELINE_AT = 2.5e-9
 MAX_STEP = 5e-12
-RETRY_STEP = 2e-12
+RETRY_STEPS = (4e-12, 2e-12)
 
 STATE = [f"s{i}" for i in range(7)]
 COUNT = [f"ca{k}" for k in range(6)]
@@ -39,6 +39,7 @@ KNOWN_WINDOW = 250e-12
 SHAPING_WINDOWS = 33
 SHAPING_BASE = 80e-12
 SHAPING_SEED = 7
+DEAD_ZONE_WINDOWS = [w * 1e-12 for w in range(20, 121, 20)]
 
 
 def tdc_cells():
@@ -60,7 +61,12 @@ def ref_rise(k, period=REF_PERIOD):
 
 
 def ref_fall(k, period=REF_PERIOD):
-    return ref_rise(k, period) + period / 2
+    """REF's falling edge, where the logic samples: 2 ns after its rise in every run, as in the loop.
+
+    A tap whose node parks within a few millivolts of its threshold takes hundreds of picoseconds
+    to switch at ss_hot, so a sample earlier than the loop's would read the counter mid-ripple.
+    """
+    return ref_rise(k, period) + REF_HIGH
 
 
 def slot_params(slots, stop, max_step, period=REF_PERIOD):
@@ -78,7 +84,9 @@ def slot_params(slots, stop, max_step, period=REF_PERIOD):
         "trim": [int(slot.trim) for slot in padded],
         "reset": [int(slot.reset_after) for slot in padded],
     }
-    lines = [f".param period={period:g} stop={stop:.6g} maxstep={max_step:g}"]
+    if not period >= REF_HIGH + 0.5e-9:
+        raise ValueError(f"a period of {period:g} s leaves no time to reset after the sample")
+    lines = [f".param period={period:g} high={REF_HIGH:g} stop={stop:.6g} maxstep={max_step:g}"]
     for key, column in values.items():
         lines.append(".param " + " ".join(f"{key}{k + 1}={value:.6g}" for k, value in enumerate(column)))
     return lines
@@ -105,12 +113,14 @@ class Run:
 def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
     """Run the bench deck with SLOTS in FOLDER and read its waveforms.
 
-    A run that stalls with "timestep too small" is run once more at a smaller step, because
-    the stall depends on the step sequence (see the TDC bench convergence note).
+    A run that stalls with "timestep too small" is run again at 4 ps and then at 2 ps, because the
+    stall depends on the step sequence (TDC bench convergence note). The nearest step moves the
+    counted edges least against the runs that did not stall.
     """
     folder = Path(folder)
     stop = ref_fall(len(slots) - 1, period) + 0.2e-9
-    for step in (MAX_STEP, RETRY_STEP):
+    steps = (MAX_STEP, *RETRY_STEPS)
+    for step in steps:
         body = "\n".join(slot_params(slots, stop, step, period) + [f".include {BENCH_DECK}"])
         deck = write_deck(folder, name, f"gated ring TDC bench, {name}", corner, body,
                           cells=tdc_cells(), levels=["tdc.sp"])
@@ -118,7 +128,10 @@ def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
             log = run_ngspice(deck)
             break
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == RETRY_STEP:
+            # the log, not the error, decides: a stall can follow singular-matrix warnings
+            log_path = Path(deck).with_suffix(".log")
+            stalled = log_path.is_file() and "timestep too small" in log_path.read_text(errors="replace").lower()
+            if not stalled or step == steps[-1]:
                 raise SimulationError(f"run {name}: {error}") from error
     try:
         current = read_measures(log, ["supply_current"])["supply_current"]
@@ -287,8 +300,9 @@ def sweep_deviation(counts):
 def shaping_fit(counts, windows, lsb):
     """Largest distance, in stages, of the summed counts from summed window time over LSB.
 
-    A constant offset per window (within two stages) and the starting residue are fitted so that
-    the largest distance is least; it returns that distance and the offset in the unit of WINDOWS.
+    A constant offset per window (within eight stages, since the window gate stretches every
+    window by several) and the starting residue are fitted so that the largest distance is least;
+    it returns that distance and the offset in the unit of WINDOWS.
     """
     counts = np.asarray(counts, dtype=float)
     windows = np.asarray(windows, dtype=float)
@@ -298,7 +312,7 @@ def shaping_fit(counts, windows, lsb):
         raise ValueError(f"lsb must be positive, got {lsb}")
     error = np.cumsum(counts) - np.cumsum(windows) / lsb
     index = np.arange(1, counts.size + 1, dtype=float)
-    slopes = np.linspace(-2.0, 2.0, 4001)
+    slopes = np.linspace(-8.0, 8.0, 16001)
     residual = error[None, :] - slopes[:, None] * index[None, :]
     spread = (residual.max(axis=1) - residual.min(axis=1)) / 2
     best = int(np.argmin(spread))
@@ -359,7 +373,36 @@ def measure_trim(corner=None, folder=".", workers=2):
 
 
 def locate_slots():
-    return [Slot(window=LOCATE_WINDOW, reset_after=True)]
+    """The locate window, then the short windows of the dead-zone sweep, each from reset."""
+    return [Slot(window=w, reset_after=True) for w in [LOCATE_WINDOW, *DEAD_ZONE_WINDOWS]]
+
+
+def dead_zone(skews, counts):
+    """Longest pin skew that reads no stage; 0 when even the shortest window reads one or more.
+
+    The skews must rise and the counts may not fall, since a count that drops as the window grows
+    is a broken sweep rather than a dead zone.
+    """
+    skews = np.asarray(skews, dtype=float)
+    counts = np.asarray(counts)
+    if skews.shape != counts.shape or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise ValueError("a dead-zone sweep needs two or more windows with finite skews and a count each")
+    if np.any(np.diff(skews) <= 0):
+        raise ValueError("dead-zone windows must rise")
+    if np.any(np.diff(counts) < 0):
+        raise SimulationError(f"dead-zone counts {counts.tolist()} fall as the window grows")
+    if counts[-1] == 0:
+        raise SimulationError(f"no window up to {skews[-1] * 1e12:.0f} ps started the ring")
+    empty = np.nonzero(counts == 0)[0]
+    return float(skews[empty[-1]]) if len(empty) else 0.0
+
+
+def dead_zone_result(run):
+    """Pin skews and stage counts of the dead-zone windows, which follow the locate window."""
+    count = 1 + len(DEAD_ZONE_WINDOWS)
+    positions, _ = baseline_checked(run, count)
+    skews = pin_skews(run, count)[1:]
+    return skews, positions[2:]
 
 
 def counted_edges(run):
@@ -549,17 +592,18 @@ class Bench:
         corner, folder = self.corner, self.folder
         with ThreadPoolExecutor(max_workers=max(1, min(2, self.workers))) as pool:
             trim_job = pool.submit(trim_run, corner, folder)
-            locate_job = pool.submit(simulate, locate_slots(), corner, folder / "locate", "locate", SWEEP_PERIOD)
+            locate_job = pool.submit(simulate, locate_slots(), corner, folder / "locate", "locate", SHORT_PERIOD)
             locate = locate_job.result()
             tap = pool.submit(measure_tap, corner, folder / "tap").result()
             self.stage = "locate"
             guesses, guess_windows = calibration_slots(counted_edges(locate))
+            dead_skews, dead_counts = dead_zone_result(locate)
             calibration = pool.submit(simulate, guesses, corner, folder / "calibrate", "calibrate",
-                                      SWEEP_PERIOD).result()
+                                      SHORT_PERIOD).result()
             self.stage = "calibrate"
             edges = refined_edges(calibration, guess_windows)
             slots, windows = sweep_slots(edges)
-            sweep_job = pool.submit(simulate, slots, corner, folder / "sweep", "sweep", SWEEP_PERIOD)
+            sweep_job = pool.submit(simulate, slots, corner, folder / "sweep", "sweep", SHORT_PERIOD)
             trim, trimmed = trim_job.result()
             shaping_job = pool.submit(simulate, shaping_slots(trim["lsb_ps"] * 1e-12), corner, folder / "shaping", "shaping")
             sweep = sweep_job.result()
@@ -579,6 +623,9 @@ class Bench:
         self.record("tdc_n_ref", trim["n_ref"], "trim")
         self.record("tdc_lsb_ps", trim["lsb_ps"], "trim")
 
+        self.stage = "locate"
+        self.record("tdc_dead_zone_ps", dead_zone(dead_skews, dead_counts) * 1e12, "locate")
+
         self.stage = "sweep"
         deviation = max(sweep_deviation(counts[:half]), sweep_deviation(counts[half:]))
         self.record("tdc_sweep_step_lsb", deviation, "sweep")
@@ -597,12 +644,14 @@ class Bench:
         self.record("tdc_tap_margin_mv", self.figures["tdc_tap_hysteresis_mv"] - kick * 1e3, "tap")
         self.details = {
             "trim_counts": trim["trim_counts"],
+            "dead_zone_skews_ps": [round(skew * 1e12, 1) for skew in dead_skews],
+            "dead_zone_counts": dead_counts,
             "sweep_skews_ps": [round(skew * 1e12, 2) for skew in skews],
             "sweep_counts": counts,
             "shaping_counts": shaping_counts,
             "shaping_offset_ps": offset * 1e12,
             "short_lsb_ps": short_lsb * 1e12,
-            "parked_levels_mv": [round(level * 1e3, 1) for level in parked],
+            "parked_levels_mv": [round(float(level) * 1e3, 1) for level in parked],
             "parked_errors_lsb": [round(float(e), 3) for e in errors],
             "tap_thresholds_mv": [round(tap["rising_v"] * 1e3, 1), round(tap["falling_v"] * 1e3, 1)],
         }
@@ -659,6 +708,9 @@ def main(argv=None):
         print(f"  {name}: {run} ({folder / run})")
     for name, stats in bench.costs.items():
         print(f"  {name} cost: " + ", ".join(f"{key} {value:g}" for key, value in sorted(stats.items())))
+    print("details:")
+    for name, value in bench.details.items():
+        print(f"  {name}: {value}")
     return 0
 
 

@@ -1,6 +1,7 @@
 * gated ring TDC bench: one reference period a slot, with DIV, trim and reset set slot by slot
 
-* expects vdd, rscale, cscale and wire from the corner, period, stop and maxstep from the run, and
+* expects vdd, rscale, cscale and wire from the corner, period, high (REF's high time, at whose end
+* the logic samples), stop and maxstep from the run, and
 * for each slot k = 1..40: divk (DIV's source edge after REF's), hask (1 for a DIV edge), trimk
 * (1 for trim mode from this slot's REF edge) and resetk (1 for a reset pulse after the sample)
 .param first=3n edge=15p divhigh={period/4} enable=1.5n release=0.7n rsource=1k
@@ -9,7 +10,7 @@
 vsupply vdd 0 {vdd}
 
 * REF and DIV through a source resistance, with the wire to the TDC
-vref ref_src 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
+vref ref_src 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {high-edge} {period})
 rdref ref_src ref {rsource*rscale}
 vdiv div_src 0 pwl(
 + 0 0 {first+0*period+div1-edge} 0 {first+0*period+div1} {vdd*has1} {first+0*period+div1+divhigh-edge} {vdd*has1}
@@ -60,71 +61,71 @@ rddiv div_src div {rsource*rscale}
 ven en_src 0 pwl(0 0 {enable-edge} 0 {enable} {vdd})
 rden en_src tdc_en {rsource*rscale}
 vtrim trim_src 0 pwl(
-+ 0 0 {first+0*period-period/2+0.1*period-edge} {vdd*0} {first+0*period-period/2+0.1*period} {vdd*trim1} {first+1*period-period/2+0.1*period-edge} {vdd*trim1}
-+ {first+1*period-period/2+0.1*period} {vdd*trim2} {first+2*period-period/2+0.1*period-edge} {vdd*trim2} {first+2*period-period/2+0.1*period} {vdd*trim3} {first+3*period-period/2+0.1*period-edge} {vdd*trim3}
-+ {first+3*period-period/2+0.1*period} {vdd*trim4} {first+4*period-period/2+0.1*period-edge} {vdd*trim4} {first+4*period-period/2+0.1*period} {vdd*trim5} {first+5*period-period/2+0.1*period-edge} {vdd*trim5}
-+ {first+5*period-period/2+0.1*period} {vdd*trim6} {first+6*period-period/2+0.1*period-edge} {vdd*trim6} {first+6*period-period/2+0.1*period} {vdd*trim7} {first+7*period-period/2+0.1*period-edge} {vdd*trim7}
-+ {first+7*period-period/2+0.1*period} {vdd*trim8} {first+8*period-period/2+0.1*period-edge} {vdd*trim8} {first+8*period-period/2+0.1*period} {vdd*trim9} {first+9*period-period/2+0.1*period-edge} {vdd*trim9}
-+ {first+9*period-period/2+0.1*period} {vdd*trim10} {first+10*period-period/2+0.1*period-edge} {vdd*trim10} {first+10*period-period/2+0.1*period} {vdd*trim11} {first+11*period-period/2+0.1*period-edge} {vdd*trim11}
-+ {first+11*period-period/2+0.1*period} {vdd*trim12} {first+12*period-period/2+0.1*period-edge} {vdd*trim12} {first+12*period-period/2+0.1*period} {vdd*trim13} {first+13*period-period/2+0.1*period-edge} {vdd*trim13}
-+ {first+13*period-period/2+0.1*period} {vdd*trim14} {first+14*period-period/2+0.1*period-edge} {vdd*trim14} {first+14*period-period/2+0.1*period} {vdd*trim15} {first+15*period-period/2+0.1*period-edge} {vdd*trim15}
-+ {first+15*period-period/2+0.1*period} {vdd*trim16} {first+16*period-period/2+0.1*period-edge} {vdd*trim16} {first+16*period-period/2+0.1*period} {vdd*trim17} {first+17*period-period/2+0.1*period-edge} {vdd*trim17}
-+ {first+17*period-period/2+0.1*period} {vdd*trim18} {first+18*period-period/2+0.1*period-edge} {vdd*trim18} {first+18*period-period/2+0.1*period} {vdd*trim19} {first+19*period-period/2+0.1*period-edge} {vdd*trim19}
-+ {first+19*period-period/2+0.1*period} {vdd*trim20} {first+20*period-period/2+0.1*period-edge} {vdd*trim20} {first+20*period-period/2+0.1*period} {vdd*trim21} {first+21*period-period/2+0.1*period-edge} {vdd*trim21}
-+ {first+21*period-period/2+0.1*period} {vdd*trim22} {first+22*period-period/2+0.1*period-edge} {vdd*trim22} {first+22*period-period/2+0.1*period} {vdd*trim23} {first+23*period-period/2+0.1*period-edge} {vdd*trim23}
-+ {first+23*period-period/2+0.1*period} {vdd*trim24} {first+24*period-period/2+0.1*period-edge} {vdd*trim24} {first+24*period-period/2+0.1*period} {vdd*trim25} {first+25*period-period/2+0.1*period-edge} {vdd*trim25}
-+ {first+25*period-period/2+0.1*period} {vdd*trim26} {first+26*period-period/2+0.1*period-edge} {vdd*trim26} {first+26*period-period/2+0.1*period} {vdd*trim27} {first+27*period-period/2+0.1*period-edge} {vdd*trim27}
-+ {first+27*period-period/2+0.1*period} {vdd*trim28} {first+28*period-period/2+0.1*period-edge} {vdd*trim28} {first+28*period-period/2+0.1*period} {vdd*trim29} {first+29*period-period/2+0.1*period-edge} {vdd*trim29}
-+ {first+29*period-period/2+0.1*period} {vdd*trim30} {first+30*period-period/2+0.1*period-edge} {vdd*trim30} {first+30*period-period/2+0.1*period} {vdd*trim31} {first+31*period-period/2+0.1*period-edge} {vdd*trim31}
-+ {first+31*period-period/2+0.1*period} {vdd*trim32} {first+32*period-period/2+0.1*period-edge} {vdd*trim32} {first+32*period-period/2+0.1*period} {vdd*trim33} {first+33*period-period/2+0.1*period-edge} {vdd*trim33}
-+ {first+33*period-period/2+0.1*period} {vdd*trim34} {first+34*period-period/2+0.1*period-edge} {vdd*trim34} {first+34*period-period/2+0.1*period} {vdd*trim35} {first+35*period-period/2+0.1*period-edge} {vdd*trim35}
-+ {first+35*period-period/2+0.1*period} {vdd*trim36} {first+36*period-period/2+0.1*period-edge} {vdd*trim36} {first+36*period-period/2+0.1*period} {vdd*trim37} {first+37*period-period/2+0.1*period-edge} {vdd*trim37}
-+ {first+37*period-period/2+0.1*period} {vdd*trim38} {first+38*period-period/2+0.1*period-edge} {vdd*trim38} {first+38*period-period/2+0.1*period} {vdd*trim39} {first+39*period-period/2+0.1*period-edge} {vdd*trim39}
-+ {first+39*period-period/2+0.1*period} {vdd*trim40}
++ 0 0 {first+0*period-0.8*(period-high)-edge} {vdd*0} {first+0*period-0.8*(period-high)} {vdd*trim1} {first+1*period-0.8*(period-high)-edge} {vdd*trim1}
++ {first+1*period-0.8*(period-high)} {vdd*trim2} {first+2*period-0.8*(period-high)-edge} {vdd*trim2} {first+2*period-0.8*(period-high)} {vdd*trim3} {first+3*period-0.8*(period-high)-edge} {vdd*trim3}
++ {first+3*period-0.8*(period-high)} {vdd*trim4} {first+4*period-0.8*(period-high)-edge} {vdd*trim4} {first+4*period-0.8*(period-high)} {vdd*trim5} {first+5*period-0.8*(period-high)-edge} {vdd*trim5}
++ {first+5*period-0.8*(period-high)} {vdd*trim6} {first+6*period-0.8*(period-high)-edge} {vdd*trim6} {first+6*period-0.8*(period-high)} {vdd*trim7} {first+7*period-0.8*(period-high)-edge} {vdd*trim7}
++ {first+7*period-0.8*(period-high)} {vdd*trim8} {first+8*period-0.8*(period-high)-edge} {vdd*trim8} {first+8*period-0.8*(period-high)} {vdd*trim9} {first+9*period-0.8*(period-high)-edge} {vdd*trim9}
++ {first+9*period-0.8*(period-high)} {vdd*trim10} {first+10*period-0.8*(period-high)-edge} {vdd*trim10} {first+10*period-0.8*(period-high)} {vdd*trim11} {first+11*period-0.8*(period-high)-edge} {vdd*trim11}
++ {first+11*period-0.8*(period-high)} {vdd*trim12} {first+12*period-0.8*(period-high)-edge} {vdd*trim12} {first+12*period-0.8*(period-high)} {vdd*trim13} {first+13*period-0.8*(period-high)-edge} {vdd*trim13}
++ {first+13*period-0.8*(period-high)} {vdd*trim14} {first+14*period-0.8*(period-high)-edge} {vdd*trim14} {first+14*period-0.8*(period-high)} {vdd*trim15} {first+15*period-0.8*(period-high)-edge} {vdd*trim15}
++ {first+15*period-0.8*(period-high)} {vdd*trim16} {first+16*period-0.8*(period-high)-edge} {vdd*trim16} {first+16*period-0.8*(period-high)} {vdd*trim17} {first+17*period-0.8*(period-high)-edge} {vdd*trim17}
++ {first+17*period-0.8*(period-high)} {vdd*trim18} {first+18*period-0.8*(period-high)-edge} {vdd*trim18} {first+18*period-0.8*(period-high)} {vdd*trim19} {first+19*period-0.8*(period-high)-edge} {vdd*trim19}
++ {first+19*period-0.8*(period-high)} {vdd*trim20} {first+20*period-0.8*(period-high)-edge} {vdd*trim20} {first+20*period-0.8*(period-high)} {vdd*trim21} {first+21*period-0.8*(period-high)-edge} {vdd*trim21}
++ {first+21*period-0.8*(period-high)} {vdd*trim22} {first+22*period-0.8*(period-high)-edge} {vdd*trim22} {first+22*period-0.8*(period-high)} {vdd*trim23} {first+23*period-0.8*(period-high)-edge} {vdd*trim23}
++ {first+23*period-0.8*(period-high)} {vdd*trim24} {first+24*period-0.8*(period-high)-edge} {vdd*trim24} {first+24*period-0.8*(period-high)} {vdd*trim25} {first+25*period-0.8*(period-high)-edge} {vdd*trim25}
++ {first+25*period-0.8*(period-high)} {vdd*trim26} {first+26*period-0.8*(period-high)-edge} {vdd*trim26} {first+26*period-0.8*(period-high)} {vdd*trim27} {first+27*period-0.8*(period-high)-edge} {vdd*trim27}
++ {first+27*period-0.8*(period-high)} {vdd*trim28} {first+28*period-0.8*(period-high)-edge} {vdd*trim28} {first+28*period-0.8*(period-high)} {vdd*trim29} {first+29*period-0.8*(period-high)-edge} {vdd*trim29}
++ {first+29*period-0.8*(period-high)} {vdd*trim30} {first+30*period-0.8*(period-high)-edge} {vdd*trim30} {first+30*period-0.8*(period-high)} {vdd*trim31} {first+31*period-0.8*(period-high)-edge} {vdd*trim31}
++ {first+31*period-0.8*(period-high)} {vdd*trim32} {first+32*period-0.8*(period-high)-edge} {vdd*trim32} {first+32*period-0.8*(period-high)} {vdd*trim33} {first+33*period-0.8*(period-high)-edge} {vdd*trim33}
++ {first+33*period-0.8*(period-high)} {vdd*trim34} {first+34*period-0.8*(period-high)-edge} {vdd*trim34} {first+34*period-0.8*(period-high)} {vdd*trim35} {first+35*period-0.8*(period-high)-edge} {vdd*trim35}
++ {first+35*period-0.8*(period-high)} {vdd*trim36} {first+36*period-0.8*(period-high)-edge} {vdd*trim36} {first+36*period-0.8*(period-high)} {vdd*trim37} {first+37*period-0.8*(period-high)-edge} {vdd*trim37}
++ {first+37*period-0.8*(period-high)} {vdd*trim38} {first+38*period-0.8*(period-high)-edge} {vdd*trim38} {first+38*period-0.8*(period-high)} {vdd*trim39} {first+39*period-0.8*(period-high)-edge} {vdd*trim39}
++ {first+39*period-0.8*(period-high)} {vdd*trim40}
 + )
 rdtrim trim_src tdc_trim {rsource*rscale}
 vreset reset_src 0 pwl(
-+ 0 {vdd} {release-edge} {vdd} {release} 0 {first+0*period+period/2+0.15*period-edge} 0
-+ {first+0*period+period/2+0.15*period} {vdd*reset1} {first+0*period+period/2+0.35*period-edge} {vdd*reset1} {first+0*period+period/2+0.35*period} 0 {first+1*period+period/2+0.15*period-edge} 0
-+ {first+1*period+period/2+0.15*period} {vdd*reset2} {first+1*period+period/2+0.35*period-edge} {vdd*reset2} {first+1*period+period/2+0.35*period} 0 {first+2*period+period/2+0.15*period-edge} 0
-+ {first+2*period+period/2+0.15*period} {vdd*reset3} {first+2*period+period/2+0.35*period-edge} {vdd*reset3} {first+2*period+period/2+0.35*period} 0 {first+3*period+period/2+0.15*period-edge} 0
-+ {first+3*period+period/2+0.15*period} {vdd*reset4} {first+3*period+period/2+0.35*period-edge} {vdd*reset4} {first+3*period+period/2+0.35*period} 0 {first+4*period+period/2+0.15*period-edge} 0
-+ {first+4*period+period/2+0.15*period} {vdd*reset5} {first+4*period+period/2+0.35*period-edge} {vdd*reset5} {first+4*period+period/2+0.35*period} 0 {first+5*period+period/2+0.15*period-edge} 0
-+ {first+5*period+period/2+0.15*period} {vdd*reset6} {first+5*period+period/2+0.35*period-edge} {vdd*reset6} {first+5*period+period/2+0.35*period} 0 {first+6*period+period/2+0.15*period-edge} 0
-+ {first+6*period+period/2+0.15*period} {vdd*reset7} {first+6*period+period/2+0.35*period-edge} {vdd*reset7} {first+6*period+period/2+0.35*period} 0 {first+7*period+period/2+0.15*period-edge} 0
-+ {first+7*period+period/2+0.15*period} {vdd*reset8} {first+7*period+period/2+0.35*period-edge} {vdd*reset8} {first+7*period+period/2+0.35*period} 0 {first+8*period+period/2+0.15*period-edge} 0
-+ {first+8*period+period/2+0.15*period} {vdd*reset9} {first+8*period+period/2+0.35*period-edge} {vdd*reset9} {first+8*period+period/2+0.35*period} 0 {first+9*period+period/2+0.15*period-edge} 0
-+ {first+9*period+period/2+0.15*period} {vdd*reset10} {first+9*period+period/2+0.35*period-edge} {vdd*reset10} {first+9*period+period/2+0.35*period} 0 {first+10*period+period/2+0.15*period-edge} 0
-+ {first+10*period+period/2+0.15*period} {vdd*reset11} {first+10*period+period/2+0.35*period-edge} {vdd*reset11} {first+10*period+period/2+0.35*period} 0 {first+11*period+period/2+0.15*period-edge} 0
-+ {first+11*period+period/2+0.15*period} {vdd*reset12} {first+11*period+period/2+0.35*period-edge} {vdd*reset12} {first+11*period+period/2+0.35*period} 0 {first+12*period+period/2+0.15*period-edge} 0
-+ {first+12*period+period/2+0.15*period} {vdd*reset13} {first+12*period+period/2+0.35*period-edge} {vdd*reset13} {first+12*period+period/2+0.35*period} 0 {first+13*period+period/2+0.15*period-edge} 0
-+ {first+13*period+period/2+0.15*period} {vdd*reset14} {first+13*period+period/2+0.35*period-edge} {vdd*reset14} {first+13*period+period/2+0.35*period} 0 {first+14*period+period/2+0.15*period-edge} 0
-+ {first+14*period+period/2+0.15*period} {vdd*reset15} {first+14*period+period/2+0.35*period-edge} {vdd*reset15} {first+14*period+period/2+0.35*period} 0 {first+15*period+period/2+0.15*period-edge} 0
-+ {first+15*period+period/2+0.15*period} {vdd*reset16} {first+15*period+period/2+0.35*period-edge} {vdd*reset16} {first+15*period+period/2+0.35*period} 0 {first+16*period+period/2+0.15*period-edge} 0
-+ {first+16*period+period/2+0.15*period} {vdd*reset17} {first+16*period+period/2+0.35*period-edge} {vdd*reset17} {first+16*period+period/2+0.35*period} 0 {first+17*period+period/2+0.15*period-edge} 0
-+ {first+17*period+period/2+0.15*period} {vdd*reset18} {first+17*period+period/2+0.35*period-edge} {vdd*reset18} {first+17*period+period/2+0.35*period} 0 {first+18*period+period/2+0.15*period-edge} 0
-+ {first+18*period+period/2+0.15*period} {vdd*reset19} {first+18*period+period/2+0.35*period-edge} {vdd*reset19} {first+18*period+period/2+0.35*period} 0 {first+19*period+period/2+0.15*period-edge} 0
-+ {first+19*period+period/2+0.15*period} {vdd*reset20} {first+19*period+period/2+0.35*period-edge} {vdd*reset20} {first+19*period+period/2+0.35*period} 0 {first+20*period+period/2+0.15*period-edge} 0
-+ {first+20*period+period/2+0.15*period} {vdd*reset21} {first+20*period+period/2+0.35*period-edge} {vdd*reset21} {first+20*period+period/2+0.35*period} 0 {first+21*period+period/2+0.15*period-edge} 0
-+ {first+21*period+period/2+0.15*period} {vdd*reset22} {first+21*period+period/2+0.35*period-edge} {vdd*reset22} {first+21*period+period/2+0.35*period} 0 {first+22*period+period/2+0.15*period-edge} 0
-+ {first+22*period+period/2+0.15*period} {vdd*reset23} {first+22*period+period/2+0.35*period-edge} {vdd*reset23} {first+22*period+period/2+0.35*period} 0 {first+23*period+period/2+0.15*period-edge} 0
-+ {first+23*period+period/2+0.15*period} {vdd*reset24} {first+23*period+period/2+0.35*period-edge} {vdd*reset24} {first+23*period+period/2+0.35*period} 0 {first+24*period+period/2+0.15*period-edge} 0
-+ {first+24*period+period/2+0.15*period} {vdd*reset25} {first+24*period+period/2+0.35*period-edge} {vdd*reset25} {first+24*period+period/2+0.35*period} 0 {first+25*period+period/2+0.15*period-edge} 0
-+ {first+25*period+period/2+0.15*period} {vdd*reset26} {first+25*period+period/2+0.35*period-edge} {vdd*reset26} {first+25*period+period/2+0.35*period} 0 {first+26*period+period/2+0.15*period-edge} 0
-+ {first+26*period+period/2+0.15*period} {vdd*reset27} {first+26*period+period/2+0.35*period-edge} {vdd*reset27} {first+26*period+period/2+0.35*period} 0 {first+27*period+period/2+0.15*period-edge} 0
-+ {first+27*period+period/2+0.15*period} {vdd*reset28} {first+27*period+period/2+0.35*period-edge} {vdd*reset28} {first+27*period+period/2+0.35*period} 0 {first+28*period+period/2+0.15*period-edge} 0
-+ {first+28*period+period/2+0.15*period} {vdd*reset29} {first+28*period+period/2+0.35*period-edge} {vdd*reset29} {first+28*period+period/2+0.35*period} 0 {first+29*period+period/2+0.15*period-edge} 0
-+ {first+29*period+period/2+0.15*period} {vdd*reset30} {first+29*period+period/2+0.35*period-edge} {vdd*reset30} {first+29*period+period/2+0.35*period} 0 {first+30*period+period/2+0.15*period-edge} 0
-+ {first+30*period+period/2+0.15*period} {vdd*reset31} {first+30*period+period/2+0.35*period-edge} {vdd*reset31} {first+30*period+period/2+0.35*period} 0 {first+31*period+period/2+0.15*period-edge} 0
-+ {first+31*period+period/2+0.15*period} {vdd*reset32} {first+31*period+period/2+0.35*period-edge} {vdd*reset32} {first+31*period+period/2+0.35*period} 0 {first+32*period+period/2+0.15*period-edge} 0
-+ {first+32*period+period/2+0.15*period} {vdd*reset33} {first+32*period+period/2+0.35*period-edge} {vdd*reset33} {first+32*period+period/2+0.35*period} 0 {first+33*period+period/2+0.15*period-edge} 0
-+ {first+33*period+period/2+0.15*period} {vdd*reset34} {first+33*period+period/2+0.35*period-edge} {vdd*reset34} {first+33*period+period/2+0.35*period} 0 {first+34*period+period/2+0.15*period-edge} 0
-+ {first+34*period+period/2+0.15*period} {vdd*reset35} {first+34*period+period/2+0.35*period-edge} {vdd*reset35} {first+34*period+period/2+0.35*period} 0 {first+35*period+period/2+0.15*period-edge} 0
-+ {first+35*period+period/2+0.15*period} {vdd*reset36} {first+35*period+period/2+0.35*period-edge} {vdd*reset36} {first+35*period+period/2+0.35*period} 0 {first+36*period+period/2+0.15*period-edge} 0
-+ {first+36*period+period/2+0.15*period} {vdd*reset37} {first+36*period+period/2+0.35*period-edge} {vdd*reset37} {first+36*period+period/2+0.35*period} 0 {first+37*period+period/2+0.15*period-edge} 0
-+ {first+37*period+period/2+0.15*period} {vdd*reset38} {first+37*period+period/2+0.35*period-edge} {vdd*reset38} {first+37*period+period/2+0.35*period} 0 {first+38*period+period/2+0.15*period-edge} 0
-+ {first+38*period+period/2+0.15*period} {vdd*reset39} {first+38*period+period/2+0.35*period-edge} {vdd*reset39} {first+38*period+period/2+0.35*period} 0 {first+39*period+period/2+0.15*period-edge} 0
-+ {first+39*period+period/2+0.15*period} {vdd*reset40} {first+39*period+period/2+0.35*period-edge} {vdd*reset40} {first+39*period+period/2+0.35*period} 0
++ 0 {vdd} {release-edge} {vdd} {release} 0 {first+0*period+high+0.3*(period-high)-edge} 0
++ {first+0*period+high+0.3*(period-high)} {vdd*reset1} {first+0*period+high+0.7*(period-high)-edge} {vdd*reset1} {first+0*period+high+0.7*(period-high)} 0 {first+1*period+high+0.3*(period-high)-edge} 0
++ {first+1*period+high+0.3*(period-high)} {vdd*reset2} {first+1*period+high+0.7*(period-high)-edge} {vdd*reset2} {first+1*period+high+0.7*(period-high)} 0 {first+2*period+high+0.3*(period-high)-edge} 0
++ {first+2*period+high+0.3*(period-high)} {vdd*reset3} {first+2*period+high+0.7*(period-high)-edge} {vdd*reset3} {first+2*period+high+0.7*(period-high)} 0 {first+3*period+high+0.3*(period-high)-edge} 0
++ {first+3*period+high+0.3*(period-high)} {vdd*reset4} {first+3*period+high+0.7*(period-high)-edge} {vdd*reset4} {first+3*period+high+0.7*(period-high)} 0 {first+4*period+high+0.3*(period-high)-edge} 0
++ {first+4*period+high+0.3*(period-high)} {vdd*reset5} {first+4*period+high+0.7*(period-high)-edge} {vdd*reset5} {first+4*period+high+0.7*(period-high)} 0 {first+5*period+high+0.3*(period-high)-edge} 0
++ {first+5*period+high+0.3*(period-high)} {vdd*reset6} {first+5*period+high+0.7*(period-high)-edge} {vdd*reset6} {first+5*period+high+0.7*(period-high)} 0 {first+6*period+high+0.3*(period-high)-edge} 0
++ {first+6*period+high+0.3*(period-high)} {vdd*reset7} {first+6*period+high+0.7*(period-high)-edge} {vdd*reset7} {first+6*period+high+0.7*(period-high)} 0 {first+7*period+high+0.3*(period-high)-edge} 0
++ {first+7*period+high+0.3*(period-high)} {vdd*reset8} {first+7*period+high+0.7*(period-high)-edge} {vdd*reset8} {first+7*period+high+0.7*(period-high)} 0 {first+8*period+high+0.3*(period-high)-edge} 0
++ {first+8*period+high+0.3*(period-high)} {vdd*reset9} {first+8*period+high+0.7*(period-high)-edge} {vdd*reset9} {first+8*period+high+0.7*(period-high)} 0 {first+9*period+high+0.3*(period-high)-edge} 0
++ {first+9*period+high+0.3*(period-high)} {vdd*reset10} {first+9*period+high+0.7*(period-high)-edge} {vdd*reset10} {first+9*period+high+0.7*(period-high)} 0 {first+10*period+high+0.3*(period-high)-edge} 0
++ {first+10*period+high+0.3*(period-high)} {vdd*reset11} {first+10*period+high+0.7*(period-high)-edge} {vdd*reset11} {first+10*period+high+0.7*(period-high)} 0 {first+11*period+high+0.3*(period-high)-edge} 0
++ {first+11*period+high+0.3*(period-high)} {vdd*reset12} {first+11*period+high+0.7*(period-high)-edge} {vdd*reset12} {first+11*period+high+0.7*(period-high)} 0 {first+12*period+high+0.3*(period-high)-edge} 0
++ {first+12*period+high+0.3*(period-high)} {vdd*reset13} {first+12*period+high+0.7*(period-high)-edge} {vdd*reset13} {first+12*period+high+0.7*(period-high)} 0 {first+13*period+high+0.3*(period-high)-edge} 0
++ {first+13*period+high+0.3*(period-high)} {vdd*reset14} {first+13*period+high+0.7*(period-high)-edge} {vdd*reset14} {first+13*period+high+0.7*(period-high)} 0 {first+14*period+high+0.3*(period-high)-edge} 0
++ {first+14*period+high+0.3*(period-high)} {vdd*reset15} {first+14*period+high+0.7*(period-high)-edge} {vdd*reset15} {first+14*period+high+0.7*(period-high)} 0 {first+15*period+high+0.3*(period-high)-edge} 0
++ {first+15*period+high+0.3*(period-high)} {vdd*reset16} {first+15*period+high+0.7*(period-high)-edge} {vdd*reset16} {first+15*period+high+0.7*(period-high)} 0 {first+16*period+high+0.3*(period-high)-edge} 0
++ {first+16*period+high+0.3*(period-high)} {vdd*reset17} {first+16*period+high+0.7*(period-high)-edge} {vdd*reset17} {first+16*period+high+0.7*(period-high)} 0 {first+17*period+high+0.3*(period-high)-edge} 0
++ {first+17*period+high+0.3*(period-high)} {vdd*reset18} {first+17*period+high+0.7*(period-high)-edge} {vdd*reset18} {first+17*period+high+0.7*(period-high)} 0 {first+18*period+high+0.3*(period-high)-edge} 0
++ {first+18*period+high+0.3*(period-high)} {vdd*reset19} {first+18*period+high+0.7*(period-high)-edge} {vdd*reset19} {first+18*period+high+0.7*(period-high)} 0 {first+19*period+high+0.3*(period-high)-edge} 0
++ {first+19*period+high+0.3*(period-high)} {vdd*reset20} {first+19*period+high+0.7*(period-high)-edge} {vdd*reset20} {first+19*period+high+0.7*(period-high)} 0 {first+20*period+high+0.3*(period-high)-edge} 0
++ {first+20*period+high+0.3*(period-high)} {vdd*reset21} {first+20*period+high+0.7*(period-high)-edge} {vdd*reset21} {first+20*period+high+0.7*(period-high)} 0 {first+21*period+high+0.3*(period-high)-edge} 0
++ {first+21*period+high+0.3*(period-high)} {vdd*reset22} {first+21*period+high+0.7*(period-high)-edge} {vdd*reset22} {first+21*period+high+0.7*(period-high)} 0 {first+22*period+high+0.3*(period-high)-edge} 0
++ {first+22*period+high+0.3*(period-high)} {vdd*reset23} {first+22*period+high+0.7*(period-high)-edge} {vdd*reset23} {first+22*period+high+0.7*(period-high)} 0 {first+23*period+high+0.3*(period-high)-edge} 0
++ {first+23*period+high+0.3*(period-high)} {vdd*reset24} {first+23*period+high+0.7*(period-high)-edge} {vdd*reset24} {first+23*period+high+0.7*(period-high)} 0 {first+24*period+high+0.3*(period-high)-edge} 0
++ {first+24*period+high+0.3*(period-high)} {vdd*reset25} {first+24*period+high+0.7*(period-high)-edge} {vdd*reset25} {first+24*period+high+0.7*(period-high)} 0 {first+25*period+high+0.3*(period-high)-edge} 0
++ {first+25*period+high+0.3*(period-high)} {vdd*reset26} {first+25*period+high+0.7*(period-high)-edge} {vdd*reset26} {first+25*period+high+0.7*(period-high)} 0 {first+26*period+high+0.3*(period-high)-edge} 0
++ {first+26*period+high+0.3*(period-high)} {vdd*reset27} {first+26*period+high+0.7*(period-high)-edge} {vdd*reset27} {first+26*period+high+0.7*(period-high)} 0 {first+27*period+high+0.3*(period-high)-edge} 0
++ {first+27*period+high+0.3*(period-high)} {vdd*reset28} {first+27*period+high+0.7*(period-high)-edge} {vdd*reset28} {first+27*period+high+0.7*(period-high)} 0 {first+28*period+high+0.3*(period-high)-edge} 0
++ {first+28*period+high+0.3*(period-high)} {vdd*reset29} {first+28*period+high+0.7*(period-high)-edge} {vdd*reset29} {first+28*period+high+0.7*(period-high)} 0 {first+29*period+high+0.3*(period-high)-edge} 0
++ {first+29*period+high+0.3*(period-high)} {vdd*reset30} {first+29*period+high+0.7*(period-high)-edge} {vdd*reset30} {first+29*period+high+0.7*(period-high)} 0 {first+30*period+high+0.3*(period-high)-edge} 0
++ {first+30*period+high+0.3*(period-high)} {vdd*reset31} {first+30*period+high+0.7*(period-high)-edge} {vdd*reset31} {first+30*period+high+0.7*(period-high)} 0 {first+31*period+high+0.3*(period-high)-edge} 0
++ {first+31*period+high+0.3*(period-high)} {vdd*reset32} {first+31*period+high+0.7*(period-high)-edge} {vdd*reset32} {first+31*period+high+0.7*(period-high)} 0 {first+32*period+high+0.3*(period-high)-edge} 0
++ {first+32*period+high+0.3*(period-high)} {vdd*reset33} {first+32*period+high+0.7*(period-high)-edge} {vdd*reset33} {first+32*period+high+0.7*(period-high)} 0 {first+33*period+high+0.3*(period-high)-edge} 0
++ {first+33*period+high+0.3*(period-high)} {vdd*reset34} {first+33*period+high+0.7*(period-high)-edge} {vdd*reset34} {first+33*period+high+0.7*(period-high)} 0 {first+34*period+high+0.3*(period-high)-edge} 0
++ {first+34*period+high+0.3*(period-high)} {vdd*reset35} {first+34*period+high+0.7*(period-high)-edge} {vdd*reset35} {first+34*period+high+0.7*(period-high)} 0 {first+35*period+high+0.3*(period-high)-edge} 0
++ {first+35*period+high+0.3*(period-high)} {vdd*reset36} {first+35*period+high+0.7*(period-high)-edge} {vdd*reset36} {first+35*period+high+0.7*(period-high)} 0 {first+36*period+high+0.3*(period-high)-edge} 0
++ {first+36*period+high+0.3*(period-high)} {vdd*reset37} {first+36*period+high+0.7*(period-high)-edge} {vdd*reset37} {first+36*period+high+0.7*(period-high)} 0 {first+37*period+high+0.3*(period-high)-edge} 0
++ {first+37*period+high+0.3*(period-high)} {vdd*reset38} {first+37*period+high+0.7*(period-high)-edge} {vdd*reset38} {first+37*period+high+0.7*(period-high)} 0 {first+38*period+high+0.3*(period-high)-edge} 0
++ {first+38*period+high+0.3*(period-high)} {vdd*reset39} {first+38*period+high+0.7*(period-high)-edge} {vdd*reset39} {first+38*period+high+0.7*(period-high)} 0 {first+39*period+high+0.3*(period-high)-edge} 0
++ {first+39*period+high+0.3*(period-high)} {vdd*reset40} {first+39*period+high+0.7*(period-high)-edge} {vdd*reset40} {first+39*period+high+0.7*(period-high)} 0
 + )
 rdreset reset_src tdc_reset {rsource*rscale}
 cw_ref ref 0 {1f*wire*cscale}

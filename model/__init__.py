@@ -4,18 +4,22 @@ from .loop import (
     controller_z,
     design_gains,
     design_loop_gain,
+    expected_gain_reading,
+    gain_scale_code,
+    gain_target,
     kdco_at,
     lock_codes,
     loop_gain,
     loop_margins,
     margin_cases,
     margins,
+    scaled_loop_gain,
     t_target,
     tdc_gain,
 )
 from .params import ParameterError, load_params, validate
-from .registers import RegisterError, reset_gains, reset_shifts
-from .sequence import band_search_margin, cold_lock_time, relock_time, relock_worst
+from .registers import RegisterError, reset_gains, reset_registers, reset_shifts
+from .sequence import band_search_margin, cold_lock_time, measure_gain, period_reading, relock_time, relock_worst
 from .settle import (
     Aligned,
     Loop,
@@ -41,7 +45,10 @@ __all__ = [
     "controller_z",
     "design_gains",
     "design_loop_gain",
+    "expected_gain_reading",
     "first_acting_edge",
+    "gain_scale_code",
+    "gain_target",
     "kdco_at",
     "load_params",
     "lock_codes",
@@ -49,11 +56,15 @@ __all__ = [
     "loop_margins",
     "margin_cases",
     "margins",
+    "measure_gain",
     "model_error_pct",
+    "period_reading",
     "relock_time",
     "relock_worst",
     "reset_gains",
+    "reset_registers",
     "reset_shifts",
+    "scaled_loop_gain",
     "settle",
     "settled_cycle",
     "t_target",

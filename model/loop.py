@@ -6,11 +6,17 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .params import FINE_MAX, FINE_POINTS, FRACTION_BITS, SHIFT_MAX, ParameterError
+from .registers import reset_registers
 
 CROSSOVER_HZ = 8.5e6
 ZERO_RATIO = 5.0
 GAIN_SPREAD = 0.25
 OUTPUT_RATIOS = (14, 15, 16, 17)
+
+# DCO gain measurement and the error scale of the PI filter
+GAIN_CODES = (128, 384)
+GAIN_SCALE_UNITY = 64
+GAIN_SCALE_LIMITS = (16, 255)
 
 # the specification's loop rows
 PHASE_MARGIN_MIN_DEG = 50.0
@@ -211,17 +217,21 @@ def case_label(n, name, spread=GAIN_SPREAD):
     return f"N = {n}, loop gain {sign}{100 * spread:.0f}%"
 
 
-def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=False):
+def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=True, gain_target=None):
     """Margins for every output ratio, each at its own lock codes, nominal and with the loop gain off by SPREAD.
 
     Each N takes K_DCO at the band and FINE that lock_codes chooses for it. With GAIN_SCALING the
-    loop runs at design_loop_gain instead, as after band search has scaled Kp and Ki.
+    nominal gain is that of the logic after band search: the measured gain times GAIN_SCALE / 64,
+    with GAIN_SCALE from the expected DCO gain reading of that band (scaled_loop_gain).
     """
     cases = []
     for n in ratios:
         band, fine = lock_codes(params, n)
         k_dco = kdco_at(params, band, fine)
-        gain = design_loop_gain(params) if gain_scaling else loop_gain(params, band, fine, n)
+        if gain_scaling:
+            gain = scaled_loop_gain(params, n, gain_target)["loop_gain"]
+        else:
+            gain = loop_gain(params, band, fine, n)
         for name, scale in gain_cases(spread):
             result = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
             cases.append(
@@ -231,6 +241,65 @@ def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=
                 )
             )
     return cases
+
+
+def gain_target(params):
+    """GAIN_TARGET for the design point: the reading D, over FINE 128 to 384, of a loop at design_loop_gain.
+
+    D is 256 LSB of frequency in TDC units, and a loop gain g moves the phase by g units per LSB
+    and cycle, so D = 256 g on a straight DAC curve with its lock code at mid-scale.
+    """
+    return round((GAIN_CODES[1] - GAIN_CODES[0]) * design_loop_gain(params))
+
+
+def register_gain_target():
+    return reset_registers()["gain_target"]
+
+
+def units_per_second(params, n_ref=None):
+    """Decoded TDC units per second of window, K_TDC / T."""
+    return k_tdc(params, n_ref) / period(params)
+
+
+def expected_gain_reading(params, band, n=None, plant=None, n_ref=None):
+    """D the logic reads on average: N (T_DCO(128) - T_DCO(384)) in TDC units, on the DCO of PLANT."""
+    n = params["ratio_n"] if n is None else n
+    plant = params if plant is None else plant
+    slow, fast = (band_frequency(plant, band, code) for code in GAIN_CODES)
+    return units_per_second(params, n_ref) * n * (1 / slow - 1 / fast)
+
+
+def gain_scale_code(d_units, target=None):
+    """GAIN_SCALE = round(64 GAIN_TARGET / D), clamped to 16..255; the logic fails a D of zero or less."""
+    target = register_gain_target() if target is None else target
+    low, high = GAIN_SCALE_LIMITS
+    if isinstance(d_units, bool) or not math.isfinite(d_units) or d_units <= 0:
+        raise ValueError(f"DCO gain reading {d_units!r} is not a positive number")
+    code = math.floor(GAIN_SCALE_UNITY * target / d_units + 0.5)
+    return min(max(code, low), high)
+
+
+def scaled_loop_gain(params, n=None, target=None):
+    """Loop gain of ratio N after the logic scales its error by GAIN_SCALE / 64.
+
+    GAIN_SCALE comes from the expected reading D of N's band, so the gain left over is the design
+    point times the DAC curve's bend between 128, 384 and the lock code and GAIN_SCALE's rounding.
+    """
+    n = params["ratio_n"] if n is None else n
+    target = register_gain_target() if target is None else target
+    band, fine = lock_codes(params, n)
+    reading = expected_gain_reading(params, band, n)
+    code = gain_scale_code(reading, target)
+    measured = loop_gain(params, band, fine, n)
+    return {
+        "band": band,
+        "fine": fine,
+        "reading": reading,
+        "gain_scale": code,
+        "unscaled": measured,
+        "loop_gain": measured * code / GAIN_SCALE_UNITY,
+        "design": target / (GAIN_CODES[1] - GAIN_CODES[0]),
+    }
 
 
 def _shift_gains():

@@ -25,7 +25,7 @@ KEYS = (
     "delay_cycles",
     "wake_s",
 )
-OPTIONAL_KEYS = ("source",)
+OPTIONAL_KEYS = ("source", "tdc_offset_s")
 
 
 class ParameterError(ValueError):
@@ -122,6 +122,16 @@ def validate(params, whole_table=True):
     period = 1 / checked["f_ref_hz"]
     if period / checked["tdc_lsb_s"] >= RING_PHASES * COUNTER_CYCLES:
         raise ParameterError("tdc_lsb_s: one reference period overflows the TDC counter")
+    checked["tdc_offset_s"] = 0.0
+    if "tdc_offset_s" in params:
+        checked["tdc_offset_s"] = _number(params, "tdc_offset_s", -period / 8, period / 8)
+
+    # the logic starts the TDC after the wake wait, so a slower ring would be read unsettled
+    from .registers import reset_registers
+
+    wait = reset_registers()["wake_wait"] * period
+    if checked["wake_s"] > wait:
+        raise ParameterError(f"wake_s: {checked['wake_s']:.3g} s exceeds the wake wait of {wait:.3g} s")
     return checked
 
 

@@ -4,32 +4,42 @@ from dataclasses import dataclass
 import numpy as np
 
 from .loop import (
+    GAIN_CODES,
     OUTPUT_RATIOS,
     band_frequency,
+    expected_gain_reading,
     fine_for_frequency,
+    gain_scale_code,
     kdco_at,
     lock_codes,
     nearest_band,
     period,
-    preload_gain,
     scaled_bands,
+    tdc_gain,
 )
-from .params import BANDS, FINE_MAX, FINE_MID
+from .params import BANDS, FINE_MAX, FINE_MID, FRACTION_BITS
+from .registers import reset_registers
 from .settle import ONE, Loop, settled_cycle
 
 RESTART_OFFSET_S = 0.6e-9
 TRIM_WINDOWS = 8
 TRIM_CYCLES = 2
 SEARCH_BITS = 5
-SEARCH_STEPS = 6
-SEARCH_STEP_CYCLES = 12
 NEAREST_RESTARTS = 4
+GAIN_RESTARTS = 4
+# stop and reset, codes, release, baseline and two readings
+RESTART_CYCLES = 7
+# the D check and both divisions of the gain scaling
+SCALE_CYCLES = 7
+# TDC reset and the divider's release before the first window, after launch and after the wake wait
+LAUNCH_CYCLES = 5
+WAKE_RELEASE_CYCLES = 2
 LOCK_WINDOW_UNITS = 8
 LOCK_CYCLES = 32
 RAIL_CYCLES = 64
 ACQUIRE_CYCLES = 700
 PRELOAD_CYCLES = 4
-RELOCK_BOOST = (1, 2, 40)
+RELOCK_BOOST_SHIFTS = (1, 2)
 RELOCK_CYCLES = 160
 GAIN_CASES = (0.75, 1.0, 1.25)
 DRIFT_CASES = (0.01, -0.01)
@@ -51,36 +61,39 @@ def trim_n_ref(params, rng):
     return (total + TRIM_WINDOWS // 2) // TRIM_WINDOWS
 
 
-def period_error(params, plant, band, rng):
-    """Measured N T_DCO - T_REF (s) at FINE mid from the first two DIV edges after a restart.
+def period_reading(params, plant, band, fine, rng, n_ref=None):
+    """Decoded N T_DCO - T_REF (TDC units) from the first two DIV edges after a divider restart.
 
-    A reading beyond half a period keeps its sign and is read as half a period.
+    Each window is read as the logic reads it: sign and stage count, the ring's residue carried and
+    its window offset added, a window beyond half a period read as half a period, then the decode.
     """
     t = period(params)
     lsb = params["tdc_lsb_s"]
-    true_error = params["ratio_n"] / band_frequency(plant, band, FINE_MID) - t
+    offset = params.get("tdc_offset_s", 0.0)
+    gain = tdc_gain(params["n_ref"] if n_ref is None else n_ref)
+    true_error = params["ratio_n"] / band_frequency(plant, band, fine) - t
     first = rng.uniform(-t / 4, t / 4)
-    second = first + true_error
     ring = rng.random()
-    readings = []
-    for delta in (first, second):
-        window = min(abs(delta), t / 2)
-        stages = math.floor(ring + window / lsb) - math.floor(ring)
-        ring += window / lsb
-        readings.append(math.copysign(stages * lsb, delta))
-    return readings[1] - readings[0]
+    position = math.floor(ring)
+    decoded = []
+    for delta in (first, first + true_error):
+        ring += max(min(abs(delta), t / 2) + offset, 0.0) / lsb
+        stages = math.floor(ring) - position
+        position = math.floor(ring)
+        decoded.append(((stages if delta > 0 else -stages) * gain) >> FRACTION_BITS)
+    return decoded[1] - decoded[0]
 
 
-def band_search(params, plant, rng):
+def band_search(params, plant, rng, n_ref=None):
     """Binary search to the band just faster than the target, then the nearer of it and the next slower."""
     band = 0
     for bit in reversed(range(SEARCH_BITS)):
         trial = band | 1 << bit
-        if period_error(params, plant, trial, rng) < 0:
+        if period_reading(params, plant, trial, FINE_MID, rng, n_ref) < 0:
             band = trial
     if band < BANDS - 1:
         faster, slower = (
-            np.mean([abs(period_error(params, plant, candidate, rng)) for _ in range(NEAREST_RESTARTS)])
+            np.mean([abs(period_reading(params, plant, candidate, FINE_MID, rng, n_ref)) for _ in range(NEAREST_RESTARTS)])
             for candidate in (band, band + 1)
         )
         if slower < faster:
@@ -88,11 +101,44 @@ def band_search(params, plant, rng):
     return band
 
 
+def measure_gain(params, plant, band, rng, n_ref=None):
+    """D, the mean reading at FINE 128 less that at FINE 384 over four restarts each (TDC units)."""
+    slow, fast = (
+        np.mean([period_reading(params, plant, band, code, rng, n_ref) for _ in range(GAIN_RESTARTS)])
+        for code in GAIN_CODES
+    )
+    return float(slow - fast)
+
+
+def search_cycles():
+    """REF cycles of band search, the gain measurement (each a divider restart) and the gain scaling."""
+    return (SEARCH_BITS + 2 * NEAREST_RESTARTS + 2 * GAIN_RESTARTS) * RESTART_CYCLES + SCALE_CYCLES
+
+
+def watch_rail(loop, code, railed):
+    """Cycles CODE has sat on a FINE rail; after RAIL_CYCLES the loop tries the neighbouring band once.
+
+    A second rail, or one beyond the last band, restarts the logic's calibration, which the model
+    leaves as a loop that never settles.
+    """
+    railed = railed + 1 if code in (0, FINE_MAX) else 0
+    if railed < RAIL_CYCLES:
+        return railed
+    neighbour = loop.band - 1 if code == FINE_MAX else loop.band + 1
+    if 0 <= neighbour < BANDS and loop.band_moves == 0:
+        loop.band = neighbour
+        loop.integrator = FINE_MID * ONE
+        loop.band_moves += 1
+    return 0
+
+
 @dataclass
 class ColdLock:
     time_s: float
     n_ref: int
     band: int
+    gain_reading: float
+    gain_scale: int
     lock_cycle: int
     phase_error_s: np.ndarray
     fine: np.ndarray
@@ -102,15 +148,25 @@ class ColdLock:
 
 
 def cold_lock_time(params, rng, plant=None):
-    """Wake, TDC trim, band search and acquisition to a mean phase error of 20 ps; (seconds, trace)."""
+    """Bias wait, TDC trim, band search, gain measurement and acquisition to a mean phase error of 20 ps.
+
+    Returns (seconds, trace).
+    """
     plant = params if plant is None else plant
+    registers = reset_registers()
     t = period(params)
     n_ref = trim_n_ref(params, rng)
-    band = band_search(params, plant, rng)
-    start_s = params["wake_s"] + (TRIM_WINDOWS * TRIM_CYCLES + SEARCH_STEPS * SEARCH_STEP_CYCLES) * t
+    band = band_search(params, plant, rng, n_ref)
+    reading = measure_gain(params, plant, band, rng, n_ref)
+    start_s = (registers["bias_wait"] + TRIM_WINDOWS * TRIM_CYCLES + search_cycles() + LAUNCH_CYCLES) * t
+    if GAIN_RESTARTS * reading < registers["gain_target"]:
+        # the logic takes a D4 under GAIN_TARGET for a broken DAC and fails the calibration
+        empty = np.array([])
+        return math.inf, ColdLock(math.inf, n_ref, band, reading, 0, -1, empty, empty, empty, start_s, 0)
+    scale = gain_scale_code(reading, registers["gain_target"])
 
     offset = rng.uniform(-RESTART_OFFSET_S, RESTART_OFFSET_S)
-    loop = Loop(params, band, FINE_MID, FINE_MID, offset, plant=plant, rng=rng, n_ref=n_ref)
+    loop = Loop(params, band, FINE_MID, FINE_MID, offset, plant=plant, rng=rng, n_ref=n_ref, gain_scale=scale)
     errors, fines, decoded = [], [], []
     inside = railed = 0
     lock_cycle = None
@@ -127,21 +183,13 @@ def cold_lock_time(params, rng, plant=None):
             lock_cycle = cycle
         if lock_cycle is not None and cycle >= lock_cycle + 2 * LOCK_CYCLES:
             break
-
-        # a rail held too long moves to the neighbouring band
-        railed = railed + 1 if code in (0, FINE_MAX) else 0
-        if railed >= RAIL_CYCLES and lock_cycle is None:
-            neighbour = loop.band - 1 if code == FINE_MAX else loop.band + 1
-            if 0 <= neighbour < BANDS:
-                loop.band = neighbour
-                loop.integrator = FINE_MID * ONE
-            railed = 0
+        railed = watch_rail(loop, code, railed)
 
     errors = np.array(errors)
     settled = settled_cycle(errors) if lock_cycle is not None else None
     time_s = math.inf if settled is None else start_s + settled * t
     trace = ColdLock(
-        time_s, n_ref, loop.band, -1 if lock_cycle is None else lock_cycle,
+        time_s, n_ref, loop.band, reading, scale, -1 if lock_cycle is None else lock_cycle,
         errors, np.array(fines), np.array(decoded), start_s, loop.clipped,
     )
     return time_s, trace
@@ -219,32 +267,40 @@ def greatest(current, case, key):
 def relock_time(
     params,
     rng,
-    gain_scale=1.0,
+    gain_case=1.0,
     offset_s=None,
     drift=0.01,
     dac_gain_scale=1.0,
     direction=None,
-    boost=RELOCK_BOOST,
+    boost_cycles=None,
     hold_at_rail=True,
 ):
     """Relock from standby after the DCO drifts by DRIFT; (seconds to a mean phase error of 20 ps, trace).
 
-    GAIN_SCALE and DAC_GAIN_SCALE both scale the DAC's curve. With DIRECTION ("down" or "up") the
-    held codes are those of a target at the worst point of a band step, else the lock codes. BOOST is
-    (Kp shift, Ki shift, cycles) for the raised gains after the preload; a random restart offset of
-    up to 0.6 ns either way is drawn from RNG unless OFFSET_S is given.
+    DAC_GAIN_SCALE scales the DAC's curve, and the logic holds the GAIN_SCALE and D it measured on
+    that DCO before standby. GAIN_CASE is the loop gain against the scaled one, as a reading D
+    low by that factor gives it, preload included. With DIRECTION ("down" or "up") the held codes are
+    those of a target at the worst point of a band step, else the lock codes. A random restart
+    offset of up to 0.6 ns either way is drawn from RNG unless OFFSET_S is given.
     """
+    registers = reset_registers()
+    boost_cycles = registers["boost_cycles"] if boost_cycles is None else boost_cycles
     n = params["ratio_n"]
     if direction is None:
-        plant = scaled_bands(params, dac_gain_scale=dac_gain_scale * gain_scale)
+        plant = scaled_bands(params, dac_gain_scale=dac_gain_scale)
         band, hold = lock_codes(plant, n)
     else:
-        plant, band, target = step_case(params, n, dac_gain_scale * gain_scale, direction)
+        plant, band, target = step_case(params, n, dac_gain_scale, direction)
         hold = fine_for_frequency(plant, band, target)
+    reading = expected_gain_reading(params, band, n, plant) / gain_case
+    scale = gain_scale_code(reading, registers["gain_target"])
     drifted = scaled_bands(plant, drift=drift)
     offset = rng.uniform(-RESTART_OFFSET_S, RESTART_OFFSET_S) if offset_s is None else offset_s
 
-    loop = Loop(params, band, int(round(hold)), hold, offset, plant=drifted, rng=rng, hold_at_rail=hold_at_rail)
+    loop = Loop(
+        params, band, int(round(hold)), hold, offset, plant=drifted, rng=rng, hold_at_rail=hold_at_rail,
+        gain_scale=scale,
+    )
     errors, fines = [], []
 
     def record(result):
@@ -256,34 +312,40 @@ def relock_time(
     record(loop.step(update=False))
     record(loop.step(update=False))
 
-    # drift over four cycles into the integrator
+    # drift over four cycles into the integrator, through the measured D
     readings = [record(loop.step(update=False)) for _ in range(PRELOAD_CYCLES + 1)]
     slope = (readings[-1] - readings[0]) / PRELOAD_CYCLES
-    loop.preload(slope * preload_gain(params))
+    loop.preload(slope * (GAIN_CODES[1] - GAIN_CODES[0]) / reading)
     fines[-1] = loop.hold()
 
-    kp_boost, ki_boost, boost_cycles = boost
+    kp_boost, ki_boost = RELOCK_BOOST_SHIFTS
+    railed = 0
     for cycle in range(RELOCK_CYCLES):
         boosted = cycle < boost_cycles
         record(loop.step(kp_boost=kp_boost if boosted else 0, ki_boost=ki_boost if boosted else 0))
+        railed = watch_rail(loop, fines[-1], railed)
 
     errors = np.array(errors)
     settled = settled_cycle(errors)
-    time_s = math.inf if settled is None else params["wake_s"] + settled * period(params)
+    time_s = math.inf if settled is None else (registers["wake_wait"] + WAKE_RELEASE_CYCLES + settled) * period(params)
     trace = {
         "phase_error_s": errors,
         "fine": np.array(fines),
         "band": band,
+        "final_band": loop.band,
+        "band_moves": loop.band_moves,
         "hold": hold,
+        "gain_reading": reading,
+        "gain_scale": scale,
         "offset_s": offset,
         "clipped": loop.clipped,
     }
     return time_s, trace
 
 
-def relock_worst(params, seed=1, trials=200, boost=RELOCK_BOOST, hold_at_rail=True):
+def relock_worst(params, seed=1, trials=200, boost_cycles=None, hold_at_rail=True):
     """Worst relock over TRIALS: target at the worst point of a band step, DAC gain 20% low,
-    loop gain nominal and +-25%, drift +-1% and a random restart offset."""
+    loop gain nominal and +-25% about the scaled one, drift +-1% and a random restart offset."""
     rng = np.random.default_rng(seed)
     cases = [
         (gain, drift, direction)
@@ -302,7 +364,7 @@ def relock_worst(params, seed=1, trials=200, boost=RELOCK_BOOST, hold_at_rail=Tr
             drift,
             dac_gain_scale=0.8,
             direction=direction,
-            boost=boost,
+            boost_cycles=boost_cycles,
             hold_at_rail=hold_at_rail,
         )
         case = {
@@ -311,6 +373,8 @@ def relock_worst(params, seed=1, trials=200, boost=RELOCK_BOOST, hold_at_rail=Tr
             "drift": drift,
             "direction": direction,
             "offset_s": trace["offset_s"],
+            "band_moves": trace["band_moves"],
+            "fine_span": (int(trace["fine"].min()), int(trace["fine"].max())),
         }
         worst = greatest(worst, case, "time_s")
     return worst

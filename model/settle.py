@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .loop import band_frequency, period, t_target, tdc_gain
+from .loop import GAIN_SCALE_UNITY, band_frequency, period, t_target, tdc_gain
 from .params import FINE_MAX, FRACTION_BITS, RING_PHASES, COUNTER_CYCLES, shift_pair
 
 POSITIONS = RING_PHASES * COUNTER_CYCLES
@@ -12,6 +12,7 @@ ONE = 1 << FRACTION_BITS
 INTEGRATOR_MAX = (FINE_MAX + 1) * ONE - 1
 SETTLE_LIMIT_S = 20e-12
 SETTLE_WINDOW = 8
+GAIN_SCALE_SHIFT = 6
 
 
 class Trace(NamedTuple):
@@ -32,16 +33,21 @@ class Loop:
     the logic reads the TDC at kT + T/2 and its new FINE is loaded (delay_cycles - 1/2) edges later.
     PARAMS holds what the logic knows (gains, N_ref, TARGET); PLANT holds the DCO bands in force.
     HOLD_AT_RAIL freezes the integrator while the output sits beyond a FINE rail (the logic's PI
-    saturates without it).
+    saturates without it). GAIN_SCALE is the logic's error scale after band search, 64 for unity.
     """
 
-    def __init__(self, params, band, fine0, integ0, e0_s, plant=None, rng=None, n_ref=None, hold_at_rail=True):
+    def __init__(
+        self, params, band, fine0, integ0, e0_s, plant=None, rng=None, n_ref=None, hold_at_rail=True,
+        gain_scale=GAIN_SCALE_UNITY,
+    ):
         self.params = params
         self.plant = params if plant is None else plant
         self.band = band
         self.t = period(params)
         self.n = params["ratio_n"]
         self.lsb = params["tdc_lsb_s"]
+        self.window_offset = params.get("tdc_offset_s", 0.0)
+        self.gain_scale = int(gain_scale)
         self.n_ref = params["n_ref"] if n_ref is None else n_ref
         self.gain = tdc_gain(self.n_ref)
         self.target = params["target_units"]
@@ -59,6 +65,7 @@ class Loop:
         self.ring = rng.random() if rng is not None else 0.0
         self.position = None
         self.clipped = 0
+        self.band_moves = 0
         self.hold_at_rail = hold_at_rail
         self.k = 0
 
@@ -66,13 +73,17 @@ class Loop:
         return band_frequency(self.plant, self.band, fine)
 
     def read_tdc(self, delta):
-        """Decoded e of the window |delta| (None for the baseline reading), with the residue carried."""
+        """Decoded e of the window |delta| (None for the baseline reading), with the residue carried.
+
+        The gated ring runs for the window plus its own offset, the constant that the TDC bench fits
+        to its dithered windows.
+        """
         window = abs(delta)
         if window > self.t / 2:
             # the logic samples at T/2, so a longer window is read as half a period
             window = self.t / 2
             self.clipped += 1
-        self.ring += window / self.lsb
+        self.ring += max(window + self.window_offset, 0.0) / self.lsb
         position = math.floor(self.ring) % POSITIONS
         previous, self.position = self.position, position
         if previous is None:
@@ -82,8 +93,11 @@ class Loop:
         return (raw * self.gain) >> FRACTION_BITS
 
     def filter(self, e, kp_boost=0, ki_boost=0):
-        """Integer PI: I += Ki e_err, FINE = clamp(round(I + Kp e_err)), I saturating on FINE's range."""
-        error = e - self.target
+        """Integer PI on e = (e_err GAIN_SCALE) >> 6.
+
+        I += Ki e and FINE = clamp(round(I + Kp e)), with I saturating on FINE's range.
+        """
+        error = ((e - self.target) * self.gain_scale) >> GAIN_SCALE_SHIFT
         a, b = self.kp_shifts
         c, d = self.ki_shifts
         integral = (shifted(error, c) + shifted(error, d)) << ki_boost
@@ -129,13 +143,13 @@ class Loop:
         return delta - self.t_target, e, code
 
 
-def settle(params, e0_s, cycles, band, fine0, integ0, rng=None, plant=None, baseline=True):
+def settle(params, e0_s, cycles, band, fine0, integ0, rng=None, plant=None, baseline=True, gain_scale=GAIN_SCALE_UNITY):
     """Settling from preset codes with an initial phase error E0_S (s), cycle by cycle.
 
     The first TDC reading after reset is a baseline and moves nothing, as in the logic; with
     BASELINE false the loop acts on the first window already.
     """
-    loop = Loop(params, band, fine0, integ0, e0_s, plant=plant, rng=rng)
+    loop = Loop(params, band, fine0, integ0, e0_s, plant=plant, rng=rng, gain_scale=gain_scale)
     if not baseline:
         loop.position = 0
     errors, fines, decoded = [], [], []
@@ -228,13 +242,14 @@ def first_acting_edge(ref_edges_s, div_edges_s, release_s, t_target_s):
     return int(found[0])
 
 
-def aligned_response(params, errors_s, band, fine, start, cycles=AGREEMENT_CYCLES):
+def aligned_response(params, errors_s, band, fine, start, cycles=AGREEMENT_CYCLES, gain_scale=GAIN_SCALE_UNITY):
     """The model's response from the run's first acting reading, aligned with the measured one.
 
     ERRORS_S are the measured phase errors from the run's first DIV edge and START the index of
     the first reading the logic acts on (first_acting_edge). The model starts there with the same
     phase error, FINE and integrator, and acts on its first reading. Both sequences are returned
-    from START on, and model_error_pct is taken over the CYCLES cycles after the start.
+    from START on, and model_error_pct is taken over the CYCLES cycles after the start. GAIN_SCALE
+    is the logic's error scale during the run.
     """
     measured = np.asarray(errors_s, dtype=float)
     if measured.ndim != 1:
@@ -248,7 +263,7 @@ def aligned_response(params, errors_s, band, fine, start, cycles=AGREEMENT_CYCLE
         raise ValueError("the measured phase errors hold NaN or infinity")
 
     measured = measured[start:]
-    trace = settle(params, measured[0], measured.size, band, fine, fine, baseline=False)
+    trace = settle(params, measured[0], measured.size, band, fine, fine, baseline=False, gain_scale=gain_scale)
     after = slice(1, cycles + 1)
     error_pct = model_error_pct(trace.phase_error_s[after], measured[after])
     return Aligned(start, measured, trace.phase_error_s, trace.fine, error_pct)

@@ -3,9 +3,6 @@
 module codes (
   input  logic        ref_clk,
   input  logic        rst_n,
-  input  logic        preset,
-  input  logic [4:0]  band_preset,
-  input  logic [8:0]  fine_preset,
   input  logic        band_load,
   input  logic [4:0]  band_next,
   input  logic        fine_load,
@@ -20,9 +17,6 @@ module codes (
     if (!rst_n) begin
       band <= 5'd0;
       fine <= 9'd0;
-    end else if (preset) begin
-      band <= band_preset;
-      fine <= fine_preset;
     end else begin
       if (band_load)
         band <= band_next;

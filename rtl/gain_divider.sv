@@ -7,7 +7,8 @@ module gain_divider (
   input  logic        rst_n,
   input  logic [9:0]  n_ref,
   output logic [15:0] gain,
-  output logic        gain_valid
+  output logic        gain_valid,
+  output logic        gain_settled
 );
 
   localparam int STEPS_PER_CYCLE = 4;
@@ -46,6 +47,7 @@ module gain_divider (
   endfunction
 
   assign {remainder_next, quotient_next} = divide_steps(remainder, quotient, divisor);
+  assign gain_settled = gain_valid && !dividing && n_ref == divisor;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin

@@ -8,6 +8,7 @@ module tdc_decode (
   input  logic               tdc_sign,
   input  logic               tdc_busy,
   input  logic               take,
+  input  logic               busy_signed,
   input  logic [15:0]        gain,
   output logic [3:0]         ring_phase,
   output logic [9:0]         position,
@@ -80,7 +81,10 @@ module tdc_decode (
   assign stages = difference[10] ? 10'(difference + 11'(RING_MODULUS)) : difference[9:0];
   assign stages_signed = sample_sign ? $signed({1'b0, stages}) : -$signed({1'b0, stages});
   assign product = stages_signed * $signed({1'b0, gain});
-  assign phase_error = sample_busy ? BUSY_ERROR : product[27:10];
+  // SIGN is DIV sampled by REF, so a busy window that DIV opened before the sample reads early
+  // when busy_signed is set; without it every busy reading counts as late
+  assign phase_error = !sample_busy ? product[27:10]
+                     : (busy_signed && !sample_sign) ? -BUSY_ERROR : BUSY_ERROR;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n)

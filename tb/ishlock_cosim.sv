@@ -108,10 +108,10 @@ module ishlock_cosim (
              kp_a, kp_b, ki_c, ki_d, release_preset);
 
     // Presets are forced onto the register block's outputs from time zero, so a run spends no
-    // reference cycles on register writes and leaves reset straight into a cold start.
+    // reference cycles on register writes and leaves reset straight into a manual start.
     force logic_core.band_preset   = band_preset[4:0];
     force logic_core.fine_preset   = fine_preset[8:0];
-    force logic_core.ratio         = ratio_preset[1:0];
+    force logic_core.ratio_setting = ratio_preset[1:0];
     force logic_core.n_ref_preset  = n_ref_preset[9:0];
     force logic_core.target        = target_preset[9:0];
     force logic_core.kp_shift_a    = kp_a[3:0];
@@ -119,6 +119,11 @@ module ishlock_cosim (
     force logic_core.ki_shift_c    = ki_c[3:0];
     force logic_core.ki_shift_d    = ki_d[3:0];
     force logic_core.release_delay = release_preset[3:0];
+    force logic_core.manual        = 1'b1;
+
+    // the ratio is forced at the divider too, so it holds from time zero as the presets do;
+    // otherwise the sequencer would show the reset ratio until the start takes the register
+    force logic_core.ratio         = ratio_preset[1:0];
     standby = 1'b0;
   end
 

@@ -3,11 +3,11 @@
 module tb_logic;
 
   localparam real REF_PERIOD = 4000.0;
-  localparam real STAGE_DELAY = 12.0;
   localparam real PFD_DELAY = 20.0;
   localparam real DCO_CENTER = 4.04e-3;
   localparam real DCO_GAIN = 3.0e-4;
   localparam real DIVIDER_START = 0.1;
+  localparam real BAND_STEP = 0.05;
 
   localparam logic [3:0] ADDR_BAND    = 4'd0;
   localparam logic [3:0] ADDR_FINE    = 4'd1;
@@ -16,9 +16,16 @@ module tb_logic;
   localparam logic [3:0] ADDR_TARGET  = 4'd4;
   localparam logic [3:0] ADDR_GAINS   = 4'd5;
   localparam logic [3:0] ADDR_RELEASE = 4'd6;
+  localparam logic [3:0] ADDR_CONTROL = 4'd7;
   localparam logic [3:0] ADDR_STATUS  = 4'd8;
   localparam logic [3:0] ADDR_CODES   = 4'd9;
   localparam logic [3:0] ADDR_GAIN    = 4'd10;
+  localparam logic [3:0] ADDR_BOOST   = 4'd11;
+  localparam logic [3:0] ADDR_WAITS   = 4'd12;
+  localparam logic [3:0] ADDR_GAIN_TARGET = 4'd13;
+  localparam logic [3:0] ADDR_MEASURED = 4'd14;
+  localparam logic [3:0] ADDR_UNUSED  = 4'd15;
+  localparam integer WATCHDOG_CYCLES = 20000;
 
   // ring state after 0..13 transitions from reset, written {s6..s0}
   function automatic logic [6:0] ring_state(input integer transitions);
@@ -39,6 +46,11 @@ module tb_logic;
       default: return 7'b1101010;
     endcase
   endfunction
+
+  real    stage_delay = 12.0;
+  real    drift_factor = 1.0;
+  bit     use_bands = 1'b0;
+  bit     trim_toggle = 1'b0;
 
   integer failures = 0;
   integer unknown_outputs = 0;
@@ -106,6 +118,7 @@ module tb_logic;
   logic               unit_sign = 1'b0;
   logic               unit_busy = 1'b0;
   logic               unit_take = 1'b0;
+  logic               unit_busy_signed = 1'b0;
   logic [15:0]        unit_gain = 16'd3177;
   wire  [3:0]         unit_phase;
   wire  [9:0]         unit_position;
@@ -124,6 +137,7 @@ module tb_logic;
     .tdc_sign    (unit_sign),
     .tdc_busy    (unit_busy),
     .take        (unit_take),
+    .busy_signed (unit_busy_signed),
     .gain        (unit_gain),
     .ring_phase  (unit_phase),
     .position    (unit_position),
@@ -177,7 +191,7 @@ module tb_logic;
       $display("UNKNOWN at %0d ps: outputs %b", $time, outputs);
     end
 
-  // behavioural TDC: PFD window, gated ring of STAGE_DELAY stages, counter of s0's rising edges
+  // behavioural TDC: PFD window, gated ring of stage_delay stages, counter of s0's rising edges
   localparam logic [1:0] PFD_IDLE = 2'd0, PFD_REF = 2'd1, PFD_DIV = 2'd2;
   logic [1:0] pfd_state = PFD_IDLE;
   real        window_open;
@@ -196,7 +210,7 @@ module tb_logic;
   task automatic close_window(input bit late);
     real width;
     width = $realtime - window_open;
-    ring_position += width / STAGE_DELAY;
+    ring_position += width / stage_delay;
     show_ring();
     model_sign = late;
     model_busy = 1'b0;
@@ -211,14 +225,26 @@ module tb_logic;
       ring_position = 0.0;
       show_ring();
     end
-    if (tdc_en) begin
+    if (tdc_trim && tdc_en && !tdc_reset) begin
+      // trim: a toggle on REF opens one whole period every other period
+      trim_toggle = !trim_toggle;
+      if (trim_toggle) begin
+        window_open = $realtime;
+        model_busy = 1'b1;
+      end else
+        close_window(1'b1);
+    end else if (tdc_en) begin
+      trim_toggle = 1'b0;
       if (pfd_state == PFD_IDLE) begin
+        // SIGN is DIV sampled by REF, so a window that REF opens reads late at once
         pfd_state = PFD_REF;
         window_open = $realtime;
         model_busy = 1'b1;
+        model_sign = 1'b1;
       end else if (pfd_state == PFD_DIV)
         close_window(1'b0);
     end else begin
+      trim_toggle = 1'b0;
       pfd_state = PFD_IDLE;
       model_busy = 1'b0;
     end
@@ -246,7 +272,9 @@ module tb_logic;
     if (!use_model || !div_run) begin
       div_phase = DIVIDER_START;
     end else begin
-      frequency = DCO_CENTER * (1.0 + DCO_GAIN * (fine - 256)) / (14 + ratio);
+      frequency = DCO_CENTER * drift_factor * (1.0 + DCO_GAIN * (fine - 256)) / (14 + ratio);
+      if (use_bands)
+        frequency = frequency * ((1.0 + BAND_STEP) ** (10 - integer'(band)));
       crossing = $floor(div_phase) + 1.0;
       while (crossing < div_phase + frequency * REF_PERIOD) begin
         div_clk <= #((crossing - div_phase) / frequency) 1'b1;
@@ -281,6 +309,7 @@ module tb_logic;
     write_register(ADDR_TARGET, 16'd24);
     write_register(ADDR_GAINS, 16'h0521);
     write_register(ADDR_RELEASE, 16'd4);
+    write_register(ADDR_CONTROL, 16'd1);
   endtask
 
   // ring seen after TRANSITIONS stage transitions since reset
@@ -347,9 +376,261 @@ module tb_logic;
           $sformatf("gain for N_ref %0d is %0d, expected %0d", n_ref, unit_divided, expected_gain));
   endtask
 
+  initial begin
+    repeat (WATCHDOG_CYCLES) @(posedge ref_clk);
+    $display("FAIL watchdog: %0d REF cycles without the end of the bench", WATCHDOG_CYCLES);
+    $display("failures = %0d", failures + 1);
+    $finish_and_return(1);
+  end
+
+  task automatic expect_register(input logic [3:0] address, input logic [15:0] expected, input string what);
+    logic [15:0] value;
+    read_register(address, value);
+    check(value == expected, $sformatf("%s: address %0d reads %h, expected %h", what, address, value, expected));
+  endtask
+
+  // register map: read back, field widths, ignored writes, the unused address
+  task automatic register_checks();
+    logic [15:0] value;
+    standby = 1'b1;
+    rst_n = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (3) @(posedge ref_clk);
+
+    expect_register(ADDR_BAND, 16'd16, "BAND reset");
+    expect_register(ADDR_FINE, 16'd256, "FINE reset");
+    expect_register(ADDR_RATIO, 16'd2, "RATIO reset");
+    expect_register(ADDR_NREF, 16'd330, "NREF reset");
+    expect_register(ADDR_TARGET, 16'd24, "TARGET reset");
+    expect_register(ADDR_GAINS, {dut.reg_block.KI_SHIFT_D_RESET, dut.reg_block.KI_SHIFT_C_RESET,
+                                 dut.reg_block.KP_SHIFT_B_RESET, dut.reg_block.KP_SHIFT_A_RESET}, "GAINS reset");
+    expect_register(ADDR_RELEASE, 16'd4, "RELEASE reset");
+    expect_register(ADDR_CONTROL, 16'd0, "CONTROL reset, the IP calibrates itself");
+    expect_register(ADDR_BOOST, {8'd0, dut.reg_block.BOOST_CYCLES_RESET}, "BOOST reset");
+    expect_register(ADDR_WAITS, {dut.reg_block.WAKE_WAIT_RESET, dut.reg_block.BIAS_WAIT_RESET}, "WAITS reset");
+    expect_register(ADDR_GAIN_TARGET, {6'd0, dut.reg_block.GAIN_TARGET_RESET}, "GAIN_TARGET reset");
+    expect_register(ADDR_MEASURED, 16'd64, "MEASURED reset, unity scale");
+    expect_register(ADDR_UNUSED, 16'd0, "unused address");
+
+    // every field written with all ones keeps only its own bits
+    write_register(ADDR_BAND, 16'hFFFF);
+    write_register(ADDR_FINE, 16'hFFFF);
+    write_register(ADDR_NREF, 16'hFFFF);
+    write_register(ADDR_TARGET, 16'hFFFF);
+    write_register(ADDR_GAINS, 16'hFEDC);
+    write_register(ADDR_RELEASE, 16'hFFFF);
+    write_register(ADDR_CONTROL, 16'hFFFE);
+    write_register(ADDR_BOOST, 16'hFFFF);
+    write_register(ADDR_WAITS, 16'hA55A);
+    write_register(ADDR_GAIN_TARGET, 16'hFFFF);
+    write_register(ADDR_UNUSED, 16'hFFFF);
+    expect_register(ADDR_BAND, 16'd31, "BAND width");
+    expect_register(ADDR_FINE, 16'd511, "FINE width");
+    expect_register(ADDR_NREF, 16'd1023, "NREF width");
+    expect_register(ADDR_TARGET, 16'd1023, "TARGET width");
+    expect_register(ADDR_GAINS, 16'hFEDC, "GAINS read back");
+    expect_register(ADDR_RELEASE, 16'd15, "RELEASE width");
+    expect_register(ADDR_CONTROL, 16'd0, "CONTROL keeps bit 0 only");
+    expect_register(ADDR_BOOST, 16'd255, "BOOST width");
+    expect_register(ADDR_WAITS, 16'hA55A, "WAITS read back");
+    expect_register(ADDR_GAIN_TARGET, 16'd1023, "GAIN_TARGET width");
+    expect_register(ADDR_UNUSED, 16'd0, "unused address after a write");
+
+    // writes out of range leave the register as it was
+    write_register(ADDR_RELEASE, 16'd3);
+    write_register(ADDR_RELEASE, 16'd1);
+    write_register(ADDR_RELEASE, 16'd0);
+    expect_register(ADDR_RELEASE, 16'd3, "RELEASE below 2 ignored");
+    write_register(ADDR_BOOST, 16'd7);
+    write_register(ADDR_BOOST, 16'h0100);
+    expect_register(ADDR_BOOST, 16'd7, "BOOST of 0 ignored");
+    write_register(ADDR_GAIN_TARGET, 16'd90);
+    write_register(ADDR_GAIN_TARGET, 16'hFC00);
+    expect_register(ADDR_GAIN_TARGET, 16'd90, "GAIN_TARGET of 0 ignored");
+    write_register(ADDR_CONTROL, 16'd1);
+    expect_register(ADDR_CONTROL, 16'd1, "CONTROL manual set");
+
+    // a RATIO write that changes it is pending until a start takes it
+    expect_register(ADDR_STATUS, 16'b1001000, "STATUS in standby");
+    write_register(ADDR_RATIO, 16'd2);
+    expect_register(ADDR_STATUS, 16'b1001000, "RATIO rewritten unchanged sets no flag");
+    write_register(ADDR_RATIO, 16'hFFFD);
+    expect_register(ADDR_RATIO, 16'd1, "RATIO width");
+    expect_register(ADDR_STATUS, 16'b1101000, "RATIO pending in standby");
+    check(ratio == 2'd2, "divider ratio unchanged in standby");
+    standby = 1'b0;
+    @(posedge bias_en);
+    #1;
+    check(ratio == 2'd1, $sformatf("ratio taken at the start, %0d", ratio));
+    expect_register(ADDR_STATUS, 16'h0100 | 16'b1000, "pending cleared at the start, state START");
+    expect_register(ADDR_CODES, {2'd0, 5'd31, 9'd511}, "CODES from the presets");
+  endtask
+
   integer start_cycle;
   integer cycle = 0;
   always @(posedge ref_clk) cycle++;
+
+  integer trims = 0;
+  always @(posedge tdc_trim) trims++;
+
+  // wait for a condition, at most LIMIT REF cycles; returns the cycles taken or -1
+  task automatic wait_for_lock(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (lock) begin
+        taken = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_for_fail(input integer limit, output integer taken);
+    taken = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge ref_clk);
+      #1;
+      if (cal_fail) begin
+        taken = i + 1;
+        return;
+      end
+    end
+  endtask
+
+  // the calibrated path around the behavioural TDC and a DCO of 32 bands 5 % apart
+  task automatic calibration_checks();
+    logic [15:0] value;
+    integer      taken;
+    integer      first;
+    integer      held_band;
+    integer      held_integrator;
+    integer      before_exit;
+
+    standby = 1'b1;
+    rst_n = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    rst_n = 1'b1;
+    use_model = 1'b1;
+    use_bands = 1'b1;
+    stage_delay = 12.0;
+    drift_factor = 1.0;
+    repeat (4) @(posedge ref_clk);
+    trims = 0;
+
+    // cold start: bias wait, trim, band search, gain measurement and acquisition
+    @(negedge ref_clk);
+    standby = 1'b0;
+    @(posedge bias_en);
+    first = cycle;
+    @(posedge tdc_trim);
+    check(cycle - first == 25, $sformatf("trim starts %0d cycles after BIAS_EN", cycle - first));
+    wait_for_lock(3000, taken);
+    $display("cold start: lock %0d cycles after BIAS_EN, band %0d, FINE %0d", cycle - first, band, fine);
+    check(taken > 0, "cold start locks");
+    check(band == 10, $sformatf("band search finds band 10, got %0d", band));
+    check(fine >= 210 && fine <= 235, $sformatf("FINE near 223 after the cold start, got %0d", fine));
+    read_register(ADDR_GAIN, value);
+    check(value == 16'd3148, $sformatf("GAIN from the trimmed N_ref 333 reads %0d", value));
+    read_register(ADDR_MEASURED, value);
+    check(value >= 16'd60 && value <= 16'd72, $sformatf("GAIN_SCALE reads %0d, near 66", value));
+    read_register(ADDR_STATUS, value);
+    check(value[4] && value[0] && !value[1], $sformatf("STATUS after lock %b", value));
+    check(trims == 1, $sformatf("one trim, %0d", trims));
+    repeat (100) @(posedge ref_clk);
+    #1;
+    check(lock, "lock holds");
+
+    // standby holds the codes and the integrator
+    @(negedge ref_clk);
+    standby = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    #1;
+    held_band = band;
+    held_integrator = dut.integrator;
+    check(!bias_en && !dco_en && !div_run && !tdc_en && !ph_en && !lock, "standby drops the enables and LOCK");
+    check(dut.core_clk == 1'b0, "logic clock gated in standby");
+    drift_factor = 1.01;
+    repeat (20) @(posedge ref_clk);
+    #1;
+    check(band == held_band && dut.integrator == held_integrator, "band and integrator held in standby");
+
+    // warm exit after a 1 % drift: wake wait, baseline, preload and the boosted loop
+    @(negedge ref_clk);
+    standby = 1'b0;
+    @(posedge bias_en);
+    first = cycle;
+    #1;
+    check(fine == (held_integrator + 512) >> 10, $sformatf("FINE from the held integrator, %0d", fine));
+    @(posedge div_run);
+    check(cycle - first == dut.reg_block.WAKE_WAIT_RESET,
+          $sformatf("divider released %0d cycles after BIAS_EN", cycle - first));
+    @(posedge ph_en);
+    #1;
+    $display("warm exit: preload moves FINE from %0d to %0d at cycle %0d", (held_integrator + 512) >> 10, fine,
+             cycle - first);
+    check(fine < ((held_integrator + 512) >> 10) - 20, "preload lowers FINE for a faster DCO");
+    wait_for_lock(400, taken);
+    $display("warm exit: lock %0d cycles after BIAS_EN", cycle - first);
+    check(taken > 0 && cycle - first < 150, "warm exit locks within 150 cycles");
+    check(trims == 1, "warm exit without a trim");
+
+    // a RATIO write in lock: pending, band search with the divider stopped, lock again
+    write_register(ADDR_RATIO, 16'd1);
+    @(posedge ref_clk);
+    #1;
+    check(!lock && ratio == 2'd1 && !div_run, $sformatf("RATIO taken with the divider stopped, lock %b", lock));
+    read_register(ADDR_STATUS, value);
+    check(!value[5] && !value[4] && value[11:8] == 4'd7, $sformatf("STATUS in the new search %b", value));
+    wait_for_lock(3000, taken);
+    $display("RATIO 1: lock after %0d cycles in band %0d, FINE %0d", taken, band, fine);
+    check(taken > 0 && band == 12, $sformatf("RATIO 1 locks in band 12, got %0d", band));
+
+    // a gated ring too slow for the trim window fails twice and sets CAL_FAIL
+    standby = 1'b1;
+    rst_n = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    rst_n = 1'b1;
+    stage_delay = 30.0;
+    trims = 0;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    standby = 1'b0;
+    wait_for_fail(400, taken);
+    check(taken > 0 && trims == 2, $sformatf("CAL_FAIL after %0d cycles and %0d trims", taken, trims));
+    held_band = band;
+    repeat (50) @(posedge ref_clk);
+    #1;
+    check(cal_fail && !lock && band == held_band && !div_run, "CAL_FAIL holds the codes with LOCK low");
+    read_register(ADDR_STATUS, value);
+    check(value[1] && !value[0] && value[11:8] == 4'd11, $sformatf("STATUS after the failure %b", value));
+    // targets near the ends of the band range: the first trial band runs at twice the target
+    // period (every reading busy and late) or at half of it (the first DIV edge before the PFD is armed)
+    cold_lock_case(0.67, 2);
+    cold_lock_case(2.65, 30);
+
+    stage_delay = 12.0;
+    drift_factor = 1.0;
+    use_bands = 1'b0;
+  endtask
+
+  task automatic cold_lock_case(input real scale, input integer expected_band);
+    integer taken;
+    standby = 1'b1;
+    rst_n = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    rst_n = 1'b1;
+    stage_delay = 12.0;
+    drift_factor = scale;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    standby = 1'b0;
+    wait_for_lock(3000, taken);
+    $display("DCO scaled by %.2f: lock after %0d cycles in band %0d, FINE %0d", scale, taken, band, fine);
+    check(taken > 0 && band == expected_band && !cal_fail,
+          $sformatf("DCO scaled by %.2f locks in band %0d, got %0d", scale, expected_band, band));
+  endtask
 
   initial begin
     logic [15:0] value;
@@ -403,6 +684,20 @@ module tb_logic;
     @(negedge ref_clk);
     #1;
     check(unit_error == 512, $sformatf("busy reading gives 512, got %0d", unit_error));
+    @(posedge ref_clk);
+    unit_sign = 1'b0;
+    @(negedge ref_clk);
+    #1;
+    check(unit_error == 512, $sformatf("busy early reading without its sign gives 512, got %0d", unit_error));
+    unit_busy_signed = 1'b1;
+    #1;
+    check(unit_error == -512, $sformatf("busy early reading with its sign gives -512, got %0d", unit_error));
+    @(posedge ref_clk);
+    unit_sign = 1'b1;
+    @(negedge ref_clk);
+    #1;
+    check(unit_error == 512, $sformatf("busy late reading with its sign gives 512, got %0d", unit_error));
+    unit_busy_signed = 1'b0;
     unit_busy = 1'b0;
 
     // gain from N_ref
@@ -423,8 +718,8 @@ module tb_logic;
     read_register(ADDR_GAIN, value);
     check(value == 16'd3177, $sformatf("GAIN reads %0d", value));
     read_register(ADDR_STATUS, value);
-    check(value == 16'b1000, $sformatf("STATUS reads %b", value));
-    check(bias_en == 1'b0 && fine == 256 && band == 10, "idle in standby with the presets");
+    check(value == 16'b1001000, $sformatf("STATUS reads %b", value));
+    check(bias_en == 1'b0, "idle in standby");
 
     // start-up: all enables and the codes, cycle by cycle
     drive_ring(100, 1'b1, 1'b0);
@@ -504,15 +799,32 @@ module tb_logic;
     check(mean_width > 81.75 && mean_width < 105.75,
           $sformatf("settled window %.1f ps, expected 93.75 +- 12", mean_width));
 
-    // standby returns to idle and the presets
+    // standby holds the codes, and a manual exit starts again from the presets
     @(negedge ref_clk);
     standby = 1'b1;
     repeat (4) @(posedge ref_clk);
     #1;
-    check(!bias_en && !dco_en && !div_run && !tdc_en && !ph_en, "standby drops every enable");
+    first_fine = fine;
+    check(!bias_en && !dco_en && !div_run && !tdc_en && !ph_en && !tdc_reset && !tdc_trim,
+          "standby drops every enable");
+    check(dut.core_clk == 1'b0 && dut.clock_enable == 1'b0, "logic clock gated in standby");
+    repeat (4) @(posedge ref_clk);
+    #1;
+    check(first_fine == 256 && fine == 256 && band == 10, $sformatf("manual standby shows the presets, FINE %0d", fine));
+    @(negedge ref_clk);
+    standby = 1'b0;
+    @(posedge bias_en);
+    #1;
+    check(fine == 256 && band == 10 && tdc_reset && !div_run, "manual exit reloads the presets");
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check(!div_run, "manual exit waits RELEASE cycles");
     @(posedge ref_clk);
     #1;
-    check(fine == 256 && band == 10, "standby reloads the presets");
+    check(div_run, "manual exit releases the divider");
+
+    register_checks();
+    calibration_checks();
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

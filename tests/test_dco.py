@@ -319,7 +319,7 @@ def test_slot_plan_settles_longer_after_a_fine_step():
     starts, windows, stop = dco.slot_plan([(0, 0), (31, 0), (31, 511)])
     assert starts[0] == 0.0
     assert windows[0][0] == pytest.approx(dco.SETTLE_FINE_S)
-    assert windows[1][0] - starts[1] == pytest.approx(dco.SETTLE_BAND_S)
+    assert windows[1][0] - starts[1] == pytest.approx(dco.SETTLE_FINE_S)
     assert windows[2][0] - starts[2] == pytest.approx(dco.SETTLE_FINE_S)
     slow = windows[1][1] - windows[1][0]
     fast = windows[0][1] - windows[0][0]
@@ -466,3 +466,84 @@ def test_cold_start_settles_longer_and_is_recognised(tmp_path):
     assert dco.operating_point_failed(deck)
     (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
     assert not dco.operating_point_failed(deck)
+
+
+# seeded range
+
+def test_range_points_hold_the_ends_and_the_target_bands():
+    points = dco.range_points("ss_hot")
+    assert points[:2] == [(31, 0), (0, 511)]
+    assert set(points[2:]) == {(8, 0), (8, 511), (3, 0), (3, 511)}
+    with pytest.raises(ValueError):
+        dco.range_points("nokit_corner")
+
+
+def test_seeded_summary_known_answer_in_either_order():
+    first = {(0, 511): 4.6e9, (31, 0): 3.0e9}
+    second = {(0, 511): 4.1e9, (31, 0): 3.6e9}
+    for order in ((1, 2), (2, 1)):
+        points = {seed: (first if seed == 1 else second) for seed in order}
+        summary = dco.seeded_summary(points)
+        assert summary["lowest_top_ghz"] == pytest.approx(4.1)
+        assert summary["lowest_top_seed"] == 2
+        assert summary["highest_bottom_ghz"] == pytest.approx(3.6)
+        assert summary["top_short_pct"] == pytest.approx(100 * (4.25 / 4.1 - 1))
+        assert summary["bottom_short_pct"] == pytest.approx(100 * (1 - 3.5 / 3.6))
+        assert summary["covered"] is False
+    covered = dco.seeded_summary({1: first})
+    assert covered["covered"] is True
+    assert covered["top_short_pct"] == 0.0 and covered["bottom_short_pct"] == 0.0
+
+
+def test_seeded_summary_rejects_missing_or_broken_points():
+    with pytest.raises(dco.MeasureError):
+        dco.seeded_summary({})
+    with pytest.raises(dco.MeasureError):
+        dco.seeded_summary({1: {(0, 511): 4.6e9}})
+    with pytest.raises(dco.MeasureError):
+        dco.seeded_summary({1: {(0, 511): 4.6e9, (31, 0): float("nan")}})
+    with pytest.raises(dco.MeasureError):
+        dco.seeded_summary({1: {(0, 511): -4.6e9, (31, 0): 3.0e9}})
+
+
+def test_three_crossings_give_one_period_whatever_the_duty_cycle():
+    period = 250e-12
+    times = np.array([100e-12, 100e-12 + 0.58 * period, 100e-12 + period])
+    signs = np.array([1.0, -1.0, 1.0])
+    freq, drift = dco.window_frequency(times, signs, 0.0, 1e-9, minimum_crossings=dco.MINIMUM_CROSSINGS)
+    assert freq == pytest.approx(1 / period, rel=1e-9)
+    assert np.isnan(drift)
+    with pytest.raises(dco.MeasureError):
+        dco.window_frequency(times[:2], signs[:2], 0.0, 1e-9, minimum_crossings=dco.MINIMUM_CROSSINGS)
+
+
+def test_windows_hold_three_crossings_at_the_estimate_margin():
+    estimates = {(5, 0): 4e9}
+    _, windows, _ = dco.slot_plan([(5, 0)], estimates)
+    start, stop = windows[0]
+    slowest = dco.ESTIMATE_MARGIN * 4e9
+    assert (stop - start) * slowest == pytest.approx(dco.WINDOW_PERIODS)
+    assert 2 * (stop - start) * slowest >= dco.MINIMUM_CROSSINGS
+
+
+def test_the_fine_rise_keeps_the_window_at_any_dac_range():
+    assert dco.ESTIMATE_MARGIN * dco.FINE_RISE < 1.0
+    for rise in (1.0, 1.14, 1.2):
+        _, windows, _ = dco.slot_plan([(3, 511)], {(3, 511): dco.FINE_RISE * 4e9})
+        start, stop = windows[0]
+        assert (stop - start) * 4e9 * rise >= dco.WINDOW_PERIODS
+
+
+def test_slot_plan_settles_short_only_after_a_step_to_the_next_band():
+    starts, windows, _ = dco.slot_plan([(5, 0), (6, 0), (5, 0), (3, 0), (3, 511), (4, 511)])
+    settles = [window[0] - start for start, window in zip(starts, windows)]
+    short, long = dco.SETTLE_BAND_S, dco.SETTLE_FINE_S
+    assert settles == pytest.approx([long, short, short, long, long, short])
+
+
+def test_workers_come_from_the_environment():
+    assert dco.workers_from_env({}) == 2
+    assert dco.workers_from_env({"ISHLOCK_WORKERS": "3"}) == 3
+    for text in ("0", "two", "-1", ""):
+        with pytest.raises(ValueError):
+            dco.workers_from_env({"ISHLOCK_WORKERS": text})

@@ -135,12 +135,17 @@ def test_fine_for_moves_along_the_band():
         loop.fine_for([4.4e9, 4.0e9, 3.6e9], 200, 3.9e9, 4.0e9)
 
 
-def test_ring_frequency_from_the_last_edges():
+def test_ring_frequency_after_the_phase_enable():
+    # 4.1 GHz until PH_EN rises at 5 ns, then 4 GHz
     time = np.arange(0, 10e-9, 1e-12)
-    columns = {"divclk": square(time, np.arange(0.1e-9, 10e-9, 250e-12), 125e-12)}
+    edges = np.concatenate([np.arange(0.1e-9, 5e-9, 1 / 4.1e9), np.arange(5.2e-9, 10e-9, 250e-12)])
+    ph_en = np.where(time > 5e-9, VDD, 0.0)
+    columns = {"divclk": square(time, edges, 100e-12), "ph_en": ph_en}
     assert loop.ring_frequency(time, columns, VDD) == pytest.approx(4e9, rel=1e-3)
+    with pytest.raises(SimulationError, match="ph_en"):
+        loop.ring_frequency(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)
     with pytest.raises(SimulationError):
-        loop.ring_frequency(time, {"divclk": np.zeros_like(time)}, VDD)
+        loop.ring_frequency(time, {**columns, "divclk": np.zeros_like(time)}, VDD)
 
 
 def test_band_for_target_interpolates_in_log_frequency():

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import loop_measure as lm
+from benches import loop_measure as measure
 
 
 def square(time, period, delay=0.0, vdd=0.7):
@@ -108,3 +109,28 @@ def test_average_power():
     assert lm.average_power(time, current, 0.7, 1e-9, 9e-9) == pytest.approx(1.4e-3)
     with pytest.raises(lm.MeasureError):
         lm.average_power(time, current, 0.7, 5e-9, 20e-9)
+
+
+def test_window_offset_known_answer():
+    # windows of 61 to 131 ps read by a TDC of 10 ps stages that runs 30 ps past each window
+    windows = np.arange(61e-12, 140e-12, 10e-12)
+    stages = np.floor((windows + 30e-12) / 10e-12 + 0.5)
+    assert measure.window_offset(windows, stages, 10e-12) == pytest.approx(30e-12, abs=1.5e-12)
+    # a LSB off by two is no small error
+    assert measure.window_offset(windows, stages, 20e-12) == pytest.approx(154e-12, abs=2e-12)
+
+
+def test_window_offset_sign():
+    windows = np.full(8, 100e-12)
+    assert measure.window_offset(windows, np.full(8, 8.0), 10e-12) == pytest.approx(-20e-12)
+
+
+def test_window_offset_bad_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.window_offset(np.full(3, 1e-10), np.full(3, 10.0), 1e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_offset(np.full(8, 1e-10), np.full(9, 10.0), 1e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_offset(np.full(8, np.nan), np.full(8, 10.0), 1e-11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_offset(np.full(8, 1e-10), np.full(8, 10.0), 0.0)

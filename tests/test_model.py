@@ -20,17 +20,25 @@ from model import (
     controller_z,
     design_gains,
     design_loop_gain,
+    expected_gain_reading,
     first_acting_edge,
+    gain_scale_code,
+    gain_target,
     kdco_at,
     load_params,
     lock_codes,
     loop_margins,
     margin_cases,
     margins,
+    measure_gain,
     model_error_pct,
+    period_reading,
     relock_time,
+    relock_worst,
     reset_gains,
+    reset_registers,
     reset_shifts,
+    scaled_loop_gain,
     settle,
     settled_cycle,
     t_target,
@@ -40,9 +48,23 @@ from model.__main__ import main
 from model.loop import open_loop_s, scaled_bands
 from model.registers import REG_BLOCK
 from model.settle import ACTING_EDGE_AFTER_RELEASE
-from model.sequence import band_search, greatest, least, trim_n_ref
+from model.sequence import (
+    LAUNCH_CYCLES,
+    RAIL_CYCLES,
+    TRIM_CYCLES,
+    TRIM_WINDOWS,
+    WAKE_RELEASE_CYCLES,
+    band_search,
+    greatest,
+    least,
+    search_cycles,
+    trim_n_ref,
+    watch_rail,
+)
 
-EXAMPLE = Path(__file__).parent / "cases" / "model_tt_example.json"
+CASES = Path(__file__).parent / "cases"
+EXAMPLE = CASES / "model_tt_example.json"
+FITTED = [CASES / f"model_{corner}_fitted.json" for corner in ("tt", "ss_hot", "ff_cold")]
 # the settling run's first DIV edge pairs with the release edge
 START = ACTING_EDGE_AFTER_RELEASE
 
@@ -144,7 +166,7 @@ def test_broken_json_raises(tmp_path):
 
 
 def register_block(tmp_path, **shifts):
-    """A copy of the register block with some reset shift lines rewritten."""
+    """A copy of the register block with some reset lines rewritten."""
     text = REG_BLOCK.read_text()
     for field, literal in shifts.items():
         name = field.upper() + "_RESET"
@@ -192,6 +214,50 @@ def test_missing_or_doubled_reset_gain_raises(tmp_path):
         reset_shifts(doubled)
     with pytest.raises(OSError):
         reset_shifts(tmp_path / "absent.sv")
+
+
+def test_sequence_registers_of_the_register_block():
+    registers = reset_registers()
+    assert registers["boost_cycles"] == 40
+    assert registers["bias_wait"] == 25
+    assert registers["wake_wait"] == 10
+    assert registers["gain_target"] == 85
+
+
+def test_sequence_registers_follow_the_file(tmp_path):
+    path = register_block(tmp_path, boost_cycles="8'd16", wake_wait="8'd200", gain_target="10'd1000")
+    registers = reset_registers(path)
+    assert (registers["boost_cycles"], registers["wake_wait"], registers["gain_target"]) == (16, 200, 1000)
+
+
+@pytest.mark.parametrize(
+    "lines",
+    [
+        {"gain_target": "8'd85"},
+        {"gain_target": "10'd1024"},
+        {"wake_wait": "8'h0a"},
+        {"bias_wait": "25"},
+        {"boost_cycles": "8'd0"},
+        {"wake_wait": "8'd"},
+    ],
+)
+def test_garbled_sequence_register_raises(tmp_path, lines):
+    with pytest.raises(RegisterError):
+        reset_registers(register_block(tmp_path, **lines))
+
+
+@pytest.mark.parametrize("name", ["BOOST_CYCLES_RESET", "BIAS_WAIT_RESET", "WAKE_WAIT_RESET", "GAIN_TARGET_RESET"])
+def test_missing_or_doubled_sequence_register_raises(tmp_path, name):
+    text = REG_BLOCK.read_text()
+    line = re.search(rf".*{name}\s*=.*\n", text).group(0)
+    missing = tmp_path / "missing.sv"
+    missing.write_text(text.replace(line, ""))
+    with pytest.raises(RegisterError, match=name):
+        reset_registers(missing)
+    doubled = tmp_path / "doubled.sv"
+    doubled.write_text(text.replace(line, line + line))
+    with pytest.raises(RegisterError, match="twice"):
+        reset_registers(doubled)
 
 
 def test_benches_and_example_take_the_register_gains():
@@ -295,7 +361,7 @@ def test_margin_cases_take_each_ratio_at_its_own_gain():
     mid = params["band_freq_hz"][steep_band][1]
     slope = 2 * kdco_at(params, steep_band, 256)
     params["band_freq_hz"][steep_band] = [mid - 256 * slope, mid, mid + 255 * slope]
-    cases = margin_cases(params)
+    cases = margin_cases(params, gain_scaling=False)
     assert [(case.ratio_n, case.gain_case) for case in cases] == [
         (n, name) for n in (14, 15, 16, 17) for name in ("nominal", "low", "high")
     ]
@@ -326,14 +392,92 @@ def test_design_loop_gain_crosses_at_the_design_point():
     # L(s) with K_TDC K_DCO / N = gain / T
     magnitude = abs(open_loop_s(gain / t, 1.0, 1, params["kp"], params["ki"], t, 0, 2j * math.pi * 8.5e6))
     assert magnitude == pytest.approx(1, rel=1e-9)
-    scaled = margin_cases(params, gain_scaling=True)
-    for case in scaled:
-        assert case.loop_gain == pytest.approx(gain * case.gain_scale, rel=1e-12)
-    assert len({round(case.bandwidth_hz) for case in scaled if case.gain_case == "nominal"}) == 1
+
+
+# gain scaling
+
+
+def test_gain_target_reset_is_the_design_point():
+    # D spans 256 LSB, so the target is 256 times the design point's loop gain
+    for path in [EXAMPLE, *FITTED]:
+        params = load_params(path)
+        assert gain_target(params) == round(256 * design_loop_gain(params)) == reset_registers()["gain_target"]
+
+
+def test_expected_gain_reading_of_a_linear_band():
+    # band 16 runs at 3.75 and 4.25 GHz at FINE 128 and 384, and K_TDC is 1024 units a period
+    params = linear_params()
+    reading = expected_gain_reading(params, 16)
+    assert reading == pytest.approx(1024 / 4e-9 * 16 * (1 / 3.75e9 - 1 / 4.25e9), rel=1e-12)
+    assert reading == pytest.approx(256 * 0.5 * 16 / 15.9375, rel=1e-12)
+    # twice the DAC gain about FINE 0 puts FINE 128 and 384 at 4 and 5 GHz
+    doubled = scaled_bands(params, dac_gain_scale=2)
+    assert expected_gain_reading(params, 16, plant=doubled) == pytest.approx(1024 * 4e9 * (1 / 4e9 - 1 / 5e9), rel=1e-12)
+    assert expected_gain_reading(params, 16, n=17) == pytest.approx(reading * 17 / 16, rel=1e-12)
+
+
+def test_gain_scale_code_rounds_and_clamps():
+    assert gain_scale_code(85, 85) == 64
+    assert gain_scale_code(170, 85) == 32
+    assert gain_scale_code(42.5, 85) == 128
+    assert gain_scale_code(86, 85) == 63
+    # 64 x 33 / 128 is 16.5, rounded half up
+    assert gain_scale_code(128, 33) == 17
+    assert gain_scale_code(1, 85) == 255
+    assert gain_scale_code(1000, 85) == 16
+    assert gain_scale_code(85) == 64
+    for garbled in (0, -40, float("nan"), float("inf"), True):
+        with pytest.raises(ValueError):
+            gain_scale_code(garbled, 85)
+
+
+def test_scaled_loop_gain_of_a_linear_band():
+    params = linear_params()
+    scaled = scaled_loop_gain(params, 16)
+    code = math.floor(64 * 85 / expected_gain_reading(params, 16) + 0.5)
+    assert (scaled["band"], scaled["gain_scale"]) == (16, code) == (16, 42)
+    assert scaled["unscaled"] == pytest.approx(0.5, rel=1e-9)
+    assert scaled["loop_gain"] == pytest.approx(0.5 * 42 / 64, rel=1e-9)
+    # the scaling takes the DAC's gain out of the loop gain, in both directions
+    for factor in (0.7, 1.4):
+        other = scaled_loop_gain(scaled_bands(params, dac_gain_scale=factor), 16)
+        assert other["unscaled"] / 0.5 == pytest.approx(factor, rel=0.1)
+        assert other["loop_gain"] == pytest.approx(85 / 256, rel=0.03)
+
+
+def test_scaled_margin_cases_about_the_scaled_gain():
+    params = load_params(EXAMPLE)
+    cases = margin_cases(params)
+    assert [(case.ratio_n, case.gain_case) for case in cases] == [
+        (n, name) for n in (14, 15, 16, 17) for name in ("nominal", "low", "high")
+    ]
+    for case in cases:
+        scaled = scaled_loop_gain(params, case.ratio_n)
+        assert case.loop_gain == pytest.approx(scaled["loop_gain"] * case.gain_scale, rel=1e-12)
+        by_hand = loop_margins(case.loop_gain, params["kp"], params["ki"], 1.5, 250e6)
+        assert case.bandwidth_hz == pytest.approx(by_hand.bandwidth_hz, rel=1e-9)
+
+
+@pytest.mark.parametrize("path", [EXAMPLE, *FITTED], ids=lambda path: path.stem)
+def test_loop_rows_hold_at_every_corner_with_gain_scaling(path):
+    params = load_params(path)
+    cases = margin_cases(params)
+    assert len(cases) == 12
+    for case in cases:
+        assert case.phase_margin_deg >= 50, case.label
+        assert 10e6 <= case.bandwidth_hz <= 25e6, case.label
+        if case.gain_case == "nominal":
+            assert case.loop_gain == pytest.approx(85 / 256, rel=0.06)
+
+
+def test_fixed_gains_miss_the_bandwidth_at_the_fast_and_slow_corners():
+    fast, slow = (load_params(CASES / f"model_{corner}_fitted.json") for corner in ("ff_cold", "ss_hot"))
+    assert max(case.bandwidth_hz for case in margin_cases(fast, gain_scaling=False)) > 25e6
+    assert min(case.bandwidth_hz for case in margin_cases(slow, gain_scaling=False)) < 10e6
 
 
 def test_example_holds_the_loop_rows_for_every_ratio():
-    cases = margin_cases(load_params(EXAMPLE))
+    cases = margin_cases(load_params(EXAMPLE), gain_scaling=False)
     assert len(cases) == 12
     assert all(case.holds() for case in cases)
     assert min(case.phase_margin_deg for case in cases) > 55
@@ -341,7 +485,7 @@ def test_example_holds_the_loop_rows_for_every_ratio():
 
 def test_earlier_gains_miss_the_bandwidth_floor_at_low_gain():
     params = dict(load_params(EXAMPLE), kp=0.5625, ki=2.0**-6 + 2.0**-7)
-    for case in margin_cases(params):
+    for case in margin_cases(params, gain_scaling=False):
         if case.gain_case == "low":
             assert 8.5e6 < case.bandwidth_hz < 10e6
             assert not case.holds()
@@ -415,22 +559,28 @@ def test_model_error_known_answer_and_bad_input():
         model_error_pct([1.0, 2.0], [0.0, 0.0])
 
 
+# inputs the bench drives; every other port of the sequencer is a plain net, inputs held low
+SEQUENCER_DRIVEN = {
+    "ref_clk": "1'b0",
+    "rst_n": "1'b0",
+    "run_request": "1'b0",
+    "manual": "1'b1",
+    "gain_valid": "1'b1",
+    "gain_settled": "1'b1",
+    "release_delay": "4'd2",
+}
+SEQUENCER_PORT = re.compile(r"\b(input|output)\s+logic\s*(signed\s*)?(\[[^\]]+\])?\s*(\w+)")
+
 SEQUENCER_BENCH = """`timescale 1ns/1ps
 module sequencer_edges;
-  logic ref_clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic run_request = 1'b0;
-  logic bias_en, dco_en, tdc_reset, div_run, tdc_en, ph_en, preset, take, update, running;
+{nets}
   integer edge_count = 0;
   integer release_edge = -1;
   integer first_window = -1;
   integer baseline = -1;
   integer acting = -1;
 
-  sequencer dut (
-    .ref_clk, .rst_n, .run_request, .gain_valid(1'b1), .release_delay(4'd2), .sample_busy(1'b0),
-    .bias_en, .dco_en, .tdc_reset, .div_run, .tdc_en, .ph_en, .preset, .take, .update, .running
-  );
+  sequencer dut (.*);
 
   always #2 ref_clk = ~ref_clk;
 
@@ -453,13 +603,25 @@ endmodule
 """
 
 
+def sequencer_bench(source):
+    """The edge-counting bench with a net for every port of the sequencer in SOURCE."""
+    header = source[source.index("module sequencer"):source.index(");")]
+    nets = []
+    for direction, signed, width, name in SEQUENCER_PORT.findall(header):
+        value = SEQUENCER_DRIVEN.get(name, "'0" if direction == "input" else None)
+        nets.append(f"  logic {signed}{width} {name}" + (f" = {value};" if value else ";"))
+    assert {"div_run", "tdc_en", "take", "update", "running"} <= {net.split()[-1].rstrip(";") for net in nets}
+    return SEQUENCER_BENCH.format(nets="\n".join(nets))
+
+
 def test_acting_edge_follows_the_sequencer(tmp_path):
     root = Path(__file__).resolve().parent.parent
+    source = root / "rtl" / "sequencer.sv"
     bench = tmp_path / "sequencer_edges.sv"
-    bench.write_text(SEQUENCER_BENCH)
+    bench.write_text(sequencer_bench(source.read_text()))
     image = tmp_path / "sequencer_edges.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "sequencer_edges",
-                    str(root / "rtl" / "sequencer.sv"), str(bench)], check=True, timeout=60)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "sequencer_edges", str(source), str(bench)],
+                   check=True, timeout=60)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, timeout=60).stdout
     release, first_window, baseline, acting = (int(word) for word in re.search(r"edges (.*)", output).group(1).split())
     assert release >= 0 and first_window == baseline == acting - 1
@@ -519,6 +681,32 @@ def test_aligned_response_bad_input():
     for start in (-1, 2.5, True):
         with pytest.raises(ValueError, match="start"):
             aligned_response(params, measured, band, round(fine), start)
+
+
+def settle_case(corner):
+    case = json.loads((CASES / f"model_settle_{corner}.json").read_text())
+    params = validate(case["params"], whole_table=False)
+    return params, np.array(case["settle_phase_error_s"]), case
+
+
+def test_agreement_with_the_settling_run_at_tt():
+    params, measured, case = settle_case("tt")
+    aligned = aligned_response(params, measured, 0, case["fine_preset"], 0)
+    assert aligned.model_error_pct < 20
+    # without the TDC's window offset the model reads what the loop bench printed
+    plain = validate({key: value for key, value in case["params"].items() if key != "tdc_offset_s"}, whole_table=False)
+    before = aligned_response(plain, measured, 0, case["fine_preset"], 0).model_error_pct
+    assert before == pytest.approx(case["recorded_model_error_pct"], rel=1e-9)
+    assert before > 30
+    # the settling run's logic had no gain scaling; a scale of 64 is the same loop
+    assert aligned_response(params, measured, 0, case["fine_preset"], 0, gain_scale=64).model_error_pct == aligned.model_error_pct
+    assert aligned_response(params, measured, 0, case["fine_preset"], 0, gain_scale=96).model_error_pct > 20
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the ss_hot settling run's TDC fails its shaping row (443.6 stages)")
+def test_agreement_with_the_settling_run_at_ss_hot():
+    params, measured, case = settle_case("ss_hot")
+    assert aligned_response(params, measured, 0, case["fine_preset"], 0).model_error_pct < 20
 
 
 def test_first_acting_edge():
@@ -605,6 +793,146 @@ def test_cold_lock_on_example():
     assert trace.band == lock_codes(load_params(EXAMPLE), 16)[0]
     assert trace.start_s < time_s < 3e-6
     assert np.mean(np.abs(trace.phase_error_s[-16:])) < 20e-12
+
+
+def test_period_reading_known_answers():
+    # band 16 is exactly 4 GHz at FINE 256 and 3.75 GHz at 128: N T_DCO - T of 0 and 0.2667 ns,
+    # 68.3 units; a stage is 4 units, so one reading is within a stage of the answer
+    params = linear_params()
+    rng = np.random.default_rng(5)
+    for fine, expected in ((256, 0.0), (128, 1024 / 4e-9 * (16 / 3.75e9 - 4e-9)), (384, 1024 / 4e-9 * (16 / 4.25e9 - 4e-9))):
+        readings = [period_reading(params, params, 16, fine, rng) for _ in range(400)]
+        assert max(abs(reading - expected) for reading in readings) <= 8
+        assert np.mean(readings) == pytest.approx(expected, abs=1)
+    slow = period_reading(params, params, 20, 256, rng)
+    fast = period_reading(params, params, 12, 256, rng)
+    assert slow > 0 > fast
+
+
+def test_measured_gain_follows_the_dac():
+    params = linear_params()
+    expected = expected_gain_reading(params, 16)
+    rng = np.random.default_rng(7)
+    readings = [measure_gain(params, params, 16, rng) for _ in range(100)]
+    assert np.mean(readings) == pytest.approx(expected, rel=0.01)
+    assert max(abs(reading - expected) for reading in readings) < 8
+    low = scaled_bands(params, dac_gain_scale=0.5)
+    assert measure_gain(params, low, 16, rng) == pytest.approx(expected_gain_reading(params, 16, plant=low), abs=8)
+
+
+def test_window_offset_shortens_every_reading():
+    params = linear_params(tdc_offset_s=-2 * LSB)
+    trace = settle(params, 1e-12, 3, 16, 256, 256, baseline=False)
+    assert trace.e[0] == 16
+    assert linear_params()["tdc_offset_s"] == 0.0
+
+
+def test_gain_scale_multiplies_the_error():
+    params = load_params(EXAMPLE)
+    steps = {}
+    for scale in (32, 64, 128):
+        loop = Loop(params, 11, 256, 256, 0.0, gain_scale=scale)
+        steps[scale] = loop.filter(params["target_units"] + 16) - 256
+    # Kp 0.625 and Ki 0.03125 on 8, 16 and 32 units
+    assert steps == {32: 5, 64: 11, 128: 21}
+    loop = Loop(params, 11, 256, 256, 0.0, gain_scale=32)
+    # (-3 x 32) >> 6 floors to -2
+    assert loop.filter(params["target_units"] - 3) == 256 + math.floor(-2 * 0.65625 + 0.5)
+
+
+class RailedLoop:
+    def __init__(self, band):
+        self.band = band
+        self.integrator = 0
+        self.band_moves = 0
+
+
+def test_rail_moves_to_the_neighbouring_band():
+    for code, band, expected in ((511, 10, 9), (0, 10, 11), (511, 0, 0), (0, 31, 31)):
+        loop = RailedLoop(band)
+        railed = 0
+        for _ in range(RAIL_CYCLES - 1):
+            railed = watch_rail(loop, code, railed)
+        assert loop.band == band
+        railed = watch_rail(loop, code, railed)
+        assert (loop.band, railed) == (expected, 0)
+        assert loop.integrator == (256 << 10 if expected != band else 0)
+    loop = RailedLoop(10)
+    railed = 0
+    for cycle in range(2 * RAIL_CYCLES):
+        railed = watch_rail(loop, 511 if cycle % RAIL_CYCLES else 300, railed)
+    assert loop.band == 10
+    # the neighbouring band is tried once
+    loop = RailedLoop(10)
+    railed = 0
+    for _ in range(2 * RAIL_CYCLES):
+        railed = watch_rail(loop, 0, railed)
+    assert (loop.band, loop.band_moves) == (11, 1)
+
+
+def test_wake_longer_than_the_wait_raises():
+    wait = reset_registers()["wake_wait"] * 4e-9
+    assert linear_params(wake_s=wait)["wake_s"] == wait
+    with pytest.raises(ParameterError, match="wake"):
+        linear_params(wake_s=wait * 1.01)
+    for offset in (1e-9, "-10e-12", float("nan")):
+        with pytest.raises(ParameterError, match="tdc_offset_s"):
+            linear_params(tdc_offset_s=offset)
+
+
+def test_cold_lock_sequence_and_gain_scale():
+    params = linear_params(ki=0.03125)
+    time_s, trace = cold_lock_time(params, np.random.default_rng(2))
+    registers = reset_registers()
+    start = registers["bias_wait"] + TRIM_WINDOWS * TRIM_CYCLES + search_cycles() + LAUNCH_CYCLES
+    assert search_cycles() == 21 * 7 + 7
+    assert trace.start_s == pytest.approx(start * 4e-9)
+    assert trace.band == 16
+    assert abs(trace.gain_reading - expected_gain_reading(params, 16)) < 8
+    assert trace.gain_scale == gain_scale_code(trace.gain_reading)
+    assert trace.start_s < time_s < 3e-6
+    # a DAC at a tenth of its gain reads D4 under GAIN_TARGET and fails the calibration
+    broken = scaled_bands(params, dac_gain_scale=0.1)
+    time_s, trace = cold_lock_time(params, np.random.default_rng(2), plant=broken)
+    assert time_s == math.inf and trace.gain_reading * 4 < registers["gain_target"]
+
+
+def test_relock_starts_after_the_wake_wait_and_scales_its_gain():
+    params = linear_params(ki=0.03125)
+    registers = reset_registers()
+    time_s, trace = relock_time(params, np.random.default_rng(1), 1.0, 0.0, 0.01)
+    cycles = time_s / 4e-9
+    assert cycles == pytest.approx(round(cycles)) and cycles >= registers["wake_wait"] + WAKE_RELEASE_CYCLES + 8
+    scales = [relock_time(params, np.random.default_rng(1), case, 0.0, 0.01)[1]["gain_scale"] for case in (0.75, 1.25)]
+    nominal = trace["gain_scale"]
+    assert scales[0] == pytest.approx(0.75 * nominal, abs=1) and scales[1] == pytest.approx(1.25 * nominal, abs=1)
+    assert trace["band_moves"] == 0
+
+
+@pytest.mark.parametrize("path", FITTED, ids=lambda path: path.stem)
+def test_sequences_meet_their_rows_at_every_corner(path):
+    params = load_params(path)
+    worst = relock_worst(params)
+    assert worst["time_s"] <= 250e-9 and worst["band_moves"] == 0
+    assert max(cold_lock_time(params, np.random.default_rng(seed))[0] for seed in range(1, 9)) <= 3e-6
+
+
+def test_relock_with_the_dac_short_of_range_reaches_the_rail():
+    # the relock case before gain scaling: the -25% loop gain taken from the DAC, 0.6 of nominal at ss_hot
+    params = load_params(CASES / "model_ss_hot_fitted.json")
+    time_s, trace = relock_time(params, np.random.default_rng(2), 1.0, 0.6e-9, -0.01, 0.6, "up")
+    assert time_s > 250e-9
+    assert np.count_nonzero(trace["fine"] == 511) > 30
+
+
+def test_sequences_reject_a_garbled_case():
+    params = linear_params()
+    with pytest.raises(IndexError):
+        expected_gain_reading(params, 32)
+    with pytest.raises(IndexError):
+        period_reading(params, params, 32, 256, np.random.default_rng(1))
+    with pytest.raises(ValueError, match="direction"):
+        relock_time(params, np.random.default_rng(1), 1.0, 0.0, 0.01, 0.8, "sideways")
 
 
 def test_command_prints_figures(tmp_path, capsys):

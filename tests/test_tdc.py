@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -277,9 +280,38 @@ def test_park_windows_straddle_the_counted_edge():
         tdc.park_windows([160e-12, 161e-12], [15, 16])
 
 
+def test_dead_zone_is_the_longest_window_that_reads_nothing():
+    skews = [12e-12, 22e-12, 32e-12, 42e-12, 52e-12]
+    assert tdc.dead_zone(skews, [0, 0, 0, 2, 3]) == pytest.approx(32e-12)
+    assert tdc.dead_zone(skews, [0, 1, 2, 2, 3]) == pytest.approx(12e-12)
+    assert tdc.dead_zone(skews, [4, 5, 5, 5, 6]) == 0.0
+
+
+def test_dead_zone_rejects_a_broken_sweep():
+    skews = [12e-12, 22e-12, 32e-12]
+    with pytest.raises(tdc.SimulationError):
+        tdc.dead_zone(skews, [0, 2, 0])
+    with pytest.raises(tdc.SimulationError):
+        tdc.dead_zone(skews, [0, 0, 0])
+    with pytest.raises(ValueError):
+        tdc.dead_zone([22e-12, 12e-12, 32e-12], [0, 0, 1])
+    with pytest.raises(ValueError):
+        tdc.dead_zone(skews, [0, 1])
+    with pytest.raises(ValueError):
+        tdc.dead_zone([12e-12], [0])
+
+
+def test_locate_run_carries_the_dead_zone_windows():
+    slots = tdc.locate_slots()
+    assert slots[0].window == tdc.LOCATE_WINDOW
+    assert [slot.window for slot in slots[1:]] == tdc.DEAD_ZONE_WINDOWS
+    assert tdc.DEAD_ZONE_WINDOWS[0] == pytest.approx(20e-12) and tdc.DEAD_ZONE_WINDOWS[-1] == pytest.approx(120e-12)
+    assert all(slot.reset_after for slot in slots)
+
+
 def test_slot_params_fill_every_slot():
     lines = tdc.slot_params([tdc.Slot(window=100e-12), tdc.Slot(trim=True, reset_after=True)], 12e-9, 5e-12)
-    assert lines[0] == ".param period=4e-09 stop=1.2e-08 maxstep=5e-12"
+    assert lines[0] == ".param period=4e-09 high=2e-09 stop=1.2e-08 maxstep=5e-12"
     div = lines[1].split()
     assert div[1] == "div1=1e-10" and div[2] == "div2=0" and len(div) == tdc.SLOTS + 1
     assert lines[2].split()[1:3] == ["has1=1", "has2=0"]
@@ -294,6 +326,14 @@ def test_slot_params_reject_bad_slots():
         tdc.slot_params([tdc.Slot()] * (tdc.SLOTS + 1), 1e-9, 5e-12)
     with pytest.raises(ValueError):
         tdc.slot_params([tdc.Slot(window=3e-9)], 1e-9, 5e-12)
+    with pytest.raises(ValueError):
+        tdc.slot_params([tdc.Slot(window=100e-12)], 1e-9, 5e-12, period=2e-9)
+
+
+def test_every_run_samples_where_the_loop_does():
+    for period in (tdc.REF_PERIOD, tdc.SHORT_PERIOD):
+        assert tdc.ref_fall(3, period) - tdc.ref_rise(3, period) == pytest.approx(2e-9)
+    assert tdc.ref_rise(3, tdc.SHORT_PERIOD) == pytest.approx(tdc.FIRST_REF + 3 * 2.6e-9)
 
 
 def test_simulator_stats_read_the_log():
@@ -366,3 +406,34 @@ def test_cells_are_the_projects_own():
 def test_main_rejects_a_bad_command_line(capsys):
     assert tdc.main(["--corners", "tt"]) == 2
     assert tdc.main(["--corner"]) == 2
+
+
+@pytest.mark.parametrize("name", ["tdc_counter_clock.patch", "tdc_reset_delay.patch"])
+def test_fault_patches_apply_and_say_what_they_are(name):
+    path = tdc.ROOT / "tests" / "faults" / name
+    assert path.read_text().startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(path)], cwd=tdc.ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("log_text, runs", [
+    ("Warning: singular matrix\ndoAnalyses: TRAN:  Timestep too small; time = 1e-08\n", 3),
+    ("Error: unknown subckt tdc\n", 1),
+])
+def test_a_stalled_run_is_retried_at_smaller_steps(tmp_path, monkeypatch, log_text, runs):
+    steps = []
+
+    def deck(folder, name, title, corner, body, **kwargs):
+        steps.append(body.split("maxstep=")[1].split()[0])
+        return tmp_path / f"{name}.sp"
+
+    def ngspice(path):
+        Path(path).with_suffix(".log").write_text(log_text)
+        raise tdc.SimulationError("ngspice: Warning: singular matrix")
+
+    monkeypatch.setattr(tdc, "write_deck", deck)
+    monkeypatch.setattr(tdc, "run_ngspice", ngspice)
+    with pytest.raises(tdc.SimulationError):
+        tdc.simulate([tdc.Slot(window=100e-12)], tdc.Corner(), tmp_path, "shaping")
+    assert steps == ["5e-12", "4e-12", "2e-12"][:runs]

@@ -246,249 +246,249 @@ C {lab_pin.sym} 260 1540 0 1 {name=l177 lab=div_first}
 C {lab_pin.sym} 260 1560 0 1 {name=l178 lab=sign}
 C {lab_pin.sym} 180 1500 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 180 1620 0 1 {name=l180 lab=vss}
-T {window low: not (UP xor DN or trim window), 1-fin complex gate} 60 1730 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 100 1820 0 0 {name=Nwlnu nfin=1 l=20n}
+T {window low: not (UP xor DN or trim window), 2-fin complex gate, since a 1-fin gate swallowed windows under 45 ps at ss_hot} 60 1730 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 1820 0 0 {name=Nwlnu nfin=2 l=20n}
 C {lab_pin.sym} 80 1820 0 0 {name=l181 lab=up}
 C {lab_pin.sym} 120 1790 0 1 {name=l182 lab=wl}
 C {lab_pin.sym} 120 1820 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 120 1850 0 1 {name=l184 lab=wl1}
-C {nmos_rvt.sym} 270 1820 0 0 {name=Nwlnd nfin=1 l=20n}
-C {lab_pin.sym} 250 1820 0 0 {name=l185 lab=dn_n}
+C {nmos_rvt.sym} 270 1820 0 0 {name=Nwlnd nfin=2 l=20n}
+C {lab_pin.sym} 250 1820 0 0 {name=l185 lab=dn_late}
 C {lab_pin.sym} 290 1790 0 1 {name=l186 lab=wl1}
 C {lab_pin.sym} 290 1820 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 290 1850 0 1 {name=l188 lab=vss}
-C {nmos_rvt.sym} 440 1820 0 0 {name=Nwlnun nfin=1 l=20n}
-C {lab_pin.sym} 420 1820 0 0 {name=l189 lab=up_n}
+C {nmos_rvt.sym} 440 1820 0 0 {name=Nwlnun nfin=2 l=20n}
+C {lab_pin.sym} 420 1820 0 0 {name=l189 lab=up_late}
 C {lab_pin.sym} 460 1790 0 1 {name=l190 lab=wl}
 C {lab_pin.sym} 460 1820 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 460 1850 0 1 {name=l192 lab=wl2}
-C {nmos_rvt.sym} 610 1820 0 0 {name=Nwlndn nfin=1 l=20n}
+C {nmos_rvt.sym} 610 1820 0 0 {name=Nwlndn nfin=2 l=20n}
 C {lab_pin.sym} 590 1820 0 0 {name=l193 lab=dn}
 C {lab_pin.sym} 630 1790 0 1 {name=l194 lab=wl2}
 C {lab_pin.sym} 630 1820 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 630 1850 0 1 {name=l196 lab=vss}
-C {nmos_rvt.sym} 780 1820 0 0 {name=Nwlnt nfin=1 l=20n}
+C {nmos_rvt.sym} 780 1820 0 0 {name=Nwlnt nfin=2 l=20n}
 C {lab_pin.sym} 760 1820 0 0 {name=l197 lab=tq}
 C {lab_pin.sym} 800 1790 0 1 {name=l198 lab=wl}
 C {lab_pin.sym} 800 1820 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 800 1850 0 1 {name=l200 lab=vss}
-C {pmos_rvt.sym} 950 1820 0 0 {name=Nwlpu nfin=1 l=20n}
+C {pmos_rvt.sym} 950 1820 0 0 {name=Nwlpu nfin=2 l=20n}
 C {lab_pin.sym} 930 1820 0 0 {name=l201 lab=up}
 C {lab_pin.sym} 970 1790 0 1 {name=l202 lab=wl3}
 C {lab_pin.sym} 970 1820 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 970 1850 0 1 {name=l204 lab=vdd}
-C {pmos_rvt.sym} 1120 1820 0 0 {name=Nwlpd nfin=1 l=20n}
-C {lab_pin.sym} 1100 1820 0 0 {name=l205 lab=dn_n}
+C {pmos_rvt.sym} 1120 1820 0 0 {name=Nwlpd nfin=2 l=20n}
+C {lab_pin.sym} 1100 1820 0 0 {name=l205 lab=dn_late}
 C {lab_pin.sym} 1140 1790 0 1 {name=l206 lab=wl3}
 C {lab_pin.sym} 1140 1820 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 1140 1850 0 1 {name=l208 lab=vdd}
-C {pmos_rvt.sym} 1290 1820 0 0 {name=Nwlpun nfin=1 l=20n}
-C {lab_pin.sym} 1270 1820 0 0 {name=l209 lab=up_n}
+C {pmos_rvt.sym} 1290 1820 0 0 {name=Nwlpun nfin=2 l=20n}
+C {lab_pin.sym} 1270 1820 0 0 {name=l209 lab=up_late}
 C {lab_pin.sym} 1310 1790 0 1 {name=l210 lab=wl4}
 C {lab_pin.sym} 1310 1820 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 1310 1850 0 1 {name=l212 lab=wl3}
-C {pmos_rvt.sym} 1460 1820 0 0 {name=Nwlpdn nfin=1 l=20n}
+C {pmos_rvt.sym} 1460 1820 0 0 {name=Nwlpdn nfin=2 l=20n}
 C {lab_pin.sym} 1440 1820 0 0 {name=l213 lab=dn}
 C {lab_pin.sym} 1480 1790 0 1 {name=l214 lab=wl4}
 C {lab_pin.sym} 1480 1820 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 1480 1850 0 1 {name=l216 lab=wl3}
-C {pmos_rvt.sym} 1630 1820 0 0 {name=Nwlpt nfin=1 l=20n}
+C {pmos_rvt.sym} 1630 1820 0 0 {name=Nwlpt nfin=2 l=20n}
 C {lab_pin.sym} 1610 1820 0 0 {name=l217 lab=tq}
 C {lab_pin.sym} 1650 1790 0 1 {name=l218 lab=wl}
 C {lab_pin.sym} 1650 1820 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 1650 1850 0 1 {name=l220 lab=wl4}
-T {window high: the same gate on the other polarities, so both window edges see equal delays} 60 1990 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 100 2080 0 0 {name=Nwhnu nfin=1 l=20n}
-C {lab_pin.sym} 80 2080 0 0 {name=l221 lab=up}
-C {lab_pin.sym} 120 2050 0 1 {name=l222 lab=wh1}
-C {lab_pin.sym} 120 2080 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 120 2110 0 1 {name=l224 lab=wh2}
-C {nmos_rvt.sym} 270 2080 0 0 {name=Nwhnd nfin=1 l=20n}
-C {lab_pin.sym} 250 2080 0 0 {name=l225 lab=dn}
-C {lab_pin.sym} 290 2050 0 1 {name=l226 lab=wh2}
-C {lab_pin.sym} 290 2080 0 1 {name=l227 lab=vss}
-C {lab_pin.sym} 290 2110 0 1 {name=l228 lab=vss}
-C {nmos_rvt.sym} 440 2080 0 0 {name=Nwhnun nfin=1 l=20n}
-C {lab_pin.sym} 420 2080 0 0 {name=l229 lab=up_n}
-C {lab_pin.sym} 460 2050 0 1 {name=l230 lab=wh1}
-C {lab_pin.sym} 460 2080 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 460 2110 0 1 {name=l232 lab=wh3}
-C {nmos_rvt.sym} 610 2080 0 0 {name=Nwhndn nfin=1 l=20n}
-C {lab_pin.sym} 590 2080 0 0 {name=l233 lab=dn_n}
-C {lab_pin.sym} 630 2050 0 1 {name=l234 lab=wh3}
-C {lab_pin.sym} 630 2080 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 630 2110 0 1 {name=l236 lab=vss}
-C {nmos_rvt.sym} 780 2080 0 0 {name=Nwhnt nfin=1 l=20n}
-C {lab_pin.sym} 760 2080 0 0 {name=l237 lab=tq_n}
-C {lab_pin.sym} 800 2050 0 1 {name=l238 lab=wh}
-C {lab_pin.sym} 800 2080 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 800 2110 0 1 {name=l240 lab=wh1}
-C {pmos_rvt.sym} 950 2080 0 0 {name=Nwhpu nfin=1 l=20n}
-C {lab_pin.sym} 930 2080 0 0 {name=l241 lab=up}
-C {lab_pin.sym} 970 2050 0 1 {name=l242 lab=wh4}
-C {lab_pin.sym} 970 2080 0 1 {name=l243 lab=vdd}
-C {lab_pin.sym} 970 2110 0 1 {name=l244 lab=vdd}
-C {pmos_rvt.sym} 1120 2080 0 0 {name=Nwhpd nfin=1 l=20n}
-C {lab_pin.sym} 1100 2080 0 0 {name=l245 lab=dn}
-C {lab_pin.sym} 1140 2050 0 1 {name=l246 lab=wh4}
-C {lab_pin.sym} 1140 2080 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 1140 2110 0 1 {name=l248 lab=vdd}
-C {pmos_rvt.sym} 1290 2080 0 0 {name=Nwhpun nfin=1 l=20n}
-C {lab_pin.sym} 1270 2080 0 0 {name=l249 lab=up_n}
-C {lab_pin.sym} 1310 2050 0 1 {name=l250 lab=wh}
-C {lab_pin.sym} 1310 2080 0 1 {name=l251 lab=vdd}
-C {lab_pin.sym} 1310 2110 0 1 {name=l252 lab=wh4}
-C {pmos_rvt.sym} 1460 2080 0 0 {name=Nwhpdn nfin=1 l=20n}
-C {lab_pin.sym} 1440 2080 0 0 {name=l253 lab=dn_n}
-C {lab_pin.sym} 1480 2050 0 1 {name=l254 lab=wh}
-C {lab_pin.sym} 1480 2080 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 1480 2110 0 1 {name=l256 lab=wh4}
-C {pmos_rvt.sym} 1630 2080 0 0 {name=Nwhpt nfin=1 l=20n}
-C {lab_pin.sym} 1610 2080 0 0 {name=l257 lab=tq_n}
-C {lab_pin.sym} 1650 2050 0 1 {name=l258 lab=wh}
-C {lab_pin.sym} 1650 2080 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 1650 2110 0 1 {name=l260 lab=vdd}
+T {window end: each complement two more 1-fin inverters late, so a window of 20 ps still opens the gate fully at ss_hot} 60 1860 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 1950 0 0 {name=Nuplate1p nfin=1 l=20n}
+C {lab_pin.sym} 80 1950 0 0 {name=l221 lab=up_n}
+C {lab_pin.sym} 120 1920 0 1 {name=l222 lab=up_mid}
+C {lab_pin.sym} 120 1950 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 120 1980 0 1 {name=l224 lab=vdd}
+C {nmos_rvt.sym} 270 1950 0 0 {name=Nuplate1n nfin=1 l=20n}
+C {lab_pin.sym} 250 1950 0 0 {name=l225 lab=up_n}
+C {lab_pin.sym} 290 1920 0 1 {name=l226 lab=up_mid}
+C {lab_pin.sym} 290 1950 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 290 1980 0 1 {name=l228 lab=vss}
+C {pmos_rvt.sym} 440 1950 0 0 {name=Nuplate2p nfin=1 l=20n}
+C {lab_pin.sym} 420 1950 0 0 {name=l229 lab=up_mid}
+C {lab_pin.sym} 460 1920 0 1 {name=l230 lab=up_late}
+C {lab_pin.sym} 460 1950 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 460 1980 0 1 {name=l232 lab=vdd}
+C {nmos_rvt.sym} 610 1950 0 0 {name=Nuplate2n nfin=1 l=20n}
+C {lab_pin.sym} 590 1950 0 0 {name=l233 lab=up_mid}
+C {lab_pin.sym} 630 1920 0 1 {name=l234 lab=up_late}
+C {lab_pin.sym} 630 1950 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 630 1980 0 1 {name=l236 lab=vss}
+C {pmos_rvt.sym} 780 1950 0 0 {name=Ndnlate1p nfin=1 l=20n}
+C {lab_pin.sym} 760 1950 0 0 {name=l237 lab=dn_n}
+C {lab_pin.sym} 800 1920 0 1 {name=l238 lab=dn_mid}
+C {lab_pin.sym} 800 1950 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 800 1980 0 1 {name=l240 lab=vdd}
+C {nmos_rvt.sym} 950 1950 0 0 {name=Ndnlate1n nfin=1 l=20n}
+C {lab_pin.sym} 930 1950 0 0 {name=l241 lab=dn_n}
+C {lab_pin.sym} 970 1920 0 1 {name=l242 lab=dn_mid}
+C {lab_pin.sym} 970 1950 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 970 1980 0 1 {name=l244 lab=vss}
+C {pmos_rvt.sym} 1120 1950 0 0 {name=Ndnlate2p nfin=1 l=20n}
+C {lab_pin.sym} 1100 1950 0 0 {name=l245 lab=dn_mid}
+C {lab_pin.sym} 1140 1920 0 1 {name=l246 lab=dn_late}
+C {lab_pin.sym} 1140 1950 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 1140 1980 0 1 {name=l248 lab=vdd}
+C {nmos_rvt.sym} 1290 1950 0 0 {name=Ndnlate2n nfin=1 l=20n}
+C {lab_pin.sym} 1270 1950 0 0 {name=l249 lab=dn_mid}
+C {lab_pin.sym} 1310 1920 0 1 {name=l250 lab=dn_late}
+C {lab_pin.sym} 1310 1950 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1310 1980 0 1 {name=l252 lab=vss}
+T {window high: the window low inverted, so the headers see the footers' pulse whole} 60 1990 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 2080 0 0 {name=Nwhp nfin=2 l=20n}
+C {lab_pin.sym} 80 2080 0 0 {name=l253 lab=wl}
+C {lab_pin.sym} 120 2050 0 1 {name=l254 lab=wh}
+C {lab_pin.sym} 120 2080 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 120 2110 0 1 {name=l256 lab=vdd}
+C {nmos_rvt.sym} 270 2080 0 0 {name=Nwhn nfin=2 l=20n}
+C {lab_pin.sym} 250 2080 0 0 {name=l257 lab=wl}
+C {lab_pin.sym} 290 2050 0 1 {name=l258 lab=wh}
+C {lab_pin.sym} 290 2080 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 290 2110 0 1 {name=l260 lab=vss}
+T {footer side: an always-on 1-fin pass gate, about one inverter's delay, so footers and headers switch within 2 ps} 60 2150 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 2200 0 0 {name=Npassn nfin=1 l=20n}
+C {lab_pin.sym} 80 2200 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 120 2170 0 1 {name=l262 lab=wl}
+C {lab_pin.sym} 120 2200 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 120 2230 0 1 {name=l264 lab=wl_pass}
+C {pmos_rvt.sym} 270 2200 0 0 {name=Npassp nfin=1 l=20n}
+C {lab_pin.sym} 250 2200 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 290 2170 0 1 {name=l266 lab=wl}
+C {lab_pin.sym} 290 2200 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 290 2230 0 1 {name=l268 lab=wl_pass}
 T {gate drivers: 4 fins each for the seven 2-fin footers or headers} 60 2250 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 2340 0 0 {name=Nwinp nfin=4 l=20n}
-C {lab_pin.sym} 80 2340 0 0 {name=l261 lab=wl}
-C {lab_pin.sym} 120 2310 0 1 {name=l262 lab=win}
-C {lab_pin.sym} 120 2340 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 120 2370 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 80 2340 0 0 {name=l269 lab=wl_pass}
+C {lab_pin.sym} 120 2310 0 1 {name=l270 lab=win}
+C {lab_pin.sym} 120 2340 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 120 2370 0 1 {name=l272 lab=vdd}
 C {nmos_rvt.sym} 270 2340 0 0 {name=Nwinn nfin=4 l=20n}
-C {lab_pin.sym} 250 2340 0 0 {name=l265 lab=wl}
-C {lab_pin.sym} 290 2310 0 1 {name=l266 lab=win}
-C {lab_pin.sym} 290 2340 0 1 {name=l267 lab=vss}
-C {lab_pin.sym} 290 2370 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 250 2340 0 0 {name=l273 lab=wl_pass}
+C {lab_pin.sym} 290 2310 0 1 {name=l274 lab=win}
+C {lab_pin.sym} 290 2340 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 290 2370 0 1 {name=l276 lab=vss}
 C {pmos_rvt.sym} 440 2340 0 0 {name=Nwinbp nfin=4 l=20n}
-C {lab_pin.sym} 420 2340 0 0 {name=l269 lab=wh}
-C {lab_pin.sym} 460 2310 0 1 {name=l270 lab=win_n}
-C {lab_pin.sym} 460 2340 0 1 {name=l271 lab=vdd}
-C {lab_pin.sym} 460 2370 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 420 2340 0 0 {name=l277 lab=wh}
+C {lab_pin.sym} 460 2310 0 1 {name=l278 lab=win_n}
+C {lab_pin.sym} 460 2340 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 460 2370 0 1 {name=l280 lab=vdd}
 C {nmos_rvt.sym} 610 2340 0 0 {name=Nwinbn nfin=4 l=20n}
-C {lab_pin.sym} 590 2340 0 0 {name=l273 lab=wh}
-C {lab_pin.sym} 630 2310 0 1 {name=l274 lab=win_n}
-C {lab_pin.sym} 630 2340 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 630 2370 0 1 {name=l276 lab=vss}
+C {lab_pin.sym} 590 2340 0 0 {name=l281 lab=wh}
+C {lab_pin.sym} 630 2310 0 1 {name=l282 lab=win_n}
+C {lab_pin.sym} 630 2340 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 630 2370 0 1 {name=l284 lab=vss}
 T {busy: the window, 1 fin} 60 2510 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 2600 0 0 {name=Nbusyp nfin=1 l=20n}
-C {lab_pin.sym} 80 2600 0 0 {name=l277 lab=win_n}
-C {lab_pin.sym} 120 2570 0 1 {name=l278 lab=busy}
-C {lab_pin.sym} 120 2600 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 120 2630 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} 80 2600 0 0 {name=l285 lab=win_n}
+C {lab_pin.sym} 120 2570 0 1 {name=l286 lab=busy}
+C {lab_pin.sym} 120 2600 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 120 2630 0 1 {name=l288 lab=vdd}
 C {nmos_rvt.sym} 270 2600 0 0 {name=Nbusyn nfin=1 l=20n}
-C {lab_pin.sym} 250 2600 0 0 {name=l281 lab=win_n}
-C {lab_pin.sym} 290 2570 0 1 {name=l282 lab=busy}
-C {lab_pin.sym} 290 2600 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 290 2630 0 1 {name=l284 lab=vss}
+C {lab_pin.sym} 250 2600 0 0 {name=l289 lab=win_n}
+C {lab_pin.sym} 290 2570 0 1 {name=l290 lab=busy}
+C {lab_pin.sym} 290 2600 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 290 2630 0 1 {name=l292 lab=vss}
 T {wire loads} 60 2770 0 0 0.2 0.2 {}
 C {capa.sym} 100 2860 0 0 {name=Cen_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 100 2830 0 1 {name=l285 lab=en_n}
-C {lab_pin.sym} 100 2890 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 100 2830 0 1 {name=l293 lab=en_n}
+C {lab_pin.sym} 100 2890 0 1 {name=l294 lab=vss}
 C {capa.sym} 210 2860 0 0 {name=Ctrim_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 210 2830 0 1 {name=l287 lab=trim_n}
-C {lab_pin.sym} 210 2890 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 210 2830 0 1 {name=l295 lab=trim_n}
+C {lab_pin.sym} 210 2890 0 1 {name=l296 lab=vss}
 C {capa.sym} 320 2860 0 0 {name=Chold1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 320 2830 0 1 {name=l289 lab=hold1}
-C {lab_pin.sym} 320 2890 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} 320 2830 0 1 {name=l297 lab=hold1}
+C {lab_pin.sym} 320 2890 0 1 {name=l298 lab=vss}
 C {capa.sym} 430 2860 0 0 {name=Chold2 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 430 2830 0 1 {name=l291 lab=hold2}
-C {lab_pin.sym} 430 2890 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 430 2830 0 1 {name=l299 lab=hold2}
+C {lab_pin.sym} 430 2890 0 1 {name=l300 lab=vss}
 C {capa.sym} 540 2860 0 0 {name=Crun m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 540 2830 0 1 {name=l293 lab=run}
-C {lab_pin.sym} 540 2890 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 540 2830 0 1 {name=l301 lab=run}
+C {lab_pin.sym} 540 2890 0 1 {name=l302 lab=vss}
 C {capa.sym} 650 2860 0 0 {name=Chold m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 650 2830 0 1 {name=l295 lab=hold}
-C {lab_pin.sym} 650 2890 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 650 2830 0 1 {name=l303 lab=hold}
+C {lab_pin.sym} 650 2890 0 1 {name=l304 lab=vss}
 C {capa.sym} 760 2860 0 0 {name=Ctog1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 760 2830 0 1 {name=l297 lab=tog1}
-C {lab_pin.sym} 760 2890 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 760 2830 0 1 {name=l305 lab=tog1}
+C {lab_pin.sym} 760 2890 0 1 {name=l306 lab=vss}
 C {capa.sym} 870 2860 0 0 {name=Ctog2 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 870 2830 0 1 {name=l299 lab=tog2}
-C {lab_pin.sym} 870 2890 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 870 2830 0 1 {name=l307 lab=tog2}
+C {lab_pin.sym} 870 2890 0 1 {name=l308 lab=vss}
 C {capa.sym} 980 2860 0 0 {name=Ctog_run m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 980 2830 0 1 {name=l301 lab=tog_run}
-C {lab_pin.sym} 980 2890 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 980 2830 0 1 {name=l309 lab=tog_run}
+C {lab_pin.sym} 980 2890 0 1 {name=l310 lab=vss}
 C {capa.sym} 1090 2860 0 0 {name=Ctog_rst m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1090 2830 0 1 {name=l303 lab=tog_rst}
-C {lab_pin.sym} 1090 2890 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 1090 2830 0 1 {name=l311 lab=tog_rst}
+C {lab_pin.sym} 1090 2890 0 1 {name=l312 lab=vss}
 C {capa.sym} 1200 2860 0 0 {name=Cclear m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 2830 0 1 {name=l305 lab=clear}
-C {lab_pin.sym} 1200 2890 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 1200 2830 0 1 {name=l313 lab=clear}
+C {lab_pin.sym} 1200 2890 0 1 {name=l314 lab=vss}
 C {capa.sym} 1310 2860 0 0 {name=Cup m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1310 2830 0 1 {name=l307 lab=up}
-C {lab_pin.sym} 1310 2890 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 1310 2830 0 1 {name=l315 lab=up}
+C {lab_pin.sym} 1310 2890 0 1 {name=l316 lab=vss}
 C {capa.sym} 1420 2860 0 0 {name=Cup_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1420 2830 0 1 {name=l309 lab=up_n}
-C {lab_pin.sym} 1420 2890 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 1420 2830 0 1 {name=l317 lab=up_n}
+C {lab_pin.sym} 1420 2890 0 1 {name=l318 lab=vss}
 C {capa.sym} 1530 2860 0 0 {name=Cdn m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1530 2830 0 1 {name=l311 lab=dn}
-C {lab_pin.sym} 1530 2890 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 1530 2830 0 1 {name=l319 lab=dn}
+C {lab_pin.sym} 1530 2890 0 1 {name=l320 lab=vss}
 C {capa.sym} 1640 2860 0 0 {name=Cdn_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1640 2830 0 1 {name=l313 lab=dn_n}
-C {lab_pin.sym} 1640 2890 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 1640 2830 0 1 {name=l321 lab=dn_n}
+C {lab_pin.sym} 1640 2890 0 1 {name=l322 lab=vss}
 C {capa.sym} 1750 2860 0 0 {name=Cboth_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1750 2830 0 1 {name=l315 lab=both_n}
-C {lab_pin.sym} 1750 2890 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 1750 2830 0 1 {name=l323 lab=both_n}
+C {lab_pin.sym} 1750 2890 0 1 {name=l324 lab=vss}
 C {capa.sym} 1860 2860 0 0 {name=Cbothx m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1860 2830 0 1 {name=l317 lab=bothx}
-C {lab_pin.sym} 1860 2890 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 1860 2830 0 1 {name=l325 lab=bothx}
+C {lab_pin.sym} 1860 2890 0 1 {name=l326 lab=vss}
 C {capa.sym} 1970 2860 0 0 {name=Cdelay1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1970 2830 0 1 {name=l319 lab=delay1}
-C {lab_pin.sym} 1970 2890 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 1970 2830 0 1 {name=l327 lab=delay1}
+C {lab_pin.sym} 1970 2890 0 1 {name=l328 lab=vss}
 C {capa.sym} 2080 2860 0 0 {name=Cdelay2 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2080 2830 0 1 {name=l321 lab=delay2}
-C {lab_pin.sym} 2080 2890 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 2080 2830 0 1 {name=l329 lab=delay2}
+C {lab_pin.sym} 2080 2890 0 1 {name=l330 lab=vss}
 C {capa.sym} 2190 2860 0 0 {name=Cdelay3 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2190 2830 0 1 {name=l323 lab=delay3}
-C {lab_pin.sym} 2190 2890 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 2190 2830 0 1 {name=l331 lab=delay3}
+C {lab_pin.sym} 2190 2890 0 1 {name=l332 lab=vss}
 C {capa.sym} 2300 2860 0 0 {name=Cdelay4 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2300 2830 0 1 {name=l325 lab=delay4}
-C {lab_pin.sym} 2300 2890 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 2300 2830 0 1 {name=l333 lab=delay4}
+C {lab_pin.sym} 2300 2890 0 1 {name=l334 lab=vss}
 C {capa.sym} 2410 2860 0 0 {name=Cclearx m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2410 2830 0 1 {name=l327 lab=clearx}
-C {lab_pin.sym} 2410 2890 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 2410 2830 0 1 {name=l335 lab=clearx}
+C {lab_pin.sym} 2410 2890 0 1 {name=l336 lab=vss}
 C {capa.sym} 2520 2860 0 0 {name=Ctq m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2520 2830 0 1 {name=l329 lab=tq}
-C {lab_pin.sym} 2520 2890 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 2520 2830 0 1 {name=l337 lab=tq}
+C {lab_pin.sym} 2520 2890 0 1 {name=l338 lab=vss}
 C {capa.sym} 2630 2860 0 0 {name=Ctq_n m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2630 2830 0 1 {name=l331 lab=tq_n}
-C {lab_pin.sym} 2630 2890 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 2630 2830 0 1 {name=l339 lab=tq_n}
+C {lab_pin.sym} 2630 2890 0 1 {name=l340 lab=vss}
 C {capa.sym} 2740 2860 0 0 {name=Cdiv_first m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2740 2830 0 1 {name=l333 lab=div_first}
-C {lab_pin.sym} 2740 2890 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 2740 2830 0 1 {name=l341 lab=div_first}
+C {lab_pin.sym} 2740 2890 0 1 {name=l342 lab=vss}
 C {capa.sym} 2850 2860 0 0 {name=Csign m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2850 2830 0 1 {name=l335 lab=sign}
-C {lab_pin.sym} 2850 2890 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 2850 2830 0 1 {name=l343 lab=sign}
+C {lab_pin.sym} 2850 2890 0 1 {name=l344 lab=vss}
 C {capa.sym} 2960 2860 0 0 {name=Cwl m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2960 2830 0 1 {name=l337 lab=wl}
-C {lab_pin.sym} 2960 2890 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 2960 2830 0 1 {name=l345 lab=wl}
+C {lab_pin.sym} 2960 2890 0 1 {name=l346 lab=vss}
 C {capa.sym} 3070 2860 0 0 {name=Cwl1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3070 2830 0 1 {name=l339 lab=wl1}
-C {lab_pin.sym} 3070 2890 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 3070 2830 0 1 {name=l347 lab=wl1}
+C {lab_pin.sym} 3070 2890 0 1 {name=l348 lab=vss}
 C {capa.sym} 3180 2860 0 0 {name=Cwl2 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3180 2830 0 1 {name=l341 lab=wl2}
-C {lab_pin.sym} 3180 2890 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 3180 2830 0 1 {name=l349 lab=wl2}
+C {lab_pin.sym} 3180 2890 0 1 {name=l350 lab=vss}
 C {capa.sym} 3290 2860 0 0 {name=Cwl3 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3290 2830 0 1 {name=l343 lab=wl3}
-C {lab_pin.sym} 3290 2890 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 3290 2830 0 1 {name=l351 lab=wl3}
+C {lab_pin.sym} 3290 2890 0 1 {name=l352 lab=vss}
 C {capa.sym} 3400 2860 0 0 {name=Cwl4 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3400 2830 0 1 {name=l345 lab=wl4}
-C {lab_pin.sym} 3400 2890 0 1 {name=l346 lab=vss}
-C {capa.sym} 3510 2860 0 0 {name=Cwh1 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3510 2830 0 1 {name=l347 lab=wh1}
-C {lab_pin.sym} 3510 2890 0 1 {name=l348 lab=vss}
-C {capa.sym} 3620 2860 0 0 {name=Cwh2 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3620 2830 0 1 {name=l349 lab=wh2}
-C {lab_pin.sym} 3620 2890 0 1 {name=l350 lab=vss}
-C {capa.sym} 3730 2860 0 0 {name=Cwh3 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3730 2830 0 1 {name=l351 lab=wh3}
-C {lab_pin.sym} 3730 2890 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 3400 2830 0 1 {name=l353 lab=wl4}
+C {lab_pin.sym} 3400 2890 0 1 {name=l354 lab=vss}
 C {capa.sym} 3840 2860 0 0 {name=Cwh m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3840 2830 0 1 {name=l353 lab=wh}
-C {lab_pin.sym} 3840 2890 0 1 {name=l354 lab=vss}
-C {capa.sym} 3950 2860 0 0 {name=Cwh4 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 3950 2830 0 1 {name=l355 lab=wh4}
-C {lab_pin.sym} 3950 2890 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 3840 2830 0 1 {name=l355 lab=wh}
+C {lab_pin.sym} 3840 2890 0 1 {name=l356 lab=vss}
 C {capa.sym} 4060 2860 0 0 {name=Cwin m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 4060 2830 0 1 {name=l357 lab=win}
 C {lab_pin.sym} 4060 2890 0 1 {name=l358 lab=vss}
@@ -498,3 +498,18 @@ C {lab_pin.sym} 4170 2890 0 1 {name=l360 lab=vss}
 C {capa.sym} 4280 2860 0 0 {name=Cbusy m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 4280 2830 0 1 {name=l361 lab=busy}
 C {lab_pin.sym} 4280 2890 0 1 {name=l362 lab=vss}
+C {capa.sym} 100 3000 0 0 {name=Cup_mid m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 100 2970 0 1 {name=l363 lab=up_mid}
+C {lab_pin.sym} 100 3030 0 1 {name=l364 lab=vss}
+C {capa.sym} 210 3000 0 0 {name=Cup_late m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 210 2970 0 1 {name=l365 lab=up_late}
+C {lab_pin.sym} 210 3030 0 1 {name=l366 lab=vss}
+C {capa.sym} 320 3000 0 0 {name=Cdn_mid m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 320 2970 0 1 {name=l367 lab=dn_mid}
+C {lab_pin.sym} 320 3030 0 1 {name=l368 lab=vss}
+C {capa.sym} 430 3000 0 0 {name=Cdn_late m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 430 2970 0 1 {name=l369 lab=dn_late}
+C {lab_pin.sym} 430 3030 0 1 {name=l370 lab=vss}
+C {capa.sym} 540 3000 0 0 {name=Cwl_pass m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 540 2970 0 1 {name=l371 lab=wl_pass}
+C {lab_pin.sym} 540 3030 0 1 {name=l372 lab=vss}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=runb}
 C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=run}
 C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
-T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up} 60 190 0 0 0.2 0.2 {}
+T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up. 60 fF on its output, because with 20 fF the replica loop held a 620 MHz limit cycle at ff_cold} 60 190 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 260 0 0 {name=Nampa nfin=8 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 120 230 0 1 {name=l26 lab=a}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 740 260 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 780 230 0 1 {name=l38 lab=amp}
 C {lab_pin.sym} 780 260 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 290 0 1 {name=l40 lab=vdd}
-C {capa.sym} 980 260 0 0 {name=C1 m=1 value="\{20f*cscale\}"}
+C {capa.sym} 980 260 0 0 {name=C1 m=1 value="\{60f*cscale\}"}
 C {lab_pin.sym} 980 230 0 1 {name=l41 lab=amp}
 C {lab_pin.sym} 980 290 0 1 {name=l42 lab=vss}
 C {nmos_rvt.sym} 1200 260 0 0 {name=N12 nfin=1 l=20n}

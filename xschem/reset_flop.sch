@@ -84,7 +84,7 @@ C {lab_pin.sym} 590 520 0 0 {name=l53 lab=b}
 C {lab_pin.sym} 630 490 0 1 {name=l54 lab=akn}
 C {lab_pin.sym} 630 520 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 630 550 0 1 {name=l56 lab=vss}
-T {slave: passes b while clk is high, the NOR forces q low in reset} 60 690 0 0 0.2 0.2 {}
+T {slave: passes b while clk is high, the NOR forces q low in reset; 2-fin NOR, since q starts the window} 60 690 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 780 0 0 {name=Nslvn nfin=1 l=20n}
 C {lab_pin.sym} 80 780 0 0 {name=l57 lab=clk}
 C {lab_pin.sym} 120 750 0 1 {name=l58 lab=c}
@@ -95,22 +95,22 @@ C {lab_pin.sym} 250 780 0 0 {name=l61 lab=clkb}
 C {lab_pin.sym} 290 750 0 1 {name=l62 lab=c}
 C {lab_pin.sym} 290 780 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 290 810 0 1 {name=l64 lab=b}
-C {pmos_rvt.sym} 440 780 0 0 {name=Nqpc nfin=1 l=20n}
+C {pmos_rvt.sym} 440 780 0 0 {name=Nqpc nfin=2 l=20n}
 C {lab_pin.sym} 420 780 0 0 {name=l65 lab=c}
 C {lab_pin.sym} 460 750 0 1 {name=l66 lab=qx}
 C {lab_pin.sym} 460 780 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 460 810 0 1 {name=l68 lab=vdd}
-C {pmos_rvt.sym} 610 780 0 0 {name=Nqpr nfin=1 l=20n}
+C {pmos_rvt.sym} 610 780 0 0 {name=Nqpr nfin=2 l=20n}
 C {lab_pin.sym} 590 780 0 0 {name=l69 lab=rst}
 C {lab_pin.sym} 630 750 0 1 {name=l70 lab=q}
 C {lab_pin.sym} 630 780 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 630 810 0 1 {name=l72 lab=qx}
-C {nmos_rvt.sym} 780 780 0 0 {name=Nqnc nfin=1 l=20n}
+C {nmos_rvt.sym} 780 780 0 0 {name=Nqnc nfin=2 l=20n}
 C {lab_pin.sym} 760 780 0 0 {name=l73 lab=c}
 C {lab_pin.sym} 800 750 0 1 {name=l74 lab=q}
 C {lab_pin.sym} 800 780 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 800 810 0 1 {name=l76 lab=vss}
-C {nmos_rvt.sym} 950 780 0 0 {name=Nqnr nfin=1 l=20n}
+C {nmos_rvt.sym} 950 780 0 0 {name=Nqnr nfin=2 l=20n}
 C {lab_pin.sym} 930 780 0 0 {name=l77 lab=rst}
 C {lab_pin.sym} 970 750 0 1 {name=l78 lab=q}
 C {lab_pin.sym} 970 780 0 1 {name=l79 lab=vss}

@@ -17,3 +17,7 @@ trial showed that the slow mode of vtop sets the end of the settling. With these
 settles within 0.8 ns of the supply ramp, a FINE step from 0 to 511 settles in about 0.4 ns without
 ringing, and the frequency measured from 1 ns agrees with the one measured over the last 1.5 ns of
 the run within 0.05 %.
+
+The compensation capacitor was later raised to 60 fF, because 20 fF left the replica loop in a
+limit cycle at ff_cold (see the note on the replica loop ringing). The bias then settles within
+0.9 to 1.7 ns of the enables over the three corners.

@@ -193,7 +193,11 @@ FINE 511, against 5.18 GHz, and a fast die at ff_cold 2.87 GHz in band 31 at FIN
 At ff_cold every run fell back to ``uic`` (the operating point did not converge), which with the
 failed attempts explains most of its cost. Its FINE 511 points drifted by up to 1.7 % between the
 halves of their windows (bands 0, 2, 15 and 19), against at most 0.23 % at ss_hot and 0.14 % at
-tt, so the ff_cold FINE 511 column is uncertain by about 1 % and needs longer settling there.
+tt. The cause was a limit cycle of the replica loop at ff_cold, not settling (see the note on the
+replica loop ringing). The table above was measured with the amplifier's 20 fF capacitor. With
+60 fF the ff_cold table reads dco_low_ghz 2.992, dco_high_ghz 7.102, band_overlap_pct 14.0 and
+fine_margin_pct 9.24, with bands 28, 24, 20 and 17 for N = 14 to 17, and its FINE 511 column
+moved by up to ±0.57 % from the one above.
 
 Enable, start-up and standby
 ----------------------------
@@ -258,4 +262,5 @@ Bench
 
 The tuning bench is described in the note on the DCO tuning bench. ``python3 -m benches.dco CORNER
 FOLDER`` writes the band table to FOLDER/summary.json, and ``--points``, ``--reference``,
-``--bias``, ``--standby`` and ``--dac`` run the other measurements.
+``--bias``, ``--standby``, ``--dac`` and ``--seeded`` run the other measurements (the last is
+described in the note on the range under mismatch, the wake-up bench in its own note).

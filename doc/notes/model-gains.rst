@@ -23,8 +23,7 @@ gave 8.8 to 9.1 MHz at every N with the loop gain 25% low, under the specificati
 whose discrete loop holds at least 50° and 10 to 25 MHz at both ends of the ±25% spread, and on the
 typical example that is the pair above.
 
-Band search is to measure the DCO gain of the chosen band and scale Kp and Ki so that the loop runs
-at ``design_loop_gain``, the gain at which the register Kp and Ki cross over at 8.5 MHz in s. With
-the scaling, every N and corner gives the same margins (58.7°, 16.0 MHz nominal, 11.0 to 22.5 MHz
-over the ±25% spread on the typical example, ``margin_cases(params, gain_scaling=True)``). The
-logic does not scale yet, so the loop rows are judged on the measured gain at each N.
+Band search now measures the chosen band's DCO gain and scales the error, so the loop runs at the
+design point whatever the corner (the note "Gain scaling after band search"). ``margin_cases``
+judges the loop rows at the scaled gain, and ``margin_cases(params, gain_scaling=False)`` gives the
+fixed gains' margins.

@@ -31,6 +31,7 @@ kp, ki             Register gains, each a sum of two powers of two (LSB per unit
 target_units       TARGET register (units of T/1024)
 delay_cycles       Loop delay in reference periods, a whole number plus the DAC's half period
 wake_s             Bias and DCO start time after enable (s)
+tdc_offset_s       Optional constant added to every TDC window (s), the TDC bench's shaping offset
 source             Optional note on where the figures came from
 =================  ===========================================================================
 
@@ -43,13 +44,14 @@ Cycle model
 
 ``Loop`` keeps the DCO's phase as the count of DCO cycles still to run at each REF edge, so the DIV
 edge is placed exactly even when FINE changes at a REF edge inside the DIV period. The gated ring
-accumulates each window in stages and the reading is the integer part of its position, so the
-residue carries into the next window as in the circuit. The decode is ``e = (±D * gain) >> 10`` with
-``gain = floor(2^20 / N_ref)``, the filter adds Ki e_err to an integrator with 10 fractional bits that
-saturates on FINE's range, and ``FINE = clamp(round(I + Kp e_err), 0, 511)`` is loaded one REF edge
-after the reading. The first reading after a reset is a baseline. A window longer than half a
-period is read as half a period, because the logic samples at REF's falling edge, and the count of
-such windows is kept with each trace.
+accumulates each window, plus its constant offset, in stages, and the reading is the integer part of
+its position, so the residue carries into the next window as in the circuit. The decode is
+``e = (±D * gain) >> 10`` with ``gain = floor(2^20 / N_ref)``. The filter takes the scaled error
+``(e_err * GAIN_SCALE) >> 6``, adds Ki times it to an integrator with 10 fractional bits that
+saturates on FINE's range, and loads ``FINE = clamp(round(I + Kp e), 0, 511)`` one REF edge after
+the reading. The first reading after a reset is a baseline. A window longer than half a period is
+read as half a period, because the logic samples at REF's falling edge, and the count of such
+windows is kept with each trace.
 
 ``settle(params, e0_s, cycles, band, fine0, integ0)`` starts from preset codes with a phase error
 and returns the phase error ``t_DIV - t_REF - t_target``, FINE and e for each cycle. With a ``plant``
@@ -59,26 +61,42 @@ band position enter the sequences.
 Sequences
 ---------
 
-``cold_lock_time`` adds the wake time, the trim (eight windows of two cycles, rounded mean), the
-band search (five binary steps and the nearer of two bands over four restarts, 72 cycles in all)
-and the acquisition with doubled gains until ``|e_err| <= 8`` for 32 cycles. ``relock_time`` takes the
-wake time, the baseline and the discarded first difference, reads the drift over four cycles,
-preloads the integrator with it through 1 / (K_TDC K_DCO T / N), and runs Kp x2 and Ki x4 for the
-boost cycles of the note "Relock with a 16-cycle boost". Both report the time from which the mean
-absolute phase error over 8 cycles stays within 20 ps.
+The sequences take their counts from the register block's reset values (``reset_registers``) and
+the logic's own steps.
+
+=================  ==========================================================================
+Step               REF cycles
+=================  ==========================================================================
+Bias wait          ``BIAS_WAIT_RESET`` (25)
+Trim               8 windows of two cycles, rounded mean
+Band search        5 binary steps, then 4 restarts on each of two bands, 7 cycles a restart
+Gain measurement   4 restarts at FINE 128 and 4 at 384, 7 cycles a restart, then 7 for the scaling
+Launch             5, TDC reset and the divider's release
+Wake wait          ``WAKE_WAIT_RESET`` (10), then 2 to the first window
+Relock boost       ``BOOST_CYCLES_RESET`` (40) with Kp x2 and Ki x4
+=================  ==========================================================================
+
+``cold_lock_time`` runs the steps above and then the acquisition with Kp and Ki doubled until
+``|e_err| <= 8`` for 32 cycles. A D4 under GAIN_TARGET fails the calibration and gives no time.
+``relock_time`` waits, takes the baseline and discards the first difference, reads the drift over
+four cycles and preloads the integrator with ``slope * 256 / D``, then runs the boost. In both, FINE
+at a rail for 64 cycles moves to the neighbouring band with the integrator at mid-scale. Both report
+the time from which the mean absolute phase error over 8 cycles stays within 20 ps. ``validate``
+rejects a ``wake_s`` longer than the wake wait, because the logic would read an unsettled ring.
 
 ``band_search_margin`` and ``relock_worst`` place the target midway between two bands'
 mid-scale frequencies, moved by the reading's error (two TDC LSB against T) so that the search keeps
 the farther band, with the DAC gain 20% low. The relock case also takes the loop gain at 0.75, 1
-and 1.25 on top of that DAC gain, a drift of 1% either way and a restart offset drawn uniformly
-within ±0.6 ns.
+and 1.25 of the scaled one, as a reading D off by that factor, with a drift of 1% either way and a
+restart offset drawn uniformly within ±0.6 ns.
 
 Margins for every ratio
 -----------------------
 
 ``margin_cases`` gives the phase margin and the closed-loop bandwidth for N = 14 to 17, each at
 nominal loop gain and 25% low and high, with a label for each case. Every N is judged on its own
-K_DCO, the slope of the band's curve at the band and FINE that ``lock_codes`` chooses for that N.
+band and lock code, at the loop gain that its GAIN_SCALE leaves (note "Gain scaling after band
+search").
 The command prints the two figures once for each of the twelve cases, in the order N = 14 to 17 and
 nominal, low, high, and then the labels in the same order.
 
@@ -105,27 +123,23 @@ Results on the typical example
 ------------------------------
 
 These come from ``python3 -m model tests/cases/model_tt_example.json``, a typical-corner set made
-for the tests (bands from 2.4 to 6 GHz, about 16% of fine range, 12 ps stages, N_ref 333). No block
-bench has produced a parameter set yet, so no corner has been run. The gains are the register
-defaults of the note "Register gains".
+for the tests (bands from 2.4 to 6 GHz, about 16% of fine range, 12 ps stages, N_ref 333), with the
+register defaults. The fitted parameter sets of the three corners are in the note "Gain scaling
+after band search".
 
-==  ====  =====  ===============  ===============  ===============  ===============
-N   Band  FINE   K_DCO (MHz/LSB)  Nominal          Loop gain -25%   Loop gain +25%
-==  ====  =====  ===============  ===============  ===============  ===============
-14  16    247.0  1.089            58.9°, 15.1 MHz  59.3°, 10.5 MHz  57.1°, 21.0 MHz
-15  13    238.8  1.171            58.9°, 15.1 MHz  59.3°, 10.5 MHz  57.0°, 21.1 MHz
-16  11    283.4  1.228            59.0°, 14.8 MHz  59.3°, 10.3 MHz  57.2°, 20.6 MHz
-17  8     217.1  1.337            58.9°, 15.3 MHz  59.4°, 10.6 MHz  56.9°, 21.4 MHz
-==  ====  =====  ===============  ===============  ===============  ===============
-
-Every case holds the specification's 50° and 10 to 25 MHz. The least margin to the bandwidth floor
-is 0.31 MHz, at N = 16 with the loop gain 25% low.
+==  ====  =====  ==========  ===============  ===============  ===============
+N   Band  FINE   GAIN_SCALE  Nominal          Loop gain -25%   Loop gain +25%
+==  ====  =====  ==========  ===============  ===============  ===============
+14  16    247.0  67          58.7°, 16.1 MHz  59.4°, 11.0 MHz  56.5°, 22.6 MHz
+15  13    238.8  67          58.6°, 16.1 MHz  59.4°, 11.1 MHz  56.5°, 22.7 MHz
+16  11    283.4  66          58.8°, 15.4 MHz  59.4°, 10.7 MHz  56.9°, 21.6 MHz
+17  8     217.1  68          58.5°, 16.7 MHz  59.4°, 11.4 MHz  56.1°, 23.5 MHz
+==  ====  =====  ==========  ===============  ===============  ===============
 
 ==========================  ===========================  =========
 Figure                      Value                        Limit
 ==========================  ===========================  =========
-Crossover, zero (s design)  8.06 MHz, 1.99 MHz
-Cold lock, worst of 8       0.54 µs                      <= 3 µs
-Relock, worst of 200        176 ns                       <= 250 ns
+Cold lock, worst of 8       0.99 µs                      <= 3 µs
+Relock, worst of 200        200 ns                       <= 250 ns
 Band-search margin          3.2% (132 LSB), N = 17       none
 ==========================  ===========================  =========

@@ -13,9 +13,6 @@ Two changes in the logic fix it. Keeping the raised gains for 40 cycles lets the
 the raised zero and gives 212 ns worst case (``boost=(1, 2, 40)``). Also freezing the integrator
 while the PI output lies beyond a FINE rail gives 176 ns (``hold_at_rail=True``), and with it 28
 raised cycles are enough. The raised loop has 41° of margin at nominal gain and 34° at +25%, which
-is acceptable for a transient. The PI filter in the logic now drops an integrator step toward a rail
-while the output lies beyond it, and the model does the same by default. The relock sequence in the
-model keeps the raised gains for 40 cycles. With the register gains at the design point (the note
-"Register gains") the worst of 200 trials reads 288 ns with a 16-cycle boost, 180 ns with 28 cycles
-and 176 ns with 40. The standby exit in the logic is not built yet, so the 40-cycle boost is the
-model's part of the plan until the logic carries it.
+is acceptable for a transient. The PI filter in the logic drops an integrator step toward a rail while the output lies beyond it,
+and the model does the same by default. The boost length is ``BOOST_CYCLES_RESET`` (40) of the
+register block, which the model reads.

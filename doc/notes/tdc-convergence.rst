@@ -19,7 +19,7 @@ The bench deck therefore runs on KLU with the supplies at full value from the st
 tdc_reset high), so no latch passes through its balanced point during a ramp, and with a largest
 step of 5 ps, which the ring's stage delay of about 10 ps tolerates (2 ps and 5 ps runs of the same
 windows differed by at most one stage in a short window and by 1 % over a trim period). A run that
-stalls is repeated once at 2 ps, and the step each run used is printed with its cost. Because the
+stalls is repeated at 4 ps and then at 2 ps, and the step each run used is printed with its cost. Because the
 step is bounded by the largest step rather than by truncation error, the idle time between windows
 costs as many steps as the ring's running time, which dominates the bench's cost (TDC cost note).
 
@@ -29,3 +29,16 @@ slot of a bench run has a DIV edge or trim, and the reading before the first REF
 In batch mode ngspice runs the deck's ``.tran`` once for the batch and again for the ``run`` in the
 ``.control`` block that writes the waveforms, so the control block ends with ``quit 0`` after
 ``wrdata``.
+
+With the present window path the shaping and park runs at ff_cold stalled at 5 ps, each about 55 ps
+after a REF edge, while the window's gate opened on a ring whose s0 was parked at 0.46 V, just under
+the tap's threshold. Repeated at 2 ps they ran, but the park windows, placed 1 ps apart from a
+sweep run at 5 ps, then all fell on the counted side of the tap, so that park run did not straddle
+the threshold. The same park deck ran at 4 ps without a stall (10,376 steps against 20,225 at
+2 ps), so 4 ps is now the first retry. The bench at ff_cold with that retry still placed all seven
+park windows on one side of the threshold, so a run that needs the retry should take its sweep at
+the same step, which the bench does not yet do.
+
+A run of the reset-delay test bug at ff_cold stalled the same way after five singular-matrix
+warnings, and the bench gave up because the error it was handed named the warning. It now decides
+on a retry from the run's log.

@@ -25,11 +25,27 @@ shaping run. A tap with 2-fin stacks against 1-fin feedback lowered the upper th
 45 mV, but its switching kicks s0 through the larger input devices, so the parked level is no longer
 monotonic in the window and the calibration misplaced both sweeps. The tap keeps 1-fin stacks.
 
-The missing code also sets the park run's figure. A first window that leaves s0 just under the point
-where the tap counts reads 14 where the ring has made about 15 transitions, and the known window
-after it then reads 24 stages against 22.6 expected, 1.42 LSB over the limit of one. The total after
+The missing code also set the park run's figure. A first window that left s0 just under the point
+where the tap counts read 14 where the ring had made about 15 transitions, and the known window
+after it then read 24 stages against 22.6 expected, 1.42 LSB over the limit of one. The total after
 both windows read 38 at every parked level (391 to 420 mV at tt in steps of about 5 mV), so no edge
-was counted twice. A smaller hysteresis (about 100 mV, still twice the largest kick measured) would
-bring the tap's count closer to s1's switching and is the next change to try. Tapping every stage
-with the same Schmitt tap was tried and made both figures worse at tt (1.50 and 1.41).
+was counted twice. Tapping every stage with the same Schmitt tap was tried and made both figures
+worse at tt (1.50 and 1.41).
 
+The missing code went away with the change to the window path, not to the tap. The headers' gate
+had opened late and shut early against the footers' (TDC short windows at ss_hot), so at the end of
+a window a falling node could keep moving after the rising ones had stopped, which is the likely
+way s1 passed its buffer's threshold while s0 still climbed towards the tap's. With headers and
+footers switching within 2 ps of each other, the same tap reads every code across the rising edge. The rising sweep reads 14 and then 15
+at tt and ss_hot, and 14, then 15 for five windows, then 16 at ff_cold. The park run reads 0.76 LSB at tt
+and 0.63 LSB at ss_hot, and the shaping run 0.56, 0.56 and 0.51 stages at tt, ss_hot and ff_cold.
+
+At ff_cold the park run stalled at the 5 ps step and ran at 4 ps (TDC bench convergence note). Its
+seven first windows, placed 1 ps apart from the sweep at 5 ps, all parked s0 under the tap's
+threshold (454 to 496 mV against 496 mV), so its figure of 0.12 LSB does not test the parked edge
+at that corner.
+
+The smaller hysteresis was not needed and was not put in. The sharper gate edges raised the largest
+gating kick from about 5 to 20 mV to about 45 to 50 mV, so a tap of about 100 mV would have kept
+only half its margin. Two and three feedback devices in series lowered the hysteresis at tt from
+242 mV to 183 and 153 mV (tap deck only), for two and four more transistors.

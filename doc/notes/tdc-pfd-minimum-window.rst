@@ -9,18 +9,47 @@ kit gates and the heavily loaded drivers swallowed the short XOR pulse. Inside t
 gives D = 0, and the sign is still latched correctly. The locked window is held near 94 ps by the
 logic's TARGET, well above this dead zone.
 
-The PFD now has no kit cell. Each polarity of the window comes from one 1-fin complex gate of UP,
-DN, their complements and the trim toggle, followed by a 4-fin driver for the seven 2-fin footers
-or headers, so both window edges see one gate and one driver. The gate opens about 85 ps after
-REF's pin and shuts about 108 ps after DIV's pin at tt, so the ring runs about 23 ps longer than the
-pin skew while its gate is above half the supply. Part of that time is lost while the gate turns on
-and off, and the shaping run at tt fits a net offset of about -15 ps a window (1.5 stages short of
-the pin skew). The offset is constant and is absorbed by TARGET. The dead zone of the new PFD was not
-measured.
+The PFD now has no kit cell. One 2-fin complex gate of UP, DN, the delayed complements and the trim
+toggle makes the window, and its output drives the footers through a pass gate and a 4-fin driver
+and the headers through a 2-fin inverter and a 4-fin driver (TDC short windows at ss_hot). The
+window opens on UP or DN and shuts on the other's complement three inverters late, so the ring
+runs longer than the pin skew by a constant. The shaping run fits an offset of +32 ps a window at
+tt, +50 ps at ss_hot and +22 ps at ff_cold, which TARGET absorbs. No window of the dead-zone sweep
+(12 to 112 ps at the pins) reads 0 stages at any of the three corners, and the shortest reads 4
+stages at each.
 
-The PFD's reset delay was left out in one run at tt (the clear taken from UP and DN before the four
-delay inverters). The trim, locate and calibration runs read exactly what the complete PFD reads, so
-the bench cannot see that slip: its shortest window is about 80 ps, far from the small skews where a
-short reset pulse leaves a flip-flop's master half set. The deliberate test bug of the TDC bench is
-therefore a counter clocked from the ring node s0 instead of its tap, which the window sweep reads as
-a step of seven LSB.
+The PFD's reset delay left out (the clear taken from UP and DN before the four delay inverters) is
+the deliberate test bug tdc_reset_delay. With the first PFD the bench could not see it, since its
+shortest window was about 80 ps. With the present PFD the bench at tt with the bug fitted a window
+offset of 25.9 ps against 31.6 ps, so the early clear cuts every window short, and read tdc_parked
+at 1.34 LSB (limit 1), with tdc_sweep at 1 LSB and tdc_shaping at 0.51 stages. At ss_hot and ff_cold
+the bug passes every row.
+
+.. list-table:: TDC bench with the test bugs
+   :header-rows: 1
+
+   * - Test bug, corner
+     - tdc_sweep (LSB)
+     - tdc_parked (LSB)
+     - tdc_shaping (stages)
+     - CPU minutes
+   * - Reset delay left out, tt
+     - 1
+     - 1.34
+     - 0.51
+     - 11.9
+   * - Reset delay left out, ss_hot
+     - 0
+     - 0.02
+     - 0.64
+     - 9.9
+   * - Reset delay left out, ff_cold
+     - 1
+     - 0.47
+     - 0.51
+     - 13.0
+   * - Counter clocked from s0 instead of its tap, tt
+     - 7
+     - 14.9
+     - 11.0
+     - 10.9

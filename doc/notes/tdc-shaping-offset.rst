@@ -23,5 +23,12 @@ puts one half's fractions on a stage boundary (within about 0.02 of a stage) hid
 The first window of the run starts from reset, which has its own offset, so it is left out of the
 fit and 32 windows remain. The first run of the present TDC at tt with uniform dither read 1.29
 stages; with the dither above and the first window left out it read 0.86 stages, with an offset of
--14.6 ps a window. Its largest residuals are where s0 parks just over the tap's upper threshold, where
-the window sweep reads a step of two stages (TDC counted edge note).
+-14.6 ps a window. Its largest residuals were where s0 parked just over the tap's upper threshold,
+where the window sweep read a step of two stages (TDC counted edge note).
+
+The present window path stretches every window, and the fitted offset is +32 ps a window at tt,
++50 ps at ss_hot and +22 ps at ff_cold, up to four stages. The fit therefore searches offsets within
+eight stages rather than two. Its figures are 0.56, 0.56 and 0.51 stages at tt, ss_hot and ff_cold.
+The 33 windows at ss_hot with a 2 ns period in place of 4 ns read 0.91 stages against 0.76 (fit
+within eight stages, window path without its pass gate), so the hold between windows bears on the
+figure and the run keeps the reference period.

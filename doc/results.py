@@ -1,0 +1,134 @@
+"""Table of results for the docs, from one sign-off run's report and values."""
+
+import csv
+import json
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CONFIGS = (ROOT / "signoff" / "ishlock.limits.toml", ROOT / "signoff" / "ishlock.toml")
+
+
+class ResultsError(ValueError):
+    """A report or values file that is missing, or that does not hold what the table needs."""
+
+
+def spec_rows(paths=CONFIGS):
+    """Every [[spec]] row of the configuration, in file order."""
+    rows = []
+    for path in paths:
+        rows.extend(tomllib.loads(Path(path).read_text()).get("spec", []))
+    if not rows:
+        raise ResultsError("no [[spec]] rows in the configuration")
+    return rows
+
+
+def read_values(path):
+    """Values of each row at each corner, from a sign-off run's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    values = defaultdict(list)
+    with path.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: header {reader.fieldnames} lacks row, where and value")
+        for line in reader:
+            try:
+                values[line["row"], line["where"]].append(float(line["value"]))
+            except (TypeError, ValueError) as error:
+                raise ResultsError(f"{path}: line {reader.line_num} has no number: {line}") from error
+    return values
+
+
+def read_report(path):
+    """Verdict and the status of each spec row, from a sign-off run's report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"missing {path}")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        status = {item["name"]: item["status"] for item in items}
+        return report["verdict"], status
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ResultsError(f"{path}: not a sign-off report ({error})") from error
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def span(values):
+    if not values:
+        return "no value"
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    unit = row.get("unit", "")
+    text = " and ".join(parts)
+    return f"{text} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
+
+
+def table(rows, values, status):
+    head = ["Row", "Limit"] + list(CORNERS) + ["Status", "Bench"]
+    lines = []
+    for row in rows:
+        name = row["name"]
+        corners = row.get("corners", CORNERS)
+        cells = [name, limit(row)]
+        cells += [span(values.get((name, corner), [])) if corner in corners else "not held" for corner in CORNERS]
+        cells += [status.get(name, "not in the report"), row["figure"].split(".")[0]]
+        lines.append(cells)
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [head] + lines:
+        out.append(f"   * - {cells[0]}")
+        out.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(out)
+
+
+def render(folder, rows=None):
+    folder = Path(folder)
+    verdict, status = read_report(folder / "report.json")
+    values = read_values(folder / "spec" / "values.csv")
+    rows = spec_rows() if rows is None else rows
+    title = "Results of the last sign-off run"
+    return "\n".join([
+        title,
+        "=" * len(title),
+        "",
+        "This page is written by ``doc/results.py`` from the report and values of one ``signoff run`` of",
+        f"``signoff/ishlock.toml`` (verdict: {verdict}). Each row's figure comes from the bench named beside it,",
+        "and each bench's output says whether it comes from the model or from schematic transistors. A row",
+        "with a range has several printed values at that corner (each N and loop-gain case, for example).",
+        "",
+        table(rows, values, status),
+        "",
+    ])
+
+
+def main(argv):
+    folder = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "ishlock"
+    output = Path(argv[1]) if len(argv) > 1 else ROOT / "doc" / "results.rst"
+    try:
+        text = render(folder)
+    except ResultsError as error:
+        print(f"results not written: {error}", file=sys.stderr)
+        return 1
+    output.write_text(text)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,62 @@
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "results_run"
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+ROWS = [
+    {"name": "range_low", "figure": "blocks.dco_low_ghz", "max": 3.5, "unit": "GHz"},
+    {"name": "bandwidth", "figure": "blocks.model_bandwidth_mhz", "min": 10, "max": 25, "unit": "MHz"},
+    {"name": "active_power", "figure": "loop.active_power_mw", "max": 30, "unit": "mW", "corners": ["tt"]},
+]
+
+
+def rows_of(text):
+    cells = [line.strip().removeprefix("* ")[2:] for line in text.splitlines()
+             if line.strip().removeprefix("* ").startswith("- ")]
+    return [cells[index:index + 7] for index in range(0, len(cells), 7)]
+
+
+def test_table_from_a_known_run():
+    table = rows_of(results.render(CASE, ROWS))
+    assert table[0][:2] == ["Row", "Limit"]
+    # range_low: one value at tt and ss_hot, none at ff_cold
+    assert table[1] == ["range_low", "at most 3.5 GHz", "2.5", "3.1", "no value", "pass", "blocks"]
+    # bandwidth: three values at tt, shown as least to greatest whatever their order
+    assert table[2][2] == "12 to 26"
+    assert table[2][1] == "at least 10 and at most 25 MHz"
+    assert table[2][5] == "fail"
+    # a row held at tt alone and absent from the report
+    assert table[3][2:6] == ["no value", "not held", "not held", "not in the report"]
+
+
+def test_verdict_named():
+    assert "verdict: OPEN" in results.render(CASE, ROWS)
+
+
+def test_missing_values_fail(tmp_path):
+    shutil.copy(CASE / "report.json", tmp_path / "report.json")
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.render(tmp_path, ROWS)
+
+
+def test_garbled_value_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "values.csv").write_text("row,where,value\nrange_low,tt,fast\n")
+    with pytest.raises(results.ResultsError, match="no number"):
+        results.render(tmp_path / "run", ROWS)
+
+
+def test_report_without_spec_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(results.ResultsError, match="not a sign-off report"):
+        results.render(tmp_path / "run", ROWS)
