@@ -291,13 +291,40 @@ def alignment_shift(time, columns, vdd, slow, t_target_s):
     """How far REF must move from its second slow edge on, so that the DIV edge of the first window
     (the first after the PFD is armed, half a period after the release) falls at the target.
 
-    The divider gives one DIV edge a few DCO cycles after its release, before the PFD is armed.
+    The skew is taken at the TDC's pins, from the buffered REF edge that follows the second slow
+    edge of the source, because the reference path delays every edge by 45 to 65 ps. The divider
+    gives one DIV edge a few DCO cycles after its release, before the PFD is armed.
     """
     div = measure.crossings(time, columns["div"], vdd / 2)
     div = div[div > slow[0] + T_REF / 2]
     if div.size == 0:
         raise SimulationError("no DIV edge after the PFD was armed")
-    shift = div[0] - slow[1] - t_target_s
+    ref = measure.crossings(time, columns["refb"], vdd / 2)
+    ref = ref[(ref >= slow[1]) & (ref < slow[1] + T_REF / 4)]
+    if ref.size == 0:
+        raise SimulationError("no buffered REF edge follows the second slow edge")
+    shift = div[0] - ref[0] - t_target_s
     if abs(shift) > T_REF * 3 / 8:
         raise SimulationError(f"first DIV edge {div[0]:.4g} s is {shift:.3g} s from its REF edge and target")
     return float(shift)
+
+
+def unloaded_advance(time, columns, vdd, settle=0.5e-9):
+    """How much earlier DIV comes after the reference cycle that the ring runs before PH_EN rises.
+
+    The sequencer raises PH_EN one cycle after the baseline window, and until then the phase
+    buffers draw no bias and the ring runs faster than in lock. The ring is measured on both sides
+    of the rise, and the cycle before it gains T_REF (1 - f_loaded / f_unloaded).
+    """
+    enabled = measure.crossings(time, columns["ph_en"], vdd / 2)
+    released = measure.crossings(time, columns["div_run"], vdd / 2)
+    if enabled.size == 0 or released.size == 0:
+        raise SimulationError("div_run or ph_en never rose")
+    edges = measure.crossings(time, columns["divclk"], vdd / 2)
+    before = edges[(edges > released[0] + settle) & (edges < enabled[0])]
+    after = edges[edges > enabled[0] + settle]
+    if before.size < 4 or after.size < 4:
+        raise SimulationError(f"{before.size} and {after.size} divider clock edges around PH_EN's rise")
+    unloaded = (before.size - 1) / (before[-1] - before[0])
+    loaded = (after.size - 1) / (after[-1] - after[0])
+    return float(T_REF * (1 - loaded / unloaded))

@@ -85,16 +85,19 @@ def count_error(counts, ratio):
 
 
 def sign_errors(fine_after, fine_locked, step_sign):
-    """Cycles after a phase step whose FINE departure from the locked code lacks the step's sign.
+    """Cycles after a phase step in which the correction made so far lacks the step's sign.
 
-    A DIV-late step (STEP_SIGN +1) must raise FINE, an early one lower it.  A cycle with no
-    departure at all counts as wrong too, because it shows no correction.
+    The correction is the phase that the DCO has gained since the step, the running sum of FINE's
+    departures from the locked code. A DIV-late step (STEP_SIGN +1) must make it positive, an early
+    one negative. Each departure alone changes sign once the step is worked off, because FINE then
+    returns to its locked code and may undershoot it, so the sum is what the step must show. A sum
+    of zero counts as wrong, because it shows no correction.
     """
     fine_after = _finite_array(fine_after, "fine codes", 1)
     if step_sign not in (1, -1):
         raise MeasureError("step sign must be +1 or -1")
-    departure = fine_after - float(fine_locked)
-    return int(np.sum(np.sign(departure) != step_sign))
+    correction = np.cumsum(fine_after - float(fine_locked))
+    return int(np.sum(np.sign(correction) != step_sign))
 
 
 def spur_dbc(edges, f_ref, ratio):

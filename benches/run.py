@@ -238,18 +238,22 @@ def transistor_cycles(corner, folder, start, row, report, results):
         if attempt == "realign":
             break
         measured = loop.ring_frequency(time, columns, corner.vdd)
+        advance = loop.unloaded_advance(time, columns, corner.vdd)
         fine = loop.fine_for(row, start.fine, measured, target)
         results["align_ring_hz"] = measured
+        results["unloaded_advance_s"] = advance
         if fine == start.fine:
             break
         start = dataclasses.replace(start, fine=fine)
     report.add("transistor_fine_preset", start.fine, "alignment runs on schematic transistors (whole IP)")
     shift = loop.alignment_shift(time, columns, corner.vdd, slow, start.t_target_s)
 
+    # REF follows DIV through the one cycle that the ring runs unloaded, so the loop starts at its target
     total = 2 + LOCKED_CYCLES + STEP_CYCLES + 1
     step_edge = 2 + LOCKED_CYCLES
     shifts = np.zeros(total)
     shifts[1:] += shift
+    shifts[2:] -= advance
     shifts[step_edge:] -= STEP_S
     # the long run keeps the alignment run's options, so the DCO's phase at the release is the same
     fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / "cycles", "cycles", corner, start, total,

@@ -25,12 +25,14 @@ STANDBY                     in        standby request, synchronised inside
 REG_ADDR[3:0], REG_WDATA,   in        register port, synchronous to REF
 REG_WRITE
 REG_RDATA[15:0]             out       register read data
-LOCK, CAL_FAIL              out       status (low in this first cut)
+LOCK, CAL_FAIL              out       status
 =========================== ========= ==============================================
 
-The logic takes STANDBY and the register port, and in the loop's runs a co-simulation wrapper
-forces the run's presets onto the register block from time zero. The top-level SPICE subcircuit
-``ishlock`` has the ports VDD, VSS, REF, RST_N, PH[7:0], LOCK and CAL_FAIL.
+The registers and the logic's sequences (trim, band search, gain scaling, acquisition, lock,
+standby and relock) are in ``doc/registers.rst``. In the loop bench's runs a co-simulation wrapper
+forces the run's presets and the CONTROL register's manual bit onto the register block from time
+zero, so the runs start from preset codes. The top-level SPICE subcircuit ``ishlock`` has the ports
+VDD, VSS, REF, RST_N, PH[7:0], LOCK and CAL_FAIL.
 
 Blocks
 ------
@@ -47,9 +49,11 @@ Replica bias   Degenerated replica of the starving device, held at a fixed refer
 Phase path     Nine CML-to-CMOS buffers with a second differential stage, averaging network,
                three dummy inputs, enable synchroniser of the project's own flip-flops
 Divider        TSPC ÷2/3 prescaler, static counter of seven cycles, retiming flip-flop
-TDC            PFD of the project's own flip-flops with a delayed reset, 7-stage gated ring with
-               complementary gating, one 6-bit counter clocked by the Schmitt tap of s0
-Logic          Decode and differencing, PI filter, FINE and BAND registers, sequencer, presets
+TDC            PFD of the project's own flip-flops with a delayed reset, 7-stage gated ring whose
+               headers and footers switch together, one 6-bit counter clocked by the Schmitt tap
+               of s0 (429 transistors)
+Logic          Decode, TDC gain trim, band search with DCO-gain measurement and gain scaling, PI
+               filter, lock detection, standby with a clock gate, register block
 Bit buffers    Every logic bit into an analog block through the project's own inverter pair
 ============== =============================================================================
 
@@ -58,63 +62,117 @@ No kit cell is left in the IP's netlists.
 Figures
 -------
 
-Every figure below comes from schematic transistors or from the model fitted to them; none comes
-from a layout. Each names the run that made it. Figures of the sign-off's own runs are in
-``build/signoff/ishlock/report.json`` after ``signoff run``.
+Every row of the specification and of the project's own configuration, at every corner, is in
+``doc/results.rst``, which ``doc/results.py`` writes from the report of a sign-off run, and the
+README carries the same table. The tables below add the figures behind those rows. Each names its
+run, and each comes from schematic transistors or from the model fitted to them; none comes from a
+layout.
 
-Blocks bench, TDC bench and mismatch bench of the sign-off run of this revision (``.ci/run`` in a
-fresh clone), and the model fitted to the blocks bench at each corner:
+Blocks bench (``signoff sim signoff/ishlock.toml blocks`` at each corner on this revision's
+netlists), with the model fitted to it:
 
 =============================================== ============ ============ ============ =====================
 Figure                                          tt           ss_hot       ff_cold      Specification
 =============================================== ============ ============ ============ =====================
 Lowest DCO frequency (GHz)                      2.29         1.76         2.99         at most 3.5
 Highest DCO frequency (GHz)                     6.15         5.18         7.10         at least 4.25
-Least overlap of adjacent bands                 12.4 %       9.6 %        13.9 %       at least 2 %
-FINE range left after the nearest band          7.3 %        5.4 %        8.7 %
-TDC LSB                                         10.1 ps      14.2 ps      7.6 ps
-N_ref                                           397          282          528
-TDC sweep, departure from a unit step (LSB)     1            1            1            at most 1 (own row)
-TDC shaping, 33 windows (stages)                0.86         443.6        1.05         at most 1 (own row)
-TDC window after a parked node (LSB)            1.42         3.07         1.08         at most 1 (own row)
-Tap hysteresis less gating kick (mV)            237          210          255          above 0 (own row)
-Phase margin, least over N and ±25 % gain       55.3°        57.2°        53.7°        at least 50°
-Bandwidth over N and ±25 % gain (MHz)           11.8 to 25.9 9.7 to 20.7  13.7 to 29.9 10 to 25
-Cold lock, worst of 8 seeds                     0.52 µs      0.60 µs      0.55 µs      at most 3 µs
-Relock after a 1 % drift, worst of 200 trials   172 ns       none         168 ns       at most 250 ns
-Band-search margin left in FINE                 3.5 %        1.9 %        5.1 %
+Least overlap of adjacent bands                 12.4 %       9.6 %        14.0 %       at least 2 %
+FINE range left after the nearest band          7.3 %        5.4 %        9.2 %
+TDC LSB (trim run)                              10.05 ps     14.16 ps     7.58 ps
+N_ref (trim run)                                398          282.5        528
+Wake from standby to a steady ring              1.33 ns      1.60 ns      0.90 ns
+Phase margin, least over N and ±25 % gain       56.4°        55.9°        56.2°        at least 50°
+Bandwidth over N and ±25 % gain (MHz)           10.5 to 22.8 10.4 to 24.1 10.8 to 23.5 10 to 25
+Cold lock, worst of 8 seeds                     0.98 µs      1.04 µs      0.97 µs      at most 3 µs
+Relock after a 1 % drift, worst of 200 trials   208 ns       204 ns       200 ns       at most 250 ns
+Band-search margin left in FINE                 3.4 %        1.9 %        5.2 %
+Integrated jitter, nominal loop gain            5.56 ps      4.89 ps      4.47 ps      at most 5 ps
+Integrated jitter, worst of ±25 % gain          6.16 ps      5.40 ps      4.94 ps      at most 5 ps
 =============================================== ============ ============ ============ =====================
 
-The DCO figures come from schematic transistors (both ends of every band, and the middle of the
-bands that the four ratios use), the TDC figures from schematic transistors, and the rest from the
-model fitted to them. At ss_hot the model's relock case leaves FINE at its rail and never reaches
-20 ps. The phase spacing over 40 seeds at tt is given with the loop's figures below.
+The DCO figures come from both ends of every band and the middle of the bands that the four ratios
+use. The margins and bandwidths are taken at the loop gain that the band search's DCO-gain
+measurement leaves (``doc/notes/model-gain-scaling.rst``), nominal and ±25 % about it. The relock
+case starts from the band's target at the bottom of a step with the DAC's gain 20 % low, a random
+restart offset and the logic's own boost and preload registers, after the wake wait of 10
+reference cycles, which covers the wake-up run at every corner.
 
-The loop bench (``make loop`` at each corner on the final netlists) gives:
+Jitter is a model estimate from simulated sensitivities and device noise: the ring's impulse
+sensitivity from 20 charge kicks of 0.5 fC in one transient, the device noise from ``.noise`` at
+the cycle's bias points on the Sparse solver, the DAC's and replica bias's current noise, TDC
+quantisation with first-order shaping and the gated ring's own noise, and the reference as a
+crystal source at -130 dBc/Hz at 10 kHz with a -150 dBc/Hz floor, each through the closed loop and
+integrated from 10 kHz to 100 MHz (``doc/notes/noise-method.rst``). By source, at nominal loop gain:
+
+=============================================== ============ ============ ============ =====================
+Source (ps rms)                                 tt           ss_hot       ff_cold      Budget
+=============================================== ============ ============ ============ =====================
+Ring devices, high-passed by the loop           1.72         1.62         1.52         3.0
+DAC and replica bias current, DAC quantisation  5.25         4.53         4.17         1.0
+TDC quantisation and gated ring                 0.63         0.85         0.50         1.5
+Reference                                       0.14         0.14         0.14         1.0
+Total                                           5.56         4.89         4.47         3.7 (limit 5)
+=============================================== ============ ============ ============ =====================
+
+The replica bias's white current noise, mirrored into the ring by the starving device, is most of
+the total, so the jitter row stands in ``signoff/pending`` with its figure. ``doc/phase_noise.png``
+plots the phase noise by source at tt (model estimate, written by ``benches/noise_plot.py``).
+
+TDC bench (``signoff run`` of this revision's TDC in a fresh clone):
 
 =============================================== ============ ============ ============ =====================
 Figure                                          tt           ss_hot       ff_cold      Specification
 =============================================== ============ ============ ============ =====================
-Band in use, FINE preset                        11, 272      5, 305       21, 275
-Lock error, last 16 of 44 cycles                7.4 ps       23.3 ps      2.8 ps       at most 20 ps
-Model against the settling run, 40 cycles       35.8 %       70.7 %       15.3 %       at most 20 %
-FINE of the transistor run after tuning         233          257          not run
+Dead zone, longest window read as 0 stages      0 ps         0 ps         0 ps
+TDC sweep, departure from a unit step (LSB)     0            0            1            at most 1 (own row)
+TDC shaping, 33 windows (stages)                0.56         0.56         0.51         at most 1 (own row)
+TDC window after a parked node (LSB)            0.76         0.63         0.12         at most 1 (own row)
+Tap hysteresis less gating kick (mV)            204          168          226          above 0 (own row)
+=============================================== ============ ============ ============ =====================
+
+At ff_cold the park run needs a 4 ps step where the sweep that places it ran at 5 ps, and its seven
+parked levels all fell under the tap's threshold, so the 0.12 LSB there does not test the parked
+edge (``doc/notes/tdc-tap-resolution.rst``).
+
+Loop bench (``signoff run`` in a fresh clone, with the transistor cycles at tt and ss_hot):
+
+=============================================== ============ ============ ============ =====================
+Figure                                          tt           ss_hot       ff_cold      Specification
+=============================================== ============ ============ ============ =====================
+Band in use, FINE preset                        11, 272      5, 303       20, 232
+TDC reading less pin skew, mean over windows    30.9 ps      49.3 ps      21.8 ps
+Lock error, last 16 of 44 cycles                9.2 ps       13.8 ps      7.4 ps       at most 20 ps
+Model against the settling run, 40 cycles       3.1 %        3.8 %        4.1 %        at most 20 %
 DCO cycles per reference period off N           0            0            not run      0
-Corrections of the wrong sign, 7 after a step   0            0            not run      0
-Reference spur, PH0 over the locked cycles      -53.3 dBc    -45.4 dBc    not run      at most -35 dBc
-Analog power in lock                            2.22 mW      1.69 mW      not run      30 mW with the logic
+Corrections of the wrong sign, 7 after a step   LOOP_TT_SIGN LOOP_SS_SIGN not run      0
+Reference spur, PH0 over the locked cycles      LOOP_TT_SPUR LOOP_SS_SPUR not run      at most -35 dBc
+Analog power in lock                            LOOP_TT_PWR  LOOP_SS_PWR  not run      30 mW with the logic
 =============================================== ============ ============ ============ =====================
 
 The lock error and the model's agreement come from the settling run (transistor TDC and reference
-path, co-simulated logic, behavioural DCO and divider fitted to the band in use). The count, the
-signs, the spur and the power come from the whole IP on transistors, with its 32 lane inputs,
-started in lock: the ring is first run at the model's FINE and, being about 1.5 % fast at every
-corner, retuned by the band's slope before the long run. The mismatch bench's 40 seeds at tt,
-each tuned to 3.5 GHz, give a spacing error of 9.68 ps (spacing sigmas 2.4 to 3.0 ps) against
-2.5 ps. The logic's power is not counted, so the active-power row is open. At ff_cold the whole IP
-stalls at the default charge tolerance and converges only at 1e-16, about 80 CPU-minutes for its
-transistor cycles, so the sign-off runs them at tt and ss_hot only; a run at ff_cold outside the
-sign-off was started and not finished in this revision.
+path, co-simulated logic, behavioural DCO and divider fitted to the band in use). The logic holds
+its target in the TDC's own units, and every window reads longer than its pin skew by the TDC's
+offset, so the lock error is taken from the skew the logic holds, and the model runs with the same
+offset (``doc/notes/loop-settling-cost.rst``). The count, the signs, the spur and the power come from
+the whole IP on transistors, with its 32 lane inputs, started in lock. The logic's power is not
+counted, so the active-power row is open. At ff_cold the whole IP stalls at the default charge
+tolerance and converges only at 1e-16, about 80 CPU-minutes for its transistor cycles, so the
+sign-off runs them at tt and ss_hot only.
+
+Other benches:
+
+=============================================== =========================================================
+Figure                                          Value and run
+=============================================== =========================================================
+Phase spacing error, 40 seeds at tt             9.69 ps against 2.5 ps (mismatch bench, sign-off run)
+Seeded range, five seeds (``make dco-seeded``)  lowest top 4.90 GHz at ss_hot, highest bottom 3.37 GHz
+                                                at ff_cold, so 3.5 to 4.25 GHz stays covered for these
+                                                seeds; five seeds reach about 1.3 sigma, and the ff_cold
+                                                bottom extrapolated to 3 sigma lies near 3.93 GHz
+Logic bench                                     42 cases, 0 failures, 0 unknown outputs after reset
+                                                (Icarus, plant with the model's typical parameters)
+Logic synthesis (Yosys, generic cells)          9,006 cells, 530 flip-flops, one latch (the clock gate)
+=============================================== =========================================================
 
 Rows of the specification that are not met, and parts not built yet, are listed with their reasons
 in ``signoff/pending``.
@@ -124,8 +182,12 @@ Loop design
 
 The open loop is L(s) = K_TDC · C(s) · K_DCO / (N s) · e^(−1.5 sT) with C(s) = Kp + Ki/s, mapped to z
 by backward difference. The register defaults are Kp = 2^-1 + 2^-3 and Ki = 2^-5, the gains at the
-design point, which the model reads from the register block. The integrator drops a step toward a
-FINE rail while the output lies beyond it. The loop's effective delay, with the DAC's hold, is 1.5 T.
+design point, which the model reads from the register block. After the band search the logic reads
+N·T_DCO − T_REF at FINE 128 and 384, and the difference D measures K_TDC · K_DCO / N in one number.
+The PI filter then acts on the error times GAIN_SCALE = 64 · GAIN_TARGET / D (unity 64), so the loop
+gain stays at its design point whatever the corner, the band and the bias devices' offsets. The
+integrator drops a step toward a FINE rail while the output lies beyond it. The loop's effective
+delay, with the DAC's hold, is 1.5 T.
 
 Simulation cost
 ---------------
@@ -136,16 +198,18 @@ plan:
 =================================== ========== ========== ========== ==========
 Bench                               tt         ss_hot     ff_cold    Budget
 =================================== ========== ========== ========== ==========
-blocks                              21.1       15.4       32.7       20
-TDC                                 11.6       12.0       11.6       (in blocks)
-loop: settling run                  14.6       15.0       11.3       10
-loop: transistor cycles with start  26.5       26.0       not run    25
-loop, whole bench                   32.2       29.9       not run    40
-mismatch (40 seeds)                 25.0                             40
+blocks (with wake-up and noise)     20.7       14.9       26.2       20
+TDC                                 13.1       12.5       15.4       (in blocks)
+loop: settling run                  16.6       15.6       12.5       10
+loop: transistor cycles with start  LOOP_TT_TR LOOP_SS_TR not run    25
+loop, whole bench                   LOOP_TT_CPU LOOP_SS_CPU 22.2     40
+mismatch (40 seeds)                 24.3                             40
+logic bench and reset test          0.13                             2
 =================================== ========== ========== ========== ==========
 
 The loop bench runs its two long runs side by side, so its wall time is about that of the
-transistor cycles plus the probe. The sign-off run of this revision in a fresh clone took 42
-minutes for its benches and about 46 minutes in all, while three more loop runs shared the
-machine; its loop bench stopped on a fault since mended (the spur window), so it is not the
-revision's final CI time. ``doc/notes/loop-settling-cost.rst`` gives the costs of the first loop.
+transistor cycles plus the probe. A sign-off rehearsal of this revision in a fresh clone took
+CI_TIME minutes: 31 minutes for the benches, set by the loop bench at tt, 12 minutes for the two
+planted faults and about 3 for the build and the tests, while other simulations shared the
+machine. ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
+before and after each change.

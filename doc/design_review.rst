@@ -147,8 +147,8 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
        Each bench prints its CPU minutes and takes its worker count from ``ISHLOCK_WORKERS``.
      - The settling deck is 1,213 equations at 8.4 ms an iteration and the whole IP 23 s a
        nanosecond (doc/notes/loop-settling-cost.rst). The budgets are still missed: settling run
-       15 to 17, transistor cycles with their start 27 to 31, blocks 21 and TDC 12 core-minutes at
-       tt.
+       15 to 17, transistor cycles with their start 25 to 31, blocks 15 to 26 and TDC 13 to 15
+       core-minutes a corner (doc/datasheet.rst, Simulation cost).
    * - L2
      - The PFD armed just after a REF edge let the first window stay open 3.7 ns.
      - serious
@@ -174,17 +174,18 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - serious
      - Bias devices with overdrive and source degeneration, the replica's amplifier held to a
        fixed reference.
-     - The blocks bench's one-device bias runs read 4.9 % per 10 mV at worst (3 sigma about 22 %),
-       which the range no longer covers at ss_hot and ff_cold; the seeded range run is not run yet
-       (doc/notes/dco-design.rst).
+     - The blocks bench's one-device bias runs read 4.9 % per 10 mV at worst (3 sigma about 22 %).
+       ``make dco-seeded`` over five seeds kept the range covered at ss_hot (4.90 GHz top) and
+       ff_cold (3.37 GHz bottom), but five seeds reach about 1.3 sigma, and the ff_cold bottom
+       extrapolated to 3 sigma lies near 3.93 GHz (doc/notes/dco-seeded-range.rst).
    * - L6
      - The shaping test could not see shaping, and the TDC was oversized.
      - serious
      - One counter on the counted tap, fewer and complementary gating devices, a shaping run of 33
        windows with its offset fitted, and a park run.
      - TDC bench rows tdc_shaping, tdc_parked, tdc_sweep and tdc_tap_margin at every corner. The
-       TDC is 427 transistors with no kit cells; shaping reads 0.86 stages at tt and the park row
-       misses (1.42 LSB), so both stand in ``signoff/pending``.
+       TDC is 429 transistors with no kit cells. With the headers' and footers' gates aligned, the
+       dead zone at ss_hot is gone and every row holds at the three corners (doc/notes/tdc-*.rst).
    * - L7
      - The DAC legs were switched to ground on the replica's node.
      - serious
@@ -205,13 +206,16 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - The first register gains gave 8.8 to 9.1 MHz at -25 % loop gain.
      - serious
      - Kp 0.625 and Ki 0.03125 by default, read by the model from the register block.
-     - The blocks bench prints the margin and bandwidth of every N at nominal and ±25 % gain.
+     - The blocks bench prints the margin and bandwidth of every N at nominal and ±25 % gain about
+       the gain that the band search's DCO-gain measurement leaves (doc/notes/model-gain-scaling.rst).
    * - L11
      - The relock figure rests on sequences the logic does not have.
      - serious
      - The boost length is a register shared by logic and model, and the wake time comes from a
        bench.
-     - Still open: the standby logic and the wake-up bench are not built (``signoff/pending``).
+     - The logic's standby exit, boost and preload (doc/registers.rst), the model's relock on the
+       same registers, the wake-up bench in the blocks bench (``benches/wake.py``), and the logic
+       bench's standby and drift cases.
    * - L12
      - The model comparison started two cycles before the logic acts.
      - serious
@@ -239,7 +243,7 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - A RATIO write in standby or during calibration is lost or starts a loop that diverges.
      - serious
      - The register block keeps its clock and a pending flag is taken at a safe point.
-     - Logic bench cases (not built yet, ``signoff/pending``).
+     - Logic bench cases ``ratio_write_*`` in every sequencer state and ``standby_in_recalibration``.
    * - F4
      - The first core-minute budgets did not fit the measured costs.
      - serious

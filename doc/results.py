@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CONFIGS = (ROOT / "signoff" / "ishlock.limits.toml", ROOT / "signoff" / "ishlock.toml")
+README_START = "<!-- results: written by doc/results.py -->"
+README_END = "<!-- end of results -->"
 
 
 class ResultsError(ValueError):
@@ -97,6 +99,42 @@ def table(rows, values, status):
     return "\n".join(out)
 
 
+def markdown(rows, values, status):
+    head = ["Row", "What and where from", "Limit"] + list(CORNERS) + ["Status"]
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for row in rows:
+        name = row["name"]
+        corners = row.get("corners", CORNERS)
+        cells = [name, row.get("about", ""), limit(row)]
+        cells += [span(values.get((name, corner), [])) if corner in corners else "not held" for corner in CORNERS]
+        cells.append(status.get(name, "not in the report"))
+        out.append("| " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def readme_block(folder, rows=None):
+    """The README's table of results, between its two markers."""
+    folder = Path(folder)
+    verdict, status = read_report(folder / "report.json")
+    values = read_values(folder / "spec" / "values.csv")
+    rows = spec_rows() if rows is None else rows
+    return "\n".join([
+        README_START,
+        f"Written by `doc/results.py` from one sign-off run (verdict {verdict}); each row says which bench made",
+        "its figure and whether it is the model or schematic transistors.",
+        "",
+        markdown(rows, values, status),
+        README_END,
+    ])
+
+
+def replace_block(text, block):
+    start, end = text.find(README_START), text.find(README_END)
+    if start < 0 or end < start:
+        raise ResultsError("the README has no results markers")
+    return text[:start] + block + text[end + len(README_END):]
+
+
 def render(folder, rows=None):
     folder = Path(folder)
     verdict, status = read_report(folder / "report.json")
@@ -120,13 +158,16 @@ def render(folder, rows=None):
 def main(argv):
     folder = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "ishlock"
     output = Path(argv[1]) if len(argv) > 1 else ROOT / "doc" / "results.rst"
+    readme = ROOT / "README.md"
     try:
         text = render(folder)
+        updated = replace_block(readme.read_text(), readme_block(folder))
     except ResultsError as error:
         print(f"results not written: {error}", file=sys.stderr)
         return 1
     output.write_text(text)
-    print(f"wrote {output}")
+    readme.write_text(updated)
+    print(f"wrote {output} and the table of {readme.name}")
     return 0
 
 

@@ -158,3 +158,26 @@ def test_band_for_target_interpolates_in_log_frequency():
     assert band_for_target(probe, 9e9) == 0
     with pytest.raises(SimulationError):
         band_for_target([{"band": 0, "freq_hz": 4e9}, {"band": 4, "freq_hz": 5e9}], 4.5e9)
+
+
+def test_alignment_takes_the_buffered_ref_edge():
+    # the reference path delays REF by 60 ps, and DIV comes 500 ps after the buffered edge
+    _, slow = loop.ref_schedule(3)
+    time, columns = run_columns(slow + 60e-12, [slow[0] + 450e-12, slow[1] + 560e-12], slow[0] + 2e-9,
+                                slow[0] + 40e-12)
+    assert loop.alignment_shift(time, columns, VDD, slow, TARGET) == pytest.approx(500e-12 - TARGET, abs=1e-12)
+
+
+def test_unloaded_advance():
+    # 4.06 GHz from the release at 1 ns until PH_EN at 6 ns, then 4 GHz: the unloaded cycle gains
+    # 4 ns (1 - 4 / 4.06), about 59 ps
+    time = np.arange(0, 10e-9, 1e-12)
+    edges = np.concatenate([np.arange(1.1e-9, 6e-9, 1 / 4.06e9), np.arange(6.1e-9, 10e-9, 250e-12)])
+    columns = {"divclk": square(time, edges, 100e-12), "ph_en": VDD * (time > 6e-9), "div_run": VDD * (time > 1e-9)}
+    assert loop.unloaded_advance(time, columns, VDD) * 1e12 == pytest.approx(59.1, abs=1.0)
+    # a ring that slows before the enable gives a negative advance
+    slower = np.concatenate([np.arange(1.1e-9, 6e-9, 1 / 3.94e9), np.arange(6.1e-9, 10e-9, 250e-12)])
+    columns_slow = {**columns, "divclk": square(time, slower, 100e-12)}
+    assert loop.unloaded_advance(time, columns_slow, VDD) < 0
+    with pytest.raises(SimulationError):
+        loop.unloaded_advance(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)

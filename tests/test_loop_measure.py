@@ -72,11 +72,24 @@ def test_cycle_counts_needs_increasing_reference():
 
 
 def test_sign_errors_both_directions():
+    # running correction 0, 5, 14, 25, 24
     fine = [300, 305, 309, 311, 299]
-    assert lm.sign_errors(fine, 300, +1) == 2
-    assert lm.sign_errors(fine, 300, -1) == 4
+    assert lm.sign_errors(fine, 300, +1) == 1
+    assert lm.sign_errors(fine, 300, -1) == 5
     with pytest.raises(lm.MeasureError):
         lm.sign_errors(fine, 300, 0)
+
+
+def test_sign_errors_of_a_worked_off_step():
+    # the step of the tt transistor run: FINE rises, returns and undershoots its locked code
+    # (279.3), while the phase gained stays positive
+    fine = [287, 287, 285, 283, 280, 278, 278]
+    assert lm.sign_errors(fine, 279.33, +1) == 0
+    # the same departures with the wrong sign are wrong in every cycle
+    mirrored = [2 * 279.33 - value for value in fine]
+    assert lm.sign_errors(mirrored, 279.33, +1) == 7
+    # a loop that does not move shows no correction
+    assert lm.sign_errors([279, 279, 279], 279, +1) == 3
 
 
 def modulated_edges(peak, ratio=16, periods=4, f_ref=250e6):

@@ -60,3 +60,17 @@ def test_report_without_spec_fails(tmp_path):
     (tmp_path / "run" / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
     with pytest.raises(results.ResultsError, match="not a sign-off report"):
         results.render(tmp_path / "run", ROWS)
+
+
+def test_readme_block_replaced():
+    block = results.readme_block(CASE, ROWS)
+    assert block.startswith(results.README_START) and block.endswith(results.README_END)
+    assert "| range_low |  | at most 3.5 GHz | 2.5 | 3.1 | no value | pass |" in block
+    text = f"# title\n\n{results.README_START}\nstale table\n{results.README_END}\n\nrest\n"
+    replaced = results.replace_block(text, block)
+    assert "stale table" not in replaced and replaced.endswith("\n\nrest\n") and "12 to 26" in replaced
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.replace_block("# title\n", results.readme_block(CASE, ROWS))

@@ -68,10 +68,32 @@ Started in lock
 ---------------
 
 The whole IP ran about 1.5 % faster than the DCO tuning bench gave for the same band and FINE
-(4.057 GHz at band 10, FINE 200, where the tuning points gave 4.0 GHz; 4.040 GHz at band 11, FINE
-256 against 3.978 GHz). The transistor run therefore measures the ring in its alignment run, moves
-FINE by the band's slope and repeats the alignment run before the long one. The cause of the
-difference between the tuning bench and the whole IP has not been found yet.
+(4.057 GHz at band 10, FINE 200, where the tuning points gave 4.0 GHz). The cause was the alignment
+run, not the tuning bench. It ended before the sequencer raised PH_EN, so the phase buffers drew no
+bias and loaded the ring less than in lock, and FINE was retuned to a ring that was 1.4 % too fast
+(doc/notes/dco-phase-enable-load.rst). The first alignment run now goes on for a third reference
+cycle and measures the ring from 0.5 ns after PH_EN rises. The second alignment run, at the retuned
+FINE, only places REF.
+
+Two more faults of the start showed in a sign-off rehearsal at ss_hot, where the transistor run
+read three corrections of the wrong sign. REF was placed from the source's edge times, while the
+TDC sees REF after the reference path, 45 ps later at tt and 63 ps at ss_hot. And with FINE tuned
+for the loaded ring, the one reference cycle before PH_EN rises runs unloaded and brings DIV about
+57 ps early. DIV therefore sat about 30 ps before REF in the locked cycles, a large error that the
+loop was still working off when the step came. REF is now placed from its buffered edge at the
+TDC's pin, and from the third edge on it moves early by the advance that the first alignment run
+measures across PH_EN's rise.
+
+Target held by the logic
+------------------------
+
+The logic holds the TDC's reading at TARGET, so the pin skew it holds is the target less the TDC's
+own offset. With the header and footer gates of the gated ring aligned, every window reads about
+32 ps longer than its pin skew at tt (50 ps at ss_hot). The settling run now records the TDC's
+state and count on each falling REF edge, decodes the stages of every window as the logic does,
+and takes the offset as the mean of the reading less the skew over all windows. The lock error is
+taken from the skew the logic holds, and the model runs with the same offset (``tdc_offset_s``),
+so neither figure is fitted to the response.
 
 Faults met in the sign-off run
 ------------------------------
@@ -89,3 +111,15 @@ Three faults of the loop bench showed first in a whole sign-off run and are mend
   that its row alone fails.
 - At ff_cold KLU reported a singular matrix in the divider's counter during the alignment run, so
   the whole IP now runs on the Sparse solver.
+
+Sign of the correction
+----------------------
+
+The transistor run counted a cycle as wrong when FINE in that cycle lay on the wrong side of its
+locked code. Once REF was placed right, the loop worked off the 60 ps step in about five cycles,
+and FINE then came back to its locked code and one LSB under it (tt: 287, 287, 285, 283, 280, 278,
+278 against 279.3), which read as two wrong cycles although the phase had been corrected the right
+way throughout. The figure now counts the cycles in which the phase gained since the step, the
+running sum of FINE's departures from its locked code, lacks the step's sign. The run of the first
+rehearsal at ss_hot, which started 75 ps off its target, still reads four wrong cycles by this
+count.

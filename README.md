@@ -8,11 +8,13 @@ capacitor bands. A TSPC prescaler and a static counter divide by 14 to 17, repli
 ring's current, and eight CML-to-CMOS buffers with a resistive averaging network deliver the phases.
 
 ```
- REF ─► ref buffer ─┬────────────► PFD window ─► gated ring ─► cycle counters
-                    │                ▲ DIV          │ state        │ ca, cb
+ REF ─► ref buffer ─┬────────────► PFD window ─► gated ring ─► cycle counter
+                    │                ▲ DIV          │ state        │ count
                     ▼                │              ▼              ▼
-               logic (REF rate) ◄────┼───── TDC outputs (state, counts, sign, busy)
-          decode, PI filter, codes   │
+               logic (REF rate) ◄────┼───── TDC outputs (state, count, sign, busy)
+     trim, band search, gain scaling,│
+     PI filter, lock detect, standby,│
+     registers                       │
              │ BAND[4:0]  │ FINE[8:0]│
              ▼            ▼          │
         band caps ◄── ring DCO ◄── DAC ◄── replica bias
@@ -25,36 +27,20 @@ ring's current, and eight CML-to-CMOS buffers with a resistive averaging network
                  TSPC ÷2/3 ─► static counter ─► retiming flop ─► DIV
 ```
 
+After reset the logic trims the TDC's gain over eight reference periods, finds the coarse band by a
+binary search, measures the DCO's gain in that band and scales the loop's gains by it, then
+acquires and locks. In standby it holds its codes and relocks from them. The registers and
+sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/datasheet.rst`.
+
 ## Results
 
-Figures at the typical corner (tt, 0.7 V, 25 °C) of this revision, each from schematic transistors
-or from the model fitted to them, with the run that made it. The blocks and TDC figures come from
-a sign-off run in a fresh clone, and the loop and mismatch figures from `make loop` and
-`make mismatch` on the final netlists. `signoff/pending` lists every row that is not met, with its
-figure at the corner that misses.
+Every row of the specification and of the project's own configuration, from the last sign-off run
+of this revision in a fresh clone. The model's rows are estimates from the model fitted to the
+block benches at each corner, and the others come from schematic transistors. `signoff/pending`
+lists every row that is not met, with its figure and reason.
 
-| Figure | Value at tt | Specification | Source and run |
-|---|---|---|---|
-| DCO range over 32 bands and FINE | 2.29 to 6.15 GHz | 3.5 to 4.25 GHz covered at every corner | transistors, blocks bench (both ends of every band) |
-| Least overlap of adjacent bands | 12.4 % | at least 2 % | transistors, same runs |
-| FINE range left after the nearest band | 7.3 % | | transistors, same runs |
-| TDC LSB, N_ref | 10.1 ps, 397 | | transistors, TDC trim run |
-| TDC sweep across both edges of the counted tap | 1 LSB from a unit step | at most 1 (own row) | transistors, TDC bench |
-| TDC shaping, 33 dithered windows | 0.86 stages | at most 1 (own row) | transistors, TDC bench |
-| TDC window after a parked node | 1.42 LSB off | at most 1 (own row) | transistors, TDC bench |
-| Phase margin, least over every N and ±25 % loop gain | 55.3° | at least 50° | model fitted to the blocks bench's runs |
-| Bandwidth over every N and ±25 % loop gain | 11.8 to 25.9 MHz | 10 to 25 MHz | model, same fit |
-| Cold lock, worst of 8 seeds | 0.52 µs | at most 3 µs | model, same fit |
-| Relock after a 1 % drift, worst of 200 trials | 172 ns | at most 250 ns | model, same fit |
-| Lock error, last 16 of 44 cycles | 7.4 ps | at most 20 ps | settling run: transistor TDC, co-simulated logic, behavioural DCO and divider |
-| Model against the settling run, 40 cycles | 35.8 % | at most 20 % | model and settling run from the first reading the logic acts on |
-| DCO cycles per reference period, 10 cycles | 0 off N | 0 | whole IP on transistors, started in lock |
-| Corrections of the wrong sign after a 60 ps step | 0 | 0 | same run |
-| Reference spur | -53.3 dBc | at most -35 dBc | same run, PH0 over the locked cycles |
-| Analog power in lock | 2.22 mW | 30 mW with the logic | same run (the logic's power is not counted yet) |
-| Spacing error of the eight phases, 40 seeds | 9.68 ps | at most 2.5 ps | transistors, mismatch bench (40 seeds, each tuned to 3.5 GHz) |
-| Integrated jitter | not estimated | at most 5 ps | no noise benches yet |
-| Standby power | not measured | at most 0.3 mW | no standby bench yet |
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
 
 ## Running it
 
@@ -72,9 +58,12 @@ python3 -m pip install -r requirements.txt
 make loop
 ```
 
-The tests (pytest on the measurements, the model and the co-simulation glue, under a minute) run
-with `make test`. `make help` lists the other benches with their cost, and `make plots` writes the
-tuning curves and the lock transient into `doc/` from the runs of `make blocks` and `make loop`.
+The tests (the Icarus bench of the logic's preset path, and pytest on the measurements, the model
+and the co-simulation glue, under a minute) run with `make test`. `make help` lists the other
+benches with their cost: `make logic-bench` runs the logic's self-checking bench around a plant
+with the model's parameters, and `make plots` writes the tuning curves and the lock transient into
+`doc/` from the runs of `make blocks` and `make loop`. After a sign-off run, `python3 doc/results.py`
+writes `doc/results.rst` and the table of results above from its report.
 
 `signoff run signoff/ishlock.toml` runs every bench at every corner and holds each figure to the
 specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While
@@ -93,4 +82,4 @@ runs the tests and the sign-off, and prints that list.
 | model/ | The phase-domain model |
 | signoff/ | ishlock.toml, the locked limits, pending |
 | tests/ | pytest tests, cases/ and faults/ |
-| doc/ | datasheet.rst, design_review.rst, design notes and plots |
+| doc/ | datasheet.rst, registers.rst, results.rst and its generator, design_review.rst, design notes and plots |
