@@ -129,7 +129,7 @@ def blocks(corner, folder, report):
     the model, the noise runs at its lock codes and the model's jitter."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
-        table = dco.measure_bands(corner, folder / "dco", max(1, workers() - 1))
+        table = dco.measure_bands(corner, folder / "dco", workers())
         trim = trim_job.result()
     tuning = "DCO tuning runs, schematic transistors, FINE 0 and 511 of every band and 256 of the bands in use"
     for name in ("dco_low_ghz", "dco_high_ghz", "band_overlap_pct", "fine_margin_pct"):
@@ -171,16 +171,21 @@ def band_for_target(probe, target):
 
 
 def loop_start(corner, folder):
-    """The band that holds N times the reference, its three points, and the TDC's trim."""
+    """The band that holds N times the reference, its three points, and the TDC's trim.
+
+    Both long runs wait for this probe, so it takes twice the bench's worker count for its few
+    minutes: the sign-off's wall time is the loop bench's at tt.
+    """
     target = (14 + RATIO) * loop.F_REF
+    probe_workers = 2 * workers()
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
         probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS],
-                                  max(1, workers() - 1))
+                                  probe_workers)
         band = band_for_target(probe, target)
         for attempt in range(3):
             points = dco.tuning_points(corner, folder / f"dco_band{attempt}", [(band, fine) for fine in dco.FINE_CODES],
-                                       max(1, workers() - 1))
+                                       min(probe_workers, len(dco.FINE_CODES)))
             row = [point["freq_hz"] for point in sorted(points, key=lambda point: point["fine"])]
             if row[0] <= target <= row[2]:
                 break

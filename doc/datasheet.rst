@@ -144,9 +144,9 @@ TDC reading less pin skew, mean over windows    30.9 ps      49.3 ps      21.8 p
 Lock error, last 16 of 44 cycles                9.2 ps       13.8 ps      7.4 ps       at most 20 ps
 Model against the settling run, 40 cycles       3.1 %        3.8 %        4.1 %        at most 20 %
 DCO cycles per reference period off N           0            0            not run      0
-Corrections of the wrong sign, 7 after a step   LOOP_TT_SIGN LOOP_SS_SIGN not run      0
-Reference spur, PH0 over the locked cycles      LOOP_TT_SPUR LOOP_SS_SPUR not run      at most -35 dBc
-Analog power in lock                            LOOP_TT_PWR  LOOP_SS_PWR  not run      30 mW with the logic
+Corrections of the wrong sign, 7 after a step   0            0            not run      0
+Reference spur, PH0 over the locked cycles      -56.3 dBc    -40.2 dBc    not run      at most -35 dBc
+Analog power in lock                            2.24 mW      1.71 mW      not run      30 mW with the logic
 =============================================== ============ ============ ============ =====================
 
 The lock error and the model's agreement come from the settling run (transistor TDC and reference
@@ -198,18 +198,19 @@ plan:
 =================================== ========== ========== ========== ==========
 Bench                               tt         ss_hot     ff_cold    Budget
 =================================== ========== ========== ========== ==========
-blocks (with wake-up and noise)     20.7       14.9       26.2       20
-TDC                                 13.1       12.5       15.4       (in blocks)
-loop: settling run                  16.6       15.6       12.5       10
-loop: transistor cycles with start  LOOP_TT_TR LOOP_SS_TR not run    25
-loop, whole bench                   LOOP_TT_CPU LOOP_SS_CPU 22.2     40
-mismatch (40 seeds)                 24.3                             40
+blocks (with wake-up and noise)     20.4       14.5       26.5       20
+TDC                                 13.2       13.3       16.0       (in blocks)
+loop: settling run                  17.6       16.1       13.1       10
+loop: transistor cycles with start  31.7       28.4       not run    25
+loop, whole bench                   37.8       32.5       23.1       40
+mismatch (40 seeds)                 25.0                             40
 logic bench and reset test          0.13                             2
 =================================== ========== ========== ========== ==========
 
 The loop bench runs its two long runs side by side, so its wall time is about that of the
-transistor cycles plus the probe. A sign-off rehearsal of this revision in a fresh clone took
-CI_TIME minutes: 31 minutes for the benches, set by the loop bench at tt, 12 minutes for the two
-planted faults and about 3 for the build and the tests, while other simulations shared the
-machine. ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
+transistor cycles plus the probe. A sign-off rehearsal in a fresh clone, alone on the machine, took
+41 minutes: 2 for the build and the tests, 32 for the benches, ended by the loop bench at tt and the
+blocks bench at ff_cold together, and 9 for the two planted faults. Since that run the loop bench's band
+probe takes twice the bench's workers and the blocks bench's band table all of them, because both
+lie on that path. ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
 before and after each change.

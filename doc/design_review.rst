@@ -185,7 +185,7 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
        windows with its offset fitted, and a park run.
      - TDC bench rows tdc_shaping, tdc_parked, tdc_sweep and tdc_tap_margin at every corner. The
        TDC is 429 transistors with no kit cells. With the headers' and footers' gates aligned, the
-       dead zone at ss_hot is gone and every row holds at the three corners (doc/notes/tdc-*.rst).
+       dead zone at ss_hot is gone and every row holds at the three corners (the TDC notes in doc/notes).
    * - L7
      - The DAC legs were switched to ground on the replica's node.
      - serious

@@ -60,6 +60,34 @@ def read_report(path):
         raise ResultsError(f"{path}: not a sign-off report ({error})") from error
 
 
+def bench_values(folder, rows, values):
+    """Values of rows that signoff left unrecorded at a corner, from that bench's own log there.
+
+    signoff records a row at no corner when one corner lacks its figure, while the bench printed it
+    at the others. Each value taken from a log is returned as (row, corner).
+    """
+    found = {}
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        for corner in row.get("corners", CORNERS):
+            if values.get((row["name"], corner)):
+                continue
+            log = Path(folder) / "spec" / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            numbers = []
+            for line in log.read_text().splitlines():
+                name, _, text = line.partition(" = ")
+                if name.strip() == figure:
+                    try:
+                        numbers.append(float(text))
+                    except ValueError as error:
+                        raise ResultsError(f"{log}: {line!r} has no number") from error
+            if numbers:
+                found[row["name"], corner] = numbers
+    return found
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -82,15 +110,16 @@ def limit(row):
     return f"{text} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(rows, values, status):
+def table(rows, values, status, logged=None):
+    logged = logged or {}
     head = ["Row", "Limit"] + list(CORNERS) + ["Status", "Bench"]
     lines = []
     for row in rows:
         name = row["name"]
         corners = row.get("corners", CORNERS)
         cells = [name, limit(row)]
-        cells += [span(values.get((name, corner), [])) if corner in corners else "not held" for corner in CORNERS]
-        cells += [status.get(name, "not in the report"), row["figure"].split(".")[0]]
+        cells += [cell(values, logged, name, corner, corners) for corner in CORNERS]
+        cells += [status_of(row, status), row["figure"].split(".")[0]]
         lines.append(cells)
     out = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [head] + lines:
@@ -99,15 +128,32 @@ def table(rows, values, status):
     return "\n".join(out)
 
 
-def markdown(rows, values, status):
+def cell(values, logged, name, corner, corners):
+    if corner not in corners:
+        return "not held"
+    if values.get((name, corner)):
+        return span(values[name, corner])
+    if logged.get((name, corner)):
+        return span(logged[name, corner]) + " (bench log)"
+    return "no value"
+
+
+def status_of(row, status):
+    if row.get("stretch"):
+        return "stretch, gates nothing"
+    return status.get(row["name"], "not in the report")
+
+
+def markdown(rows, values, status, logged=None):
+    logged = logged or {}
     head = ["Row", "What and where from", "Limit"] + list(CORNERS) + ["Status"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         name = row["name"]
         corners = row.get("corners", CORNERS)
         cells = [name, row.get("about", ""), limit(row)]
-        cells += [span(values.get((name, corner), [])) if corner in corners else "not held" for corner in CORNERS]
-        cells.append(status.get(name, "not in the report"))
+        cells += [cell(values, logged, name, corner, corners) for corner in CORNERS]
+        cells.append(status_of(row, status))
         out.append("| " + " | ".join(cells) + " |")
     return "\n".join(out)
 
@@ -118,12 +164,16 @@ def readme_block(folder, rows=None):
     verdict, status = read_report(folder / "report.json")
     values = read_values(folder / "spec" / "values.csv")
     rows = spec_rows() if rows is None else rows
+    logged = bench_values(folder, rows, values)
     return "\n".join([
         README_START,
         f"Written by `doc/results.py` from one sign-off run (verdict {verdict}); each row says which bench made",
         "its figure and whether it is the model or schematic transistors.",
         "",
-        markdown(rows, values, status),
+        markdown(rows, values, status, logged),
+        "",
+        "A value marked (bench log) was printed by its bench at that corner, but the sign-off records the",
+        "row at no corner because another corner gave no value.",
         README_END,
     ])
 
@@ -140,6 +190,7 @@ def render(folder, rows=None):
     verdict, status = read_report(folder / "report.json")
     values = read_values(folder / "spec" / "values.csv")
     rows = spec_rows() if rows is None else rows
+    logged = bench_values(folder, rows, values)
     title = "Results of the last sign-off run"
     return "\n".join([
         title,
@@ -150,7 +201,10 @@ def render(folder, rows=None):
         "and each bench's output says whether it comes from the model or from schematic transistors. A row",
         "with a range has several printed values at that corner (each N and loop-gain case, for example).",
         "",
-        table(rows, values, status),
+        table(rows, values, status, logged),
+        "",
+        "A value marked (bench log) was printed by its bench at that corner, but the sign-off records the",
+        "row at no corner because another corner gave no value.",
         "",
     ])
 

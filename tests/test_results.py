@@ -74,3 +74,25 @@ def test_readme_block_replaced():
 def test_readme_without_markers_fails():
     with pytest.raises(results.ResultsError, match="markers"):
         results.replace_block("# title\n", results.readme_block(CASE, ROWS))
+
+
+SPUR = {"name": "ref_spur", "figure": "loop.ref_spur_dbc", "max": -35, "unit": "dBc"}
+
+
+def test_unrecorded_row_taken_from_the_bench_log():
+    table = rows_of(results.render(CASE, ROWS + [SPUR]))
+    assert table[4][:5] == ["ref_spur", "at most -35 dBc", "-50.5 (bench log)", "no value", "no value"]
+    assert table[4][5] == "not in the report"
+
+
+def test_garbled_bench_log_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "command.log").write_text("ref_spur_dbc = loud\n")
+    with pytest.raises(results.ResultsError, match="no number"):
+        results.render(tmp_path / "run", ROWS + [SPUR])
+
+
+def test_stretch_row_gates_nothing():
+    stretch = {"name": "jitter_stretch", "figure": "blocks.model_jitter_ps", "max": 4, "unit": "ps", "stretch": True}
+    table = rows_of(results.render(CASE, [stretch]))
+    assert table[1][1] == "at most 4 ps (stretch)" and table[1][5] == "stretch, gates nothing"

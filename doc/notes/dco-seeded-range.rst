@@ -14,7 +14,7 @@ Figure, five seeds                      ss_hot             ff_cold
 ======================================  =================  =================
 Bands next to 3.5 and 4.25 GHz          8, 3               28, 17
 Lowest top, band 0 at FINE 511 (GHz)    4.896 (seed 3)     6.568 (seed 3)
-Highest bottom, band 31 at FINE 0 (GHz) 1.906 (seed 2)     3.374 (seed 4)
+Highest bottom, band 31, FINE 0 (GHz)   1.906 (seed 2)     3.374 (seed 4)
 Range 3.5 to 4.25 GHz covered           yes                yes
 Spread of the top over seeds (σ)        4.3 %              6.3 %
 Spread of the bottom over seeds (σ)     6.2 %              8.5 %

@@ -132,7 +132,7 @@ Three slots, truncation-bounded, 10 ps cap                  71 s          1,262
 Band table, windows from a 3.5 GHz floor (64 ends, 4 mid)    1,242 s       22,277
 Band table, first cut (probe, 64 ends, 4 mid, 8 runs), tt   1,314 s       26,952
 The same at ss_hot (7 runs)                                 999 s         19,757
-The same at ff_cold (8 runs, 20 fF in the bias amplifier)  2,108 s       37,474
+The same at ff_cold (8 runs, 20 fF in the amplifier)        2,108 s       37,474
 Band table, second cut (4 runs), tt                         920 s         23,006
 The same at ff_cold                                         1,329 s       31,775
 Standby run, 20 ns                                          28 s          —

@@ -36,7 +36,7 @@ Taps, counter   GRO_STATE and GRO_COUNT as ``benches/tdc_decode.py`` reads them.
 
 The bench drives the plant's faults through its tasks: dead thermometer segments, a DAC gain, a
 frequency factor, a drift, and the ring's speed (0 for a dead ring). The plant's phase error is the
-mean of |t_DIV - t_REF - t_target| over 16 windows, with t_target the window at which the decoded
+mean of ``|t_DIV - t_REF - t_target|`` over 16 windows, with t_target the window at which the decoded
 error equals TARGET.
 
 Cases
