@@ -1,10 +1,12 @@
 """Deck writing and ngspice runs shared by every bench of ishlock."""
 
+import multiprocessing
 import os
 import resource
 import re
 import subprocess
 import threading
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -269,3 +271,12 @@ def read_wrdata(path):
     if data.size == 0:
         raise SimulationError(f"empty waveform file {path}")
     return data
+
+
+def process_pool(workers):
+    """A pool of WORKERS processes started fresh rather than forked.
+
+    The benches run a pool while another thread of theirs runs a simulation, and a child forked
+    then can inherit a lock that thread holds and wait on it for ever (seen as a hung loop bench).
+    """
+    return ProcessPoolExecutor(max_workers=max(1, workers), mp_context=multiprocessing.get_context("spawn"))

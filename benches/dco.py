@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from benches.common import (
     Corner,
     SimulationError,
     cpu_minutes,
+    process_pool,
     read_measures,
     read_wrdata,
     run_ngspice,
@@ -580,7 +580,7 @@ def tune_runs(corner, folder, points, workers=2, prefix="tune", step=TUNE_STEP, 
     groups = chunks(sweep(points), SLOTS, workers)
     tasks = [(str(folder), f"{prefix}{index:02d}", corner, group, step, levels, estimates, cold, seed, mismatch)
              for index, group in enumerate(groups)]
-    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+    with process_pool(workers) as pool:
         return list(pool.map(_run_tune, tasks))
 
 
@@ -608,7 +608,7 @@ def _run_reference(task):
 def reference_points(corner, folder, points, workers=2, levels=LEVELS):
     """Known answers for the tuning runs: each point in its own run from a supply ramp at a 1 ps step."""
     tasks = [(str(folder), corner, band, fine, levels) for band, fine in points]
-    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+    with process_pool(workers) as pool:
         return list(pool.map(_run_reference, tasks))
 
 
@@ -723,7 +723,7 @@ def seeded_range(corner, folder, seeds=RANGE_SEEDS, workers=2, levels=LEVELS):
     points = sweep(range_points(corner.name))
     tasks = [(str(Path(folder) / f"seed{seed:02d}"), "range", corner, points, TUNE_STEP, levels, None, False, seed,
               1.0) for seed in seeds]
-    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+    with process_pool(workers) as pool:
         runs = list(pool.map(_run_tune, tasks))
     found = {seed: {(p["band"], p["fine"]): p["freq_hz"] for p in run["points"]} for seed, run in zip(seeds, runs)}
     summary = seeded_summary(found)
@@ -791,7 +791,7 @@ def bias_shift(corner, folder, workers=2, point=(9, 256), devices=BIAS_DEVICES, 
     """Frequency shift for 10 mV of threshold offset on each bias device alone, at one tuning point."""
     tasks = [(str(folder), "nominal", corner, point, "", levels)]
     tasks += [(str(folder), device.replace(".", "_"), corner, point, device, levels) for device in devices]
-    with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+    with process_pool(workers) as pool:
         runs = list(pool.map(_run_offset, tasks))
     summary = shift_summary(runs[0]["freq_hz"], {run["device"]: run["freq_hz"] for run in runs[1:]})
     summary.update({"point": list(point), "nominal_hz": runs[0]["freq_hz"],
@@ -850,7 +850,7 @@ def dac_mismatch(corner=None, folder="dco_dac", seeds=40, workers=2, levels=LEVE
     """Carry steps of the DAC current into the ring supply over seeds 1..SEEDS, with mismatch on."""
     corner = corner or Corner.from_env()
     tasks = [(str(folder), corner, seed, levels) for seed in range(1, seeds + 1)]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with process_pool(workers) as pool:
         runs = list(pool.map(_run_seed, tasks))
     summary = dac_summary([currents for currents, _, _ in runs])
     summary["seeds"] = seeds

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from benches.common import (
     SimulationError,
     corner_named,
     cpu_minutes,
+    process_pool,
     read_wrdata,
     run_ngspice,
     write_deck,
@@ -451,7 +451,7 @@ def measure(corner, folder, workers=1, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_minutes()
     band, fine, codes_from = lock_codes_for(corner.name, params)
-    with ProcessPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+    with process_pool(min(2, workers)) as pool:
         gated_job = pool.submit(run_gated, corner, folder)
         kicked = run_isf(corner, folder, band, fine)
         gated = gated_job.result()

@@ -30,17 +30,11 @@ MAX_STEP = "5p"
 OPTIONS = ".option method=trap chgtol=1e-16"
 
 
-class MeasureError(ValueError):
-    """A waveform that cannot give the wake time."""
+MeasureError = dco.MeasureError
 
 
 def _vector(values, name, minimum=2):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < minimum:
-        raise MeasureError(f"{name}: need at least {minimum} values")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: not finite")
-    return array
+    return dco._vector(values, name, minimum)
 
 
 def cycle_means(time, values, edges):

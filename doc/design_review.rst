@@ -38,22 +38,22 @@ part is not built yet names the case that will cover it, and that part stands in
      - serious
      - Reset of the gated ring with a baseline reading whose first difference is discarded, a drift
        measurement over four cycles preloaded into the integrator, and raised gains.
-     - The model's relock case, with a random restart offset up to 0.6 ns and the loop gain ±25 %, reads 196 ns worst of 200 trials once the raised gains are held for 40 cycles and the integrator stops at the FINE rails (model fitted to tt). The standby exit in the logic is not built yet.
+     - The model's relock case, with a random restart offset up to 0.6 ns and the loop gain ±25 %, reads 200 to 208 ns worst of 200 trials at the three corners with the logic's own boost and preload registers (blocks bench). The logic's standby exit does the same steps (doc/registers.rst), and the logic bench's relock cases cover it.
    * - R4
      - Standby part way through the TDC trim leaves the gain 8/3 too high and the loop diverges.
        Standby during band search resumes on a trial band 10 to 15 % off.
      - serious
      - CODES_VALID is set at the first lock. Standby before it abandons calibration and its exit is
        a cold start.
-     - Logic bench cases for standby at each calibration step (not built yet, listed in
-       ``signoff/pending``).
+     - Logic bench cases ``standby_at_*`` at each calibration step, each with the exit its step asks for.
    * - R5
      - A dead DAC segment or an interior band that FINE cannot reach loops through band search for
        ever. A dead gated ring or a wrapped count gives an arbitrary gain with no flag.
      - serious
      - CAL_FAIL after a rail persists through the neighbouring band and a repeated search, or when
        N_ref leaves its window or the counter overflows.
-     - Logic bench cases for each failure (not built yet, listed in ``signoff/pending``).
+     - Logic bench cases ``cal_fail_dead_dac``, ``cal_fail_dead_ring`` and ``cal_fail_counter_overflow``, each ending in CAL_FAIL with
+       the codes held.
    * - R6
      - When the gated ring parks on the counted edge, counter and state can disagree by one ring
        cycle.
@@ -114,15 +114,14 @@ part is not built yet names the case that will cover it, and that part stands in
      - serious
      - CODES_VALID is cleared whenever a calibration, band search or neighbouring-band trial starts,
        and set again only at lock.
-     - Logic bench case of standby during a recalibration (not built yet, listed in
-       ``signoff/pending``).
+     - Logic bench case ``standby_in_recalibration``, and the planted fault ``codes_valid_kept``, which the
+       logic bench catches.
    * - C6
      - A change of RATIO by one can lock in the old band with too little FINE range left, so relock
        after standby and a 1 % drift misses 250 ns.
      - serious
      - A register write that changes RATIO clears LOCK and CODES_VALID and starts a band search.
-     - Logic bench case of a ratio change followed by standby and a drift (not built yet, listed in
-       ``signoff/pending``).
+     - Logic bench case ``ratio_change_standby_drift``.
 
 Review of the first loop
 ------------------------
