@@ -34,8 +34,9 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 
 ## Results
 
-Every row of the specification and of the project's own configuration, from the last sign-off run
-of this revision in a fresh clone. The model's rows are estimates from the model fitted to the
+Every row of the specification and of the project's own configuration, from a sign-off run of this
+revision's circuits, benches and logic in a fresh clone (later changes give the benches' pools
+more workers and start them fresh, which regroups the DCO's tuning points into other runs). The model's rows are estimates from the model fitted to the
 block benches at each corner, and the others come from schematic transistors. `signoff/pending`
 lists every row that is not met, with its figure and reason.
 
