@@ -91,7 +91,7 @@ def test_segment_phases_reject_garbled_input():
 # noise decks
 
 def test_read_raw_and_device_spectra_known_case():
-    frequency, totals, flicker = noise.device_spectra(noise.read_raw(CASES / "noise_two_devices.raw"))
+    frequency, totals, flicker = noise.device_spectra(noise.read_raw(CASES / "noise_two_devices.txt"))
     assert frequency == pytest.approx([1e4, 1e9])
     assert sorted(totals) == ["n.xp1.xstage.n3", "r.xbias.r2"]
     assert totals["n.xp1.xstage.n3"] == pytest.approx([25e-24, 9e-24])
@@ -102,7 +102,7 @@ def test_read_raw_rejects_missing_or_cut_files(tmp_path):
     with pytest.raises(SimulationError):
         noise.read_raw(tmp_path / "none.raw")
     cut = tmp_path / "cut.raw"
-    cut.write_text("\n".join((CASES / "noise_two_devices.raw").read_text().splitlines()[:-3]) + "\n")
+    cut.write_text("\n".join((CASES / "noise_two_devices.txt").read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(SimulationError):
         noise.read_raw(cut)
     with pytest.raises(noise.NoiseError):
