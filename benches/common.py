@@ -199,6 +199,7 @@ FAILURE_PATTERNS = (
     r"unknown subckt",
     r"no such file",
     r"fatal",
+    r"not a valid .* line, ignored",
 )
 
 
@@ -215,10 +216,19 @@ def check_log(text):
 
 def run_ngspice(deck):
     """Run one deck in its own folder, one thread, and return its log."""
+    return run_ngspice_timed(deck)[0]
+
+
+def run_ngspice_timed(deck):
+    """Run one deck as run_ngspice does; its log and the CPU seconds of that ngspice alone.
+
+    The CPU comes from the child's own accounting, because runs that share a process in threads
+    would each see the others' children in RUSAGE_CHILDREN.
+    """
     deck = Path(deck)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        proc = subprocess.run(
+        proc = subprocess.Popen(
             ["ngspice", "-b", deck.name],
             cwd=deck.parent,
             stdout=out,
@@ -226,11 +236,18 @@ def run_ngspice(deck):
             stdin=subprocess.DEVNULL,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SimulationError(f"ngspice exited {proc.returncode} on {deck.name}; see {log}")
-    check_log(text)
-    return text
+    try:
+        if proc.returncode != 0:
+            raise SimulationError(f"ngspice exited {proc.returncode} on {deck.name}; see {log}")
+        check_log(text)
+    except SimulationError as error:
+        error.cpu_seconds = cpu
+        raise
+    return text, cpu
 
 
 MEAS_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")

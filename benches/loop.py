@@ -1,7 +1,6 @@
 """The loop runs: the settling run (transistor TDC, co-simulated logic, behavioural oscillator and
 divider fitted at the corner) and the reference cycles on transistors alone, started in lock."""
 
-import resource
 import sys
 import time as clock
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import numpy as np
 
 from benches import cosim, tdc_decode
 from benches import loop_measure as measure
-from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice, write_deck
+from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice_timed, write_deck
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -109,18 +108,18 @@ def check_release(time, columns, vdd, slow):
     return float(rise[0])
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_timed(deck):
     """Run a deck, with a line on stderr as it starts and ends; wall seconds and its CPU seconds."""
     deck = Path(deck)
     print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
-    wall, cpu = clock.time(), cpu_seconds()
-    run_ngspice(deck)
-    wall, cpu = clock.time() - wall, cpu_seconds() - cpu
+    wall = clock.time()
+    try:
+        _, cpu = run_ngspice_timed(deck)
+    except SimulationError:
+        print(f"{deck.parent.name}: {deck.name} failed after {(clock.time() - wall) / 60:.1f} minutes",
+              file=sys.stderr, flush=True)
+        raise
+    wall = clock.time() - wall
     print(f"{deck.parent.name}: {deck.name} ended after {wall / 60:.1f} minutes", file=sys.stderr, flush=True)
     return wall, cpu
 
@@ -232,11 +231,12 @@ def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
 LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
 
 
-# A run that stalls with "timestep too small" at the default charge tolerance is run again at a
-# tighter one, which converges through the gated ring's windows at about three times the steps.
+# A run that stalls with "timestep too small" at the default charge tolerance is run again at
+# tighter ones. At ff_cold the whole IP stalls as the bias and ring start, and runs at 5e-16 at
+# about 1.6 times the steps; 1e-16 is the last resort at about three times.
 # The whole IP runs on the Sparse solver: KLU reported a singular matrix in the divider's counter
 # at ff_cold.
-RETRY_OPTION = ".option chgtol=1e-16"
+RETRY_OPTIONS = (".option chgtol=5e-16", ".option chgtol=1e-16")
 RETRY_ON = ("timestep too small", "singular matrix")
 
 
@@ -244,16 +244,20 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=
     folder = Path(folder)
     fast, slow = ref_schedule(slow_cycles, shifts)
     params = {"t_reset": RESET_RELEASE, "tstop": slow[-1] + T_REF / 2 + 200e-12, "tmax": 5e-12}
-    for extra in (options, RETRY_OPTION):
+    ladder = [options] + [option for option in RETRY_OPTIONS if option != options]
+    stalled = 0.0
+    for extra in ladder:
         deck = write_run(folder, name, f"ishlock {name} on transistors", corner, CYCLES_TEMPLATE, params, fast,
                          slow, start.presets(), cells, LEVELS, extra)
         try:
             seconds, cpu = run_timed(deck)
             break
         except SimulationError as error:
-            if not any(cause in str(error).lower() for cause in RETRY_ON) or extra == RETRY_OPTION:
+            stalled += getattr(error, "cpu_seconds", 0.0)
+            if not any(cause in str(error).lower() for cause in RETRY_ON) or extra == ladder[-1]:
                 raise
-            print(f"{name}: retried with {RETRY_OPTION}", file=sys.stderr, flush=True)
+            print(f"{name}: retried with {ladder[ladder.index(extra) + 1]}", file=sys.stderr, flush=True)
+    cpu += stalled
     time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)
     check_release(time, columns, corner.vdd, slow)
     return fast, slow, time, columns, seconds, cpu, extra

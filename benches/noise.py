@@ -60,6 +60,10 @@ RING_NODES = 8
 # the devices of stage 0 that drive r0p (the others drive r0n, which the noise deck holds)
 NODE_DEVICES = ("n3", "n4", "n7", "n8")
 WHITE_HZ = 1e9
+# The bias and the DAC move the ring's frequency at the offset itself, so their white level is the largest
+# read inside the integrated band. 1 GHz lies above the replica loop's band, where the level shifter's
+# noise shows and a filtered reference looks quieter than it is at 1 MHz.
+SUPPLY_WHITE_HZ = (1e6, 1e7, 1e8)
 FLICKER_HZ = (1e4, 1e6)
 DAC_CELLS = ("xhold.", "xseg", "xbin.")
 BIAS_CELLS = ("xbias.",)
@@ -387,6 +391,11 @@ def cell_spectra(totals, flicker, prefixes):
     return total, flick
 
 
+def supply_white(frequency, total, flick, points=SUPPLY_WHITE_HZ):
+    """White current noise (A^2/Hz) of a bias or DAC spectrum: the largest of total less flicker at POINTS."""
+    return max(at_frequency(frequency, total - flick, point) for point in points)
+
+
 def run_bias(corner, folder, band, fine, vtop):
     """Current noise of the replica bias and of the DAC into the ring's held supply."""
     lines = [f".param band={band} fine={fine} top={vtop:.6f}", f".include {BIAS_DECK}"]
@@ -398,7 +407,7 @@ def run_bias(corner, folder, band, fine, vtop):
     result = {}
     for part, prefixes in (("dac", DAC_CELLS), ("bias", BIAS_CELLS)):
         total, flick = cell_spectra(totals, flicker, prefixes)
-        white = at_frequency(frequency, total - flick, WHITE_HZ)
+        white = supply_white(frequency, total, flick)
         coefficient, exponent = power_law(at_frequency(frequency, flick, FLICKER_HZ[0]),
                                           at_frequency(frequency, flick, FLICKER_HZ[1]), *FLICKER_HZ)
         result[part] = {"white_a2_per_hz": white, "flicker_a2_at_1hz": coefficient, "flicker_exponent": exponent}

@@ -31,8 +31,8 @@ STEP_CYCLES = 7
 STEP_S = 60e-12
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
-# At ff_cold the whole IP stalls at the default charge tolerance and converges only at 1e-16, which
-# puts its transistor cycles near 80 CPU-minutes, so there they run outside the sign-off
+# At ff_cold the whole IP stalls at the default charge tolerance and runs at 5e-16, which puts its
+# transistor cycles near 65 CPU-minutes, so there they run outside the sign-off
 # (make loop CORNER=ff_cold) and their rows stand open at that corner.
 TRANSISTOR_CORNERS = ("tt", "ss_hot")
 # the loop bench starts from preset codes and never wakes from standby, so it takes the wake wait's own

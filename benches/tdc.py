@@ -1,6 +1,10 @@
 """Benches of the gated ring TDC: trim, window sweep, parked node, noise shaping and the counted tap."""
 
+import bisect
+import ctypes
+import json
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -9,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import tdc_decode
-from benches.common import (ROOT, Corner, SimulationError, corner_named, cpu_minutes, read_measures, run_ngspice,
-                            write_deck)
+from benches.common import (ROOT, Corner, SimulationError, check_log, corner_named, cpu_minutes, read_measures,
+                            run_ngspice, write_deck)
 
 BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
@@ -22,6 +26,15 @@ FIRST_REF = 3e-9
 BASELINE_AT = 2.5e-9
 MAX_STEP = 5e-12
 RETRY_STEPS = (4e-12, 2e-12)
+SOURCE_EDGE = 15e-12
+RELEASE = 0.7e-9
+ENABLE = 1.5e-9
+IDLE_STEP = 40e-12
+QUIET_SLOPE = 0.1e9
+RETRY_HOLD = 100e-12
+BUSY_LEAD = 30e-12
+BUSY_GUARD = 200e-12
+BUSY_SETTLE = 400e-12
 
 STATE = [f"s{i}" for i in range(7)]
 COUNT = [f"ca{k}" for k in range(6)]
@@ -67,6 +80,177 @@ def ref_fall(k, period=REF_PERIOD):
     to switch at ss_hot, so a sample earlier than the loop's would read the counter mid-ripple.
     """
     return ref_rise(k, period) + REF_HIGH
+
+
+def busy_spans(slots, period=REF_PERIOD):
+    """Spans in which a run keeps ngspice's own step: the start-up, each source edge and each window.
+
+    Each span starts a little before its edge, so the step that meets the edge is the one a plain run
+    takes there, and it lasts until the TDC has mostly settled. A trim window needs no span of its
+    own, since the running ring keeps the step short.
+    """
+    low = period - REF_HIGH
+    edges = [RELEASE, ENABLE]
+    spans = [(0.0, BUSY_GUARD)]
+    trim_before = False
+    for k, slot in enumerate(slots):
+        rise = ref_rise(k, period)
+        edges += [rise, rise + REF_HIGH]
+        if slot.trim != trim_before:
+            edges.append(rise - 0.8 * low)
+        trim_before = slot.trim
+        if slot.window is not None:
+            spans.append((rise + min(slot.window, 0.0) - BUSY_LEAD, rise + max(slot.window, 0.0) + BUSY_SETTLE))
+            edges.append(rise + slot.window + period / 4)
+        if slot.reset_after:
+            edges += [rise + REF_HIGH + 0.3 * low, rise + REF_HIGH + 0.7 * low]
+    spans += [(edge - BUSY_LEAD, edge + BUSY_GUARD) for edge in edges]
+    merged = []
+    for start, end in sorted(spans):
+        if merged and start <= merged[-1][1] + 2 * IDLE_STEP:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((max(start, 0.0), end))
+    return merged
+
+
+def source_corners(slots, stop, period=REF_PERIOD):
+    """Corners of the bench deck's sources up to STOP, the breakpoints that a long step must not pass."""
+    low = period - REF_HIGH
+    corners = [RELEASE - SOURCE_EDGE, RELEASE, ENABLE - SOURCE_EDGE, ENABLE]
+    for k in range(SLOTS):
+        rise = ref_rise(k, period)
+        window = slots[k].window if k < len(slots) and slots[k].window is not None else 0.0
+        corners += [rise - SOURCE_EDGE / 2, rise + SOURCE_EDGE / 2, rise + REF_HIGH - SOURCE_EDGE / 2,
+                    rise + REF_HIGH + SOURCE_EDGE / 2]
+        for edge in (rise + window, rise + window + period / 4, rise - 0.8 * low, rise + REF_HIGH + 0.3 * low,
+                     rise + REF_HIGH + 0.7 * low):
+            corners += [edge - SOURCE_EDGE, edge]
+    return sorted(t for t in corners if 0 < t < stop)
+
+
+def step_plan(slots, stop, period=REF_PERIOD):
+    """Where a run may take long steps: the gaps between busy spans, and the breakpoints within them."""
+    busy = busy_spans(slots, period)
+    idle = [(a[1], b[0]) for a, b in zip(busy, busy[1:])] + [(busy[-1][1], stop)]
+    return {"idle": [span for span in idle if span[1] > span[0]], "corners": source_corners(slots, stop, period),
+            "step": IDLE_STEP, "slope": QUIET_SLOPE, "hold": RETRY_HOLD}
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+def paced_ngspice(deck, plan):
+    """Run DECK in shared ngspice, lengthening the step where PLAN allows; the log goes beside the deck.
+
+    Inside the busy spans ngspice keeps its own step, so those parts run exactly as a plain run.
+    In an idle span the step doubles up to the idle step while every node of the deck, device-internal
+    nodes aside, moves slower than the quiet slope, so a tap that resolves slowly during the hold is
+    still followed at the bench's step. After a failed step the run keeps ngspice's step for a while.
+    """
+    deck, plan = Path(deck), json.loads(Path(plan).read_text())
+    idle, corners = plan["idle"], plan["corners"]
+    starts = [span[0] for span in idle]
+    os.chdir(deck.parent)
+    library = ctypes.CDLL("libngspice.so")
+    library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+    library.ngSpice_CurPlot.restype = ctypes.c_char_p
+    library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+    log = open(deck.with_suffix(".log"), "w")
+    state = {"hold": -1.0, "longer": 0, "refused": 0, "nodes": None}
+
+    def printed(text, ident, user):
+        line = text.decode(errors="replace")
+        log.write(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        log.write("\n")
+        return 0
+
+    def last_two(name):
+        found = library.ngGet_Vec_Info(name.encode())
+        if not found or found.contents.length < 2:
+            return None
+        vector = found.contents
+        return vector.real[vector.length - 2], vector.real[vector.length - 1]
+
+    def nodes():
+        names, found = library.ngSpice_AllVecs(library.ngSpice_CurPlot()), []
+        for k in range(100000):
+            if not names[k]:
+                break
+            name = names[k].decode()
+            if name != "time" and "#" not in name and not name.startswith("i("):
+                found.append(name)
+        return found
+
+    def quiet(times):
+        if state["nodes"] is None:
+            state["nodes"] = nodes()
+        watched, limit = state["nodes"], plan["slope"] * (times[1] - times[0])
+        for k, name in enumerate(watched):
+            values = last_two(name)
+            if values is None or abs(values[1] - values[0]) > limit:
+                watched.insert(0, watched.pop(k))
+                return False
+        return bool(watched)
+
+    def synced(time, delta, unused, redo, ident, location, user):
+        if redo:
+            state["hold"] = time + plan["hold"]
+            return 0
+        k = bisect.bisect_right(starts, time) - 1
+        if time < state["hold"] or k < 0 or not time < idle[k][1]:
+            return 0
+        times = last_two("time")
+        if times is None or not times[1] > times[0]:
+            return 0
+        end = idle[k][1]
+        j = bisect.bisect_right(corners, time + 1e-18)
+        if j < len(corners):
+            end = min(end, corners[j])
+        step = min(plan["step"], 2 * (times[1] - times[0]), end - time)
+        if step > delta[0] and step > 1e-15:
+            if quiet(times):
+                delta[0] = step
+                state["longer"] += 1
+            else:
+                state["refused"] += 1
+        return 0
+
+    text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    ended = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    sync = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                            ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+    callbacks = (text(printed), text(lambda *args: 0), ended(lambda *args: 0), sync(synced))
+    library.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, None, None)
+
+    # ngspice calls the sync callback after it has cut the step to the largest step and to the next
+    # breakpoint, so a longer step set there is taken; the corners in the plan stand in for the breakpoints
+    ident = ctypes.c_int(0)
+    library.ngSpice_Init_Sync(None, None, callbacks[3], ctypes.byref(ident), None)
+    library.ngSpice_Command(f"source {deck.name}".encode())
+    log.write(f"Idle steps lengthened = {state['longer']}\nIdle steps kept short = {state['refused']}\n"
+              f"Nodes watched = {len(state['nodes'] or [])}\n")
+    log.close()
+    return 0
+
+
+def run_paced(deck, plan):
+    """paced_ngspice in a process of its own, so its CPU counts with the bench's and a crash stays there."""
+    deck, plan = Path(deck).resolve(), Path(plan).resolve()
+    done = subprocess.run([sys.executable, "-c", "import sys; from benches.tdc import paced_ngspice; "
+                           "sys.exit(paced_ngspice(sys.argv[1], sys.argv[2]))", str(deck), str(plan)],
+                          cwd=deck.parent, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1", "PYTHONPATH": str(ROOT)})
+    log = deck.with_suffix(".log")
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if done.returncode != 0:
+        raise SimulationError(f"paced ngspice exited {done.returncode} on {deck.name}; see {log}")
+    check_log(text)
+    if "ngspice-" not in text or "done" not in text:
+        raise SimulationError(f"paced ngspice did not finish {deck.name}; see {log}")
+    return text
 
 
 def slot_params(slots, stop, max_step, period=REF_PERIOD):
@@ -115,17 +299,20 @@ def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
 
     A run that stalls with "timestep too small" is run again at 4 ps and then at 2 ps, because the
     stall depends on the step sequence (TDC bench convergence note). The nearest step moves the
-    counted edges least against the runs that did not stall.
+    counted edges least against the runs that did not stall. Between the TDC's busy spans the run
+    takes longer steps (step_plan, paced_ngspice).
     """
     folder = Path(folder)
     stop = ref_fall(len(slots) - 1, period) + 0.2e-9
     steps = (MAX_STEP, *RETRY_STEPS)
+    plan = folder / f"{name}.plan.json"
     for step in steps:
         body = "\n".join(slot_params(slots, stop, step, period) + [f".include {BENCH_DECK}"])
         deck = write_deck(folder, name, f"gated ring TDC bench, {name}", corner, body,
                           cells=tdc_cells(), levels=["tdc.sp"])
+        plan.write_text(json.dumps(step_plan(slots, stop, period)))
         try:
-            log = run_ngspice(deck)
+            log = run_paced(deck, plan)
             break
         except SimulationError as error:
             # the log, not the error, decides: a stall can follow singular-matrix warnings
@@ -133,6 +320,7 @@ def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
             stalled = log_path.is_file() and "timestep too small" in log_path.read_text(errors="replace").lower()
             if not stalled or step == steps[-1]:
                 raise SimulationError(f"run {name}: {error}") from error
+            log_path.replace(log_path.with_suffix(f".stalled-{step * 1e12:g}ps.log"))
     try:
         current = read_measures(log, ["supply_current"])["supply_current"]
         run = waveform_run(folder / "wave.txt", corner.vdd, current)
@@ -149,6 +337,7 @@ STAT_LINES = {
     "Transient timepoints": "steps",
     "Transient iterations": "iterations",
     "Circuit Equations": "equations",
+    "Idle steps lengthened": "long_steps",
 }
 
 

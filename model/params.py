@@ -126,12 +126,6 @@ def validate(params, whole_table=True):
     if "tdc_offset_s" in params:
         checked["tdc_offset_s"] = _number(params, "tdc_offset_s", -period / 8, period / 8)
 
-    # the logic starts the TDC after the wake wait, so a slower ring would be read unsettled
-    from .registers import reset_registers
-
-    wait = reset_registers()["wake_wait"] * period
-    if checked["wake_s"] > wait:
-        raise ParameterError(f"wake_s: {checked['wake_s']:.3g} s exceeds the wake wait of {wait:.3g} s")
     return checked
 
 

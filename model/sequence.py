@@ -41,6 +41,8 @@ ACQUIRE_CYCLES = 700
 PRELOAD_CYCLES = 4
 RELOCK_BOOST_SHIFTS = (1, 2)
 RELOCK_CYCLES = 160
+# the wake-up bench's criterion, every period within 0.5 % of the final one
+WAKE_TOLERANCE = 0.005
 GAIN_CASES = (0.75, 1.0, 1.25)
 DRIFT_CASES = (0.01, -0.01)
 
@@ -264,6 +266,19 @@ def greatest(current, case, key):
     return current
 
 
+def wake_settling(params):
+    """(seconds from the enables to the relock's first REF edge, time constant) of the ring's wake-up.
+
+    The logic waits WAKE_WAIT cycles and then releases the divider whether or not the ring has settled,
+    so a wake slower than the wait shows as a frequency still rising through the first readings. The
+    rise is taken as exponential from zero, reaching the wake-up bench's tolerance at WAKE_S.
+    """
+    if params["wake_s"] <= 0:
+        return None
+    start_s = (reset_registers()["wake_wait"] + WAKE_RELEASE_CYCLES) * period(params)
+    return start_s, params["wake_s"] / math.log(1 / WAKE_TOLERANCE)
+
+
 def relock_time(
     params,
     rng,
@@ -299,7 +314,7 @@ def relock_time(
 
     loop = Loop(
         params, band, int(round(hold)), hold, offset, plant=drifted, rng=rng, hold_at_rail=hold_at_rail,
-        gain_scale=scale,
+        gain_scale=scale, wake=wake_settling(params),
     )
     errors, fines = [], []
 

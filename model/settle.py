@@ -34,11 +34,13 @@ class Loop:
     PARAMS holds what the logic knows (gains, N_ref, TARGET); PLANT holds the DCO bands in force.
     HOLD_AT_RAIL freezes the integrator while the output sits beyond a FINE rail (the logic's PI
     saturates without it). GAIN_SCALE is the logic's error scale after band search, 64 for unity.
+    WAKE is (seconds from the enables to REF edge 0, time constant) of a ring still settling after
+    standby, whose frequency then approaches its own as 1 - exp(-t / tau).
     """
 
     def __init__(
         self, params, band, fine0, integ0, e0_s, plant=None, rng=None, n_ref=None, hold_at_rail=True,
-        gain_scale=GAIN_SCALE_UNITY,
+        gain_scale=GAIN_SCALE_UNITY, wake=None,
     ):
         self.params = params
         self.plant = params if plant is None else plant
@@ -67,6 +69,7 @@ class Loop:
         self.clipped = 0
         self.band_moves = 0
         self.hold_at_rail = hold_at_rail
+        self.wake = wake
         self.k = 0
 
     def frequency(self, fine):
@@ -118,13 +121,20 @@ class Loop:
         if self.pending:
             self.pending[-1] = self.hold()
 
+    def settling(self):
+        """The ring's frequency over its own in this cycle, 1 once it has woken."""
+        if self.wake is None:
+            return 1.0
+        start_s, tau_s = self.wake
+        return 1.0 - math.exp(-(start_s + (self.k + 0.5) * self.t) / tau_s)
+
     def step(self, update=True, kp_boost=0, ki_boost=0):
         """One REF cycle; returns (phase error t_DIV - t_REF - t_target in s, e or None, FINE)."""
         self.pending.append(None)
         loaded = self.pending.popleft()
         if loaded is not None:
             self.fine = loaded
-        frequency = self.frequency(self.fine)
+        frequency = self.frequency(self.fine) * self.settling()
         if self.remaining >= 0:
             delta = self.remaining / frequency
         else:

@@ -53,3 +53,32 @@ def test_corner_by_name_from_the_limits():
     assert (cold.process, cold.vdd, cold.temp, cold.cscale) == ("ff", 0.735, -20.0, 0.85)
     with pytest.raises(ValueError):
         corner_named("nokit_corner")
+
+
+def test_run_cpu_is_the_run_own(tmp_path):
+    import threading
+
+    from benches.common import run_ngspice_timed
+
+    # a resistor divider and a deck with a syntax error; each run's CPU is its own
+    good = tmp_path / "good" / "good.sp"
+    good.parent.mkdir()
+    good.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.control\nrun\nprint v(b)\n.endc\n.end\n")
+    text, cpu = run_ngspice_timed(good)
+    assert "v(b) = 5.000000e-01" in text
+    assert 0 < cpu < 5
+
+    bad = tmp_path / "bad" / "bad.sp"
+    bad.parent.mkdir()
+    bad.write_text("broken\nv1 a 0 1\nr1 a\n.op\n.end\n")
+    with pytest.raises(SimulationError) as caught:
+        run_ngspice_timed(bad)
+    assert caught.value.cpu_seconds >= 0
+
+    # a run in another thread does not add to this one
+    results = []
+    thread = threading.Thread(target=lambda: results.append(run_ngspice_timed(good)[1]))
+    thread.start()
+    _, alone = run_ngspice_timed(good)
+    thread.join()
+    assert alone < 5 and results[0] < 5

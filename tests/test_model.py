@@ -870,14 +870,23 @@ def test_rail_moves_to_the_neighbouring_band():
     assert (loop.band, loop.band_moves) == (11, 1)
 
 
-def test_wake_longer_than_the_wait_raises():
-    wait = reset_registers()["wake_wait"] * 4e-9
-    assert linear_params(wake_s=wait)["wake_s"] == wait
-    with pytest.raises(ParameterError, match="wake"):
-        linear_params(wake_s=wait * 1.01)
+def test_tdc_offset_is_checked():
     for offset in (1e-9, "-10e-12", float("nan")):
         with pytest.raises(ParameterError, match="tdc_offset_s"):
             linear_params(tdc_offset_s=offset)
+
+
+def test_relock_waits_out_a_slow_wake():
+    wait = reset_registers()["wake_wait"] * 4e-9
+    times = {}
+    for wake_s in (0.0, 1.5e-9, wait / 2, 2 * wait, 6 * wait):
+        params = linear_params(ki=0.03125, wake_s=wake_s)
+        times[wake_s] = relock_time(params, np.random.default_rng(1), 1.0, 0.0, 0.01)[0]
+    # a ring settled within the wait leaves the relock as it was
+    assert times[1.5e-9] == times[0.0] == times[wait / 2] < 250e-9
+    # one still rising at the release costs cycles, and a far slower one misses the limit
+    assert times[2 * wait] > times[0.0]
+    assert times[6 * wait] > 250e-9
 
 
 def test_cold_lock_sequence_and_gain_scale():

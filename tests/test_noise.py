@@ -116,6 +116,15 @@ def test_at_frequency_needs_the_exact_point():
         noise.at_frequency(frequency, np.array([1.0, 2.0, 3.0]), 2e4)
 
 
+def test_supply_white_is_the_largest_in_band_level():
+    frequency = np.logspace(3, 9, 7)
+    flick = 4e-16 / frequency
+    white = np.array([3e-21, 3e-21, 3e-21, 2.5e-21, 2e-21, 2.2e-21, 6e-21])
+    assert noise.supply_white(frequency, white + flick, flick) == pytest.approx(2.5e-21, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.supply_white(frequency[:-3], (white + flick)[:-3], flick[:-3])
+
+
 def test_check_sparse_fails_on_another_solver():
     noise.check_sparse("Using SPARSE 1.3 as Direct Linear Solver", "points")
     with pytest.raises(SimulationError):

@@ -428,12 +428,59 @@ def test_a_stalled_run_is_retried_at_smaller_steps(tmp_path, monkeypatch, log_te
         steps.append(body.split("maxstep=")[1].split()[0])
         return tmp_path / f"{name}.sp"
 
-    def ngspice(path):
+    def ngspice(path, plan):
+        assert Path(plan).is_file()
         Path(path).with_suffix(".log").write_text(log_text)
         raise tdc.SimulationError("ngspice: Warning: singular matrix")
 
     monkeypatch.setattr(tdc, "write_deck", deck)
-    monkeypatch.setattr(tdc, "run_ngspice", ngspice)
+    monkeypatch.setattr(tdc, "run_paced", ngspice)
     with pytest.raises(tdc.SimulationError):
         tdc.simulate([tdc.Slot(window=100e-12)], tdc.Corner(), tmp_path, "shaping")
     assert steps == ["5e-12", "4e-12", "2e-12"][:runs]
+    kept = sorted(path.name for path in tmp_path.glob("shaping.stalled-*.log"))
+    assert kept == ["shaping.stalled-4ps.log", "shaping.stalled-5ps.log"][:runs - 1]
+
+
+# long steps between the TDC's busy spans
+
+def test_busy_spans_cover_each_source_edge_and_window():
+    slots = [tdc.Slot(window=150e-12, reset_after=True), tdc.Slot(window=-50e-12, trim=True)]
+    spans = tdc.busy_spans(slots, tdc.SHORT_PERIOD)
+    rise = tdc.ref_rise(0, tdc.SHORT_PERIOD)
+    low = tdc.SHORT_PERIOD - tdc.REF_HIGH
+    inside = lambda t: any(a <= t <= b for a, b in spans)
+    for t in (0.0, tdc.RELEASE, tdc.ENABLE, rise - 20e-12, rise + 150e-12 + tdc.BUSY_SETTLE - 1e-12,
+              rise + 150e-12 + tdc.SHORT_PERIOD / 4,
+              rise + tdc.REF_HIGH, rise + tdc.REF_HIGH + 0.3 * low, rise + tdc.REF_HIGH + 0.7 * low,
+              tdc.ref_rise(1, tdc.SHORT_PERIOD) - 50e-12, tdc.ref_rise(1, tdc.SHORT_PERIOD) - 0.8 * low):
+        assert inside(t), t
+    assert not inside(rise + 1.5e-9) and not inside(tdc.ref_rise(1, tdc.SHORT_PERIOD) + 1.2e-9)
+    assert all(b > a for a, b in spans) and all(b[0] > a[1] for a, b in zip(spans, spans[1:]))
+
+
+def test_step_plan_leaves_no_source_edge_in_an_idle_span():
+    slots = tdc.shaping_slots(10e-12)
+    stop = tdc.ref_fall(len(slots) - 1) + 0.2e-9
+    plan = tdc.step_plan(slots, stop)
+    assert plan["step"] == tdc.IDLE_STEP and plan["idle"]
+    busy = tdc.busy_spans(slots)
+    for k in range(len(slots)):
+        for edge in (tdc.ref_rise(k), tdc.ref_fall(k), tdc.ref_rise(k) + slots[k].window):
+            assert not any(a < edge < b for a, b in plan["idle"])
+    idle = sum(b - a for a, b in plan["idle"])
+    assert 0.5 * stop < idle and idle == pytest.approx(stop - sum(b - a for a, b in busy))
+    assert tdc.ref_rise(5) - tdc.SOURCE_EDGE / 2 in plan["corners"]
+
+
+def test_a_paced_run_without_its_log_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    monkeypatch.setattr(tdc.subprocess, "run", lambda *args, **kwargs: Done())
+    (tmp_path / "run.sp").write_text("* empty\n")
+    with pytest.raises(tdc.SimulationError):
+        tdc.run_paced(tmp_path / "run.sp", tmp_path / "run.plan.json")
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\nngspice-45 done\n")
+    with pytest.raises(tdc.SimulationError):
+        tdc.run_paced(tmp_path / "run.sp", tmp_path / "run.plan.json")

@@ -43,13 +43,13 @@ C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=runb}
 C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=run}
 C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
-T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up. 60 fF on its output, because with 20 fF the replica loop held a 620 MHz limit cycle at ff_cold} 60 190 0 0 0.2 0.2 {}
-C {nmos_rvt.sym} 100 260 0 0 {name=Nampa nfin=8 l=20n}
+T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up. The pair has 16 fins because its noise reaches the ring sixteen-fold and 8 fins gave a sixth to a quarter of it once vref was filtered. 75 fF on its output keeps the crossover that 8 fins had with 60 fF; with 20 fF the replica loop held a 620 MHz limit cycle at ff_cold} 60 190 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 100 260 0 0 {name=Nampa nfin=16 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 120 230 0 1 {name=l26 lab=a}
 C {lab_pin.sym} 120 260 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 290 0 1 {name=l28 lab=tail}
-C {nmos_rvt.sym} 320 260 0 0 {name=Nampb nfin=8 l=20n}
+C {nmos_rvt.sym} 320 260 0 0 {name=Nampb nfin=16 l=20n}
 C {lab_pin.sym} 300 260 0 0 {name=l29 lab=vr}
 C {lab_pin.sym} 340 230 0 1 {name=l30 lab=amp}
 C {lab_pin.sym} 340 260 0 1 {name=l31 lab=vss}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 740 260 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 780 230 0 1 {name=l38 lab=amp}
 C {lab_pin.sym} 780 260 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 780 290 0 1 {name=l40 lab=vdd}
-C {capa.sym} 980 260 0 0 {name=C1 m=1 value="\{60f*cscale\}"}
+C {capa.sym} 980 260 0 0 {name=C1 m=1 value="\{75f*cscale\}"}
 C {lab_pin.sym} 980 230 0 1 {name=l41 lab=amp}
 C {lab_pin.sym} 980 290 0 1 {name=l42 lab=vss}
 C {nmos_rvt.sym} 1200 260 0 0 {name=N12 nfin=1 l=20n}
@@ -229,20 +229,19 @@ C {capa.sym} 980 1380 0 0 {name=Cw16 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 980 1350 0 1 {name=l157 lab=sv}
 C {lab_pin.sym} 980 1410 0 1 {name=l158 lab=vss}
 T {reference for the replica drain, two thirds of vdd. A fixed voltage rather than vtop, because the ring itself behaves nearly as a conductance and a bias that copies one settles slowly and amplifies offsets} 60 1480 0 0 0.2 0.2 {}
-C {res.sym} 100 1550 0 0 {name=Rrefa value="\{24k*rscale\}" m=1}
+T {divider and filter: 2.4M and 4.9M with 2p and 0.98p put the corner at 33 kHz, far below the 1 to 100 MHz that carry the bias's jitter, where the former 24k and 46k gave a third of the ring's current noise. One time constant on both resistors keeps vref at the same fraction of vdd from the supply ramp on, and the divider stays on in standby (96 nA), so a wake-up never waits for the filter. 4.9M keeps the ratio that 46k had with its enable switch in series} 60 1620 0 0 0.2 0.2 {}
+C {res.sym} 100 1550 0 0 {name=Rrefa value="\{2.4meg*rscale\}" m=1}
 C {lab_pin.sym} 100 1520 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 100 1580 0 1 {name=l160 lab=vref}
-C {res.sym} 320 1550 0 0 {name=Rrefb value="\{46k*rscale\}" m=1}
+C {res.sym} 320 1550 0 0 {name=Rrefb value="\{4.9meg*rscale\}" m=1}
 C {lab_pin.sym} 320 1520 0 1 {name=l161 lab=vref}
-C {lab_pin.sym} 320 1580 0 1 {name=l162 lab=rb}
-C {nmos_rvt.sym} 540 1550 0 0 {name=Nrefen nfin=2 l=20n}
-C {lab_pin.sym} 520 1550 0 0 {name=l163 lab=run}
-C {lab_pin.sym} 560 1520 0 1 {name=l164 lab=rb}
-C {lab_pin.sym} 560 1550 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 560 1580 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 320 1580 0 1 {name=l162 lab=vss}
 C {capa.sym} 1200 1380 0 0 {name=Cw17 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1200 1350 0 1 {name=l167 lab=vref}
 C {lab_pin.sym} 1200 1410 0 1 {name=l168 lab=vss}
-C {capa.sym} 100 1700 0 0 {name=Cw18 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 100 1670 0 1 {name=l169 lab=rb}
-C {lab_pin.sym} 100 1730 0 1 {name=l170 lab=vss}
+C {capa.sym} 540 1550 0 0 {name=Crefa m=1 value="\{2p*cscale\}"}
+C {lab_pin.sym} 540 1520 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 540 1580 0 1 {name=l164 lab=vref}
+C {capa.sym} 760 1550 0 0 {name=Crefb m=1 value="\{0.98p*cscale\}"}
+C {lab_pin.sym} 760 1520 0 1 {name=l165 lab=vref}
+C {lab_pin.sym} 760 1580 0 1 {name=l166 lab=vss}

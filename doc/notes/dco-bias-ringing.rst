@@ -21,3 +21,6 @@ that had led to 20 fF (the amplifier slewing on a few microamperes) no longer ap
 tail is now a 30 µA mirror.
 
 The band table at ff_cold has to be measured again with the new capacitor.
+
+The capacitor is now 75 fF, since the amplifier's input pair went from 8 to 16 fins for its noise,
+which keeps the crossover where 60 fF had it (see the note on the second jitter attempt).

@@ -20,4 +20,5 @@ the run within 0.05 %.
 
 The compensation capacitor was later raised to 60 fF, because 20 fF left the replica loop in a
 limit cycle at ff_cold (see the note on the replica loop ringing). The bias then settles within
-0.9 to 1.7 ns of the enables over the three corners.
+0.9 to 1.7 ns of the enables over the three corners. It is 75 fF since the amplifier's input pair
+was doubled for its noise, and the wake-up takes 0.95 to 2.0 ns.

@@ -24,9 +24,14 @@ Replica bias
 The starving device (``Nstarve``, 256 fins, 40 nm) and its replica (``Nreplica``, 16 fins) share
 the gate line vbp, and each has a source resistor in the same 1:16 ratio (50 Ω and 800 Ω). An
 amplifier compares the replica drain, vr, with vref and moves vbp, through an nMOS level shifter
-(16 fins) and a diode, until the two are equal. vref is two thirds of vdd from a 24 kΩ and 46 kΩ
-divider that is switched off with the bias. The replica then carries vref times the conductance on
-vr, and the starving device sixteen times that. The first cut held vr at vtop instead, which made
+(16 fins) and a diode, until the two are equal. vref is two thirds of vdd from a 2.4 MΩ and 4.9 MΩ
+divider with 2 pF across its upper resistor and 0.98 pF across its lower one. Both resistors have
+the same time constant with their capacitors, so vref is the same fraction of vdd at every
+frequency, from the supply ramp on, while the divider's own noise is filtered above 33 kHz. The
+divider is never switched off and draws 96 nA, so the filter never has to recharge after standby.
+The amplifier's pair has 16 fins and its output 75 fF (see the note on the second jitter attempt).
+The replica then carries vref times the conductance on vr, and the starving device sixteen times
+that. The first cut held vr at vtop instead, which made
 the bias itself a conductance and the operating point ill-conditioned (see the note on the bias
 reference voltage).
 
@@ -202,7 +207,7 @@ moved by up to ±0.57 % from the one above.
 Enable, start-up and standby
 ----------------------------
 
-The gate line, the amplifier, the vref divider, the holder and vtop run only while bias_en and
+The gate line, the amplifier, the holder and vtop run only while bias_en and
 dco_en are both high (``run``). bias_en alone also powers the amplifier's tail reference. With
 either low, the gate line is pulled to vdd, vtop to vss, the amplifier output to vss and the
 holder's gate to vdd. A start-up gate pulls the gate line down and lifts the amplifier output while
@@ -216,15 +221,16 @@ nanosecond and over the one before.
 =====================================================  ==================
 Standby at tt                                          Value
 =====================================================  ==================
-Supply current, 19 to 20 ns                            73 nA
-Supply current, 18 to 19 ns                            74 nA
-Run (27.8 s CPU, 20 ns)                                gear, 10 ps cap
+Supply current, 19 to 20 ns                            170 nA
+Supply current, 18 to 19 ns                            171 nA
+Run (27.4 s CPU, 20 ns)                                gear, 10 ps cap
 =====================================================  ==================
 
 vdump charges to about 0.42 V during the supply ramp, before the holder's gate has reached vdd,
 and decays through the bleed and the Miller capacitor with a time constant near 2 ns, so the
 current is still several microamperes 1 ns after the ramp. The two last nanoseconds agree within
-2 %, so what is left is leakage.
+1 %, so what is left is the vref divider's 96 nA and leakage. Before the divider stayed on, the
+same run gave 73 and 74 nA.
 
 Ports
 -----

@@ -34,4 +34,6 @@ band capacitance, or the bias devices' sensitivity at low ring current has to fa
 Both corners ran with the bench as it stands (chgtol 1e-16, 0.8 ns of settling after the jumps
 between these bands) and the replica amplifier's 60 fF capacitor, two workers. A first pair of
 runs, which settled only 0.3 ns after the jumps and took 2e-16 for three of the ff_cold seeds,
-gave the same lowest top and highest bottom within 0.3 %.
+gave the same lowest top and highest bottom within 0.3 %. The seeded runs were not repeated with
+the filtered reference and 75 fF of the second jitter attempt, which moved single points by 0.03 %
+at tt, 0.45 % down at ss_hot and 0.23 % up at ff_cold.

@@ -46,9 +46,16 @@ from a supply ramp with ``uic``. With a largest step of 10 or 20 ps both decks s
 "timestep too small" at a TDC event (the supply ramp, the reset release, a window), on either
 solver and with gear integration. A 5 ps largest step runs. The settling deck runs on KLU and needs
 a charge tolerance of 1e-16 to pass the windows. The whole IP runs on the Sparse solver at the
-default tolerance, with one retry at 1e-16. At a 5 ps step with the default tolerance the ring's period read 234.55 ps
+default tolerance, retried at 5e-16 and then at 1e-16. At a 5 ps step with the default tolerance the ring's period read 234.55 ps
 against 234.0 ps at 1e-16 over the same 5 ns (0.23 %), which changes neither the cycle count nor the
 sign of a correction.
+
+A 10 ps largest step with ``chgtol=1e-16`` ran the settling run at tt in 9.2 CPU-minutes against
+11.9 at 5 ps and the default tolerance, with the lock error at 10.32 against 10.34 ps and the TDC
+offset at 30.91 ps in both. But 12 of its 43 windows read one stage away from the 5 ps run, and FINE
+differed in 12 cycles, and no finer reference run was made to tell which of the two lies nearer, so
+the 5 ps step stays. A 20 ps step with ``chgtol=1e-17`` cost more (12.8 CPU-minutes, 13,000
+rejected steps) and read 18 windows one stage away.
 
 A pacing source with a corner every 5 ps through each window, meant to let the step grow to 50 ps
 in between, made the settling run slower (457 steps a nanosecond against 240), because ngspice cuts

@@ -44,9 +44,14 @@ A 20 µA step into the ring's supply at the end of the kick run gives the freque
 current, K_I. The replica bias, the dump holder and the DAC are then run in ``.noise`` with the
 codes at their levels and the supply held at its mean in the cycle, and the noise of the current
 into the held supply, summed over the bias's devices and over the DAC's, is frequency noise through
-K_I. The gated ring's stage is held in a rising and a falling edge with the window open. A white
-current S on a stage that charges with I moves its edge by S t / (2 I²) over a stage delay t, so a
-window of length w (the offset the logic holds in lock) gathers S w / (2 I²).
+K_I. Their white level is the largest of the levels at 1, 10 and 100 MHz, less the flicker, because
+this current moves the frequency at the offset itself and nearly all of its jitter comes from 1 to
+100 MHz. A level read at 1 GHz, as for the ring's devices, lies above the replica loop's band. It
+counted the level shifter's noise, which the loop removes in the band, and a filter on the bias's
+reference makes it lower than the level at 1 MHz. The gated ring's stage is held in a rising and a
+falling edge with the window open. A white current S on a stage that charges with I moves its edge
+by S t / (2 I²) over a stage delay t, so a window of length w (the offset the logic holds in lock)
+gathers S w / (2 I²).
 
 Loop
 ----
@@ -67,7 +72,9 @@ Figures
 ``tt`` takes its model parameters from ``build/runs/blocks-tt/model_params.json``. ``ss_hot`` and
 ``ff_cold`` have no blocks or loop parameter file in ``build/runs``, so they take the blocks bench's
 parameters kept as ``tests/cases/model_ss_hot_fitted.json`` and ``model_ff_cold_fitted.json``. At
-those two corners the noise bench ran at the codes of the loop bench's band probe.
+those two corners the noise bench ran at the codes of the loop bench's band probe. The figures are
+from the replica bias with its filtered reference and 16-fin amplifier pair (see the note on the
+second jitter attempt, which also gives the figures of the first cut).
 
 .. list-table:: Noise bench
    :header-rows: 1
@@ -81,37 +88,37 @@ those two corners the noise bench ran at the codes of the loop bench's band prob
      - 5, 305
      - 21, 274
    * - Ring frequency (GHz)
-     - 4.0002
-     - 3.9999
-     - 3.9955
+     - 4.0001
+     - 3.9816
+     - 4.0041
    * - ISF rms, mean (ps/fC)
-     - 0.715, -0.460
-     - 0.758, -0.379
-     - 0.534, -0.261
+     - 0.748, -0.494
+     - 0.755, -0.341
+     - 0.550, -0.302
    * - Ring white timing rate (1/Hz)
-     - 4.29e-16
-     - 4.08e-16
-     - 2.99e-16
+     - 4.69e-16
+     - 3.90e-16
+     - 3.12e-16
    * - Ring flicker timing rate at 1 Hz
-     - 1.09e-11
-     - 1.12e-11
-     - 6.94e-12
+     - 1.22e-11
+     - 1.32e-11
+     - 7.00e-12
    * - K_I (Hz/A)
-     - 3.37e12
-     - 3.49e12
-     - 2.87e12
+     - 3.31e12
+     - 3.52e12
+     - 2.89e12
    * - Bias white current noise (A²/Hz)
-     - 5.41e-21
-     - 3.74e-21
-     - 4.59e-21
+     - 2.34e-21
+     - 2.43e-21
+     - 2.62e-21
    * - DAC white current noise (A²/Hz)
-     - 7.7e-23
-     - 2.7e-23
-     - 7.9e-23
+     - 6.3e-23
+     - 6.8e-23
+     - 6.6e-23
    * - noise_cpu_minutes (limit 4)
-     - 2.03 (2.24 in an earlier run of the same deck)
-     - 1.73
-     - 2.70
+     - 2.32
+     - 1.83
+     - 2.93
 
 .. list-table:: Integrated jitter, 10 kHz to 100 MHz (ps rms), model estimate; nominal loop gain, then -25%
    :header-rows: 1
@@ -121,37 +128,36 @@ those two corners the noise bench ran at the codes of the loop bench's band prob
      - ss_hot
      - ff_cold
    * - Ring (3.0)
-     - 1.72, 1.92
-     - 1.70, 1.89
-     - 1.41, 1.57
+     - 1.80, 2.00
+     - 1.66, 1.85
+     - 1.45, 1.60
    * - TDC (1.5)
      - 0.63, 0.46
      - 0.86, 0.63
      - 0.50, 0.36
    * - DAC and bias (1.0)
-     - 5.25, 5.84
-     - 4.57, 5.10
-     - 4.11, 4.56
+     - 3.48, 3.87
+     - 3.78, 4.21
+     - 3.19, 3.54
    * - of which the bias's current noise
-     - 5.17, 5.75
-     - 4.52, 5.03
-     - 3.99, 4.43
+     - 3.36, 3.74
+     - 3.68, 4.10
+     - 3.05, 3.38
    * - Reference (1.0)
      - 0.14, 0.12
      - 0.14, 0.12
      - 0.14, 0.12
    * - Total (limit 5, stretch 4)
-     - 5.57, 6.17
-     - 4.95, 5.47
-     - 4.38, 4.84
+     - 3.97, 4.39
+     - 4.22, 4.64
+     - 3.54, 3.91
 
-With the loop gain 25% high the totals are 5.21, 4.67 and 4.11 ps. The row is missed: 6.17 ps at tt
-with the loop gain 25% low. The ring is well inside its budget, and a noiseless ring would still
-leave 5.86 ps. The cause is the replica bias's white current noise, which the starving device mirrors
-into the ring: the reference divider, the replica device and its resistors and the amplifier's pair
-lead. A first-order low-pass of that current at 3 MHz would bring the bias's term at tt to 2.6 ps and
-the total to 3.4 ps, and at 1 MHz to 1.2 and 2.6 ps (model), at the cost of a slower bias after
-standby. DAC quantisation and current noise without the bias are 0.7 to 1.1 ps against their 1.0 ps.
+With the loop gain 25% high the totals are 3.74, 3.99 and 3.33 ps. The row is met in the estimate,
+with 4.64 ps at ss_hot and the loop gain 25% low as the worst case, and the stretch target is not.
+The bias's current noise is still the largest source and over its budget. The replica device, its
+source resistor and the reference resistor on vr give 57 to 74% of it, mirrored sixteen-fold into
+the ring, and the amplifier's pair and mirror 13 to 36%. DAC quantisation and current noise without
+the bias are 0.8 to 1.1 ps against their 1.0 ps.
 
 Not modelled
 ------------

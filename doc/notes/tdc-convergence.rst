@@ -19,9 +19,21 @@ The bench deck therefore runs on KLU with the supplies at full value from the st
 tdc_reset high), so no latch passes through its balanced point during a ramp, and with a largest
 step of 5 ps, which the ring's stage delay of about 10 ps tolerates (2 ps and 5 ps runs of the same
 windows differed by at most one stage in a short window and by 1 % over a trim period). A run that
-stalls is repeated at 4 ps and then at 2 ps, and the step each run used is printed with its cost. Because the
-step is bounded by the largest step rather than by truncation error, the idle time between windows
-costs as many steps as the ring's running time, which dominates the bench's cost (TDC cost note).
+stalls is repeated at 4 ps and then at 2 ps, and the step each run used is printed with its cost. The
+log of a stalled attempt is kept beside the deck with its step in the name. Because the step is bounded
+by the largest step rather than by truncation error, a plain run spends as many steps on the time
+between windows as on the ring's running time.
+
+The bench therefore runs its decks through ngspice's shared library and lengthens the step itself
+between windows, keeping ngspice's own step around each source edge and window (TDC cost note). A
+long step is safe only while nothing in the TDC moves. With a quiet slope of 0.5 V/ns, or with only
+50 ps kept after each reset edge, the park run at ss_hot stalled with "timestep too small" in the
+same way as before: once about 90 ps after a reset edge, once in the hold of a first window whose s0
+was parked near the tap's threshold. A step pacer that held the step by the truncation error of a
+sine-driven charge stalled the calibration run at ss_hot where the tap resolved during a 20 ps step.
+The present limits (0.1 V/ns on every node, 200 ps after each edge, 400 ps after each window, steps
+of at most 40 ps) ran every run of the bench at tt and ss_hot at 5 ps, and at ff_cold the same runs
+as before needed the retry.
 
 A REF edge without a DIV edge or trim opens a window that only the next DIV edge closes, so every
 slot of a bench run has a DIV edge or trim, and the reading before the first REF edge is the baseline.

@@ -83,7 +83,7 @@ row at no corner because another corner gave no value.
 ## Running it
 
 Before the commands below, the machine needs GNU make, Python 3.11, ngspice 45 with OSDI and the
-XSPICE code models (d_cosim), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
+XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC bench runs through it), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
 run and the transistor cycles side by side. It prints a line as each simulation starts and ends,
