@@ -204,14 +204,31 @@ FAILURE_PATTERNS = (
 
 
 def check_log(text):
-    """Raise SimulationError on any failure that ngspice reports without a non-zero exit."""
+    """Raise SimulationError on any failure that ngspice reports without a non-zero exit.
+
+    A singular matrix met inside gmin or source stepping is part of that search for the operating
+    point, and it counts only if the stepping it belongs to fails.
+    """
+    stepping = None
     for line in text.splitlines():
         low = line.strip().lower()
+        if re.match(r"note: starting .*stepping", low):
+            stepping = []
+        elif re.match(r"note: .*stepping completed", low):
+            stepping = None
+            continue
+        if stepping is not None and "singular matrix" in low:
+            stepping.append(line.strip())
+            continue
+        if re.match(r"warning: .*stepping failed", low) and stepping:
+            raise SimulationError(f"ngspice: {stepping[0]}")
         for pattern in FAILURE_PATTERNS:
             if re.search(pattern, low):
                 raise SimulationError(f"ngspice: {line.strip()}")
         if re.match(r"^\S+\s*=?\s*failed", low) or " failed" in low and "meas" in low:
             raise SimulationError(f"measure failed: {line.strip()}")
+    if stepping:
+        raise SimulationError(f"ngspice: {stepping[0]}")
 
 
 def run_ngspice(deck):

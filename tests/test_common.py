@@ -82,3 +82,23 @@ def test_run_cpu_is_the_run_own(tmp_path):
     _, alone = run_ngspice_timed(good)
     thread.join()
     assert alone < 5 and results[0] < 5
+
+
+def test_singular_matrix_inside_a_completed_stepping_passes():
+    from benches.common import check_log
+
+    recovered = (
+        "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+        "Note: Starting source stepping\nWarning: singular matrix:  check nodes a and b\n"
+        "Note: Source stepping completed\nDoing analysis at TEMP = 25\n"
+    )
+    check_log(recovered)
+    # the same warning in a stepping that fails, in one that never ends, or in the transient fails
+    for text in (
+        "Note: Starting source stepping\nWarning: singular matrix:  check nodes a\nWarning: source stepping failed\n",
+        "Note: Starting source stepping\nWarning: singular matrix:  check nodes a\n",
+        recovered + "Warning: singular matrix:  check nodes c\n",
+        "Warning: singular matrix:  check nodes a\nNote: Starting source stepping\nNote: Source stepping completed\n",
+    ):
+        with pytest.raises(SimulationError, match="singular matrix"):
+            check_log(text)
