@@ -44,8 +44,8 @@ Ring DCO       Four differential current-starved stages with a cross-coupled pai
 Band caps      5-bit binary bank of ideal capacitors on each ring node, switched to ground
 DAC            15 thermometer legs of 32 LSB and 5 binary legs, each an ideal resistor steered by
                a pMOS pair between the summing node and a dump node with its own holder
-Replica bias   Degenerated replica of the starving device, held at a fixed reference by an
-               amplifier
+Replica bias   Degenerated replica of the starving device, held by an amplifier at a reference
+               from an always-on divider whose capacitors filter its noise above 33 kHz
 Phase path     Nine CML-to-CMOS buffers with a second differential stage, averaging network,
                three dummy inputs, enable synchroniser of the project's own flip-flops
 Divider        TSPC ÷2/3 prescaler, static counter of seven cycles, retiming flip-flop
@@ -68,26 +68,26 @@ README carries the same table. The tables below add the figures behind those row
 run, and each comes from schematic transistors or from the model fitted to them; none comes from a
 layout.
 
-Blocks bench (``signoff sim signoff/ishlock.toml blocks`` at each corner on this revision's
-netlists), with the model fitted to it:
+Blocks bench (``signoff run`` of this revision in a fresh clone, ``.ci/run``), with the model
+fitted to it:
 
 =============================================== ============ ============ ============ =====================
 Figure                                          tt           ss_hot       ff_cold      Specification
 =============================================== ============ ============ ============ =====================
-Lowest DCO frequency (GHz)                      2.29         1.76         2.99         at most 3.5
-Highest DCO frequency (GHz)                     6.15         5.18         7.10         at least 4.25
+Lowest DCO frequency (GHz)                      2.29         1.75         3.00         at most 3.5
+Highest DCO frequency (GHz)                     6.15         5.16         7.12         at least 4.25
 Least overlap of adjacent bands                 12.4 %       9.6 %        14.0 %       at least 2 %
-FINE range left after the nearest band          7.3 %        5.4 %        9.2 %
+FINE range left after the nearest band          7.3 %        6.5 %        8.8 %
 TDC LSB (trim run)                              10.05 ps     14.16 ps     7.58 ps
 N_ref (trim run)                                398          282.5        528
-Wake from standby to a steady ring              1.33 ns      1.60 ns      0.90 ns
-Phase margin, least over N and ±25 % gain       56.4°        55.9°        56.2°        at least 50°
-Bandwidth over N and ±25 % gain (MHz)           10.5 to 22.8 10.4 to 24.1 10.8 to 23.5 10 to 25
-Cold lock, worst of 8 seeds                     0.98 µs      1.04 µs      0.97 µs      at most 3 µs
-Relock after a 1 % drift, worst of 200 trials   208 ns       204 ns       200 ns       at most 250 ns
+Wake from standby to a steady ring              1.40 ns      1.98 ns      0.94 ns
+Phase margin, least over N and ±25 % gain       56.4°        55.7°        56.2°        at least 50°
+Bandwidth over N and ±25 % gain (MHz)           10.4 to 22.8 10.8 to 24.8 10.6 to 23.3 10 to 25
+Cold lock, worst of 8 seeds                     0.98 µs      1.00 µs      0.99 µs      at most 3 µs
+Relock after a 1 % drift, worst of 200 trials   204 ns       204 ns       200 ns       at most 250 ns
 Band-search margin left in FINE                 3.4 %        1.9 %        5.2 %
-Integrated jitter, nominal loop gain            5.56 ps      4.89 ps      4.47 ps      at most 5 ps
-Integrated jitter, worst of ±25 % gain          6.16 ps      5.40 ps      4.94 ps      at most 5 ps
+Integrated jitter, nominal loop gain            3.95 ps      4.37 ps      3.61 ps      at most 5 ps
+Integrated jitter, worst of ±25 % gain          4.36 ps      4.77 ps      3.99 ps      at most 5 ps
 =============================================== ============ ============ ============ =====================
 
 The DCO figures come from both ends of every band and the middle of the bands that the four ratios
@@ -107,16 +107,19 @@ integrated from 10 kHz to 100 MHz (``doc/notes/noise-method.rst``). By source, a
 =============================================== ============ ============ ============ =====================
 Source (ps rms)                                 tt           ss_hot       ff_cold      Budget
 =============================================== ============ ============ ============ =====================
-Ring devices, high-passed by the loop           1.72         1.62         1.52         3.0
-DAC and replica bias current, DAC quantisation  5.25         4.53         4.17         1.0
-TDC quantisation and gated ring                 0.63         0.85         0.50         1.5
+Ring devices, high-passed by the loop           1.75         1.76         1.52         3.0
+DAC and replica bias current, DAC quantisation  3.48         3.88         3.24         1.0
+TDC quantisation and gated ring                 0.63         0.96         0.47         1.5
 Reference                                       0.14         0.14         0.14         1.0
-Total                                           5.56         4.89         4.47         3.7 (limit 5)
+Total                                           3.95         4.37         3.61         3.7 (limit 5)
 =============================================== ============ ============ ============ =====================
 
-The replica bias's white current noise, mirrored into the ring by the starving device, is most of
-the total, so the jitter row stands in ``signoff/pending`` with its figure. ``doc/phase_noise.png``
-plots the phase noise by source at tt (model estimate, written by ``benches/noise_plot.py``).
+The replica bias's white current noise, mirrored into the ring by the starving device, is still
+most of the total and three to four times its budget. The second attempt filtered the bias's
+reference and doubled its amplifier's input pair, which took the worst case from 6.16 to 4.77 ps
+(``doc/notes/jitter-second-attempt.rst``), so the row is met and the 4 ps stretch figure only at
+ff_cold. ``doc/phase_noise.png`` plots the phase noise by source at each corner (model estimate,
+written by ``benches/noise_plot.py``).
 
 TDC bench (``signoff run`` of this revision's TDC in a fresh clone):
 
@@ -134,19 +137,23 @@ At ff_cold the park run needs a 4 ps step where the sweep that places it ran at 
 parked levels all fell under the tap's threshold, so the 0.12 LSB there does not test the parked
 edge (``doc/notes/tdc-tap-resolution.rst``).
 
-Loop bench (``signoff run`` in a fresh clone, with the transistor cycles at tt and ss_hot):
+Loop bench (``signoff run`` of this revision in a fresh clone, with the transistor cycles at tt and
+ss_hot; at ff_cold they come from ``make loop CORNER=ff_cold`` outside the sign-off, run on the
+previous revision's replica bias):
 
 =============================================== ============ ============ ============ =====================
 Figure                                          tt           ss_hot       ff_cold      Specification
 =============================================== ============ ============ ============ =====================
-Band in use, FINE preset                        11, 272      5, 303       20, 232
-TDC reading less pin skew, mean over windows    30.9 ps      49.3 ps      21.8 ps
-Lock error, last 16 of 44 cycles                9.2 ps       13.8 ps      7.4 ps       at most 20 ps
-Model against the settling run, 40 cycles       3.1 %        3.8 %        4.1 %        at most 20 %
-DCO cycles per reference period off N           0            0            not run      0
-Corrections of the wrong sign, 7 after a step   0            0            not run      0
-Reference spur, PH0 over the locked cycles      -56.3 dBc    -40.2 dBc    not run      at most -35 dBc
-Analog power in lock                            2.24 mW      1.71 mW      not run      30 mW with the logic
+Band in use, FINE preset                        11, 271      4, 192       21, 271
+TDC reading less pin skew, mean over windows    30.9 ps      48.9 ps      21.9 ps
+Lock error, last 16 of 44 cycles                8.9 ps       10.2 ps      7.2 ps       at most 20 ps
+Model against the settling run, 40 cycles       2.5 %        4.9 %        4.5 %        at most 20 %
+DCO cycles per reference period off N           0            0            0 (outside)  0
+Corrections of the wrong sign, 7 after a step   0            0            0 (outside)  0
+Reference spur, PH0 over the locked cycles      -53.7 dBc    -40.4 dBc    -52.8 dBc    at most -35 dBc
+                                                                          (outside)
+Analog power in lock                            2.23 mW      1.68 mW      2.97 mW      30 mW with the logic
+                                                                          (outside)
 =============================================== ============ ============ ============ =====================
 
 The lock error and the model's agreement come from the settling run (transistor TDC and reference
@@ -156,15 +163,17 @@ offset, so the lock error is taken from the skew the logic holds, and the model 
 offset (``doc/notes/loop-settling-cost.rst``). The count, the signs, the spur and the power come from
 the whole IP on transistors, with its 32 lane inputs, started in lock. The logic's power is not
 counted, so the active-power row is open. At ff_cold the whole IP stalls at the default charge
-tolerance and converges only at 1e-16, about 80 CPU-minutes for its transistor cycles, so the
-sign-off runs them at tt and ss_hot only.
+tolerance, because a Newton iterate turns NaN at the fast edges of the start
+(``doc/notes/loop-ff-cold-convergence.rst``), and runs at 5e-16. Its transistor cycles then took
+about 65 CPU-minutes against 18 at tt, so the sign-off runs them at tt and ss_hot only, and the
+three rows at ff_cold stand open in ``signoff/pending`` with the figures of the outside run.
 
 Other benches:
 
 =============================================== =========================================================
 Figure                                          Value and run
 =============================================== =========================================================
-Phase spacing error, 40 seeds at tt             9.69 ps against 2.5 ps (mismatch bench, sign-off run)
+Phase spacing error, 40 seeds at tt             11.0 ps against 2.5 ps (mismatch bench, sign-off run)
 Seeded range, five seeds (``make dco-seeded``)  lowest top 4.90 GHz at ss_hot, highest bottom 3.37 GHz
                                                 at ff_cold, so 3.5 to 4.25 GHz stays covered for these
                                                 seeds; five seeds reach about 1.3 sigma, and the ff_cold
@@ -198,19 +207,20 @@ plan:
 =================================== ========== ========== ========== ==========
 Bench                               tt         ss_hot     ff_cold    Budget
 =================================== ========== ========== ========== ==========
-blocks (with wake-up and noise)     20.4       14.5       26.5       20
-TDC                                 13.2       13.3       16.0       (in blocks)
-loop: settling run                  17.6       16.1       13.1       10
-loop: transistor cycles with start  31.7       28.4       not run    25
-loop, whole bench                   37.8       32.5       23.1       40
-mismatch (40 seeds)                 25.0                             40
-logic bench and reset test          0.13                             2
+blocks (with wake-up and noise)     17.9       12.6       24.5       20
+TDC                                 7.8        8.8        9.9        6
+loop: settling run                  10.8       9.9        11.7       10
+loop: transistor cycles with start  18.9       17.0       not run    25
+loop, whole bench                   35.2       30.7       24.0       40
+mismatch (40 seeds)                 23.3                             40
+logic bench and reset test          0.09                             2
 =================================== ========== ========== ========== ==========
 
-The loop bench runs its two long runs side by side, so its wall time is about that of the
-transistor cycles plus the probe. A sign-off rehearsal in a fresh clone, alone on the machine, took
-41 minutes: 2 for the build and the tests, 32 for the benches, ended by the loop bench at tt and the
-blocks bench at ff_cold together, and 9 for the two planted faults. Since that run the loop bench's band
-probe takes twice the bench's workers and the blocks bench's band table all of them, because both
-lie on that path. ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
+The figures are those of the last ``.ci/run`` in a fresh clone (commit 6213498). Each long run of
+the loop bench reports its own ngspice's CPU. The loop bench runs its two long runs side by side,
+so its wall time is about that of the transistor cycles plus the probe. That run took 36 minutes
+alone on the machine: 2 for the build and the tests, 30 for the benches, ended by the loop bench
+at tt, and 6 for the two planted faults. The TDC bench takes long steps between its windows
+(``doc/notes/tdc-cost.rst``), which cut its cost from 13.3, 10.8 and 15.5 CPU-minutes.
+``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
 before and after each change.

@@ -145,9 +145,11 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - No kit cells in the loop's decks, the TDC and the phase path. Presets forced at time zero.
        Each bench prints its CPU minutes and takes its worker count from ``ISHLOCK_WORKERS``.
      - The settling deck is 1,213 equations at 8.4 ms an iteration and the whole IP 23 s a
-       nanosecond (doc/notes/loop-settling-cost.rst). The budgets are still missed: settling run
-       15 to 17, transistor cycles with their start 25 to 31, blocks 15 to 26 and TDC 13 to 15
-       core-minutes a corner (doc/datasheet.rst, Simulation cost).
+       nanosecond (doc/notes/loop-settling-cost.rst). The TDC bench takes long steps between its
+       windows (doc/notes/tdc-cost.rst). The transistor cycles with their start (17 to 19) and the
+       whole loop bench (24 to 35) meet their budgets; the settling run (10 to 12), the blocks
+       bench at ff_cold (24.5) and the TDC bench (8 to 10) still exceed theirs, in core-minutes a
+       corner (doc/datasheet.rst, Simulation cost). CI took 36 minutes.
    * - L2
      - The PFD armed just after a REF edge let the first window stay open 3.7 ns.
      - serious
@@ -226,8 +228,8 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - minor
      - The main job is ``make loop``, with a line as each run starts and ends, runs under build/
        and plots from ``make plots``.
-     - README; the main job takes about 30 minutes of wall time at tt on an idle machine, over the
-       20 minutes asked.
+     - README; the main job took 23 minutes of wall time at tt on an otherwise idle machine, over
+       the 20 minutes asked.
    * - F1
      - An unaveraged input pair over a 27 mV/ps node uses more than the whole spacing budget.
      - serious
@@ -247,7 +249,8 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - The first core-minute budgets did not fit the measured costs.
      - serious
      - Budgets re-tabled with the levers that reach them.
-     - Each bench prints cpu_minutes; the blocks, TDC and loop benches still exceed theirs.
+     - Each bench prints cpu_minutes, and each long run its own ngspice's CPU; the settling run, the
+       blocks bench at ff_cold and the TDC bench still exceed theirs.
    * - F5
      - The gating kick could make the counter count one edge twice.
      - serious

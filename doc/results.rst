@@ -19,76 +19,76 @@ with a range has several printed values at that corner (each N and loop-gain cas
    * - range_low
      - at most 3.5 GHz
      - 2.288
-     - 1.762
-     - 2.992
+     - 1.753
+     - 2.999
      - pass
      - blocks
    * - range_high
      - at least 4.25 GHz
-     - 6.147
-     - 5.181
-     - 7.102
+     - 6.149
+     - 5.161
+     - 7.117
      - pass
      - blocks
    * - band_overlap
      - at least 2 %
      - 12.41
-     - 9.569
-     - 13.98
+     - 9.587
+     - 13.97
      - pass
      - blocks
    * - phase_margin
      - at least 50 deg
-     - 56.44 to 59.41
-     - 55.95 to 59.42
-     - 56.18 to 59.42
+     - 56.43 to 59.41
+     - 55.69 to 59.42
+     - 56.24 to 59.42
      - pass
      - blocks
    * - bandwidth
      - at least 10 and at most 25 MHz
-     - 10.51 to 22.75
-     - 10.42 to 24.09
-     - 10.76 to 23.45
+     - 10.43 to 22.79
+     - 10.84 to 24.79
+     - 10.65 to 23.29
      - pass
      - blocks
    * - jitter
      - at most 5 ps
-     - 5.21 to 6.163
-     - 4.605 to 5.399
-     - 4.194 to 4.941
-     - fail
+     - 3.718 to 4.362
+     - 4.172 to 4.775
+     - 3.38 to 3.994
+     - pass
      - blocks
    * - jitter_stretch
      - at most 4 ps (stretch)
-     - 5.21 to 6.163
-     - 4.605 to 5.399
-     - 4.194 to 4.941
+     - 3.718 to 4.362
+     - 4.172 to 4.775
+     - 3.38 to 3.994
      - stretch, gates nothing
      - blocks
    * - cold_lock
      - at most 3 us
      - 0.98
-     - 1.036
-     - 0.968
+     - 1.004
+     - 0.992
      - pass
      - blocks
    * - relock
      - at most 250 ns
-     - 208
+     - 204
      - 204
      - 200
      - pass
      - blocks
    * - ref_spur
      - at most -35 dBc
-     - -56.35 (bench log)
-     - -40.2 (bench log)
+     - -53.68 (bench log)
+     - -40.35 (bench log)
      - no value
      - fail
      - loop
    * - phase_spacing
      - at most 2.5 ps
-     - 9.693
+     - 11
      - not held
      - not held
      - fail
@@ -109,16 +109,16 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - standby
    * - lock_typical
      - at most 20 ps
-     - 9.249
+     - 8.947
      - not held
      - not held
      - pass
      - loop
    * - lock_corners
      - at most 20 ps
-     - 9.249
-     - 13.84
-     - 7.445
+     - 8.947
+     - 10.2
+     - 7.211
      - pass
      - loop
    * - lock_count
@@ -137,9 +137,9 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - loop
    * - model_agreement
      - at most 20 %
-     - 3.105
-     - 3.753
-     - 4.111
+     - 2.471
+     - 4.856
+     - 4.479
      - pass
      - loop
    * - logic_bench
@@ -215,7 +215,7 @@ with a range has several printed values at that corner (each N and loop-gain cas
    * - tdc_tap_margin
      - at least 0 mV
      - 204
-     - 168.3
+     - 168.2
      - 225.9
      - pass
      - tdc

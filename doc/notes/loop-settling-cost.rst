@@ -18,13 +18,13 @@ Run                                         First loop                       Now
 =========================================== ================================ ===============================
 Settling deck                               7,707 equations, 21 to 24 ms an  1,213 equations, 8.4 ms an
                                             iteration                        iteration
-Settling run                                22 cycles in 75 minutes          46 cycles in 15 to 19 minutes
+Settling run                                22 cycles in 75 minutes          46 cycles in 10 to 12 minutes
                                                                              (44,849 steps, 133,389
                                                                              iterations)
 Whole-IP deck                               13,649 equations                 3,433 equations
 Whole IP, per nanosecond with the ring      about 250 s                      about 23 s (205 steps, 4.8
 running                                                                      iterations a step)
-Transistor cycles with their start          about three hours (estimated)    26 to 31 minutes: two alignment
+Transistor cycles with their start          about three hours (estimated)    17 to 19 minutes: two alignment
                                                                              runs of 9 ns and 53 ns of cycles
 =========================================== ================================ ===============================
 
@@ -33,8 +33,11 @@ through the project's ``bit_buffer``, and the TDC and phase path have their own 
 took the equations from 7,707 to 1,213 in the settling deck. The presets are forced onto the
 register block at time zero, so no reference cycle is spent writing registers.
 
-Both runs still cost more than the plan's budgets (10 and 25 core-minutes): at tt the whole loop
-bench took 37 CPU-minutes and about 30 minutes of wall time, its two long runs side by side. Per step the cost is set
+The transistor cycles meet their budget of 25 core-minutes, and the settling run is just over its
+10: at tt the whole loop bench took 35 CPU-minutes, its two long runs side by side. The figures
+that each run printed before were taken from the bench's children as a whole, so each long run
+also counted the other's CPU if that one ended meanwhile (26 to 31 and 15 to 19 minutes were
+printed then). Each run now reports its own ngspice's CPU, from the child's own accounting. Per step the cost is set
 by the BSIM-CMG evaluations of about 450 devices in the settling deck and 1,100 in the whole IP, and
 the step is held at 5 ps by the gated ring (below).
 

@@ -130,6 +130,13 @@ than the first cut's 7.25 ps. The device budget above accounts for it (a spacing
 (``mismatch_tt2``) read 9.71 ps and failed on seed 8, whose two runs straddled a rebuild of
 the DAC's cells, so its corrective run landed at 3.265 GHz.
 
+After the replica bias lost its reference switch (second jitter attempt), the same bench read
+11.0 ps at tt, with spacing sigmas of 2.50 to 3.40 ps and the largest mean 1.15 ps (``signoff sim``
+of the mismatch bench, 18.7 CPU-minutes on eight workers). The phase path did not change, but a
+removed device shifts the random draws of the devices after it, so the 40 seeds are new samples.
+The two figures, 9.68 and 11.0 ps, are about as far apart as forty samples let the estimate of a
+sigma move (about ±11 % at one sigma).
+
 With the withdrawn slvt ring stage (run folder ``mismatch_tt``, first run at band 17) the
 same bench read 7.78 ps, with spacing sigmas of 1.48 to 2.47 ps. There seed 3 tuned to
 3.372 GHz, because that ring cut the DAC's gain to about 1.0e-4 per LSB.

@@ -34,11 +34,11 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 
 ## Results
 
-Every row of the specification and of the project's own configuration, from a sign-off run of this
-revision's circuits, benches and logic in a fresh clone (later changes give the benches' pools
-more workers and start them fresh, which regroups the DCO's tuning points into other runs). The model's rows are estimates from the model fitted to the
-block benches at each corner, and the others come from schematic transistors. `signoff/pending`
-lists every row that is not met, with its figure and reason.
+Every row of the specification and of the project's own configuration, from `.ci/run` of commit
+6213498 in a fresh clone with an empty HOME (36 minutes, SIGNOFF OPEN); later commits change only
+the docs. The model's rows are estimates from the model fitted to the block benches at each corner,
+and the others come from schematic transistors. `signoff/pending` lists every row that is not met,
+with its figure and reason.
 
 <!-- results: written by doc/results.py -->
 Written by `doc/results.py` from one sign-off run (verdict OPEN); each row says which bench made
@@ -46,24 +46,24 @@ its figure and whether it is the model or schematic transistors.
 
 | Row | What and where from | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| range_low | Lowest DCO frequency over all bands and codes (schematic transistors) | at most 3.5 GHz | 2.288 | 1.762 | 2.992 | pass |
-| range_high | Highest DCO frequency over all bands and codes (schematic transistors) | at least 4.25 GHz | 6.147 | 5.181 | 7.102 | pass |
-| band_overlap | Least overlap of adjacent coarse bands (schematic transistors) | at least 2 % | 12.41 | 9.569 | 13.98 | pass |
-| phase_margin | Phase margin (model from block benches) | at least 50 deg | 56.44 to 59.41 | 55.95 to 59.42 | 56.18 to 59.42 | pass |
-| bandwidth | Closed-loop bandwidth (model from block benches) | at least 10 and at most 25 MHz | 10.51 to 22.75 | 10.42 to 24.09 | 10.76 to 23.45 | pass |
-| jitter | Integrated jitter 10 kHz to 100 MHz, rms (model estimate from simulated sensitivities and device noise) | at most 5 ps | 5.21 to 6.163 | 4.605 to 5.399 | 4.194 to 4.941 | fail |
-| jitter_stretch | Integrated jitter, stretch target (model estimate) | at most 4 ps (stretch) | 5.21 to 6.163 | 4.605 to 5.399 | 4.194 to 4.941 | stretch, gates nothing |
-| cold_lock | Cold lock with band search and TDC gain trim (model) | at most 3 us | 0.98 | 1.036 | 0.968 | pass |
-| relock | Relock from standby to a mean phase error of 20 ps after a 1% frequency drift (model) | at most 250 ns | 208 | 204 | 200 | pass |
-| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -56.35 (bench log) | -40.2 (bench log) | no value | fail |
-| phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 9.693 | not held | not held | fail |
+| range_low | Lowest DCO frequency over all bands and codes (schematic transistors) | at most 3.5 GHz | 2.288 | 1.753 | 2.999 | pass |
+| range_high | Highest DCO frequency over all bands and codes (schematic transistors) | at least 4.25 GHz | 6.149 | 5.161 | 7.117 | pass |
+| band_overlap | Least overlap of adjacent coarse bands (schematic transistors) | at least 2 % | 12.41 | 9.587 | 13.97 | pass |
+| phase_margin | Phase margin (model from block benches) | at least 50 deg | 56.43 to 59.41 | 55.69 to 59.42 | 56.24 to 59.42 | pass |
+| bandwidth | Closed-loop bandwidth (model from block benches) | at least 10 and at most 25 MHz | 10.43 to 22.79 | 10.84 to 24.79 | 10.65 to 23.29 | pass |
+| jitter | Integrated jitter 10 kHz to 100 MHz, rms (model estimate from simulated sensitivities and device noise) | at most 5 ps | 3.718 to 4.362 | 4.172 to 4.775 | 3.38 to 3.994 | pass |
+| jitter_stretch | Integrated jitter, stretch target (model estimate) | at most 4 ps (stretch) | 3.718 to 4.362 | 4.172 to 4.775 | 3.38 to 3.994 | stretch, gates nothing |
+| cold_lock | Cold lock with band search and TDC gain trim (model) | at most 3 us | 0.98 | 1.004 | 0.992 | pass |
+| relock | Relock from standby to a mean phase error of 20 ps after a 1% frequency drift (model) | at most 250 ns | 204 | 204 | 200 | pass |
+| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -53.68 (bench log) | -40.35 (bench log) | no value | fail |
+| phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 11 | not held | not held | fail |
 | active_power | Active power in lock (transistors) | at most 30 mW | no value | not held | not held | fail |
 | standby_power | Standby power with codes held (transistors) | at most 0.3 mW | no value | not held | not held | fail |
-| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.249 | not held | not held | pass |
-| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.249 | 13.84 | 7.445 | pass |
+| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 8.947 | not held | not held | pass |
+| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 8.947 | 10.2 | 7.211 | pass |
 | lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 (bench log) | 0 (bench log) | no value | fail |
 | lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 (bench log) | 0 (bench log) | no value | fail |
-| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.105 | 3.753 | 4.111 | pass |
+| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 2.471 | 4.856 | 4.479 | pass |
 | logic_bench | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | not held | not held | pass |
 | logic_reset | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | pass |
 | route_violations | Router violations of the logic's layout | at most 0 | no value | not held | not held | fail |
@@ -74,7 +74,7 @@ its figure and whether it is the model or schematic transistors.
 | tdc_sweep | Largest departure from a unit step of the decoded count, window end swept in 1 ps steps across both edges of the counted tap (schematic transistors) | at most 1 LSB | 0 | 0 | 1 | pass |
 | tdc_parked | Error of a known window read after the counted node was parked at levels 5 mV apart across the tap's threshold (schematic transistors) | at most 1 LSB | 0.764 | 0.6293 | 0.1184 | pass |
 | tdc_shaping | Summed count against summed gate time over 32 or more dithered windows, constant offset removed (schematic transistors) | at most 1 stages | 0.562 | 0.5613 | 0.5118 | pass |
-| tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 204 | 168.3 | 225.9 | pass |
+| tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 204 | 168.2 | 225.9 | pass |
 
 A value marked (bench log) was printed by its bench at that corner, but the sign-off records the
 row at no corner because another corner gave no value.
@@ -87,8 +87,8 @@ XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC ben
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
 run and the transistor cycles side by side. It prints a line as each simulation starts and ends,
-writes its runs under `build/runs/loop-tt/`, and takes about 30 minutes of wall time on an idle
-machine with `ISHLOCK_WORKERS=2` (the default). `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
+writes its runs under `build/runs/loop-tt/`, and took 23 minutes of wall time on an otherwise idle
+machine with `ISHLOCK_WORKERS=2` (the default), at commit 6213498. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
 another corner.
 
 ```
