@@ -138,8 +138,8 @@ parked levels all fell under the tap's threshold, so the 0.12 LSB there does not
 edge (``doc/notes/tdc-tap-resolution.rst``).
 
 Loop bench (``signoff run`` of this revision in a fresh clone, with the transistor cycles at tt and
-ss_hot; at ff_cold they come from ``make loop CORNER=ff_cold`` outside the sign-off, run on the
-previous revision's replica bias):
+ss_hot; at ff_cold they come from ``make loop CORNER=ff_cold`` of the same commit outside the
+sign-off):
 
 =============================================== ============ ============ ============ =====================
 Figure                                          tt           ss_hot       ff_cold      Specification
@@ -150,9 +150,9 @@ Lock error, last 16 of 44 cycles                8.9 ps       10.2 ps      7.2 ps
 Model against the settling run, 40 cycles       2.5 %        4.9 %        4.5 %        at most 20 %
 DCO cycles per reference period off N           0            0            0 (outside)  0
 Corrections of the wrong sign, 7 after a step   0            0            0 (outside)  0
-Reference spur, PH0 over the locked cycles      -53.7 dBc    -40.4 dBc    -52.8 dBc    at most -35 dBc
+Reference spur, PH0 over the locked cycles      -53.7 dBc    -40.4 dBc    -52.4 dBc    at most -35 dBc
                                                                           (outside)
-Analog power in lock                            2.23 mW      1.68 mW      2.97 mW      30 mW with the logic
+Analog power in lock                            2.23 mW      1.68 mW      2.98 mW      30 mW with the logic
                                                                           (outside)
 =============================================== ============ ============ ============ =====================
 
@@ -165,7 +165,7 @@ the whole IP on transistors, with its 32 lane inputs, started in lock. The logic
 counted, so the active-power row is open. At ff_cold the whole IP stalls at the default charge
 tolerance, because a Newton iterate turns NaN at the fast edges of the start
 (``doc/notes/loop-ff-cold-convergence.rst``), and runs at 5e-16. Its transistor cycles then took
-about 65 CPU-minutes against 18 at tt, so the sign-off runs them at tt and ss_hot only, and the
+57 CPU-minutes against 19 at tt, so the sign-off runs them at tt and ss_hot only, and the
 three rows at ff_cold stand open in ``signoff/pending`` with the figures of the outside run.
 
 Other benches:
