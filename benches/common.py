@@ -65,6 +65,15 @@ def corner_named(name, limits=ROOT / "signoff" / "ishlock.limits.toml"):
     raise ValueError(f"no corner {name} in {limits.name} (corners: {known})")
 
 
+def workers(env=None):
+    """ngspice runs a bench keeps going at once, from ISHLOCK_WORKERS (2 when unset)."""
+    env = os.environ if env is None else env
+    text = env.get("ISHLOCK_WORKERS", "2")
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"ISHLOCK_WORKERS must be a positive whole number, not {text!r}")
+    return int(text)
+
+
 def cpu_minutes():
     """CPU of this process and of every simulation it started and waited for."""
     total = 0.0

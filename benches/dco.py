@@ -19,6 +19,7 @@ from benches.common import (
     read_wrdata,
     run_ngspice,
     write_deck,
+    workers,
 )
 
 LEVELS = ["phases.sp", "dco.sp"]
@@ -899,14 +900,6 @@ def table_summary(table, points, corner):
     }
 
 
-def workers_from_env(env=None):
-    env = os.environ if env is None else env
-    text = env.get("ISHLOCK_WORKERS", "2")
-    if not text.isdigit() or int(text) < 1:
-        raise ValueError(f"ISHLOCK_WORKERS must be a whole number of at least 1, got {text!r}")
-    return int(text)
-
-
 CORNERS = {
     "tt": Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0),
     "ss_hot": Corner("ss_hot", "ss", 0.665, 105.0, 1.15, 1.15),
@@ -947,7 +940,7 @@ if __name__ == "__main__":
     args = parser.parse_args()
     chosen = CORNERS[args.corner]
     if args.workers is None:
-        args.workers = workers_from_env()
+        args.workers = workers()
     if args.seeded:
         summary = seeded_range(chosen, args.folder, workers=args.workers)
         Path(args.folder, "summary.json").write_text(json.dumps(summary, indent=1))

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.common import ROOT, SimulationError, cpu_minutes
+from benches.common import ROOT, SimulationError, cpu_minutes, workers
 from model.params import BANDS, FINE_POINTS, load_params
 
 TOP = "tb_calibration"
@@ -104,17 +104,6 @@ def write_plant(params, path):
     Path(path).write_text("".join(f"{word:016x}\n" for word in plant_words(params)))
 
 
-def workers_from_env(env=os.environ):
-    text = env.get("ISHLOCK_WORKERS", "2")
-    try:
-        count = int(text)
-    except ValueError:
-        raise SimulationError(f"ISHLOCK_WORKERS is not a whole number: {text!r}") from None
-    if count < 1:
-        raise SimulationError(f"ISHLOCK_WORKERS must be at least 1, got {count}")
-    return count
-
-
 def build(folder):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -185,10 +174,14 @@ def main(argv=None):
     parser.add_argument("--params", default=str(DEFAULT_PARAMS), help="model parameter file (JSON)")
     parser.add_argument("--case", help="run this case alone")
     args = parser.parse_args(argv)
+    try:
+        count = workers()
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic")
     try:
-        workers = workers_from_env()
-        params, result = run(folder, Path(args.params), args.case, workers)
+        params, result = run(folder, Path(args.params), args.case, count)
     except (SimulationError, OSError, ValueError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
-from benches.common import ROOT, Corner, SimulationError, check_log, cpu_minutes, read_wrdata, write_deck
+from benches.common import ROOT, Corner, SimulationError, check_log, cpu_minutes, read_wrdata, workers, write_deck
 from benches.phases import PHASES, crossings, step_cost
 
 SEED_DECK = ROOT / "benches" / "mismatch_seed.sp"
@@ -220,18 +220,6 @@ def run_seed(corner, folder, seed, mismatch=1.0):
     return errors, runs, None
 
 
-def workers_from_env(env=None):
-    env = os.environ if env is None else env
-    text = env.get("ISHLOCK_WORKERS", "2")
-    try:
-        count = int(text)
-    except ValueError:
-        raise SimulationError(f"ISHLOCK_WORKERS is not a whole number: {text!r}")
-    if count < 1:
-        raise SimulationError(f"ISHLOCK_WORKERS must be at least 1, got {count}")
-    return count
-
-
 def measure_spacing(corner, folder, seeds=SEEDS, workers=2):
     """Spacing statistics (ps) over SEEDS, every seed tuned to TARGET_HZ, the record of every run and the
     failures; the statistics are left out when any seed failed."""
@@ -248,9 +236,14 @@ def measure_spacing(corner, folder, seeds=SEEDS, workers=2):
 
 def main():
     corner = Corner.from_env()
+    try:
+        count = workers()
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / f"mismatch-{corner.name}")
     try:
-        result = measure_spacing(corner, folder, workers=workers_from_env())
+        result = measure_spacing(corner, folder, workers=count)
     except SimulationError as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         print(f"cpu_minutes = {cpu_minutes():.2f}")

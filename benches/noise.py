@@ -18,6 +18,7 @@ from benches.common import (
     read_wrdata,
     run_ngspice,
     write_deck,
+    workers,
 )
 from benches.dco import LANE_CELL, LEVELS, MeasureError, crossings, dco_cells, window_frequency
 
@@ -508,10 +509,14 @@ def main(argv):
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     corner = corner_named(args.corner)
-    folder = Path(args.folder) if args.folder else ROOT / "build" / "runs" / f"noise-{corner.name}"
-    workers = max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
     try:
-        result = measure(corner, folder, workers)
+        count = workers()
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 2
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "runs" / f"noise-{corner.name}"
+    try:
+        result = measure(corner, folder, count)
     except (SimulationError, MeasureError, NoiseError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1

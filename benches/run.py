@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import cosim, dco, loop, noise, tdc, wake
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes
+from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
 from benches.dco import dco_cells
 from benches.divider import divider_cells
 from benches.tdc import tdc_cells
@@ -38,10 +38,6 @@ TRANSISTOR_CORNERS = ("tt", "ss_hot")
 # the loop bench starts from preset codes and never wakes from standby, so it takes the wake wait's own
 # length, which the model checks against; the blocks bench measures the wake time at each corner
 LOOP_WAKE_CYCLES = 1
-
-
-def workers():
-    return max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
 
 
 def run_folder(mode, corner):
@@ -317,6 +313,11 @@ def main(argv):
         except ValueError as error:
             print(error, file=sys.stderr)
             return 2
+    try:
+        workers()
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 2
     folder = run_folder(mode, corner)
     report = Report()
     results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}"}

@@ -14,7 +14,7 @@ import numpy as np
 
 from benches import tdc_decode
 from benches.common import (ROOT, Corner, SimulationError, check_log, corner_named, cpu_minutes, read_measures,
-                            run_ngspice, write_deck)
+                            run_ngspice, workers, write_deck)
 
 BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
@@ -879,9 +879,13 @@ def main(argv=None):
         except ValueError as error:
             print(error, file=sys.stderr)
             return 2
+    try:
+        count = workers()
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"tdc-{corner.name}")
-    workers = max(1, int(os.environ.get("ISHLOCK_WORKERS", "2")))
-    bench = Bench(corner, folder, workers)
+    bench = Bench(corner, folder, count)
     try:
         figures = bench.run()
     except (SimulationError, ValueError, tdc_decode.DecodeError) as error:

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.common import SimulationError, read_wrdata, signoff_cells
+from benches.common import SimulationError, read_wrdata, signoff_cells, workers
 
 
 def test_wrdata_with_and_without_names(tmp_path):
@@ -102,3 +102,14 @@ def test_singular_matrix_inside_a_completed_stepping_passes():
     ):
         with pytest.raises(SimulationError, match="singular matrix"):
             check_log(text)
+
+
+@pytest.mark.parametrize("text, count", [(None, 2), ("1", 1), ("6", 6)])
+def test_worker_count(text, count):
+    assert workers({} if text is None else {"ISHLOCK_WORKERS": text}) == count
+
+
+@pytest.mark.parametrize("text", ["0", "-3", "two", "", "2.5", " "])
+def test_worker_count_rejected_with_its_name(text):
+    with pytest.raises(ValueError, match="ISHLOCK_WORKERS"):
+        workers({"ISHLOCK_WORKERS": text})

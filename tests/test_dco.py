@@ -539,11 +539,3 @@ def test_slot_plan_settles_short_only_after_a_step_to_the_next_band():
     settles = [window[0] - start for start, window in zip(starts, windows)]
     short, long = dco.SETTLE_BAND_S, dco.SETTLE_FINE_S
     assert settles == pytest.approx([long, short, short, long, long, short])
-
-
-def test_workers_come_from_the_environment():
-    assert dco.workers_from_env({}) == 2
-    assert dco.workers_from_env({"ISHLOCK_WORKERS": "3"}) == 3
-    for text in ("0", "two", "-1", ""):
-        with pytest.raises(ValueError):
-            dco.workers_from_env({"ISHLOCK_WORKERS": text})

@@ -92,17 +92,6 @@ def test_plant_file_is_hex_words(tmp_path):
     assert int(lines[-2], 16) == 250_000_000
 
 
-@pytest.mark.parametrize("text", ["0", "-1", "two", ""])
-def test_bad_worker_count_raises(text):
-    with pytest.raises(SimulationError):
-        logic.workers_from_env({"ISHLOCK_WORKERS": text})
-
-
-def test_worker_count():
-    assert logic.workers_from_env({"ISHLOCK_WORKERS": "3"}) == 3
-    assert logic.workers_from_env({}) == 2
-
-
 # the plant's ring encoding against the decode's reference
 
 def test_plant_ring_matches_the_decode(tmp_path):

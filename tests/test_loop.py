@@ -181,3 +181,15 @@ def test_unloaded_advance():
     assert loop.unloaded_advance(time, columns_slow, VDD) < 0
     with pytest.raises(SimulationError):
         loop.unloaded_advance(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)
+
+
+@pytest.mark.parametrize("bench", ["blocks", "loop"])
+def test_garbled_worker_count_stops_before_any_folder(bench, tmp_path, monkeypatch, capsys):
+    from benches import run
+
+    folder = tmp_path / "run"
+    monkeypatch.setenv("ISHLOCK_WORKERS", "two")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert run.main([bench]) == 2
+    assert "ISHLOCK_WORKERS" in capsys.readouterr().err
+    assert not folder.exists()

@@ -74,18 +74,6 @@ def test_spacing_of_needs_enough_cycles():
         mismatch.spacing_of(time, waves, VDD / 2, 6, start=0.1e-9)
 
 
-@pytest.mark.parametrize("text, count", [(None, 2), ("1", 1), ("6", 6)])
-def test_workers_from_env(text, count):
-    env = {} if text is None else {"ISHLOCK_WORKERS": text}
-    assert mismatch.workers_from_env(env) == count
-
-
-@pytest.mark.parametrize("text", ["0", "two", ""])
-def test_workers_from_env_rejects_garbage(text):
-    with pytest.raises(SimulationError):
-        mismatch.workers_from_env({"ISHLOCK_WORKERS": text})
-
-
 def test_seed_body_fills_the_deck():
     body = mismatch.seed_body(17, 300, 1.5e-9, "3p")
     assert ".param band=17 fine=300" in body
