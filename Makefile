@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all xschem logic test help blocks loop tdc mismatch divider plots clean
+.PHONY: all xschem logic test help blocks loop tdc mismatch divider plots doc-plots clean
 
 all: xschem logic
 
@@ -48,7 +48,8 @@ help:
 	@echo "make divider    divider counts up to the DCO's top at CORNER (about 26 CPU-minutes)"
 	@echo "make dco-seeded the DCO's range ends at CORNER with mismatch, five seeds"
 	@echo "make logic-bench  the logic's self-checking bench and reset test in Icarus (under 2 CPU-minutes)"
-	@echo "make plots      tuning curves and lock transient into doc/ from the runs of blocks and loop at CORNER"
+	@echo "make plots      tuning curves and lock transient into build/plots/ from the runs of blocks and loop at CORNER"
+	@echo "make doc-plots  the same, then copied into doc/"
 
 loop: all
 	$(PYTHON) -m benches.run loop --corner $(CORNER)
@@ -69,7 +70,10 @@ dco-seeded: all
 	$(PYTHON) -m benches.dco $(CORNER) build/runs/dco-seeded-$(CORNER) --seeded
 
 plots:
-	$(PYTHON) -m benches.plots build/runs/blocks-$(CORNER) build/runs/loop-$(CORNER) doc
+	$(PYTHON) -m benches.plots build/runs/blocks-$(CORNER) build/runs/loop-$(CORNER) build/plots
+
+doc-plots: plots
+	cp build/plots/tuning_curves.png build/plots/lock_transient.png doc/
 
 clean:
 	rm -rf build

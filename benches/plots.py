@@ -1,4 +1,4 @@
-"""Plots of a bench run: DCO tuning curves and the lock transient (`python3 -m benches.plots RUN_FOLDER OUT`)."""
+"""Plots of a bench run: DCO tuning curves and the lock transient."""
 
 import json
 import sys
@@ -29,14 +29,25 @@ def tuning_curves(results, out):
     plt.close(figure)
 
 
+def held_skew_errors(results):
+    """Settling run and model phase errors in ps against the skew the logic holds (target less TDC offset)."""
+    figures = results.get("figures", {})
+    if "tdc_offset_ps" not in figures:
+        raise ValueError("the run printed no tdc_offset_ps, so the skew the logic holds is unknown")
+    offset = float(figures["tdc_offset_ps"])
+    transistor = np.asarray(results["settle_phase_error_s"], dtype=float) * 1e12 + offset
+    model = np.asarray(results["model_phase_error_s"], dtype=float) * 1e12 + offset
+    return transistor, model
+
+
 def lock_transient(results, out):
-    transistor = np.asarray(results["settle_phase_error_s"], dtype=float) * 1e12
-    model = np.asarray(results["model_phase_error_s"], dtype=float) * 1e12
+    transistor, model = held_skew_errors(results)
     cycles = np.arange(transistor.size)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(cycles, transistor, ".-", lw=1, label="settling run (transistor TDC, behavioural DCO and divider)")
     top.plot(cycles[: model.size], model[: transistor.size], lw=1, label="model, same start")
-    top.set_ylabel("phase error (ps)")
+    top.axhline(0, color="grey", lw=0.5)
+    top.set_ylabel("error from the held skew (ps)")
     top.legend(fontsize=7)
     fine = np.asarray(results["settle_fine"])[: transistor.size]
     bottom.step(np.arange(fine.size), fine, where="post", lw=1)
@@ -60,10 +71,14 @@ def main(argv):
             print(f"no results in {folder}; run its bench first", file=sys.stderr)
             return 1
         results = json.loads(path.read_text())
-        if "dco_freq_hz" in results:
-            tuning_curves(results, out / "tuning_curves.png")
-        if "settle_phase_error_s" in results:
-            lock_transient(results, out / "lock_transient.png")
+        try:
+            if "dco_freq_hz" in results:
+                tuning_curves(results, out / "tuning_curves.png")
+            if "settle_phase_error_s" in results:
+                lock_transient(results, out / "lock_transient.png")
+        except (KeyError, ValueError) as error:
+            print(f"{folder}: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import os
+import subprocess
 import sys
 import time as clock
 import traceback
@@ -38,6 +39,18 @@ TRANSISTOR_CORNERS = ("tt", "ss_hot")
 # the loop bench starts from preset codes and never wakes from standby, so it takes the wake wait's own
 # length, which the model checks against; the blocks bench measures the wake time at each corner
 LOOP_WAKE_CYCLES = 1
+
+
+def source_revision():
+    """The commit the run was made from, marked when the tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return f"commit {commit}" + (" with local changes" if changed else "")
 
 
 def run_folder(mode, corner):
@@ -320,7 +333,7 @@ def main(argv):
         return 2
     folder = run_folder(mode, corner)
     report = Report()
-    results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}"}
+    results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}, {source_revision()}"}
     try:
         cosim.build_logic()
         if mode == "blocks":

@@ -100,7 +100,8 @@ The tests (the Icarus bench of the logic's preset path, and pytest on the measur
 and the co-simulation glue, under a minute) run with `make test`. `make help` lists the other
 benches with their cost: `make logic-bench` runs the logic's self-checking bench around a plant
 with the model's parameters, and `make plots` writes the tuning curves and the lock transient into
-`doc/` from the runs of `make blocks` and `make loop`. After a sign-off run, `python3 doc/results.py`
+`build/plots/` from the runs of `make blocks` and `make loop`, each titled with the run and commit
+that made it; `make doc-plots` also copies them into `doc/`. After a sign-off run, `python3 doc/results.py`
 writes `doc/results.rst` and the table of results above from its report.
 
 `signoff run signoff/ishlock.toml` runs every bench at every corner and holds each figure to the
