@@ -25,9 +25,15 @@ build/logic/ishlock_cosim.vvp: $(RTL) tb/ishlock_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s ishlock_cosim $(RTL) tb/ishlock_cosim.sv
 
-.PHONY: logic-bench
+.PHONY: logic-bench logic-case
 logic-bench:
 	$(PYTHON) -m benches.logic
+
+# the logic bench's plant from a blocks run, RUN its folder, COMMIT the commit it ran (HEAD of a clean tree if empty)
+LOGIC_RUN ?= build/signoff/ishlock.sim.blocks/spec/blocks/$(CORNER)
+LOGIC_CASE ?= logic_plant_$(CORNER)
+logic-case:
+	$(PYTHON) -m benches.logic_case $(LOGIC_RUN) $(LOGIC_CASE) $(if $(COMMIT),--commit $(COMMIT))
 
 build/logic/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 	@mkdir -p build/logic
@@ -48,6 +54,7 @@ help:
 	@echo "make divider    divider counts up to the DCO's top at CORNER (about 26 CPU-minutes)"
 	@echo "make dco-seeded the DCO's range ends at CORNER with mismatch, five seeds"
 	@echo "make logic-bench  the logic's self-checking bench and reset test in Icarus (under 2 CPU-minutes)"
+	@echo "make logic-case   the logic bench's plant, tests/cases/logic_plant_CORNER.json, from the blocks run in LOGIC_RUN"
 	@echo "make plots      tuning curves and lock transient into doc/ from the runs of blocks and loop at CORNER"
 
 loop: all

@@ -1,6 +1,8 @@
 """Self-checking bench of the logic around a plant with the model's parameters, and the reset test."""
 
 import argparse
+import json
+import math
 import os
 import re
 import subprocess
@@ -9,11 +11,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.common import ROOT, SimulationError, cpu_minutes, workers
-from model.params import BANDS, FINE_POINTS, load_params
+from model.params import BANDS, FINE_POINTS, ParameterError, validate
 
 TOP = "tb_calibration"
 TESTBENCH = ("tb/plant.sv", "tb/tb_calibration.sv")
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_tt_example.json"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "logic_plant_tt.json"
+PLANT_KEY = "ph_gate_shift"
+SHIFT_LIMIT = 0.1
 FIGURES = ("failures", "cases", "unknown_outputs")
 
 CASE_LINE = re.compile(r"^case (\w+) (pass|fail: (.+))$")
@@ -84,8 +88,29 @@ def combine(results):
     return total
 
 
+def load_plant_params(path):
+    """The model's parameters at PATH and the ring's shift with PH_EN low, which the file must carry."""
+    path = Path(path)
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error})") from error
+    if not isinstance(raw, dict):
+        raise ParameterError(f"{path}: parameters must be a mapping")
+    if PLANT_KEY not in raw:
+        raise ParameterError(f"{path}: no {PLANT_KEY} (the ring's frequency step when PH_EN rises)")
+    shift = raw.pop(PLANT_KEY)
+    if isinstance(shift, bool) or not isinstance(shift, (int, float)) or not math.isfinite(shift) \
+            or abs(shift) > SHIFT_LIMIT:
+        raise ParameterError(f"{path}: {PLANT_KEY} {shift!r} is not a fraction within {SHIFT_LIMIT}")
+    params = validate(raw)
+    params[PLANT_KEY] = float(shift)
+    return params
+
+
 def plant_words(params):
-    """$readmemh words: band frequencies (Hz), TDC LSB (as), f_ref (Hz), DCO wake time (fs)."""
+    """$readmemh words: band frequencies (Hz), TDC LSB (as), f_ref (Hz), DCO wake time (fs), and the ring's
+    frequency with PH_EN low over that with PH_EN high (parts per 1e9)."""
     words = []
     for band in range(BANDS):
         row = params["band_freq_hz"][band]
@@ -95,6 +120,7 @@ def plant_words(params):
     words.append(round(params["tdc_lsb_s"] * 1e18))
     words.append(round(params["f_ref_hz"]))
     words.append(round(params["wake_s"] * 1e15))
+    words.append(round((1.0 + params[PLANT_KEY]) * 1e9))
     if min(words) <= 0:
         raise SimulationError("a plant parameter rounds to zero")
     return words
@@ -161,7 +187,7 @@ def simulate(folder, binary, plant_file, offset_s=0.0, only=None, workers=1):
 def run(folder, params_path=DEFAULT_PARAMS, only=None, workers=1):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    params = load_params(params_path)
+    params = load_plant_params(params_path)
     plant_file = folder / "plant.hex"
     write_plant(params, plant_file)
     binary = build(folder)
@@ -185,7 +211,8 @@ def main(argv=None):
     except (SimulationError, OSError, ValueError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    print(f"plant parameters: {args.params} (corner {params['corner']})")
+    print(f"plant parameters: {args.params} (corner {params['corner']}, PH_EN low {params[PLANT_KEY]:+.3%})")
+    print(f"source: {params.get('source', 'not given')}")
     for name, reason in result.failed.items():
         print(f"failed case {name}: {reason}", file=sys.stderr)
     print(f"failures = {result.failures}")

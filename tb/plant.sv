@@ -7,6 +7,7 @@ module plant (
   input  logic [4:0]  fine_binary,
   input  logic        bias_en,
   input  logic        dco_en,
+  input  logic        ph_en,
   input  logic        div_run,
   input  logic        tdc_en,
   input  logic        tdc_trim,
@@ -20,19 +21,22 @@ module plant (
 );
 
   localparam int BANDS = 32;
-  localparam int TABLE_WORDS = 3 * BANDS + 3;
+  localparam int TABLE_WORDS = 3 * BANDS + 4;
   localparam int RING_MODULUS = 896;
   localparam real PFD_DELAY = 20.0;
   localparam real DIVIDER_LATENCY = 150.0;
   localparam int HISTORY = 16;
+  localparam int LOG_WINDOWS = 1024;
 
   // parameter file, one hex word a line: band frequencies (Hz) at FINE 0, 256 and 511 for bands
-  // 0 to 31, then the TDC LSB (as), the reference frequency (Hz) and the DCO wake time (fs)
+  // 0 to 31, then the TDC LSB (as), the reference frequency (Hz), the DCO wake time (fs) and the
+  // ring's frequency with PH_EN low over that with PH_EN high (parts per 1e9)
   logic [63:0] words [0:TABLE_WORDS-1];
   real    band_hz [0:3*BANDS-1];
   real    lsb_ps;
   real    ref_period_ps;
   real    wake_ps;
+  real    gated_factor;
   real    offset_ps = 0.0;
   bit     loaded = 0;
 
@@ -63,6 +67,7 @@ module plant (
     lsb_ps = real'(words[3 * BANDS]) * 1e-6;
     ref_period_ps = 1e12 / real'(words[3 * BANDS + 1]);
     wake_ps = real'(words[3 * BANDS + 2]) * 1e-3;
+    gated_factor = real'(words[3 * BANDS + 3]) * 1e-9;
     if ($value$plusargs("tdc_offset_fs=%d", offset_fs))
       offset_ps = offset_fs * 1e-3;
     loaded = 1;
@@ -128,16 +133,18 @@ module plant (
 
   initial div_clk = 1'b0;
 
-  // DCO per ps from the codes at this instant, 0 when off or unknown
+  // DCO per ps from the codes at this instant, 0 when off or unknown; the band table holds the
+  // ring loaded by the phase path, and it runs faster while PH_EN is low
   function automatic real dco_per_ps();
-    real base;
+    real base, load;
     if (!(bias_en === 1'b1 && dco_en === 1'b1))
       return 0.0;
     if (!known({band, fine_thermometer, fine_binary}))
       return 0.0;
     base = band_frequency(band, 0.0);
+    load = (ph_en === 1'b1) ? 1.0 : gated_factor;
     return (base + dac_gain * (band_frequency(band, real'(dac_code(fine_thermometer, fine_binary))) - base))
-           * frequency_scale * (1.0 + drift) * 1e-12;
+           * frequency_scale * (1.0 + drift) * load * 1e-12;
   endfunction
 
   // Codes and enables change on REF edges, so the DCO's frequency is constant from one update
@@ -198,6 +205,9 @@ module plant (
   bit  toggle = 0;
   int  windows = 0;
   real offsets [0:HISTORY-1];
+  int  logged = 0;
+  real logged_offset [0:LOG_WINDOWS-1];
+  real logged_time [0:LOG_WINDOWS-1];
 
   // {s6..s0} after PHASE transitions from reset, as the taps present the ring
   function automatic logic [6:0] ring_state(input int phase);
@@ -240,6 +250,11 @@ module plant (
   task automatic record(input real offset);
     offsets[windows % HISTORY] = offset;
     windows++;
+    if (logged < LOG_WINDOWS) begin
+      logged_offset[logged] = offset;
+      logged_time[logged] = $realtime;
+      logged++;
+    end
   endtask
 
   function automatic bit phase_run();
@@ -331,6 +346,31 @@ module plant (
     for (int i = 0; i < HISTORY; i++)
       total += (offsets[i] > target_ps) ? offsets[i] - target_ps : target_ps - offsets[i];
     return total / HISTORY;
+  endfunction
+
+  // Time of the window from which the mean |t_DIV - t_REF - target| over every SPAN consecutive
+  // windows logged stays within LIMIT_PS, -1 when the last mean is still beyond it. The log starts
+  // at clear_log, so the windows of an earlier lock are left out.
+  task automatic clear_log();
+    logged = 0;
+  endtask
+
+  function automatic real settled_time(input real target_ps, input real limit_ps, input int span);
+    real total;
+    int last_bad;
+    if (logged < span)
+      return -1.0;
+    last_bad = -1;
+    for (int last = span - 1; last < logged; last++) begin
+      total = 0.0;
+      for (int i = last - span + 1; i <= last; i++)
+        total += (logged_offset[i] > target_ps) ? logged_offset[i] - target_ps : target_ps - logged_offset[i];
+      if (total / span > limit_ps)
+        last_bad = last;
+    end
+    if (last_bad == logged - 1)
+      return -1.0;
+    return logged_time[(last_bad < 0) ? span - 1 : last_bad + 1];
   endfunction
 
 endmodule

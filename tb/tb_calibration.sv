@@ -5,13 +5,18 @@ module tb_calibration;
   localparam logic [3:0] ADDR_BAND        = 4'd0;
   localparam logic [3:0] ADDR_FINE        = 4'd1;
   localparam logic [3:0] ADDR_RATIO       = 4'd2;
+  localparam logic [3:0] ADDR_NREF        = 4'd3;
   localparam logic [3:0] ADDR_TARGET      = 4'd4;
+  localparam logic [3:0] ADDR_GAINS       = 4'd5;
   localparam logic [3:0] ADDR_RELEASE     = 4'd6;
   localparam logic [3:0] ADDR_CONTROL     = 4'd7;
   localparam logic [3:0] ADDR_STATUS      = 4'd8;
   localparam logic [3:0] ADDR_CODES       = 4'd9;
+  localparam logic [3:0] ADDR_GAIN        = 4'd10;
   localparam logic [3:0] ADDR_BOOST       = 4'd11;
+  localparam logic [3:0] ADDR_WAITS       = 4'd12;
   localparam logic [3:0] ADDR_GAIN_TARGET = 4'd13;
+  localparam logic [3:0] ADDR_MEASURED    = 4'd14;
   localparam logic [3:0] ADDR_UNUSED      = 4'd15;
 
   localparam int STATUS_LOCK          = 0;
@@ -20,9 +25,12 @@ module tb_calibration;
   localparam int STATUS_RATIO_PENDING = 5;
   localparam int STATUS_STANDBY       = 6;
 
+  localparam logic [3:0] STATE_SCALE = 4'd8;
+  localparam logic [3:0] STATE_FAIL  = 4'd11;
+
   // bounds in REF cycles
   localparam int COLD_LOCK_CYCLES = 750;
-  localparam int RELOCK_CYCLES = 100;
+  localparam int RELOCK_WATCH_CYCLES = 128;
   localparam int CAL_FAIL_CYCLES = 4000;
   localparam int STEP_CYCLES = 400;
   localparam int WAKE_CYCLES = 200;
@@ -30,6 +38,13 @@ module tb_calibration;
   localparam int RESET_EDGES = 64;
 
   localparam real PHASE_ERROR_LIMIT_PS = 20.0;
+  // relock from the fall of STANDBY to a mean phase error of 20 ps over 8 windows, which then holds
+  localparam real RELOCK_LIMIT_PS = 250000.0;
+  localparam int SETTLE_WINDOWS = 8;
+  // the segment that FINE 256 switches on, where band search reads and acquisition starts
+  localparam int DEAD_SEGMENT = 8;
+  // the sequencer's floor under the bias and wake waits
+  localparam int WAIT_FLOOR = 2;
   localparam real TARGET_RESET = 24.0;
   // a DCO 0.2 % off moves DIV by 8 ps a cycle, so no lock window of 32 cycles can pass
   localparam real REACH_MARGIN = 0.002;
@@ -87,6 +102,7 @@ module tb_calibration;
     .fine_binary      (fine_binary),
     .bias_en          (bias_en),
     .dco_en           (dco_en),
+    .ph_en            (ph_en),
     .div_run          (div_run),
     .tdc_en           (tdc_en),
     .tdc_trim         (tdc_trim),
@@ -400,9 +416,22 @@ module tb_calibration;
 
   task automatic expect_relock(input int ratio_code, input logic [15:0] held);
     int trims;
+    real released, settled;
     trims = trim_starts;
     set_standby(1'b0);
-    wait_lock(RELOCK_CYCLES, "LOCK after the fast relock");
+    released = $realtime;
+    plant.clear_log();
+    ticks(RELOCK_WATCH_CYCLES);
+    settled = plant.settled_time(target_ps(), PHASE_ERROR_LIMIT_PS, SETTLE_WINDOWS);
+    if (settled < 0.0)
+      fail($sformatf("mean phase error beyond %.0f ps %0d cycles after STANDBY fell", PHASE_ERROR_LIMIT_PS,
+                     RELOCK_WATCH_CYCLES));
+    else begin
+      $display("relock %s %.1f ns", case_name, (settled - released) / 1000.0);
+      check(settled - released <= RELOCK_LIMIT_PS,
+            $sformatf("relock to a %.0f ps mean took %.1f ns", PHASE_ERROR_LIMIT_PS, (settled - released) / 1000.0));
+    end
+    check(lock === 1'b1, $sformatf("LOCK low %0d cycles after STANDBY fell", RELOCK_WATCH_CYCLES));
     check(trim_starts == trims, "trim in a relock");
     check(band === held[13:9], $sformatf("band %0d after the relock, %0d held", band, held[13:9]));
     check_locked(ratio_code);
@@ -438,6 +467,8 @@ module tb_calibration;
   localparam int IN_STANDBY = -1;
   localparam int IN_WAKE = -2;
   localparam int IN_RELOCK = -3;
+  localparam int IN_SCALE = -4;
+  localparam int IN_FAIL = -5;
 
   // RATIO from 2 to 1 written at STEP (a calibration step, or one of the standby codes above)
   task automatic ratio_write_case(input string step_label, input int step);
@@ -446,7 +477,27 @@ module tb_calibration;
     int falls;
     start_case({"ratio_write_", step_label});
     power_up(2);
-    if (step < 0) begin
+    if (step == IN_SCALE) begin
+      `WAIT_STEP(status[11:8] === STATE_SCALE, COLD_LOCK_CYCLES, "the GAIN_SCALE division")
+      write_register(ADDR_RATIO, 16'd1);
+      lock_at_ratio_one(2 * COLD_LOCK_CYCLES);
+    end else if (step == IN_FAIL) begin
+      plant.set_ring_speed(0.0);
+      expect_cal_fail();
+      if (!case_failed) begin
+        write_register(ADDR_RATIO, 16'd1);
+        ticks(16);
+        read_register(ADDR_STATUS, value);
+        check(value[STATUS_RATIO_PENDING] === 1'b1 && value[11:8] === STATE_FAIL,
+              $sformatf("STATUS %h after a RATIO write in FAIL", value));
+        check(ratio === 2'd2, $sformatf("RATIO output %0d in FAIL after the write", ratio));
+        check(cal_fail === 1'b1 && lock === 1'b0, "CAL_FAIL cleared or LOCK set by a RATIO write");
+        plant.set_ring_speed(1.0);
+        set_standby(1'b1);
+        ticks(STANDBY_CYCLES);
+        expect_cold_start(1);
+      end
+    end else if (step < 0) begin
       cold_lock(2);
       if (!case_failed)
         hold_standby(1'b1, codes);
@@ -553,6 +604,97 @@ module tb_calibration;
     check(cal_fail === 1'b1 && lock === 1'b0, "CAL_FAIL cleared or LOCK set while held");
   endtask
 
+  // register writes out of range: address, value, the value read back (or kept when KEEP)
+
+  localparam int OUT_OF_RANGE_WRITES = 19;
+
+  task automatic out_of_range_entry(input int k, output logic [3:0] address, output logic [15:0] value,
+                                    output logic [15:0] expected, output bit keep);
+    keep = 0;
+    expected = 16'd0;
+    case (k)
+      0:  begin address = ADDR_BAND;        value = 16'hffd3; expected = 16'h0013; end
+      1:  begin address = ADDR_FINE;        value = 16'hfe2a; expected = 16'h002a; end
+      2:  begin address = ADDR_RATIO;       value = 16'hfffd; expected = 16'h0001; end
+      3:  begin address = ADDR_NREF;        value = 16'hfd55; expected = 16'h0155; end
+      4:  begin address = ADDR_TARGET;      value = 16'hfc30; expected = 16'h0030; end
+      // every GAINS value is in range, a shift of 0 removing its term
+      5:  begin address = ADDR_GAINS;       value = 16'h0000; expected = 16'h0000; end
+      6:  begin address = ADDR_RELEASE;     value = 16'hfff1; keep = 1; end
+      7:  begin address = ADDR_RELEASE;     value = 16'hfff7; expected = 16'h0007; end
+      8:  begin address = ADDR_CONTROL;     value = 16'hfffe; expected = 16'h0000; end
+      9:  begin address = ADDR_STATUS;      value = 16'hffff; keep = 1; end
+      10: begin address = ADDR_CODES;       value = 16'hffff; keep = 1; end
+      11: begin address = ADDR_GAIN;        value = 16'hffff; keep = 1; end
+      12: begin address = ADDR_BOOST;       value = 16'hff00; keep = 1; end
+      13: begin address = ADDR_BOOST;       value = 16'hff1e; expected = 16'h001e; end
+      // below the floor of two cycles, stored as written
+      14: begin address = ADDR_WAITS;       value = 16'h0100; expected = 16'h0100; end
+      15: begin address = ADDR_GAIN_TARGET; value = 16'hfc00; keep = 1; end
+      16: begin address = ADDR_GAIN_TARGET; value = 16'hfc5a; expected = 16'h005a; end
+      17: begin address = ADDR_MEASURED;    value = 16'hffff; keep = 1; end
+      default: begin address = ADDR_UNUSED; value = 16'hffff; keep = 1; end
+    endcase
+  endtask
+
+  function automatic bit writable(input logic [3:0] address);
+    return address <= ADDR_CONTROL || address == ADDR_BOOST || address == ADDR_WAITS ||
+           address == ADDR_GAIN_TARGET;
+  endfunction
+
+  logic [15:0] register_reads [0:15];
+
+  // Each read goes through a local variable, because Icarus left X in elements 8 to 15 of a
+  // module-level array bound directly as the output argument.
+  task automatic read_all();
+    logic [15:0] value;
+    for (int address = 0; address < 16; address++) begin
+      read_register(4'(address), value);
+      register_reads[address] = value;
+    end
+  endtask
+
+  // A write to a read-only address must leave all sixteen unchanged. A write to a register may
+  // move the read-only ones (NREF sets the TDC gain in use, RATIO the pending flag), so only the
+  // registers and the unused address are compared then.
+  task automatic out_of_range_write(input int k);
+    logic [15:0] earlier [0:15];
+    logic [15:0] later [0:15];
+    logic [15:0] value, expected, wanted;
+    logic [3:0] address;
+    bit keep;
+    out_of_range_entry(k, address, value, expected, keep);
+    read_all();
+    for (int i = 0; i < 16; i++)
+      earlier[i] = register_reads[i];
+    write_register(address, value);
+    read_all();
+    for (int i = 0; i < 16; i++)
+      later[i] = register_reads[i];
+    for (int other = 0; other < 16; other++) begin
+      if (writable(address) && !writable(4'(other)) && other != ADDR_UNUSED)
+        continue;
+      wanted = (other == address && !keep) ? expected : earlier[other];
+      check(later[other] === wanted, $sformatf("address %0d reads %h after %h written to address %0d, expected %h",
+                                               other, later[other], value, address, wanted));
+    end
+  endtask
+
+  // REF edges from the rise of DCO_EN to that of TDC_TRIM (bias wait) or DIV_RUN (wake wait),
+  // against the sequencer's floor
+  task automatic check_wait(input bit wake);
+    int cycles;
+    string name;
+    name = wake ? "wake" : "bias";
+    `WAIT_UNTIL(dco_en === 1'b1, WAKE_CYCLES, $sformatf("the start of the %s wait", name))
+    cycles = 0;
+    while ((wake ? div_run : tdc_trim) !== 1'b1 && cycles < WAKE_CYCLES) begin
+      tick();
+      cycles++;
+    end
+    check(cycles == WAIT_FLOOR, $sformatf("%s wait of %0d cycles with WAITS 0x0100", name, cycles));
+  endtask
+
   // reset test
 
   localparam int OTHER_OUTPUTS = 40;
@@ -654,6 +796,23 @@ module tb_calibration;
       end_case();
     end
 
+    // one thermometer segment dead, the lock and a relock after 1 % drift still in reach
+    if (selected("dead_dac_segment")) begin
+      logic [15:1] mask;
+      start_case("dead_dac_segment");
+      mask = '0;
+      mask[DEAD_SEGMENT] = 1'b1;
+      power_up(2);
+      plant.set_dead_segments(mask);
+      cold_lock(2);
+      if (!case_failed) begin
+        hold_standby(1'b1, codes);
+        plant.set_drift(0.01);
+        expect_relock(2, codes);
+      end
+      end_case();
+    end
+
     if (selected("cal_fail_dead_ring")) begin
       start_case("cal_fail_dead_ring");
       power_up(2);
@@ -734,6 +893,10 @@ module tb_calibration;
       ratio_write_case("wake", IN_WAKE);
     if (selected("ratio_write_relock"))
       ratio_write_case("relock", IN_RELOCK);
+    if (selected("ratio_write_scale"))
+      ratio_write_case("scale", IN_SCALE);
+    if (selected("ratio_write_fail"))
+      ratio_write_case("fail", IN_FAIL);
     step = step.first();
     forever begin
       if (selected({"ratio_write_", step_name(step)}))
@@ -820,21 +983,35 @@ module tb_calibration;
       end_case();
     end
 
+    // a write beyond the field or range of every register, every other register watched
     if (selected("register_out_of_range")) begin
+      logic [15:0] reset_values [0:15];
       start_case("register_out_of_range");
       power_up(2);
-      write_register(ADDR_RELEASE, 16'd5);
-      write_register(ADDR_RELEASE, 16'd1);
-      read_register(ADDR_RELEASE, value);
-      check(value === 16'd5, $sformatf("RELEASE reads %h after a write of 1", value));
-      write_register(ADDR_BOOST, 16'd30);
-      write_register(ADDR_BOOST, 16'd0);
-      read_register(ADDR_BOOST, value);
-      check(value === 16'd30, $sformatf("BOOST reads %h after a write of 0", value));
-      write_register(ADDR_GAIN_TARGET, 16'd90);
-      write_register(ADDR_GAIN_TARGET, 16'd0);
-      read_register(ADDR_GAIN_TARGET, value);
-      check(value === 16'd90, $sformatf("GAIN_TARGET reads %h after a write of 0", value));
+      set_standby(1'b1);
+      ticks(8);
+      read_all();
+      for (int i = 0; i < 16; i++)
+        reset_values[i] = register_reads[i];
+      for (int k = 0; k < OUT_OF_RANGE_WRITES; k++)
+        out_of_range_write(k);
+
+      // the waits below their floor, in a cold start and a wake
+      for (int address = 0; address < 16; address++)
+        if (writable(4'(address)))
+          write_register(4'(address), reset_values[address]);
+      write_register(ADDR_WAITS, 16'h0100);
+      set_standby(1'b0);
+      check_wait(1'b0);
+      wait_lock(COLD_LOCK_CYCLES, "LOCK with the waits at their floor");
+      check_locked(2);
+      if (!case_failed) begin
+        hold_standby(1'b1, codes);
+        fork
+          expect_relock(2, codes);
+          check_wait(1'b1);
+        join
+      end
       end_case();
     end
 

@@ -8,7 +8,29 @@ alone. ``python3 -m benches.logic`` (or ``make logic-bench``) builds ``tb/tb_cal
 ``build/runs/logic``), runs the cases in ``ISHLOCK_WORKERS`` parts side by side and prints
 ``failures``, ``cases``, ``unknown_outputs`` and ``cpu_minutes``, with each failed case on stderr.
 A case that cannot finish fails by a bound in REF cycles. There are no corners, and the plant's
-parameter file is named in the output (``--params``, by default the model's typical example).
+parameter file and its source are named in the output (``--params``, by default
+``tests/cases/logic_plant_tt.json``).
+
+Plant parameters
+----------------
+
+The plant takes its parameters from a recorded blocks run. ``make logic-case`` (``python3 -m
+benches.logic_case RUN NAME``) turns the run's ``model_params.json`` into ``tests/cases/NAME.json``,
+whose first field names the generator, the bench, the corner, the commit and the run folder. The
+commit is HEAD when no tracked file differs from it, or the one given with ``COMMIT``. The file also
+carries ``ph_gate_shift``, the fraction by which the ring runs faster with PH_EN low than in the
+band table, which the tuning runs take with PH_EN high. The generator copies it when the blocks run
+recorded it, and otherwise takes it from the same run's wake-up deck, which holds PH_EN low at the
+lock codes, against the band table at those codes. The logic bench refuses a parameter file
+without it, so a shift of 0 is always one that was written.
+
+======================= ==================================================================
+Default case            Source
+======================= ==================================================================
+logic_plant_tt.json     Blocks bench at tt, commit de9972d: TDC LSB 10.05 ps, N_ref 398,
+                        wake 1.40 ns, ph_gate_shift +1.49 % (4.0593 GHz with PH_EN low at
+                        band 11, FINE 271)
+======================= ==================================================================
 
 Plant
 -----
@@ -19,7 +41,7 @@ Part            Behaviour
 DCO             The band's quadratic through FINE 0, 256 and 511 from the parameter file, as
                 the model interpolates it. The thermometer segments and binary bits form the
                 code. It starts the wake time after BIAS_EN and DCO_EN, and stops when either
-                falls.
+                falls. With PH_EN low it runs ph_gate_shift faster.
 Divider         14 + RATIO DCO cycles a DIV edge, plus 150 ps, counted from the DCO edge after
                 DIV_RUN rises. DIV_RUN low holds it.
 PFD             UP on REF and DN on DIV, 20 ps after each edge. The window is UP xor DN, BUSY is
@@ -37,7 +59,9 @@ Taps, counter   GRO_STATE and GRO_COUNT as ``benches/tdc_decode.py`` reads them.
 The bench drives the plant's faults through its tasks: dead thermometer segments, a DAC gain, a
 frequency factor, a drift, and the ring's speed (0 for a dead ring). The plant's phase error is the
 mean of ``|t_DIV - t_REF - t_target|`` over 16 windows, with t_target the window at which the decoded
-error equals TARGET.
+error equals TARGET. A relock is timed from the fall of STANDBY to the window from which the mean
+over every 8 consecutive windows stays within 20 ps, as the model times it, over the 128 cycles
+after STANDBY fell. It must end within 250 ns, and LOCK must be high by the end of those cycles.
 
 Cases
 -----
@@ -57,24 +81,35 @@ cal_fail_dead_dac           Every thermometer segment dead, at the ratio furthes
                             CODES unchanged over 64 cycles
 cal_fail_dead_ring          Ring stopped (N_ref of 0): CAL_FAIL, as above
 cal_fail_counter_overflow   Ring at 940 stages a period (the counter wraps to 44): CAL_FAIL
+dead_dac_segment            Thermometer segment 8 dead (the one FINE 256 switches on): lock at
+                            N = 16, standby, 1 % fast, relock within 250 ns
 standby_at_STEP             Standby at the bias wait, trim, each of the five search steps, the
                             nearest-band step, the gain measurement and acquisition, then a cold
-                            start. In lock, the codes held and a relock without trim within 100
-                            cycles on the same band.
+                            start. In lock, the codes held and a relock without trim within
+                            250 ns on the same band.
 standby_in_recalibration    A RATIO change in lock clears CODES_VALID within 16 cycles, then
                             standby exits to a cold start that locks at N = 17
 ratio_change_standby_drift  Lock at N = 16, then N = 15, standby, 1 % fast, relock at N = 15
 relock_step_down, _up       Target midway between two bands, DAC gain 20 % low, 1 % drift toward
-                            the far rail in standby, relock within 100 cycles
+                            the far rail in standby, relock within 250 ns
 ratio_write_STEP            RATIO 2 to 1 written in standby, during the wake wait, during the
-                            relock, and at every calibration step and in lock: locked at N = 15
-                            and RATIO reads 1. In lock, LOCK and CODES_VALID fall within 8 cycles.
+                            relock, at every calibration step, in the GAIN_SCALE division and in
+                            lock: locked at N = 15 and RATIO reads 1. In lock, LOCK and
+                            CODES_VALID fall within 8 cycles.
+ratio_write_fail            RATIO 2 to 1 written after CAL_FAIL: pending, the RATIO output and
+                            CAL_FAIL kept, then a standby cycle with the ring healthy and a cold
+                            start that locks at N = 15
 loss_of_lock                A 3 % frequency step in lock: LOCK low within 16 cycles, then locked
                             again
 reset_in_lock               Enables, LOCK and CAL_FAIL low at once, then a cold start
 reset_in_standby            CODES_VALID clear after the reset, then a cold start
 register_reset              BAND 16, FINE 256, RATIO 2, TARGET 24, RELEASE 4, CONTROL 0, BOOST 40
-register_out_of_range       RELEASE 1, BOOST 0 and GAIN_TARGET 0 ignored, the old value read back
+register_out_of_range       In standby, a write to each of the 16 addresses with bits beyond its
+                            field set, every register read back after each: the field's bits
+                            kept, RELEASE 1, BOOST 0 and GAIN_TARGET 0 ignored, the read-only
+                            addresses and address 15 unchanged. Then WAITS 0x0100 (both waits
+                            under their floor): 2 cycles from DCO_EN to TDC_TRIM in the cold
+                            start and to DIV_RUN in the wake, lock and relock.
 register_unused             Address 15 reads 0 before and after a write
 =========================== =====================================================================
 
@@ -84,10 +119,11 @@ every flop at X, is released after three cycles, and every output bit, REG_RDATA
 addresses included, is checked for X or Z after each of the first 64 REF rising and falling edges.
 ``unknown_outputs`` counts the output bits found unknown, summed over the parts.
 
-The whole bench takes 0.14 CPU minutes in one part and 0.15 in two (compile included), against a
-budget of 2. The sign-off runs it with the typical example. Run by hand with the fitted tt, ss_hot
-and ff_cold parameter sets in ``tests/cases``, the present logic passes every case with each.
+The whole bench, 45 cases, takes 0.10 CPU minutes in one part (compile included), against a budget
+of 2. With the default case the relocks take 178 to 210 ns, and 106 to 170 ns with the same plant
+and ph_gate_shift set to 0. The planted fault ``tests/faults/logic_codes_valid.patch`` fails
+``ratio_write_lock`` and ``standby_in_recalibration``.
 
-Not covered: the SCALE and PRELOAD states are reached only through the cases around them, no case
-aims at the repeated band search after 16 cycles out of range, a RATIO write after CAL_FAIL is not
-tried, and the plant has no random restart offset, so each case runs one sequence.
+Not covered: the PRELOAD state is reached only through the cases around it, no case aims at the
+repeated band search after 16 cycles out of range, and the plant has no random restart offset, so
+each case runs one sequence.

@@ -14,6 +14,7 @@ module logic_ring_states;
     .fine_binary      (5'd0),
     .bias_en          (1'b0),
     .dco_en           (1'b0),
+    .ph_en            (1'b0),
     .div_run          (1'b0),
     .tdc_en           (1'b0),
     .tdc_trim         (1'b0),
