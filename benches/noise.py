@@ -29,10 +29,12 @@ POINTS_DECK = BENCHES / "noise_points.sp"
 BIAS_DECK = BENCHES / "noise_bias.sp"
 GATED_DECK = BENCHES / "noise_gated.sp"
 
-TARGET_HZ = 4.0e9
+F_REF_HZ = 250e6
+# the model scales the noise measured in the band of this ratio to the bands of the others
 RATIO = 16
-# codes that gave 4 GHz in the loop bench's band probe at each corner, for runs without the corner's
-# tuning table; any other corner takes a middle band at mid-scale
+RATIOS = (14, 15, 16, 17)
+# codes that gave 4 GHz in the loop bench's band probe at each corner, for runs at RATIO without the
+# corner's tuning table; any other corner takes a middle band at mid-scale
 PROBED_CODES = {"tt": (11, 272), "ss_hot": (5, 305), "ff_cold": (21, 274)}
 MIDDLE_CODES = (11, 256)
 
@@ -292,18 +294,20 @@ def power_law(low, high, f_low, f_high):
 
 # runs
 
-def lock_codes_for(corner_name, params=None):
-    """Band and FINE for 4 GHz, with where they came from."""
+def lock_codes_for(corner_name, params=None, ratio=RATIO):
+    """Band and FINE for RATIO times the reference, with where they came from."""
     if params is not None:
         from model import loop as model_loop
 
-        band, fine = model_loop.lock_codes(params, RATIO)
+        band, fine = model_loop.lock_codes(params, ratio)
         return int(band), int(round(fine)), "the model's lock codes from this corner's tuning table"
     for folder in (f"blocks-{corner_name}", f"loop-{corner_name}"):
         path = ROOT / "build" / "runs" / folder / "model_params.json"
         if path.is_file():
-            return lock_codes_for(corner_name, json.loads(path.read_text()))[:2] + (
+            return lock_codes_for(corner_name, json.loads(path.read_text()), ratio)[:2] + (
                 f"the model's lock codes from build/runs/{folder}/model_params.json",)
+    if ratio != RATIO:
+        raise NoiseError(f"no tuning table at {corner_name} for the band of N = {ratio}")
     if corner_name in PROBED_CODES:
         band, fine = PROBED_CODES[corner_name]
         return band, fine, "the loop bench's band probe at this corner"
@@ -311,7 +315,7 @@ def lock_codes_for(corner_name, params=None):
     return band, fine, "a middle band at mid-scale"
 
 
-def run_isf(corner, folder, band, fine, charge=CHARGE_C, period_estimate=1 / TARGET_HZ):
+def run_isf(corner, folder, band, fine, charge=CHARGE_C, period_estimate=1 / (RATIO * F_REF_HZ)):
     """The kick run: ISF, node voltages at the kicked phases, frequency and its sensitivity to current.
 
     The run starts with uic from a travelling-wave state of the ring, because the operating point of
@@ -455,15 +459,18 @@ def isf_summary(phases, isf):
     }
 
 
-def measure(corner, folder, workers=1, params=None):
-    """The noise parameters of the model at CORNER, from the kick run and the noise decks in FOLDER."""
+def measure(corner, folder, workers=1, params=None, ratio=RATIO):
+    """The noise parameters of the model at CORNER, in the band of RATIO, from the kick run and the noise
+    decks in FOLDER."""
+    if ratio not in RATIOS:
+        raise NoiseError(f"N = {ratio!r} is not an output ratio")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_minutes()
-    band, fine, codes_from = lock_codes_for(corner.name, params)
+    band, fine, codes_from = lock_codes_for(corner.name, params, ratio)
     with process_pool(min(2, workers)) as pool:
         gated_job = pool.submit(run_gated, corner, folder)
-        kicked = run_isf(corner, folder, band, fine)
+        kicked = run_isf(corner, folder, band, fine, period_estimate=1 / (ratio * F_REF_HZ))
         gated = gated_job.result()
     phases, isf = kicked["phase"], kicked["isf_s_per_c"]
     white, flicker_at = run_points(corner, folder, kicked["voltages"])
@@ -473,6 +480,7 @@ def measure(corner, folder, workers=1, params=None):
     supply = run_bias(corner, folder, band, fine, float(np.mean(kicked["voltages"]["vtop"])))
     result = {
         "corner": corner.name,
+        "ratio_n": ratio,
         "band": band,
         "fine": fine,
         "codes_from": codes_from,
@@ -507,20 +515,36 @@ def main(argv):
     parser = argparse.ArgumentParser(description="ring, bias and gated ring noise at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
+    parser.add_argument("--ratio", type=int, default=RATIO, help="output ratio N whose band is run")
+    parser.add_argument("--params", help="model parameters whose tuning table gives the band and FINE")
     args = parser.parse_args(argv)
     corner = corner_named(args.corner)
+    params = None
+    if args.params:
+        from model.params import ParameterError, load_params
+
+        try:
+            params = load_params(args.params)
+        except (OSError, ParameterError) as error:
+            print(f"noise bench: {error}", file=sys.stderr)
+            return 2
+        if params["corner"] != corner.name:
+            print(f"noise bench: {args.params} is from {params['corner']}, not {corner.name}", file=sys.stderr)
+            return 2
     try:
         count = workers()
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
-    folder = Path(args.folder) if args.folder else ROOT / "build" / "runs" / f"noise-{corner.name}"
+    suffix = "" if args.ratio == RATIO else f"-n{args.ratio}"
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "runs" / f"noise-{corner.name}{suffix}"
     try:
-        result = measure(corner, folder, count)
+        result = measure(corner, folder, count, params, args.ratio)
     except (SimulationError, MeasureError, NoiseError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     (folder / "noise.json").write_text(json.dumps(result, indent=1))
+    print(f"noise_ratio = {result['ratio_n']}")
     print(f"noise_band = {result['band']}")
     print(f"noise_fine = {result['fine']}")
     for name in FIGURES:

@@ -21,10 +21,10 @@ STYLES = {
 
 
 def worst_case(cases):
-    """The (name, result) pair with the largest total jitter."""
+    """The jitter case with the largest total jitter."""
     if not cases:
         raise phase_noise.NoiseError("no jitter cases")
-    return max(cases, key=lambda case: case[1]["total"])
+    return max(cases, key=lambda case: case.result["total"])
 
 
 def corner_jitter(params, noise):
@@ -37,10 +37,10 @@ def print_figures(corner, noise, cases, stream=sys.stdout):
     print(f"{corner}: band {noise['band']} FINE {noise['fine']} ({noise['codes_from']}), "
           f"ring {noise['ring_hz'] / 1e9:.4f} GHz", file=stream)
     print(f"{corner}: noise_cpu_minutes = {noise['noise_cpu_minutes']:.3f}", file=stream)
-    for name, result in cases:
+    for n, name, result in cases:
         sources = ", ".join(f"{source} {result[source]:.3f}" for source in phase_noise.SOURCES)
         parts = ", ".join(f"{part} {value:.3f}" for part, value in result["parts"].items())
-        print(f"{corner}, loop gain {name}: model_jitter_ps = {result['total']:.3f} ({sources}; {parts})",
+        print(f"{corner}, N = {n}, loop gain {name}: model_jitter_ps = {result['total']:.3f} ({sources}; {parts})",
               file=stream)
 
 
@@ -82,7 +82,7 @@ def main(argv):
         try:
             noise = json.loads(Path(noise_path).read_text())
             params = load_params(params_path)
-            cases, (worst_name, worst) = corner_jitter(params, noise)
+            cases, (worst_n, worst_name, worst) = corner_jitter(params, noise)
         except (OSError, json.JSONDecodeError, ParameterError, phase_noise.NoiseError, KeyError) as error:
             print(f"noise_plot: {noise_path}: {error}", file=sys.stderr)
             return 1
@@ -92,7 +92,7 @@ def main(argv):
             return 1
         print_figures(params["corner"], noise, cases)
         run = Path(noise_path).parent.name
-        panels.append((f"{params['corner']}, run {run}, loop gain {worst_name}\n"
+        panels.append((f"{params['corner']}, run {run}, N = {worst_n}, loop gain {worst_name}\n"
                        f"band {noise['band']} FINE {noise['fine']}, total {worst['total']:.2f} ps rms", worst))
     print(f"plot: {draw(panels, Path(args.plot))}")
     return 0

@@ -20,7 +20,7 @@ from benches.tdc import tdc_cells
 from model import loop as model_loop
 from model import noise as model_noise
 from model.params import validate
-from model.sequence import band_search_margin, cold_lock_time, relock_worst
+from model.sequence import band_search_margin, cold_lock_time, relock_cases
 from model.settle import aligned_response
 
 RATIO = 2
@@ -115,7 +115,10 @@ def model_figures(corner, folder, dco_table, trim, wake_s, report):
         report.add("model_bandwidth_mhz", case.bandwidth_hz / 1e6, f"{fitted}, {cases}")
     cold = [cold_lock_time(params, np.random.default_rng(seed))[0] for seed in COLD_LOCK_SEEDS]
     report.add("model_cold_lock_us", max(cold) * 1e6, f"{fitted}, worst of {len(cold)} seeds")
-    report.add("model_relock_ns", relock_worst(params)["time_s"] * 1e9, f"{fitted}, worst of 200 trials")
+    relocks = ("N = 14 to 17 in turn, each with its loop gain nominal, -25 % and +25 %, the worst of 200 trials "
+               "about a band step and 24 from that N's own lock codes")
+    for case in relock_cases(params):
+        report.add("model_relock_ns", case["time_s"] * 1e9, f"{fitted}, {relocks}")
     report.add("band_search_margin_pct", band_search_margin(params)["margin_pct"], fitted)
     return params
 
@@ -144,12 +147,13 @@ def blocks(corner, folder, report):
     measured = noise.measure(corner, folder / "noise", workers(), params=params)
     (folder / "noise.json").write_text(json.dumps(measured, indent=1))
     estimate = ("model estimate from simulated sensitivities and device noise (ISF from charge kicks, .noise at "
-                "the cycle's bias points), loop gain scaled by the band search, "
-                "integrated 10 kHz to 100 MHz")
-    for name, result in model_noise.jitter_cases(params, measured):
-        report.add("model_jitter_ps", result["total"], f"{estimate}, nominal and ±25 % loop gain")
+                f"the cycle's bias points, in the band of N = {measured['ratio_n']} and scaled to the others' "
+                "carriers), loop gain scaled by the band search, integrated 10 kHz to 100 MHz")
+    cases = "N = 14 to 17 in turn, each with its loop gain nominal, -25 % and +25 %"
+    for case in model_noise.jitter_cases(params, measured):
+        report.add("model_jitter_ps", case.result["total"], f"{estimate}, {cases}")
         for source in model_noise.SOURCES:
-            report.add(f"model_jitter_{source}_ps", result[source], f"{estimate}, by source")
+            report.add(f"model_jitter_{source}_ps", case.result[source], f"{estimate}, by source, {cases}")
     return {"dco_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]]}
 
 

@@ -1,6 +1,9 @@
 from .loop import (
+    Controller,
     MarginCase,
     band_frequency,
+    controller_from,
+    controller_of,
     controller_z,
     design_gains,
     design_loop_gain,
@@ -19,7 +22,16 @@ from .loop import (
 )
 from .params import ParameterError, load_params, validate
 from .registers import RegisterError, reset_gains, reset_registers, reset_shifts
-from .sequence import band_search_margin, cold_lock_time, measure_gain, period_reading, relock_time, relock_worst
+from .sequence import (
+    band_search_margin,
+    cold_lock_time,
+    measure_gain,
+    period_reading,
+    relock_cases,
+    relock_time,
+    relock_trials,
+    relock_worst,
+)
 from .settle import (
     Aligned,
     Loop,
@@ -33,6 +45,7 @@ from .settle import (
 
 __all__ = [
     "Aligned",
+    "Controller",
     "Loop",
     "MarginCase",
     "ParameterError",
@@ -42,6 +55,8 @@ __all__ = [
     "band_frequency",
     "band_search_margin",
     "cold_lock_time",
+    "controller_from",
+    "controller_of",
     "controller_z",
     "design_gains",
     "design_loop_gain",
@@ -59,7 +74,9 @@ __all__ = [
     "measure_gain",
     "model_error_pct",
     "period_reading",
+    "relock_cases",
     "relock_time",
+    "relock_trials",
     "relock_worst",
     "reset_gains",
     "reset_registers",

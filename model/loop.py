@@ -122,12 +122,72 @@ def design_loop_gain(params, crossover_hz=CROSSOVER_HZ):
     return wct / math.hypot(params["kp"], params["ki"] / wct)
 
 
-def controller_z(kp, ki):
-    """C(s) = Kp + Ki/(sT) by backward difference, as (numerator, denominator) in z^-1.
+def _coefficients(values, name):
+    if isinstance(values, (str, bytes, dict)) or not hasattr(values, "__len__"):
+        raise ParameterError(f"controller {name}: need a list of coefficients in z^-1, not {values!r}")
+    if len(values) == 0:
+        raise ParameterError(f"controller {name}: no coefficients")
+    checked = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ParameterError(f"controller {name}: not a number ({value!r})")
+        if not math.isfinite(value):
+            raise ParameterError(f"controller {name}: {value!r} is not finite")
+        checked.append(float(value))
+    # a leading zero would add a cycle of latency that delay_cycles already carries
+    if checked[0] == 0:
+        raise ParameterError(f"controller {name}: leading coefficient is zero")
+    return checked
 
-    y[k] = y[k-1] + (Kp + Ki) e[k] - Kp e[k-1], with Ki per cycle (Ki_s * T).
+
+@dataclass(frozen=True)
+class Controller:
+    """C(z) = (b0 + b1 z^-1 + ...) / (a0 + a1 z^-1 + ...), from the phase error in TDC units to FINE LSB.
+
+    PI holds (Kp, Ki) when C(z) is the logic's PI filter, whose integer arithmetic the cycle-by-cycle
+    loop then runs; any other controller runs there as its difference equation in floating point.
     """
-    return np.array([kp + ki, -kp]), np.array([1.0, -1.0])
+
+    numerator: tuple
+    denominator: tuple
+    pi: tuple = None
+
+    def __post_init__(self):
+        numerator = _coefficients(self.numerator, "numerator")
+        denominator = _coefficients(self.denominator, "denominator")
+        scale = denominator[0]
+        object.__setattr__(self, "numerator", tuple(value / scale for value in numerator))
+        object.__setattr__(self, "denominator", tuple(value / scale for value in denominator))
+
+    def response(self, z):
+        """C at the points Z of the z-plane."""
+        inverse = 1 / np.asarray(z, dtype=complex)
+        return np.polyval(self.numerator[::-1], inverse) / np.polyval(self.denominator[::-1], inverse)
+
+    def as_dict(self):
+        return {"numerator": list(self.numerator), "denominator": list(self.denominator)}
+
+
+def controller_z(kp, ki):
+    """C(s) = Kp + Ki/(sT) by backward difference, with Ki per cycle (Ki_s * T).
+
+    y[k] = y[k-1] + (Kp + Ki) e[k] - Kp e[k-1].
+    """
+    return Controller((kp + ki, -kp), (1.0, -1.0), pi=(kp, ki))
+
+
+def controller_from(table):
+    """The controller of a parameter set's {"numerator": [...], "denominator": [...]}."""
+    if not isinstance(table, dict) or set(table) != {"numerator", "denominator"}:
+        raise ParameterError("controller: need exactly a numerator and a denominator")
+    return Controller(table["numerator"], table["denominator"])
+
+
+def controller_of(params):
+    """The parameter set's own controller, else the logic's PI filter at its Kp and Ki."""
+    if "controller" in params:
+        return controller_from(params["controller"])
+    return controller_z(params["kp"], params["ki"])
 
 
 def open_loop_s(k_tdc_units, k_dco, n, kp, ki, t, delay_cycles, s):
@@ -136,11 +196,10 @@ def open_loop_s(k_tdc_units, k_dco, n, kp, ki, t, delay_cycles, s):
     return k_tdc_units * controller * k_dco / (n * s) * np.exp(-delay_cycles * s * t)
 
 
-def open_loop_z(gain, kp, ki, delay_cycles, z):
+def open_loop_z(gain, controller, delay_cycles, z):
     """L(z) = gain * C(z) * z^-(d - 1/2) / (z - 1): the DCO accumulates frequency into phase under the DAC's hold."""
     load_delay = delay_cycles - 0.5
-    controller = kp + ki * z / (z - 1)
-    return gain * controller * z ** (-load_delay) / (z - 1)
+    return gain * controller.response(z) * z ** (-load_delay) / (z - 1)
 
 
 @dataclass(frozen=True)
@@ -159,12 +218,12 @@ def _first_crossing(function, frequencies):
     return brentq(function, frequencies[index - 1], frequencies[index], xtol=1.0)
 
 
-def loop_margins(gain, kp, ki, delay_cycles, f_ref):
-    """Phase margin, crossover and closed-loop -3 dB bandwidth of the discrete loop."""
+def loop_margins(gain, controller, delay_cycles, f_ref):
+    """Phase margin, crossover and closed-loop -3 dB bandwidth of the discrete loop with CONTROLLER."""
     frequencies = np.geomspace(f_ref * 1e-5, f_ref * 0.499, 4000)
 
     def open_loop(frequency):
-        return open_loop_z(gain, kp, ki, delay_cycles, np.exp(2j * np.pi * np.asarray(frequency) / f_ref))
+        return open_loop_z(gain, controller, delay_cycles, np.exp(2j * np.pi * np.asarray(frequency) / f_ref))
 
     crossover = _first_crossing(lambda frequency: np.log(np.abs(open_loop(frequency))), frequencies)
     phase_margin = 180 + math.degrees(float(np.angle(open_loop(crossover))))
@@ -186,9 +245,10 @@ def gain_cases(spread=GAIN_SPREAD):
 def margins(params, spread=GAIN_SPREAD):
     """Margins at the lock codes, nominal and with the loop gain low and high by SPREAD."""
     gain = loop_gain(params)
+    controller = controller_of(params)
     result = {}
     for name, scale in gain_cases(spread):
-        result[name] = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
+        result[name] = loop_margins(gain * scale, controller, params["delay_cycles"], params["f_ref_hz"])
     return result
 
 
@@ -224,6 +284,7 @@ def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=
     nominal gain is that of the logic after band search: the measured gain times GAIN_SCALE / 64,
     with GAIN_SCALE from the expected DCO gain reading of that band (scaled_loop_gain).
     """
+    controller = controller_of(params)
     cases = []
     for n in ratios:
         band, fine = lock_codes(params, n)
@@ -233,7 +294,7 @@ def margin_cases(params, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS, gain_scaling=
         else:
             gain = loop_gain(params, band, fine, n)
         for name, scale in gain_cases(spread):
-            result = loop_margins(gain * scale, params["kp"], params["ki"], params["delay_cycles"], params["f_ref_hz"])
+            result = loop_margins(gain * scale, controller, params["delay_cycles"], params["f_ref_hz"])
             cases.append(
                 MarginCase(
                     case_label(n, name, spread), n, name, scale, band, fine, k_dco, gain * scale,
@@ -349,7 +410,7 @@ def design_gains(params, crossover_hz=CROSSOVER_HZ, zero_ratio=ZERO_RATIO):
     for entry in ranked[:40]:
         _, kp, ki, _ = entry
         spread = [
-            loop_margins(gain * scale_factor, kp, ki, params["delay_cycles"], params["f_ref_hz"])
+            loop_margins(gain * scale_factor, controller_z(kp, ki), params["delay_cycles"], params["f_ref_hz"])
             for scale_factor in (1 - GAIN_SPREAD, 1 + GAIN_SPREAD)
         ]
         if all(holds_limits(margin) for margin in spread):

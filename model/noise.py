@@ -2,7 +2,19 @@ import math
 
 import numpy as np
 
-from .loop import GAIN_SPREAD, gain_cases, kdco_at, lock_codes, open_loop_z, scaled_loop_gain, t_target
+from typing import NamedTuple
+
+from .loop import (
+    GAIN_SPREAD,
+    OUTPUT_RATIOS,
+    controller_of,
+    gain_cases,
+    kdco_at,
+    lock_codes,
+    open_loop_z,
+    scaled_loop_gain,
+    t_target,
+)
 
 BAND_HZ = (1e4, 1e8)
 POINTS_PER_DECADE = 200
@@ -41,6 +53,10 @@ def _positive(table, key, allow_zero=True):
 def validate(noise):
     """The noise numbers the model uses, checked; a missing or garbled one raises NoiseError."""
     checked = {key: _positive(noise, key) for key in NOISE_NUMBERS}
+    ratio = noise.get("ratio_n") if isinstance(noise, dict) else None
+    if ratio not in OUTPUT_RATIOS or isinstance(ratio, bool):
+        raise NoiseError(f"noise: ratio_n {ratio!r} is not the output ratio of the band measured")
+    checked["ratio_n"] = int(ratio)
     if not 0.5 <= checked["ring_flicker_exponent"] <= 2.0:
         raise NoiseError(f"noise: ring_flicker_exponent {checked['ring_flicker_exponent']!r} is not a flicker slope")
     supply = noise.get("supply_noise") if isinstance(noise, dict) else None
@@ -76,10 +92,10 @@ def dbc_per_hz(phase_psd):
     return 10 * np.log10(np.asarray(phase_psd, dtype=float) / 2)
 
 
-def loop_transfers(frequency, f_ref, loop_gain, kp, ki, delay_cycles):
+def loop_transfers(frequency, f_ref, loop_gain, controller, delay_cycles):
     """H = L / (1 + L) from the reference's time to the output's, and E = 1 / (1 + L) for noise at the DCO."""
     z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) / f_ref)
-    open_loop = open_loop_z(loop_gain, kp, ki, delay_cycles, z)
+    open_loop = open_loop_z(loop_gain, controller, delay_cycles, z)
     return open_loop / (1 + open_loop), 1 / (1 + open_loop)
 
 
@@ -119,18 +135,33 @@ def reference_time_noise(frequency, f_ref):
     return 2 * level / (2 * math.pi * f_ref) ** 2
 
 
-def jitter(params, noise, kp, ki, loop_gain, band=BAND_HZ):
-    """Integrated jitter (ps rms) over BAND, total and by source, with each source's phase noise at the output.
+def scaled_noise(checked, n):
+    """The noise set measured in the band of checked["ratio_n"], carried to the band of N.
+
+    The ring's timing-rate noise (its fractional frequency noise) is kept, so its phase noise
+    follows the carrier squared, and K_I follows the carrier, so a current noise moves the frequency
+    by the same fraction. The bias's and the DAC's current noise, and the gated ring's, are kept.
+    """
+    scaled = dict(checked)
+    scaled["k_current_hz_per_a"] = checked["k_current_hz_per_a"] * n / checked["ratio_n"]
+    scaled["ratio_n"] = n
+    return scaled
+
+
+def jitter(params, noise, controller, loop_gain, n=None, band=BAND_HZ):
+    """Integrated jitter (ps rms) over BAND at ratio N, total and by source, with each source's phase
+    noise at the output.
 
     Noise at the reference and TDC reaches the output's time through H, the ring's and the DAC's
-    through E, and a time x at the output is a phase 2 pi N f_ref x.
+    through E, and a time x at the output is a phase 2 pi N f_ref x. N defaults to the set's ratio,
+    and the noise is scaled from the band it was measured in (scaled_noise).
     """
-    checked = validate(noise)
+    n = int(params["ratio_n"] if n is None else n)
+    checked = scaled_noise(validate(noise), n)
     f_ref = float(params["f_ref_hz"])
-    n = int(params["ratio_n"])
     carrier = n * f_ref
     frequency = offsets(band)
-    closed, error = loop_transfers(frequency, f_ref, loop_gain, kp, ki, float(params["delay_cycles"]))
+    closed, error = loop_transfers(frequency, f_ref, loop_gain, controller, float(params["delay_cycles"]))
     to_phase = (2 * math.pi * carrier) ** 2
 
     ring = ring_free_running(frequency, checked, carrier) * np.abs(error) ** 2
@@ -163,8 +194,19 @@ def jitter(params, noise, kp, ki, loop_gain, band=BAND_HZ):
     return result
 
 
-def jitter_cases(params, noise, spread=GAIN_SPREAD):
-    """Jitter with the register Kp and Ki at the loop gain the logic leaves after band search, nominal and off by SPREAD."""
-    gain = scaled_loop_gain(params)["loop_gain"]
-    return [(name, jitter(params, noise, params["kp"], params["ki"], gain * scale))
-            for name, scale in gain_cases(spread)]
+class JitterCase(NamedTuple):
+    ratio_n: int
+    gain_case: str
+    result: dict
+
+
+def jitter_cases(params, noise, spread=GAIN_SPREAD, ratios=OUTPUT_RATIOS):
+    """Jitter at every ratio, each at the loop gain the logic leaves after band search in its band,
+    nominal and off by SPREAD, with the parameter set's controller."""
+    controller = controller_of(params)
+    cases = []
+    for n in ratios:
+        gain = scaled_loop_gain(params, n)["loop_gain"]
+        cases.extend(JitterCase(n, name, jitter(params, noise, controller, gain * scale, n))
+                     for name, scale in gain_cases(spread))
+    return cases

@@ -25,7 +25,7 @@ KEYS = (
     "delay_cycles",
     "wake_s",
 )
-OPTIONAL_KEYS = ("source", "tdc_offset_s")
+OPTIONAL_KEYS = ("source", "tdc_offset_s", "controller")
 
 
 class ParameterError(ValueError):
@@ -85,7 +85,8 @@ def validate(params, whole_table=True):
     """A checked copy of PARAMS; every missing, unknown or garbled key raises ParameterError.
 
     A run that uses one band alone passes that band as the whole table, with WHOLE_TABLE false;
-    band search and cold lock need every band.
+    band search and cold lock need every band. A controller, as {"numerator": [...], "denominator": [...]}
+    in z^-1, takes the place of the PI filter that Kp and Ki make.
     """
     if not isinstance(params, dict):
         raise ParameterError("parameters must be a mapping")
@@ -125,6 +126,10 @@ def validate(params, whole_table=True):
     checked["tdc_offset_s"] = 0.0
     if "tdc_offset_s" in params:
         checked["tdc_offset_s"] = _number(params, "tdc_offset_s", -period / 8, period / 8)
+    if "controller" in params:
+        from .loop import controller_from
+
+        checked["controller"] = controller_from(params["controller"]).as_dict()
 
     return checked
 

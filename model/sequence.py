@@ -9,6 +9,7 @@ from .loop import (
     band_frequency,
     expected_gain_reading,
     fine_for_frequency,
+    gain_cases,
     gain_scale_code,
     kdco_at,
     lock_codes,
@@ -19,7 +20,7 @@ from .loop import (
 )
 from .params import BANDS, FINE_MAX, FINE_MID, FRACTION_BITS
 from .registers import reset_registers
-from .settle import ONE, Loop, settled_cycle
+from .settle import Loop, settled_cycle
 
 RESTART_OFFSET_S = 0.6e-9
 TRIM_WINDOWS = 8
@@ -45,6 +46,8 @@ RELOCK_CYCLES = 160
 WAKE_TOLERANCE = 0.005
 GAIN_CASES = (0.75, 1.0, 1.25)
 DRIFT_CASES = (0.01, -0.01)
+RELOCK_TRIALS = 200
+LOCK_CODE_TRIALS = 24
 
 
 def measurement_error(params):
@@ -129,7 +132,7 @@ def watch_rail(loop, code, railed):
     neighbour = loop.band - 1 if code == FINE_MAX else loop.band + 1
     if 0 <= neighbour < BANDS and loop.band_moves == 0:
         loop.band = neighbour
-        loop.integrator = FINE_MID * ONE
+        loop.restart(FINE_MID)
         loop.band_moves += 1
     return 0
 
@@ -173,7 +176,7 @@ def cold_lock_time(params, rng, plant=None):
     inside = railed = 0
     lock_cycle = None
     for cycle in range(ACQUIRE_CYCLES):
-        boost = 0 if lock_cycle is not None else 1
+        boost = 0 if lock_cycle is not None or not loop.boosts else 1
         error, e, code = loop.step(kp_boost=boost, ki_boost=boost)
         errors.append(error)
         fines.append(code)
@@ -289,17 +292,22 @@ def relock_time(
     direction=None,
     boost_cycles=None,
     hold_at_rail=True,
+    n=None,
 ):
-    """Relock from standby after the DCO drifts by DRIFT; (seconds to a mean phase error of 20 ps, trace).
+    """Relock from standby at ratio N (the set's own by default) after the DCO drifts by DRIFT;
+    (seconds to a mean phase error of 20 ps, trace).
 
     DAC_GAIN_SCALE scales the DAC's curve, and the logic holds the GAIN_SCALE and D it measured on
     that DCO before standby. GAIN_CASE is the loop gain against the scaled one, as a reading D
     low by that factor gives it, preload included. With DIRECTION ("down" or "up") the held codes are
     those of a target at the worst point of a band step, else the lock codes. A random restart
-    offset of up to 0.6 ns either way is drawn from RNG unless OFFSET_S is given.
+    offset of up to 0.6 ns either way is drawn from RNG unless OFFSET_S is given. The raised gains
+    of the first BOOST_CYCLES (the register's by default) apply to the PI filter alone, so another
+    controller relocks at its own gains throughout.
     """
     registers = reset_registers()
-    boost_cycles = registers["boost_cycles"] if boost_cycles is None else boost_cycles
+    if n is not None:
+        params = {**params, "ratio_n": n}
     n = params["ratio_n"]
     if direction is None:
         plant = scaled_bands(params, dac_gain_scale=dac_gain_scale)
@@ -316,6 +324,8 @@ def relock_time(
         params, band, int(round(hold)), hold, offset, plant=drifted, rng=rng, hold_at_rail=hold_at_rail,
         gain_scale=scale, wake=wake_settling(params),
     )
+    if boost_cycles is None:
+        boost_cycles = registers["boost_cycles"] if loop.boosts else 0
     errors, fines = [], []
 
     def record(result):
@@ -346,6 +356,7 @@ def relock_time(
     trace = {
         "phase_error_s": errors,
         "fine": np.array(fines),
+        "ratio_n": n,
         "band": band,
         "final_band": loop.band,
         "band_moves": loop.band_moves,
@@ -358,38 +369,67 @@ def relock_time(
     return time_s, trace
 
 
-def relock_worst(params, seed=1, trials=200, boost_cycles=None, hold_at_rail=True):
-    """Worst relock over TRIALS: target at the worst point of a band step, DAC gain 20% low,
-    loop gain nominal and +-25% about the scaled one, drift +-1% and a random restart offset."""
+def relock_trials(params, n=None, seed=1, trials=RELOCK_TRIALS, lock_code_trials=LOCK_CODE_TRIALS,
+                  boost_cycles=None, hold_at_rail=True):
+    """Every relock trial at ratio N, as case dicts in the order run.
+
+    TRIALS put the target at the worst point of a band step with the DAC gain 20% low, then
+    LOCK_CODE_TRIALS start from N's own lock codes in the tuning table as measured. Each takes the
+    loop gain nominal and +-25% about the scaled one, a drift of +-1% and a random restart offset.
+    """
+    n = params["ratio_n"] if n is None else n
     rng = np.random.default_rng(seed)
-    cases = [
-        (gain, drift, direction)
-        for gain in GAIN_CASES
-        for drift in DRIFT_CASES
-        for direction in ("down", "up")
-    ]
-    worst = None
-    for trial in range(trials):
-        gain, drift, direction = cases[trial % len(cases)]
+    stepped = [(gain, drift, direction, 0.8) for gain in GAIN_CASES for drift in DRIFT_CASES
+               for direction in ("down", "up")]
+    own = [(gain, drift, None, 1.0) for gain in GAIN_CASES for drift in DRIFT_CASES]
+    plan = [stepped[trial % len(stepped)] for trial in range(trials)]
+    plan += [own[trial % len(own)] for trial in range(lock_code_trials)]
+    cases = []
+    for gain, drift, direction, dac_gain_scale in plan:
         time_s, trace = relock_time(
             params,
             rng,
             gain,
             None,
             drift,
-            dac_gain_scale=0.8,
+            dac_gain_scale=dac_gain_scale,
             direction=direction,
             boost_cycles=boost_cycles,
             hold_at_rail=hold_at_rail,
+            n=n,
         )
-        case = {
+        cases.append({
             "time_s": time_s,
+            "ratio_n": n,
             "gain_scale": gain,
             "drift": drift,
-            "direction": direction,
+            "direction": direction or "lock codes",
+            "dac_gain_scale": dac_gain_scale,
             "offset_s": trace["offset_s"],
+            "band": trace["band"],
             "band_moves": trace["band_moves"],
             "fine_span": (int(trace["fine"].min()), int(trace["fine"].max())),
-        }
+        })
+    return cases
+
+
+def relock_worst(params, seed=1, trials=RELOCK_TRIALS, boost_cycles=None, hold_at_rail=True, n=None,
+                 lock_code_trials=LOCK_CODE_TRIALS):
+    """Worst of relock_trials at ratio N (the set's own by default)."""
+    worst = None
+    for case in relock_trials(params, n, seed, trials, lock_code_trials, boost_cycles, hold_at_rail):
         worst = greatest(worst, case, "time_s")
     return worst
+
+
+def relock_cases(params, ratios=OUTPUT_RATIOS, seed=1, trials=RELOCK_TRIALS, lock_code_trials=LOCK_CODE_TRIALS):
+    """The worst relock trial for every ratio and loop-gain case, in the margins' order of cases
+    (each ratio nominal, then low and high)."""
+    cases = []
+    for n in ratios:
+        worst = {}
+        for case in relock_trials(params, n, seed, trials, lock_code_trials):
+            worst[case["gain_scale"]] = greatest(worst.get(case["gain_scale"]), case, "time_s")
+        for name, scale in gain_cases():
+            cases.append({**worst[scale], "gain_case": name})
+    return cases

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .loop import GAIN_SCALE_UNITY, band_frequency, period, t_target, tdc_gain
+from .loop import GAIN_SCALE_UNITY, band_frequency, controller_of, period, t_target, tdc_gain
 from .params import FINE_MAX, FRACTION_BITS, RING_PHASES, COUNTER_CYCLES, shift_pair
 
 POSITIONS = RING_PHASES * COUNTER_CYCLES
@@ -36,11 +36,15 @@ class Loop:
     saturates without it). GAIN_SCALE is the logic's error scale after band search, 64 for unity.
     WAKE is (seconds from the enables to REF edge 0, time constant) of a ring still settling after
     standby, whose frequency then approaches its own as 1 - exp(-t / tau).
+
+    CONTROLLER defaults to the parameter set's own (controller_of). The logic's PI filter runs in its
+    integer arithmetic; any other controller runs as its difference equation on the scaled error,
+    added to INTEG0, with its output held within FINE's range and carried so into its recursion.
     """
 
     def __init__(
         self, params, band, fine0, integ0, e0_s, plant=None, rng=None, n_ref=None, hold_at_rail=True,
-        gain_scale=GAIN_SCALE_UNITY, wake=None,
+        gain_scale=GAIN_SCALE_UNITY, wake=None, controller=None,
     ):
         self.params = params
         self.plant = params if plant is None else plant
@@ -54,8 +58,16 @@ class Loop:
         self.gain = tdc_gain(self.n_ref)
         self.target = params["target_units"]
         self.t_target = t_target(params, self.n_ref)
-        self.kp_shifts = shift_pair(params["kp"], "kp")
-        self.ki_shifts = shift_pair(params["ki"], "ki")
+        self.controller = controller_of(params) if controller is None else controller
+        if self.controller.pi is not None:
+            kp, ki = self.controller.pi
+            self.kp_shifts = shift_pair(kp, "kp")
+            self.ki_shifts = shift_pair(ki, "ki")
+        self.inputs = deque([0.0] * len(self.controller.numerator), maxlen=len(self.controller.numerator))
+        self.outputs = deque([0.0] * (len(self.controller.denominator) - 1),
+                             maxlen=len(self.controller.denominator) - 1)
+        self.output = 0.0
+        # the PI filter's integrator, or the offset that another controller's output adds to
         self.integrator = min(max(int(round(integ0 * ONE)), 0), INTEGRATOR_MAX)
         self.fine = int(fine0)
         load_delay = int(round(params["delay_cycles"] - 0.5))
@@ -95,11 +107,27 @@ class Loop:
         raw = stages if delta > 0 else -stages
         return (raw * self.gain) >> FRACTION_BITS
 
+    @property
+    def boosts(self):
+        """Whether the sequences' raised gains apply: they raise the PI filter's shifts."""
+        return self.controller.pi is not None
+
+    def restart(self, fine):
+        """The filter's state cleared and its output held at FINE, as after a band move."""
+        self.integrator = min(max(int(fine) * ONE, 0), INTEGRATOR_MAX)
+        self.inputs.extend([0.0] * self.inputs.maxlen)
+        self.outputs.extend([0.0] * self.outputs.maxlen)
+        self.output = 0.0
+
     def filter(self, e, kp_boost=0, ki_boost=0):
-        """Integer PI on e = (e_err GAIN_SCALE) >> 6.
+        """Integer PI on e = (e_err GAIN_SCALE) >> 6, or the general controller.
 
         I += Ki e and FINE = clamp(round(I + Kp e)), with I saturating on FINE's range.
         """
+        if self.controller.pi is None:
+            if kp_boost or ki_boost:
+                raise ValueError("raised gains apply to the PI filter alone")
+            return self.general_filter(e)
         error = ((e - self.target) * self.gain_scale) >> GAIN_SCALE_SHIFT
         a, b = self.kp_shifts
         c, d = self.ki_shifts
@@ -112,7 +140,20 @@ class Loop:
         self.integrator = min(max(self.integrator + integral, 0), INTEGRATOR_MAX)
         return min(max((self.integrator + proportional + ONE // 2) >> FRACTION_BITS, 0), FINE_MAX)
 
+    def general_filter(self, e):
+        """y[k] = sum b_i x[k-i] - sum a_j y[k-j] on x = e_err GAIN_SCALE / 64, FINE = clamp(round(offset + y))."""
+        self.inputs.appendleft((e - self.target) * self.gain_scale / GAIN_SCALE_UNITY)
+        numerator, denominator = self.controller.numerator, self.controller.denominator
+        output = sum(b * x for b, x in zip(numerator, self.inputs))
+        output -= sum(a * y for a, y in zip(denominator[1:], self.outputs))
+        offset = self.integrator / ONE
+        self.output = min(max(output, -offset), FINE_MAX - offset)
+        self.outputs.appendleft(self.output)
+        return self.hold()
+
     def hold(self):
+        if self.controller.pi is None:
+            return min(max(math.floor(self.integrator / ONE + self.output + 0.5), 0), FINE_MAX)
         return min(max((self.integrator + ONE // 2) >> FRACTION_BITS, 0), FINE_MAX)
 
     def preload(self, lsb):
@@ -153,13 +194,14 @@ class Loop:
         return delta - self.t_target, e, code
 
 
-def settle(params, e0_s, cycles, band, fine0, integ0, rng=None, plant=None, baseline=True, gain_scale=GAIN_SCALE_UNITY):
+def settle(params, e0_s, cycles, band, fine0, integ0, rng=None, plant=None, baseline=True, gain_scale=GAIN_SCALE_UNITY,
+           controller=None):
     """Settling from preset codes with an initial phase error E0_S (s), cycle by cycle.
 
     The first TDC reading after reset is a baseline and moves nothing, as in the logic; with
     BASELINE false the loop acts on the first window already.
     """
-    loop = Loop(params, band, fine0, integ0, e0_s, plant=plant, rng=rng, gain_scale=gain_scale)
+    loop = Loop(params, band, fine0, integ0, e0_s, plant=plant, rng=rng, gain_scale=gain_scale, controller=controller)
     if not baseline:
         loop.position = 0
     errors, fines, decoded = [], [], []

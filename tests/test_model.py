@@ -10,6 +10,7 @@ import pytest
 from scipy.signal import lfilter
 
 from model import (
+    Controller,
     Loop,
     ParameterError,
     RegisterError,
@@ -17,6 +18,7 @@ from model import (
     band_frequency,
     band_search_margin,
     cold_lock_time,
+    controller_of,
     controller_z,
     design_gains,
     design_loop_gain,
@@ -38,6 +40,8 @@ from model import (
     reset_gains,
     reset_registers,
     reset_shifts,
+    relock_cases,
+    relock_trials,
     scaled_loop_gain,
     settle,
     settled_cycle,
@@ -45,7 +49,7 @@ from model import (
     validate,
 )
 from model.__main__ import main
-from model.loop import open_loop_s, scaled_bands
+from model.loop import case_label, open_loop_s, scaled_bands
 from model.registers import REG_BLOCK
 from model.settle import ACTING_EDGE_AFTER_RELEASE
 from model.sequence import (
@@ -303,24 +307,24 @@ def test_target_offset():
 
 def test_margin_of_proportional_loop_by_hand():
     # L = g / (z (z - 1)): |L| = g / (2 sin(wT/2)), phase -90 - 1.5 wT; g = 2 sin 15 deg puts wT at 30 deg
-    result = loop_margins(2 * math.sin(math.radians(15)), 1.0, 0.0, 1.5, 250e6)
+    result = loop_margins(2 * math.sin(math.radians(15)), controller_z(1.0, 0.0), 1.5, 250e6)
     assert result.crossover_hz == pytest.approx(250e6 / 12, rel=1e-4)
     assert result.phase_margin_deg == pytest.approx(45, abs=0.01)
 
 
 def test_margin_and_bandwidth_without_load_delay_by_hand():
     # L = g / (z - 1): g = 2 sin 22.5 deg crosses at wT = 45 deg with 67.5 deg of margin
-    result = loop_margins(2 * math.sin(math.radians(22.5)), 1.0, 0.0, 0.5, 250e6)
+    result = loop_margins(2 * math.sin(math.radians(22.5)), controller_z(1.0, 0.0), 0.5, 250e6)
     assert result.crossover_hz == pytest.approx(250e6 / 8, rel=1e-4)
     assert result.phase_margin_deg == pytest.approx(67.5, abs=0.01)
     # H = g / (z - 1 + g) with g = 1/2 is down 3 dB where cos wT = 3/4
-    result = loop_margins(0.5, 1.0, 0.0, 0.5, 250e6)
+    result = loop_margins(0.5, controller_z(1.0, 0.0), 0.5, 250e6)
     assert result.bandwidth_hz == pytest.approx(math.acos(0.75) / (2 * math.pi) * 250e6, rel=1e-4)
 
 
 def test_backward_difference_on_a_step():
-    numerator, denominator = controller_z(0.625, 0.03125)
-    response = lfilter(numerator, denominator, np.ones(12))
+    pi = controller_z(0.625, 0.03125)
+    response = lfilter(pi.numerator, pi.denominator, np.ones(12))
     assert response == pytest.approx(0.625 + 0.03125 * np.arange(1, 13))
 
 
@@ -329,11 +333,140 @@ def test_integer_filter_follows_backward_difference():
     loop = Loop(params, 11, 256, 256, 0.0)
     error = 16
     codes = [loop.filter(params["target_units"] + error) for _ in range(10)]
-    numerator, denominator = controller_z(params["kp"], params["ki"])
-    expected = 256 + lfilter(numerator, denominator, np.full(10, error))
+    pi = controller_z(params["kp"], params["ki"])
+    expected = 256 + lfilter(pi.numerator, pi.denominator, np.full(10, error))
     assert codes == [math.floor(value + 0.5) for value in expected]
     loop = Loop(params, 11, 256, 256, 0.0)
     assert loop.filter(params["target_units"] - error) < 256
+
+
+# controllers
+
+
+def proportional(kp):
+    return {"numerator": [kp], "denominator": [1.0]}
+
+
+def test_controller_normalises_and_takes_the_pi_filter_by_default():
+    controller = Controller((1.0, -0.5), (2.0, -2.0))
+    assert controller.numerator == (0.5, -0.25) and controller.denominator == (1.0, -1.0)
+    assert controller.pi is None
+    params = load_params(EXAMPLE)
+    assert controller_of(params) == controller_z(params["kp"], params["ki"])
+    assert controller_of(validate({**params, "controller": proportional(0.5)})) == Controller((0.5,), (1.0,))
+
+
+def test_pi_controller_keeps_the_figures_of_the_pi_formula():
+    # the figures of tests/cases/model_*_fitted.json from C(z) = Kp + Ki z / (z - 1) written out
+    expected = {
+        "tt": ((58.8605, 15.2971), (59.3534, 10.6084), (56.9337, 21.3783)),
+        "ss_hot": ((58.709, 15.8722), (59.3925, 10.937), (56.6099, 22.2845)),
+        "ff_cold": ((58.7242, 15.8163), (59.3895, 10.9051), (56.6416, 22.1966)),
+    }
+    z = np.exp(2j * np.pi * np.geomspace(1e3, 1.2e8, 200) / 250e6)
+    pi = controller_z(0.625, 0.03125)
+    assert pi.response(z) == pytest.approx(0.625 + 0.03125 * z / (z - 1), rel=1e-10)
+    for corner, figures in expected.items():
+        cases = margin_cases(load_params(CASES / f"model_{corner}_fitted.json"))[:3]
+        assert [(round(case.phase_margin_deg, 4), round(case.bandwidth_hz / 1e6, 4)) for case in cases] == list(figures)
+    # the same PI given as coefficients gives the same margins
+    params = load_params(FITTED[0])
+    given = validate({**params, "controller": controller_z(params["kp"], params["ki"]).as_dict()})
+    for ours, theirs in zip(margin_cases(params), margin_cases(given)):
+        assert ours.phase_margin_deg == pytest.approx(theirs.phase_margin_deg, abs=1e-9)
+        assert ours.bandwidth_hz == pytest.approx(theirs.bandwidth_hz, rel=1e-9)
+
+
+def test_proportional_controller_margins_by_hand():
+    # L = g kp / (z (z - 1)) at 1.5 cycles of delay: |L| = g kp / (2 sin(wT/2)), phase -90 - 1.5 wT
+    gain = 2 * math.sin(math.radians(15))
+    for controller in (Controller((0.5,), (1.0,)), Controller((1.0,), (2.0,))):
+        result = loop_margins(2 * gain, controller, 1.5, 250e6)
+        assert result.crossover_hz == pytest.approx(250e6 / 12, rel=1e-4)
+        assert result.phase_margin_deg == pytest.approx(45, abs=0.01)
+    # a quarter of that gain crosses where sin(wT/2) = sin(15 deg) / 4
+    result = loop_margins(gain / 2, Controller((0.5,), (1.0,)), 1.5, 250e6)
+    angle = 2 * math.asin(math.sin(math.radians(15)) / 4)
+    assert result.crossover_hz == pytest.approx(angle / (2 * math.pi) * 250e6, rel=1e-4)
+    assert result.phase_margin_deg == pytest.approx(90 - 1.5 * math.degrees(angle), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        {"numerator": [0.5], "denominator": []},
+        {"numerator": [], "denominator": [1.0]},
+        {"numerator": [0.5], "denominator": [0.0, 1.0]},
+        {"numerator": [0.0, 0.5], "denominator": [1.0]},
+        {"numerator": [0.5], "denominator": [1.0, float("nan")]},
+        {"numerator": ["0.5"], "denominator": [1.0]},
+        {"numerator": [True], "denominator": [1.0]},
+        {"numerator": 0.5, "denominator": [1.0]},
+        {"numerator": [0.5]},
+        {"numerator": [0.5], "denominator": [1.0], "gain": 2.0},
+        [[0.5], [1.0]],
+    ],
+)
+def test_garbled_controller_raises(table):
+    params = json.loads(EXAMPLE.read_text())
+    with pytest.raises(ParameterError, match="controller"):
+        validate({**params, "controller": table})
+
+
+def test_proportional_controller_settles_as_the_integer_filter():
+    # kp = 1/2 given as coefficients takes the same codes as the PI filter's integer path with Ki = 0
+    shifts = settle(linear_params(), 300e-12, 30, 16, 256, 256, baseline=False)
+    given = settle(linear_params(controller=proportional(0.5)), 300e-12, 30, 16, 256, 256, baseline=False)
+    assert np.array_equal(shifts.fine, given.fine)
+    assert np.array_equal(shifts.phase_error_s, given.phase_error_s)
+
+
+def test_proportional_controller_step_response_closed_form():
+    # kp = 1/4 makes g = 1/8 in x[k+1] = x[k] - g x[k-1], whose roots are (1 +- sqrt(1/2)) / 2;
+    # with x[1] = x[0] the response is x0 ((1 - r2) r1^k + (r1 - 1) r2^k) / (r1 - r2)
+    params = linear_params(controller=proportional(0.25))
+    fast, slow = (1 - math.sqrt(0.5)) / 2, (1 + math.sqrt(0.5)) / 2
+    k = np.arange(20)
+    for start in (300e-12, -300e-12):
+        trace = settle(params, start, 20, 16, 256, 256, baseline=False)
+        expected = start * ((1 - fast) * slow**k + (slow - 1) * fast**k) / (slow - fast)
+        assert np.max(np.abs(trace.phase_error_s - expected)) < 10e-12
+    # twice the gain is the double root of the PI filter's case, and differs from this one
+    doubled = settle(linear_params(controller=proportional(0.5)), 300e-12, 20, 16, 256, 256, baseline=False)
+    assert np.max(np.abs(doubled.phase_error_s - 300e-12 * ((1 - fast) * slow**k + (slow - 1) * fast**k)
+                         / (slow - fast))) > 50e-12
+
+
+def test_general_controller_tracks_the_integer_pi_filter():
+    params = load_params(EXAMPLE)
+    given = validate({**params, "controller": controller_z(params["kp"], params["ki"]).as_dict()})
+    band, fine = lock_codes(params, 16)
+    integer = settle(params, 200e-12, 60, band, round(fine), fine, baseline=False)
+    general = settle(given, 200e-12, 60, band, round(fine), fine, baseline=False)
+    # the integer filter floors the scaled error and rounds its shifts; nothing else differs
+    assert np.max(np.abs(integer.fine - general.fine)) <= 2
+    assert np.max(np.abs(integer.phase_error_s - general.phase_error_s)) < 5e-12
+
+
+def test_general_controller_runs_unboosted_and_saturates():
+    params = linear_params(controller=proportional(0.5))
+    loop = Loop(params, 16, 256, 256, 0.0)
+    with pytest.raises(ValueError, match="PI filter"):
+        loop.filter(params["target_units"] + 8, kp_boost=1)
+    assert loop.filter(params["target_units"] + 5000) == 511
+    assert loop.filter(params["target_units"] - 5000) == 0
+    # an integrator given as coefficients holds at the rail and leaves it at once
+    integrator = Loop(linear_params(controller={"numerator": [0.5], "denominator": [1.0, -1.0]}), 16, 256, 256, 0.0)
+    for _ in range(20):
+        integrator.filter(params["target_units"] + 1000)
+    assert integrator.filter(params["target_units"] - 2) == 510
+    # the relock's raised gains leave it alone; the integer filter floors the scaled error (GAIN_SCALE 42)
+    time_s, trace = relock_time(linear_params(controller=proportional(0.5)), np.random.default_rng(1), 1.0, 0.0, 0.01)
+    unboosted_s, unboosted = relock_time(linear_params(), np.random.default_rng(1), 1.0, 0.0, 0.01, boost_cycles=0)
+    boosted_s, boosted = relock_time(linear_params(), np.random.default_rng(1), 1.0, 0.0, 0.01)
+    assert np.array_equal(trace["fine"][:14], unboosted["fine"][:14])
+    assert np.max(np.abs(trace["fine"] - unboosted["fine"])) <= 2
+    assert abs(time_s - unboosted_s) <= 2 * 4e-9 and boosted_s < unboosted_s - 5 * 4e-9
 
 
 def test_design_gains_hit_the_design_point():
@@ -371,7 +504,7 @@ def test_margin_cases_take_each_ratio_at_its_own_gain():
         assert (case.band, case.fine) == (band, fine)
         expected = 1024 * kdco_at(params, band, fine) * 4e-9 / case.ratio_n * case.gain_scale
         assert case.loop_gain == pytest.approx(expected, rel=1e-12)
-        by_hand = loop_margins(expected, params["kp"], params["ki"], 1.5, 250e6)
+        by_hand = loop_margins(expected, controller_z(params["kp"], params["ki"]), 1.5, 250e6)
         assert case.phase_margin_deg == pytest.approx(by_hand.phase_margin_deg, abs=1e-9)
         assert case.bandwidth_hz == pytest.approx(by_hand.bandwidth_hz, rel=1e-9)
     by_ratio = {(case.ratio_n, case.gain_case): case for case in cases}
@@ -454,7 +587,7 @@ def test_scaled_margin_cases_about_the_scaled_gain():
     for case in cases:
         scaled = scaled_loop_gain(params, case.ratio_n)
         assert case.loop_gain == pytest.approx(scaled["loop_gain"] * case.gain_scale, rel=1e-12)
-        by_hand = loop_margins(case.loop_gain, params["kp"], params["ki"], 1.5, 250e6)
+        by_hand = loop_margins(case.loop_gain, controller_z(params["kp"], params["ki"]), 1.5, 250e6)
         assert case.bandwidth_hz == pytest.approx(by_hand.bandwidth_hz, rel=1e-9)
 
 
@@ -846,6 +979,9 @@ class RailedLoop:
         self.integrator = 0
         self.band_moves = 0
 
+    def restart(self, fine):
+        self.integrator = fine << 10
+
 
 def test_rail_moves_to_the_neighbouring_band():
     for code, band, expected in ((511, 10, 9), (0, 10, 11), (511, 0, 0), (0, 31, 31)):
@@ -926,6 +1062,34 @@ def test_sequences_meet_their_rows_at_every_corner(path):
     assert max(cold_lock_time(params, np.random.default_rng(seed))[0] for seed in range(1, 9)) <= 3e-6
 
 
+def test_relock_of_each_ratio_starts_from_its_own_lock_codes():
+    params = load_params(FITTED[0])
+    for n in (14, 15, 16, 17):
+        band, fine = lock_codes(params, n)
+        _, trace = relock_time(params, np.random.default_rng(1), 1.0, 0.0, 0.01, n=n)
+        assert (trace["ratio_n"], trace["band"], trace["hold"]) == (n, band, pytest.approx(fine))
+        own = relock_trials(params, n, trials=0, lock_code_trials=6)
+        assert [case["band"] for case in own] == [band] * 6
+        assert {case["direction"] for case in own} == {"lock codes"}
+        stepped = relock_trials(params, n, trials=4, lock_code_trials=0)
+        # the DAC 20 % low moves the band step one or two bands faster
+        assert all(0 <= band - case["band"] <= 2 for case in stepped)
+    assert len({lock_codes(params, n)[0] for n in (14, 15, 16, 17)}) == 4
+
+
+def test_relock_cases_for_every_ratio_and_gain_case():
+    params = load_params(FITTED[0])
+    cases = relock_cases(params)
+    assert [(case["ratio_n"], case["gain_case"]) for case in cases] == [
+        (n, name) for n in (14, 15, 16, 17) for name in ("nominal", "low", "high")]
+    assert [case["gain_scale"] for case in cases[:3]] == [1.0, 0.75, 1.25]
+    for n in (14, 15, 16, 17):
+        worst = relock_worst(params, n=n)
+        assert max(case["time_s"] for case in cases if case["ratio_n"] == n) == worst["time_s"]
+    # N = 16 keeps the figure of the 200 trials about a band step alone
+    assert relock_worst(params)["time_s"] == relock_worst(params, lock_code_trials=0)["time_s"] == pytest.approx(204e-9)
+
+
 def test_relock_with_the_dac_short_of_range_reaches_the_rail():
     # the relock case before gain scaling: the -25% loop gain taken from the DAC, 0.6 of nominal at ss_hot
     params = load_params(CASES / "model_ss_hot_fitted.json")
@@ -949,16 +1113,15 @@ def test_command_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     figures = lines[: lines.index("cases, in the order printed:")]
     names = [line.split(" = ")[0] for line in figures]
-    assert names == ["model_phase_margin_deg", "model_bandwidth_mhz"] * 12 + [
-        "model_cold_lock_us",
-        "model_relock_ns",
-        "band_search_margin_pct",
-    ]
+    assert names == ["model_phase_margin_deg", "model_bandwidth_mhz"] * 12 + ["model_cold_lock_us"] + [
+        "model_relock_ns"] * 12 + ["band_search_margin_pct"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in figures)
     labels = lines[len(figures) + 1:]
     assert len(labels) == len(figures)
     assert labels[0] == "  model_phase_margin_deg: N = 14, nominal loop gain"
     assert labels[23] == "  model_bandwidth_mhz: N = 17, loop gain +25%"
+    assert labels[25].startswith("  model_relock_ns: N = 14, nominal loop gain, worst trial at drift")
+    assert labels[36].startswith("  model_relock_ns: N = 17, loop gain +25%, worst trial at drift")
     broken = tmp_path / "broken.json"
     broken.write_text("[]")
     assert main([str(broken)]) != 0

@@ -9,7 +9,10 @@ from benches import noise
 from benches.common import SimulationError
 from benches.dco import MeasureError
 from model import noise as phase_noise
+from model.loop import Controller, controller_z
 from model.params import load_params
+
+PI = controller_z(0.625, 0.03125)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 250e-12
@@ -177,13 +180,25 @@ def test_power_law_known_slope_and_garbled():
 def test_lock_codes_from_params_or_fallback():
     params = load_params(CASES / "model_tt_fitted.json")
     assert noise.lock_codes_for("tt", params)[:2] == (11, 272)
+    assert noise.lock_codes_for("tt", params, 14)[:2] == (16, 294)
+    assert noise.lock_codes_for("tt", params, 17)[:2] == (9, 300)
     assert noise.lock_codes_for("nokit_corner")[:2] == noise.MIDDLE_CODES
+    # another ratio's band needs a tuning table
+    with pytest.raises(noise.NoiseError, match="N = 14"):
+        noise.lock_codes_for("nokit_corner", None, 14)
+
+
+def test_measure_refuses_a_ratio_that_is_not_an_output(tmp_path):
+    with pytest.raises(noise.NoiseError, match="18"):
+        noise.measure(None, tmp_path / "noise", ratio=18)
+    assert not (tmp_path / "noise").exists()
 
 
 # model
 
 def noise_set(**changes):
     values = {
+        "ratio_n": 16,
         "ring_white_rate_per_hz": 4e-16,
         "ring_flicker_rate_at_1hz": 1e-11,
         "ring_flicker_exponent": 1.0,
@@ -209,7 +224,7 @@ def test_integrated_jitter_of_white_phase_noise():
 
 def test_reference_through_a_wide_loop_comes_out_n_squared():
     frequency = phase_noise.offsets()
-    closed, _ = phase_noise.loop_transfers(frequency, 250e9, 0.33, 0.625, 0.03125, 1.5)
+    closed, _ = phase_noise.loop_transfers(frequency, 250e9, 0.33, PI, 1.5)
     n = 16
     reference_dbc = phase_noise.dbc_per_hz(phase_noise.reference_time_noise(frequency, 250e6)
                                            * (2 * math.pi * 250e6) ** 2)
@@ -221,7 +236,7 @@ def test_reference_through_a_wide_loop_comes_out_n_squared():
 
 def test_loop_transfers_add_to_one_and_high_pass_the_dco():
     frequency = phase_noise.offsets()
-    closed, error = phase_noise.loop_transfers(frequency, 250e6, 0.33, 0.625, 0.03125, 1.5)
+    closed, error = phase_noise.loop_transfers(frequency, 250e6, 0.33, PI, 1.5)
     assert np.allclose(closed + error, 1)
     assert abs(error[0]) < 1e-3
     assert abs(closed[0]) == pytest.approx(1, abs=1e-3)
@@ -229,9 +244,9 @@ def test_loop_transfers_add_to_one_and_high_pass_the_dco():
 
 def test_ring_noise_is_high_passed_and_scales_as_its_level():
     params = load_params(CASES / "model_tt_fitted.json")
-    base = phase_noise.jitter(params, noise_set(), 0.625, 0.03125, 0.33)
+    base = phase_noise.jitter(params, noise_set(), PI, 0.33)
     doubled = phase_noise.jitter(params, noise_set(ring_white_rate_per_hz=8e-16, ring_flicker_rate_at_1hz=2e-11),
-                                 0.625, 0.03125, 0.33)
+                                 PI, 0.33)
     assert doubled["ring"] == pytest.approx(math.sqrt(2) * base["ring"], rel=1e-9)
     assert doubled["tdc"] == pytest.approx(base["tdc"], rel=1e-12)
     free = phase_noise.ring_free_running(base["frequency_hz"], noise_set(), 4e9)
@@ -262,7 +277,7 @@ def test_dac_quantisation_holds_its_variance():
 def test_garbled_noise_set_raises(change):
     params = load_params(CASES / "model_tt_fitted.json")
     with pytest.raises(phase_noise.NoiseError):
-        phase_noise.jitter(params, noise_set(**change), 0.625, 0.03125, 0.33)
+        phase_noise.jitter(params, noise_set(**change), PI, 0.33)
 
 
 def test_missing_noise_key_raises():
@@ -270,23 +285,69 @@ def test_missing_noise_key_raises():
     values = noise_set()
     del values["gated_kappa2_s"]
     with pytest.raises(phase_noise.NoiseError):
-        phase_noise.jitter(params, values, 0.625, 0.03125, 0.33)
+        phase_noise.jitter(params, values, PI, 0.33)
     with pytest.raises(phase_noise.NoiseError):
-        phase_noise.jitter(params, json.loads("[]"), 0.625, 0.03125, 0.33)
+        phase_noise.jitter(params, json.loads("[]"), PI, 0.33)
 
 
 def test_worst_case_in_either_order():
     from benches.noise_plot import worst_case
 
-    low, high = ("low", {"total": 3.1}), ("high", {"total": 4.2})
-    assert worst_case([low, high])[0] == "high"
-    assert worst_case([high, low])[0] == "high"
+    low = phase_noise.JitterCase(16, "low", {"total": 3.1})
+    high = phase_noise.JitterCase(17, "high", {"total": 4.2})
+    assert worst_case([low, high]) is high
+    assert worst_case([high, low]) is high
     with pytest.raises(phase_noise.NoiseError):
         worst_case([])
 
 
-def test_jitter_cases_cover_the_gain_spread():
+def test_proportional_loop_transfer_by_hand():
+    # L = g / (z (z - 1)) at 1.5 cycles of delay, so H = g / (z^2 - z + g)
+    frequency = np.geomspace(1e4, 1.2e8, 50)
+    z = np.exp(2j * math.pi * frequency / 250e6)
+    for controller in (Controller((0.5,), (1.0,)), controller_z(0.5, 0.0)):
+        closed, error = phase_noise.loop_transfers(frequency, 250e6, 0.4, controller, 1.5)
+        assert closed == pytest.approx(0.2 / (z**2 - z + 0.2), rel=1e-9)
+        assert error == pytest.approx((z**2 - z) / (z**2 - z + 0.2), rel=1e-9)
+
+
+def test_jitter_cases_for_every_ratio_and_gain_case():
     params = load_params(CASES / "model_tt_fitted.json")
     cases = phase_noise.jitter_cases(params, noise_set())
-    assert [name for name, _ in cases] == ["nominal", "low", "high"]
-    assert all(result["total"] > 0 for _, result in cases)
+    assert [(case.ratio_n, case.gain_case) for case in cases] == [
+        (n, name) for n in (14, 15, 16, 17) for name in ("nominal", "low", "high")]
+    assert all(case.result["total"] > 0 for case in cases)
+    # N = 16, the band measured, keeps the figures of the PI formula written out
+    expected = {"nominal": 4.816872466321405, "low": 5.332703188773239, "high": 4.518398628117778}
+    for case in cases[6:9]:
+        assert case.result["total"] == pytest.approx(expected[case.gain_case], rel=1e-9)
+    assert cases[6].result["dac"] == pytest.approx(4.47498484161219, rel=1e-9)
+    # each ratio takes its own loop gain, K_DCO and carrier
+    assert len({round(case.result["total"], 6) for case in cases if case.gain_case == "nominal"}) == 4
+
+
+def test_noise_measured_at_one_ratio_is_scaled_to_another():
+    checked = phase_noise.validate(noise_set())
+    scaled = phase_noise.scaled_noise(checked, 14)
+    assert scaled["k_current_hz_per_a"] == pytest.approx(3.3e12 * 14 / 16)
+    assert scaled["ratio_n"] == 14
+    for key in ("ring_white_rate_per_hz", "ring_flicker_rate_at_1hz", "gated_kappa2_s", "supply_noise"):
+        assert scaled[key] == checked[key]
+    # the same set measured at N = 14 and scaled to 16 is the set measured at 16
+    params = load_params(CASES / "model_tt_fitted.json")
+    at_16 = phase_noise.jitter(params, noise_set(), PI, 0.33, 16)
+    from_14 = phase_noise.jitter(params, noise_set(ratio_n=14, k_current_hz_per_a=3.3e12 * 14 / 16), PI, 0.33, 16)
+    assert from_14["total"] == pytest.approx(at_16["total"], rel=1e-12)
+    # a current noise moves the frequency by the same fraction in every band, so at the same loop gain
+    # the bias's term in time is the same
+    at_14 = phase_noise.jitter(params, noise_set(), PI, 0.33, 14)
+    assert at_14["parts"]["bias_current"] == pytest.approx(at_16["parts"]["bias_current"], rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [None, 18, 16.5, True, "16"])
+def test_noise_set_without_its_ratio_raises(ratio):
+    values = noise_set(ratio_n=ratio)
+    if ratio is None:
+        del values["ratio_n"]
+    with pytest.raises(phase_noise.NoiseError, match="ratio_n"):
+        phase_noise.validate(values)
