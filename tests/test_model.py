@@ -460,6 +460,10 @@ def test_general_controller_runs_unboosted_and_saturates():
     for _ in range(20):
         integrator.filter(params["target_units"] + 1000)
     assert integrator.filter(params["target_units"] - 2) == 510
+    # a band move starts it again from mid-scale with its history cleared
+    integrator.restart(256)
+    assert integrator.hold() == 256
+    assert integrator.filter(params["target_units"] + 4) == 258
     # the relock's raised gains leave it alone; the integer filter floors the scaled error (GAIN_SCALE 42)
     time_s, trace = relock_time(linear_params(controller=proportional(0.5)), np.random.default_rng(1), 1.0, 0.0, 0.01)
     unboosted_s, unboosted = relock_time(linear_params(), np.random.default_rng(1), 1.0, 0.0, 0.01, boost_cycles=0)

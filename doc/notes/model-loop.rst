@@ -32,12 +32,29 @@ target_units       TARGET register (units of T/1024)
 delay_cycles       Loop delay in reference periods, a whole number plus the DAC's half period
 wake_s             Bias and DCO start time after enable (s)
 tdc_offset_s       Optional constant added to every TDC window (s), the TDC bench's shaping offset
+controller         Optional controller in place of the PI filter, numerator and denominator in z^-1
 source             Optional note on where the figures came from
 =================  ===========================================================================
 
 A missing, unknown or malformed key raises ``ParameterError``. A band whose quadratic through its
 three points does not rise over the whole code range, or bands whose mid-scale frequencies do not
 fall with the band number, are rejected too.
+
+Controller
+----------
+
+The loop takes its controller as ``Controller(numerator, denominator)``, the coefficients of C(z)
+in powers of z^-1, normalised so that the denominator starts with 1. ``controller_z(kp, ki)`` is the
+PI filter's backward difference above, and a parameter set without a ``controller`` key uses it at
+its own Kp and Ki. The margins, the bandwidth, the jitter's transfers and the cycle model all take
+the same controller. An empty list, a leading zero, a coefficient that is not a finite number or a
+key other than the two raises ``ParameterError``. A leading zero in the numerator is refused
+because the loop's latency is ``delay_cycles`` alone.
+
+The PI filter gives the same figures as the formula ``Kp + Ki z / (z - 1)`` it replaced, within
+1e-14 in the margins at all three fitted corners. A pure proportional controller gives the margins
+and the closed loop written by hand, and its cycle-by-cycle response at Kp = 1/4 follows the two
+real roots of ``x[k+1] = x[k] - x[k-1] / 8`` within a TDC stage.
 
 Cycle model
 -----------
@@ -52,6 +69,12 @@ saturates on FINE's range, and loads ``FINE = clamp(round(I + Kp e), 0, 511)`` o
 the reading. The first reading after a reset is a baseline. A window longer than half a period is
 read as half a period, because the logic samples at REF's falling edge, and the count of such
 windows is kept with each trace.
+
+The PI filter runs in the logic's integer arithmetic. Any other controller runs as its difference
+equation in floating point on ``e_err * GAIN_SCALE / 64``, added to the starting FINE, with its output
+held within FINE's range and carried so into its recursion. The sequences' raised gains scale the
+PI filter's two paths, so another controller runs without them. Given as coefficients, a
+proportional controller takes the same codes as the integer filter with Ki = 0 at GAIN_SCALE 64.
 
 ``settle(params, e0_s, cycles, band, fine0, integ0)`` starts from preset codes with a phase error
 and returns the phase error ``t_DIV - t_REF - t_target``, FINE and e for each cycle. With a ``plant``
@@ -88,7 +111,10 @@ rejects a ``wake_s`` longer than the wake wait, because the logic would read an 
 mid-scale frequencies, moved by the reading's error (two TDC LSB against T) so that the search keeps
 the farther band, with the DAC gain 20% low. The relock case also takes the loop gain at 0.75, 1
 and 1.25 of the scaled one, as a reading D off by that factor, with a drift of 1% either way and a
-restart offset drawn uniformly within ±0.6 ns.
+restart offset drawn uniformly within ±0.6 ns. After those 200 trials come 24 more from the ratio's
+own lock codes in the tuning table as measured, with the same gains, drifts and offsets.
+``relock_cases`` runs the trials for each N from 14 to 17 and gives the worst for each N and loop
+gain case, in the margins' order.
 
 Margins for every ratio
 -----------------------
@@ -97,8 +123,8 @@ Margins for every ratio
 nominal loop gain and 25% low and high, with a label for each case. Every N is judged on its own
 band and lock code, at the loop gain that its GAIN_SCALE leaves (note "Gain scaling after band
 search").
-The command prints the two figures once for each of the twelve cases, in the order N = 14 to 17 and
-nominal, low, high, and then the labels in the same order.
+The command prints the two figures, and then the relock, once for each of the twelve cases, in the
+order N = 14 to 17 and nominal, low, high, and then the labels in the same order.
 
 Comparison with the settling run
 --------------------------------
@@ -140,6 +166,6 @@ N   Band  FINE   GAIN_SCALE  Nominal          Loop gain -25%   Loop gain +25%
 Figure                      Value                        Limit
 ==========================  ===========================  =========
 Cold lock, worst of 8       0.99 µs                      <= 3 µs
-Relock, worst of 200        200 ns                       <= 250 ns
+Relock, worst of 224        208 ns (N = 15, gain -25%)   <= 250 ns
 Band-search margin          3.2% (132 LSB), N = 17       none
 ==========================  ===========================  =========

@@ -56,8 +56,10 @@ gathers S w / (2 I²).
 Loop
 ----
 
-L(z) is ``open_loop_z`` at the gain the logic leaves after band search (``scaled_loop_gain``),
-nominal and ±25%. Noise at the reference and the TDC reaches the output's time through L/(1 + L),
+L(z) is ``open_loop_z`` with the parameter set's controller at the gain the logic leaves after band
+search (``scaled_loop_gain``), nominal and ±25%, for each N from 14 to 17 in its own band. The noise
+is measured in the band of N = 16 and carried to the others as the note on scaling the noise of one
+band to the other ratios describes. Noise at the reference and the TDC reaches the output's time through L/(1 + L),
 the ring's and the DAC's through 1/(1 + L). The sources are:
 
 * ring: the phase noise above;
