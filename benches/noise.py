@@ -50,7 +50,9 @@ FIRST_KICK_S = 2.1e-9
 RECOVERY = 0.35
 GUARD = 0.05
 STEP_SETTLE_S = 0.3e-9
-STEP_WINDOW_S = 0.5e-9
+# two periods after the step hold four crossings of a stage's output in any band; a fixed 0.5 ns
+# held three at 3.75 GHz
+STEP_WINDOW_PERIODS = 2
 # about 2 % of the ring's current, small enough to be linear
 STEP_CURRENT_A = 20e-6
 # a ring still settling leaves the fit's residual above the 15 to 20 fs of a settled one
@@ -86,7 +88,7 @@ def kick_times(period_estimate, kicks=KICKS, first=FIRST_KICK_S):
 
 def step_plan(kicks, period_estimate):
     step_at = kicks[-1] + (1 + 1 / len(kicks)) * period_estimate
-    return step_at, step_at + STEP_SETTLE_S + STEP_WINDOW_S
+    return step_at, step_at + STEP_SETTLE_S + STEP_WINDOW_PERIODS * period_estimate
 
 
 def isf_params(band, fine, charge, kicks, step_at, step_current, stop, step=ISF_STEP):

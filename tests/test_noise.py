@@ -18,8 +18,9 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 250e-12
 
 
-def kicked_ring(isf, charge=0.5e-15, step_current=0.0, step_gain=0.0):
+def kicked_ring(isf, charge=0.5e-15, step_current=0.0, step_gain=0.0, period=PERIOD, start_phase=0.0):
     """Ring waveforms whose edges move by isf(phase) * charge at each kick, and speed up after the step."""
+    PERIOD = period
     kicks = noise.kick_times(PERIOD)
     step_at, stop = noise.step_plan(kicks, PERIOD)
     time = np.arange(0, stop + 1e-12, 0.25e-12)
@@ -33,7 +34,7 @@ def kicked_ring(isf, charge=0.5e-15, step_current=0.0, step_gain=0.0):
         expected.append(isf(phase))
         shift += moved
         delay[time >= kick + 0.1 * PERIOD] += moved
-    cycles = (time - delay) / PERIOD
+    cycles = (time - delay) / PERIOD + start_phase
     faster = np.clip(time - step_at - 0.1e-9, 0, None)
     cycles += faster * step_gain * step_current
     columns = {"vtop": np.full(time.size, 0.46), "starve_current": np.full(time.size, -0.8e-3)}
@@ -63,6 +64,17 @@ def test_kick_response_scales_with_the_charge_given():
     time, columns, kicks, step_at, _, expected = kicked_ring(known_isf, charge=1e-15)
     halved = noise.kick_response(time, columns, kicks, 2e-15, PERIOD, step_at)
     assert np.allclose(halved["isf_s_per_c"], expected / 2, atol=10)
+
+
+@pytest.mark.parametrize("ratio", noise.RATIOS)
+def test_step_sensitivity_in_the_band_of_every_ratio(ratio):
+    period = 1 / (ratio * noise.F_REF_HZ)
+    for start in np.linspace(0, 1, 8, endpoint=False):
+        time, columns, kicks, step_at, _, _ = kicked_ring(lambda phase: 0.0, step_current=20e-6, step_gain=3e12,
+                                                          period=period, start_phase=start)
+        base, sensitivity = noise.step_sensitivity(time, columns, kicks[0], step_at, 20e-6)
+        assert base == pytest.approx(1 / period, rel=1e-5)
+        assert sensitivity == pytest.approx(3e12, rel=2e-3)
 
 
 def test_step_sensitivity_reads_the_frequency_change_per_ampere():
