@@ -44,8 +44,8 @@ K_I follows the carrier within 2.6% and the bias's current noise is the same wit
 timing rate is lower in every other band than in that of N = 16, by 14 to 23% (white) and 18 to
 21% (flicker), and it does not follow the frequency. The kick run repeated in N = 16's band with
 every kick moved half a phase step read an ISF rms of 0.730 ps/fC and white and flicker rates 5%
-and 9% lower, and the tt blocks run at FINE 271 read 0.727 ps/fC and 6% lower. The differences
-between bands are larger than that scatter, so they come from the bands themselves.
+and 9% lower, and the tt blocks run at FINE 271 read 0.727 ps/fC with both rates 5 to 6% lower.
+The differences between bands are larger than that scatter, so they come from the bands themselves.
 
 Integrated jitter at tt, 10 kHz to 100 MHz, in ps, from the noise of N = 16 scaled and from each
 band's own runs, at the loop gain the band search leaves:
