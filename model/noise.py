@@ -1,8 +1,7 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
-
-from typing import NamedTuple
 
 from .loop import (
     GAIN_SPREAD,
