@@ -11,11 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim, dco, loop, noise, tdc, wake
+from benches import cosim, dco, divider, loop, noise, tdc, wake
 from benches import loop_measure as measure
 from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
 from benches.dco import dco_cells
-from benches.divider import divider_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
 from model import noise as model_noise
@@ -50,7 +49,7 @@ def run_folder(mode, corner):
 def all_cells():
     """Leaf cells of the IP; the loop's decks drive it through the project's own buffers, so no kit cell."""
     names = []
-    for cell in dco_cells() + divider_cells() + tdc_cells() + ["lane_input", "bit_buffer"]:
+    for cell in dco_cells() + divider.divider_cells() + tdc_cells() + ["lane_input", "bit_buffer"]:
         if cell not in names and not cell.endswith("_ASAP7_75t_R"):
             names.append(cell)
     return names
@@ -120,6 +119,17 @@ def model_figures(corner, folder, dco_table, trim, wake_s, report):
     return params
 
 
+def divider_counts(corner, folder, table, report):
+    """The divider at the band table's slowest and fastest frequency, RATIO stepped through 14 to 17 in each run."""
+    result = divider.check_table(corner, folder / "divider", table)
+    (folder / "divider.json").write_text(json.dumps(result, indent=1))
+    name = ("divider count runs on schematic transistors through the divider clock buffer, at dco_low_ghz and "
+            f"dco_high_ghz with the ring's swing there, {divider.SETTLE_PERIODS} periods skipped after the release "
+            f"and each RATIO change, {divider.COUNT_PERIODS} counted")
+    report.add("divider_count_errors", result["count_errors"], name)
+    report.add("divider_cpu_minutes", result["cpu_seconds"] / 60, name)
+
+
 def blocks(corner, folder, report):
     """Both ends of every band and the middles that the ratios use, the TDC's trim, the wake-up run, then
     the model, the noise runs at its lock codes and the model's jitter."""
@@ -130,6 +140,7 @@ def blocks(corner, folder, report):
     tuning = "DCO tuning runs, schematic transistors, FINE 0 and 511 of every band and 256 of the bands in use"
     for name in ("dco_low_ghz", "dco_high_ghz", "band_overlap_pct", "fine_margin_pct"):
         report.add(name, table[name], tuning)
+    divider_counts(corner, folder, table, report)
     report.add("tdc_lsb_ps", trim["lsb_ps"], "TDC trim run, schematic transistors")
     report.add("tdc_n_ref", trim["n_ref"], "TDC trim run, schematic transistors")
 

@@ -1,21 +1,75 @@
-import math
+import re
 
 import numpy as np
 import pytest
 
 from benches import divider
+from benches.common import SimulationError
 
-CLK = 250e-12
+VDD = 0.7
+SWING = 0.45
+LATENCY_S = 30e-12
 
 
-def clock(cycles, period=CLK, start=0.0):
-    return start + period * np.arange(cycles)
+def clock_wave(time, period, swing=SWING):
+    """r0p and r0n as the deck's pulse sources make them."""
+    edge = divider.EDGE_FRACTION * period
+    phase = np.mod(time, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    r0p = swing * np.where(phase < period / 2, rising, 1 - falling)
+    return r0p, swing - r0p
 
 
-def divided(clk_edges, counts, first=3):
-    """DIV edges 30 ps after the clk edges that end each period of COUNTS clk periods."""
-    index = first + np.concatenate(([0], np.cumsum(counts)))
-    return clk_edges[index] + 30e-12
+def div_edges(segments, period, stop, wrong=None):
+    """DIV rising edges of a divider whose every period counts the ratio in force at its start.
+
+    WRONG = (segment, period within it, count) gives one period another count."""
+    crossings = (np.arange(int(stop / period) + 2) + divider.EDGE_FRACTION / 2) * period
+    starts = [segment.start_s for segment in segments]
+    index = int(np.searchsorted(crossings, starts[0])) + 3
+    edges = []
+    while index < crossings.size:
+        edges.append(crossings[index] + LATENCY_S)
+        index += segments[int(np.searchsorted(starts, crossings[index], side="right")) - 1].ratio
+    edges = np.array(edges)
+    if wrong is not None:
+        segment, slot, count = wrong
+        ends = edges[1:]
+        inside = np.nonzero((ends >= starts[segment]) & (ends < (starts + [np.inf])[segment + 1]))[0]
+        k = inside[slot] + 1
+        edges[k:] += (count - segments[segment].ratio) * period
+    return edges[edges < stop - period]
+
+
+def div_wave(time, edges, high_s):
+    """DIV high for HIGH_S after each rising edge, with 10 ps edges."""
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge) / 10e-12 + 0.5, 0, 1) * np.clip((edge + high_s - time) / 10e-12 + 0.5, 0, 1)
+    return VDD * wave
+
+
+def run_columns(frequency, ratios, wrong=None, dead=False):
+    segments, params = divider.plan(frequency, SWING, ratios)
+    period, stop = params["period"], params["stop"]
+    time = np.arange(0, stop, period / 40)
+    r0p, r0n = clock_wave(time, period)
+    edges = np.zeros(0) if dead else div_edges(segments, period, stop, wrong)
+    return time, {"v(r0p)": r0p, "v(r0n)": r0n, "v(div)": div_wave(time, edges, 7 * period)}, segments
+
+
+def write_wrdata(path, time, waves, names=divider.WAVES):
+    header = "time " + " ".join(names)
+    rows = np.column_stack([time] + [waves[name] for name in divider.WAVES])
+    np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
+
+
+def result_of(frequency, ratios, **options):
+    time, waves, segments = run_columns(frequency, ratios, **options)
+    result = divider.measure(time, waves, VDD, segments)
+    result["frequency_ghz"] = frequency / 1e9
+    return result
 
 
 # edge finding
@@ -51,76 +105,19 @@ def test_edges_reject_garbled_waves(time, wave):
         divider.edges(time, wave, 0.5)
 
 
-# counting
-
 def test_counts_of_a_clean_divide_by_16():
-    clk_edges = clock(200)
-    div_edges = divided(clk_edges, [16] * 8)
-    assert list(divider.clock_counts(clk_edges, div_edges)) == [16] * 8
-    assert divider.period_ratios(clk_edges, div_edges) == pytest.approx([16.0] * 8)
-    assert divider.exact_periods(clk_edges, div_edges, 16) == 8
-    assert divider.count_exact(clk_edges, div_edges, 16)
-
-
-@pytest.mark.parametrize("wrong", [15, 17, 8, 32])
-def test_a_swapped_ratio_is_not_exact(wrong):
-    clk_edges = clock(200)
-    div_edges = divided(clk_edges, [16] * 8)
-    assert divider.exact_periods(clk_edges, div_edges, wrong) == 0
-    assert not divider.count_exact(clk_edges, div_edges, wrong)
-
-
-def test_every_ratio_is_told_apart():
-    clk_edges = clock(300)
-    for actual in divider.RATIOS:
-        div_edges = divided(clk_edges, [actual] * 7)
-        verdicts = {ratio: divider.count_exact(clk_edges, div_edges, ratio) for ratio in divider.RATIOS}
-        assert verdicts == {ratio: ratio == actual for ratio in divider.RATIOS}
-
-
-def test_one_bad_period_splits_the_run_in_either_order():
-    clk_edges = clock(300)
-    early = divided(clk_edges, [17, 17, 16, 17, 17, 17, 17, 17, 17])
-    late = divided(clk_edges, [17, 17, 17, 17, 17, 17, 16, 17, 17])
-    assert divider.exact_periods(clk_edges, early, 17) == 6
-    assert divider.exact_periods(clk_edges, late, 17) == 6
-    short = divided(clk_edges, [17, 17, 17, 16, 17, 17, 17, 17, 17])
-    assert divider.exact_periods(clk_edges, short, 17) == 5
-    assert not divider.count_exact(clk_edges, short, 17)
-
-
-def test_five_periods_are_too_few():
-    clk_edges = clock(200)
-    assert divider.exact_periods(clk_edges, divided(clk_edges, [14] * 5), 14) == 5
-    assert not divider.count_exact(clk_edges, divided(clk_edges, [14] * 5), 14)
-    assert divider.count_exact(clk_edges, divided(clk_edges, [14] * 6), 14)
-
-
-def test_a_runt_pulse_breaks_the_count():
-    clk_edges = clock(200)
-    div_edges = divided(clk_edges, [16] * 8)
-    runt = np.sort(np.append(div_edges, div_edges[3] + 40e-12))
-    assert divider.exact_periods(clk_edges, runt, 16) == 5
-    assert not divider.count_exact(clk_edges, runt, 16)
-
-
-def test_period_ratio_follows_a_changing_clock():
-    clk_edges = np.concatenate((clock(100), clock(101, 2 * CLK, 99 * CLK)[1:]))
-    div_edges = np.array([clk_edges[10], clk_edges[26], clk_edges[130], clk_edges[146]])
-    ratios = divider.period_ratios(clk_edges, div_edges)
-    assert ratios[0] == pytest.approx(16.0)
-    assert ratios[2] == pytest.approx(16.0)
-    assert list(divider.clock_counts(clk_edges, div_edges)) == [16, 104, 16]
+    clk = 250e-12 * np.arange(200)
+    div = clk[3 + 16 * np.arange(9)] + 30e-12
+    assert list(divider.clock_counts(clk, div)) == [16] * 8
 
 
 @pytest.mark.parametrize(
     "clk_edges, div_edges",
     [
         (np.array([]), np.array([1e-9, 2e-9])),
-        (clock(100)[::-1], np.array([1e-9, 2e-9])),
-        (clock(100), np.array([2e-9, 1e-9])),
-        (clock(10), np.array([1e-9, 5e-9])),
-        (np.array([0.0, np.nan, 2e-9]), np.array([1e-9])),
+        (250e-12 * np.arange(100)[::-1], np.array([1e-9, 2e-9])),
+        (250e-12 * np.arange(100), np.array([2e-9, 1e-9])),
+        (250e-12 * np.arange(10), np.array([1e-9, 5e-9])),
     ],
 )
 def test_counting_rejects_garbled_edges(clk_edges, div_edges):
@@ -128,105 +125,167 @@ def test_counting_rejects_garbled_edges(clk_edges, div_edges):
         divider.clock_counts(clk_edges, div_edges)
 
 
-def test_ratio_must_be_a_divide_ratio():
-    clk_edges = clock(200)
-    div_edges = divided(clk_edges, [16] * 8)
-    for ratio in (16.5, 1, 0):
-        with pytest.raises(ValueError):
-            divider.exact_periods(clk_edges, div_edges, ratio)
+# the run's plan
+
+def test_plan_steps_the_ratios_in_the_given_order():
+    segments, params = divider.plan(2.0e9, SWING, divider.HIGH_RATIOS)
+    assert [segment.ratio for segment in segments] == [17, 16, 15, 14]
+    assert [params[f"ratio{k}"] for k in range(1, 5)] == [17, 16, 15, 14]
+    assert [params[f"at{k}"] for k in range(2, 5)] == [segment.start_s for segment in segments[1:]]
+    assert params["release"] == segments[0].start_s
+    assert params["period"] == pytest.approx(500e-12)
+    assert params["edge"] == pytest.approx(100e-12)
+    lengths = np.diff([segment.start_s for segment in segments] + [params["stop"]]) / 500e-12
+    assert lengths == pytest.approx([2 * 17 + 2 * ratio + extra for ratio, extra in zip((17, 16, 15, 14), (8, 2, 2, 2))])
 
 
-# release latency and pulse shape
-
-def test_release_latency_counts_the_edges_in_between():
-    clk_edges = clock(40)
-    cycles, seconds = divider.release_latency(1.1e-9, clk_edges, np.array([0.5e-9, 1.63e-9, 5.63e-9]))
-    assert cycles == 2
-    assert seconds == pytest.approx(0.53e-9)
-    cycles, seconds = divider.release_latency(1.3e-9, clk_edges, np.array([2.13e-9]))
-    assert cycles == 3
-    assert seconds == pytest.approx(0.83e-9)
+def test_changes_lie_clear_of_the_clock_edges():
+    segments, params = divider.plan(3.1e9, SWING, divider.LOW_RATIOS)
+    phases = np.mod([segment.start_s for segment in segments], params["period"]) / params["period"]
+    assert phases == pytest.approx([divider.CHANGE_PHASE] * 4)
+    assert params["release"] >= divider.SETTLE_S
 
 
-def test_release_latency_needs_an_edge_after_the_release():
-    clk_edges = clock(40)
+def test_the_deck_gets_every_parameter_it_reads():
+    deck = divider.DECK.read_text()
+    own = {"rsource", "bitedge", "ramp", "vdd", "rscale", "cscale", "wire", "ratio", "k"}
+    used = set(re.findall(r"[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+    used -= {"bit", "floor", "pow", "f", "p"}
+    _, params = divider.plan(2.0e9, SWING, divider.LOW_RATIOS)
+    assert used - own - set(params) == set()
+
+
+@pytest.mark.parametrize("frequency, swing, ratios", [
+    (0.0, SWING, divider.LOW_RATIOS),
+    (float("nan"), SWING, divider.LOW_RATIOS),
+    (2e9, -0.1, divider.LOW_RATIOS),
+    (2e9, SWING, (14, 15, 16)),
+    (2e9, SWING, (14, 15, 16, 18)),
+])
+def test_plan_rejects_bad_inputs(frequency, swing, ratios):
     with pytest.raises(ValueError):
-        divider.release_latency(3e-9, clk_edges, np.array([1e-9, 2e-9]))
+        divider.plan(frequency, swing, ratios)
+
+
+# counting as the bench does it
+
+@pytest.mark.parametrize("frequency, ratios", [(1.75e9, divider.LOW_RATIOS), (7.12e9, divider.HIGH_RATIOS)])
+def test_a_clean_run_reads_no_error(frequency, ratios):
+    result = result_of(frequency, ratios)
+    assert result["count_errors"] == 0
+    for segment in result["segments"]:
+        assert len(segment["counts"]) >= divider.SETTLE_PERIODS + divider.COUNT_PERIODS
+        assert set(segment["counts"][divider.SETTLE_PERIODS:]) == {segment["ratio"]}
+
+
+def test_the_old_ratio_runs_on_into_the_settling_periods():
+    result = result_of(2.29e9, divider.LOW_RATIOS)
+    assert [segment["counts"][0] for segment in result["segments"][1:]] == [14, 15, 16]
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_one_wrong_counted_period_reads_one(count):
+    result = result_of(2.29e9, divider.LOW_RATIOS, wrong=(2, divider.SETTLE_PERIODS, count))
+    assert result["count_errors"] == 1
+    assert [segment["errors"] for segment in result["segments"]] == [0, 0, 1, 0]
+
+
+def test_errors_count_periods_not_cycles():
+    segments, _ = divider.plan(2.0e9, SWING, divider.LOW_RATIOS)
+    counts = [[14, 14, 14, 28], [14, 15, 15, 15], [15, 16, 8, 16, 16], [16, 17]]
+    assert divider.count_errors(counts, segments) == [1, 0, 1, 2]
+
+
+def test_a_wrong_settling_period_is_skipped():
+    result = result_of(2.29e9, divider.LOW_RATIOS, wrong=(2, divider.SETTLE_PERIODS - 1, 15))
+    assert result["count_errors"] == 0
+
+
+def test_a_dead_divider_misses_every_counted_period():
+    result = result_of(2.29e9, divider.LOW_RATIOS, dead=True)
+    assert result["count_errors"] == len(divider.LOW_RATIOS) * divider.COUNT_PERIODS
+
+
+@pytest.mark.parametrize("wrong_at_low", [True, False])
+@pytest.mark.parametrize("low_first", [True, False])
+def test_both_frequencies_in_either_order(wrong_at_low, low_first):
+    wrong = (1, divider.SETTLE_PERIODS + 1, 14)
+    low = result_of(1.75e9, divider.LOW_RATIOS, wrong=wrong if wrong_at_low else None)
+    high = result_of(5.16e9, divider.HIGH_RATIOS, wrong=None if wrong_at_low else wrong)
+    runs = [low, high] if low_first else [high, low]
+    assert divider.total_errors(runs) == 1
+
+
+def test_both_ends_of_the_range_are_needed():
+    low = result_of(1.75e9, divider.LOW_RATIOS)
     with pytest.raises(ValueError):
-        divider.release_latency(math.nan, clk_edges, np.array([1e-9, 2e-9]))
+        divider.total_errors([low])
     with pytest.raises(ValueError):
-        divider.release_latency(1e-9, clk_edges, np.array([25e-9]))
+        divider.total_errors([low, low])
 
 
-def test_high_times_pair_each_rise_with_the_next_fall():
-    rising = np.array([1.0, 5.0, 9.0])
-    falling = np.array([0.5, 3.0, 7.5])
-    assert divider.high_times(rising, falling) == pytest.approx([2.0, 2.5])
-    assert divider.high_times(np.array([1.0, 5.0]), np.array([3.5, 6.0])) == pytest.approx([2.5, 1.0])
+def test_the_waveform_file_round_trip(tmp_path):
+    time, waves, segments = run_columns(6.15e9, divider.HIGH_RATIOS, wrong=(3, divider.SETTLE_PERIODS, 15))
+    write_wrdata(tmp_path / divider.DATA, time, waves)
+    read_time, read = divider.read_waves(tmp_path / divider.DATA)
+    assert divider.measure(read_time, read, VDD, segments)["count_errors"] == 1
+
+
+@pytest.mark.parametrize("garble", ["missing file", "missing column", "renamed column", "text in a row", "nan",
+                                    "short row"])
+def test_a_missing_or_garbled_column_fails(tmp_path, garble):
+    time, waves, _ = run_columns(6.15e9, divider.HIGH_RATIOS)
+    path = tmp_path / divider.DATA
+    if garble == "missing column":
+        header = "time v(r0p) v(div)"
+        np.savetxt(path, np.column_stack([time, waves["v(r0p)"], waves["v(div)"]]), header=header, comments="")
+    elif garble == "renamed column":
+        write_wrdata(path, time, waves, names=("v(r0p)", "v(r0n)", "v(divclk)"))
+    elif garble != "missing file":
+        write_wrdata(path, time, waves)
+        lines = path.read_text().splitlines()
+        if garble == "text in a row":
+            lines[40] = lines[40].replace("e", "x", 1)
+        elif garble == "nan":
+            lines[40] = " ".join(["nan" if k == 2 else value for k, value in enumerate(lines[40].split())])
+        else:
+            lines[40] = " ".join(lines[40].split()[:3])
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        divider.read_waves(path)
+
+
+def test_segments_must_be_in_time_order():
+    time, waves, segments = run_columns(6.15e9, divider.HIGH_RATIOS)
     with pytest.raises(ValueError):
-        divider.high_times(np.array([]), falling)
-
-
-# power
-
-def test_power_of_a_constant_and_a_pulsed_current():
-    time = np.linspace(0.0, 10e-9, 1001)
-    assert divider.average_power(time, np.full_like(time, 20e-6), 0.7, 1e-9, 9e-9) == pytest.approx(14e-6)
-    pulsed = np.where((time % 1e-9) < 0.25e-9, 80e-6, 0.0)
-    assert divider.average_power(time, pulsed, 0.7, 1e-9, 9e-9) == pytest.approx(14e-6, rel=0.02)
-
-
-def test_power_rejects_a_bad_window_or_record():
-    time = np.linspace(0.0, 10e-9, 101)
-    current = np.full_like(time, 1e-6)
-    for start, stop in ((5e-9, 2e-9), (-1e-9, 2e-9), (1e-9, 11e-9)):
-        with pytest.raises(ValueError):
-            divider.average_power(time, current, 0.7, start, stop)
+        divider.measure(time, waves, VDD, segments[::-1])
     with pytest.raises(ValueError):
-        divider.average_power(time, current[:-1], 0.7, 1e-9, 2e-9)
+        divider.count_errors([[17]], segments)
+
+
+# the band table's ends
+
+def test_range_ends_are_the_tables_slowest_and_fastest_points():
+    points = [
+        {"band": 31, "fine": 0, "freq_hz": 1.75e9, "vtop_v": 0.40},
+        {"band": 0, "fine": 511, "freq_hz": 5.16e9, "vtop_v": 0.47},
+        {"band": 12, "fine": 256, "freq_hz": 3.9e9, "vtop_v": 0.44},
+        {"band": 30, "fine": 0, "freq_hz": float("nan"), "vtop_v": 0.40},
+    ]
+    slowest, fastest = divider.range_ends(points, 1.75, 5.16)
+    assert (slowest["band"], fastest["band"]) == (31, 0)
+    slowest, fastest = divider.range_ends(points[::-1], 1.75, 5.16)
+    assert (slowest["band"], fastest["band"]) == (31, 0)
     with pytest.raises(ValueError):
-        divider.average_power(time, current, 0.0, 1e-9, 2e-9)
-
-
-# deck and search
-
-@pytest.mark.parametrize("ratio, bit0, bit1", [(14, 0, 0), (15, 1, 0), (16, 0, 1), (17, 1, 1)])
-def test_ratio_bits_in_the_deck(ratio, bit0, bit1):
-    body, release, stop = divider.deck_body("x", 4e9, ratio, 6, 5e-12)
-    sources = {line.split()[0]: line for line in body.splitlines() if line.startswith("vratio")}
-    for name, bit in (("vratio0", bit0), ("vratio1", bit1)):
-        assert sources[name].endswith(" 0)" if bit else " {vdd})")
-    assert stop - release == pytest.approx((6 * ratio + 10) * 250e-12)
-    assert (release / 250e-12) % 1 == pytest.approx(0.5)
-
-
-def test_search_brackets_the_top_frequency(monkeypatch):
-    tried = []
-
-    def fake_check(corner, folder, frequency, ratio, *rest, **options):
-        tried.append(frequency)
-        return {"exact": frequency < 9.3e9}
-
-    monkeypatch.setattr(divider, "check", fake_check)
-    found = divider.search_top(None, "unused", 17, [3e9, 4.25e9, 6.5e9], 6.5e9, steps=4)
-    assert len(tried) == 4
-    assert tried[0] == pytest.approx(9.75e9)
-    assert 8.5 < found["top_ghz"] < 9.3
-    assert not found["ceiling"]
-    assert divider.search_top(None, "unused", 17, [], 6.5e9)["top_ghz"] is None
-
-
-def test_search_reports_its_ceiling(monkeypatch):
-    monkeypatch.setattr(divider, "check", lambda *args, **options: {"exact": True})
-    found = divider.search_top(None, "unused", 14, [6.5e9], 6.5e9, steps=3)
-    assert found["ceiling"]
-    assert found["top_ghz"] == pytest.approx(6.5 + 6.5 * 7 / 8)
+        divider.range_ends(points, 1.80, 5.16)
+    with pytest.raises(ValueError):
+        divider.range_ends([], 1.75, 5.16)
 
 
 def test_a_stall_is_read_from_the_log(tmp_path):
-    deck = tmp_path / "count.sp"
+    deck = tmp_path / "divider_ratios.sp"
     assert not divider._stalled(deck)
-    deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.39e-09\n")
+    deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.97e-10\n")
     assert divider._stalled(deck)
     deck.with_suffix(".log").write_text("Error: unknown subckt divider\n")
     assert not divider._stalled(deck)
