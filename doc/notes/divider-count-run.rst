@@ -21,9 +21,21 @@ The first decks failed in three ways.
   5 ps ran through, so the runs take 5 ps and are run once more at 2.5 ps if they stall.
 
 After the release and after each change two DIV periods are skipped, because the period in
-flight and the next one may mix the old and the new ratio. In the tt run the first period after
-each change counted the old ratio and every later one the new. Two periods are then counted at
-each ratio and frequency, and a period missing from a segment counts as an error.
+flight and the next one may mix the old and the new ratio. Two periods are then counted at each
+ratio and frequency, and a period missing from a segment counts as an error.
 
-At 5 ps the step is set by the cap, not by the truncation error, so a run costs in proportion to
-its simulated time, about 1.8 CPU-seconds a nanosecond at tt. The slow run is the longer one.
+At 5 ps the step is set by the cap over most of the slow run, so a run costs in proportion to
+its simulated time. The runs alone (``make divider``, one worker) took the following.
+
+=======  =================  ==================  ===========  ============
+Corner   Slow run           Fast run            CPU, slow    CPU, fast
+=======  =================  ==================  ===========  ============
+tt       2.29 GHz, 122 ns   6.15 GHz, 45 ns     164 s        95 s
+ss_hot   1.75 GHz, 159 ns   5.16 GHz, 54 ns     268 s        99 s
+ff_cold  3.00 GHz, 93 ns    7.12 GHz, 39 ns     208 s        78 s
+=======  =================  ==================  ===========  ============
+
+Every segment counted its ratio at all three corners, and the first period after a change
+counted the old ratio, the new one or a third count (17 between 15 and 16), which is why two
+periods are skipped. A known-answer run of the fast half at tt at 2.5 ps gave the same counts in
+every segment and moved the DIV edges by 0.67 ps at most.
