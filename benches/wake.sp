@@ -1,6 +1,6 @@
-* dco wake-up: bias and ring from standby to a steady ring after bias_en and dco_en rise together
+* dco wake-up: the ring from standby to a steady ring after dco_en rises, the bias already running
 
-* expects vdd, rscale, cscale, wire and mismatch from the corner, and band, fine, t_enable, stop,
+* expects vdd, rscale, cscale, wire and mismatch from the corner, and band, fine, t_bias, t_enable, stop,
 * maxstep, the integration options and the .tran line from the run
 .param edge=15p rsource=1k
 .func codebit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
@@ -9,10 +9,13 @@
 * supply ramp
 vsupply vdd 0 pwl(0 0 20p {vdd})
 
-* one REF-like edge, through a bit buffer into each enable
+* the bias starts after the ramp and stays on through standby, as the logic leaves it once started;
+* one REF-like edge on dco_en then wakes the ring, each enable through a bit buffer
+vbias_en bias_en_src 0 pwl(0 0 {t_bias} 0 {t_bias+edge} {vdd})
+xbias_drive bias_en_src bias_en vdd 0 bit_buffer
 venable enable_src 0 pwl(0 0 {t_enable} 0 {t_enable+edge} {vdd})
-xbias_drive enable_src bias_en vdd 0 bit_buffer
 xdco_drive enable_src dco_en vdd 0 bit_buffer
+cw_bias_en_src bias_en_src 0 {0.15f*wire*cscale}
 cw_enable_src enable_src 0 {0.15f*wire*cscale}
 cw_bias_en bias_en 0 {0.15f*wire*cscale}
 cw_dco_en dco_en 0 {0.15f*wire*cscale}
@@ -161,8 +164,8 @@ cw_div div 0 {1f*wire*cscale}
 * every node starts at zero and the standby state comes from the transient itself
 .control
 set wr_singlescale
-save v(xdco.r0p) v(xdco.r0n) v(xdco.xbias.vbp) v(dco_en) v(bias_en)
+save v(xdco.r0p) v(xdco.r0n) v(xdco.xbias.vbp) v(dco_en) v(bias_en) i(vsupply)
 run
 rusage all
-wrdata wake.dat v(xdco.r0p) v(xdco.r0n) v(xdco.xbias.vbp) v(dco_en) v(bias_en)
+wrdata wake.dat v(xdco.r0p) v(xdco.r0n) v(xdco.xbias.vbp) v(dco_en) v(bias_en) i(vsupply)
 .endc

@@ -222,13 +222,13 @@ module sequencer (
     codes_clear        = 1'b0;
 
     if (!run_request) begin
-      // standby parks every enable low; codes, integrator and gains stay in their flops
+      // Standby parks the DCO, divider, TDC and phases, and holds the gated ring in reset. The bias
+      // stays on once started, so its filtered nodes never restart from a rail at the wake.
       state_next     = IDLE;
       cycle_next     = 8'd0;
       rebase_next    = 1'b0;
-      bias_en_next   = 1'b0;
       dco_en_next    = 1'b0;
-      tdc_reset_next = 1'b0;
+      tdc_reset_next = 1'b1;
       div_run_next   = 1'b0;
       tdc_arm_next   = 1'b0;
       tdc_trim_next  = 1'b0;
@@ -596,7 +596,7 @@ module sequencer (
       tdc_arm         <= 1'b0;
       bias_en         <= 1'b0;
       dco_en          <= 1'b0;
-      tdc_reset       <= 1'b0;
+      tdc_reset       <= 1'b1;
       div_run         <= 1'b0;
       tdc_trim        <= 1'b0;
       ph_en           <= 1'b0;

@@ -332,10 +332,10 @@ module tb_calibration;
   task automatic reach_step(input step_t step);
     int trims, starts;
     trims = trim_starts;
-    `WAIT_STEP(bias_en === 1'b1, WAKE_CYCLES, "BIAS_EN")
+    `WAIT_STEP(dco_en === 1'b1, WAKE_CYCLES, "DCO_EN")
     if (step == BIAS_WAIT) begin
       ticks(2);
-      check(trim_starts == trims, "trim began within two cycles of BIAS_EN");
+      check(trim_starts == trims, "trim began within two cycles of DCO_EN");
       return;
     end
     `WAIT_STEP(trim_starts > trims, STEP_CYCLES, "TDC trim")
@@ -377,7 +377,8 @@ module tb_calibration;
     ticks(4);
     read_register(ADDR_CODES, held);
     ticks(STANDBY_CYCLES);
-    check({bias_en, dco_en, div_run, tdc_en, ph_en} === 5'd0, "an enable high in standby");
+    check({dco_en, div_run, tdc_en, ph_en} === 4'd0 && bias_en === 1'b1 && tdc_reset === 1'b1,
+          "an enable high, or the bias or TDC_RESET low, in standby");
     check(status[STATUS_STANDBY] === 1'b1, "STATUS standby bit clear in standby");
     check(lock === 1'b0, "LOCK high in standby");
     if (expect_held) begin
@@ -765,8 +766,8 @@ module tb_calibration;
       #700;
       rst_n = 1'b0;
       #1;
-      check({bias_en, dco_en, ph_en, div_run, tdc_en, tdc_reset, lock, cal_fail} === 8'd0,
-            "an enable or status output high in reset");
+      check({bias_en, dco_en, ph_en, div_run, tdc_en, lock, cal_fail} === 7'd0 && tdc_reset === 1'b1,
+            "an enable or status output high, or TDC_RESET low, in reset");
       ticks(2);
       @(negedge ref_clk);
       rst_n = 1'b1;

@@ -460,7 +460,7 @@ module tb_logic;
     expect_register(ADDR_STATUS, 16'b1101000, "RATIO pending in standby");
     check(ratio == 2'd2, "divider ratio unchanged in standby");
     standby = 1'b0;
-    @(posedge bias_en);
+    @(posedge dco_en);
     #1;
     check(ratio == 2'd1, $sformatf("ratio taken at the start, %0d", ratio));
     expect_register(ADDR_STATUS, 16'h0100 | 16'b1000, "pending cleared at the start, state START");
@@ -522,12 +522,12 @@ module tb_logic;
     // cold start: bias wait, trim, band search, gain measurement and acquisition
     @(negedge ref_clk);
     standby = 1'b0;
-    @(posedge bias_en);
+    @(posedge dco_en);
     first = cycle;
     @(posedge tdc_trim);
-    check(cycle - first == 25, $sformatf("trim starts %0d cycles after BIAS_EN", cycle - first));
+    check(cycle - first == 25, $sformatf("trim starts %0d cycles after DCO_EN", cycle - first));
     wait_for_lock(3000, taken);
-    $display("cold start: lock %0d cycles after BIAS_EN, band %0d, FINE %0d", cycle - first, band, fine);
+    $display("cold start: lock %0d cycles after DCO_EN, band %0d, FINE %0d", cycle - first, band, fine);
     check(taken > 0, "cold start locks");
     check(band == 10, $sformatf("band search finds band 10, got %0d", band));
     check(fine >= 210 && fine <= 235, $sformatf("FINE near 223 after the cold start, got %0d", fine));
@@ -549,7 +549,7 @@ module tb_logic;
     #1;
     held_band = band;
     held_integrator = dut.integrator;
-    check(!bias_en && !dco_en && !div_run && !tdc_en && !ph_en && !lock, "standby drops the enables and LOCK");
+    check(bias_en && !dco_en && !div_run && !tdc_en && !ph_en && !lock, "standby keeps the bias and drops the other enables and LOCK");
     check(dut.core_clk == 1'b0, "logic clock gated in standby");
     drift_factor = 1.01;
     repeat (20) @(posedge ref_clk);
@@ -559,20 +559,20 @@ module tb_logic;
     // warm exit after a 1 % drift: wake wait, baseline, preload and the boosted loop
     @(negedge ref_clk);
     standby = 1'b0;
-    @(posedge bias_en);
+    @(posedge dco_en);
     first = cycle;
     #1;
     check(fine == (held_integrator + 512) >> 10, $sformatf("FINE from the held integrator, %0d", fine));
     @(posedge div_run);
     check(cycle - first == dut.reg_block.WAKE_WAIT_RESET,
-          $sformatf("divider released %0d cycles after BIAS_EN", cycle - first));
+          $sformatf("divider released %0d cycles after DCO_EN", cycle - first));
     @(posedge ph_en);
     #1;
     $display("warm exit: preload moves FINE from %0d to %0d at cycle %0d", (held_integrator + 512) >> 10, fine,
              cycle - first);
     check(fine < ((held_integrator + 512) >> 10) - 20, "preload lowers FINE for a faster DCO");
     wait_for_lock(400, taken);
-    $display("warm exit: lock %0d cycles after BIAS_EN", cycle - first);
+    $display("warm exit: lock %0d cycles after DCO_EN", cycle - first);
     check(taken > 0 && cycle - first < 150, "warm exit locks within 150 cycles");
     check(trims == 1, "warm exit without a trim");
 
@@ -644,8 +644,8 @@ module tb_logic;
     // reset holds every output low and known
     repeat (3) @(posedge ref_clk);
     #1;
-    check({bias_en, dco_en, ph_en, div_run, tdc_en, tdc_trim, tdc_reset, lock, cal_fail} == 9'd0,
-          "enables low in reset");
+    check({bias_en, dco_en, ph_en, div_run, tdc_en, tdc_trim, lock, cal_fail} == 8'd0 && tdc_reset,
+          "enables low and TDC_RESET high in reset");
 
     // ring phase and position, hand-worked
     rst_n = 1'b1;
@@ -725,10 +725,10 @@ module tb_logic;
     drive_ring(100, 1'b1, 1'b0);
     @(negedge ref_clk);
     standby = 1'b0;
-    @(posedge bias_en);
+    @(posedge dco_en);
     start_cycle = cycle;
     #1;
-    check(dco_en && tdc_reset && !div_run && !tdc_en && !ph_en, "bias_en, dco_en and tdc_reset rise together");
+    check(bias_en && dco_en && tdc_reset && !div_run && !tdc_en && !ph_en, "bias_en, dco_en and tdc_reset rise together");
     check(fine == 256 && band == 10 && ratio == 2, "codes from the presets at start");
     @(posedge ref_clk);
     #1;
@@ -737,9 +737,9 @@ module tb_logic;
     #1;
     check(!tdc_reset, "tdc_reset low after two cycles");
     @(posedge div_run);
-    check(cycle - start_cycle == 4, $sformatf("div_run %0d cycles after bias_en", cycle - start_cycle));
+    check(cycle - start_cycle == 4, $sformatf("div_run %0d cycles after dco_en", cycle - start_cycle));
     @(posedge tdc_en);
-    check(cycle - start_cycle == 4 && !ref_clk, $sformatf("tdc_en %0d cycles after bias_en", cycle - start_cycle));
+    check(cycle - start_cycle == 4 && !ref_clk, $sformatf("tdc_en %0d cycles after dco_en", cycle - start_cycle));
     @(posedge ref_clk);
 
     // baseline reading 100 is discarded, then hand-worked PI steps (Kp 0.75, Ki 1/32)
@@ -769,8 +769,8 @@ module tb_logic;
     #700;
     rst_n = 1'b0;
     #1;
-    check({bias_en, dco_en, ph_en, div_run, tdc_en, tdc_reset} == 6'd0 && fine == 0,
-          "reset clears enables and codes at once");
+    check({bias_en, dco_en, ph_en, div_run, tdc_en} == 5'd0 && tdc_reset && fine == 0,
+          "reset clears enables and codes and sets TDC_RESET at once");
     standby = 1'b1;
     repeat (2) @(posedge ref_clk);
     #700;
@@ -805,15 +805,15 @@ module tb_logic;
     repeat (4) @(posedge ref_clk);
     #1;
     first_fine = fine;
-    check(!bias_en && !dco_en && !div_run && !tdc_en && !ph_en && !tdc_reset && !tdc_trim,
-          "standby drops every enable");
+    check(bias_en && !dco_en && !div_run && !tdc_en && !ph_en && tdc_reset && !tdc_trim,
+          "standby keeps the bias and TDC_RESET and drops every other enable");
     check(dut.core_clk == 1'b0 && dut.clock_enable == 1'b0, "logic clock gated in standby");
     repeat (4) @(posedge ref_clk);
     #1;
     check(first_fine == 256 && fine == 256 && band == 10, $sformatf("manual standby shows the presets, FINE %0d", fine));
     @(negedge ref_clk);
     standby = 1'b0;
-    @(posedge bias_en);
+    @(posedge dco_en);
     #1;
     check(fine == 256 && band == 10 && tdc_reset && !div_run, "manual exit reloads the presets");
     repeat (3) @(posedge ref_clk);

@@ -10,7 +10,7 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=vr}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vdump}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
-T {amplifier: vdump against vr, its tail half the bias amplifier's, from the same reference} 60 30 0 0 0.2 0.2 {}
+T {amplifier: vdump against vr, its tail half the bias amplifier's, from the same reference. It runs with the bias and stays on in standby, so vdump never restarts from a rail and the tail has no switch in its source} 60 30 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 100 0 0 {name=Nholda nfin=2 l=20n}
 C {lab_pin.sym} 80 100 0 0 {name=l1 lab=vdump}
 C {lab_pin.sym} 120 70 0 1 {name=l2 lab=a}
@@ -35,12 +35,7 @@ C {nmos_rvt.sym} 980 100 0 0 {name=Ntail nfin=2 l=20n}
 C {lab_pin.sym} 960 100 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 1000 70 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 1000 100 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1000 130 0 1 {name=l20 lab=t1}
-C {nmos_rvt.sym} 1200 100 0 0 {name=Nenable nfin=4 l=20n}
-C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=run}
-C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=t1}
-C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1000 130 0 1 {name=l20 lab=vss}
 T {holding device: it sources the dumped current and the bleed} 60 190 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 260 0 0 {name=Nhold nfin=4 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l25 lab=g}
@@ -55,7 +50,7 @@ T {Miller capacitor: splits the poles of g and vdump} 60 510 0 0 0.2 0.2 {}
 C {capa.sym} 100 580 0 0 {name=Cc m=1 value="\{30f*cscale\}"}
 C {lab_pin.sym} 100 550 0 1 {name=l31 lab=g}
 C {lab_pin.sym} 100 610 0 1 {name=l32 lab=vdump}
-T {off: g to vdd while run is low, so the holder carries no current in standby} 60 670 0 0 0.2 0.2 {}
+T {off: g to vdd while the bias is off (run low)} 60 670 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 740 0 0 {name=Noff nfin=1 l=20n}
 C {lab_pin.sym} 80 740 0 0 {name=l33 lab=run}
 C {lab_pin.sym} 120 710 0 1 {name=l34 lab=g}
@@ -71,9 +66,6 @@ C {lab_pin.sym} 320 930 0 1 {name=l40 lab=vss}
 C {capa.sym} 540 900 0 0 {name=Cw2 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 540 870 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 540 930 0 1 {name=l42 lab=vss}
-C {capa.sym} 760 900 0 0 {name=Cw3 m=1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 760 870 0 1 {name=l43 lab=t1}
-C {lab_pin.sym} 760 930 0 1 {name=l44 lab=vss}
 C {capa.sym} 980 900 0 0 {name=Cw4 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 980 870 0 1 {name=l45 lab=vdump}
 C {lab_pin.sym} 980 930 0 1 {name=l46 lab=vss}
