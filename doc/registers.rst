@@ -8,7 +8,7 @@ edge where REG_WRITE is high, and REG_RDATA follows REG_ADDR without a clock.
 
 The register block, the STANDBY and RST_N synchronisers and the wake logic run on REF at all
 times. Every other flip-flop runs on a gated clock, which a latch-based clock gate stops once the
-sequencer has parked the analog enables low in standby.
+sequencer has parked the analog enables in standby.
 
 Modules
 -------
@@ -45,7 +45,7 @@ Address Name        Access Fields                                             Re
 3       NREF        rw     [9:0] stage transitions in one REF period (manual) 330
 4       TARGET      rw     [9:0] phase target in units of T/1024              24
 5       GAINS       rw     [3:0] a, [7:4] b, [11:8] c, [15:12] d              0x0531
-6       RELEASE     rw     [3:0] cycles from BIAS_EN to DIV_RUN (manual)      4
+6       RELEASE     rw     [3:0] cycles from DCO_EN to DIV_RUN (manual)       4
 7       CONTROL     rw     [0] manual                                         0
 8       STATUS      ro     see below
 9       CODES       ro     [8:0] FINE, [13:9] BAND
@@ -86,7 +86,7 @@ their values.
 =========== =========== =================================================================
 State code  Name        Activity
 =========== =========== =================================================================
-0           IDLE        reset or standby, analog enables low
+0           IDLE        reset or standby, analog enables parked
 1           START       TDC reset and divider release before acquisition or a manual run
 2           ARM         PFD armed on the falling edge after the release
 3           BASELINE    first reading, kept as the baseline
@@ -120,8 +120,9 @@ Cold start
 ----------
 
 The sequencer leaves IDLE on the first rising edge after reset and STANDBY are both released, with
-CONTROL.manual low. BIAS_EN, DCO_EN and TDC_RESET rise together, BAND takes its preset and FINE
-is 256. TDC_RESET falls after two cycles.
+CONTROL.manual low. BIAS_EN and DCO_EN rise together (BIAS_EN is already high after a standby
+that followed a start), TDC_RESET is still high from reset or standby, BAND takes its preset and
+FINE is 256. TDC_RESET falls after two cycles.
 
 After the bias wait TDC_TRIM and TDC_EN rise, so the PFD's toggle opens a window of one full
 reference period every other period. The first quiet sample is a baseline, and the next eight
@@ -197,17 +198,20 @@ A pending RATIO is taken at the safe point of each state:
 Standby
 -------
 
-STANDBY passes two flip-flops. On the edge after the synchronised request every enable falls
-(BIAS_EN, DCO_EN, DIV_RUN, TDC_TRIM, TDC_RESET, PH_EN), TDC_EN falls on the next falling edge, the
-sequencer parks in IDLE and the gated clock stops. BAND, FINE, the integrator, the TDC gain, N_ref
-and GAIN_SCALE stay in their flip-flops. The proportional term is not held. The clock also runs
-after reset until the first TDC gain is formed, and whenever a write to NREF changes the gain in
-use.
+STANDBY passes two flip-flops. On the edge after the synchronised request DCO_EN, DIV_RUN, TDC_TRIM
+and PH_EN fall and TDC_RESET rises, TDC_EN falls on the next falling edge, the sequencer parks in
+IDLE and the gated clock stops. BIAS_EN stays as it was, so a bias that has started runs on through
+standby and its filtered nodes never restart from a rail. Reset sets BIAS_EN low and TDC_RESET high,
+so the gated ring is held at a known state from reset to the first window. BAND, FINE, the
+integrator, the TDC gain, N_ref and GAIN_SCALE stay in their flip-flops. The proportional term is
+not held. The clock also runs after reset until the first TDC gain is formed, and whenever a write
+to NREF changes the gain in use.
 
 Standby before CODES_VALID abandons calibration, and the exit is a cold start. Otherwise the exit
 is a wake:
 
-#. BIAS_EN, DCO_EN and TDC_RESET rise with the held BAND, and FINE is the held integrator rounded.
+#. DCO_EN rises with the held BAND, TDC_RESET is already high, and FINE is the held integrator
+   rounded.
 #. DIV_RUN rises WAKE_WAIT cycles later (at least 2), and TDC_EN on that falling edge.
 #. The first window's reading is the baseline, the second window's difference is discarded, and
    the next five readings r0 to r4 give the drift r4 - r0 over four cycles.
@@ -220,13 +224,13 @@ is a wake:
 Manual start
 ------------
 
-With CONTROL.manual set when a start begins, the logic runs the loop bench's sequence. BAND and
-FINE show their presets in IDLE and take them again at the start, the TDC gain comes from NREF,
+With CONTROL.manual set when a start begins, the logic runs the loop bench's sequence. BAND and FINE
+show their presets in IDLE and take them again at the start, the TDC gain comes from NREF,
 GAIN_SCALE is unity and the gains are normal throughout. There is no trim, band search, gain
-measurement, boost, rail or range action. BIAS_EN, DCO_EN and TDC_RESET rise on the first edge of
-the start, TDC_RESET falls after two cycles, DIV_RUN rises RELEASE cycles after BIAS_EN (at least
-2), TDC_EN on that falling edge, the next reading is the baseline once the gain is valid, and the
-loop runs from the reading after it with PH_EN high. Lock detection runs and drives LOCK. Every
+measurement, boost, rail or range action. BIAS_EN and DCO_EN rise on the first edge of the start
+with TDC_RESET high, TDC_RESET falls after two cycles, DIV_RUN rises RELEASE cycles after DCO_EN (at
+least 2), TDC_EN on that falling edge, the next reading is the baseline once the gain is valid, and
+the loop runs from the reading after it with PH_EN high. Lock detection runs and drives LOCK. Every
 exit from standby in manual mode is a start of the same kind.
 
 Timing
@@ -236,7 +240,7 @@ Timing
 Step                                            REF cycles
 =============================================== ======================================
 Synchronisers, STANDBY to the sequencer         2, then the sequencer acts on the next
-Bias wait, BIAS_EN to TDC_TRIM                  WAITS[7:0], at least 2
+Bias wait, DCO_EN to TDC_TRIM                   WAITS[7:0], at least 2
 Trim, TDC_TRIM to band search                   17 (baseline, eight windows of 2)
 Gain after the trim                             7, overlapping the first restart
 Band search restart                             7
@@ -249,16 +253,16 @@ Lock                                            32 updates within 8 units
 Loss of lock                                    4 updates beyond 64 units
 Rail before the neighbouring band               64 updates
 Busy updates before a new band search           16
-Wake, BIAS_EN to DIV_RUN                        WAITS[15:8], at least 2
+Wake, DCO_EN to DIV_RUN                         WAITS[15:8], at least 2
 Wake, DIV_RUN to the preload and PH_EN          8
 Boost after the preload                         BOOST updates (reset 40)
 =============================================== ======================================
 
 With a bias wait of 25 cycles and RELEASE 4, the first acquisition update of a cold start comes
-25 + 17 + 4 + 21 * 7 + 8 + 7 = 208 cycles (832 ns) after BIAS_EN, of which 4 are the first
+25 + 17 + 4 + 21 * 7 + 8 + 7 = 208 cycles (832 ns) after DCO_EN, of which 4 are the first
 restart's wait for the trimmed gain. In the logic bench's behavioural loop (32 bands 5 % apart, a
-1 % DCO error at mid-scale) LOCK rose 247 cycles after BIAS_EN, and after a 1 % drift in standby
-60 cycles after the wake's BIAS_EN with a WAKE_WAIT of 10.
+1 % DCO error at mid-scale) LOCK rose 247 cycles after DCO_EN, and after a 1 % drift in standby
+60 cycles after the wake's DCO_EN with a WAKE_WAIT of 10.
 
 Synthesis
 ---------

@@ -22,3 +22,7 @@ The compensation capacitor was later raised to 60 fF, because 20 fF left the rep
 limit cycle at ff_cold (see the note on the replica loop ringing). The bias then settles within
 0.9 to 1.7 ns of the enables over the three corners. It is 75 fF since the amplifier's input pair
 was doubled for its noise, and the wake-up takes 0.95 to 2.0 ns.
+
+The start-up gate was removed when the bias came to stay on in standby, because it sensed vtop,
+which now sits at zero whenever the ring is off (see the note on the replica bias kept on in
+standby).

@@ -35,3 +35,9 @@ between two nodes at different voltages.
 
 The first run at ff_cold did not settle, because the replica loop held a limit cycle (see the note
 on the replica loop ringing). The figures above are with its fix.
+
+Since the bias stays on in standby (see the note on the replica bias kept on in standby), the deck
+starts the bias after the supply ramp and raises dco_en alone 8 ns later. The wake time is now
+taken to 0.1 % of the final frequency, cycle by cycle, without the vbp criterion, and the bench
+also prints vbp's largest excursion at the enable and the supply power in standby. The figures
+above are from the earlier deck.
