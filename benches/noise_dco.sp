@@ -103,7 +103,7 @@ cw_b4 b4 0 {1f*wire*cscale}
 .nodeset v(xdco.b0_q)={codebit(fine,0)} v(xdco.b1_q)={codebit(fine,1)} v(xdco.b2_q)={codebit(fine,2)} v(xdco.b3_q)={codebit(fine,3)} v(xdco.b4_q)={codebit(fine,4)}
 .nodeset v(xdco.vtop)={0.62*vdd} v(xdco.vr)={0.67*vdd} v(xdco.vdump)={0.66*vdd} v(xdco.nb)={0.62*vdd}
 .nodeset v(xdco.run)={1*vdd} v(xdco.xbias.runb)={0*vdd} v(xdco.xbias.vbp)={0.32*vdd} v(xdco.xbias.amp)={0.57*vdd}
-.nodeset v(xdco.xbias.a)={0.42*vdd} v(xdco.xbias.st)={0*vdd} v(xdco.xhold.g)={0.4*vdd}
+.nodeset v(xdco.xbias.a)={0.42*vdd} v(xdco.xbias.vgate)={0.32*vdd} v(xdco.xbias.gon)={1*vdd} v(xdco.xbias.ringb)={0*vdd} v(xdco.xhold.g)={0.4*vdd}
 * vref has none: its capacitors carry the supply's step at zero onto any starting value, so a nodeset
 * there started it at twice its level, and its filter takes microseconds to recover
 

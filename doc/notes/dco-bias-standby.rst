@@ -59,6 +59,12 @@ in about 40 ps and kicked it by 164 mV (4 fins) and 260 mV (32 fins) at tt, with
 frequency off by up to 1.3 % until 1.4 ns. The 50 kΩ and 5 fF ramp lets the replica loop follow
 the charge, and the kick fell to 41 mV at tt.
 
+The first blocks run at tt stopped in the noise bench's kick run, because the DCO's noise deck
+still held a nodeset on the start-up gate's node, and ngspice stopped on that line with a nodeset
+syntax error. That nodeset now starts vgate at vbp's level, its ramp node at vdd and the complement
+of dco_en at zero. The DAC mismatch run of the DCO bench still prints the start-up gate's voltage
+and was not changed or run.
+
 With the bias on the DCO draws 81 to 144 µW in standby, where it drew 0.12 µW before. The power
 budget gives the bias about 30 µW in standby, and the measured figure is three to five times
 that. The specification's 0.3 mW applies to the whole IP, with about 50 µW for the logic.
@@ -92,3 +98,24 @@ CPU minutes                                1.30        1.64        1.74
 =========================================  ==========  ==========  ==========
 
 The tt run above was a development run with the same deck and extra probes.
+
+Blocks bench
+------------
+
+The blocks bench ran once at tt with this change (one worker, 14.0 CPU-minutes). The figures before
+are those of the results table.
+
+==========================================  ================  ================
+Figure at tt                                Before            After
+==========================================  ================  ================
+Lowest DCO frequency (GHz)                  2.288             2.292
+Highest DCO frequency (GHz)                 6.149             6.163
+Band overlap (%)                            12.41             12.49
+Model jitter, nominal and ±25 % gain (ps)   3.718 to 4.362    3.831 to 4.504
+Model relock (ns)                           204               204
+Wake time (ns), band 11, FINE 265           1.42 (0.5 %)      1.98 (0.1 %)
+==========================================  ================  ================
+
+The jitter rose by 0.14 ps, mostly in the DAC and bias term (4.00 ps at 25 % low gain), and stays
+under the specification's 5 ps at tt. The stretch target of 4 ps was missed before and still is.
+The loop, TDC and mismatch benches were not run, and the blocks bench ran at tt only.
