@@ -96,12 +96,15 @@ C {lab_pin.sym} 740 420 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 780 390 0 1 {name=l58 lab=tail}
 C {lab_pin.sym} 780 420 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 780 450 0 1 {name=l60 lab=vss}
-T {level shift from the amplifier to the pMOS gate line. 16 fins, because ss_hot at FINE 511 needs vbp at 0.15 V, and 8 fins stopped at 0.14 V with the source switch that it no longer has} 60 510 0 0 0.2 0.2 {}
+T {level shift from the amplifier to the pMOS gate line. 16 fins, because ss_hot at FINE 511 needs vbp at 0.15 V and 8 fins stopped at 0.14 V. 750 ohm in its source keeps the degeneration that its former 8-fin enable switch gave (30 mV at tt): without it the tuning curves moved and the loop bandwidth at ss_hot read 25.4 MHz} 60 510 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 580 0 0 {name=Nshift nfin=16 l=20n}
 C {lab_pin.sym} 80 580 0 0 {name=l65 lab=amp}
 C {lab_pin.sym} 120 550 0 1 {name=l66 lab=vbp}
 C {lab_pin.sym} 120 580 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 120 610 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 120 610 0 1 {name=l68 lab=n2}
+C {res.sym} 320 580 0 0 {name=Rshift value="\{750*rscale\}" m=1}
+C {lab_pin.sym} 320 550 0 1 {name=l226 lab=n2}
+C {lab_pin.sym} 320 610 0 1 {name=l227 lab=vss}
 C {pmos_rvt.sym} 540 580 0 0 {name=Ndiode nfin=8 l=40n}
 C {lab_pin.sym} 520 580 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 560 550 0 1 {name=l74 lab=vbp}
@@ -140,7 +143,7 @@ C {lab_pin.sym} 1200 770 0 1 {name=l152 lab=sr}
 C {res.sym} 1420 740 0 0 {name=Rstarve value="\{50*rscale\}" m=1}
 C {lab_pin.sym} 1420 710 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1420 770 0 1 {name=l154 lab=sv}
-T {ring gate: only the starving device's gate is switched, by dco_en, and a 2-fin clamp holds it at vdd while dco_en is low. An nMOS alone passes vbp, which stays between 0.15 and 0.35 V. 32 slvt fins, because its channel noise reaches the ring as gate noise: 4 rvt fins gave 1.4e-21 A2/Hz, more than half the bias's white noise, and 32 slvt fins give 0.12. 50k with 5 fF ramp its gate over about 0.3 ns, so the starving gate's charge reaches vbp slowly enough for the replica loop to follow (260 mV kick on vbp with a hard edge, 41 mV with the ramp, at tt)} 60 830 0 0 0.2 0.2 {}
+T {ring gate: only the starving device's gate is switched, by dco_en, and a 2-fin clamp holds it at vdd while dco_en is low. An nMOS alone passes vbp, which stays between 0.15 and 0.35 V. 32 slvt fins, because its channel noise reaches the ring as gate noise: 4 rvt fins gave 1.4e-21 A2/Hz, more than half the bias's white noise, and 32 slvt fins give 0.12. 50k with 5 fF ramp its gate over about 0.3 ns, so the starving gate's charge reaches vbp slowly enough for the replica loop to follow (260 mV kick on vbp with a hard edge, 50 mV with the ramp, at tt)} 60 830 0 0 0.2 0.2 {}
 C {nmos_slvt.sym} 100 900 0 0 {name=Ngaten nfin=32 l=20n}
 C {lab_pin.sym} 80 900 0 0 {name=l208 lab=gon}
 C {lab_pin.sym} 120 870 0 1 {name=l209 lab=vgate}
@@ -203,6 +206,9 @@ C {lab_pin.sym} 320 1570 0 1 {name=l223 lab=vss}
 C {capa.sym} 540 1540 0 0 {name=Cw20 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 540 1510 0 1 {name=l224 lab=gon}
 C {lab_pin.sym} 540 1570 0 1 {name=l225 lab=vss}
+C {capa.sym} 760 1540 0 0 {name=Cw10 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 760 1510 0 1 {name=l228 lab=n2}
+C {lab_pin.sym} 760 1570 0 1 {name=l229 lab=vss}
 T {reference for the replica drain, two thirds of vdd. A fixed voltage rather than vtop, because the ring itself behaves nearly as a conductance and a bias that copies one settles slowly and amplifies offsets} 60 1480 0 0 0.2 0.2 {}
 T {divider and filter: 2.4M and 4.9M with 2p and 0.98p put the corner at 33 kHz, far below the 1 to 100 MHz that carry the bias's jitter, where the former 24k and 46k gave a third of the ring's current noise. One time constant on both resistors keeps vref at the same fraction of vdd from the supply ramp on, and the divider stays on in standby (96 nA), so a wake-up never waits for the filter. 4.9M keeps the ratio that 46k had with its enable switch in series} 60 1620 0 0 0.2 0.2 {}
 C {res.sym} 100 1550 0 0 {name=Rrefa value="\{2.4meg*rscale\}" m=1}
