@@ -378,8 +378,6 @@ def dac_body(corner):
         lines.append(f"print dac_{code}")
         lines.append(f"let vtop_{code} = v(xdco.vtop)")
         lines.append(f"print vtop_{code}")
-        lines.append(f"let start_{code} = v(xdco.xbias.st)")
-        lines.append(f"print start_{code}")
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -807,12 +805,11 @@ def _run_seed(task):
                       levels=levels, seed=seed, mismatch=1.0)
     log = run_ngspice(deck)
     codes = dac_codes()
-    names = [f"{kind}_{code}" for code in codes for kind in ("dac", "vtop", "start")]
+    names = [f"{kind}_{code}" for code in codes for kind in ("dac", "vtop")]
     values = read_measures(log, names)
     currents = {code: abs(values[f"dac_{code}"]) for code in codes}
     vtop = min(values[f"vtop_{code}"] for code in codes)
-    start = max(values[f"start_{code}"] for code in codes)
-    return currents, vtop, start
+    return currents, vtop
 
 
 def standby_summary(time_s, supply_current, stop, average=STANDBY_AVERAGE_S):
@@ -853,10 +850,9 @@ def dac_mismatch(corner=None, folder="dco_dac", seeds=40, workers=2, levels=LEVE
     tasks = [(str(folder), corner, seed, levels) for seed in range(1, seeds + 1)]
     with process_pool(workers) as pool:
         runs = list(pool.map(_run_seed, tasks))
-    summary = dac_summary([currents for currents, _, _ in runs])
+    summary = dac_summary([currents for currents, _ in runs])
     summary["seeds"] = seeds
-    summary["lowest_vtop_v"] = float(min(vtop for _, vtop, _ in runs))
-    summary["highest_start_gate_v"] = float(max(start for _, _, start in runs))
+    summary["lowest_vtop_v"] = float(min(vtop for _, vtop in runs))
     return summary
 
 

@@ -42,8 +42,8 @@ ACQUIRE_CYCLES = 700
 PRELOAD_CYCLES = 4
 RELOCK_BOOST_SHIFTS = (1, 2)
 RELOCK_CYCLES = 160
-# the wake-up bench's criterion, every period within 0.5 % of the final one
-WAKE_TOLERANCE = 0.005
+# the wake-up bench's criterion, every period within 0.1 % of the final one
+WAKE_TOLERANCE = 0.001
 GAIN_CASES = (0.75, 1.0, 1.25)
 DRIFT_CASES = (0.01, -0.01)
 RELOCK_TRIALS = 200

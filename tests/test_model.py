@@ -1021,7 +1021,8 @@ def test_relock_waits_out_a_slow_wake():
     times = {}
     for wake_s in (0.0, 1.5e-9, wait / 2, 2 * wait, 6 * wait):
         params = linear_params(ki=0.03125, wake_s=wake_s)
-        times[wake_s] = relock_time(params, np.random.default_rng(1), 1.0, 0.0, 0.01)[0]
+        # a ring still rising at the release offsets a drift up and adds to a drift down, so both are run
+        times[wake_s] = max(relock_time(params, np.random.default_rng(1), 1.0, 0.0, drift)[0] for drift in (0.01, -0.01))
     # a ring settled within the wait leaves the relock as it was
     assert times[1.5e-9] == times[0.0] == times[wait / 2] < 250e-9
     # one still rising at the release costs cycles, and a far slower one misses the limit
