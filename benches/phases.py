@@ -1,15 +1,29 @@
-"""Phase path benches: the ring at a fixed bias driving spice/phases.sp and the lane loads."""
+"""Phase path benches: the ring at a fixed bias driving spice/phases.sp and the lane loads, and the DCO with
+its phases held and running."""
 
+import argparse
 import os
 import re
 import sys
 import tempfile
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches.common import SimulationError, read_wrdata, run_ngspice, write_deck
+from benches import dco
+from benches.common import (
+    SimulationError,
+    corner_named,
+    cpu_minutes,
+    read_wrdata,
+    run_ngspice,
+    run_ngspice_timed,
+    workers,
+    write_deck,
+)
+from benches.wake import BAND_NEAR_4GHZ
 
 PHASE_CELLS = [
     "phase_buffer",
@@ -86,8 +100,12 @@ def load_text():
     return "\n".join(lines)
 
 
-def phase_path_body(bias, stop, record, enable_at=None, max_step="1p"):
+def phase_path_body(bias, stop, record, enable_at=None, max_step="1p", dco_enable_at=None):
     """Supplies, ring, phase path, loads and the transient; RECORD is a list of vectors for wrdata."""
+    if dco_enable_at is None:
+        dco_enable = "VDCOEN dco_en_src 0 PWL(0 0 20p {vdd})"
+    else:
+        dco_enable = f"VDCOEN dco_en_src 0 PWL(0 0 {dco_enable_at:g} 0 {dco_enable_at + 15e-12:g} {{vdd}})"
     if enable_at is None:
         enable = "VEN ph_en_src 0 PWL(0 0 20p {vdd})"
     else:
@@ -97,7 +115,7 @@ def phase_path_body(bias, stop, record, enable_at=None, max_step="1p"):
 VDD vdd 0 PWL(0 0 20p {{vdd}})
 VPH vph 0 PWL(0 0 20p {{vdd}})
 {enable}
-VDCOEN dco_en_src 0 PWL(0 0 20p {{vdd}})
+{dco_enable}
 XDRIVEPH ph_en_src ph_en vdd 0 bit_buffer
 XDRIVEDCO dco_en_src dco_en vdd 0 bit_buffer
 CWPH ph_en 0 {{1f*wire*cscale}}
@@ -367,7 +385,221 @@ def measure_release(corner, folder, target_ghz=4.0, enable_at=1.2e-9, stop=2.6e-
     return {"first_pulse_ratio": float(np.min(np.array(first) / np.array(steady))), "idle_max_v": idle}
 
 
-def main():
+# phase gate: the DCO's frequency with ph_en held low and after its release, at the same codes
+
+GATE_DECK = Path(__file__).resolve().parent / "phase_gate.sp"
+GATE_DATA = "phase_gate.dat"
+GATE_LEVELS = ["phases.sp", "dco.sp"]
+GATE_VECTORS = ["r0p", "r0n"] + PHASES + ["supply"]
+GATE_FINE = 256
+GATE_OPTIONS = ".option method=trap chgtol=1e-16"
+GATE_STEP = "5p"
+RELEASE_S = 1.0e-9
+WINDOW_S = (2.0e-9, 3.6e-9)
+HOLD_S = 3.65e-9
+STANDBY_S = 4.15e-9
+SETTLE_S = 0.4e-9
+STOP_S = 4.75e-9
+REST_LIMIT_V = 0.1
+SHIFT_LIMIT_PCT = 0.2
+RUNT_LIMIT = 0.1
+
+
+def gate_shift_pct(f_gated, f_running):
+    """Frequency with the phases held, against the frequency with them running, in percent (positive when
+    the held ring runs faster)."""
+    values = []
+    for name, value in (("gated", f_gated), ("running", f_running)):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SimulationError(f"{name} frequency {value!r} is not a number") from None
+        if not np.isfinite(value) or value <= 0:
+            raise SimulationError(f"{name} frequency {value!r} is not a positive frequency")
+        values.append(value)
+    return 100.0 * (values[0] - values[1]) / values[1]
+
+
+def release_pulses(time, wave, level, release):
+    """First PH pulse after RELEASE against the median of the later ones, and the highest level before it.
+
+    A wave that is already high at the release, or that gives fewer than three whole pulses after it,
+    cannot show a clean release and fails."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise SimulationError("time and wave must be equal one-dimensional arrays")
+    if not time[0] < release < time[-1]:
+        raise SimulationError("the release lies outside the record")
+    before = time <= release
+    idle = float(np.max(wave[before]))
+    if idle >= level:
+        raise SimulationError(f"the phase is at {idle:.3f} V before its release")
+    widths = pulse_widths(time, wave, level)
+    if widths.size < 3:
+        raise SimulationError(f"{widths.size} whole pulses after the release")
+    steady = float(np.median(widths[1:]))
+    return {"first_s": float(widths[0]), "steady_s": steady, "ratio": float(widths[0] / steady), "idle_v": idle}
+
+
+def hold_pulses(time, wave, level, hold, settle):
+    """Last PH pulse against the median of the earlier ones, and the highest level from SETTLE after HOLD
+    to the end of the record.
+
+    A pulse cut short and held high, or a wave that never pulses, fails."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise SimulationError("time and wave must be equal one-dimensional arrays")
+    if not time[0] < hold + settle < time[-1]:
+        raise SimulationError("the record ends before the hold has settled")
+    widths = pulse_widths(time, wave, level)
+    if widths.size < 3:
+        raise SimulationError(f"{widths.size} whole pulses before the hold")
+    rest = float(np.max(wave[time >= hold + settle]))
+    steady = float(np.median(widths[:-1]))
+    return {"last_s": float(widths[-1]), "steady_s": steady, "ratio": float(widths[-1] / steady), "rest_v": rest}
+
+
+def ring_frequency(time, r0p, r0n, start, stop):
+    try:
+        times, signs = dco.crossings(time, np.asarray(r0p) - np.asarray(r0n))
+        return dco.window_frequency(times, signs, start, stop)
+    except dco.MeasureError as error:
+        raise SimulationError(str(error)) from None
+
+
+def gate_body(band, fine, release, hold, standby, stop, step=GATE_STEP, cold=False):
+    dco.code_bits(band, fine)
+    if not release < hold:
+        raise ValueError("the hold must follow the release")
+    analysis = ".tran {maxstep} {stop}" + (" uic" if cold else "")
+    return "\n".join([
+        f".param band={band} fine={fine} t_release={release:.12g} t_hold={hold:.12g} t_standby={standby:.12g}"
+        f" stop={stop:.12g} maxstep={step}",
+        GATE_OPTIONS,
+        analysis,
+        f".include {GATE_DECK}",
+    ])
+
+
+def read_gate(folder):
+    """Time and the named columns of one run's waveform file."""
+    data = read_wrdata(Path(folder) / GATE_DATA)
+    if data.ndim != 2 or data.shape[1] != 1 + len(GATE_VECTORS):
+        raise SimulationError(f"{GATE_DATA} has {data.shape[1]} columns for {len(GATE_VECTORS)} vectors")
+    return data[:, 0], {vector: data[:, k + 1] for k, vector in enumerate(GATE_VECTORS)}
+
+
+def run_gate(corner, folder, name, band, fine, release, hold, standby, stop, step=GATE_STEP):
+    """One run of the gate deck, from the held ring's operating point, or with uic where that fails."""
+    cells = dco.dco_cells(GATE_LEVELS, ("lane_input",))
+    cold = False
+    while True:
+        deck = write_deck(Path(folder) / name, name, f"phase gate {name}", corner,
+                          gate_body(band, fine, release, hold, standby, stop, step, cold), cells=cells, levels=GATE_LEVELS)
+        try:
+            log, cpu = run_ngspice_timed(deck)
+            break
+        except SimulationError:
+            if cold or not dco.operating_point_failed(deck):
+                raise
+            cold = True
+    return deck.parent, {"cold": cold, "cpu_s": cpu, "steps": step_cost(log)["steps"]}
+
+
+def gate_figures(gated, running, vdd, release=RELEASE_S, window=WINDOW_S, hold=HOLD_S, standby=STANDBY_S,
+                 settle=SETTLE_S):
+    """Frequency shift, supply power, first and last pulses from the two runs, each a (time, columns) pair.
+    The running run holds the phases again at HOLD and stops the ring at STANDBY."""
+    figures = {}
+    for name, (time, columns) in (("gated", gated), ("running", running)):
+        freq, drift = ring_frequency(time, columns["r0p"], columns["r0n"], *window)
+        figures[f"{name}_ghz"] = freq / 1e9
+        figures[f"{name}_drift_pct"] = drift
+        figures[f"{name}_power_mw"] = 1e3 * average_power(time, columns["supply"], vdd, *window)
+    time, columns = gated
+    for phase in PHASES:
+        if np.max(columns[phase]) >= vdd / 2:
+            raise SimulationError(f"{phase} rose with ph_en held low")
+    time, columns = running
+    pulses = {phase: release_pulses(time, columns[phase], vdd / 2, release) for phase in PHASES}
+    last = {phase: hold_pulses(time, columns[phase], vdd / 2, hold, settle) for phase in PHASES}
+    stopped = time >= standby + settle
+    if not np.any(stopped):
+        raise SimulationError("the record ends before the ring has stopped")
+    figures["ph_gate_shift_pct"] = gate_shift_pct(figures["gated_ghz"], figures["running_ghz"])
+    figures["ph0_first_pulse_ratio"] = pulses["ph0"]["ratio"]
+    figures["ph0_first_pulse_ps"] = 1e12 * pulses["ph0"]["first_s"]
+    figures["ph0_steady_pulse_ps"] = 1e12 * pulses["ph0"]["steady_s"]
+    figures["first_pulse_ratio_min"] = min(pulse["ratio"] for pulse in pulses.values())
+    figures["idle_max_v"] = max(pulse["idle_v"] for pulse in pulses.values())
+    figures["last_pulse_ratio_min"] = min(pulse["ratio"] for pulse in last.values())
+    figures["held_max_v"] = max(pulse["rest_v"] for pulse in last.values())
+    figures["standby_max_v"] = max(float(np.max(columns[phase][stopped])) for phase in PHASES)
+    return figures
+
+
+def measure_gate(corner, folder, band, fine=GATE_FINE, count=1):
+    """Frequency and supply power with ph_en held low and after its release at the same codes, and the
+    first PH pulses after the release."""
+    plans = {
+        "gated": (10 * WINDOW_S[1], 20 * WINDOW_S[1], 30 * WINDOW_S[1], WINDOW_S[1]),
+        "running": (RELEASE_S, HOLD_S, STANDBY_S, STOP_S),
+    }
+    with ThreadPoolExecutor(max_workers=min(count, len(plans))) as pool:
+        futures = {name: pool.submit(run_gate, corner, folder, name, band, fine, *plan)
+                   for name, plan in plans.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+    figures = gate_figures(read_gate(runs["gated"][0]), read_gate(runs["running"][0]), corner.vdd)
+    return {"band": band, "fine": fine, **figures, "runs": {name: cost for name, (_, cost) in runs.items()}}
+
+
+def gate_failures(figures):
+    """What the gate figures miss: the frequency shift, a runt at release or hold, a phase left high."""
+    failures = []
+    if abs(figures["ph_gate_shift_pct"]) > SHIFT_LIMIT_PCT:
+        failures.append(f"the ring moves {figures['ph_gate_shift_pct']:.3f} % when the phases are held")
+    for key, where in (("first_pulse_ratio_min", "first"), ("last_pulse_ratio_min", "last")):
+        if figures[key] < 1 - RUNT_LIMIT:
+            failures.append(f"the {where} pulse is {100 * figures[key]:.1f} % of a steady one")
+    for key, where in (("held_max_v", "once held"), ("standby_max_v", "once the ring has stopped")):
+        if figures[key] > REST_LIMIT_V:
+            failures.append(f"a phase rests at {figures[key]:.3f} V {where}")
+    return failures
+
+
+def gate_main(corner_name, folder, band=None, fine=GATE_FINE):
+    try:
+        count = workers()
+        corner = corner_named(corner_name)
+    except ValueError as error:
+        print(f"phase gate: {error}", file=sys.stderr)
+        return 2
+    if band is None:
+        if corner.name not in BAND_NEAR_4GHZ:
+            print(f"phase gate: no band near 4 GHz known for {corner.name}; give one", file=sys.stderr)
+            return 2
+        band = BAND_NEAR_4GHZ[corner.name]
+    try:
+        result = measure_gate(corner, folder, band, fine, count)
+    except SimulationError as error:
+        print(f"phase gate bench failed: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.3f}")
+        return 1
+    runs = result.pop("runs")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for name, run in runs.items():
+        print(f"run {name}: {run['steps']:.0f} steps, {run['cpu_s']:.1f} s, {'uic' if run['cold'] else 'operating point'}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    failures = gate_failures(result)
+    for failure in failures:
+        print(f"phase gate bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def path_main():
     from benches.common import Corner
 
     corner = Corner.from_env()
@@ -384,6 +616,20 @@ def main():
         else:
             print(f"{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase path benches")
+    parser.add_argument("bench", nargs="?", default="path", choices=("path", "gate"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--fine", type=int, default=GATE_FINE)
+    args = parser.parse_args(argv)
+    if args.bench == "path":
+        return path_main()
+    folder = Path(args.folder or Path(__file__).resolve().parent.parent / "build" / "runs" / f"phase-gate-{args.corner}")
+    return gate_main(args.corner, folder, args.band, args.fine)
 
 
 if __name__ == "__main__":

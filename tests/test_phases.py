@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -178,3 +180,169 @@ def test_phase_path_ports_and_cells():
     called = {tokens[-1] for tokens in bodies["phases"] if tokens[0][0].upper() == "X"}
     assert not any(name.endswith("_ASAP7_75t_R") for name in called)
     assert {"bit_buffer", "enable_inverter", "sync_flop", "phase_buffer"} <= called
+
+
+def test_gate_shift_known_answer_and_sign():
+    assert phases.gate_shift_pct(4.06e9, 4.0e9) == pytest.approx(1.5)
+    assert phases.gate_shift_pct(4.0e9, 4.06e9) == pytest.approx(-1.4778, abs=1e-4)
+    assert phases.gate_shift_pct(3.9786e9, 3.9784e9) == pytest.approx(0.005, abs=1e-4)
+
+
+@pytest.mark.parametrize("gated, running", [
+    (np.nan, 4e9), (4e9, np.inf), (0.0, 4e9), (4e9, -4e9), (None, 4e9), ("fast", 4e9),
+])
+def test_gate_shift_rejects_garbled_frequencies(gated, running):
+    with pytest.raises(SimulationError):
+        phases.gate_shift_pct(gated, running)
+
+
+RELEASE = 500e-12
+
+
+def released_clock(time, first_width=PERIOD / 2, start=600e-12):
+    """Clock held low until START, whose first pulse is FIRST_WIDTH wide."""
+    wave = np.where(time >= start, clock(time, start), 0.0)
+    runt_end = start + first_width
+    first = (time >= start) & (time < start + PERIOD)
+    wave[first] = np.where(time[first] < runt_end, VDD, 0.0)
+    return wave
+
+
+def test_release_pulses_whole_first_pulse():
+    pulses = phases.release_pulses(TIME, released_clock(TIME), VDD / 2, RELEASE)
+    assert pulses["ratio"] == pytest.approx(1.0, abs=0.01)
+    assert pulses["steady_s"] == pytest.approx(PERIOD / 2, abs=0.5e-12)
+    assert pulses["idle_v"] == 0
+
+
+def test_release_pulses_reads_a_runt():
+    pulses = phases.release_pulses(TIME, released_clock(TIME, first_width=30e-12), VDD / 2, RELEASE)
+    assert pulses["first_s"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert pulses["ratio"] == pytest.approx(30 / 140, abs=0.01)
+
+
+@pytest.mark.parametrize("wave, release", [
+    (clock(TIME, 100e-12), RELEASE),
+    (released_clock(TIME, start=1.6e-9), RELEASE),
+    (released_clock(TIME), 3e-9),
+    (released_clock(TIME)[:-1], RELEASE),
+])
+def test_release_pulses_rejects_what_cannot_show_a_release(wave, release):
+    with pytest.raises(SimulationError):
+        phases.release_pulses(TIME, wave, VDD / 2, release)
+
+
+def running_phase(time, k, frequency):
+    """PH[k] released after RELEASE_S and held in a low half after HOLD_S, as the running run gives."""
+    period = 1 / frequency
+    start = phases.RELEASE_S + 100e-12 + k * period / 8
+    cycles = np.floor((phases.HOLD_S - start) / period)
+    stop = start + (cycles + 0.75) * period
+    return np.where((time >= start - 5e-12) & (time < stop), clock(time, start, period=period), 0.0)
+
+
+def gate_run(folder, frequency, running=False, rows=None):
+    """A waveform file as the gate deck writes it: time, r0p, r0n, PH0..PH7 and the supply current."""
+    time = np.arange(0, phases.STOP_S + 0.25e-12, 0.5e-12)
+    ring = 0.3 * np.sin(2 * np.pi * frequency * time)
+    columns = [time, 0.3 + ring, 0.3 - ring]
+    for k in range(8):
+        columns.append(running_phase(time, k, frequency) if running else np.zeros_like(time))
+    columns.append(np.full_like(time, -2e-3 if running else -1e-3))
+    data = np.column_stack(columns)
+    if rows is not None:
+        data = data[:, :rows]
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / phases.GATE_DATA, data)
+    return folder
+
+
+def test_gate_figures_as_the_bench_reads_them(tmp_path):
+    gated = phases.read_gate(gate_run(tmp_path / "gated", 4.06e9))
+    running = phases.read_gate(gate_run(tmp_path / "running", 4.0e9, running=True))
+    figures = phases.gate_figures(gated, running, VDD)
+    assert figures["gated_ghz"] == pytest.approx(4.06, abs=1e-3)
+    assert figures["running_ghz"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["ph_gate_shift_pct"] == pytest.approx(1.5, abs=0.03)
+    assert figures["gated_power_mw"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["running_power_mw"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["first_pulse_ratio_min"] == pytest.approx(1.0, abs=0.02)
+    assert figures["last_pulse_ratio_min"] == pytest.approx(1.0, abs=0.02)
+    assert figures["held_max_v"] == 0
+    assert figures["standby_max_v"] == 0
+
+
+def test_gate_figures_keep_the_sign_of_the_shift(tmp_path):
+    slow_gated = phases.read_gate(gate_run(tmp_path / "gated", 4.0e9))
+    fast_running = phases.read_gate(gate_run(tmp_path / "running", 4.06e9, running=True))
+    figures = phases.gate_figures(slow_gated, fast_running, VDD)
+    assert figures["ph_gate_shift_pct"] == pytest.approx(-1.478, abs=0.03)
+
+
+def shorten_pulse(time, wave, index, width):
+    """Cut pulse INDEX of WAVE (negative from the end) to WIDTH."""
+    rises = np.nonzero((wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2))[0] + 1
+    first = rises[index]
+    stop = np.nonzero(wave[first:] < VDD / 2)[0][0] + first
+    wave[np.searchsorted(time, time[first] + width):stop] = 0.0
+
+
+@pytest.mark.parametrize("pulse, key", [(0, "first_pulse_ratio_min"), (-1, "last_pulse_ratio_min")])
+@pytest.mark.parametrize("runt, whole", [(0, 7), (7, 0)])
+def test_gate_figures_take_the_narrowest_pulse(tmp_path, pulse, key, runt, whole):
+    gated = phases.read_gate(gate_run(tmp_path / "gated", 4.0e9))
+    time, columns = phases.read_gate(gate_run(tmp_path / "running", 4.0e9, running=True))
+    shorten_pulse(time, columns[f"ph{runt}"], pulse, 40e-12)
+    shorten_pulse(time, columns[f"ph{whole}"], pulse, 110e-12)
+    figures = phases.gate_figures(gated, (time, columns), VDD)
+    assert figures[key] == pytest.approx(40 / 125, abs=0.02)
+
+
+@pytest.mark.parametrize("start, key", [(phases.HOLD_S, "held_max_v"), (phases.STANDBY_S, "standby_max_v")])
+def test_gate_figures_catch_a_phase_left_high(tmp_path, start, key):
+    gated = phases.read_gate(gate_run(tmp_path / "gated", 4.0e9))
+    time, columns = phases.read_gate(gate_run(tmp_path / "running", 4.0e9, running=True))
+    columns["ph5"][time > start + 0.1e-9] = VDD
+    figures = phases.gate_figures(gated, (time, columns), VDD)
+    assert figures[key] == pytest.approx(VDD)
+    assert "a phase rests at 0.700 V" in " ".join(phases.gate_failures(figures))
+    columns["ph5"][time > start + 0.1e-9] = 0.05
+    assert phases.gate_failures(phases.gate_figures(gated, (time, columns), VDD)) == []
+
+
+@pytest.mark.parametrize("changes, count", [
+    ({}, 0),
+    ({"ph_gate_shift_pct": 0.21}, 1),
+    ({"ph_gate_shift_pct": -0.21}, 1),
+    ({"first_pulse_ratio_min": 0.89}, 1),
+    ({"last_pulse_ratio_min": 0.89, "ph_gate_shift_pct": 1.5}, 2),
+    ({"held_max_v": 0.11}, 1),
+    ({"standby_max_v": 0.7}, 1),
+])
+def test_gate_failures_against_the_limits(changes, count):
+    figures = {"ph_gate_shift_pct": 0.01, "first_pulse_ratio_min": 0.95, "last_pulse_ratio_min": 0.97,
+               "held_max_v": 0.01, "standby_max_v": 0.02}
+    assert len(phases.gate_failures({**figures, **changes})) == count
+    with pytest.raises(KeyError):
+        phases.gate_failures({"ph_gate_shift_pct": 0.01})
+
+
+def test_gate_figures_reject_phases_that_run_while_held(tmp_path):
+    running = phases.read_gate(gate_run(tmp_path / "running", 4.0e9, running=True))
+    with pytest.raises(SimulationError):
+        phases.gate_figures(running, running, VDD)
+
+
+def test_read_gate_rejects_a_missing_column_or_file(tmp_path):
+    with pytest.raises(SimulationError):
+        phases.read_gate(gate_run(tmp_path / "short", 4.0e9, rows=11))
+    with pytest.raises(SimulationError):
+        phases.read_gate(tmp_path / "absent")
+
+
+def test_fault_patch_applies_and_says_what_it_is():
+    path = mismatch.ROOT / "tests" / "faults" / "phases_tails_on_ph_en.patch"
+    assert path.read_text().startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(path)], cwd=mismatch.ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

@@ -14,7 +14,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=tr}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=off}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
-T {bias switch, wide so its drop and offset stay small} 160 40 0 0 0.2 0.2 {}
+T {bias switch, wide so its drop and offset stay small, on the DCO's enable like the buffers' switches} 160 40 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 400 0 0 0 {name=N2 nfin=8 l=20n}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=an}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}

@@ -8,7 +8,8 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} -200 40 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vss}
-T {2 fins, enough for the static gates of the bias switches (up to about 370 fins), whose timing does not matter} 60 -90 0 0 0.2 0.2 {}
+T {2 fins for the gates of every tail switch in the phase path (408 fins). The small driver is deliberate,
+because that load spreads the switches' turn-on over 70 to 120 ps at ff_cold and no tail node jumps within one time step.} 60 -110 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 0 0 0 {name=Nenp nfin=2 l=20n}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=out}

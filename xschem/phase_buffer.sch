@@ -13,7 +13,8 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=an}
 C {opin.sym} -200 240 0 0 {name=p7 lab=out}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vss}
-T {bias switches, wide so that their drop stays small, and a tail device moves only the common mode} 60 -90 0 0 0.2 0.2 {}
+T {bias switches, wide so that their drop stays small, and a tail device moves only the common mode.
+They follow the DCO's enable and not ph_en, because the ring ran 1.5 to 2 % fast with the tails off.} 60 -110 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 0 0 0 {name=N1 nfin=16 l=20n}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=off}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=tr}
@@ -68,7 +69,8 @@ C {lab_pin.sym} 250 1040 0 0 {name=l37 lab=x}
 C {lab_pin.sym} 290 1010 0 1 {name=l38 lab=y}
 C {lab_pin.sym} 290 1040 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 290 1070 0 1 {name=l40 lab=vss}
-T {gate, the static input on the supply side, drives four lanes and 2 fF of wire} 60 1210 0 0 0.2 0.2 {}
+T {gate, the static input on the supply side, drives four lanes and 2 fF of wire.
+It is the only stage that ph_en stops, through the latch below.} 60 1190 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 1300 0 0 {name=N6 nfin=12 l=20n}
 C {lab_pin.sym} 80 1300 0 0 {name=l41 lab=holdb}
 C {lab_pin.sym} 120 1270 0 1 {name=l42 lab=s}

@@ -41,3 +41,6 @@ operating point that no longer converged, so the tuning deck leaves divclk open.
 The alignment of the loop bench has to measure the ring after ph_en has risen (or with the phase
 outputs running from the start), or the cycles run starts about 1.4 % (some 40 LSB) away from
 lock. The wake-up bench holds ph_en low, as the IP does while the bias and the ring wake.
+
+The phase path's tails were later moved to dco_en (see the note "Phase path: tails on the DCO's
+enable"), and the ring's frequency no longer depends on ph_en.

@@ -19,17 +19,18 @@ offset does not move the crossing. The first inverter (8-fin rvt pMOS, 4-fin slv
 the falling dn node, a second inverter (8/8 fins) drives the gate, and a NOR with a 12-fin
 series pMOS drives PH.
 
-ph_en enters through the project's own ``bit_buffer``, and an ``enable_inverter`` (2 fins)
-makes the switch signal that turns every phase buffer's tails off, which parks the first
-pair's loads at vss and holds PH low. Two ``sync_flop`` cells (transmission-gate flip-flops
-with an asynchronous reset, 24 one-fin devices each) clocked by divclk release the gate
-enable two divider clock cycles after the bias is on, and each buffer latches it only while
-its own phase is low, so the first PH pulse after release is whole. No kit cell is left in
-the phase path, and its decks run at ngspice's default chgtol.
+Every tail switch of the phase path (both pairs of the nine buffers and the three dummy loads,
+408 fins of gate) is driven from dco_en by one ``enable_inverter`` (2 fins), so the buffers are
+biased whenever the ring runs and the ring's load does not change when the phases are released.
+ph_en acts only on the gate that drives PH. It enters through the project's own ``bit_buffer``,
+and two ``sync_flop`` cells (transmission-gate flip-flops with an asynchronous reset, 24 one-fin
+devices each) clocked by divclk pass it on two divider clock cycles later. Each buffer latches
+that enable only while its own phase is low, so the first PH pulse after release is whole, and
+with ph_en low the latch holds PH low. No kit cell is left in the phase path, and its decks run at
+ngspice's default chgtol.
 
-The divider clock buffer is identical. Its tails are switched by a second ``enable_inverter``
-from dco_en, so it is biased while the ring runs and draws nothing when the DCO is stopped,
-and its gate is always enabled. Once the ring has run and stopped, its output rests high. Three dummy
+The divider clock buffer is identical, and its gate is always enabled. With dco_en low the whole
+path draws only leakage. Once the ring has run and stopped, divclk rests high. Three dummy
 inputs (first pair, tail and loads) on stages 1 to 3 give every ring stage three buffer
 inputs.
 
@@ -38,7 +39,7 @@ Port       Direction  Description
 =========  =========  ================================================================
 vdd, vss   supply
 ph_en      in         High runs the phase buffers, low holds PH low
-dco_en     in         High biases the divider clock buffer (the DCO's buffered enable)
+dco_en     in         High biases every buffer and dummy load (the DCO's buffered enable)
 r0p..r3n   in         Ring stage outputs
 ph0..ph7   out        PH[k] follows rkp for k = 0..3, r(k-4)n for k = 4..7
 divclk     out        Divider clock from r0p and r0n, not gated by ph_en
@@ -137,6 +138,10 @@ removed device shifts the random draws of the devices after it, so the 40 seeds 
 The two figures, 9.68 and 11.0 ps, are about as far apart as forty samples let the estimate of a
 sigma move (about ±11 % at one sigma).
 
+After the tails of every buffer moved to dco_en, the same bench read 10.17 ps (``signoff sim``,
+18.1 CPU-minutes on two workers), with spacing sigmas of 2.39 to 3.18 ps and the largest mean
+0.89 ps. The enable inverter that was removed shifts the draws again.
+
 With the withdrawn slvt ring stage (run folder ``mismatch_tt``, first run at band 17) the
 same bench read 7.78 ps, with spacing sigmas of 1.48 to 2.47 ps. There seed 3 tuned to
 3.372 GHz, because that ring cut the DAC's gain to about 1.0e-4 per LSB.
@@ -179,13 +184,15 @@ phase path.
 ==================  ==================  =============
 ph_en               dco_en              Current
 ==================  ==================  =============
-low                 low                 62 nA
-low                 high                121 µA
+low                 low                 61 nA
+low                 high                1.42 mA
 ==================  ==================  =============
 
-With dco_en low the divider clock buffer is off as well, so the phase path draws only
-leakage in standby, against 111 µA in the first cut. The leakage rose from 10 nA with the
-lvt and slvt devices of the second pair and the first inverter.
+With dco_en low every tail is off, so the phase path draws only leakage in standby, against
+111 µA in the first cut. The leakage rose from 10 nA with the lvt and slvt devices of the second
+pair and the first inverter. With dco_en high and ph_en low all nine buffers and the dummy loads
+are biased. Before their tails moved to dco_en, that row read 121 µA, the divider clock buffer
+alone.
 
 Not run
 -------
