@@ -151,6 +151,10 @@ cw_divclk divclk 0 {1f*wire*cscale}
 .ic v(xdco.r0p)={0.6*vdd} v(xdco.r0n)=0 v(xdco.r1p)={0.6*vdd} v(xdco.r1n)=0
 + v(xdco.r2p)=0 v(xdco.r2n)={0.6*vdd} v(xdco.r3p)=0 v(xdco.r3n)={0.6*vdd}
 
+* the gate enable flops start as they are two divider clock cycles after ph_en fell, because with
+* dco_en high nothing resets them and an operating point may leave them set
+.ic v(xdco.xphases.s1)=0 v(xdco.xphases.en)=0
+
 .control
 set wr_singlescale
 save v(xdco.r0p) v(xdco.r0n) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vsupply)

@@ -393,13 +393,15 @@ GATE_LEVELS = ["phases.sp", "dco.sp"]
 GATE_VECTORS = ["r0p", "r0n"] + PHASES + ["supply"]
 GATE_FINE = 256
 GATE_OPTIONS = ".option method=trap chgtol=1e-16"
-GATE_STEP = "5p"
+GATE_STEP = "1p"
 RELEASE_S = 1.0e-9
 WINDOW_S = (2.0e-9, 3.6e-9)
+# the gates follow ph_en two divider clock cycles late, and every latch within one more ring cycle
 HOLD_S = 3.65e-9
-STANDBY_S = 4.15e-9
+HELD_S = 1.0e-9
+STANDBY_S = 4.75e-9
 SETTLE_S = 0.4e-9
-STOP_S = 4.75e-9
+STOP_S = 5.35e-9
 REST_LIMIT_V = 0.1
 SHIFT_LIMIT_PCT = 0.2
 RUNT_LIMIT = 0.1
@@ -508,8 +510,8 @@ def run_gate(corner, folder, name, band, fine, release, hold, standby, stop, ste
     return deck.parent, {"cold": cold, "cpu_s": cpu, "steps": step_cost(log)["steps"]}
 
 
-def gate_figures(gated, running, vdd, release=RELEASE_S, window=WINDOW_S, hold=HOLD_S, standby=STANDBY_S,
-                 settle=SETTLE_S):
+def gate_figures(gated, running, vdd, release=RELEASE_S, window=WINDOW_S, hold=HOLD_S, held=HELD_S,
+                 standby=STANDBY_S, settle=SETTLE_S):
     """Frequency shift, supply power, first and last pulses from the two runs, each a (time, columns) pair.
     The running run holds the phases again at HOLD and stops the ring at STANDBY."""
     figures = {}
@@ -524,7 +526,7 @@ def gate_figures(gated, running, vdd, release=RELEASE_S, window=WINDOW_S, hold=H
             raise SimulationError(f"{phase} rose with ph_en held low")
     time, columns = running
     pulses = {phase: release_pulses(time, columns[phase], vdd / 2, release) for phase in PHASES}
-    last = {phase: hold_pulses(time, columns[phase], vdd / 2, hold, settle) for phase in PHASES}
+    last = {phase: hold_pulses(time, columns[phase], vdd / 2, hold, held) for phase in PHASES}
     stopped = time >= standby + settle
     if not np.any(stopped):
         raise SimulationError("the record ends before the ring has stopped")
@@ -540,7 +542,7 @@ def gate_figures(gated, running, vdd, release=RELEASE_S, window=WINDOW_S, hold=H
     return figures
 
 
-def measure_gate(corner, folder, band, fine=GATE_FINE, count=1):
+def measure_gate(corner, folder, band, fine=GATE_FINE, count=1, step=GATE_STEP):
     """Frequency and supply power with ph_en held low and after its release at the same codes, and the
     first PH pulses after the release."""
     plans = {
@@ -548,7 +550,7 @@ def measure_gate(corner, folder, band, fine=GATE_FINE, count=1):
         "running": (RELEASE_S, HOLD_S, STANDBY_S, STOP_S),
     }
     with ThreadPoolExecutor(max_workers=min(count, len(plans))) as pool:
-        futures = {name: pool.submit(run_gate, corner, folder, name, band, fine, *plan)
+        futures = {name: pool.submit(run_gate, corner, folder, name, band, fine, *plan, step=step)
                    for name, plan in plans.items()}
         runs = {name: future.result() for name, future in futures.items()}
     figures = gate_figures(read_gate(runs["gated"][0]), read_gate(runs["running"][0]), corner.vdd)
@@ -569,7 +571,7 @@ def gate_failures(figures):
     return failures
 
 
-def gate_main(corner_name, folder, band=None, fine=GATE_FINE):
+def gate_main(corner_name, folder, band=None, fine=GATE_FINE, step=GATE_STEP):
     try:
         count = workers()
         corner = corner_named(corner_name)
@@ -582,7 +584,7 @@ def gate_main(corner_name, folder, band=None, fine=GATE_FINE):
             return 2
         band = BAND_NEAR_4GHZ[corner.name]
     try:
-        result = measure_gate(corner, folder, band, fine, count)
+        result = measure_gate(corner, folder, band, fine, count, step)
     except SimulationError as error:
         print(f"phase gate bench failed: {error}", file=sys.stderr)
         print(f"cpu_minutes = {cpu_minutes():.3f}")
@@ -625,11 +627,12 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--band", type=int)
     parser.add_argument("--fine", type=int, default=GATE_FINE)
+    parser.add_argument("--step", default=GATE_STEP, help="largest time step of the gate runs, for known-answer runs")
     args = parser.parse_args(argv)
     if args.bench == "path":
         return path_main()
     folder = Path(args.folder or Path(__file__).resolve().parent.parent / "build" / "runs" / f"phase-gate-{args.corner}")
-    return gate_main(args.corner, folder, args.band, args.fine)
+    return gate_main(args.corner, folder, args.band, args.fine, args.step)
 
 
 if __name__ == "__main__":

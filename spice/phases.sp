@@ -6,10 +6,12 @@
 XEN ph_en on vdd vss bit_buffer
 XDCOOFF dco_en dco_off vdd vss enable_inverter
 
-* the gate enable waits two divider clock cycles after ph_en, and each buffer's latch takes it
-* only while its own phase is low, so no runt pulse leaves on release
-XS1 divclk vdd on s1 vdd vss sync_flop
-XS2 divclk s1 on en vdd vss sync_flop
+* ph_en reaches the gates two divider clock cycles after each of its edges, at a fixed point of
+* the ring's cycle, and each buffer's latch takes it only while its own phase is low, so the first
+* and the last pulse are whole. An asynchronous reset from ph_en cut the last pulse to 83 % at
+* ss_hot, so the flops are reset only while the DCO is stopped
+XS1 divclk on dco_en s1 vdd vss sync_flop
+XS2 divclk s1 dco_en en vdd vss sync_flop
 
 * phase buffers; buffer k and buffer k+4 read the same ring stage with swapped inputs. Every tail
 * switch of the path follows dco_en, so the ring sees the same load whether the phases run or not

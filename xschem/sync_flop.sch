@@ -10,7 +10,7 @@ C {ipin.sym} -200 80 0 0 {name=p3 lab=rst_n}
 C {opin.sym} -200 120 0 0 {name=p4 lab=q}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-T {clock and reset inverters at 1 fin, because the flop acts only in the two divider clock cycles after ph_en} 60 -90 0 0 0.2 0.2 {}
+T {clock and reset inverters at 1 fin, because the output changes only in the two divider clock cycles after an edge of ph_en} 60 -90 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 0 0 0 {name=Nckp nfin=1 l=20n}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=ck}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=ckb}

@@ -24,9 +24,10 @@ Every tail switch of the phase path (both pairs of the nine buffers and the thre
 biased whenever the ring runs and the ring's load does not change when the phases are released.
 ph_en acts only on the gate that drives PH. It enters through the project's own ``bit_buffer``,
 and two ``sync_flop`` cells (transmission-gate flip-flops with an asynchronous reset, 24 one-fin
-devices each) clocked by divclk pass it on two divider clock cycles later. Each buffer latches
-that enable only while its own phase is low, so the first PH pulse after release is whole, and
-with ph_en low the latch holds PH low. No kit cell is left in the phase path, and its decks run at
+devices each) clocked by divclk pass each of its edges on two divider clock cycles later, and
+they are reset only while dco_en is low. Each buffer latches that enable only while its own phase
+is low, so the first PH pulse after release and the last before a hold are whole, and with ph_en
+low the latch holds PH low. No kit cell is left in the phase path, and its decks run at
 ngspice's default chgtol.
 
 The divider clock buffer is identical, and its gate is always enabled. With dco_en low the whole

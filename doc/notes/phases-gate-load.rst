@@ -24,6 +24,15 @@ flip-flops and each buffer's latch, which takes the enable only while its own ph
 input pairs are therefore biased whenever the ring runs, and the ring's load is the same whether
 the phases run or not.
 
+The two synchronising flip-flops were reset by ph_en, so en fell at an arbitrary point of the
+ring's cycle whenever ph_en fell. In a run at ss_hot the latch of PH0 was closing as en fell, and
+PH0's last pulse was cut to 83 % of a steady one. The flops are now reset only while dco_en is
+low, and ph_en is clocked through both of them on either edge, so en rises and falls two divider
+clock cycles after ph_en at a fixed point of the ring's cycle. Nothing resets them while dco_en is
+high, so a deck that starts from an operating point with the DCO running sets s1 and en by
+``.ic`` to the state of ph_en, as the mismatch deck does. The IP itself always starts the DCO from
+dco_en low, where the flops are reset.
+
 The 2-fin inverter now drives 408 fins of switch gate, and that load sets a slow enable edge. At
 ff_cold the switch gates fall in about 200 ps (10 to 90 %), and the tails rise in 70 to 115 ps.
 No resistor was needed to slow the edge further.
@@ -34,36 +43,39 @@ Runs
 ``python3 -m benches.phases gate --corner CORNER`` runs the DCO with its phase path, 32 lane
 inputs and one lane input on divclk (deck ``benches/phase_gate.sp``) at the band nearest 4 GHz of
 the wake-up bench and FINE 256, twice. In the first run ph_en stays low. In the second, ph_en
-rises at 1.0 ns, falls again at 3.65 ns with the ring running, and dco_en falls at 4.15 ns. Both
+rises at 1.0 ns, falls again at 3.65 ns with the ring running, and dco_en falls at 4.75 ns. Both
 runs start from the held ring's operating point (with uic at ff_cold, where that point does not
-converge), with trap, chgtol 1e-16 and a 5 ps step cap, as the tuning bench uses. The
-frequency is fitted to the r0p − r0n crossings from 2.0 to 3.6 ns in both runs, and the power is
-the whole DCO's supply over the same window.
+converge), with trap, chgtol 1e-16 and a 1 ps step cap. The frequency is fitted to the r0p − r0n
+crossings from 2.0 to 3.6 ns in both runs, and the power is the whole DCO's supply over the same
+window. The tuning bench's 5 ps cap read both frequencies about 0.12 % low at tt, the present
+path's shift 0.005 % apart and the previous path's 0.09 % apart (1.53 against 1.44 %), at the
+same cost, so the bench keeps 1 ps.
 
 =======  ====  ===========  ============  ===========  ==========  ===========  ==========
 Corner   Band  Held (GHz)   Running       Shift (%)    Held (mW)   Running      First pulse
                             (GHz)                                  (mW)         (least)
 =======  ====  ===========  ============  ===========  ==========  ===========  ==========
-tt       11    3.9786       3.9784        +0.005       2.101       2.232        0.950
-ss_hot   5     3.9254       3.9257        −0.007       1.572       1.698        0.935
-ff_cold  20    4.0449       4.0457        −0.020       2.844       2.981        0.993
+tt       11    3.9832       3.9832        −0.0000      2.101       2.232        0.932
+ss_hot   5     3.9324       3.9324        −0.0000      1.571       1.698        0.931
+ff_cold  20    4.0470       4.0470        −0.0003      2.843       2.980        0.993
 =======  ====  ===========  ============  ===========  ==========  ===========  ==========
 
-The same deck with the previous phase path read 4.0388 against 3.9778 GHz at tt (+1.53 %) and
-3.9863 against 3.9253 GHz at ss_hot (+1.55 %). Its held run at ff_cold stopped at 0.5 ns on
-"timestep too small" at bias_en and was not repeated.
+The fault patch that puts the tails back on ph_en (``tests/faults/phases_tails_on_ph_en.patch``)
+reads 4.0407 against 3.9832 GHz at tt, a shift of 1.44 %, and the bench fails. With the 5 ps cap
+the previous path read 1.53 % at tt and 1.55 % at ss_hot. Its held run at ff_cold stopped at
+0.5 ns on "timestep too small" at bias_en and was not repeated.
 
 The first pulse column is the narrowest first PH pulse after the release against a steady pulse,
-over all eight phases. For PH0 it is 1.000 at tt, 0.980 at ss_hot and 1.000 at ff_cold. The
-highest PH level with ph_en low is 20 mV at tt and 26 mV at ff_cold, apart from the first 0.5 ns
-of the uic start at ff_cold (96 mV). The bench took 2.1, 1.5 and 2.9 CPU-minutes at tt, ss_hot
-and ff_cold, one run at a time.
+over all eight phases. For PH0 it is 1.000 at tt, 0.979 at ss_hot and 1.000 at ff_cold. The
+highest PH level with ph_en low is 21 mV at tt, 16 mV at ss_hot and 26 mV at ff_cold, apart from
+the first 0.5 ns of the uic start at ff_cold (96 mV). The bench took 3.5, 2.5 and 3.4 CPU-minutes
+at tt, ss_hot and ff_cold, one run at a time, on a loaded machine.
 
 Power
 -----
 
 With the phases running the circuit is the one it was, and the DCO draws 2.232 mW at tt in both
-versions. With ph_en low it now draws 2.101 mW against 0.793 mW before, so band search and the
+versions. With ph_en low it now draws 2.101 mW against 0.792 mW before, so band search and the
 other runs with the phases held cost about 1.3 mW more at tt. The buffers' first inverter, second
 inverter and latch clocks keep switching, and only the gate and the lane inputs stop.
 
@@ -71,18 +83,19 @@ Stop and standby
 ----------------
 
 With ph_en falling while the ring runs, as it does when the sequencer restarts a search or an
-acquisition, every phase ends with a whole pulse (the last at least 0.994 of a steady one at all
-three corners) and stays low, also after dco_en falls half a nanosecond later. The previous path
-left PH0, PH1 and PH7 high in the same run at tt, because its tails switched off at once, the
-first inverter's input then sat at vss, and each latch kept the enable it last held.
+acquisition, every phase ends with a whole pulse (the last at least 0.998, 0.987 and 1.000 of a
+steady one at tt, ss_hot and ff_cold) and stays low, also after dco_en falls 1.1 ns later. The
+previous path left PH0, PH1 and PH7 high in the same run at tt, because its tails switched off at
+once, the first inverter's input then sat at vss, and each latch kept the enable it last held.
 
 The sequencer drops ph_en and dco_en on the same REF edge when it enters standby. A run of that
-order (both falling at 3.65 ns) left four of the eight phases high at every corner (PH0 and PH5
-to PH7 at tt, PH4 to PH7 at ss_hot, PH3 to PH6 at ff_cold). A phase whose pulse began in the
+order at tt (both falling at 3.65 ns) left PH5 to PH7 high. Before the flops' reset moved to
+dco_en, the same order left four phases high at every corner. A phase whose pulse began in the
 ring's last cycle stays high, because its latch opens only while the phase is low and the ring
-stops first. The pulses are whole and no runt leaves, and the next wake ends them with a clean
-falling edge at the buffer's first low phase, but PH does not rest low in standby. Dropping ph_en
-one REF period before dco_en on standby entry gives the clean stop shown above.
+stops first. Every pulse is whole and no runt leaves, and the next wake ends the high phases with
+a clean falling edge at each buffer's first low phase, but PH does not rest low in standby.
+Dropping ph_en at least one REF period before dco_en on standby entry gives the clean stop shown
+above.
 
 Enable edge of the divider clock buffer
 ---------------------------------------
@@ -100,21 +113,25 @@ largest step, ts2 0.27 V in 2.5 ps    0.10 V in 5 ps
 wake time         0.946 ns            0.908 ns
 ================  ==================  ==================
 
+The wake-up bench itself read 1.409, 1.918 and 0.908 ns at tt, ss_hot and ff_cold with the tails
+on dco_en. Those runs came before the flops' reset moved, which does not matter there, because
+ph_en stays low and en stays low in both versions.
+
 Operating point and mismatch
 ----------------------------
 
 With every ring node at vss at tt, the phase path draws 61 nA with dco_en low, as before, and
 1.42 mA with dco_en high and ph_en low, against 121 µA before.
 
-``signoff sim signoff/ishlock.toml mismatch --corner tt`` on two workers (18.1 CPU-minutes) read
-phase_spacing 10.17 ps against the specification's 2.5 ps, with spacing sigmas of 2.39 to
-3.18 ps and the largest mean 0.89 ps. The previous figure was 11.0 ps. The two devices removed
+``signoff sim signoff/ishlock.toml mismatch --corner tt`` on two workers (18.1 CPU-minutes), run
+before the flops' reset moved to dco_en, read phase_spacing 10.17 ps against the specification's
+2.5 ps, with spacing sigmas of 2.39 to 3.18 ps and the largest mean 0.89 ps. The previous figure was 11.0 ps. The two devices removed
 shift the random draws of the devices after them, so the 40 seeds are new samples, and the row
-remains a recorded miss.
+remains a recorded miss. The mismatch deck holds ph_en and dco_en high, so neither reset acts
+there, and no device was added or removed since, so the figure stands for the present path.
 
 Not run
 -------
 
-The loop, blocks and standby benches were not run with this change. The wake-up bench was run
-only at ff_cold, in the variant above. Relock, the model and the logic bench's plant still carry
-the held ring's step, which is now gone from the circuit.
+The loop, blocks and standby benches were not run with this change. Relock, the model and the
+logic bench's plant still carry the held ring's step, which is now gone from the circuit.
