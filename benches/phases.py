@@ -14,6 +14,8 @@ import numpy as np
 
 from benches import dco
 from benches.common import (
+    ROOT,
+    Corner,
     SimulationError,
     corner_named,
     cpu_minutes,
@@ -572,9 +574,10 @@ def gate_failures(figures):
 
 
 def gate_main(corner_name, folder, band=None, fine=GATE_FINE, step=GATE_STEP):
+    """The gate bench at a named corner, or at signoff's corner where CORNER_NAME is None."""
     try:
         count = workers()
-        corner = corner_named(corner_name)
+        corner = Corner.from_env() if corner_name is None else corner_named(corner_name)
     except ValueError as error:
         print(f"phase gate: {error}", file=sys.stderr)
         return 2
@@ -602,8 +605,6 @@ def gate_main(corner_name, folder, band=None, fine=GATE_FINE, step=GATE_STEP):
 
 
 def path_main():
-    from benches.common import Corner
-
     corner = Corner.from_env()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ishlock-phases-")
     try:
@@ -623,7 +624,7 @@ def path_main():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase path benches")
     parser.add_argument("bench", nargs="?", default="path", choices=("path", "gate"))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="a corner of the limits; signoff's corner when left out under signoff, else tt")
     parser.add_argument("--folder")
     parser.add_argument("--band", type=int)
     parser.add_argument("--fine", type=int, default=GATE_FINE)
@@ -631,8 +632,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.bench == "path":
         return path_main()
-    folder = Path(args.folder or Path(__file__).resolve().parent.parent / "build" / "runs" / f"phase-gate-{args.corner}")
-    return gate_main(args.corner, folder, args.band, args.fine, args.step)
+    signoff_folder = os.environ.get("SIGNOFF_DIR")
+    corner = args.corner or (None if signoff_folder else "tt")
+    folder = args.folder or signoff_folder or ROOT / "build" / "runs" / f"phase-gate-{corner}"
+    return gate_main(corner, Path(folder), args.band, args.fine, args.step)
 
 
 if __name__ == "__main__":

@@ -346,3 +346,16 @@ def test_fault_patch_applies_and_says_what_it_is():
     done = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", str(path)], cwd=mismatch.ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_gate_bench_refuses_a_bad_corner_or_worker_count(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("ISHLOCK_WORKERS", "1")
+    assert phases.main(["gate", "--corner", "nowhere", "--folder", str(tmp_path / "run")]) == 2
+    monkeypatch.setenv("ISHLOCK_WORKERS", "two")
+    assert phases.main(["gate", "--corner", "tt", "--folder", str(tmp_path / "run")]) == 2
+    monkeypatch.setenv("ISHLOCK_WORKERS", "1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "weird")
+    assert phases.main(["gate"]) == 2
+    assert not (tmp_path / "run").exists() and not (tmp_path / "signoff").exists()
