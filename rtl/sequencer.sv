@@ -221,7 +221,11 @@ module sequencer (
     scale_start        = 1'b0;
     codes_clear        = 1'b0;
 
-    if (!run_request) begin
+    if (!run_request && ph_en) begin
+      // PH_EN falls a REF period ahead of DCO_EN, so each phase's latch closes on a running ring
+      // and no phase is left high when the ring stops
+      ph_en_next = 1'b0;
+    end else if (!run_request) begin
       // Standby parks the DCO, divider, TDC and phases, and holds the gated ring in reset. The bias
       // stays on once started, so its filtered nodes never restart from a rail at the wake.
       state_next     = IDLE;

@@ -545,7 +545,11 @@ module tb_logic;
     // standby holds the codes and the integrator
     @(negedge ref_clk);
     standby = 1'b1;
-    repeat (4) @(posedge ref_clk);
+    // two synchroniser stages, PH_EN a cycle ahead of DCO_EN, then the clock stops
+    repeat (3) @(posedge ref_clk);
+    #1;
+    check(!ph_en && dco_en, "PH_EN falls a cycle ahead of DCO_EN");
+    repeat (2) @(posedge ref_clk);
     #1;
     held_band = band;
     held_integrator = dut.integrator;
@@ -802,7 +806,8 @@ module tb_logic;
     // standby holds the codes, and a manual exit starts again from the presets
     @(negedge ref_clk);
     standby = 1'b1;
-    repeat (4) @(posedge ref_clk);
+    // two synchroniser stages, PH_EN a cycle ahead of DCO_EN, then the clock stops
+    repeat (5) @(posedge ref_clk);
     #1;
     first_fine = fine;
     check(bias_en && !dco_en && !div_run && !tdc_en && !ph_en && tdc_reset && !tdc_trim,

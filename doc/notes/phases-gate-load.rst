@@ -135,3 +135,12 @@ Not run
 
 The loop, blocks and standby benches were not run with this change. Relock, the model and the
 logic bench's plant still carry the held ring's step, which is now gone from the circuit.
+
+Phases left high in standby
+---------------------------
+
+The sequencer lowered ph_en and dco_en on the same REF edge at standby entry. The ring then
+stopped while the latches were still passing the phases, and PH5 to PH7 stayed high at tt. The
+sequencer now lowers ph_en one REF period ahead of dco_en, so every latch closes on a running ring
+and each phase rests low. The logic bench's standby check reads ph_en low with dco_en still high
+one cycle after the synchronised request.
