@@ -47,7 +47,8 @@ TRIM_WINDOWS = 2
 SWEEP_HALF_SPAN = 5
 SWEEP_STEP = 1e-12
 LOCATE_WINDOW = 260e-12
-PARK_LEVELS = 7
+PARK_SPACING = 5e-3
+PARK_SIDE = 3
 KNOWN_WINDOW = 250e-12
 SHAPING_WINDOWS = 33
 SHAPING_BASE = 80e-12
@@ -135,6 +136,10 @@ def step_plan(slots, stop, period=REF_PERIOD):
     idle = [(a[1], b[0]) for a, b in zip(busy, busy[1:])] + [(busy[-1][1], stop)]
     return {"idle": [span for span in idle if span[1] > span[0]], "corners": source_corners(slots, stop, period),
             "step": IDLE_STEP, "slope": QUIET_SLOPE, "hold": RETRY_HOLD}
+
+
+class Stalled(SimulationError):
+    """A run that stalled with "timestep too small" at the last step it was allowed."""
 
 
 class VectorInfo(ctypes.Structure):
@@ -287,6 +292,7 @@ class Run:
     stats: dict = field(default_factory=dict)
     name: str = ""
     period: float = REF_PERIOD
+    step: float = MAX_STEP
 
     def signal(self, name):
         if name not in self.columns:
@@ -294,17 +300,16 @@ class Run:
         return self.columns[name]
 
 
-def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
+def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD, steps=(MAX_STEP, *RETRY_STEPS)):
     """Run the bench deck with SLOTS in FOLDER and read its waveforms.
 
-    A run that stalls with "timestep too small" is run again at 4 ps and then at 2 ps, because the
-    stall depends on the step sequence (TDC bench convergence note). The nearest step moves the
-    counted edges least against the runs that did not stall. Between the TDC's busy spans the run
-    takes longer steps (step_plan, paced_ngspice).
+    A run that stalls with "timestep too small" is run again at the next of STEPS (4 ps and then
+    2 ps), because the stall depends on the step sequence (TDC bench convergence note). The nearest
+    step moves the counted edges least against the runs that did not stall. Between the TDC's busy
+    spans the run takes longer steps (step_plan, paced_ngspice).
     """
     folder = Path(folder)
     stop = ref_fall(len(slots) - 1, period) + 0.2e-9
-    steps = (MAX_STEP, *RETRY_STEPS)
     plan = folder / f"{name}.plan.json"
     for step in steps:
         body = "\n".join(slot_params(slots, stop, step, period) + [f".include {BENCH_DECK}"])
@@ -318,7 +323,9 @@ def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
             # the log, not the error, decides: a stall can follow singular-matrix warnings
             log_path = Path(deck).with_suffix(".log")
             stalled = log_path.is_file() and "timestep too small" in log_path.read_text(errors="replace").lower()
-            if not stalled or step == steps[-1]:
+            if stalled and step == steps[-1]:
+                raise Stalled(f"run {name}: {error}") from error
+            if not stalled:
                 raise SimulationError(f"run {name}: {error}") from error
             log_path.replace(log_path.with_suffix(f".stalled-{step * 1e12:g}ps.log"))
     try:
@@ -328,7 +335,7 @@ def simulate(slots, corner, folder, name="tdc", period=REF_PERIOD):
         raise SimulationError(f"run {name}: {error}") from error
     run.stats = simulator_stats(log)
     run.stats["max_step_ps"] = step * 1e12
-    run.name, run.period = name, period
+    run.name, run.period, run.step = name, period, step
     return run
 
 
@@ -671,18 +678,106 @@ def sweep_result(run, count):
     return skews, positions[1:], levels
 
 
-def park_windows(sweep_windows, sweep_counts):
-    """First windows stepped evenly between the last swept window that left s0 uncounted and the first that counted it.
+def counted_edge_window(windows, counts):
+    """Middle of the last window that left s0 uncounted (14) and the first that counted it (15)."""
+    found = np.nonzero(np.asarray(counts) >= 15)[0]
+    if not len(found) or found[0] == 0:
+        raise SimulationError("the rising sweep did not cross s0's counted edge")
+    return float((windows[found[0] - 1] + windows[found[0]]) / 2)
 
-    Their parked levels step across the level at which the tap keeps the count after the gate's kick,
-    a few millivolts apart, since the sweep's 1 ps moves the parked s0 by 20 to 40 mV.
+
+def threshold_levels(threshold):
+    """Parked levels 5 mV apart across the tap's threshold, three on each side."""
+    return [threshold + k * PARK_SPACING for k in range(-PARK_SIDE, PARK_SIDE + 1)]
+
+
+def rising_run(levels, start, step):
+    """Last index, from START in direction STEP, of the run over which the parked level keeps rising."""
+    k = start
+    while 0 <= k + step < len(levels) and (levels[k + step] - levels[k]) * step > 0:
+        k += step
+    return k
+
+
+def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
+    """First windows that park s0 at the tap's threshold levels and on both sides of the count's step.
+
+    The gating kick and the tap's own switching pull a node that was just counted well under the
+    tap's threshold (at ff_cold the sweep parked the last uncounted window at 444 mV and the first
+    counted one at 428 mV, with the threshold at 496 mV), so levels across the threshold alone all
+    read 15. Three levels 5 mV apart are added on each side of the step. Each level is placed on
+    the rising sweep's parked levels: on the counted side where that side reaches it, else on the
+    uncounted side, else across the step.
     """
+    windows = np.asarray(sweep_windows, dtype=float)
     counts = np.asarray(sweep_counts)
+    levels = np.asarray(sweep_levels, dtype=float)
+    if not windows.shape == counts.shape == levels.shape or windows.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("a park placement needs a window, count and parked level for each swept window")
     found = np.nonzero(counts >= 15)[0]
     if not len(found) or found[0] == 0:
         raise SimulationError("the rising sweep did not cross s0's counted edge")
     k = found[0]
-    return [float(w) for w in np.linspace(sweep_windows[k - 1], sweep_windows[k], PARK_LEVELS)]
+    low, high = rising_run(levels, k - 1, -1), rising_run(levels, k, 1)
+    top, bottom = levels[k - 1], levels[k]
+    sides = {False: (levels[low:k], windows[low:k]), True: (levels[k:high + 1], windows[k:high + 1])}
+
+    targets = [(level, level >= bottom if level >= bottom or level <= top else None)
+               for level in threshold_levels(threshold)]
+    targets += [(top - i * PARK_SPACING, False) for i in range(PARK_SIDE)]
+    targets += [(bottom + i * PARK_SPACING, True) for i in range(PARK_SIDE)]
+
+    placed = []
+    for level, counted in targets:
+        if any(side == counted and abs(level - other) < PARK_SPACING / 2 for other, side, _ in placed):
+            continue
+        if counted is None:
+            window = np.interp(level, [top, bottom], windows[k - 1:k + 1])
+        else:
+            side_levels, side_windows = sides[counted]
+            if not side_levels[0] - 1e-6 <= level <= side_levels[-1] + 1e-6:
+                where = "counted" if counted else "uncounted"
+                raise SimulationError(f"the sweep's {where} windows park s0 at {side_levels[0] * 1e3:.0f} to "
+                                      f"{side_levels[-1] * 1e3:.0f} mV, short of {level * 1e3:.0f} mV")
+            window = np.interp(level, side_levels, side_windows)
+        placed.append((level, counted, float(window)))
+    if 2 * len(placed) > SLOTS:
+        raise ValueError(f"{len(placed)} park pairs need more than {SLOTS} slots")
+    return sorted(window for _, _, window in placed)
+
+
+def parked_run(corner, folder, sweep_windows, sweep, threshold):
+    """The park run at the step of the sweep run that placed it, and any sweep run again to place it.
+
+    Between a 5 ps and a 4 ps run the same window parks s0 up to 70 mV apart at ff_cold, and the
+    counted edge moves by about 1 ps, so a park run that stalls is not simply repeated at a smaller
+    step. The rising sweep is run again at that step, centred on the edge it found, and the park
+    is placed anew from it.
+    """
+    folder = Path(folder)
+    steps = (MAX_STEP, *RETRY_STEPS)
+    windows, count = list(sweep_windows), len(sweep_windows)
+    _, counts, levels = sweep_result(sweep, count)
+    step, maps = sweep.step, []
+    while True:
+        first_windows = park_windows(windows, counts, levels, threshold)
+        try:
+            park = simulate(park_slots(first_windows), corner, folder / "park", "park", SHORT_PERIOD, steps=(step,))
+            return park, first_windows, maps
+        except Stalled:
+            log = folder / "park" / "park.log"
+            if log.is_file():
+                log.replace(log.with_suffix(f".stalled-{step * 1e12:g}ps.log"))
+            smaller = tuple(s for s in steps if s < step)
+            if not smaller:
+                raise
+            centre = counted_edge_window(windows, counts)
+            windows = [centre + (i - SWEEP_HALF_SPAN) * SWEEP_STEP for i in range(count)]
+            slots = [Slot(window=w, reset_after=True) for w in windows]
+            remap = simulate(slots, corner, folder / "resweep", "resweep", SHORT_PERIOD, steps=smaller)
+            _, counts, levels = sweep_result(remap, count)
+            step = remap.step
+            maps.append(remap)
 
 
 def park_slots(first_windows):
@@ -693,14 +788,35 @@ def park_slots(first_windows):
 
 
 def park_result(run, count, offset, lsb):
-    """Errors of the known second windows, the parked levels of s0 and the largest gating kick."""
+    """Errors of the known second windows, the parked levels of s0, the first windows' counts and the largest gating kick.
+
+    Each pair starts from reset, so a first window's count is its position.
+    """
     positions, samples = baseline_checked(run, 2 * count)
     skews = pin_skews(run, 2 * count)
     known = [skews[2 * i + 1] for i in range(count)]
+    firsts = [tdc_decode.stage_count(0, positions[1 + 2 * i]) for i in range(count)]
     counts = [tdc_decode.stage_count(positions[1 + 2 * i], positions[2 + 2 * i]) for i in range(count)]
     parked = level_at(run, "xtdc.r0", [samples[1 + 2 * i] for i in range(count)])
     errors = parked_errors(counts, known, offset, lsb)
-    return errors, parked, gating_kick(run, count)
+    return errors, parked, firsts, gating_kick(run, count)
+
+
+def parked_edge_checked(first_counts, parked, threshold):
+    """Fail a park run whose first windows all read one count, or that parks s0 on one side of the threshold.
+
+    Either way no pair has tested the node parked at the counted edge.
+    """
+    first_counts, parked = list(first_counts), np.asarray(parked, dtype=float)
+    if not first_counts or len(first_counts) != parked.size:
+        raise ValueError("a park check needs a first count and a parked level for each pair")
+    if len(set(first_counts)) < 2:
+        raise SimulationError(f"every first window read {first_counts[0]} stages, so no pair parked s0 "
+                              "on both sides of the counted edge")
+    below, above = int(np.sum(parked < threshold)), int(np.sum(parked >= threshold))
+    if min(below, above) < PARK_SIDE:
+        raise SimulationError(f"{below} parked levels fall under the tap's threshold of {threshold * 1e3:.1f} mV "
+                              f"and {above} over it, fewer than {PARK_SIDE} on a side")
 
 
 def gating_kick(run, count):
@@ -800,11 +916,11 @@ class Bench:
             self.stage = "sweep"
             skews, counts, levels = sweep_result(sweep, len(slots))
             half = len(slots) // 2
-            first_windows = park_windows(windows[:half], counts[:half])
-            park_job = pool.submit(simulate, park_slots(first_windows), corner, folder / "park", "park", SHORT_PERIOD)
+            park_job = pool.submit(parked_run, corner, folder, windows[:half], sweep, tap["rising_v"])
             shaping = shaping_job.result()
-            park = park_job.result()
-        for run in (trimmed, locate, calibration, sweep, shaping, park):
+            self.stage = "park"
+            park, first_windows, resweeps = park_job.result()
+        for run in (trimmed, locate, calibration, sweep, shaping, *resweeps, park):
             self.cost(run)
 
         self.stage = "trim"
@@ -826,7 +942,8 @@ class Bench:
         self.stage = "sweep"
         short_lsb, _ = sweep_scale(skews, counts, half)
         self.stage = "park"
-        errors, parked, kick = park_result(park, len(first_windows), offset, lsb)
+        errors, parked, first_counts, kick = park_result(park, len(first_windows), offset, lsb)
+        parked_edge_checked(first_counts, parked, tap["rising_v"])
         self.record("tdc_parked_error_lsb", np.max(np.abs(errors)), "park")
         self.record("tdc_tap_hysteresis_mv", (tap["rising_v"] - tap["falling_v"]) * 1e3, "tap")
         self.record("tdc_gating_kick_mv", kick * 1e3, "park")
@@ -841,6 +958,8 @@ class Bench:
             "shaping_offset_ps": offset * 1e12,
             "short_lsb_ps": short_lsb * 1e12,
             "parked_levels_mv": [round(float(level) * 1e3, 1) for level in parked],
+            "parked_first_counts": first_counts,
+            "park_step_ps": park.step * 1e12,
             "parked_errors_lsb": [round(float(e), 3) for e in errors],
             "tap_thresholds_mv": [round(tap["rising_v"] * 1e3, 1), round(tap["falling_v"] * 1e3, 1)],
         }

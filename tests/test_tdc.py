@@ -1,4 +1,5 @@
 import subprocess
+import types
 from pathlib import Path
 
 import numpy as np
@@ -270,14 +271,129 @@ def test_edge_estimate_from_two_windows():
         tdc.edge_estimate([168.0, 160.0], [14, 16], 15)
 
 
-def test_park_windows_straddle_the_counted_edge():
-    windows = tdc.park_windows([160e-12, 161e-12, 162e-12, 163e-12], [14, 14, 16, 16])
-    assert len(windows) == tdc.PARK_LEVELS
-    assert windows[0] == pytest.approx(161e-12) and windows[-1] == pytest.approx(162e-12)
+# the rising sweep at ff_cold: the first counted window parks s0 under the last uncounted one
+FF_COLD_WINDOWS = [92.26e-12 + k * 1e-12 for k in range(8)]
+FF_COLD_COUNTS = [14, 14, 15, 15, 15, 15, 15, 16]
+FF_COLD_LEVELS = [0.3865, 0.4439, 0.4277, 0.4733, 0.5268, 0.5555, 0.5934, 0.6132]
+
+
+def test_threshold_levels_are_symmetric_about_a_known_threshold():
+    levels = tdc.threshold_levels(0.4964)
+    assert levels == pytest.approx([0.4814, 0.4864, 0.4914, 0.4964, 0.5014, 0.5064, 0.5114])
+    assert sum(level < 0.4964 - 1e-9 for level in levels) == sum(level > 0.4964 + 1e-9 for level in levels) == 3
+
+
+def test_park_windows_cross_the_threshold_and_the_counted_edge():
+    windows = tdc.park_windows(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, 0.4964)
+    assert len(windows) == 13 and windows == sorted(windows)
+    levels = np.interp(windows[-7:], FF_COLD_WINDOWS[2:], FF_COLD_LEVELS[2:])
+    assert levels == pytest.approx(tdc.threshold_levels(0.4964), abs=1e-6)
+    # three on the uncounted side of the step, the nearest at the last uncounted window
+    uncounted = [w for w in windows if w <= FF_COLD_WINDOWS[1]]
+    assert len(uncounted) == 3 and uncounted[-1] == pytest.approx(FF_COLD_WINDOWS[1], abs=1e-16)
+    assert np.interp(uncounted, FF_COLD_WINDOWS[:2], FF_COLD_LEVELS[:2]) == pytest.approx([0.4339, 0.4389, 0.4439])
+    counted = [w for w in windows if FF_COLD_WINDOWS[2] <= w < FF_COLD_WINDOWS[3]]
+    assert counted[0] == pytest.approx(FF_COLD_WINDOWS[2], abs=1e-16)
+    assert not any(FF_COLD_WINDOWS[1] < w < FF_COLD_WINDOWS[2] for w in windows)
+
+
+def test_park_windows_cross_a_step_that_parks_higher():
+    # a tap that counts late parks the first counted window above the last uncounted one
+    windows = tdc.park_windows([160e-12, 161e-12, 162e-12, 163e-12], [14, 14, 15, 15], [0.38, 0.44, 0.46, 0.52], 0.45)
+    # levels the threshold shares with the step's are placed once: 430 to 470 mV in 5 mV steps
+    assert len(windows) == 9
+    assert sorted(windows)[4] == pytest.approx(161.5e-12, abs=1e-16)
+    assert sum(161e-12 < w < 162e-12 for w in windows) == 3
+
+
+def test_counted_edge_window_is_the_middle_of_the_step():
+    assert tdc.counted_edge_window(FF_COLD_WINDOWS, FF_COLD_COUNTS) == pytest.approx(93.76e-12, abs=1e-16)
+    assert tdc.counted_edge_window([1.0, 2.0, 3.0], [14, 14, 16]) == pytest.approx(2.5)
     with pytest.raises(tdc.SimulationError):
-        tdc.park_windows([160e-12, 161e-12], [14, 14])
+        tdc.counted_edge_window([1.0, 2.0], [15, 15])
+
+
+def test_park_windows_fail_without_the_edge_or_the_reach():
     with pytest.raises(tdc.SimulationError):
-        tdc.park_windows([160e-12, 161e-12], [15, 16])
+        tdc.park_windows([160e-12, 161e-12], [14, 14], [0.40, 0.44], 0.45)
+    with pytest.raises(tdc.SimulationError):
+        tdc.park_windows([160e-12, 161e-12], [15, 16], [0.44, 0.50], 0.45)
+    # the counted windows stop short of the threshold's upper levels
+    with pytest.raises(tdc.SimulationError):
+        tdc.park_windows(FF_COLD_WINDOWS[:4], FF_COLD_COUNTS[:4], FF_COLD_LEVELS[:4], 0.4964)
+    # one uncounted window leaves no room for three levels under the step
+    with pytest.raises(tdc.SimulationError):
+        tdc.park_windows(FF_COLD_WINDOWS[1:], FF_COLD_COUNTS[1:], FF_COLD_LEVELS[1:], 0.4964)
+    with pytest.raises(ValueError):
+        tdc.park_windows(FF_COLD_WINDOWS, FF_COLD_COUNTS[:-1], FF_COLD_LEVELS, 0.4964)
+
+
+def test_parked_edge_needs_first_counts_that_differ():
+    parked = [0.434, 0.439, 0.444, 0.428, 0.481, 0.486, 0.491, 0.496, 0.501, 0.506, 0.511]
+    with pytest.raises(tdc.SimulationError):
+        tdc.parked_edge_checked([15] * 11, parked, 0.4964)
+    with pytest.raises(tdc.SimulationError):
+        tdc.parked_edge_checked([14] * 11, parked, 0.4964)
+    tdc.parked_edge_checked([14, 14, 14] + [15] * 8, parked, 0.4964)
+    tdc.parked_edge_checked([15] * 10 + [14], parked, 0.4964)
+
+
+def test_parked_edge_needs_three_levels_on_each_side():
+    counts = [14, 14, 15, 15, 15, 15, 15]
+    with pytest.raises(tdc.SimulationError):
+        tdc.parked_edge_checked(counts, [0.454, 0.459, 0.466, 0.473, 0.481, 0.488, 0.496], 0.4964)
+    with pytest.raises(tdc.SimulationError):
+        tdc.parked_edge_checked(counts, [0.490, 0.497, 0.50, 0.51, 0.52, 0.53, 0.54], 0.4964)
+    tdc.parked_edge_checked(counts, [0.481, 0.486, 0.491, 0.496, 0.501, 0.506, 0.511], 0.4964)
+    with pytest.raises(ValueError):
+        tdc.parked_edge_checked([], [], 0.4964)
+    with pytest.raises(ValueError):
+        tdc.parked_edge_checked(counts, [0.48, 0.49], 0.4964)
+
+
+def sweep_like(windows, counts, levels, step):
+    return types.SimpleNamespace(windows=list(windows), counts=list(counts), levels=list(levels), step=step,
+                                 stats={"max_step_ps": step * 1e12}, name="")
+
+
+def test_a_stalled_park_is_placed_again_from_a_sweep_at_the_smaller_step(tmp_path, monkeypatch):
+    calls = []
+    sweep_4ps = sweep_like(FF_COLD_WINDOWS, [14, 14, 14, 15, 15, 15, 15, 16],
+                           [0.3865, 0.4439, 0.4700, 0.4733, 0.5268, 0.5555, 0.5934, 0.6132], 4e-12)
+
+    def simulate(slots, corner, folder, name, period, steps):
+        calls.append((name, steps, [slot.window for slot in slots]))
+        if name == "park" and steps == (5e-12,):
+            (Path(folder)).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / "park.log").write_text("timestep too small\n")
+            raise tdc.Stalled("run park: stalled")
+        return sweep_4ps if name == "resweep" else types.SimpleNamespace(step=steps[0], name=name)
+
+    monkeypatch.setattr(tdc, "simulate", simulate)
+    monkeypatch.setattr(tdc, "sweep_result", lambda run, count: (None, run.counts[:count], run.levels[:count]))
+    sweep = sweep_like(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, 5e-12)
+    park, first, resweeps = tdc.parked_run(tdc.Corner(), tmp_path, FF_COLD_WINDOWS, sweep, 0.4964)
+    assert [(name, steps) for name, steps, _ in calls] == [("park", (5e-12,)), ("resweep", (4e-12, 2e-12)),
+                                                          ("park", (4e-12,))]
+    # the sweep again is centred on the counted edge that the first sweep found
+    centred = [93.76e-12 + (k - 5) * 1e-12 for k in range(8)]
+    assert calls[1][2] == pytest.approx(centred, abs=1e-18) and resweeps == [sweep_4ps]
+    assert first == tdc.park_windows(centred, sweep_4ps.counts, sweep_4ps.levels, 0.4964)
+    assert first != calls[0][2][0::2] and park.step == 4e-12
+    assert (tmp_path / "park" / "park.stalled-5ps.log").is_file()
+
+
+def test_a_park_that_stalls_at_the_last_step_fails(tmp_path, monkeypatch):
+    def simulate(slots, corner, folder, name, period, steps):
+        if name == "park":
+            raise tdc.Stalled("run park: stalled")
+        return sweep_like(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, steps[0])
+
+    monkeypatch.setattr(tdc, "simulate", simulate)
+    monkeypatch.setattr(tdc, "sweep_result", lambda run, count: (None, run.counts[:count], run.levels[:count]))
+    with pytest.raises(tdc.Stalled):
+        tdc.parked_run(tdc.Corner(), tmp_path, FF_COLD_WINDOWS,
+                       sweep_like(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, 5e-12), 0.4964)
 
 
 def test_dead_zone_is_the_longest_window_that_reads_nothing():
@@ -435,8 +551,9 @@ def test_a_stalled_run_is_retried_at_smaller_steps(tmp_path, monkeypatch, log_te
 
     monkeypatch.setattr(tdc, "write_deck", deck)
     monkeypatch.setattr(tdc, "run_paced", ngspice)
-    with pytest.raises(tdc.SimulationError):
+    with pytest.raises(tdc.SimulationError) as raised:
         tdc.simulate([tdc.Slot(window=100e-12)], tdc.Corner(), tmp_path, "shaping")
+    assert isinstance(raised.value, tdc.Stalled) == (runs == 3)
     assert steps == ["5e-12", "4e-12", "2e-12"][:runs]
     kept = sorted(path.name for path in tmp_path.glob("shaping.stalled-*.log"))
     assert kept == ["shaping.stalled-4ps.log", "shaping.stalled-5ps.log"][:runs - 1]
