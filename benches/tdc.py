@@ -142,6 +142,10 @@ class Stalled(SimulationError):
     """A run that stalled with "timestep too small" at the last step it was allowed."""
 
 
+class OutOfReach(SimulationError):
+    """A park level that the sweep's windows do not reach."""
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
@@ -737,7 +741,7 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
             side_levels, side_windows = sides[counted]
             if not side_levels[0] - 1e-6 <= level <= side_levels[-1] + 1e-6:
                 where = "counted" if counted else "uncounted"
-                raise SimulationError(f"the sweep's {where} windows park s0 at {side_levels[0] * 1e3:.0f} to "
+                raise OutOfReach(f"the sweep's {where} windows park s0 at {side_levels[0] * 1e3:.0f} to "
                                       f"{side_levels[-1] * 1e3:.0f} mV, short of {level * 1e3:.0f} mV")
             window = np.interp(level, side_levels, side_windows)
         placed.append((level, counted, float(window)))
@@ -752,15 +756,33 @@ def parked_run(corner, folder, sweep_windows, sweep, threshold):
     Between a 5 ps and a 4 ps run the same window parks s0 up to 70 mV apart at ff_cold, and the
     counted edge moves by about 1 ps, so a park run that stalls is not simply repeated at a smaller
     step. The rising sweep is run again at that step, centred on the edge it found, and the park
-    is placed anew from it.
+    is placed anew from it. A sweep whose windows do not reach every level is run again centred
+    on the edge at its own step.
     """
     folder = Path(folder)
     steps = (MAX_STEP, *RETRY_STEPS)
     windows, count = list(sweep_windows), len(sweep_windows)
     _, counts, levels = sweep_result(sweep, count)
-    step, maps = sweep.step, []
+    step, maps, centred = sweep.step, [], False
+
+    def again(allowed):
+        centre = counted_edge_window(windows, counts)
+        placed = [centre + (i - SWEEP_HALF_SPAN) * SWEEP_STEP for i in range(count)]
+        slots = [Slot(window=w, reset_after=True) for w in placed]
+        name = f"resweep{len(maps) + 1}"
+        remap = simulate(slots, corner, folder / name, name, SHORT_PERIOD, steps=allowed)
+        maps.append(remap)
+        return placed, *sweep_result(remap, count)[1:], remap.step
+
     while True:
-        first_windows = park_windows(windows, counts, levels, threshold)
+        try:
+            first_windows = park_windows(windows, counts, levels, threshold)
+        except OutOfReach:
+            if centred:
+                raise
+            windows, counts, levels, step = again(tuple(s for s in steps if s <= step))
+            centred = True
+            continue
         try:
             park = simulate(park_slots(first_windows), corner, folder / "park", "park", SHORT_PERIOD, steps=(step,))
             return park, first_windows, maps
@@ -771,13 +793,8 @@ def parked_run(corner, folder, sweep_windows, sweep, threshold):
             smaller = tuple(s for s in steps if s < step)
             if not smaller:
                 raise
-            centre = counted_edge_window(windows, counts)
-            windows = [centre + (i - SWEEP_HALF_SPAN) * SWEEP_STEP for i in range(count)]
-            slots = [Slot(window=w, reset_after=True) for w in windows]
-            remap = simulate(slots, corner, folder / "resweep", "resweep", SHORT_PERIOD, steps=smaller)
-            _, counts, levels = sweep_result(remap, count)
-            step = remap.step
-            maps.append(remap)
+            windows, counts, levels, step = again(smaller)
+            centred = True
 
 
 def park_slots(first_windows):

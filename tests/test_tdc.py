@@ -367,13 +367,13 @@ def test_a_stalled_park_is_placed_again_from_a_sweep_at_the_smaller_step(tmp_pat
             (Path(folder)).mkdir(parents=True, exist_ok=True)
             (Path(folder) / "park.log").write_text("timestep too small\n")
             raise tdc.Stalled("run park: stalled")
-        return sweep_4ps if name == "resweep" else types.SimpleNamespace(step=steps[0], name=name)
+        return sweep_4ps if name == "resweep1" else types.SimpleNamespace(step=steps[0], name=name)
 
     monkeypatch.setattr(tdc, "simulate", simulate)
     monkeypatch.setattr(tdc, "sweep_result", lambda run, count: (None, run.counts[:count], run.levels[:count]))
     sweep = sweep_like(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, 5e-12)
     park, first, resweeps = tdc.parked_run(tdc.Corner(), tmp_path, FF_COLD_WINDOWS, sweep, 0.4964)
-    assert [(name, steps) for name, steps, _ in calls] == [("park", (5e-12,)), ("resweep", (4e-12, 2e-12)),
+    assert [(name, steps) for name, steps, _ in calls] == [("park", (5e-12,)), ("resweep1", (4e-12, 2e-12)),
                                                           ("park", (4e-12,))]
     # the sweep again is centred on the counted edge that the first sweep found
     centred = [93.76e-12 + (k - 5) * 1e-12 for k in range(8)]
@@ -381,6 +381,36 @@ def test_a_stalled_park_is_placed_again_from_a_sweep_at_the_smaller_step(tmp_pat
     assert first == tdc.park_windows(centred, sweep_4ps.counts, sweep_4ps.levels, 0.4964)
     assert first != calls[0][2][0::2] and park.step == 4e-12
     assert (tmp_path / "park" / "park.stalled-5ps.log").is_file()
+
+
+def test_a_sweep_short_of_the_levels_is_run_again_about_the_edge(tmp_path, monkeypatch):
+    # the rising sweep at tt found the counted edge at its ninth window of eleven
+    windows = [113.06e-12 + k * 1e-12 for k in range(11)]
+    counts = [14] * 9 + [15, 15]
+    levels = [0.2262, 0.2609, 0.2788, 0.2937, 0.3144, 0.3622, 0.4093, 0.4329, 0.4511, 0.4227, 0.4682]
+    again = sweep_like(windows, [14] * 5 + [15] * 6, [0.36, 0.41, 0.43, 0.44, 0.45, 0.42, 0.47, 0.52, 0.56, 0.6, 0.62],
+                       5e-12)
+    calls = []
+
+    def simulate(slots, corner, folder, name, period, steps):
+        calls.append((name, steps, [slot.window for slot in slots]))
+        return again if name.startswith("resweep") else types.SimpleNamespace(step=steps[0], name=name)
+
+    monkeypatch.setattr(tdc, "simulate", simulate)
+    monkeypatch.setattr(tdc, "sweep_result", lambda run, count: (None, run.counts[:count], run.levels[:count]))
+    with pytest.raises(tdc.OutOfReach):
+        tdc.park_windows(windows, counts, levels, 0.4725)
+    park, first, resweeps = tdc.parked_run(tdc.Corner(), tmp_path, windows, sweep_like(windows, counts, levels, 5e-12),
+                                           0.4725)
+    assert [(name, steps) for name, steps, _ in calls] == [("resweep1", (5e-12, 4e-12, 2e-12)), ("park", (5e-12,))]
+    assert calls[0][2] == pytest.approx([116.56e-12 + k * 1e-12 for k in range(11)], abs=1e-18)
+    assert resweeps == [again] and len(first) * 2 == len(calls[1][2])
+    # a sweep centred on the edge that still falls short fails
+    again.levels = [0.36, 0.41, 0.43, 0.44, 0.45, 0.42, 0.43, 0.44, 0.45, 0.46, 0.465]
+    calls.clear()
+    with pytest.raises(tdc.OutOfReach):
+        tdc.parked_run(tdc.Corner(), tmp_path, windows, sweep_like(windows, counts, levels, 5e-12), 0.4725)
+    assert [name for name, _, _ in calls] == ["resweep1"]
 
 
 def test_a_park_that_stalls_at_the_last_step_fails(tmp_path, monkeypatch):
