@@ -142,6 +142,10 @@ class Stalled(SimulationError):
     """A run that stalled with "timestep too small" at the last step it was allowed."""
 
 
+class NoEdge(SimulationError):
+    """A rising sweep without the single counted edge that the park run is placed on."""
+
+
 class OutOfReach(SimulationError):
     """A park level that the sweep's windows do not reach."""
 
@@ -684,9 +688,12 @@ def sweep_result(run, count):
 
 def counted_edge_window(windows, counts):
     """Middle of the last window that left s0 uncounted (14) and the first that counted it (15)."""
-    found = np.nonzero(np.asarray(counts) >= 15)[0]
+    counts = np.asarray(counts)
+    if np.any(np.diff(counts) < 0):
+        raise NoEdge(f"the rising sweep read {counts.tolist()}, a count that falls as the window grows")
+    found = np.nonzero(counts >= 15)[0]
     if not len(found) or found[0] == 0:
-        raise SimulationError("the rising sweep did not cross s0's counted edge")
+        raise NoEdge("the rising sweep did not cross s0's counted edge")
     return float((windows[found[0] - 1] + windows[found[0]]) / 2)
 
 
@@ -718,10 +725,8 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
     levels = np.asarray(sweep_levels, dtype=float)
     if not windows.shape == counts.shape == levels.shape or windows.size < 2 or not np.all(np.isfinite(levels)):
         raise ValueError("a park placement needs a window, count and parked level for each swept window")
-    found = np.nonzero(counts >= 15)[0]
-    if not len(found) or found[0] == 0:
-        raise SimulationError("the rising sweep did not cross s0's counted edge")
-    k = found[0]
+    counted_edge_window(windows, counts)
+    k = int(np.nonzero(counts >= 15)[0][0])
     low, high = rising_run(levels, k - 1, -1), rising_run(levels, k, 1)
     top, bottom = levels[k - 1], levels[k]
     sides = {False: (levels[low:k], windows[low:k]), True: (levels[k:high + 1], windows[k:high + 1])}
@@ -900,7 +905,7 @@ class Bench:
 
     def __init__(self, corner, folder, workers):
         self.corner, self.folder, self.workers = corner, Path(folder), workers
-        self.figures, self.sources, self.costs, self.details = {}, {}, {}, {}
+        self.figures, self.sources, self.costs, self.details, self.missing = {}, {}, {}, {}, {}
         self.stage = "locate"
 
     def record(self, name, value, run):
@@ -935,10 +940,17 @@ class Bench:
             half = len(slots) // 2
             park_job = pool.submit(parked_run, corner, folder, windows[:half], sweep, tap["rising_v"])
             shaping = shaping_job.result()
+            # a sweep that misses its own row has no edge to park on; its figures are still printed
             self.stage = "park"
-            park, first_windows, resweeps = park_job.result()
+            try:
+                park, first_windows, resweeps = park_job.result()
+            except NoEdge as error:
+                park, resweeps = None, []
+                for name in ("tdc_parked_error_lsb", "tdc_gating_kick_mv", "tdc_tap_margin_mv"):
+                    self.missing[name] = f"no park run, since {error}"
         for run in (trimmed, locate, calibration, sweep, shaping, *resweeps, park):
-            self.cost(run)
+            if run is not None:
+                self.cost(run)
 
         self.stage = "trim"
         lsb = trim["lsb_ps"] * 1e-12
@@ -959,12 +971,13 @@ class Bench:
         self.stage = "sweep"
         short_lsb, _ = sweep_scale(skews, counts, half)
         self.stage = "park"
-        errors, parked, first_counts, kick = park_result(park, len(first_windows), offset, lsb)
-        parked_edge_checked(first_counts, parked, tap["rising_v"])
-        self.record("tdc_parked_error_lsb", np.max(np.abs(errors)), "park")
         self.record("tdc_tap_hysteresis_mv", (tap["rising_v"] - tap["falling_v"]) * 1e3, "tap")
-        self.record("tdc_gating_kick_mv", kick * 1e3, "park")
-        self.record("tdc_tap_margin_mv", self.figures["tdc_tap_hysteresis_mv"] - kick * 1e3, "tap")
+        if park is not None:
+            errors, parked, first_counts, kick = park_result(park, len(first_windows), offset, lsb)
+            parked_edge_checked(first_counts, parked, tap["rising_v"])
+            self.record("tdc_parked_error_lsb", np.max(np.abs(errors)), "park")
+            self.record("tdc_gating_kick_mv", kick * 1e3, "park")
+            self.record("tdc_tap_margin_mv", self.figures["tdc_tap_hysteresis_mv"] - kick * 1e3, "tap")
         self.details = {
             "trim_counts": trim["trim_counts"],
             "dead_zone_skews_ps": [round(skew * 1e12, 1) for skew in dead_skews],
@@ -974,12 +987,15 @@ class Bench:
             "shaping_counts": shaping_counts,
             "shaping_offset_ps": offset * 1e12,
             "short_lsb_ps": short_lsb * 1e12,
-            "parked_levels_mv": [round(float(level) * 1e3, 1) for level in parked],
-            "parked_first_counts": first_counts,
-            "park_step_ps": park.step * 1e12,
-            "parked_errors_lsb": [round(float(e), 3) for e in errors],
             "tap_thresholds_mv": [round(tap["rising_v"] * 1e3, 1), round(tap["falling_v"] * 1e3, 1)],
         }
+        if park is not None:
+            self.details.update({
+                "parked_levels_mv": [round(float(level) * 1e3, 1) for level in parked],
+                "parked_first_counts": first_counts,
+                "park_step_ps": park.step * 1e12,
+                "parked_errors_lsb": [round(float(e), 3) for e in errors],
+            })
         return self.figures
 
 
@@ -1031,6 +1047,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    for name, reason in bench.missing.items():
+        print(f"{name} not measured: {reason}", file=sys.stderr)
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     print("runs:")
     for name, run in bench.sources.items():

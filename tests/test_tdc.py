@@ -314,10 +314,13 @@ def test_counted_edge_window_is_the_middle_of_the_step():
 
 
 def test_park_windows_fail_without_the_edge_or_the_reach():
-    with pytest.raises(tdc.SimulationError):
+    with pytest.raises(tdc.NoEdge):
         tdc.park_windows([160e-12, 161e-12], [14, 14], [0.40, 0.44], 0.45)
-    with pytest.raises(tdc.SimulationError):
+    with pytest.raises(tdc.NoEdge):
         tdc.park_windows([160e-12, 161e-12], [15, 16], [0.44, 0.50], 0.45)
+    # a counter clocked from the ring reads a whole cycle early near the edge
+    with pytest.raises(tdc.NoEdge):
+        tdc.park_windows(FF_COLD_WINDOWS, [14, 14, 28, 28, 15, 15, 15, 16], FF_COLD_LEVELS, 0.4964)
     # the counted windows stop short of the threshold's upper levels
     with pytest.raises(tdc.SimulationError):
         tdc.park_windows(FF_COLD_WINDOWS[:4], FF_COLD_COUNTS[:4], FF_COLD_LEVELS[:4], 0.4964)
@@ -547,6 +550,23 @@ def test_cells_are_the_projects_own():
     cells = tdc.tdc_cells()
     assert {"gated_ring", "cycle_counter", "toggle_flop", "reset_flop", "schmitt_tap", "pfd_window"} <= set(cells)
     assert not any(cell.endswith("_ASAP7_75t_R") for cell in cells)
+
+
+def test_main_prints_the_figures_of_a_bench_without_its_park_run(capsys, monkeypatch):
+    class Skipped:
+        def __init__(self, corner, folder, workers):
+            self.sources, self.costs, self.details, self.stage = {"tdc_sweep_step_lsb": "sweep"}, {}, {}, "park"
+            self.missing = {"tdc_parked_error_lsb": "no park run, since the rising sweep read [14, 28, 15]"}
+
+        def run(self):
+            return {"tdc_sweep_step_lsb": 7.0}
+
+    monkeypatch.setattr(tdc, "Bench", Skipped)
+    monkeypatch.setenv("ISHLOCK_WORKERS", "1")
+    assert tdc.main(["--corner", "tt"]) == 0
+    out, err = capsys.readouterr()
+    assert "tdc_sweep_step_lsb = 7" in out and "tdc_parked_error_lsb" not in out
+    assert "tdc_parked_error_lsb not measured: no park run" in err
 
 
 def test_main_rejects_a_bad_command_line(capsys):
