@@ -711,14 +711,14 @@ def rising_run(levels, start, step):
 
 
 def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
-    """First windows that park s0 at the tap's threshold levels and on both sides of the count's step.
+    """First windows that park s0 at the tap's threshold levels and on both sides of the counted edge.
 
     The gating kick and the tap's own switching pull a node that was just counted well under the
     tap's threshold (at ff_cold the sweep parked the last uncounted window at 444 mV and the first
     counted one at 428 mV, with the threshold at 496 mV), so levels across the threshold alone all
-    read 15. Three levels 5 mV apart are added on each side of the step. Each level is placed on
+    read 15. Three levels 5 mV apart are added on each side of the edge. Each level is placed on
     the rising sweep's parked levels: on the counted side where that side reaches it, else on the
-    uncounted side, else across the step.
+    uncounted side, else across the edge.
     """
     windows = np.asarray(sweep_windows, dtype=float)
     counts = np.asarray(sweep_counts)
@@ -747,7 +747,7 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
             if not side_levels[0] - 1e-6 <= level <= side_levels[-1] + 1e-6:
                 where = "counted" if counted else "uncounted"
                 raise OutOfReach(f"the sweep's {where} windows park s0 at {side_levels[0] * 1e3:.0f} to "
-                                      f"{side_levels[-1] * 1e3:.0f} mV, short of {level * 1e3:.0f} mV")
+                                 f"{side_levels[-1] * 1e3:.0f} mV, short of {level * 1e3:.0f} mV")
             window = np.interp(level, side_levels, side_windows)
         placed.append((level, counted, float(window)))
     if 2 * len(placed) > SLOTS:
