@@ -718,7 +718,9 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
     counted one at 428 mV, with the threshold at 496 mV), so levels across the threshold alone all
     read 15. Three levels 5 mV apart are added on each side of the edge. Each level is placed on
     the rising sweep's parked levels: on the counted side where that side reaches it, else on the
-    uncounted side, else across the edge.
+    uncounted side, else across the edge. Three more windows split the swept picosecond in which
+    the count steps, whose levels the sweep does not give; the tap switches there as the gate
+    shuts, where the kick was largest at ss_hot.
     """
     windows = np.asarray(sweep_windows, dtype=float)
     counts = np.asarray(sweep_counts)
@@ -750,6 +752,10 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
                                  f"{side_levels[-1] * 1e3:.0f} mV, short of {level * 1e3:.0f} mV")
             window = np.interp(level, side_levels, side_windows)
         placed.append((level, counted, float(window)))
+    for i in range(1, PARK_SIDE + 1):
+        window = windows[k - 1] + i / (PARK_SIDE + 1) * (windows[k] - windows[k - 1])
+        if not any(abs(window - other) < SWEEP_STEP / 8 for _, _, other in placed):
+            placed.append((None, None, float(window)))
     if 2 * len(placed) > SLOTS:
         raise ValueError(f"{len(placed)} park pairs need more than {SLOTS} slots")
     return sorted(window for _, _, window in placed)

@@ -285,7 +285,7 @@ def test_threshold_levels_are_symmetric_about_a_known_threshold():
 
 def test_park_windows_cross_the_threshold_and_the_counted_edge():
     windows = tdc.park_windows(FF_COLD_WINDOWS, FF_COLD_COUNTS, FF_COLD_LEVELS, 0.4964)
-    assert len(windows) == 13 and windows == sorted(windows)
+    assert len(windows) == 16 and windows == sorted(windows)
     levels = np.interp(windows[-7:], FF_COLD_WINDOWS[2:], FF_COLD_LEVELS[2:])
     assert levels == pytest.approx(tdc.threshold_levels(0.4964), abs=1e-6)
     # three on the uncounted side of the step, the nearest at the last uncounted window
@@ -294,13 +294,16 @@ def test_park_windows_cross_the_threshold_and_the_counted_edge():
     assert np.interp(uncounted, FF_COLD_WINDOWS[:2], FF_COLD_LEVELS[:2]) == pytest.approx([0.4339, 0.4389, 0.4439])
     counted = [w for w in windows if FF_COLD_WINDOWS[2] <= w < FF_COLD_WINDOWS[3]]
     assert counted[0] == pytest.approx(FF_COLD_WINDOWS[2], abs=1e-16)
-    assert not any(FF_COLD_WINDOWS[1] < w < FF_COLD_WINDOWS[2] for w in windows)
+    # three split the picosecond in which the count steps
+    inside = [w for w in windows if FF_COLD_WINDOWS[1] < w < FF_COLD_WINDOWS[2]]
+    assert inside == pytest.approx([93.51e-12, 93.76e-12, 94.01e-12], abs=1e-16)
 
 
 def test_park_windows_cross_a_step_that_parks_higher():
     # a tap that counts late parks the first counted window above the last uncounted one
     windows = tdc.park_windows([160e-12, 161e-12, 162e-12, 163e-12], [14, 14, 15, 15], [0.38, 0.44, 0.46, 0.52], 0.45)
-    # levels the threshold shares with the step's are placed once: 430 to 470 mV in 5 mV steps
+    # levels the threshold shares with the edge's are placed once: 430 to 470 mV in 5 mV steps, and the
+    # windows that split the edge's picosecond fall on those across it
     assert len(windows) == 9
     assert sorted(windows)[4] == pytest.approx(161.5e-12, abs=1e-16)
     assert sum(161e-12 < w < 162e-12 for w in windows) == 3
