@@ -49,7 +49,8 @@ sweep run at 5 ps, then all fell on the counted side of the tap, so that park ru
 the threshold. The same park deck ran at 4 ps without a stall (10,376 steps against 20,225 at
 2 ps), so 4 ps is now the first retry. The bench at ff_cold with that retry still placed all seven
 park windows on one side of the threshold, so a run that needs the retry should take its sweep at
-the same step, which the bench does not yet do.
+the same step. A park run now takes only the sweep's step, and if it stalls the rising sweep is
+run again at the next step and the park placed from it (TDC parked levels note).
 
 A run of the reset-delay test bug at ff_cold stalled the same way after five singular-matrix
 warnings, and the bench gave up because the error it was handed named the warning. It now decides

@@ -42,8 +42,8 @@ and 0.63 LSB at ss_hot, and the shaping run 0.56, 0.56 and 0.51 stages at tt, ss
 
 At ff_cold the park run stalled at the 5 ps step and ran at 4 ps (TDC bench convergence note). Its
 seven first windows, placed 1 ps apart from the sweep at 5 ps, all parked s0 under the tap's
-threshold (454 to 496 mV against 496 mV), so its figure of 0.12 LSB does not test the parked edge
-at that corner.
+threshold (454 to 496 mV against 496 mV), so its figure of 0.12 LSB did not test the parked edge
+at that corner. The park levels are now placed as the TDC parked levels note describes.
 
 The smaller hysteresis was not needed and was not put in. The sharper gate edges raised the largest
 gating kick from about 5 to 20 mV to about 45 to 50 mV, so a tap of about 100 mV would have kept
