@@ -719,8 +719,7 @@ def park_windows(sweep_windows, sweep_counts, sweep_levels, threshold):
     read 15. Three levels 5 mV apart are added on each side of the edge. Each level is placed on
     the rising sweep's parked levels: on the counted side where that side reaches it, else on the
     uncounted side, else across the edge. Three more windows split the swept picosecond in which
-    the count steps, whose levels the sweep does not give; the tap switches there as the gate
-    shuts, where the kick was largest at ss_hot.
+    the count steps, where the tap switches as the gate shuts and the sweep gives no level.
     """
     windows = np.asarray(sweep_windows, dtype=float)
     counts = np.asarray(sweep_counts)
