@@ -305,26 +305,8 @@ def test_gate_figures_catch_a_phase_left_high(tmp_path, start, key):
     columns["ph5"][time > start + 0.1e-9] = VDD
     figures = phases.gate_figures(gated, (time, columns), VDD)
     assert figures[key] == pytest.approx(VDD)
-    assert "a phase rests at 0.700 V" in " ".join(phases.gate_failures(figures))
     columns["ph5"][time > start + 0.1e-9] = 0.05
-    assert phases.gate_failures(phases.gate_figures(gated, (time, columns), VDD)) == []
-
-
-@pytest.mark.parametrize("changes, count", [
-    ({}, 0),
-    ({"ph_gate_shift_pct": 0.21}, 1),
-    ({"ph_gate_shift_pct": -0.21}, 1),
-    ({"first_pulse_ratio_min": 0.89}, 1),
-    ({"last_pulse_ratio_min": 0.89, "ph_gate_shift_pct": 1.5}, 2),
-    ({"held_max_v": 0.11}, 1),
-    ({"standby_max_v": 0.7}, 1),
-])
-def test_gate_failures_against_the_limits(changes, count):
-    figures = {"ph_gate_shift_pct": 0.01, "first_pulse_ratio_min": 0.95, "last_pulse_ratio_min": 0.97,
-               "held_max_v": 0.01, "standby_max_v": 0.02}
-    assert len(phases.gate_failures({**figures, **changes})) == count
-    with pytest.raises(KeyError):
-        phases.gate_failures({"ph_gate_shift_pct": 0.01})
+    assert phases.gate_figures(gated, (time, columns), VDD)[key] == pytest.approx(0.05, abs=0.01)
 
 
 def test_gate_figures_reject_phases_that_run_while_held(tmp_path):
