@@ -64,31 +64,21 @@ Figures
 
 Every row of the specification and of the project's own configuration, at every corner, is in
 ``doc/results.rst``, which ``doc/results.py`` writes from the report of a sign-off run, and the
-README carries the same table. The tables below add the figures behind those rows. Each names its
-run, and each comes from schematic transistors or from the model fitted to them; none comes from a
-layout.
+README carries the same table. The tables below add the figures behind those rows. The same command
+writes each of them from the figures that the benches printed in that one run, and each names the
+run's commit and verdict and says whether its figures come from schematic transistors or from the
+model fitted to them. None comes from a layout. A range is the least and greatest of the values
+printed at that corner, over each N and loop gain where the bench runs several. A figure that the
+bench did not print shows no value, and a corner whose bench has no log shows not run.
 
-Blocks bench (``signoff run`` of this revision in a fresh clone, ``.ci/run``), with the model
-fitted to it:
+Blocks bench, with the model fitted to it:
 
-=============================================== ============ ============ ============ =====================
-Figure                                          tt           ss_hot       ff_cold      Specification
-=============================================== ============ ============ ============ =====================
-Lowest DCO frequency (GHz)                      2.29         1.75         3.00         at most 3.5
-Highest DCO frequency (GHz)                     6.15         5.16         7.12         at least 4.25
-Least overlap of adjacent bands                 12.4 %       9.6 %        14.0 %       at least 2 %
-FINE range left after the nearest band          7.3 %        6.5 %        8.8 %
-TDC LSB (trim run)                              10.05 ps     14.16 ps     7.58 ps
-N_ref (trim run)                                398          282.5        528
-Wake from standby to a steady ring              1.40 ns      1.98 ns      0.94 ns
-Phase margin, least over N and ±25 % gain       56.4°        55.7°        56.2°        at least 50°
-Bandwidth over N and ±25 % gain (MHz)           10.4 to 22.8 10.8 to 24.8 10.6 to 23.3 10 to 25
-Cold lock, worst of 8 seeds                     0.98 µs      1.00 µs      0.99 µs      at most 3 µs
-Relock after a 1 % drift, worst of 200 trials   204 ns       204 ns       200 ns       at most 250 ns
-Band-search margin left in FINE                 3.4 %        1.9 %        5.2 %
-Integrated jitter, nominal loop gain            3.95 ps      4.37 ps      3.61 ps      at most 5 ps
-Integrated jitter, worst of ±25 % gain          4.36 ps      4.77 ps      3.99 ps      at most 5 ps
-=============================================== ============ ============ ============ =====================
+.. blocks table: written by doc/results.py
+
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
+
+.. end of blocks table
 
 The DCO figures come from both ends of every band and the middle of the bands that the four ratios
 use. The margins and bandwidths are taken at the loop gain that the band search's DCO-gain
@@ -102,59 +92,43 @@ sensitivity from 20 charge kicks of 0.5 fC in one transient, the device noise fr
 the cycle's bias points on the Sparse solver, the DAC's and replica bias's current noise, TDC
 quantisation with first-order shaping and the gated ring's own noise, and the reference as a
 crystal source at -130 dBc/Hz at 10 kHz with a -150 dBc/Hz floor, each through the closed loop and
-integrated from 10 kHz to 100 MHz (``doc/notes/noise-method.rst``). By source, at nominal loop gain:
+integrated from 10 kHz to 100 MHz (``doc/notes/noise-method.rst``). By source, over each N and
+loop gain, against their budgets:
 
-=============================================== ============ ============ ============ =====================
-Source (ps rms)                                 tt           ss_hot       ff_cold      Budget
-=============================================== ============ ============ ============ =====================
-Ring devices, high-passed by the loop           1.75         1.76         1.52         3.0
-DAC and replica bias current, DAC quantisation  3.48         3.88         3.24         1.0
-TDC quantisation and gated ring                 0.63         0.96         0.47         1.5
-Reference                                       0.14         0.14         0.14         1.0
-Total                                           3.95         4.37         3.61         3.7 (limit 5)
-=============================================== ============ ============ ============ =====================
+.. jitter table: written by doc/results.py
 
-The replica bias's white current noise, mirrored into the ring by the starving device, is still
-most of the total and three to four times its budget. The second attempt filtered the bias's
-reference and doubled its amplifier's input pair, which took the worst case from 6.16 to 4.77 ps
-(``doc/notes/jitter-second-attempt.rst``), so the row is met and the 4 ps stretch figure only at
-ff_cold. ``doc/phase_noise.png`` plots the phase noise by source at each corner (model estimate,
-written by ``benches/noise_plot.py``).
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
 
-TDC bench (``signoff run`` of this revision's TDC in a fresh clone):
+.. end of jitter table
 
-=============================================== ============ ============ ============ =====================
-Figure                                          tt           ss_hot       ff_cold      Specification
-=============================================== ============ ============ ============ =====================
-Dead zone, longest window read as 0 stages      0 ps         0 ps         0 ps
-TDC sweep, departure from a unit step (LSB)     0            0            1            at most 1 (own row)
-TDC shaping, 33 windows (stages)                0.56         0.56         0.51         at most 1 (own row)
-TDC window after a parked node (LSB)            0.76         0.63         0.12         at most 1 (own row)
-Tap hysteresis less gating kick (mV)            204          168          226          above 0 (own row)
-=============================================== ============ ============ ============ =====================
+The replica bias's white current noise, mirrored into the ring by the starving device, is most of
+the total. The second attempt filtered the bias's reference and doubled its amplifier's input pair
+(``doc/notes/jitter-second-attempt.rst`` gives its runs before and after).
+``doc/phase_noise.png`` plots the phase noise by source at each corner (model estimate, written by
+``benches/noise_plot.py``).
+
+TDC bench:
+
+.. tdc table: written by doc/results.py
+
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
+
+.. end of tdc table
 
 At ff_cold the park run needs a 4 ps step where the sweep that places it ran at 5 ps, and its seven
-parked levels all fell under the tap's threshold, so the 0.12 LSB there does not test the parked
-edge (``doc/notes/tdc-tap-resolution.rst``).
+parked levels all fell under the tap's threshold, so the parked-node figure there does not test the
+parked edge (``doc/notes/tdc-tap-resolution.rst``).
 
-Loop bench (``signoff run`` of this revision in a fresh clone, with the transistor cycles at tt and
-ss_hot; at ff_cold they come from ``make loop CORNER=ff_cold`` of the same commit outside the
-sign-off):
+Loop bench:
 
-=============================================== ============ ============ ============ =====================
-Figure                                          tt           ss_hot       ff_cold      Specification
-=============================================== ============ ============ ============ =====================
-Band in use, FINE preset                        11, 271      4, 192       21, 271
-TDC reading less pin skew, mean over windows    30.9 ps      48.9 ps      21.9 ps
-Lock error, last 16 of 44 cycles                8.9 ps       10.2 ps      7.2 ps       at most 20 ps
-Model against the settling run, 40 cycles       2.5 %        4.9 %        4.5 %        at most 20 %
-DCO cycles per reference period off N           0            0            0 (outside)  0
-Corrections of the wrong sign, 7 after a step   0            0            0 (outside)  0
-Reference spur, PH0 over the locked cycles      -53.7 dBc    -40.4 dBc    -52.4 dBc    at most -35 dBc
-                                                                          (outside)
-Analog power in lock                            2.23 mW      1.68 mW      2.98 mW      30 mW with the logic
-                                                                          (outside)
-=============================================== ============ ============ ============ =====================
+.. loop table: written by doc/results.py
+
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
+
+.. end of loop table
 
 The lock error and the model's agreement come from the settling run (transistor TDC and reference
 path, co-simulated logic, behavioural DCO and divider fitted to the band in use). The logic holds
@@ -164,22 +138,29 @@ offset (``doc/notes/loop-settling-cost.rst``). The count, the signs, the spur an
 the whole IP on transistors, with its 32 lane inputs, started in lock. The logic's power is not
 counted, so the active-power row is open. At ff_cold the whole IP stalls at the default charge
 tolerance, because a Newton iterate turns NaN at the fast edges of the start
-(``doc/notes/loop-ff-cold-convergence.rst``), and runs at 5e-16. Its transistor cycles then took
-57 CPU-minutes against 19 at tt, so the sign-off runs them at tt and ss_hot only, and the
-three rows at ff_cold stand open in ``signoff/pending`` with the figures of the outside run.
+(``doc/notes/loop-ff-cold-convergence.rst``), and runs at 5e-16, where its transistor cycles take
+more CPU time than the sign-off holds. The sign-off therefore runs them at tt and ss_hot only, so
+those four figures show no value at ff_cold, and the three rows they judge there stand open in
+``signoff/pending`` with the figures of a run outside the sign-off.
 
-Other benches:
+Phase gate, mismatch and logic benches:
+
+.. other table: written by doc/results.py
+
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
+
+.. end of other table
+
+Two results come from runs outside the sign-off:
 
 =============================================== =========================================================
 Figure                                          Value and run
 =============================================== =========================================================
-Phase spacing error, 40 seeds at tt             11.0 ps against 2.5 ps (mismatch bench, sign-off run)
 Seeded range, five seeds (``make dco-seeded``)  lowest top 4.90 GHz at ss_hot, highest bottom 3.37 GHz
                                                 at ff_cold, so 3.5 to 4.25 GHz stays covered for these
                                                 seeds; five seeds reach about 1.3 sigma, and the ff_cold
                                                 bottom extrapolated to 3 sigma lies near 3.93 GHz
-Logic bench                                     42 cases, 0 failures, 0 unknown outputs after reset
-                                                (Icarus, plant with the model's typical parameters)
 Logic synthesis (Yosys, generic cells)          9,006 cells, 530 flip-flops, one latch (the clock gate)
 =============================================== =========================================================
 
@@ -204,23 +185,17 @@ Simulation cost
 CPU minutes of one ngspice thread a run, as each bench prints them, against the budgets of the
 plan:
 
-=================================== ========== ========== ========== ==========
-Bench                               tt         ss_hot     ff_cold    Budget
-=================================== ========== ========== ========== ==========
-blocks (with wake-up and noise)     17.9       12.6       24.5       20
-TDC                                 7.8        8.8        9.9        6
-loop: settling run                  10.8       9.9        11.7       10
-loop: transistor cycles with start  18.9       17.0       not run    25
-loop, whole bench                   35.2       30.7       24.0       40
-mismatch (40 seeds)                 23.3                             40
-logic bench and reset test          0.09                             2
-=================================== ========== ========== ========== ==========
+.. cost table: written by doc/results.py
 
-The figures are those of the last ``.ci/run`` in a fresh clone (commit 6213498). Each long run of
-the loop bench reports its own ngspice's CPU. The loop bench runs its two long runs side by side,
-so its wall time is about that of the transistor cycles plus the probe. That run took 36 minutes
-alone on the machine: 2 for the build and the tests, 30 for the benches, ended by the loop bench
-at tt, and 6 for the two planted faults. The TDC bench takes long steps between its windows
-(``doc/notes/tdc-cost.rst``), which cut its cost from 13.3, 10.8 and 15.5 CPU-minutes.
-``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs
-before and after each change.
+No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
+one sign-off run.
+
+.. end of cost table
+
+Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its two long runs
+side by side, so its wall time is about that of the transistor cycles plus the probe. The benches'
+logs do not hold the wall time of a whole run. The last ``.ci/run`` in a fresh clone (commit
+6213498) took 36 minutes alone on the machine: 2 for the build and the tests, 30 for the benches,
+ended by the loop bench at tt, and 6 for the two planted faults. The TDC bench takes long steps
+between its windows (``doc/notes/tdc-cost.rst``). ``doc/notes/loop-settling-cost.rst`` and
+``doc/notes/tdc-cost.rst`` give the costs before and after each change.

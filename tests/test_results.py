@@ -96,3 +96,87 @@ def test_stretch_row_gates_nothing():
     stretch = {"name": "jitter_stretch", "figure": "blocks.model_jitter_ps", "max": 4, "unit": "ps", "stretch": True}
     table = rows_of(results.render(CASE, [stretch]))
     assert table[1][1] == "at most 4 ps (stretch)" and table[1][5] == "stretch, gates nothing"
+
+
+DATASHEET = ROOT / "tests" / "cases" / "results_datasheet.rst"
+
+
+def datasheet_rows(text, name):
+    start, end = results.datasheet_markers(name)
+    block = text[text.index(start):text.index(end)]
+    rows = []
+    for line in block.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     -"):
+            rows[-1].append(line[7:])
+    return {row[0]: row[1:] for row in rows}
+
+
+def test_datasheet_from_a_known_run():
+    text = results.datasheet(DATASHEET.read_text(), CASE, "abc1234")
+    assert text == (ROOT / "tests" / "cases" / "results_datasheet_written.rst").read_text()
+
+
+def test_datasheet_cells_of_a_known_run():
+    text = results.datasheet(DATASHEET.read_text(), CASE, "abc1234")
+    blocks = datasheet_rows(text, "blocks")
+    # three margins at tt in the order 58.1, 56.4, 61, one at ss_hot, no log at ff_cold
+    assert blocks["Phase margin over N and ±25 % gain (model)"] == ["°", "56.4 to 61", "55.7", "not run", "at least 50"]
+    assert blocks["Lowest DCO frequency"][1:4] == ["2.29", "1.75", "not run"]
+    jitter = datasheet_rows(text, "jitter")
+    # printed 3.95 then 4.36 at tt, 4.77 then 4.37 at ss_hot
+    assert jitter["Total"][1:3] == ["3.95 to 4.36", "4.37 to 4.77"]
+    assert jitter["DAC and replica bias current, DAC quantisation"][1:3] == ["3.48", "3.88"]
+    loop = datasheet_rows(text, "loop")
+    assert loop["Lock error, last 16 of 44 cycles"][1:3] == ["8.9", "10.2"]
+    cost = datasheet_rows(text, "cost")
+    assert cost["loop, whole bench"][1:4] == ["35.2", "30.7", "not run"]
+    assert "commit abc1234 (verdict OPEN)" in text and "stale" not in text
+    assert text.endswith("The loop bench runs its two long runs side by side.\n")
+
+
+def test_jitter_rows_follow_the_model_sources():
+    rows = results.DATASHEET_TABLES["jitter"][3]
+    assert [row[1] for row in rows] == [f"model_jitter_{source}_ps" for source in results.SOURCES] + ["model_jitter_ps"]
+
+
+def test_figure_missing_at_one_corner_has_no_value():
+    loop = datasheet_rows(results.datasheet(DATASHEET.read_text(), CASE, "abc1234"), "loop")
+    assert loop["Reference spur, PH0 over the locked cycles"][1:4] == ["-50.5", "no value", "not run"]
+    assert loop["Held skew against the target"][1:3] == ["no value", "no value"]
+
+
+def test_datasheet_garbled_line_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "command.log").write_text("lock_error_ps = abc\n")
+    with pytest.raises(results.ResultsError, match="no number"):
+        results.datasheet(DATASHEET.read_text(), tmp_path / "run", "abc1234")
+
+
+def test_datasheet_missing_run_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.datasheet(DATASHEET.read_text(), tmp_path / "none", "abc1234")
+
+
+def test_datasheet_without_markers_fails():
+    start, end = results.datasheet_markers("loop")
+    text = DATASHEET.read_text().replace(end, "")
+    with pytest.raises(results.ResultsError, match="datasheet has no markers"):
+        results.datasheet(text, CASE, "abc1234")
+
+
+def test_run_of_another_commit_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "results.json").write_text(
+        json.dumps({"run": "loop bench at tt, commit 0000000 with local changes"}))
+    assert results.run_commits(tmp_path / "run") == {"0000000"}
+    with pytest.raises(results.ResultsError, match="runs of commit 0000000"):
+        results.resolved_commit(tmp_path / "run", "HEAD")
+
+
+def test_commit_of_the_checkout_resolved():
+    short = results.resolved_commit(CASE, "HEAD")
+    assert len(short) >= 7 and results.resolved_commit(CASE, short) == short
+    with pytest.raises(results.ResultsError, match="not in this repository"):
+        results.resolved_commit(CASE, "no-such-commit")

@@ -101,8 +101,9 @@ and the co-simulation glue, under a minute) run with `make test`. `make help` li
 benches with their cost: `make logic-bench` runs the logic's self-checking bench around a plant
 with the model's parameters, and `make plots` writes the tuning curves and the lock transient into
 `build/plots/` from the runs of `make blocks` and `make loop`, each titled with the run and commit
-that made it; `make doc-plots` also copies them into `doc/`. After a sign-off run, `python3 doc/results.py`
-writes `doc/results.rst` and the table of results above from its report.
+that made it; `make doc-plots` also copies them into `doc/`. After a sign-off run, `python3 doc/results.py RUN --commit COMMIT`
+writes `doc/results.rst` and the table of results above from its report, and the tables of figures
+in `doc/datasheet.rst` from its benches' logs; COMMIT is the commit that the run was made from.
 
 `signoff run signoff/ishlock.toml` runs every bench at every corner and holds each figure to the
 specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While
