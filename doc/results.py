@@ -312,9 +312,10 @@ def datasheet_block(folder, name, verdict, commit):
         "   :header-rows: 1",
         "",
     ]
-    for cells in [(first, "Unit") + CORNERS + (last,)] + [
-            (label, unit) + tuple(datasheet_cell(folder, bench, figure, corner) for corner in CORNERS) + (limit,)
-            for bench, figure, label, unit, limit in rows]:
+    lines = [(first, "Unit", *CORNERS, last)]
+    for bench, figure, label, unit, limit in rows:
+        lines.append((label, unit, *(datasheet_cell(folder, bench, figure, corner) for corner in CORNERS), limit))
+    for cells in lines:
         out.append(f"   * - {cells[0]}")
         out.extend(f"     - {cell}" if cell else "     -" for cell in cells[1:])
     return "\n".join(out + ["", end])
