@@ -165,7 +165,10 @@ def blocks(corner, folder, report):
     draft = validate(model_params(corner, rows, trim, 0.0))
     band, fine = model_loop.lock_codes(draft, draft["ratio_n"])
     woken = wake.measure(corner, folder / "wake", band=int(band), fine=int(round(fine)))
-    report.add("wake_ns", woken["wake_s"] * 1e9, f"wake-up run from standby, schematic transistors, band {woken['band']}")
+    wake_run = f"wake-up run from standby, schematic transistors, band {woken['band']}"
+    report.add("wake_ns", woken["wake_s"] * 1e9, wake_run)
+    report.add("wake_gate_kick_mv", woken["gate_kick_v"] * 1e3, wake_run)
+    report.add("standby_uw", woken["standby_w"] * 1e6, wake_run + ", DCO and bias only")
     params = model_figures(corner, folder, rows, trim, woken["wake_s"], report)
 
     measured = noise.measure(corner, folder / "noise", workers(), params=params)
