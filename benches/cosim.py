@@ -44,6 +44,7 @@ PRESETS = {
     "ki_c": ("kic", reset_shifts()["ki_shift_c"], 0, 15),
     "ki_d": ("kid", reset_shifts()["ki_shift_d"], 0, 15),
     "release": ("release", 4, 0, 15),
+    "awake": ("awake", 0, 0, 1),
 }
 
 

@@ -1,7 +1,9 @@
 """The loop runs: the settling run (transistor TDC, co-simulated logic, behavioural oscillator and
 divider fitted at the corner) and the reference cycles on transistors alone, started in lock."""
 
+import re
 import sys
+import threading
 import time as clock
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +12,7 @@ import numpy as np
 
 from benches import cosim, tdc_decode
 from benches import loop_measure as measure
-from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice_timed, write_deck
+from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice_timed, workers, write_deck
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -36,13 +38,14 @@ CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 CODE_PORTS = [f"t{i}" for i in range(1, 16)] + [f"b{i}" for i in range(5)]
 TDC_PORTS = [f"s{i}" for i in range(tdc_decode.STAGES)] + [f"ca{i}" for i in range(tdc_decode.COUNTER_BITS)]
 SETTLE_PROBES = ["refb", "div", "sign", "busy", "tdc_en", "div_run"] + CODE_PORTS + TDC_PORTS
-CYCLES_PROBES = ["refb", "div", "divclk", "ph0", "dco_en", "ph_en", "div_run"] + CODE_PORTS + ["supply"]
+CYCLES_PROBES = (["refb", "div", "divclk", "ph0", "dco_en", "ph_en", "div_run", "tdc_en", "tdc_reset", "busy"]
+                 + CODE_PORTS + TDC_PORTS + ["vdd", "supply"])
 
 
-def ref_schedule(slow_cycles, shifts=None):
-    """REF rising edges: FAST_EDGES at 4 GHz, then SLOW_CYCLES at 250 MHz, the first of which
-    releases the divider; slow edge k moves by SHIFTS[k]."""
-    fast = FIRST_EDGE + FAST_PERIOD * np.arange(FAST_EDGES)
+def ref_schedule(slow_cycles, shifts=None, first_edge=FIRST_EDGE):
+    """REF rising edges: FAST_EDGES at 4 GHz from FIRST_EDGE, then SLOW_CYCLES at 250 MHz, the first
+    of which releases the divider; slow edge k moves by SHIFTS[k]."""
+    fast = first_edge + FAST_PERIOD * np.arange(FAST_EDGES)
     release = max(fast[ENABLE_EDGE] + BIAS_WAIT, fast[-1] + FAST_PERIOD)
     slow = release + T_REF * np.arange(slow_cycles)
     if shifts is not None:
@@ -108,17 +111,32 @@ def check_release(time, columns, vdd, slow):
     return float(rise[0])
 
 
+_slots = {}
+_slots_lock = threading.Lock()
+
+
+def run_slots():
+    """The loop bench's long runs share two ngspice processes for each worker."""
+    with _slots_lock:
+        count = 2 * workers()
+        if count not in _slots:
+            _slots[count] = threading.BoundedSemaphore(count)
+        return _slots[count]
+
+
 def run_timed(deck):
-    """Run a deck, with a line on stderr as it starts and ends; wall seconds and its CPU seconds."""
+    """Run a deck once a slot is free, with a line on stderr as it starts and ends; wall seconds and
+    its CPU seconds."""
     deck = Path(deck)
-    print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
-    wall = clock.time()
-    try:
-        _, cpu = run_ngspice_timed(deck)
-    except SimulationError:
-        print(f"{deck.parent.name}: {deck.name} failed after {(clock.time() - wall) / 60:.1f} minutes",
-              file=sys.stderr, flush=True)
-        raise
+    with run_slots():
+        print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
+        wall = clock.time()
+        try:
+            _, cpu = run_ngspice_timed(deck)
+        except SimulationError:
+            print(f"{deck.parent.name}: {deck.name} failed after {(clock.time() - wall) / 60:.1f} minutes",
+                  file=sys.stderr, flush=True)
+            raise
     wall = clock.time() - wall
     print(f"{deck.parent.name}: {deck.name} ended after {wall / 60:.1f} minutes", file=sys.stderr, flush=True)
     return wall, cpu
@@ -133,6 +151,7 @@ class LoopStart:
     ratio: int
     n_ref: int
     t_target_s: float
+    tdc_lsb_s: float = 0.0
 
     def presets(self):
         return {"band": self.band, "fine": self.fine, "ratio": self.ratio - 14, "n_ref": self.n_ref,
@@ -231,52 +250,97 @@ def phase_record(time, columns, vdd, t_target_s, seconds, cpu):
 LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
 
 
-# A run that stalls with "timestep too small" at the default charge tolerance is run again at
-# tighter ones. At ff_cold the whole IP stalls as the bias and ring start, and runs at 5e-16 at
-# about 1.6 times the steps; 1e-16 is the last resort at about three times.
+# A run that stalls with "timestep too small" is run again with a shorter largest step and then at
+# tighter charge tolerances. At ff_cold the whole IP stalls at 5 ps as an iterate turns NaN at a
+# fast edge; at 2.5 ps it runs at 22 CPU-seconds a nanosecond, against 35 at chgtol=5e-16.
 # The whole IP runs on the Sparse solver: KLU reported a singular matrix in the divider's counter
 # at ff_cold.
-RETRY_OPTIONS = (".option chgtol=5e-16", ".option chgtol=1e-16")
+CYCLES_SETTINGS = ((5e-12, ""), (2.5e-12, ""), (5e-12, ".option chgtol=5e-16"), (5e-12, ".option chgtol=1e-16"))
 RETRY_ON = ("timestep too small", "singular matrix")
+AWAKE = True
 
 
-def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, options=""):
+def package_ramp(cscale):
+    """The supply ramp of the whole-IP deck, one period of its package's resonance."""
+    text = CYCLES_TEMPLATE.read_text()
+    values = {}
+    for name in ("lpackage", "cdecouple"):
+        found = re.search(rf"\b{name}=([0-9.eE+-]+)([pnf]?)\s", text)
+        if not found:
+            raise SimulationError(f"{CYCLES_TEMPLATE.name} sets no {name}")
+        values[name] = float(found.group(1)) * {"": 1, "n": 1e-9, "p": 1e-12, "f": 1e-15}[found.group(2)]
+    return 2 * np.pi * np.sqrt(values["lpackage"] * values["cdecouple"] * cscale)
+
+
+def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings=None):
+    """One run of the whole IP; with SETTINGS (largest step, options) None the ladder starts at its first.
+
+    The logic leaves reset once the supply has ramped, and REF's fast edges follow."""
     folder = Path(folder)
-    fast, slow = ref_schedule(slow_cycles, shifts)
-    params = {"t_reset": RESET_RELEASE, "tstop": slow[-1] + T_REF / 2 + 200e-12, "tmax": 5e-12}
-    ladder = [options] + [option for option in RETRY_OPTIONS if option != options]
+    ramp = package_ramp(corner.cscale)
+    fast, slow = ref_schedule(slow_cycles, shifts, ramp + FIRST_EDGE)
+    first = CYCLES_SETTINGS[0] if settings is None else settings
+    ladder = [first] + [setting for setting in CYCLES_SETTINGS if setting != first]
+    presets = {**start.presets(), "awake": int(AWAKE)}
     stalled = 0.0
-    for extra in ladder:
+    for step, extra in ladder:
+        params = {"t_reset": ramp + RESET_RELEASE, "tstop": slow[-1] + T_REF / 2 + 200e-12, "tmax": step}
         deck = write_run(folder, name, f"ishlock {name} on transistors", corner, CYCLES_TEMPLATE, params, fast,
-                         slow, start.presets(), cells, LEVELS, extra)
+                         slow, presets, cells, LEVELS, extra)
         try:
             seconds, cpu = run_timed(deck)
             break
         except SimulationError as error:
             stalled += getattr(error, "cpu_seconds", 0.0)
-            if not any(cause in str(error).lower() for cause in RETRY_ON) or extra == ladder[-1]:
+            index = ladder.index((step, extra))
+            if not any(cause in str(error).lower() for cause in RETRY_ON) or index == len(ladder) - 1:
                 raise
-            print(f"{name}: retried with {ladder[ladder.index(extra) + 1]}", file=sys.stderr, flush=True)
+            # the stalled run's log is kept beside the retry's
+            log = deck.with_suffix(".log")
+            if log.is_file():
+                log.rename(folder / f"{name}-stalled{index}.log")
+            following = ladder[index + 1]
+            print(f"{name}: retried at a {following[0] * 1e12:g} ps step {following[1]}", file=sys.stderr,
+                  flush=True)
     cpu += stalled
     time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)
     check_release(time, columns, corner.vdd, slow)
-    return fast, slow, time, columns, seconds, cpu, extra
+    return fast, slow, time, columns, seconds, cpu, (step, extra)
 
 
-def ring_frequency(time, columns, vdd, settle=0.5e-9):
-    """The DCO's frequency from the divider clock's rising edges from SETTLE after PH_EN rose.
+def slow_edges(time, columns, vdd, slow):
+    """The buffered REF edge at the TDC's pin that follows each slow edge of the source."""
+    ref = measure.crossings(time, columns["refb"], vdd / 2)
+    edges = []
+    for edge in slow:
+        after = ref[(ref >= edge) & (ref < edge + T_REF / 4)]
+        if after.size == 0:
+            break
+        edges.append(after[0])
+    return np.array(edges)
 
-    The phase buffers draw their bias only with PH_EN high, and the ring runs about 1.4 % faster
-    without that load, so the ring is measured as it runs in lock.
-    """
-    enabled = measure.crossings(time, columns["ph_en"], vdd / 2)
+
+def ring_frequencies(time, columns, vdd, settle=0.5e-9):
+    """The DCO's frequency at the preset codes with the phases gated and running: from the divider
+    clock's rising edges from SETTLE after the start until PH_EN rises, and from SETTLE after PH_EN
+    rose until the logic first moves FINE."""
+    half = vdd / 2
+    enabled = measure.crossings(time, columns["ph_en"], half)
     if enabled.size == 0:
         raise SimulationError("ph_en never rose, so the ring was not measured with its load")
-    edges = measure.crossings(time, columns["divclk"], vdd / 2)
-    edges = edges[edges > enabled[0] + settle]
-    if edges.size < 4:
-        raise SimulationError(f"{edges.size} divider clock edges after ph_en rose")
-    return float((edges.size - 1) / (edges[-1] - edges[0]))
+    moved = [time[-1]]
+    for port in CODE_PORTS:
+        for rising in (True, False):
+            changes = measure.crossings(time, columns[port], half, rising)
+            moved += list(changes[changes > enabled[0]])
+    edges = measure.crossings(time, columns["divclk"], half)
+    gated = edges[(edges > time[0] + settle) & (edges < enabled[0])]
+    running = edges[(edges > enabled[0] + settle) & (edges < min(moved))]
+    if gated.size < 4 or running.size < 4:
+        raise SimulationError(f"{gated.size} and {running.size} divider clock edges at the preset codes before and "
+                              "after ph_en rose")
+    return (float((gated.size - 1) / (gated[-1] - gated[0])),
+            float((running.size - 1) / (running[-1] - running[0])))
 
 
 def fine_for(band_freq_hz, fine, measured_hz, target_hz):
@@ -291,9 +355,9 @@ def fine_for(band_freq_hz, fine, measured_hz, target_hz):
     return code
 
 
-def alignment_shift(time, columns, vdd, slow, t_target_s):
+def alignment_shift(time, columns, vdd, slow, held_s):
     """How far REF must move from its second slow edge on, so that the DIV edge of the first window
-    (the first after the PFD is armed, half a period after the release) falls at the target.
+    (the first after the PFD is armed, half a period after the release) falls at the held skew.
 
     The skew is taken at the TDC's pins, from the buffered REF edge that follows the second slow
     edge of the source, because the reference path delays every edge by 45 to 65 ps. The divider
@@ -307,28 +371,52 @@ def alignment_shift(time, columns, vdd, slow, t_target_s):
     ref = ref[(ref >= slow[1]) & (ref < slow[1] + T_REF / 4)]
     if ref.size == 0:
         raise SimulationError("no buffered REF edge follows the second slow edge")
-    shift = div[0] - ref[0] - t_target_s
+    shift = div[0] - ref[0] - held_s
     if abs(shift) > T_REF * 3 / 8:
-        raise SimulationError(f"first DIV edge {div[0]:.4g} s is {shift:.3g} s from its REF edge and target")
+        raise SimulationError(f"first DIV edge {div[0]:.4g} s is {shift:.3g} s from its REF edge and held skew")
     return float(shift)
 
 
-def unloaded_advance(time, columns, vdd, settle=0.5e-9):
+def unloaded_advance(gated_hz, running_hz):
     """How much earlier DIV comes after the reference cycle that the ring runs before PH_EN rises.
 
-    The sequencer raises PH_EN one cycle after the baseline window, and until then the phase
-    buffers draw no bias and the ring runs faster than in lock. The ring is measured on both sides
-    of the rise, and the cycle before it gains T_REF (1 - f_loaded / f_unloaded).
+    The sequencer raises PH_EN one cycle after the baseline window, and until then the ring runs
+    at its gated frequency, so the cycle before the rise gains T_REF (1 - f_running / f_gated).
     """
-    enabled = measure.crossings(time, columns["ph_en"], vdd / 2)
-    released = measure.crossings(time, columns["div_run"], vdd / 2)
-    if enabled.size == 0 or released.size == 0:
-        raise SimulationError("div_run or ph_en never rose")
-    edges = measure.crossings(time, columns["divclk"], vdd / 2)
-    before = edges[(edges > released[0] + settle) & (edges < enabled[0])]
-    after = edges[edges > enabled[0] + settle]
-    if before.size < 4 or after.size < 4:
-        raise SimulationError(f"{before.size} and {after.size} divider clock edges around PH_EN's rise")
-    unloaded = (before.size - 1) / (before[-1] - before[0])
-    loaded = (after.size - 1) / (after[-1] - after[0])
-    return float(T_REF * (1 - loaded / unloaded))
+    if not gated_hz > 0 or not running_hz > 0:
+        raise SimulationError("ring frequencies must be positive")
+    return float(T_REF * (1 - running_hz / gated_hz))
+
+
+def tdc_reading(time, columns, vdd, at):
+    """The TDC's cumulative position at AT, decoded from its state and count as the logic does."""
+    bits = [int(np.interp(at, time, columns[port]) > vdd / 2) for port in TDC_PORTS]
+    return tdc_decode.position(bits[:tdc_decode.STAGES], bits[tdc_decode.STAGES:])
+
+
+def check_tdc_start(time, columns, vdd):
+    """The start the logic's stored state assumes: TDC_RESET pulsed and released before the PFD is
+    armed (TDC_EN rises on a falling REF edge), and the gated ring read in its reset state
+    (position 0) on the last falling REF edge before the first window opens. Returns the opening."""
+    half = vdd / 2
+    reset_fall = measure.crossings(time, columns["tdc_reset"], half, rising=False)
+    enabled = measure.crossings(time, columns["tdc_en"], half)
+    if measure.crossings(time, columns["tdc_reset"], half).size == 0 or reset_fall.size == 0:
+        raise SimulationError("tdc_reset was not pulsed")
+    if enabled.size == 0:
+        raise SimulationError("tdc_en never rose")
+    ref = measure.crossings(time, columns["refb"], half)
+    falling = measure.crossings(time, columns["refb"], half, rising=False)
+    if not reset_fall[-1] < enabled[0]:
+        raise SimulationError("the PFD was armed before TDC_RESET fell")
+    div = measure.crossings(time, columns["div"], half)
+    div = div[div > enabled[0]]
+    ref = ref[ref > enabled[0]]
+    if div.size == 0 or ref.size == 0:
+        raise SimulationError("no window after the PFD was armed")
+    opening = min(div[0], ref[0])
+    read = falling[(falling > reset_fall[-1]) & (falling < opening)]
+    position = tdc_reading(time, columns, vdd, read[-1])
+    if position != 0:
+        raise SimulationError(f"the TDC read position {position} before its first window, not its reset state")
+    return float(opening)

@@ -1,11 +1,22 @@
 * ishlock reference cycles on transistors alone, the co-simulated logic acting
 * The script sets t_reset, tstop and tmax, and writes the REF source vrefsrc and the logic subckt
-* (with its presets) into the run folder.
+* (with its presets, the IP awake from time zero) into the run folder.
+
+* package: the supply reaches the IP through a bond wire and package of typical resistance and
+* inductance, decoupled on chip, so the currents of the blocks couple through it
+.param rpackage=0.1 lpackage=1n cdecouple=100p
+
+* The board supply ramps over one period of the package's resonance, which leaves the decoupled
+* rail without ringing at the end of the ramp.
+.param tramp={6.283185307*sqrt(lpackage*cdecouple*cscale)}
 
 * supply, reset and bench drivers
-vsupply vdd 0 pwl(0 0 100p {vdd})
+vsupply vboard 0 pwl(0 0 {tramp} {vdd})
+rpackage vboard vbond {rpackage}
+lpackage vbond vdd {lpackage}
+cdecouple vdd vss {cdecouple*cscale}
 vground vss 0 0
-vbench vbench 0 pwl(0 0 100p {vdd})
+vbench vbench 0 {vdd}
 vrstsrc rstsrc vss pwl(0 0 {t_reset} 0 {t_reset+15p} {vdd})
 xrefdrive refsrc ref vbench vss bit_buffer
 xrstdrive rstsrc rst_n vbench vss bit_buffer
@@ -60,14 +71,23 @@ xlane_ph7_3 ph7 lane_ph7_3 vdd vss lane_input
 cw_ph7 ph7 vss {2f*wire*cscale}
 
 * The gated ring holds its state between windows and has no operating point, so the run starts
-* from a supply ramp.
+* from the supply ramp. The logic shows the enables high and the codes at their presets from time
+* zero, so the bias and the ring, set in a travelling-wave state, start with the supply and not
+* at an enable's edge. The gated ring of the TDC is reset by the logic before its first window.
+.ic v(xip.xdco.r0p)={0.6*vdd} v(xip.xdco.r0n)=0 v(xip.xdco.r1p)={0.6*vdd} v(xip.xdco.r1n)=0
++ v(xip.xdco.r2p)=0 v(xip.xdco.r2n)={0.6*vdd} v(xip.xdco.r3p)=0 v(xip.xdco.r3n)={0.6*vdd}
 .option method=trap
 .tran 1p {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata cycles.dat v(xip.refb) v(xip.div) v(xip.divclk) v(ph0) v(xip.dco_en) v(xip.ph_en) v(xip.div_run) v(xip.t1) v(xip.t2) v(xip.t3) v(xip.t4) v(xip.t5) v(xip.t6) v(xip.t7) v(xip.t8) v(xip.t9) v(xip.t10) v(xip.t11) v(xip.t12) v(xip.t13) v(xip.t14) v(xip.t15) v(xip.b0) v(xip.b1) v(xip.b2) v(xip.b3) v(xip.b4) i(vsupply)
+wrdata cycles.dat v(xip.refb) v(xip.div) v(xip.divclk) v(ph0) v(xip.dco_en) v(xip.ph_en) v(xip.div_run)
++ v(xip.tdc_en) v(xip.tdc_reset) v(xip.busy)
++ v(xip.t1) v(xip.t2) v(xip.t3) v(xip.t4) v(xip.t5) v(xip.t6) v(xip.t7) v(xip.t8) v(xip.t9) v(xip.t10)
++ v(xip.t11) v(xip.t12) v(xip.t13) v(xip.t14) v(xip.t15) v(xip.b0) v(xip.b1) v(xip.b2) v(xip.b3) v(xip.b4)
++ v(xip.s0) v(xip.s1) v(xip.s2) v(xip.s3) v(xip.s4) v(xip.s5) v(xip.s6)
++ v(xip.ca0) v(xip.ca1) v(xip.ca2) v(xip.ca3) v(xip.ca4) v(xip.ca5) v(vdd) i(vsupply)
 rusage all
 quit 0
 .endc

@@ -67,21 +67,43 @@ def lock_error(errors, last=16):
 
 
 def cycle_counts(dco_edges, ref_edges):
-    """DCO rising edges within each reference period [REF_k, REF_k+1)."""
-    dco_edges = _finite_array(dco_edges, "dco edges", 1)
+    """DCO cycles in each reference period [REF_k, REF_k+1), as the DCO's phase advance.
+
+    The phase at a REF edge is the index of the DCO edge before it plus the fraction of the DCO
+    period elapsed since, so an edge that sits on a REF edge moves a fraction of a cycle between
+    periods and not a whole one. The DCO edges must span every REF edge.
+    """
+    dco_edges = _finite_array(dco_edges, "dco edges", 2)
     ref_edges = _finite_array(ref_edges, "ref edges", 2)
     if np.any(np.diff(ref_edges) <= 0):
         raise MeasureError("ref edges are not increasing")
-    counts = np.histogram(dco_edges, bins=ref_edges)[0]
-    return counts.astype(int)
+    if np.any(np.diff(dco_edges) <= 0):
+        raise MeasureError("dco edges are not increasing")
+    if ref_edges[0] < dco_edges[0] or ref_edges[-1] > dco_edges[-1]:
+        raise MeasureError("the DCO edges do not span the reference periods")
+    phase = np.interp(ref_edges, dco_edges, np.arange(dco_edges.size, dtype=float))
+    return np.diff(phase)
 
 
-def count_error(counts, ratio):
-    """Largest |count - N| over the reference periods."""
-    counts = _finite_array(counts, "cycle counts", 1)
+def count_error(cycles, ratio, end_skew=None, held_skew=None, dco_period=None):
+    """Largest departure in whole DCO cycles: the cycles of any one reference period against N,
+    and one more where the sum over k periods strays more than a cycle from N k, or where DIV - REF
+    ends more than half a DCO period from the held skew. A correct loop reads 0, a period of N + 1
+    cycles 1.
+    """
+    cycles = _finite_array(cycles, "cycle counts", 1)
     if ratio <= 0:
         raise MeasureError("divide ratio must be positive")
-    return int(np.max(np.abs(counts - ratio)))
+    departure = int(np.max(np.abs(np.round(cycles) - ratio)))
+    drift = np.abs(np.cumsum(cycles) - ratio * np.arange(1, cycles.size + 1))
+    if np.max(drift) > 1:
+        departure = max(departure, 1)
+    if end_skew is not None:
+        if held_skew is None or dco_period is None or not dco_period > 0:
+            raise MeasureError("the end skew needs the held skew and the DCO period")
+        if not np.isfinite(end_skew) or abs(end_skew - held_skew) > dco_period / 2:
+            departure = max(departure, 1)
+    return departure
 
 
 def sign_errors(fine_after, fine_locked, step_sign):
@@ -100,29 +122,67 @@ def sign_errors(fine_after, fine_locked, step_sign):
     return int(np.sum(np.sign(correction) != step_sign))
 
 
-def spur_dbc(edges, f_ref, ratio):
-    """Sideband at f_ref of the phase modulation of a clock, from its rising edges (dBc).
+SPUR_PERIODS = 8
 
-    The edges must span a whole number of reference periods, so the first and last edge share
-    the modulation's phase and give the mean period.  The residue is the timing error, and its Fourier component at f_ref gives the peak phase
-    deviation beta; a narrow-band sideband is beta/2.
+
+def spur_dbc(edges, f_ref, ratio, least=SPUR_PERIODS):
+    """Sideband at f_ref of a clock's phase modulation, from its rising edges, and its resolution (dBc).
+
+    The edges span whole reference periods of RATIO cycles, at least LEAST of them. The timing
+    residue about the mean period has its trend (a quadratic in time) fitted together with every
+    harmonic of f_ref and removed, and the rest is averaged over the reference periods. The
+    average's component at f_ref gives the peak phase deviation beta, and a narrow-band sideband is
+    beta/2. The resolution is the same level for the standard error of that component, taken from
+    its scatter between periods.
     """
-    edges = _finite_array(edges, "clock edges", 2 * ratio + 1)
-    spans = (edges.size - 1) / ratio
-    if abs(spans - round(spans)) > 1e-9:
+    edges = _finite_array(edges, "clock edges", least * ratio + 1)
+    periods = (edges.size - 1) / ratio
+    if abs(periods - round(periods)) > 1e-9:
         raise MeasureError(f"{edges.size} edges do not span whole reference periods of {ratio} cycles")
-    index = np.arange(edges.size)
-    slope = (edges[-1] - edges[0]) / (edges.size - 1)
-    if slope <= 0 or np.any(np.diff(edges) <= 0):
+    periods = int(round(periods))
+    if np.any(np.diff(edges) <= 0):
         raise MeasureError("edges are not increasing")
-    residue = edges - (edges[0] + slope * index)
-    cycles = residue[:-1]
-    phase = 2 * np.pi * index[:-1] / ratio
-    component = 2 * np.mean(cycles * np.exp(-1j * phase))
-    beta = 2 * np.pi * abs(component) / slope
-    if beta == 0:
-        return -400.0
-    return float(20 * np.log10(beta / 2))
+    index = np.arange(edges.size, dtype=float)
+    mean_period = (edges[-1] - edges[0]) / (edges.size - 1)
+    residue = edges - (edges[0] + mean_period * index)
+
+    # trend and periodic part fitted together, so that neither leaks into the other
+    scaled = index / index[-1]
+    columns = [np.ones_like(index), scaled, scaled ** 2]
+    for harmonic in range(1, ratio // 2 + 1):
+        angle = 2 * np.pi * harmonic * index / ratio
+        columns.append(np.cos(angle))
+        if 2 * harmonic != ratio:
+            columns.append(np.sin(angle))
+    design = np.column_stack(columns)
+    fit, *_ = np.linalg.lstsq(design, residue, rcond=None)
+    periodic = residue - design[:, :3] @ fit[:3]
+
+    # synchronous average over the reference periods
+    cycles = periodic[:-1].reshape(periods, ratio)
+    kernel = np.exp(-2j * np.pi * np.arange(ratio) / ratio)
+    components = 2 * (cycles @ kernel) / ratio
+    component = np.mean(components)
+    scatter = np.sqrt(np.sum(np.abs(components - component) ** 2) / (periods - 1) / periods)
+
+    def level(amplitude):
+        beta = 2 * np.pi * amplitude / mean_period
+        return float(20 * np.log10(beta / 2)) if beta > 0 else -400.0
+
+    return level(abs(component)), level(scatter)
+
+
+def skew_offsets(ref_edges, div_edges, held_skew):
+    """DIV - REF less the held skew for each DIV edge, each paired with the REF edge that opened its window."""
+    ref_edges = _finite_array(ref_edges, "ref edges", 1)
+    div_edges = _finite_array(div_edges, "div edges", 1)
+    offsets = []
+    for edge in div_edges:
+        opened = ref_edges[ref_edges <= edge]
+        if opened.size == 0:
+            raise MeasureError(f"DIV edge at {edge:.4g} s has no REF edge before it")
+        offsets.append(edge - opened[-1] - held_skew)
+    return np.array(offsets)
 
 
 def average_power(time, current, vdd, start, stop):

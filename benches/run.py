@@ -26,15 +26,20 @@ from model.settle import aligned_response
 RATIO = 2
 SETTLE_CYCLES = 44
 START_ERROR_S = 200e-12
-LOCKED_CYCLES = 3
 STEP_CYCLES = 7
 STEP_S = 60e-12
+# the alignment run reads the TDC in its windows for the offset; slow edge 2 is the first acting
+# reading, and the cycle before it runs with the phases gated, so the lock is judged from edge 3
+ALIGN_CYCLES = 5
+ALIGN_WINDOWS = 3
+LOCKED_FROM = 3
+SKEW_LIMIT_S = 5e-12
+# the DIV-early run steps after three locked readings, the DIV-late run after the spur's periods
+EARLY_STEP_EDGE = 5
+LATE_STEP_EDGE = 11
+SPUR_DELAY_S = 2e-9
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
-# At ff_cold the whole IP stalls at the default charge tolerance and runs at 5e-16, which puts its
-# transistor cycles near 65 CPU-minutes, so there they run outside the sign-off
-# (make loop CORNER=ff_cold) and their rows stand open at that corner.
-TRANSISTOR_CORNERS = ("tt", "ss_hot")
 # the loop bench starts from preset codes and never wakes from standby, so it takes the wake wait's own
 # length, which the model checks against; the blocks bench measures the wake time at each corner
 LOOP_WAKE_CYCLES = 1
@@ -220,84 +225,177 @@ def settling(corner, folder, start, row, params, report, results):
     results["settle_fine"] = [int(value) for value in run["fine"]]
 
 
-def transistor_cycles(corner, folder, start, row, report, results):
-    """Reference cycles of the whole IP on transistors, started in lock, with a phase step of REF.
+def alignment(corner, folder, start, row, report, results):
+    """The alignment runs: the ring gated and running, the TDC's offset and the shift of REF.
 
-    A short run measures the ring at the preset FINE; where it is off N times the reference by more
-    than a LSB, FINE moves by the band's slope and the short run is repeated. Its first window's DIV
-    edge gives the shift of REF, from the second slow edge on, that starts the loop in lock. The
-    long run then steps REF early by STEP_S after LOCKED_CYCLES acting readings.
+    A run of ALIGN_CYCLES measures the ring at the preset FINE with the phases gated and running,
+    and reads the TDC's state and count on REF's falling edges as the logic does. Where the running
+    ring is off N times the reference by more than a LSB, or fewer than ALIGN_WINDOWS windows were
+    opened by REF, FINE moves by the band's slope and a second run, with REF placed from the first,
+    reads the TDC again near the skew it holds. The first window's DIV edge gives the shift of REF,
+    from the second slow edge on, that starts the loop at the held skew, the target less the TDC's
+    offset.
     """
     cells = all_cells()
-    target = start.ratio * loop.F_REF
-    cpu_align = 0.0
-    # the first run goes on past PH_EN to measure the ring with its load; the second only places REF
-    for attempt, slow_cycles in (("align", 3), ("realign", 2)):
-        _, slow, time, columns, _, cpu, options = loop.cycles_run(folder / attempt, "align", corner, start,
-                                                                  slow_cycles, None, cells)
-        cpu_align += cpu
-        if attempt == "realign":
-            break
-        measured = loop.ring_frequency(time, columns, corner.vdd)
-        advance = loop.unloaded_advance(time, columns, corner.vdd)
-        fine = loop.fine_for(row, start.fine, measured, target)
-        results["align_ring_hz"] = measured
-        results["unloaded_advance_s"] = advance
-        if fine == start.fine:
-            break
-        start = dataclasses.replace(start, fine=fine)
-    report.add("transistor_fine_preset", start.fine, "alignment runs on schematic transistors (whole IP)")
-    shift = loop.alignment_shift(time, columns, corner.vdd, slow, start.t_target_s)
+    vdd = corner.vdd
+    name = "alignment run on schematic transistors (whole IP)"
+    _, slow, time, columns, _, cpu, settings = loop.cycles_run(folder / "align", "align", corner, start,
+                                                              ALIGN_CYCLES, None, cells)
+    loop.check_tdc_start(time, columns, vdd)
+    read = loop.tdc_windows(time, columns, vdd)
+    windows, stages = list(read["window_s"]), list(read["window_stages"])
+    gated, running = loop.ring_frequencies(time, columns, vdd)
+    report.add("ph_gate_shift_pct", 100 * (gated / running - 1),
+               name + ", same codes, ring with the phases gated and running")
+    advance = loop.unloaded_advance(gated, running)
+    results["align_ring_hz"] = running
+    results["align_gated_ring_hz"] = gated
+    results["unloaded_advance_s"] = advance
+    fine = loop.fine_for(row, start.fine, running, start.ratio * loop.F_REF)
 
-    # REF follows DIV through the one cycle that the ring runs unloaded, so the loop starts at its target
-    total = 2 + LOCKED_CYCLES + STEP_CYCLES + 1
-    step_edge = 2 + LOCKED_CYCLES
+    def held_skew():
+        offset = measure.window_offset(windows, stages, start.tdc_lsb_s, least=ALIGN_WINDOWS)
+        return offset, start.t_target_s - offset
+
+    if fine == start.fine and len(windows) >= ALIGN_WINDOWS:
+        offset, held = held_skew()
+        shift = loop.alignment_shift(time, columns, vdd, slow, held)
+    else:
+        # REF placed at the target as far as the first run tells, then the residue measured
+        guess = start.t_target_s - (held_skew()[0] if len(windows) >= ALIGN_WINDOWS else 0.0)
+        first = loop.alignment_shift(time, columns, vdd, slow, guess)
+        start = dataclasses.replace(start, fine=fine)
+        shifts = np.zeros(ALIGN_CYCLES)
+        shifts[1:] += first
+        shifts[2:] -= advance
+        _, slow, time, columns, _, spent, _ = loop.cycles_run(folder / "realign", "align", corner, start,
+                                                              ALIGN_CYCLES, shifts, cells, settings)
+        cpu += spent
+        loop.check_tdc_start(time, columns, vdd)
+        read = loop.tdc_windows(time, columns, vdd)
+        windows += list(read["window_s"])
+        stages += list(read["window_stages"])
+        offset, held = held_skew()
+        shift = first + loop.alignment_shift(time, columns, vdd, slow, held)
+    report.add("transistor_fine_preset", start.fine, name)
+    report.add("transistor_tdc_offset_ps", offset * 1e12, name + f", TDC reading less pin skew over {len(windows)} "
+               "windows")
+    results["alignment_shift_s"] = shift
+    results["held_skew_s"] = held
+    return start, held, shift, advance, settings, cpu
+
+
+def step_run(corner, folder, start, held, shifts, step_edge, sign, settings):
+    """One run from the locked start with REF stepped at STEP_EDGE (SIGN +1 DIV late, -1 DIV early)."""
+    name = "late" if sign > 0 else "early"
+    total = step_edge + STEP_CYCLES + 1
+    moved = np.array(shifts[:total], dtype=float)
+    moved[step_edge:] -= sign * STEP_S
+    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total, moved,
+                                                           all_cells(), settings)
+    vdd = corner.vdd
+    half = vdd / 2
+    loop.check_tdc_start(time, columns, vdd)
+    ref = loop.slow_edges(time, columns, vdd, slow)
+    if ref.size != total:
+        raise SimulationError(f"{ref.size} buffered REF edges of {total}")
+    div = measure.crossings(time, columns["div"], half)
+    div = div[div > slow[0] + loop.T_REF / 2]
+
+    # the skew the loop holds before the step, from the first cycle with the phases running
+    locked = div[(div > ref[LOCKED_FROM]) & (div < ref[step_edge])]
+    offsets = measure.skew_offsets(ref, locked, held)
+    if offsets.size < 2:
+        raise SimulationError(f"{offsets.size} locked DIV edges before the step")
+    skew_error = float(np.mean(offsets))
+    if abs(skew_error) > SKEW_LIMIT_S:
+        raise SimulationError(f"{name} step run locked {skew_error * 1e12:.1f} ps from the held skew "
+                              f"{held * 1e12:.1f} ps (limit {SKEW_LIMIT_S * 1e12:g} ps)")
+
+    # DCO cycles in each REF period from the aligned edge on, and DIV - REF at the end
+    dco_edges = measure.crossings(time, columns["divclk"], half)
+    cycles = measure.cycle_counts(dco_edges, ref[1:])
+    last = div[div > ref[-1]]
+    if last.size == 0:
+        raise SimulationError("no DIV edge after the last REF edge")
+    end_skew = last[0] - ref[-1]
+    count = measure.count_error(cycles, start.ratio, end_skew, held, 1 / (start.ratio * loop.F_REF))
+
+    # FINE that each reading leaves, half a period after the next REF edge: samples[k] follows the
+    # reading at slow edge k + 1
+    samples = ref[2:] + loop.T_REF / 2
+    samples = samples[samples < time[-1]]
+    fine = loop.codes_per_cycle(time, columns, vdd, samples)
+    # the baseline reading is the first difference, from the reset state, and moves nothing
+    if fine.size == 0 or fine[0] != start.fine:
+        raise SimulationError(f"FINE left the baseline reading at {fine[:1]}, not its preset {start.fine}")
+    before = fine[LOCKED_FROM - 1: step_edge - 1]
+    after = fine[step_edge - 1: step_edge - 1 + STEP_CYCLES]
+    if before.size < 2 or after.size != STEP_CYCLES:
+        raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
+    return {"name": name, "time": time, "columns": columns, "ref": ref, "cpu": cpu, "fine": fine,
+            "skew_error": skew_error, "cycles": cycles, "end_skew": end_skew, "count_error": count,
+            "sign_errors": measure.sign_errors(after, np.mean(before), sign)}
+
+
+def transistor_cycles(corner, folder, start, row, params, report, results):
+    """Reference cycles of the whole IP on transistors, started in lock, stepped late and early.
+
+    After the alignment runs two runs start from the same locked start side by side. The DIV-late
+    one holds lock for SPUR_PERIODS periods or more, from 2 ns after PH_EN, for the spur, and then
+    REF steps early by STEP_S; the DIV-early one steps REF late after LOCKED_CYCLES readings.
+    """
+    start = dataclasses.replace(start, tdc_lsb_s=params["tdc_lsb_s"])
+    start, held, shift, advance, settings, cpu_align = alignment(corner, folder / "align", start, row, report,
+                                                                results)
+    total = LATE_STEP_EDGE + STEP_CYCLES + 1
     shifts = np.zeros(total)
     shifts[1:] += shift
     shifts[2:] -= advance
-    shifts[step_edge:] -= STEP_S
-    # the long run keeps the alignment run's options, so the DCO's phase at the release is the same
-    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / "cycles", "cycles", corner, start, total,
-                                                           shifts, cells, options)
-    half = corner.vdd / 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        late = pool.submit(step_run, corner, folder, start, held, shifts, LATE_STEP_EDGE, +1, settings)
+        early = pool.submit(step_run, corner, folder, start, held, shifts, EARLY_STEP_EDGE, -1, settings)
+        runs = [late.result(), early.result()]
     name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
-    report.add("transistor_cpu_minutes", (cpu + cpu_align) / 60, name + ", with the alignment run")
+    report.add("transistor_cpu_minutes", (cpu_align + sum(run["cpu"] for run in runs)) / 60,
+               name + ", both step runs with the alignment runs")
+    for run in runs:
+        label = f"{name}, DIV-{run['name']} step of {STEP_S * 1e12:g} ps"
+        report.add("locked_skew_error_ps", run["skew_error"] * 1e12, label + ", mean DIV - REF before the step "
+                   "less the held skew")
+        report.add("count_error", run["count_error"], label + ", DCO cycles per buffered REF period and "
+                   "cumulative, DIV - REF at the end")
+        report.add("sign_errors", run["sign_errors"], label)
+        results[f"transistor_fine_{run['name']}"] = [int(value) for value in run["fine"]]
+        results[f"transistor_cycles_{run['name']}"] = [float(value) for value in run["cycles"]]
+        results[f"transistor_end_skew_{run['name']}_s"] = float(run["end_skew"])
 
-    ref = measure.crossings(time, columns["refb"], half)
-    div = measure.crossings(time, columns["div"], half)
-    dco_edges = measure.crossings(time, columns["divclk"], half)
-    # the divider's first edge after its release comes a few DCO cycles in, so counting starts after it
-    div = div[div > slow[0] + loop.T_REF / 2]
-    report.add("count_error", measure.count_error(measure.cycle_counts(dco_edges, div), start.ratio), name)
-
-    # FINE that each reading leaves, half a period after the next REF edge
-    ref = ref[ref > slow[0] - loop.FAST_PERIOD / 2]
-    samples = ref[2:] + loop.T_REF / 2
-    samples = samples[samples < time[-1]]
-    fine = loop.codes_per_cycle(time, columns, corner.vdd, samples)
-    # samples[k] follows the reading at slow edge k + 1; readings up to step_edge - 1 are locked
-    locked = fine[1: step_edge - 1]
-    after = fine[step_edge - 1: step_edge - 1 + STEP_CYCLES]
-    if locked.size != LOCKED_CYCLES or after.size != STEP_CYCLES:
-        raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
-    report.add("sign_errors", measure.sign_errors(after, np.mean(locked), +1), name)
-
-    # the phases run from the first acting reading, and the REF step moves the ring only from the
-    # FINE update after it, so PH0 is in lock from the second slow edge to the stepped one
-    locked_refs = ref[2: step_edge + 1]
+    # spur and power over the locked periods of the DIV-late run
+    late = runs[0]
+    time, columns, ref = late["time"], late["columns"], late["ref"]
+    half = corner.vdd / 2
+    enabled = measure.crossings(time, columns["ph_en"], half)
+    if enabled.size == 0:
+        raise SimulationError("ph_en never rose in the DIV-late run")
+    first = int(np.argmax(ref >= enabled[0] + SPUR_DELAY_S))
+    if ref[first] < enabled[0] + SPUR_DELAY_S or first + measure.SPUR_PERIODS > LATE_STEP_EDGE:
+        raise SimulationError("fewer than eight locked REF periods between PH_EN and the step")
+    # the stepped REF edge moves the ring only from the reading it closes, so PH0 is locked up to it
+    locked_refs = ref[first: first + measure.SPUR_PERIODS + 1]
     ph0 = measure.crossings(time, columns["ph0"], half)
-    window = ph0[(ph0 >= locked_refs[0]) & (ph0 <= locked_refs[-1])]
-    window = window[: (window.size - 1) // start.ratio * start.ratio + 1]
-    # a spur that cannot be measured is left unprinted, so its row alone fails and the others stand
-    try:
-        report.add("ref_spur_dbc", measure.spur_dbc(window, loop.F_REF, start.ratio), name + ", locked cycles")
-    except measure.MeasureError as error:
-        print(f"ref_spur_dbc not measured: {error}", file=sys.stderr)
+    window = ph0[ph0 >= locked_refs[0]][: measure.SPUR_PERIODS * start.ratio + 1]
+    if window.size and window[-1] > locked_refs[-1] + loop.T_REF / start.ratio:
+        raise SimulationError("PH0 runs slower than N times REF across the spur's periods")
+    spur, resolution = measure.spur_dbc(window, loop.F_REF, start.ratio)
+    label = (f"{name}, {measure.SPUR_PERIODS} locked REF periods of the DIV-late run from "
+             f"{SPUR_DELAY_S * 1e9:g} ns after PH_EN")
+    report.add("ref_spur_dbc", spur, label + ", trend removed, averaged over REF periods")
+    report.add("ref_spur_resolution_db", resolution, label + ", standard error of the averaged component")
     # active power counts the logic too, whose synthesised netlist does not exist yet
     report.add("analog_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
-                                                       locked_refs[-1]) * 1e3, name + ", locked cycles")
-    results["transistor_fine"] = [int(value) for value in fine]
-    results["alignment_shift_s"] = shift
+                                                       locked_refs[-1]) * 1e3, label)
+    supply = columns["vdd"][(time >= locked_refs[0]) & (time <= locked_refs[-1])]
+    results["supply_ripple_mv"] = float(1e3 * (np.max(supply) - np.min(supply)))
 
 
 def main(argv):
@@ -330,11 +428,8 @@ def main(argv):
             report.add("loop_band", start.band, "DCO probe at FINE 256")
             report.add("loop_fine_preset", start.fine, "model lock codes of the probed band")
             with ThreadPoolExecutor(max_workers=2) as pool:
-                jobs = [pool.submit(settling, corner, folder, start, row, params, report, results)]
-                if corner.name in TRANSISTOR_CORNERS or "SIGNOFF_DIR" not in os.environ:
-                    jobs.append(pool.submit(transistor_cycles, corner, folder, start, row, report, results))
-                else:
-                    print(f"transistor cycles not run at {corner.name} in the sign-off", file=sys.stderr)
+                jobs = [pool.submit(settling, corner, folder, start, row, params, report, results),
+                        pool.submit(transistor_cycles, corner, folder, start, row, params, report, results)]
                 for job in jobs:
                     job.result()
     except (SimulationError, ValueError, KeyError, OSError) as error:

@@ -46,6 +46,16 @@ module ishlock_cosim (
   integer ki_c;
   integer ki_d;
   integer release_preset;
+  integer awake_preset;
+
+  // A run started in lock has the bias and the ring running from its operating point, so the
+  // wrapper shows the enables high and the codes at their presets until the logic, which leaves
+  // reset with both low, drives the same values itself.
+  logic       awake = 1'b0;
+  wire  [4:0] band_shown = awake ? band_preset[4:0] : band;
+  wire  [4:0] binary_shown = awake ? fine_preset[4:0] : fine_binary;
+  wire  [15:1] thermometer_preset;
+  wire  [15:1] thermometer_shown = awake ? thermometer_preset : fine_thermometer;
 
   for (genvar i = 0; i < 7; i++) begin : state_bits
     assign gro_state[i] = from_analog[4 + i];
@@ -55,15 +65,20 @@ module ishlock_cosim (
   end
 
   for (genvar i = 0; i < 5; i++) begin : band_out
-    assign code_bits[i] = band[i];
-    assign code_bits[20 + i] = fine_binary[i];
+    assign code_bits[i] = band_shown[i];
+    assign code_bits[20 + i] = binary_shown[i];
   end
   for (genvar i = 1; i <= 15; i++) begin : thermometer_out
-    assign code_bits[4 + i] = fine_thermometer[i];
+    assign thermometer_preset[i] = (fine_preset[8:5] >= i);
+    assign code_bits[4 + i] = thermometer_shown[i];
   end
 
-  assign control_bits = {bias_en, dco_en, ph_en, div_run, tdc_en, tdc_trim, tdc_reset,
+  assign control_bits = {bias_en | awake, dco_en | awake, ph_en, div_run, tdc_en, tdc_trim, tdc_reset,
                          ratio[0], ratio[1], lock, cal_fail};
+
+  always @(posedge ref_clk)
+    if (awake && bias_en && dco_en && band == band_preset[4:0] && logic_core.fine == fine_preset[8:0])
+      awake <= 1'b0;
 
   ishlock_logic logic_core (
     .ref_clk          (ref_clk),
@@ -103,6 +118,8 @@ module ishlock_cosim (
     if (!$value$plusargs("kic=%d", ki_c)) $fatal(1, "missing plusarg +kic");
     if (!$value$plusargs("kid=%d", ki_d)) $fatal(1, "missing plusarg +kid");
     if (!$value$plusargs("release=%d", release_preset)) $fatal(1, "missing plusarg +release");
+    if (!$value$plusargs("awake=%d", awake_preset)) $fatal(1, "missing plusarg +awake");
+    awake = (awake_preset != 0);
     $display("ishlock_cosim presets band=%0d fine=%0d ratio=%0d nref=%0d target=%0d kpa=%0d kpb=%0d kic=%0d kid=%0d release=%0d",
              band_preset, fine_preset, ratio_preset, n_ref_preset, target_preset,
              kp_a, kp_b, ki_c, ki_d, release_preset);

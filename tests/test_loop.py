@@ -1,9 +1,10 @@
 import io
+import itertools
 
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, tdc_decode
 from benches.common import SimulationError
 from benches.run import Report
 
@@ -135,17 +136,25 @@ def test_fine_for_moves_along_the_band():
         loop.fine_for([4.4e9, 4.0e9, 3.6e9], 200, 3.9e9, 4.0e9)
 
 
-def test_ring_frequency_after_the_phase_enable():
+def test_ring_frequencies_gated_and_running():
     # 4.1 GHz until PH_EN rises at 5 ns, then 4 GHz
     time = np.arange(0, 10e-9, 1e-12)
     edges = np.concatenate([np.arange(0.1e-9, 5e-9, 1 / 4.1e9), np.arange(5.2e-9, 10e-9, 250e-12)])
     ph_en = np.where(time > 5e-9, VDD, 0.0)
     columns = {"divclk": square(time, edges, 100e-12), "ph_en": ph_en}
-    assert loop.ring_frequency(time, columns, VDD) == pytest.approx(4e9, rel=1e-3)
+    columns.update({port: np.zeros_like(time) for port in loop.CODE_PORTS})
+    gated, running = loop.ring_frequencies(time, columns, VDD)
+    assert gated == pytest.approx(4.1e9, rel=1e-3)
+    assert running == pytest.approx(4e9, rel=1e-3)
+    # the logic moves FINE at 8 ns and the ring to 3.9 GHz, which the figure leaves out
+    late = np.concatenate([np.arange(0.1e-9, 5e-9, 1 / 4.1e9), np.arange(5.2e-9, 8e-9, 250e-12),
+                           np.arange(8.1e-9, 10e-9, 1 / 3.9e9)])
+    moved = {**columns, "divclk": square(time, late, 100e-12), "b0": VDD * (time > 8e-9)}
+    assert loop.ring_frequencies(time, moved, VDD)[1] == pytest.approx(4e9, rel=1e-3)
     with pytest.raises(SimulationError, match="ph_en"):
-        loop.ring_frequency(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)
+        loop.ring_frequencies(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)
     with pytest.raises(SimulationError):
-        loop.ring_frequency(time, {**columns, "divclk": np.zeros_like(time)}, VDD)
+        loop.ring_frequencies(time, {**columns, "divclk": np.zeros_like(time)}, VDD)
 
 
 def test_band_for_target_interpolates_in_log_frequency():
@@ -169,18 +178,98 @@ def test_alignment_takes_the_buffered_ref_edge():
 
 
 def test_unloaded_advance():
-    # 4.06 GHz from the release at 1 ns until PH_EN at 6 ns, then 4 GHz: the unloaded cycle gains
-    # 4 ns (1 - 4 / 4.06), about 59 ps
-    time = np.arange(0, 10e-9, 1e-12)
-    edges = np.concatenate([np.arange(1.1e-9, 6e-9, 1 / 4.06e9), np.arange(6.1e-9, 10e-9, 250e-12)])
-    columns = {"divclk": square(time, edges, 100e-12), "ph_en": VDD * (time > 6e-9), "div_run": VDD * (time > 1e-9)}
-    assert loop.unloaded_advance(time, columns, VDD) * 1e12 == pytest.approx(59.1, abs=1.0)
-    # a ring that slows before the enable gives a negative advance
-    slower = np.concatenate([np.arange(1.1e-9, 6e-9, 1 / 3.94e9), np.arange(6.1e-9, 10e-9, 250e-12)])
-    columns_slow = {**columns, "divclk": square(time, slower, 100e-12)}
-    assert loop.unloaded_advance(time, columns_slow, VDD) < 0
+    # a cycle at 4.06 GHz before a loaded 4 GHz gains 4 ns (1 - 4 / 4.06), about 59 ps
+    assert loop.unloaded_advance(4.06e9, 4e9) * 1e12 == pytest.approx(59.1, abs=1.0)
+    assert loop.unloaded_advance(3.94e9, 4e9) < 0
     with pytest.raises(SimulationError):
-        loop.unloaded_advance(time, {**columns, "ph_en": np.zeros_like(time)}, VDD)
+        loop.unloaded_advance(0.0, 4e9)
+
+
+def tdc_columns(time, positions_at, vdd=VDD):
+    """TDC state and count columns that read POSITIONS_AT[(start, stop)] = position in each span."""
+    columns = {port: np.zeros_like(time) for port in loop.TDC_PORTS}
+    for (begin, stop), position in positions_at.items():
+        mask = (time >= begin) & (time < stop)
+        for port, bit in zip(loop.TDC_PORTS, position_bits(position)):
+            columns[port][mask] = vdd * bit
+    return columns
+
+
+def position_bits(position):
+    """State and count bits that decode to POSITION, found by search."""
+    for state in itertools.product((0, 1), repeat=tdc_decode.STAGES):
+        for count in range(2 ** tdc_decode.COUNTER_BITS):
+            bits = [count >> i & 1 for i in range(tdc_decode.COUNTER_BITS)]
+            try:
+                if tdc_decode.position(list(state), bits) == position:
+                    return list(state) + bits
+            except tdc_decode.DecodeError:
+                continue
+    raise AssertionError(f"no state decodes to {position}")
+
+
+def start_columns(reset_read=0):
+    """A start as the logic makes it: TDC_RESET pulsed on fast edges, the PFD armed after it, the
+    gated ring read on the falling REF edge before the first window."""
+    fast, slow = loop.ref_schedule(3)
+    time = np.arange(0, slow[-1] + loop.T_REF, 1e-12)
+    refb = square(time, list(fast), loop.FAST_PERIOD / 2) + square(time, list(slow), loop.T_REF / 2)
+    columns = {
+        "refb": np.minimum(refb, VDD),
+        "tdc_reset": VDD * ((time > fast[5]) & (time < fast[7])),
+        "tdc_en": VDD * (time > slow[0] + loop.T_REF / 2 + 40e-12),
+        "div": square(time, [slow[0] + 300e-12, slow[1] + 80e-12, slow[2] + 80e-12], 1e-9),
+    }
+    begin = fast[7] + 10e-12
+    columns.update(tdc_columns(time, {(0.0, begin): 300, (begin, slow[1] + 50e-12): reset_read,
+                                      (slow[1] + 50e-12, time[-1] + 1): 20}))
+    return time, columns, slow
+
+
+def test_tdc_start_reads_the_reset_state():
+    time, columns, slow = start_columns()
+    assert loop.check_tdc_start(time, columns, VDD) == pytest.approx(slow[1], abs=20e-12)
+
+
+def test_tdc_start_from_another_state_fails():
+    time, columns, _ = start_columns(reset_read=37)
+    with pytest.raises(SimulationError, match="position 37"):
+        loop.check_tdc_start(time, columns, VDD)
+
+
+def test_tdc_start_without_a_reset_fails():
+    time, columns, _ = start_columns()
+    with pytest.raises(SimulationError):
+        loop.check_tdc_start(time, {**columns, "tdc_reset": np.zeros_like(time)}, VDD)
+
+
+def test_tdc_start_armed_after_the_first_window_fails():
+    time, columns, slow = start_columns()
+    with pytest.raises(SimulationError):
+        loop.check_tdc_start(time, {**columns, "tdc_en": VDD * (time > slow[1] + 200e-12)}, VDD)
+
+
+def test_package_ramp_is_one_resonance_period():
+    assert loop.package_ramp(1.0) == pytest.approx(2 * np.pi * np.sqrt(1e-9 * 100e-12), rel=1e-9)
+    assert loop.package_ramp(1.21) == pytest.approx(1.1 * loop.package_ramp(1.0), rel=1e-9)
+
+
+def test_cycles_columns_must_all_be_there(tmp_path):
+    time = np.arange(5) * 1e-12
+    rows = np.column_stack([time] + [np.full(5, 0.1)] * len(loop.CYCLES_PROBES))
+    path = tmp_path / "cycles.dat"
+    header = "time " + " ".join(loop.CYCLES_PROBES)
+    np.savetxt(path, rows, header=header, comments="")
+    got, columns = loop.read_columns(path, loop.CYCLES_PROBES)
+    assert set(columns) == set(loop.CYCLES_PROBES)
+    np.savetxt(path, rows[:, :-1], header=header, comments="")
+    with pytest.raises(Exception):
+        loop.read_columns(path, loop.CYCLES_PROBES)
+    path.write_text(header + "\n0 0.1 garbled\n")
+    with pytest.raises(Exception):
+        loop.read_columns(path, loop.CYCLES_PROBES)
+    with pytest.raises(Exception):
+        loop.read_columns(tmp_path / "absent.dat", loop.CYCLES_PROBES)
 
 
 @pytest.mark.parametrize("bench", ["blocks", "loop"])
