@@ -124,11 +124,13 @@ def run_slots():
         return _slots[count]
 
 
-def run_timed(deck):
+def run_timed(deck, started=None):
     """Run a deck once a slot is free, with a line on stderr as it starts and ends; wall seconds and
-    its CPU seconds."""
+    its CPU seconds. The event STARTED is set once the run has its slot."""
     deck = Path(deck)
     with run_slots():
+        if started is not None:
+            started.set()
         print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
         wall = clock.time()
         try:
@@ -272,7 +274,7 @@ def package_ramp(cscale):
     return 2 * np.pi * np.sqrt(values["lpackage"] * values["cdecouple"] * cscale)
 
 
-def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings=None):
+def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings=None, started=None):
     """One run of the whole IP; with SETTINGS (largest step, options) None the ladder starts at its first.
 
     The logic leaves reset once the supply has ramped, and REF's fast edges follow."""
@@ -288,7 +290,7 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
         deck = write_run(folder, name, f"ishlock {name} on transistors", corner, CYCLES_TEMPLATE, params, fast,
                          slow, presets, cells, LEVELS, extra)
         try:
-            seconds, cpu = run_timed(deck)
+            seconds, cpu = run_timed(deck, started)
             break
         except SimulationError as error:
             stalled += getattr(error, "cpu_seconds", 0.0)
@@ -322,19 +324,26 @@ def slow_edges(time, columns, vdd, slow):
 
 def ring_frequencies(time, columns, vdd, settle=0.5e-9):
     """The DCO's frequency at the preset codes with the phases gated and running: from the divider
-    clock's rising edges from SETTLE after the start until PH_EN rises, and from SETTLE after PH_EN
-    rose until the logic first moves FINE."""
+    clock's rising edges from SETTLE after the divider's release until PH_EN rises, and from SETTLE
+    after PH_EN rose until the logic first moves FINE.
+
+    The ring runs slow while the supply ramps and the bias settles, so the gated ring is taken
+    from the release, nearly 3 ns after the ramp, as it runs in the cycle before PH_EN rises.
+    """
     half = vdd / 2
     enabled = measure.crossings(time, columns["ph_en"], half)
+    released = measure.crossings(time, columns["div_run"], half)
     if enabled.size == 0:
         raise SimulationError("ph_en never rose, so the ring was not measured with its load")
+    if released.size == 0:
+        raise SimulationError("div_run never rose")
     moved = [time[-1]]
     for port in CODE_PORTS:
         for rising in (True, False):
             changes = measure.crossings(time, columns[port], half, rising)
             moved += list(changes[changes > enabled[0]])
     edges = measure.crossings(time, columns["divclk"], half)
-    gated = edges[(edges > time[0] + settle) & (edges < enabled[0])]
+    gated = edges[(edges > released[0] + settle) & (edges < enabled[0])]
     running = edges[(edges > enabled[0] + settle) & (edges < min(moved))]
     if gated.size < 4 or running.size < 4:
         raise SimulationError(f"{gated.size} and {running.size} divider clock edges at the preset codes before and "

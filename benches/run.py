@@ -4,6 +4,7 @@ import dataclasses
 import json
 import os
 import sys
+import threading
 import time as clock
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -285,14 +286,18 @@ def alignment(corner, folder, start, row, report, results):
     return start, held, shift, advance, settings, cpu
 
 
-def step_run(corner, folder, start, held, shifts, step_edge, sign, settings):
+def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, started=None):
     """One run from the locked start with REF stepped at STEP_EDGE (SIGN +1 DIV late, -1 DIV early)."""
     name = "late" if sign > 0 else "early"
     total = step_edge + STEP_CYCLES + 1
     moved = np.array(shifts[:total], dtype=float)
     moved[step_edge:] -= sign * STEP_S
-    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total, moved,
-                                                           all_cells(), settings)
+    try:
+        fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total,
+                                                               moved, all_cells(), settings, started)
+    finally:
+        if started is not None:
+            started.set()
     vdd = corner.vdd
     half = vdd / 2
     loop.check_tdc_start(time, columns, vdd)
@@ -352,9 +357,16 @@ def transistor_cycles(corner, folder, start, row, params, report, results):
     shifts = np.zeros(total)
     shifts[1:] += shift
     shifts[2:] -= advance
+    # the longer DIV-late run takes the first free slot
+    started = threading.Event()
+
+    def early_run():
+        started.wait()
+        return step_run(corner, folder, start, held, shifts, EARLY_STEP_EDGE, -1, settings)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        late = pool.submit(step_run, corner, folder, start, held, shifts, LATE_STEP_EDGE, +1, settings)
-        early = pool.submit(step_run, corner, folder, start, held, shifts, EARLY_STEP_EDGE, -1, settings)
+        late = pool.submit(step_run, corner, folder, start, held, shifts, LATE_STEP_EDGE, +1, settings, started)
+        early = pool.submit(early_run)
         runs = [late.result(), early.result()]
     name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
     report.add("transistor_cpu_minutes", (cpu_align + sum(run["cpu"] for run in runs)) / 60,

@@ -141,8 +141,13 @@ def test_ring_frequencies_gated_and_running():
     time = np.arange(0, 10e-9, 1e-12)
     edges = np.concatenate([np.arange(0.1e-9, 5e-9, 1 / 4.1e9), np.arange(5.2e-9, 10e-9, 250e-12)])
     ph_en = np.where(time > 5e-9, VDD, 0.0)
-    columns = {"divclk": square(time, edges, 100e-12), "ph_en": ph_en}
+    columns = {"divclk": square(time, edges, 100e-12), "ph_en": ph_en, "div_run": VDD * (time > 1e-9)}
     columns.update({port: np.zeros_like(time) for port in loop.CODE_PORTS})
+    # a ring still slow from the supply's ramp before the release is left out
+    ramped = np.concatenate([np.arange(0.1e-9, 1e-9, 1 / 2e9), np.arange(1.1e-9, 5e-9, 1 / 4.1e9),
+                             np.arange(5.2e-9, 10e-9, 250e-12)])
+    slow_start = {**columns, "divclk": square(time, ramped, 100e-12)}
+    assert loop.ring_frequencies(time, slow_start, VDD)[0] == pytest.approx(4.1e9, rel=1e-3)
     gated, running = loop.ring_frequencies(time, columns, VDD)
     assert gated == pytest.approx(4.1e9, rel=1e-3)
     assert running == pytest.approx(4e9, rel=1e-3)
