@@ -77,3 +77,14 @@ No netlist was changed. The stall is a property of the simulation at this step a
 a node of the IP, and softening one edge only moves it to the next. The transistor run at ff_cold
 therefore keeps its retry at ``chgtol=5e-16``, where truncation error shortens the steps across the
 edges. A first attempt at the default tolerance costs 40 to 80 s of CPU before it stops.
+
+Later
+-----
+
+The transistor runs now start with the bias and ring awake from the supply ramp, behind a package
+supply, so ``bias_en`` and ``dco_en`` no longer switch. At ff_cold the alignment deck still stalls
+at the default tolerance, at 3.24 ns, just after a falling edge of REF's fast start-up edges, which
+fits the account above: any fast edge can start it. A 2.5 ps largest step at the default tolerance
+runs the same deck in 248 CPU-seconds against 392 at ``chgtol=5e-16`` with a 5 ps step, and the
+two put the divider clock within 6.2 ps of each other after 11 ns. A stalled run is now retried at
+2.5 ps first (note "Transistor cycles that can fail", section "Step and tolerances").

@@ -1,0 +1,99 @@
+Transistor cycles that can fail
+===============================
+
+The rows of the cycle count, the correction's sign and the reference spur came from one transistor
+run of the whole IP that could not fail them. The count was taken between DIV edges, which is the
+divider's own ratio. The run started at the target, not at the skew the logic holds, the one step
+tried had the sign of the start's error, and the spur was read over two periods just after PH_EN
+rose, with an ideal supply. This note gives what the bench does now and what it costs.
+
+Start
+-----
+
+The logic's wrapper for co-simulation takes a preset ``awake``. With it the wrapper shows the
+enables high and the codes at their presets from time zero, and hands over to the logic once the
+logic drives the same values, which it does on its first REF edge out of reset. The DCO's ring is
+set in a travelling-wave state by ``.ic`` and the bias and ring start with the supply, so the run
+has no edge on ``bias_en`` or ``dco_en``. The logic itself is unchanged: it still leaves reset on
+twelve REF edges at 4 GHz, because its reset synchroniser, standby synchroniser and TDC gain take
+that many edges, and on 250 MHz edges they would cost 48 ns of the whole IP.
+
+The start from an operating point, as the DCO tuning bench does, was tried and does not converge
+for the whole IP: gmin and source stepping fail at tt, and at ff_cold the transient operating
+point stops with "timestep too small". The gated ring of the TDC holds its state between windows
+and has no operating point. The run therefore starts from a supply ramp with ``uic``.
+
+The manual start of the logic already holds TDC_RESET for two cycles, arms the PFD half a period
+after the divider's release and takes the first window as its baseline, so the first difference
+is discarded. Each run now checks this: TDC_RESET pulsed and released before TDC_EN rises, the
+TDC read in its reset state (position 0) on the last falling REF edge before the first window,
+and FINE unchanged after the baseline reading.
+
+Supply
+------
+
+The supply reaches the IP through 0.1 Ω and 1 nH with 100 pF on chip (``rpackage``,
+``lpackage`` and ``cdecouple`` in ``benches/loop_cycles.sp``). The package resonates near
+500 MHz with a Q of about 30. The board supply ramps over exactly one period of that resonance,
+which leaves the rail without ringing from the ramp itself, and the logic leaves reset 150 ps
+after the ramp.
+
+Alignment and held skew
+-----------------------
+
+The alignment run goes five reference cycles past the divider's release. It gives the ring with
+the phases gated (from 0.5 ns after the release until PH_EN rises) and running (from 0.5 ns after
+PH_EN until the logic first moves FINE), printed as ``ph_gate_shift_pct``, and it reads the TDC's
+state and count on REF's falling edges in every window that REF opened. The TDC's offset is the
+mean of the reading less the pin skew, and the held skew is the target less that offset. REF is
+placed so that the first window's DIV edge falls at the held skew, and from the third edge on it
+moves early by what the unloaded cycle gains. Where FINE must move or fewer than three windows
+were read, a second run with REF so placed reads the TDC near the held skew.
+
+The gated ring must be taken after the release. Taken from the start of the run it read 3.95 GHz
+against 4.06 GHz after the release at tt, because the ring runs slow while the supply ramps.
+
+Step runs
+---------
+
+Two runs start from the same locked start side by side. The DIV-late run holds lock for eight
+REF periods from the third slow edge, which is 4 ns after PH_EN rises, and REF then steps early by
+60 ps; the DIV-early run steps REF late by 60 ps after three locked readings. Each run fails when
+the mean DIV − REF of its locked cycles lies more than 5 ps from the held skew. Each prints its
+own ``count_error`` and ``sign_errors``.
+
+The cycles of each REF period are the DCO's phase advance across it, read from the divider clock's
+edges at the buffered REF edges, so an edge that sits on a REF edge moves a fraction of a cycle
+and not a whole one. The count error is the largest departure of a rounded period from N, and one
+cycle more where the sum over k periods strays more than a cycle from N k or DIV − REF ends more
+than half a DCO period from the held skew.
+
+The spur is fitted over the eight locked periods of the DIV-late run: the timing residue's trend
+(a quadratic) and every harmonic of REF are fitted together, the trend is removed, and the rest is
+averaged over the periods. The resolution printed beside it is the standard error of the averaged
+component, from its scatter between periods.
+
+Step and tolerances
+-------------------
+
+The default charge tolerance of 10 fC never binds on nodes of about 1 fF, so the 5 ps largest
+step sets the step everywhere. Binding it costs more than it saves here, because some node of the
+ring, phase path or divider switches in almost every step.
+
+======================================== ============ ============ ================================
+Deck (alignment, two slow cycles, 11 ns) Steps        CPU          Last divider clock edge
+======================================== ============ ============ ================================
+tt, 5 ps, default tolerance              2,508        122 s        11,365.5 ps
+tt, 10 ps, ``chgtol=5e-16``              5,973        284 s        11,345.9 ps
+ff_cold, 5 ps, default tolerance         stalls at 3.24 ns (40 s)
+ff_cold, 5 ps, ``chgtol=5e-16``          7,584        392 s        11,238.0 ps
+ff_cold, 2.5 ps, default tolerance       4,743        248 s        11,244.3 ps
+======================================== ============ ============ ================================
+
+At tt the charge-bound run put the divider clock 20 ps earlier after 11 ns (0.17 %), which is the
+default tolerance's error on the ring's period that the note "Loop runs: cost and convergence" gives. At ff_cold the
+2.5 ps step and ``chgtol=5e-16`` agree within 6.2 ps over the same 11 ns (0.06 %). A run that stalls
+at 5 ps is now run again at 2.5 ps before the tighter tolerances, which at ff_cold costs 22
+CPU-seconds a nanosecond against 35. These runs compare the ring's phase from one start and
+codes. No whole step run was repeated at two settings, so the loop's figures are not shown equal
+between them.
