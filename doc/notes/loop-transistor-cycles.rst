@@ -35,8 +35,8 @@ Supply
 The supply reaches the IP through 0.1 Ω and 1 nH with 100 pF on chip (``rpackage``,
 ``lpackage`` and ``cdecouple`` in ``benches/loop_cycles.sp``). The package resonates near
 500 MHz with a Q of about 30. The board supply ramps over exactly one period of that resonance,
-which leaves the rail without ringing from the ramp itself, and the logic leaves reset 150 ps
-after the ramp.
+which would leave an unloaded rail without ringing, and the logic leaves reset 150 ps after the
+ramp. The IP's own current as it starts still excites the resonance (see Results).
 
 Alignment and held skew
 -----------------------
@@ -113,24 +113,31 @@ Results
 The loop bench was run with ``signoff sim`` and one worker. At tt the run of commit 47833f5 failed
 on the first rule for the locked skew; its simulations are those of the present rule, and the
 figures below were computed from its waveforms with the present bench code. No run was made at
-ss_hot.
+ss_hot. At ff_cold the run of commit bd4a9b1 passed its rows of count, sign and spur; the
+alignment stalled at 5 ps, ran at 2.5 ps and moved FINE from 271 to 273, so a second alignment run
+read the TDC near the held skew.
 
 ======================================== ================== ==================
 Figure                                   tt                 ff_cold
 ======================================== ================== ==================
 ph_gate_shift_pct                        1.40               1.52
-transistor_tdc_offset_ps                 26.6 (3 windows)   FF_OFFSET
-start_skew_error_ps, late and early      0.85, 0.85         FF_START
-locked_skew_drift_ps, late and early     14.9, 5.3          FF_DRIFT
-count_error, late and early              0, 0               FF_COUNT
-sign_errors, late and early              0, 0               FF_SIGN
-ref_spur_dbc                             -59.4              FF_SPUR
-ref_spur_resolution_db                   -55.8              FF_RESOLUTION
-analog_power_mw                          2.25               FF_POWER
+transistor_tdc_offset_ps                 26.6 (3 windows)   24.5 (6 windows)
+start_skew_error_ps, late and early      0.85, 0.85         1.18, 1.18
+locked_skew_drift_ps, late and early     14.9, 5.3          3.57, 2.81
+count_error, late and early              0, 0               0, 0
+sign_errors, late and early              0, 0               0, 0
+ref_spur_dbc                             -59.4              -59.2
+ref_spur_resolution_db                   -55.8              -52.6
+analog_power_mw                          2.25               3.01
 ======================================== ================== ==================
 
-At tt the spur lies below its resolution, which is set by the loop's own wander from period to
-period. The supply's ripple in the spur's periods was 1.8 mV peak to peak at tt.
+At both corners the spur lies below its resolution, which is set by the loop's own wander from
+period to period. The supply's ripple in the spur's periods was 1.8 mV peak to peak at tt and
+17 mV at ff_cold. At ff_cold the rail still rings from the start near the package's resonance, at
+24 mV peak to peak from 8 to 16 ns, 10 mV from 24 to 32 ns and 2 mV from 40 ns on, so part of the
+spur's periods sees a decaying ring that is not locked to REF. The spur's fit takes it as scatter,
+which widens the resolution to -52.6 dB there. A decoupling capacitor with its series resistance,
+or a later spur window, would remove it.
 
 Cost
 ----
@@ -140,15 +147,16 @@ CPU minutes of one ngspice thread, from each run's own accounting.
 ================================ ========== ========== ====================================
 Run                              tt         ff_cold    Before (tt, ff_cold)
 ================================ ========== ========== ====================================
-Alignment                        4.7        FF_ALIGN   9.6 ff_cold (three slow cycles)
-DIV-late step (19 slow cycles)   15.1       FF_LATE
-DIV-early step (13 slow cycles)  11.1       FF_EARLY
-Transistor cycles with start     30.9       FF_TOTAL   18.9, 57 (one step, 13 slow cycles)
-Settling run                     7.6        FF_SETTLE  10 to 12
+Alignment                        4.7        13.8   9.6 ff_cold (three slow cycles)
+DIV-late step (19 slow cycles)   15.1       29.1
+DIV-early step (13 slow cycles)  11.1       19.3
+Transistor cycles with start     30.9       61.6   18.9, 57 (one step, 13 slow cycles)
+Settling run                     7.6        7.1  10 to 12
 ================================ ========== ========== ====================================
 
 The transistor cycles take 30.9 CPU-minutes at tt against their 25, and the loop bench about 43
 against its 40. They run two steps where there was one and a longer locked stretch, so the whole
 IP is simulated for 159 ns at tt where it was about 65 ns before. Each run simulates the start (5.3 ns)
-and the three locked cycles that the DIV-early run shares with the DIV-late one. ff_cold does not
-fit its budget: FF_FIT
+and the three locked cycles that the DIV-early run shares with the DIV-late one. At ff_cold the transistor cycles take 61.6 CPU-minutes and the loop bench 75.2, so they do not fit
+their 25 and 40. The 2.5 ps step costs about twice the tt step a nanosecond, and FINE moved enough
+for a second alignment run. The cycles now run at every corner in the sign-off.
