@@ -6,7 +6,7 @@
 * inductance, decoupled on chip, so the currents of the blocks couple through it
 .param rpackage=0.1 lpackage=1n cdecouple=100p
 
-* The board supply ramps over one period of the package's resonance, which leaves the decoupled
+* The board supply ramps over one period of the package's resonance, which would leave an unloaded
 * rail without ringing at the end of the ramp.
 .param tramp={6.283185307*sqrt(lpackage*cdecouple*cscale)}
 

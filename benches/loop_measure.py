@@ -173,15 +173,17 @@ def spur_dbc(edges, f_ref, ratio, least=SPUR_PERIODS):
 
 
 def skew_offsets(ref_edges, div_edges, held_skew):
-    """DIV - REF less the held skew for each DIV edge, each paired with the REF edge that opened its window."""
+    """DIV - REF less the held skew for each REF edge, from the DIV edge nearest to it plus the held
+    skew, so that a DIV edge that comes before its REF edge is paired with it and not the one before."""
     ref_edges = _finite_array(ref_edges, "ref edges", 1)
     div_edges = _finite_array(div_edges, "div edges", 1)
     offsets = []
-    for edge in div_edges:
-        opened = ref_edges[ref_edges <= edge]
-        if opened.size == 0:
-            raise MeasureError(f"DIV edge at {edge:.4g} s has no REF edge before it")
-        offsets.append(edge - opened[-1] - held_skew)
+    for edge in ref_edges:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge - held_skew))]
+        offset = nearest - edge - held_skew
+        if abs(offset) > 1e-9:
+            raise MeasureError(f"REF edge at {edge:.4g} s has no DIV edge within 1 ns of the held skew")
+        offsets.append(offset)
     return np.array(offsets)
 
 

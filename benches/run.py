@@ -311,13 +311,11 @@ def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, sta
     # The start is judged on the baseline window and the first acting one, which the bench places;
     # from there on the skew is the loop's own, and it wanders by about a TDC LSB as the loop holds
     # its reading, so its largest departure before the step is printed and not judged here.
-    placed = measure.skew_offsets(ref, div[(div > ref[1]) & (div < ref[START_WINDOWS + 1])], held)
-    if placed.size != START_WINDOWS:
-        raise SimulationError(f"{placed.size} DIV edges in the first {START_WINDOWS} windows")
+    placed = measure.skew_offsets(ref[1: START_WINDOWS + 1], div, held)
     if np.max(np.abs(placed)) > SKEW_LIMIT_S:
         raise SimulationError(f"{name} step run started {np.round(placed * 1e12, 1)} ps from the held skew "
                               f"{held * 1e12:.1f} ps (limit {SKEW_LIMIT_S * 1e12:g} ps)")
-    locked = measure.skew_offsets(ref, div[(div > ref[1]) & (div < ref[step_edge])], held)
+    locked = measure.skew_offsets(ref[1: step_edge], div, held)
 
     # DCO cycles in each REF period from the aligned edge on, and DIV - REF at the end
     dco_edges = measure.crossings(time, columns["divclk"], half)

@@ -190,9 +190,13 @@ def test_spur_needs_eight_whole_periods():
 def test_skew_offsets():
     ref = np.arange(5) * 4e-9
     div = ref[1:] + np.array([60e-12, 70e-12, 50e-12, 60e-12])
-    assert lm.skew_offsets(ref, div, 60e-12) * 1e12 == pytest.approx([0, 10, -10, 0], abs=1e-6)
+    assert lm.skew_offsets(ref[1:], div, 60e-12) * 1e12 == pytest.approx([0, 10, -10, 0], abs=1e-6)
+    # a DIV edge 20 ps before its REF edge is 80 ps early against a 60 ps held skew, not 3.9 ns late
+    early = div.copy()
+    early[2] = ref[3] - 20e-12
+    assert lm.skew_offsets(ref[1:], early, 60e-12)[2] * 1e12 == pytest.approx(-80, abs=1e-6)
     with pytest.raises(lm.MeasureError):
-        lm.skew_offsets(ref[2:], div, 60e-12)
+        lm.skew_offsets(ref[1:] + 2e-9, div, 60e-12)
 
 
 def test_average_power():

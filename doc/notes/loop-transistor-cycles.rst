@@ -112,32 +112,43 @@ Results
 
 The loop bench was run with ``signoff sim`` and one worker. At tt the run of commit 47833f5 failed
 on the first rule for the locked skew; its simulations are those of the present rule, and the
-figures below were computed from its waveforms with the present bench code. No run was made at
-ss_hot. At ff_cold the run of commit bd4a9b1 passed its rows of count, sign and spur; the
-alignment stalled at 5 ps, ran at 2.5 ps and moved FINE from 271 to 273, so a second alignment run
+figures below were computed from its waveforms with the present bench code. At ff_cold the run of
+commit bd4a9b1 and at ss_hot the run of commit 6ac4f82 passed their rows of count, sign and spur.
+At ss_hot the DIV-early run printed a drift of 3,981 ps, because a DIV edge that came before its
+REF edge was paired with the REF edge before; the pairing now takes the nearest REF edge, and the
+figure below is recomputed from the same waveforms. At ff_cold the alignment stalled at 5 ps and
+ran at 2.5 ps. At ff_cold and ss_hot FINE moved (271 to 273, 192 to 206), so a second alignment run
 read the TDC near the held skew.
 
-======================================== ================== ==================
-Figure                                   tt                 ff_cold
-======================================== ================== ==================
-ph_gate_shift_pct                        1.40               1.52
-transistor_tdc_offset_ps                 26.6 (3 windows)   24.5 (6 windows)
-start_skew_error_ps, late and early      0.85, 0.85         1.18, 1.18
-locked_skew_drift_ps, late and early     14.9, 5.3          3.57, 2.81
-count_error, late and early              0, 0               0, 0
-sign_errors, late and early              0, 0               0, 0
-ref_spur_dbc                             -59.4              -59.2
-ref_spur_resolution_db                   -55.8              -52.6
-analog_power_mw                          2.25               3.01
-======================================== ================== ==================
+======================================== ================== ================== ==================
+Figure                                   tt                 ss_hot             ff_cold
+======================================== ================== ================== ==================
+ph_gate_shift_pct                        1.40               1.85               1.52
+transistor_tdc_offset_ps                 26.6 (3 windows)   59.4 (6 windows)   24.5 (6 windows)
+tdc_offset_ps of the settling run        30.9               48.4               21.9
+start_skew_error_ps, late and early      0.85, 0.85         0.87, 0.87         1.18, 1.18
+locked_skew_drift_ps, late and early     14.9, 5.3          31.0, 15.9         3.57, 2.81
+count_error, late and early              0, 0               0, 0               0, 0
+sign_errors, late and early              0, 0               0, 0               0, 0
+ref_spur_dbc                             -59.4              -52.8              -59.2
+ref_spur_resolution_db                   -55.8              -52.4              -52.6
+analog_power_mw                          2.25               1.69               3.01
+======================================== ================== ================== ==================
 
-At both corners the spur lies below its resolution, which is set by the loop's own wander from
-period to period. The supply's ripple in the spur's periods was 1.8 mV peak to peak at tt and
-17 mV at ff_cold. At ff_cold the rail still rings from the start near the package's resonance, at
-24 mV peak to peak from 8 to 16 ns, 10 mV from 24 to 32 ns and 2 mV from 40 ns on, so part of the
-spur's periods sees a decaying ring that is not locked to REF. The spur's fit takes it as scatter,
-which widens the resolution to -52.6 dB there. A decoupling capacitor with its series resistance,
-or a later spur window, would remove it.
+At every corner the spur lies at or below its resolution, which is set by the loop's own wander
+from period to period. The supply's ripple in the spur's periods was 1.8 mV peak to peak at tt,
+13 mV at ss_hot and 17 mV at ff_cold. At ff_cold the rail still rings from the start near the
+package's resonance, at 24 mV peak to peak from 8 to 16 ns, 10 mV from 24 to 32 ns and 2 mV from
+40 ns on, so part of the spur's periods sees a decaying ring that is not locked to REF. The spur's
+fit takes it as scatter, which widens the resolution. A decoupling capacitor with its series
+resistance, or a later spur window, would remove it.
+
+At ss_hot the loop drifted early by 31 ps over the eight locked periods while FINE fell from 206
+to 198, and at tt late by 15 ps while FINE rose from 272 to 277. The held skew taken from the
+alignment's windows, which are 320 to 520 ps long, also differs from the settling run's offset,
+taken over 43 windows near the held skew, by 4 ps at tt and 11 ps at ss_hot. The drift before the
+DIV-late step has the opposite sign to the step at ss_hot and the same sign at tt, and the DIV-early
+run steps against the drift at tt, so at each corner one of the two steps is taken against it.
 
 Cost
 ----
@@ -154,8 +165,8 @@ Transistor cycles with start     30.9       61.6   18.9, 57 (one step, 13 slow c
 Settling run                     7.6        7.1  10 to 12
 ================================ ========== ========== ====================================
 
-The transistor cycles take 30.9 CPU-minutes at tt against their 25, and the loop bench about 43
-against its 40. They run two steps where there was one and a longer locked stretch, so the whole
+The transistor cycles take 30.9 CPU-minutes at tt and 31.0 at ss_hot against their 25, and the
+loop bench about 43 and 41.1 against its 40. They run two steps where there was one and a longer locked stretch, so the whole
 IP is simulated for 159 ns at tt where it was about 65 ns before. Each run simulates the start (5.3 ns)
 and the three locked cycles that the DIV-early run shares with the DIV-late one. At ff_cold the transistor cycles take 61.6 CPU-minutes and the loop bench 75.2, so they do not fit
 their 25 and 40. The 2.5 ps step costs about twice the tt step a nanosecond, and FINE moved enough
