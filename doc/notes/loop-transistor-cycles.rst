@@ -1,0 +1,173 @@
+Transistor cycles that can fail
+===============================
+
+The rows of the cycle count, the correction's sign and the reference spur came from one transistor
+run of the whole IP that could not fail them. The count was taken between DIV edges, which is the
+divider's own ratio. The run started at the target, not at the skew the logic holds, the one step
+tried had the sign of the start's error, and the spur was read over two periods just after PH_EN
+rose, with an ideal supply. This note gives what the bench does now and what it costs.
+
+Start
+-----
+
+The logic's wrapper for co-simulation takes a preset ``awake``. With it the wrapper shows the
+enables high and the codes at their presets from time zero, and hands over to the logic once the
+logic drives the same values, which it does on its first REF edge out of reset. The DCO's ring is
+set in a travelling-wave state by ``.ic`` and the bias and ring start with the supply, so the run
+has no edge on ``bias_en`` or ``dco_en``. The logic itself is unchanged: it still leaves reset on
+twelve REF edges at 4 GHz, because its reset synchroniser, standby synchroniser and TDC gain take
+that many edges, and on 250 MHz edges they would cost 48 ns of the whole IP.
+
+The start from an operating point, as the DCO tuning bench does, was tried and does not converge
+for the whole IP: gmin and source stepping fail at tt, and at ff_cold the transient operating
+point stops with "timestep too small". The gated ring of the TDC holds its state between windows
+and has no operating point. The run therefore starts from a supply ramp with ``uic``.
+
+The manual start of the logic already holds TDC_RESET for two cycles, arms the PFD half a period
+after the divider's release and takes the first window as its baseline, so the first difference
+is discarded. Each run now checks this: TDC_RESET pulsed and released before TDC_EN rises, the
+TDC read in its reset state (position 0) on the last falling REF edge before the first window,
+and FINE unchanged after the baseline reading.
+
+Supply
+------
+
+The supply reaches the IP through 0.1 Ω and 1 nH with 100 pF on chip (``rpackage``,
+``lpackage`` and ``cdecouple`` in ``benches/loop_cycles.sp``). The package resonates near
+500 MHz with a Q of about 30. The board supply ramps over exactly one period of that resonance,
+which would leave an unloaded rail without ringing, and the logic leaves reset 150 ps after the
+ramp. The IP's own current as it starts still excites the resonance (see Results).
+
+Alignment and held skew
+-----------------------
+
+The alignment run goes five reference cycles past the divider's release. It gives the ring with
+the phases gated (from 0.5 ns after the release until PH_EN rises) and running (from 0.5 ns after
+PH_EN until the logic first moves FINE), printed as ``ph_gate_shift_pct``, and it reads the TDC's
+state and count on REF's falling edges in every window that REF opened. The TDC's offset is the
+mean of the reading less the pin skew, and the held skew is the target less that offset. REF is
+placed so that the first window's DIV edge falls at the held skew, and from the third edge on it
+moves early by what the unloaded cycle gains. Where FINE must move or fewer than three windows
+were read, a second run with REF so placed reads the TDC near the held skew.
+
+The gated ring must be taken after the release. Taken from the start of the run it read 3.95 GHz
+against 4.06 GHz after the release at tt, because the ring runs slow while the supply ramps.
+
+Step runs
+---------
+
+Two runs start from the same locked start side by side. The DIV-late run holds lock for eight
+REF periods from the third slow edge, which is 4 ns after PH_EN rises, and REF then steps early by
+60 ps. The DIV-early run steps REF late by 60 ps after three locked readings. Each run fails when
+DIV − REF in the baseline window or the first acting one lies more than 5 ps from the held skew.
+These are the windows that the bench places. From there on the skew is the loop's own, and its
+largest departure before the step is printed as ``locked_skew_drift_ps``. Each run prints its own
+``count_error`` and ``sign_errors``.
+
+A first rule judged the mean skew of all locked cycles before the step, and the DIV-late run at tt
+failed it at 10.0 ps. That run started 0.9 and 0.6 ps from the held skew and then drifted late by
+about 2 ps a cycle to 14.9 ps, while FINE rose from 272 to 277. The running ring is measured in
+the 3.5 ns between PH_EN and the first change of FINE, and the loaded ring goes on slowing after
+that by about 0.15 %, which the loop works off in steps of one TDC LSB (10 ps at tt).
+
+The cycles of each REF period are the DCO's phase advance across it, read from the divider clock's
+edges at the buffered REF edges, so an edge that sits on a REF edge moves a fraction of a cycle
+and not a whole one. The count error is the largest departure of a rounded period from N, and one
+cycle more where the sum over k periods strays more than a cycle from N k or DIV − REF ends more
+than half a DCO period from the held skew.
+
+The spur is fitted over the eight locked periods of the DIV-late run: the timing residue's trend
+(a quadratic) and every harmonic of REF are fitted together, the trend is removed, and the rest is
+averaged over the periods. The resolution printed beside it is the standard error of the averaged
+component, from its scatter between periods.
+
+Step and tolerances
+-------------------
+
+The default charge tolerance of 10 fC never binds on nodes of about 1 fF, so the 5 ps largest
+step sets the step everywhere. Binding it costs more than it saves here, because some node of the
+ring, phase path or divider switches in almost every step.
+
+======================================== ============ ============ ================================
+Deck (alignment, two slow cycles, 11 ns) Steps        CPU          Last divider clock edge
+======================================== ============ ============ ================================
+tt, 5 ps, default tolerance              2,508        122 s        11,365.5 ps
+tt, 10 ps, ``chgtol=5e-16``              5,973        284 s        11,345.9 ps
+ff_cold, 5 ps, default tolerance         stalls at 3.24 ns (40 s)
+ff_cold, 5 ps, ``chgtol=5e-16``          7,584        392 s        11,238.0 ps
+ff_cold, 2.5 ps, default tolerance       4,743        248 s        11,244.3 ps
+======================================== ============ ============ ================================
+
+At tt the charge-bound run put the divider clock 20 ps earlier after 11 ns (0.17 %), which is the
+default tolerance's error on the ring's period that the note "Loop runs: cost and convergence"
+gives. At ff_cold the 2.5 ps step and ``chgtol=5e-16`` agree within 6.2 ps over the same 11 ns
+(0.06 %). A run that stalls at 5 ps is now run again at 2.5 ps before the tighter tolerances, which
+at ff_cold costs 22
+CPU-seconds a nanosecond against 35. These runs compare the ring's phase from one start and
+codes. No whole step run was repeated at two settings, so the loop's figures are not shown equal
+between them.
+
+Results
+-------
+
+The loop bench was run with ``signoff sim`` and one worker. At tt the run of commit 47833f5 failed
+on the first rule for the locked skew; its simulations are those of the present rule, and the
+figures below were computed from its waveforms with the present bench code. At ff_cold the run of
+commit bd4a9b1 and at ss_hot the run of commit 6ac4f82 passed their rows of count, sign and spur.
+At ss_hot the DIV-early run printed a drift of 3,981 ps, because a DIV edge that came before its
+REF edge was paired with the REF edge before; the pairing now takes the nearest REF edge, and the
+figure below is recomputed from the same waveforms. At ff_cold the alignment stalled at 5 ps and
+ran at 2.5 ps. At ff_cold and ss_hot FINE moved (271 to 273, 192 to 206), so a second alignment run
+read the TDC near the held skew.
+
+======================================== ================== ================== ==================
+Figure                                   tt                 ss_hot             ff_cold
+======================================== ================== ================== ==================
+ph_gate_shift_pct                        1.40               1.85               1.52
+transistor_tdc_offset_ps                 26.6 (3 windows)   59.4 (6 windows)   24.5 (6 windows)
+tdc_offset_ps of the settling run        30.9               48.4               21.9
+start_skew_error_ps, late and early      0.85, 0.85         0.87, 0.87         1.18, 1.18
+locked_skew_drift_ps, late and early     14.9, 5.3          31.0, 15.9         3.57, 2.81
+count_error, late and early              0, 0               0, 0               0, 0
+sign_errors, late and early              0, 0               0, 0               0, 0
+ref_spur_dbc                             -59.4              -52.8              -59.2
+ref_spur_resolution_db                   -55.8              -52.4              -52.6
+analog_power_mw                          2.25               1.69               3.01
+======================================== ================== ================== ==================
+
+At every corner the spur lies at or below its resolution, which is set by the loop's own wander
+from period to period. The supply's ripple in the spur's periods was 1.8 mV peak to peak at tt,
+13 mV at ss_hot and 17 mV at ff_cold. At ff_cold the rail still rings from the start near the
+package's resonance, at 24 mV peak to peak from 8 to 16 ns, 10 mV from 24 to 32 ns and 2 mV from
+40 ns on, so part of the spur's periods sees a decaying ring that is not locked to REF. The spur's
+fit takes it as scatter, which widens the resolution. A decoupling capacitor with its series
+resistance, or a later spur window, would remove it.
+
+At ss_hot the loop drifted early by 31 ps over the eight locked periods while FINE fell from 206
+to 198, and at tt late by 15 ps while FINE rose from 272 to 277. The held skew taken from the
+alignment's windows, which are 320 to 520 ps long, also differs from the settling run's offset,
+taken over 43 windows near the held skew, by 4 ps at tt and 11 ps at ss_hot. The drift before the
+DIV-late step has the opposite sign to the step at ss_hot and the same sign at tt, and the DIV-early
+run steps against the drift at tt, so at each corner one of the two steps is taken against it.
+
+Cost
+----
+
+CPU minutes of one ngspice thread, from each run's own accounting.
+
+================================ ========== ========== ====================================
+Run                              tt         ff_cold    Before (tt, ff_cold)
+================================ ========== ========== ====================================
+Alignment                        4.7        13.8   9.6 ff_cold (three slow cycles)
+DIV-late step (19 slow cycles)   15.1       29.1
+DIV-early step (13 slow cycles)  11.1       19.3
+Transistor cycles with start     30.9       61.6   18.9, 57 (one step, 13 slow cycles)
+Settling run                     7.6        7.1  10 to 12
+================================ ========== ========== ====================================
+
+The transistor cycles take 30.9 CPU-minutes at tt and 31.0 at ss_hot against their 25, and the
+loop bench about 43 and 41.1 against its 40. They run two steps where there was one and a longer locked stretch, so the whole
+IP is simulated for 159 ns at tt where it was about 65 ns before. Each run simulates the start (5.3 ns)
+and the three locked cycles that the DIV-early run shares with the DIV-late one. At ff_cold the transistor cycles take 61.6 CPU-minutes and the loop bench 75.2, so they do not fit
+their 25 and 40. The 2.5 ps step costs about twice the tt step a nanosecond, and FINE moved enough
+for a second alignment run. The cycles now run at every corner in the sign-off.
