@@ -228,3 +228,116 @@ the plan was revised (L1 to L13). The revised plan was then reviewed once more (
      - serious
      - The counted tap has hysteresis above the largest kick.
      - TDC bench, row tdc_tap_margin at every corner.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landing that built the logic, the model's jitter, cold lock and relock and the loop at three
+corners was read again with the waveforms of a full sign-off run (G1 to G11). The plan revised
+after it was reviewed once more (K1 to K5). K1 and K3 concern the ring and the range and are
+covered with the third phase-spacing attempt, so they are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The cycle count was taken between DIV edges, the divider's own ratio, so it read N at any
+       DCO frequency.
+     - serious
+     - DCO cycles counted in each buffered REF period from the divider clock's phase, and
+       cumulatively against N·k, with DIV − REF back within half a DCO period of the held skew.
+     - Loop bench, row lock_count at every corner; tests/test_loop_measure.py (an edge train at
+       N + 1 a period reads 1).
+   * - G2
+     - The transistor cycles started at the target rather than the skew the logic holds, and the
+       one step tried had the start error's sign.
+     - serious
+     - REF placed at the held skew from the TDC's own readings in the alignment run, the run fails
+       when its placed windows are more than 5 ps off, and a DIV-late and a DIV-early step run side
+       by side.
+     - Loop bench, row lock_sign at every corner, and its printed ``start_skew_error_ps``.
+   * - G3
+     - The spur was read over two periods just after PH_EN, on an ideal supply.
+     - serious
+     - Eight locked periods from 2 ns after PH_EN, trend removed and averaged over REF periods, with
+       the resolution printed; the supply through a package resistance and inductance with on-chip
+       decoupling.
+     - Loop bench, row ref_spur at every corner; tests/test_loop_measure.py (a known tone).
+   * - G4
+     - Enable switches in the replica's sources kicked nb at every wake, TDC_RESET was low in reset,
+       and the divider clock buffer's tails stepped in 3 ps, so ff_cold stalled.
+     - serious
+     - No switch in a source, the bias on in standby with only the ring's gate switched and
+       clamped, TDC_RESET asserted in reset, the buffer tails on a slow enable edge, and the in-lock
+       run started awake.
+     - Loop bench at ff_cold inside the sign-off; the blocks bench's printed ``wake_gate_kick_mv``;
+       logic bench, row logic_reset and the case ``reset_in_lock``.
+   * - G5
+     - The ring ran 1.5 to 2.0 % faster with PH_EN low, when band search and the drift reading run,
+       and the model computed relock and jitter at N = 16 alone.
+     - serious
+     - Phase path tails on DCO_EN, PH_EN gating only the stage that drives PH, and PH_EN falling
+       a period ahead of DCO_EN; the model at every N; the logic bench's plant with PH_EN.
+     - Phase gate bench, rows ph_gate_shift, ph_release_pulse, ph_hold_pulse, ph_held_level and
+       ph_standby_level, and the planted fault ``phase_tails_on_ph_en``; the loop bench's printed
+       ``ph_gate_shift_pct``; blocks bench, rows relock and jitter for every N.
+   * - G6
+     - One inverter per side cannot reach the spacing row.
+     - serious
+     - Third recorded attempt with more cells per side.
+     - Mismatch bench, row phase_spacing (open, in ``signoff/pending``).
+   * - G7
+     - The divider ran at no corner in CI and never below 3 GHz.
+     - serious
+     - One deck a corner in the blocks bench, RATIO stepped 14 to 17 at the DCO's measured ends.
+     - Blocks bench, row divider_count at every corner.
+   * - G8
+     - At ff_cold every parked level lay under the tap's threshold, so the park run read no parked
+       edge.
+     - minor
+     - Levels placed from the measured threshold and both sides of the counted edge; the run fails
+       unless the first-window counts differ.
+     - TDC bench, row tdc_parked at every corner (missed at ff_cold, in ``signoff/pending``).
+   * - G9
+     - The logic bench's plant was a typed example and relock was bounded at 400 ns.
+     - minor
+     - Plant parameters generated from a recorded blocks run, relock bounded at 250 ns to a 20 ps
+       mean, and the missing cases.
+     - Logic bench, row logic_bench; ``tests/cases/logic_plant_tt.json`` with its generator
+       ``benches/logic_case.py``.
+   * - G10
+     - The documents quoted figures from different runs.
+     - minor
+     - Figures only in tables written by ``doc/results.py`` from a named run; plots from a named run
+       by ``make plots``.
+     - tests/test_results.py and tests/test_plots.py.
+   * - G11
+     - A garbled worker count ended in a traceback and an empty run folder.
+     - minor
+     - One parser, ``benches.common.workers``, that names the variable and runs before any folder
+       is made.
+     - tests/test_common.py and tests/test_loop.py.
+   * - K2
+     - A bias filter restarting from a rail after standby would push relock past 250 ns.
+     - serious
+     - The bias and its filtered nodes stay on in standby, and the wake is taken to 0.1 % of the
+       final frequency.
+     - Blocks bench, row relock at every corner and N, from the wake run's ``wake_ns``.
+   * - K4
+     - A spur window that shares the step's cycles reads the recovery as a spur.
+     - serious
+     - The spur window lies in lock before the step, with the trend removed.
+     - Loop bench, row ref_spur.
+   * - K5
+     - A run started in lock from the gated ring's operating point can put the first difference a
+       whole ring cycle off.
+     - moderate
+     - TDC_RESET held and the PFD armed before the first REF edge, the first difference discarded,
+       and each run checks the TDC's reset reading and FINE after the baseline.
+     - Loop bench, row lock_sign (a run fails on a wrong start).
