@@ -45,9 +45,11 @@ Band caps      5-bit binary bank of ideal capacitors on each ring node, switched
 DAC            15 thermometer legs of 32 LSB and 5 binary legs, each an ideal resistor steered by
                a pMOS pair between the summing node and a dump node with its own holder
 Replica bias   Degenerated replica of the starving device, held by an amplifier at a reference
-               from an always-on divider whose capacitors filter its noise above 33 kHz
+               from an always-on divider whose capacitors filter its noise above 33 kHz; on in
+               standby, with only the ring's starving gate switched and clamped
 Phase path     Nine CML-to-CMOS buffers with a second differential stage, averaging network,
-               three dummy inputs, enable synchroniser of the project's own flip-flops
+               three dummy inputs, tails biased whenever the DCO runs, PH_EN gating only the
+               stage that drives PH through a synchroniser of the project's own flip-flops
 Divider        TSPC ÷2/3 prescaler, static counter of seven cycles, retiming flip-flop
 TDC            PFD of the project's own flip-flops with a delayed reset, 7-stage gated ring whose
                headers and footers switch together, one 6-bit counter clocked by the Schmitt tap
@@ -117,9 +119,11 @@ one sign-off run.
 
 .. end of tdc table
 
-At ff_cold the park run needs a 4 ps step where the sweep that places it ran at 5 ps, and its seven
-parked levels all fell under the tap's threshold, so the parked-node figure there does not test the
-parked edge (``doc/notes/tdc-tap-resolution.rst``).
+The park run places its parked levels across the counted tap's threshold measured at each corner
+and on both sides of the counted edge, and it fails unless the first windows of its pairs read
+different counts (``doc/notes/tdc-parked-levels.rst``). At ff_cold the known window then reads one
+stage more after an uncounted first window than after a counted one, so that row is missed there
+and listed in ``signoff/pending``.
 
 Loop bench:
 
@@ -134,14 +138,26 @@ The lock error and the model's agreement come from the settling run (transistor 
 path, co-simulated logic, behavioural DCO and divider fitted to the band in use). The logic holds
 its target in the TDC's own units, and every window reads longer than its pin skew by the TDC's
 offset, so the lock error is taken from the skew the logic holds, and the model runs with the same
-offset (``doc/notes/loop-settling-cost.rst``). The count, the signs, the spur and the power come from
-the whole IP on transistors, with its 32 lane inputs, started in lock. The logic's power is not
-counted, so the active-power row is open. At ff_cold the whole IP stalls at the default charge
-tolerance, because a Newton iterate turns NaN at the fast edges of the start
-(``doc/notes/loop-ff-cold-convergence.rst``), and runs at 5e-16, where its transistor cycles take
-more CPU time than the sign-off holds. The sign-off therefore runs them at tt and ss_hot only, so
-those four figures show no value at ff_cold, and the three rows they judge there stand open in
-``signoff/pending`` with the figures of a run outside the sign-off.
+offset (``doc/notes/loop-settling-cost.rst``).
+
+The count, the signs, the spur and the power come from the whole IP on transistors at every corner,
+with its 32 lane inputs, started awake and in lock (``doc/notes/loop-transistor-cycles.rst``). An
+alignment run places REF at the skew the logic holds, read from the TDC's own outputs, and a run
+fails when the windows it places lie more than 5 ps from it. Two runs then start side by side from
+the same locked start, one with DIV stepped 60 ps late and one 60 ps early. Each counts the DCO's
+cycles in every buffered REF period and cumulatively. The spur is taken from eight locked periods
+of the DIV-late run from 2 ns after PH_EN, with the phase trend removed and the rest averaged over
+the periods, and is printed with its resolution. The deck's supply reaches the IP through the
+package below, so the blocks' currents couple through the rail. The logic's power is not counted,
+so the active-power row is open.
+
+=================== ========= ===============================================
+Package element     Value     Deck parameter (``benches/loop_cycles.sp``)
+=================== ========= ===============================================
+Series resistance   0.1 Ω     rpackage
+Series inductance   1 nH      lpackage
+On-chip decoupling  100 pF    cdecouple
+=================== ========= ===============================================
 
 Phase gate, mismatch and logic benches:
 
