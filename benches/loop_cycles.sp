@@ -1,6 +1,6 @@
 * ishlock reference cycles on transistors alone, the co-simulated logic acting
 * The script sets t_reset, tstop and tmax, and writes the REF source vrefsrc and the logic subckt
-* (with its presets, the IP awake from time zero) into the run folder.
+* (with its presets, the IP awake from the supply ramp) into the run folder.
 
 * package: the supply reaches the IP through a bond wire and package of typical resistance and
 * inductance, decoupled on chip, so the currents of the blocks couple through it
@@ -71,9 +71,11 @@ xlane_ph7_3 ph7 lane_ph7_3 vdd vss lane_input
 cw_ph7 ph7 vss {2f*wire*cscale}
 
 * The gated ring holds its state between windows and has no operating point, so the run starts
-* from the supply ramp. The logic shows the enables high and the codes at their presets from time
-* zero, so the bias and the ring, set in a travelling-wave state, start with the supply and not
-* at an enable's edge. The gated ring of the TDC is reset by the logic before its first window.
+* from the supply ramp. The logic shows bias_en and the codes at their presets from time zero, so
+* the bias starts with the supply and not at an enable's edge. It shows dco_en from the release of
+* reset, because dco_en low is the only reset of the phase path's enable flops; the ring holds the
+* pattern set here, latched, until then. The gated ring of the TDC is reset by the logic before its
+* first window.
 .ic v(xip.xdco.r0p)={0.6*vdd} v(xip.xdco.r0n)=0 v(xip.xdco.r1p)={0.6*vdd} v(xip.xdco.r1n)=0
 + v(xip.xdco.r2p)=0 v(xip.xdco.r2n)={0.6*vdd} v(xip.xdco.r3p)=0 v(xip.xdco.r3n)={0.6*vdd}
 .option method=trap

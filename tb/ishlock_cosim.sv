@@ -50,7 +50,10 @@ module ishlock_cosim (
 
   // A run started in lock has the bias and the ring running from its operating point, so the
   // wrapper shows the enables high and the codes at their presets until the logic, which leaves
-  // reset with both low, drives the same values itself.
+  // reset with both low, drives the same values itself. dco_en is shown only once reset is
+  // released, because the phase path's enable flops are reset by dco_en alone; shown high through
+  // the supply ramp they powered up enabled, and the gated phase outputs drove the lane inputs
+  // while ph_en was low.
   logic       awake = 1'b0;
   wire  [4:0] band_shown = awake ? band_preset[4:0] : band;
   wire  [4:0] binary_shown = awake ? fine_preset[4:0] : fine_binary;
@@ -73,8 +76,8 @@ module ishlock_cosim (
     assign code_bits[4 + i] = thermometer_shown[i];
   end
 
-  assign control_bits = {bias_en | awake, dco_en | awake, ph_en, div_run, tdc_en, tdc_trim, tdc_reset,
-                         ratio[0], ratio[1], lock, cal_fail};
+  assign control_bits = {bias_en | awake, dco_en | (awake & rst_n), ph_en, div_run, tdc_en, tdc_trim,
+                         tdc_reset, ratio[0], ratio[1], lock, cal_fail};
 
   always @(posedge ref_clk)
     if (awake && bias_en && dco_en && band == band_preset[4:0] && logic_core.fine == fine_preset[8:0])

@@ -88,3 +88,7 @@ fits the account above: any fast edge can start it. A 2.5 ps largest step at the
 runs the same deck in 248 CPU-seconds against 392 at ``chgtol=5e-16`` with a 5 ps step, and the
 two put the divider clock within 6.2 ps of each other after 11 ns. A stalled run is now retried at
 2.5 ps first (note "Transistor cycles that can fail", section "Step and tolerances").
+
+A later stall of the alignment deck at 2.53 ns came from the start, which left the phase path
+enabled while PH_EN was low (note "Phase path enabled at the start of the whole-IP runs"). With
+that fixed the deck still stalls at 5 ps, at edges of the phase path and in a TDC window.

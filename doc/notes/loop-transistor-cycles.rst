@@ -10,13 +10,15 @@ rose, with an ideal supply. This note gives what the bench does now and what it 
 Start
 -----
 
-The logic's wrapper for co-simulation takes a preset ``awake``. With it the wrapper shows the
-enables high and the codes at their presets from time zero, and hands over to the logic once the
-logic drives the same values, which it does on its first REF edge out of reset. The DCO's ring is
-set in a travelling-wave state by ``.ic`` and the bias and ring start with the supply, so the run
-has no edge on ``bias_en`` or ``dco_en``. The logic itself is unchanged: it still leaves reset on
-twelve REF edges at 4 GHz, because its reset synchroniser, standby synchroniser and TDC gain take
-that many edges, and on 250 MHz edges they would cost 48 ns of the whole IP.
+The logic's wrapper for co-simulation takes a preset ``awake``. With it the wrapper shows
+``bias_en`` and the codes at their presets from time zero and ``dco_en`` from the release of reset,
+and hands over to the logic once the logic drives the same values, which it does on its first REF
+edge out of reset. The bias starts with the supply, so the run has no edge on ``bias_en``. The
+DCO's ring holds the pattern that ``.ic`` sets until ``dco_en`` rises, and ``dco_en`` low holds
+the phase path's enable flops in reset through the ramp (note "Phase path enabled at the start of
+the whole-IP runs"). The logic itself is unchanged: it still leaves reset on twelve REF edges at
+4 GHz, because its reset synchroniser, standby synchroniser and TDC gain take that many edges, and
+on 250 MHz edges they would cost 48 ns of the whole IP.
 
 The start from an operating point, as the DCO tuning bench does, was tried and does not converge
 for the whole IP: gmin and source stepping fail at tt, and at ff_cold the transient operating
