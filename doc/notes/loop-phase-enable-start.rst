@@ -31,17 +31,20 @@ The wrapper now shows ``dco_en`` from the release of reset (``awake`` and ``rst_
 ``bias_en`` from time zero as before. The flops are held in reset through the ramp, the ring holds
 its ``.ic`` pattern latched with vtop clamped until the enable, and it starts as the DCO does when
 it leaves standby (wake-up bench). At ff_cold the enable flops' output stayed at 0 V and no phase
-output passed 0.06 V up to 4 ns. The cut-down deck at tt ran its 3.5 ns in 35 CPU-seconds with the
-same result.
+output passed 0.06 V up to 4 ns. Cut-down decks at tt (3.5 ns, 35 CPU-seconds) and ss_hot (5 ns,
+47 CPU-seconds) ran with the same result, and the whole alignment deck at tt ran its 23.5 ns at
+5 ps in 281 CPU-seconds.
 
 What is left
 ------------
 
 The fixed deck still stalls at 5 ps at ff_cold, at 3.787 ns, in the step where ring stage 0
 crosses and the phase buffer and the divider clock buffer that read it switch (their inner
-inverter moves 0.58 V in the step) while REF falls. The same edges passed in the ten ring cycles
-before. With a 4 ps step, and with 5 ps and ``chgtol=2e-15``, the deck passed that point and
+inverter moves 0.58 V in the step) while REF falls. Four earlier edges of the same size had
+passed. With a 4 ps step, and with 5 ps and ``chgtol=2e-15``, the deck passed that point and
 stalled at 9.38 and 9.48 ns, in the first TDC window after the divider's release while the gated
 ring ran. These are edges of normal operation, the account of the earlier note, and the TDC bench
 at ff_cold needs its own retry for the same reason (note "TDC bench convergence"). The transistor
-runs at ff_cold therefore keep the retry at 2.5 ps.
+runs at ff_cold therefore keep the retry at 2.5 ps. The fixed alignment deck ran its 23.3 ns at
+2.5 ps in 477 CPU-seconds, with the divider released 70 ps after the first slow REF edge and FINE
+held at 272 until the baseline reading. The loop bench itself was not run with the fix.
