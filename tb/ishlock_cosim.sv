@@ -51,8 +51,8 @@ module ishlock_cosim (
   // A run started in lock has the bias and the ring running from its operating point, so the
   // wrapper shows the enables high and the codes at their presets until the logic, which leaves
   // reset with both low, drives the same values itself. dco_en is shown only once reset is
-  // released, because the phase path's enable flops are reset by dco_en alone; shown high through
-  // the supply ramp they powered up enabled, and the gated phase outputs drove the lane inputs
+  // released, because dco_en low is the only reset of the phase path's enable flops. Shown high
+  // through the supply ramp, they powered up enabled and the gated phases drove the lane inputs
   // while ph_en was low.
   logic       awake = 1'b0;
   wire  [4:0] band_shown = awake ? band_preset[4:0] : band;
