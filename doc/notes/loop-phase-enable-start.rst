@@ -43,8 +43,11 @@ crosses and the phase buffer and the divider clock buffer that read it switch (t
 inverter moves 0.58 V in the step) while REF falls. Four earlier edges of the same size had
 passed. With a 4 ps step, and with 5 ps and ``chgtol=2e-15``, the deck passed that point and
 stalled at 9.38 and 9.48 ns, in the first TDC window after the divider's release while the gated
-ring ran. These are edges of normal operation, the account of the earlier note, and the TDC bench
-at ff_cold needs its own retry for the same reason (note "TDC bench convergence"). The transistor
-runs at ff_cold therefore keep the retry at 2.5 ps. The fixed alignment deck ran its 23.3 ns at
-2.5 ps in 477 CPU-seconds, with the divider released 70 ps after the first slow REF edge and FINE
-held at 272 until the baseline reading. The loop bench itself was not run with the fix.
+ring ran. Gear integration at 5 ps stalled at 5.72 ns. On KLU the 5 ps and 4 ps runs stalled at
+the same instants as on the default solver, 3.787 and 9.377 ns, so here the failure is set by the
+state and the step and not by the order of the linear solve. These are edges of normal operation,
+and the TDC bench at ff_cold needs its own retry for the same reason (note "TDC bench
+convergence"). The transistor runs at ff_cold therefore keep the retry at 2.5 ps. The fixed
+alignment deck ran its 23.3 ns at 2.5 ps in 477 CPU-seconds, with the divider released 70 ps after
+the first slow REF edge and FINE held at 272 until the baseline reading. The loop bench itself was
+not run with the fix.
