@@ -86,10 +86,12 @@ Before the commands below, the machine needs GNU make, Python 3.11, ngspice 45 w
 XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC bench runs through it), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
-run and the transistor cycles side by side. It prints a line as each simulation starts and ends,
-writes its runs under `build/runs/loop-tt/`, and took 23 minutes of wall time on an otherwise idle
-machine with `ISHLOCK_WORKERS=2` (the default), at commit 6213498. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
-another corner.
+run beside the transistor cycles (an alignment run, then a DIV-late and a DIV-early step side by
+side). It prints a line as each simulation starts and ends and writes its runs under
+`build/runs/loop-tt/`. The same bench took 27 minutes of wall time and 49 CPU-minutes at tt with
+`ISHLOCK_WORKERS=2` (the default), beside other runs (`signoff sim` of commit b1a2aee), which is
+over the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
+another corner, and ff_cold takes about twice as long, because its whole-IP runs need a 2.5 ps step.
 
 ```
 python3 -m pip install -r requirements.txt
