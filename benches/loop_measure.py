@@ -85,6 +85,20 @@ def cycle_counts(dco_edges, ref_edges):
     return np.diff(phase)
 
 
+def end_skew(div_edges, last_ref, held_skew, ref_period):
+    """DIV - REF at the last REF edge, from the DIV edge nearest to it plus the held skew.
+
+    The held skew is a few ps, so the DIV edge that pairs with the last REF edge may come just
+    ahead of it.
+    """
+    div_edges = _finite_array(div_edges, "div edges", 1)
+    pairs = div_edges - last_ref - held_skew
+    nearest = int(np.argmin(np.abs(pairs)))
+    if abs(pairs[nearest]) > ref_period / 2:
+        raise MeasureError("no DIV edge within half a period of the last REF edge and the held skew")
+    return float(div_edges[nearest] - last_ref)
+
+
 def count_error(cycles, ratio, end_skew=None, held_skew=None, dco_period=None):
     """Largest departure in whole DCO cycles: the cycles of any one reference period against N,
     and one more where the sum over k periods strays more than a cycle from N k, or where DIV - REF

@@ -351,10 +351,7 @@ def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, sta
     # DCO cycles in each REF period from the aligned edge on, and DIV - REF at the end
     dco_edges = measure.crossings(time, columns["divclk"], half)
     cycles = measure.cycle_counts(dco_edges, ref[1:])
-    last = div[div > ref[-1]]
-    if last.size == 0:
-        raise SimulationError("no DIV edge after the last REF edge")
-    end_skew = last[0] - ref[-1]
+    end_skew = measure.end_skew(div, ref[-1], held, loop.T_REF)
     count = measure.count_error(cycles, start.ratio, end_skew, held, 1 / (start.ratio * loop.F_REF))
 
     # FINE that each reading leaves, half a period after the next REF edge: samples[k] follows the

@@ -241,3 +241,19 @@ def test_sign_errors_of_either_step_and_its_swap(sign):
     swapped = locked - sign * departures
     assert lm.sign_errors(right, locked, sign) == 0
     assert lm.sign_errors(swapped, locked, sign) == 7
+
+
+@pytest.mark.parametrize("offset", [-8e-12, 12e-12])
+def test_end_skew_pairs_the_nearest_div_edge_on_either_side(offset):
+    div = np.array([42.08e-9, 46.08e-9, 50.0967e-9 + offset, 54.2e-9])
+    assert measure.end_skew(div[:3], 50.0967e-9, 5e-12, 4e-9) == pytest.approx(offset, abs=1e-15)
+    assert measure.end_skew(div, 50.0967e-9, -5e-12, 4e-9) == pytest.approx(offset, abs=1e-15)
+
+
+def test_end_skew_without_a_nearby_div_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.end_skew([40e-9, 44e-9], 50e-9, 5e-12, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.end_skew([], 50e-9, 5e-12, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.end_skew([np.nan], 50e-9, 5e-12, 4e-9)
