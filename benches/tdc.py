@@ -945,11 +945,12 @@ class Bench:
             half = len(slots) // 2
             park_job = pool.submit(parked_run, corner, folder, windows[:half], sweep, tap["rising_v"])
             shaping = shaping_job.result()
-            # a sweep that misses its own row has no edge to park on; its figures are still printed
+            # a sweep that misses its own row has no edge to park on, or one whose levels the windows do
+            # not reach; its figures are still printed and the park's rows go unmeasured
             self.stage = "park"
             try:
                 park, first_windows, resweeps = park_job.result()
-            except NoEdge as error:
+            except (NoEdge, OutOfReach) as error:
                 park, resweeps = None, []
                 for name in ("tdc_parked_error_lsb", "tdc_gating_kick_mv", "tdc_tap_margin_mv"):
                     self.missing[name] = f"no park run, since {error}"
