@@ -77,8 +77,115 @@ Blocks bench, with the model fitted to it:
 
 .. blocks table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
+639fe46 (verdict FAIL). The figures come from schematic transistors, and those marked (model) from
+the model fitted to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Specification
+   * - Lowest DCO frequency
+     - GHz
+     - 2.288
+     - 1.753
+     - 2.998
+     - at most 3.5
+   * - Highest DCO frequency
+     - GHz
+     - 6.149
+     - 5.163
+     - 7.114
+     - at least 4.25
+   * - Least overlap of adjacent bands
+     - %
+     - 12.41
+     - 9.606
+     - 13.97
+     - at least 2
+   * - FINE range left after the nearest band
+     - %
+     - 7.31
+     - 6.465
+     - 8.29
+     -
+   * - TDC LSB, trim run
+     - ps
+     - 10.05
+     - 14.16
+     - 7.576
+     -
+   * - N_ref, trim run
+     -
+     - 398
+     - 282.5
+     - 528
+     -
+   * - Wake from standby to a steady ring
+     - ns
+     - 1.701
+     - 2.121
+     - 1.521
+     -
+   * - Kick on the starving gate at wake
+     - mV
+     - 50.56
+     - 56.34
+     - 45.43
+     -
+   * - Standby power before the wake
+     - µW
+     - 106.3
+     - 79.46
+     - 144.4
+     -
+   * - Divider periods miscounted, RATIO 14 to 17
+     -
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+   * - Phase margin over N and ±25 % gain (model)
+     - °
+     - 56.43 to 59.41
+     - 55.63 to 59.42
+     - 56.51 to 59.4
+     - at least 50
+   * - Bandwidth over N and ±25 % gain (model)
+     - MHz
+     - 10.51 to 22.78
+     - 10.86 to 24.92
+     - 10.65 to 22.57
+     - 10 to 25
+   * - Cold lock, worst of 8 seeds (model)
+     - µs
+     - 0.976
+     - 1
+     - 0.992
+     - at most 3
+   * - Relock after a 1 % drift over N and ±25 % gain, worst of 200 trials each (model)
+     - ns
+     - 168 to 204
+     - 164 to 204
+     - 168 to 200
+     - at most 250
+   * - Band-search margin left in FINE (model)
+     - %
+     - 3.421
+     - 1.894
+     - 5.147
+     -
+   * - Integrated jitter over N and ±25 % gain (model)
+     - ps
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
+     - at most 5
 
 .. end of blocks table
 
@@ -99,8 +206,49 @@ loop gain, against their budgets:
 
 .. jitter table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
+639fe46 (verdict FAIL). The figures come from the model, as an estimate from simulated sensitivities
+and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - Ring devices, high-passed by the loop
+     - ps rms
+     - 1.611 to 1.953
+     - 1.574 to 1.916
+     - 1.42 to 1.711
+     - 3.0
+   * - TDC quantisation and gated ring
+     - ps rms
+     - 0.4497 to 0.8279
+     - 0.6519 to 1.245
+     - 0.3427 to 0.6196
+     - 1.5
+   * - DAC and replica bias current, DAC quantisation
+     - ps rms
+     - 3.271 to 3.974
+     - 3.68 to 4.493
+     - 3.08 to 3.717
+     - 1.0
+   * - Reference
+     - ps rms
+     - 0.1185 to 0.1606
+     - 0.1201 to 0.1665
+     - 0.1191 to 0.16
+     - 1.0
+   * - Total
+     - ps rms
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
+     - 3.7 (limit 5)
 
 .. end of jitter table
 
@@ -114,8 +262,48 @@ TDC bench:
 
 .. tdc table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``tdc`` bench in the sign-off run of commit
+639fe46 (verdict FAIL). The figures come from schematic transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Specification
+   * - Dead zone, longest window read as 0 stages
+     - ps
+     - 0
+     - 0
+     - 0
+     -
+   * - TDC sweep, departure from a unit step
+     - LSB
+     - 0
+     - 0
+     - 1
+     - at most 1 (own row)
+   * - TDC shaping, 33 windows
+     - stages
+     - 0.562
+     - 0.5613
+     - 0.5118
+     - at most 1 (own row)
+   * - TDC window after a parked node
+     - LSB
+     - 0.764
+     - 0.6293
+     - 1.118
+     - at most 1 (own row)
+   * - Tap hysteresis less gating kick
+     - mV
+     - 194.2
+     - 185
+     - 221.9
+     - above 0 (own row)
 
 .. end of tdc table
 
@@ -129,8 +317,91 @@ Loop bench:
 
 .. loop table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``loop`` bench in the sign-off run of commit
+639fe46 (verdict FAIL). The figures come from the settling run, with a transistor TDC and reference
+path and a behavioural DCO and divider, and from the whole IP on schematic transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Specification
+   * - Band in use
+     -
+     - 11
+     - 4
+     - 21
+     -
+   * - FINE preset
+     -
+     - 271
+     - 192
+     - 272
+     -
+   * - TDC reading less pin skew, mean over windows
+     - ps
+     - 31.05
+     - 48.92
+     - 21.96
+     -
+   * - Lock error, last 16 of 44 cycles
+     - ps
+     - 9.286
+     - 9.034
+     - 8.145
+     - at most 20
+   * - Held skew against the target
+     - ps
+     - no value
+     - no value
+     - no value
+     -
+   * - Model against the settling run, 40 cycles
+     - %
+     - 3.086
+     - 4.346
+     - 4.38
+     - at most 20
+   * - DCO cycles per reference period off N
+     -
+     - 0
+     - no value
+     - 0
+     - 0
+   * - Corrections of the wrong sign, 7 after a step
+     -
+     - 0
+     - no value
+     - 0
+     - 0
+   * - Reference spur, PH0 over the locked cycles
+     - dBc
+     - -61.18
+     - no value
+     - -55.28
+     - at most -35
+   * - Resolution of the spur's spectrum
+     - dB
+     - -53.32
+     - no value
+     - -53.13
+     -
+   * - Analog power in lock
+     - mW
+     - 2.253
+     - no value
+     - 3.01
+     - 30 with the logic
+   * - DCO shift with the phases held
+     - %
+     - -0.006067
+     - 0.1221
+     - -0.03508
+     - -0.2 to 0.2
 
 .. end of loop table
 
@@ -163,8 +434,61 @@ Phase gate, mismatch and logic benches:
 
 .. other table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch`` and ``logic``
+benches in the sign-off run of commit 639fe46 (verdict FAIL). The figures come from schematic
+transistors, and the logic bench's from the RTL in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Specification
+   * - Phase gate, DCO shift with the phases held
+     - %
+     - -0
+     - -0
+     - -0.0004
+     - -0.2 to 0.2
+   * - Phase gate, narrowest first pulse
+     - of steady
+     - 0.9322
+     - 0.9309
+     - 0.9899
+     - at least 0.9
+   * - Phase gate, narrowest last pulse
+     - of steady
+     - 0.9976
+     - 0.9871
+     - 1
+     - at least 0.9
+   * - Phase spacing error, 40 seeds
+     - ps
+     - 11.4
+     - not run
+     - not run
+     - at most 2.5
+   * - Logic bench, failed checks
+     -
+     - 0
+     - not run
+     - not run
+     - 0
+   * - Logic bench, cases
+     -
+     - 45
+     - not run
+     - not run
+     -
+   * - Logic bench, outputs unknown after reset
+     -
+     - 0
+     - not run
+     - not run
+     - 0
 
 .. end of other table
 
@@ -203,15 +527,85 @@ plan:
 
 .. cost table: written by doc/results.py
 
-No run yet. ``python3 doc/results.py RUN --commit COMMIT`` writes this table from the bench logs of
-one sign-off run.
+Written by ``doc/results.py`` from the logs of the ``blocks``, ``tdc``, ``loop``, ``phase_gate``,
+``mismatch`` and ``logic`` benches in the sign-off run of commit 639fe46 (verdict FAIL). The figures
+come from each bench's own count of the CPU minutes of its ngspice runs, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - blocks, whole bench with wake-up and noise
+     - CPU min
+     - 19.34
+     - 15.17
+     - 23.27
+     - 20
+   * - blocks: divider count runs
+     - CPU min
+     - 4.467
+     - 4.945
+     - 6.082
+     -
+   * - TDC
+     - CPU min
+     - 7.93
+     - 7.22
+     - 8.71
+     - 6
+   * - loop: settling run
+     - CPU min
+     - 7.19
+     - 6.655
+     - 7.509
+     - 10
+   * - loop: transistor cycles with start
+     - CPU min
+     - 35.17
+     - no value
+     - 63.44
+     - 25
+   * - loop, whole bench
+     - CPU min
+     - 46.93
+     - no value
+     - 79.61
+     - 40
+   * - phase gate
+     - CPU min
+     - 2.944
+     - 3.1
+     - 3.969
+     -
+   * - mismatch, 40 seeds
+     - CPU min
+     - 16.58
+     - not run
+     - not run
+     - 40
+   * - logic bench and reset test
+     - CPU min
+     - 0.083
+     - not run
+     - not run
+     - 2
 
 .. end of cost table
 
-Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its two long runs
-side by side, so its wall time is about that of the transistor cycles plus the probe. The benches'
-logs do not hold the wall time of a whole run. The last ``.ci/run`` in a fresh clone (commit
-6213498) took 36 minutes alone on the machine: 2 for the build and the tests, 30 for the benches,
-ended by the loop bench at tt, and 6 for the two planted faults. The TDC bench takes long steps
-between its windows (``doc/notes/tdc-cost.rst``). ``doc/notes/loop-settling-cost.rst`` and
-``doc/notes/tdc-cost.rst`` give the costs before and after each change.
+Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its settling run
+beside the transistor cycles, and the two step runs side by side after the alignment, so its wall
+time is about that of the probe, the alignment and the DIV-late run. The ``.ci/run`` of commit
+639fe46 in a fresh clone took about 63 minutes alone on the machine, over the 45 minutes that CI may
+take and the 30 that it aims at, and it was ended by the loop bench at ff_cold, whose whole-IP runs
+need a 2.5 ps step (``doc/notes/loop-phase-enable-start.rst``). In that run the loop bench at ss_hot
+stopped on a DIV edge just ahead of the last REF edge, a fault of the bench's end-skew pairing that
+is mended since, so its ss_hot column is empty; ``signoff sim`` of the loop bench at ss_hot on the
+mended code (commit 94f2f3a) met every loop row there, with the spur at -61.8 dBc, the lock error
+at 9.0 ps, count and sign errors 0 in both step runs, and 41.2 CPU-minutes, 31.2 of them in the
+transistor cycles. ``doc/notes/loop-transistor-cycles.rst``, ``doc/notes/loop-settling-cost.rst``
+and ``doc/notes/tdc-cost.rst`` give the costs before and after each change.

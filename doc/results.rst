@@ -2,7 +2,7 @@ Results of the last sign-off run
 ================================
 
 This page is written by ``doc/results.py`` from the report and values of one ``signoff run`` of
-``signoff/ishlock.toml`` (verdict: OPEN). Each row's figure comes from the bench named beside it,
+``signoff/ishlock.toml`` (verdict: FAIL). Each row's figure comes from the bench named beside it,
 and each bench's output says whether it comes from the model or from schematic transistors. A row
 with a range has several printed values at that corner (each N and loop-gain case, for example).
 
@@ -20,75 +20,75 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - at most 3.5 GHz
      - 2.288
      - 1.753
-     - 2.999
+     - 2.998
      - pass
      - blocks
    * - range_high
      - at least 4.25 GHz
      - 6.149
-     - 5.161
-     - 7.117
+     - 5.163
+     - 7.114
      - pass
      - blocks
    * - band_overlap
      - at least 2 %
      - 12.41
-     - 9.587
+     - 9.606
      - 13.97
      - pass
      - blocks
    * - phase_margin
      - at least 50 deg
      - 56.43 to 59.41
-     - 55.69 to 59.42
-     - 56.24 to 59.42
+     - 55.63 to 59.42
+     - 56.51 to 59.4
      - pass
      - blocks
    * - bandwidth
      - at least 10 and at most 25 MHz
-     - 10.43 to 22.79
-     - 10.84 to 24.79
-     - 10.65 to 23.29
+     - 10.51 to 22.78
+     - 10.86 to 24.92
+     - 10.65 to 22.57
      - pass
      - blocks
    * - jitter
      - at most 5 ps
-     - 3.718 to 4.362
-     - 4.172 to 4.775
-     - 3.38 to 3.994
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
      - pass
      - blocks
    * - jitter_stretch
      - at most 4 ps (stretch)
-     - 3.718 to 4.362
-     - 4.172 to 4.775
-     - 3.38 to 3.994
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
      - stretch, gates nothing
      - blocks
    * - cold_lock
      - at most 3 us
-     - 0.98
-     - 1.004
+     - 0.976
+     - 1
      - 0.992
      - pass
      - blocks
    * - relock
      - at most 250 ns
-     - 204
-     - 204
-     - 200
+     - 168 to 204
+     - 164 to 204
+     - 168 to 200
      - pass
      - blocks
    * - ref_spur
      - at most -35 dBc
-     - -53.68 (bench log)
-     - -40.35 (bench log)
+     - -61.18 (bench log)
      - no value
-     - fail
+     - -55.28 (bench log)
+     - error
      - loop
    * - phase_spacing
      - at most 2.5 ps
-     - 11
+     - 11.4
      - not held
      - not held
      - fail
@@ -109,38 +109,38 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - standby
    * - lock_typical
      - at most 20 ps
-     - 8.947
+     - 9.286
      - not held
      - not held
      - pass
      - loop
    * - lock_corners
      - at most 20 ps
-     - 8.947
-     - 10.2
-     - 7.211
-     - pass
+     - 9.286 (bench log)
+     - 9.034 (bench log)
+     - 8.145 (bench log)
+     - error
      - loop
    * - lock_count
      - at most 0
      - 0 (bench log)
-     - 0 (bench log)
      - no value
-     - fail
+     - 0 (bench log)
+     - error
      - loop
    * - lock_sign
      - at most 0
      - 0 (bench log)
-     - 0 (bench log)
      - no value
-     - fail
+     - 0 (bench log)
+     - error
      - loop
    * - model_agreement
      - at most 20 %
-     - 2.471
-     - 4.856
-     - 4.479
-     - pass
+     - 3.086 (bench log)
+     - 4.346 (bench log)
+     - 4.38 (bench log)
+     - error
      - loop
    * - logic_bench
      - at most 0
@@ -202,8 +202,8 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - at most 1 LSB
      - 0.764
      - 0.6293
-     - 0.1184
-     - pass
+     - 1.118
+     - fail
      - tdc
    * - tdc_shaping
      - at most 1 stages
@@ -214,11 +214,60 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - tdc
    * - tdc_tap_margin
      - at least 0 mV
-     - 204
-     - 168.2
-     - 225.9
+     - 194.2
+     - 185
+     - 221.9
      - pass
      - tdc
+   * - divider_count
+     - at most 0 periods
+     - 0
+     - 0
+     - 0
+     - pass
+     - blocks
+   * - ph_gate_shift
+     - at least -0.2 and at most 0.2 %
+     - -0
+     - -0
+     - -0.0004
+     - pass
+     - phase_gate
+   * - ip_gate_shift
+     - at least -0.2 and at most 0.2 %
+     - -0.006067 (bench log)
+     - 0.1221 (bench log)
+     - -0.03508 (bench log)
+     - error
+     - loop
+   * - ph_release_pulse
+     - at least 0.9 of a steady pulse
+     - 0.9322
+     - 0.9309
+     - 0.9899
+     - pass
+     - phase_gate
+   * - ph_hold_pulse
+     - at least 0.9 of a steady pulse
+     - 0.9976
+     - 0.9871
+     - 1
+     - pass
+     - phase_gate
+   * - ph_held_level
+     - at most 0.1 V
+     - 0.0207
+     - 0.0162
+     - 0.0258
+     - pass
+     - phase_gate
+   * - ph_standby_level
+     - at most 0.1 V
+     - 0
+     - 0.0001
+     - 0
+     - pass
+     - phase_gate
 
 A value marked (bench log) was printed by its bench at that corner, but the sign-off records the
 row at no corner because another corner gave no value.

@@ -35,35 +35,39 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 ## Results
 
 Every row of the specification and of the project's own configuration, from `.ci/run` of commit
-6213498 in a fresh clone with an empty HOME (36 minutes, SIGNOFF OPEN); later commits change only
-the docs. The model's rows are estimates from the model fitted to the block benches at each corner,
+639fe46 in a fresh clone with an empty HOME (about 65 minutes, SIGNOFF FAIL). That run failed on two
+faults of the bench code, both mended since: the loop bench at ss_hot stopped on a DIV edge that came
+just ahead of the last REF edge, so its rows there have no value, and the planted counter fault made
+the TDC bench at ss_hot stop in its park placement instead of printing the sweep it fails. A
+`signoff sim` of the loop bench at ss_hot on the mended code (commit 94f2f3a) met every loop row
+there; `doc/datasheet.rst` gives its figures under Simulation cost. The model's rows are estimates from the model fitted to the block benches at each corner,
 and the others come from schematic transistors. `signoff/pending` lists every row that is not met,
 with its figure and reason.
 
 <!-- results: written by doc/results.py -->
-Written by `doc/results.py` from one sign-off run (verdict OPEN); each row says which bench made
+Written by `doc/results.py` from one sign-off run (verdict FAIL); each row says which bench made
 its figure and whether it is the model or schematic transistors.
 
 | Row | What and where from | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| range_low | Lowest DCO frequency over all bands and codes (schematic transistors) | at most 3.5 GHz | 2.288 | 1.753 | 2.999 | pass |
-| range_high | Highest DCO frequency over all bands and codes (schematic transistors) | at least 4.25 GHz | 6.149 | 5.161 | 7.117 | pass |
-| band_overlap | Least overlap of adjacent coarse bands (schematic transistors) | at least 2 % | 12.41 | 9.587 | 13.97 | pass |
-| phase_margin | Phase margin (model from block benches) | at least 50 deg | 56.43 to 59.41 | 55.69 to 59.42 | 56.24 to 59.42 | pass |
-| bandwidth | Closed-loop bandwidth (model from block benches) | at least 10 and at most 25 MHz | 10.43 to 22.79 | 10.84 to 24.79 | 10.65 to 23.29 | pass |
-| jitter | Integrated jitter 10 kHz to 100 MHz, rms (model estimate from simulated sensitivities and device noise) | at most 5 ps | 3.718 to 4.362 | 4.172 to 4.775 | 3.38 to 3.994 | pass |
-| jitter_stretch | Integrated jitter, stretch target (model estimate) | at most 4 ps (stretch) | 3.718 to 4.362 | 4.172 to 4.775 | 3.38 to 3.994 | stretch, gates nothing |
-| cold_lock | Cold lock with band search and TDC gain trim (model) | at most 3 us | 0.98 | 1.004 | 0.992 | pass |
-| relock | Relock from standby to a mean phase error of 20 ps after a 1% frequency drift (model) | at most 250 ns | 204 | 204 | 200 | pass |
-| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -53.68 (bench log) | -40.35 (bench log) | no value | fail |
-| phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 11 | not held | not held | fail |
+| range_low | Lowest DCO frequency over all bands and codes (schematic transistors) | at most 3.5 GHz | 2.288 | 1.753 | 2.998 | pass |
+| range_high | Highest DCO frequency over all bands and codes (schematic transistors) | at least 4.25 GHz | 6.149 | 5.163 | 7.114 | pass |
+| band_overlap | Least overlap of adjacent coarse bands (schematic transistors) | at least 2 % | 12.41 | 9.606 | 13.97 | pass |
+| phase_margin | Phase margin (model from block benches) | at least 50 deg | 56.43 to 59.41 | 55.63 to 59.42 | 56.51 to 59.4 | pass |
+| bandwidth | Closed-loop bandwidth (model from block benches) | at least 10 and at most 25 MHz | 10.51 to 22.78 | 10.86 to 24.92 | 10.65 to 22.57 | pass |
+| jitter | Integrated jitter 10 kHz to 100 MHz, rms (model estimate from simulated sensitivities and device noise) | at most 5 ps | 3.743 to 4.452 | 4.195 to 4.929 | 3.451 to 4.108 | pass |
+| jitter_stretch | Integrated jitter, stretch target (model estimate) | at most 4 ps (stretch) | 3.743 to 4.452 | 4.195 to 4.929 | 3.451 to 4.108 | stretch, gates nothing |
+| cold_lock | Cold lock with band search and TDC gain trim (model) | at most 3 us | 0.976 | 1 | 0.992 | pass |
+| relock | Relock from standby to a mean phase error of 20 ps after a 1% frequency drift (model) | at most 250 ns | 168 to 204 | 164 to 204 | 168 to 200 | pass |
+| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -61.18 (bench log) | no value | -55.28 (bench log) | error |
+| phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 11.4 | not held | not held | fail |
 | active_power | Active power in lock (transistors) | at most 30 mW | no value | not held | not held | fail |
 | standby_power | Standby power with codes held (transistors) | at most 0.3 mW | no value | not held | not held | fail |
-| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 8.947 | not held | not held | pass |
-| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 8.947 | 10.2 | 7.211 | pass |
-| lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 (bench log) | 0 (bench log) | no value | fail |
-| lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 (bench log) | 0 (bench log) | no value | fail |
-| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 2.471 | 4.856 | 4.479 | pass |
+| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 | not held | not held | pass |
+| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 (bench log) | 9.034 (bench log) | 8.145 (bench log) | error |
+| lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 (bench log) | no value | 0 (bench log) | error |
+| lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 (bench log) | no value | 0 (bench log) | error |
+| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.086 (bench log) | 4.346 (bench log) | 4.38 (bench log) | error |
 | logic_bench | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | not held | not held | pass |
 | logic_reset | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | pass |
 | route_violations | Router violations of the logic's layout | at most 0 | no value | not held | not held | fail |
@@ -72,9 +76,16 @@ its figure and whether it is the model or schematic transistors.
 | setup_slack_fast | Setup slack at the fast corner with a 5% derate | at least 0 ns | no value | not held | not held | fail |
 | hold_slack_fast | Hold slack at the fast corner with a 5% derate | at least 0 ns | no value | not held | not held | fail |
 | tdc_sweep | Largest departure from a unit step of the decoded count, window end swept in 1 ps steps across both edges of the counted tap (schematic transistors) | at most 1 LSB | 0 | 0 | 1 | pass |
-| tdc_parked | Error of a known window read after the counted node was parked at levels 5 mV apart across the tap's threshold (schematic transistors) | at most 1 LSB | 0.764 | 0.6293 | 0.1184 | pass |
+| tdc_parked | Error of a known window read after the counted node was parked at levels 5 mV apart across the tap's threshold (schematic transistors) | at most 1 LSB | 0.764 | 0.6293 | 1.118 | fail |
 | tdc_shaping | Summed count against summed gate time over 32 or more dithered windows, constant offset removed (schematic transistors) | at most 1 stages | 0.562 | 0.5613 | 0.5118 | pass |
-| tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 204 | 168.2 | 225.9 | pass |
+| tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 194.2 | 185 | 221.9 | pass |
+| divider_count | DIV periods whose DCO-cycle count differs from 14 + RATIO, RATIO stepped 14 to 17 in one transient at the DCO's lowest and highest measured frequency, driven through the divider clock buffer (schematic transistors) | at most 0 periods | 0 | 0 | 0 | pass |
+| ph_gate_shift | DCO frequency with PH_EN low against PH_EN high at the same codes, DCO with its phase path and lanes (schematic transistors) | at least -0.2 and at most 0.2 % | -0 | -0 | -0.0004 | pass |
+| ip_gate_shift | Whole IP's DCO frequency with PH gated against PH running at the same codes, from the loop bench's alignment run (schematic transistors) | at least -0.2 and at most 0.2 % | -0.006067 (bench log) | 0.1221 (bench log) | -0.03508 (bench log) | error |
+| ph_release_pulse | Narrowest first pulse of the eight phases after PH_EN rises (schematic transistors) | at least 0.9 of a steady pulse | 0.9322 | 0.9309 | 0.9899 | pass |
+| ph_hold_pulse | Narrowest last pulse of the eight phases after PH_EN falls with the ring running (schematic transistors) | at least 0.9 of a steady pulse | 0.9976 | 0.9871 | 1 | pass |
+| ph_held_level | Highest level of a phase once held, ring running (schematic transistors) | at most 0.1 V | 0.0207 | 0.0162 | 0.0258 | pass |
+| ph_standby_level | Highest level of a phase once the ring has stopped (schematic transistors) | at most 0.1 V | 0 | 0.0001 | 0 | pass |
 
 A value marked (bench log) was printed by its bench at that corner, but the sign-off records the
 row at no corner because another corner gave no value.
