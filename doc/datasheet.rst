@@ -255,8 +255,10 @@ and device noise.
 The replica bias's white current noise, mirrored into the ring by the starving device, is most of
 the total. The second attempt filtered the bias's reference and doubled its amplifier's input pair
 (``doc/notes/jitter-second-attempt.rst`` gives its runs before and after).
-``doc/phase_noise.png`` plots the phase noise by source at each corner (model estimate, written by
-``benches/noise_plot.py``).
+``doc/phase_noise.png`` plots the phase noise by source at each corner for the worst N and loop
+gain (model estimate, written by ``benches/noise_plot.py`` from the blocks bench's noise runs of the
+sign-off rehearsal of commit 639fe46). ``doc/tuning_curves.png`` and ``doc/lock_transient.png`` come
+from the same run at tt, through ``make plots``.
 
 TDC bench:
 
