@@ -104,3 +104,10 @@ iterations rose from 107,400 to 142,900 at tt, from 116,700 to 154,600 at ss_hot
 169,300 at ff_cold, stalled attempts included. These runs took 8.4, 9.6 and 7.7 CPU minutes at tt,
 ss_hot and ff_cold with other runs sharing the machine. The earlier bench took 6.2 at ff_cold on an
 idle machine.
+
+A planted counter fault (``tests/faults/tdc_counter_clock.patch``) turns the sweep's count
+non-monotonic, and at ss_hot the re-centred sweep then reached only 375 to 428 mV on its counted
+side, short of the 431 mV level. The bench stopped there and printed nothing, so the sign-off saw no
+value for tdc_sweep and counted no catch. A park whose levels the sweep cannot reach now leaves the
+park's rows unmeasured, as a sweep without a counted edge does, and the sweep's figures are still
+printed (7 LSB at ss_hot under the fault, ``signoff sim`` of commit 27180d0).
