@@ -356,11 +356,17 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      - 9.034
      - 8.145
      - at most 20
-   * - Held skew against the target
+   * - Placed windows against the held skew, both step runs
      - ps
+     - 1.519
      - no value
+     - 0.1249
+     - at most 5
+   * - Locked skew's largest departure before the step
+     - ps
+     - 7.199 to 11.12
      - no value
-     - no value
+     - 5.015 to 7.016
      -
    * - Model against the settling run, 40 cycles
      - %
@@ -368,7 +374,7 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      - 4.346
      - 4.38
      - at most 20
-   * - DCO cycles per reference period off N
+   * - DCO cycles per reference period and cumulatively off N
      -
      - 0
      - no value
