@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all xschem logic test help blocks loop tdc mismatch divider plots doc-plots clean
+.PHONY: all xschem logic test help blocks loop tdc mismatch divider noise model-case plots doc-plots clean
 
 all: xschem logic
 
@@ -35,6 +35,11 @@ LOGIC_CASE ?= logic_plant_$(CORNER)
 logic-case:
 	$(PYTHON) -m benches.logic_case $(LOGIC_RUN) $(LOGIC_CASE) $(if $(COMMIT),--commit $(COMMIT))
 
+# the noise bench's parameter set from a blocks run, with its noise measurement for the tests at tt
+MODEL_RUN ?= build/signoff/ishlock.sim.blocks/spec/blocks/$(CORNER)
+model-case:
+	$(PYTHON) -m benches.model_case $(MODEL_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(filter tt,$(CORNER)),--noise)
+
 build/logic/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s tb_logic $(RTL) tb/tb_logic.sv
@@ -51,6 +56,8 @@ help:
 	@echo "make blocks     DCO bands, divider counts, TDC trim and the model at CORNER (about 25 CPU-minutes)"
 	@echo "make tdc        the TDC bench at CORNER (about 6 CPU-minutes)"
 	@echo "make mismatch   phase spacing over 40 seeds at tt (about 40 CPU-minutes)"
+	@echo "make noise      the noise runs and the model's jitter at CORNER, at a recorded blocks run's loop figures (about 2 CPU-minutes)"
+	@echo "make model-case the noise bench's parameter set, tests/cases/model_params_CORNER.json, from the blocks run in MODEL_RUN"
 	@echo "make divider    divider counts at the DCO's range ends at CORNER, as the blocks bench runs them (about 6 CPU-minutes)"
 	@echo "make dco-seeded the DCO's range ends at CORNER with mismatch, five seeds"
 	@echo "make logic-bench  the logic's self-checking bench and reset test in Icarus (under 2 CPU-minutes)"
@@ -69,6 +76,9 @@ tdc: all
 
 mismatch: all
 	$(PYTHON) -m benches.mismatch
+
+noise: all
+	$(PYTHON) -m benches.jitter --corner $(CORNER)
 
 divider: all
 	$(PYTHON) -m benches.divider --corner $(CORNER) --folder build/runs/divider-$(CORNER)
