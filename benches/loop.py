@@ -253,11 +253,13 @@ LEVELS = ["phases.sp", "dco.sp", "divider.sp", "tdc.sp", "ishlock.sp"]
 
 
 # A run that stalls with "timestep too small" is run again with a shorter largest step and then at
-# tighter charge tolerances. At ff_cold the whole IP stalls at 5 ps as an iterate turns NaN at a
-# fast edge; at 2.5 ps it runs at 22 CPU-seconds a nanosecond, against 35 at chgtol=5e-16.
+# tighter charge tolerances. At ff_cold the whole IP stalls at 5 ps and 4 ps as an iterate turns NaN
+# at a fast edge; at 3 ps the alignment deck runs at 16 CPU-seconds a nanosecond, against 22 at
+# 2.5 ps, 29 at 5 ps with chgtol=1e-15 and 35 at chgtol=5e-16.
 # The whole IP runs on the Sparse solver: KLU reported a singular matrix in the divider's counter
 # at ff_cold.
-CYCLES_SETTINGS = ((5e-12, ""), (2.5e-12, ""), (5e-12, ".option chgtol=5e-16"), (5e-12, ".option chgtol=1e-16"))
+CYCLES_SETTINGS = ((5e-12, ""), (3e-12, ""), (2.5e-12, ""), (5e-12, ".option chgtol=5e-16"),
+                   (5e-12, ".option chgtol=1e-16"))
 RETRY_ON = ("timestep too small", "singular matrix")
 AWAKE = True
 
@@ -281,8 +283,8 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
     folder = Path(folder)
     ramp = package_ramp(corner.cscale)
     fast, slow = ref_schedule(slow_cycles, shifts, ramp + FIRST_EDGE)
-    first = CYCLES_SETTINGS[0] if settings is None else settings
-    ladder = [first] + [setting for setting in CYCLES_SETTINGS if setting != first]
+    # a run that starts where an earlier run of the bench had to retry goes on down the ladder from there
+    ladder = list(CYCLES_SETTINGS if settings is None else CYCLES_SETTINGS[CYCLES_SETTINGS.index(settings):])
     presets = {**start.presets(), "awake": int(AWAKE)}
     stalled = 0.0
     for step, extra in ladder:

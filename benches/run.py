@@ -36,9 +36,9 @@ ALIGN_WINDOWS = 3
 LOCKED_FROM = 3
 START_WINDOWS = 2
 SKEW_LIMIT_S = 5e-12
-# the DIV-early run steps after three locked readings, the DIV-late run after the spur's periods
-EARLY_STEP_EDGE = 5
-LATE_STEP_EDGE = 11
+# both step runs step after three locked readings; the held run holds the spur's periods
+STEP_EDGE = 5
+HELD_EDGES = 12
 SPUR_DELAY_S = 2e-9
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
@@ -115,7 +115,8 @@ class Report:
     def figures(self):
         return {name: value for name, value in self.values}
 
-    def print(self, stream=sys.stdout):
+    def print(self, stream=None):
+        stream = sys.stdout if stream is None else stream
         for name, value in self.values:
             print(f"{name} = {value:.6g}", file=stream)
         print("runs:", file=stream)
@@ -318,18 +319,11 @@ def alignment(corner, folder, start, row, report, results):
     return start, held, shift, advance, settings, cpu
 
 
-def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, started=None):
-    """One run from the locked start with REF stepped at STEP_EDGE (SIGN +1 DIV late, -1 DIV early)."""
-    name = "late" if sign > 0 else "early"
-    total = step_edge + STEP_CYCLES + 1
-    moved = np.array(shifts[:total], dtype=float)
-    moved[step_edge:] -= sign * STEP_S
-    try:
-        fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total,
-                                                               moved, all_cells(), settings, started)
-    finally:
-        if started is not None:
-            started.set()
+def locked_run(corner, folder, start, held, moved, name, settings, step_edge=None):
+    """One run from the locked start with REF at the shifts MOVED, stepped at STEP_EDGE if given."""
+    total = moved.size
+    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total, moved,
+                                                           all_cells(), settings)
     vdd = corner.vdd
     half = vdd / 2
     loop.check_tdc_start(time, columns, vdd)
@@ -344,9 +338,9 @@ def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, sta
     # its reading, so its largest departure before the step is printed and not judged here.
     placed = measure.skew_offsets(ref[1: START_WINDOWS + 1], div, held)
     if np.max(np.abs(placed)) > SKEW_LIMIT_S:
-        raise SimulationError(f"{name} step run started {np.round(placed * 1e12, 1)} ps from the held skew "
+        raise SimulationError(f"{name} run started {np.round(placed * 1e12, 1)} ps from the held skew "
                               f"{held * 1e12:.1f} ps (limit {SKEW_LIMIT_S * 1e12:g} ps)")
-    locked = measure.skew_offsets(ref[1: step_edge], div, held)
+    locked = measure.skew_offsets(ref[1: step_edge if step_edge is not None else total], div, held)
 
     # DCO cycles in each REF period from the aligned edge on, and DIV - REF at the end
     dco_edges = measure.crossings(time, columns["divclk"], half)
@@ -362,72 +356,78 @@ def step_run(corner, folder, start, held, shifts, step_edge, sign, settings, sta
     # the baseline reading is the first difference, from the reset state, and moves nothing
     if fine.size == 0 or fine[0] != start.fine:
         raise SimulationError(f"FINE left the baseline reading at {fine[:1]}, not its preset {start.fine}")
-    before = fine[LOCKED_FROM - 1: step_edge - 1]
-    after = fine[step_edge - 1: step_edge - 1 + STEP_CYCLES]
+    return {"name": name, "time": time, "columns": columns, "ref": ref, "cpu": cpu, "fine": fine,
+            "start_skew": float(np.max(np.abs(placed))), "locked_skew": float(np.max(np.abs(locked))),
+            "cycles": cycles, "end_skew": end_skew, "count_error": count}
+
+
+def step_run(corner, folder, start, held, shifts, sign, settings):
+    """One run from the locked start with REF stepped at STEP_EDGE (SIGN +1 DIV late, -1 DIV early)."""
+    total = STEP_EDGE + STEP_CYCLES + 1
+    moved = np.array(shifts[:total], dtype=float)
+    moved[STEP_EDGE:] -= sign * STEP_S
+    run = locked_run(corner, folder, start, held, moved, "late" if sign > 0 else "early", settings, STEP_EDGE)
+    fine = run["fine"]
+    before = fine[LOCKED_FROM - 1: STEP_EDGE - 1]
+    after = fine[STEP_EDGE - 1: STEP_EDGE - 1 + STEP_CYCLES]
     if before.size < 2 or after.size != STEP_CYCLES:
         raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
-    return {"name": name, "time": time, "columns": columns, "ref": ref, "cpu": cpu, "fine": fine,
-            "start_skew": float(np.max(np.abs(placed))), "locked_skew": float(np.max(np.abs(locked))), "cycles": cycles, "end_skew": end_skew, "count_error": count,
-            "sign_errors": measure.sign_errors(after, np.mean(before), sign)}
+    run["sign_errors"] = measure.sign_errors(after, np.mean(before), sign)
+    return run
 
 
 def transistor_cycles(corner, folder, start, row, params, report, results):
-    """Reference cycles of the whole IP on transistors, started in lock, stepped late and early.
+    """Reference cycles of the whole IP on transistors, started in lock: held, stepped late and stepped early.
 
-    After the alignment runs two runs start from the same locked start side by side. The DIV-late
-    one holds lock for SPUR_PERIODS periods or more, from 2 ns after PH_EN, for the spur, and then
-    REF steps early by STEP_S; the DIV-early one steps REF late after LOCKED_CYCLES readings.
+    After the alignment runs three runs start from the same locked start side by side. The held one
+    keeps lock for SPUR_PERIODS periods or more, from 2 ns after PH_EN, for the spur; the DIV-late
+    one steps REF early by STEP_S after three locked readings, the DIV-early one steps it late.
     """
     start = dataclasses.replace(start, tdc_lsb_s=params["tdc_lsb_s"])
     start, held, shift, advance, settings, cpu_align = alignment(corner, folder / "align", start, row, report,
                                                                 results)
-    total = LATE_STEP_EDGE + STEP_CYCLES + 1
-    shifts = np.zeros(total)
+    shifts = np.zeros(max(HELD_EDGES, STEP_EDGE + STEP_CYCLES + 1))
     shifts[1:] += shift
     shifts[2:] -= advance
-    # the longer DIV-late run takes the first free slot
-    started = threading.Event()
-
-    def early_run():
-        started.wait()
-        return step_run(corner, folder, start, held, shifts, EARLY_STEP_EDGE, -1, settings)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        late = pool.submit(step_run, corner, folder, start, held, shifts, LATE_STEP_EDGE, +1, settings, started)
-        early = pool.submit(early_run)
-        runs = [late.result(), early.result()]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(locked_run, corner, folder, start, held, shifts[:HELD_EDGES].copy(), "held", settings),
+                pool.submit(step_run, corner, folder, start, held, shifts, +1, settings),
+                pool.submit(step_run, corner, folder, start, held, shifts, -1, settings)]
+        held_run, *runs = [job.result() for job in jobs]
     name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
-    report.add("transistor_cpu_minutes", (cpu_align + sum(run["cpu"] for run in runs)) / 60,
-               name + ", both step runs with the alignment runs")
-    for run in runs:
-        label = f"{name}, DIV-{run['name']} step of {STEP_S * 1e12:g} ps"
+    report.add("transistor_cpu_minutes", (cpu_align + held_run["cpu"] + sum(run["cpu"] for run in runs)) / 60,
+               name + ", the held and both step runs with the alignment runs")
+    for run in [held_run] + runs:
+        if run is held_run:
+            label = f"{name}, held for {HELD_EDGES - 1} REF periods"
+        else:
+            label = f"{name}, DIV-{run['name']} step of {STEP_S * 1e12:g} ps"
         report.add("start_skew_error_ps", run["start_skew"] * 1e12, label + ", largest |DIV - REF less the held "
                    "skew| in the baseline window and the first acting one")
         report.add("locked_skew_drift_ps", run["locked_skew"] * 1e12, label + ", largest |DIV - REF less the held "
-                   "skew| from the baseline window to the step")
+                   "skew| from the baseline window to the step or the end")
         report.add("count_error", run["count_error"], label + ", DCO cycles per buffered REF period and "
                    "cumulative, DIV - REF at the end")
-        report.add("sign_errors", run["sign_errors"], label)
+        if run is not held_run:
+            report.add("sign_errors", run["sign_errors"], label)
         results[f"transistor_fine_{run['name']}"] = [int(value) for value in run["fine"]]
         results[f"transistor_cycles_{run['name']}"] = [float(value) for value in run["cycles"]]
         results[f"transistor_end_skew_{run['name']}_s"] = float(run["end_skew"])
 
-    # spur and power over the locked periods of the DIV-late run
-    late = runs[0]
-    time, columns, ref = late["time"], late["columns"], late["ref"]
+    # spur and power over the locked periods of the held run
+    time, columns, ref = held_run["time"], held_run["columns"], held_run["ref"]
     half = corner.vdd / 2
     enabled = measure.crossings(time, columns["ph_en"], half)
     if enabled.size == 0:
-        raise SimulationError("ph_en never rose in the DIV-late run")
+        raise SimulationError("ph_en never rose in the held run")
     first = int(np.argmax(ref >= enabled[0] + SPUR_DELAY_S))
-    if ref[first] < enabled[0] + SPUR_DELAY_S or first + measure.SPUR_PERIODS > LATE_STEP_EDGE:
-        raise SimulationError("fewer than eight locked REF periods between PH_EN and the step")
-    # the stepped REF edge moves the ring only from the reading it closes, so PH0 is locked up to it
+    if ref[first] < enabled[0] + SPUR_DELAY_S or first + measure.SPUR_PERIODS > HELD_EDGES - 1:
+        raise SimulationError("fewer than eight locked REF periods after PH_EN in the held run")
     locked_refs = ref[first: first + measure.SPUR_PERIODS + 1]
     ph0 = measure.crossings(time, columns["ph0"], half)
     window = ph0[ph0 >= locked_refs[0]][: measure.SPUR_PERIODS * start.ratio + 1]
     spur, resolution = measure.spur_dbc(window, loop.F_REF, start.ratio)
-    label = (f"{name}, {measure.SPUR_PERIODS} locked REF periods of the DIV-late run from "
+    label = (f"{name}, {measure.SPUR_PERIODS} locked REF periods of the held run from "
              f"{SPUR_DELAY_S * 1e9:g} ns after PH_EN")
     report.add("ref_spur_dbc", spur, label + ", trend removed, averaged over REF periods")
     report.add("ref_spur_resolution_db", resolution, label + ", standard error of the averaged component")

@@ -1,11 +1,12 @@
 import io
 import itertools
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import loop, tdc_decode
-from benches.common import SimulationError
+from benches.common import SimulationError, corner_named
 from benches.run import Report
 
 VDD = 0.7
@@ -287,3 +288,43 @@ def test_garbled_worker_count_stops_before_any_folder(bench, tmp_path, monkeypat
     assert run.main([bench]) == 2
     assert "ISHLOCK_WORKERS" in capsys.readouterr().err
     assert not folder.exists()
+
+
+def stalling_ladder(monkeypatch, stalls):
+    """cycles_run with ngspice replaced: steps in STALLS stop with "timestep too small"."""
+    tried = []
+
+    def run_timed(deck, started=None):
+        step = float(deck.read_text())
+        tried.append(step)
+        if step in stalls:
+            raise loop.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 3.78e-09")
+        return 1.0, 2.0
+
+    def write_run(folder, name, title, corner, template, params, *rest):
+        deck = Path(folder) / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(repr(params["tmax"]))
+        return deck
+
+    monkeypatch.setattr(loop, "run_timed", run_timed)
+    monkeypatch.setattr(loop, "write_run", write_run)
+    monkeypatch.setattr(loop, "read_columns", lambda path, names: (np.zeros(2), {}))
+    monkeypatch.setattr(loop, "check_release", lambda *args: 0.0)
+    return tried
+
+
+def test_stalled_run_goes_down_the_ladder_and_never_back_up(monkeypatch, tmp_path):
+    start = loop.LoopStart(band=11, fine=271, ratio=16, n_ref=528, t_target_s=30e-12)
+    tried = stalling_ladder(monkeypatch, {5e-12, 3e-12})
+    *_, settings = loop.cycles_run(tmp_path / "a", "align", corner_named("ff_cold"), start, 5, None, [])
+    assert tried == [5e-12, 3e-12, 2.5e-12]
+    assert settings == (2.5e-12, "")
+    tried.clear()
+    *_, settings = loop.cycles_run(tmp_path / "b", "cycles", corner_named("ff_cold"), start, 5, None, [],
+                                   (3e-12, ""))
+    assert tried == [3e-12, 2.5e-12]
+    tried.clear()
+    with pytest.raises(loop.SimulationError, match="too small"):
+        stalling_ladder(monkeypatch, {step for step, _ in loop.CYCLES_SETTINGS})
+        loop.cycles_run(tmp_path / "c", "cycles", corner_named("ff_cold"), start, 5, None, [])
