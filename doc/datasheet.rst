@@ -422,10 +422,10 @@ offset (``doc/notes/loop-settling-cost.rst``).
 The count, the signs, the spur and the power come from the whole IP on transistors at every corner,
 with its 32 lane inputs, started awake and in lock (``doc/notes/loop-transistor-cycles.rst``). An
 alignment run places REF at the skew the logic holds, read from the TDC's own outputs, and a run
-fails when the windows it places lie more than 5 ps from it. Two runs then start side by side from
-the same locked start, one with DIV stepped 60 ps late and one 60 ps early. Each counts the DCO's
-cycles in every buffered REF period and cumulatively. The spur is taken from eight locked periods
-of the DIV-late run from 2 ns after PH_EN, with the phase trend removed and the rest averaged over
+fails when the windows it places lie more than 5 ps from it. Three runs then start side by side
+from the same locked start: one held in lock, one with DIV stepped 60 ps late and one 60 ps early.
+Each counts the DCO's cycles in every buffered REF period and cumulatively. The spur is taken from
+eight locked periods of the held run from 2 ns after PH_EN, with the phase trend removed and the rest averaged over
 the periods, and is printed with its resolution. The deck's supply reaches the IP through the
 package below, so the blocks' currents couple through the rail. The logic's power is not counted,
 so the active-power row is open.
@@ -606,8 +606,8 @@ come from each bench's own count of the CPU minutes of its ngspice runs, one thr
 .. end of cost table
 
 Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its settling run
-beside the transistor cycles, and the two step runs side by side after the alignment, so its wall
-time is about that of the probe, the alignment and the DIV-late run. The ``.ci/run`` of commit
+beside the transistor cycles, and the held run and the two step runs side by side after the
+alignment, so its wall time is about that of the probe, the alignment and one step run. The ``.ci/run`` of commit
 639fe46 in a fresh clone took about 63 minutes alone on the machine, over the 45 minutes that CI may
 take and the 30 that it aims at, and it was ended by the loop bench at ff_cold, whose whole-IP runs
 need a 2.5 ps step (``doc/notes/loop-phase-enable-start.rst``). In that run the loop bench at ss_hot

@@ -144,7 +144,7 @@ def test_jitter_rows_follow_the_model_sources():
 def test_figure_missing_at_one_corner_has_no_value():
     loop = datasheet_rows(results.datasheet(DATASHEET.read_text(), CASE, "abc1234"), "loop")
     assert loop["Reference spur, PH0 over the locked cycles"][1:4] == ["-50.5", "no value", "not run"]
-    assert loop["Locked skew's largest departure before the step"][1:3] == ["no value", "no value"]
+    assert loop["Locked skew's largest departure before a step or the end"][1:3] == ["no value", "no value"]
 
 
 def test_datasheet_garbled_line_fails(tmp_path):

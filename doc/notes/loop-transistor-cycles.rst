@@ -58,13 +58,18 @@ against 4.06 GHz after the release at tt, because the ring runs slow while the s
 Step runs
 ---------
 
-Two runs start from the same locked start side by side. The DIV-late run holds lock for eight
-REF periods from the third slow edge, which is 4 ns after PH_EN rises, and REF then steps early by
-60 ps. The DIV-early run steps REF late by 60 ps after three locked readings. Each run fails when
+Three runs start from the same locked start side by side. The held run holds lock for eleven REF
+periods, eight of them from the third slow edge, which is 4 ns after PH_EN rises, for the spur. The
+DIV-late run steps REF early by 60 ps after three locked readings, and the DIV-early run steps it
+late by 60 ps at the same edge. The spur's periods first ran ahead of the DIV-late step in one run
+of nineteen slow cycles, which set the loop bench's wall time at every corner, and the three runs
+of twelve and thirteen cycles now take about two thirds of that time for a fifth more CPU. Each run
+fails when
 DIV − REF in the baseline window or the first acting one lies more than 5 ps from the held skew.
 These are the windows that the bench places. From there on the skew is the loop's own, and its
-largest departure before the step is printed as ``locked_skew_drift_ps``. Each run prints its own
-``count_error`` and ``sign_errors``.
+largest departure before the step, or to the end of the held run, is printed as
+``locked_skew_drift_ps``. Each run prints its own ``count_error``, and each step run its
+``sign_errors``.
 
 A first rule judged the mean skew of all locked cycles before the step, and the DIV-late run at tt
 failed it at 10.0 ps. That run started 0.9 and 0.6 ps from the held skew and then drifted late by
@@ -78,7 +83,7 @@ and not a whole one. The count error is the largest departure of a rounded perio
 cycle more where the sum over k periods strays more than a cycle from N k or DIV − REF ends more
 than half a DCO period from the held skew.
 
-The spur is fitted over the eight locked periods of the DIV-late run: the timing residue's trend
+The spur is fitted over the eight locked periods of the held run: the timing residue's trend
 (a quadratic) and every harmonic of REF are fitted together, the trend is removed, and the rest is
 averaged over the periods. The resolution printed beside it is the standard error of the averaged
 component, from its scatter between periods.
@@ -103,9 +108,17 @@ ff_cold, 2.5 ps, default tolerance       4,743        248 s        11,244.3 ps
 At tt the charge-bound run put the divider clock 20 ps earlier after 11 ns (0.17 %), which is the
 default tolerance's error on the ring's period that the note "Loop runs: cost and convergence"
 gives. At ff_cold the 2.5 ps step and ``chgtol=5e-16`` agree within 6.2 ps over the same 11 ns
-(0.06 %). A run that stalls at 5 ps is now run again at 2.5 ps before the tighter tolerances, which
-at ff_cold costs 22
-CPU-seconds a nanosecond against 35. These runs compare the ring's phase from one start and
+(0.06 %). A run that stalls at 5 ps is run again at a shorter step before the tighter tolerances,
+and a run that starts at the step that an earlier run of the bench needed goes on from there.
+
+The whole alignment deck at ff_cold (five slow cycles, 23.3 ns) was rerun at other settings. At
+4 ps it stalled at 9.4 ns, and the DIV-late deck at 13.7 ns. Gear integration at 5 ps stalled at
+5.7 ns, ``trtol=1`` and ``reltol=3e-4`` at 3.8 and 9.3 ns, and ``itl4=100``, a looser ``abstol``
+and ``vntol``, or ``gmin=1e-10`` at 3.8 ns, as with no option. At 3 ps it ran at 16.3
+CPU-seconds a nanosecond, against 22 at 2.5 ps, 29.5 at 5 ps with ``chgtol=1e-15`` and about 30 at
+5 ps with ``reltol=1e-4``. The 3 ps run read the first three windows 0.9, 1.0 and 0.9 ps longer
+than the 2.5 ps run and the ring 0.02 % slower, and the stage counts of two windows, which lay on
+a stage's edge, differed by one. A stalled run is therefore retried at 3 ps, then at 2.5 ps. These runs compare the ring's phase from one start and
 codes. No whole step run was repeated at two settings, so the loop's figures are not shown equal
 between them.
 

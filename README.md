@@ -97,12 +97,13 @@ Before the commands below, the machine needs GNU make, Python 3.11, ngspice 45 w
 XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC bench runs through it), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
-run beside the transistor cycles (an alignment run, then a DIV-late and a DIV-early step side by
-side). It prints a line as each simulation starts and ends and writes its runs under
+run beside the transistor cycles (an alignment run, then a held run and a DIV-late and a DIV-early
+step side by side). It prints a line as each simulation starts and ends and writes its runs under
 `build/runs/loop-tt/`. The same bench took 27 minutes of wall time and 49 CPU-minutes at tt with
 `ISHLOCK_WORKERS=2` (the default), beside other runs (`signoff sim` of commit b1a2aee), which is
 over the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
-another corner, and ff_cold takes about twice as long, because its whole-IP runs need a 2.5 ps step.
+another corner, and ff_cold takes about half as long again, because its whole-IP runs need a 3 ps
+step.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -112,7 +113,8 @@ make loop
 The tests (the Icarus bench of the logic's preset path, and pytest on the measurements, the model
 and the co-simulation glue, under a minute) run with `make test`. `make help` lists the other
 benches with their cost: `make logic-bench` runs the logic's self-checking bench around a plant
-with the model's parameters, and `make plots` writes the tuning curves and the lock transient into
+with the model's parameters, `make noise` reruns the noise runs and the model's jitter at a
+recorded blocks run's loop figures in about two CPU-minutes, and `make plots` writes the tuning curves and the lock transient into
 `build/plots/` from the runs of `make blocks` and `make loop`, each titled with the run and commit
 that made it; `make doc-plots` also copies them into `doc/`. After a sign-off run, `python3 doc/results.py RUN --commit COMMIT`
 writes `doc/results.rst` and the table of results above from its report, and the tables of figures
