@@ -1,5 +1,6 @@
 """Deck writing and ngspice runs shared by every bench of ishlock."""
 
+import json
 import multiprocessing
 import os
 import resource
@@ -63,6 +64,22 @@ def corner_named(name, limits=ROOT / "signoff" / "ishlock.limits.toml"):
                           wire=float(params.get("wire", 1)))
     known = ", ".join(entry["name"] for entry in corners)
     raise ValueError(f"no corner {name} in {limits.name} (corners: {known})")
+
+
+def read_json(path, error=None):
+    """The JSON mapping in the file PATH; a missing file, or one that holds no JSON mapping, raises ERROR
+    (SimulationError if not given)."""
+    error = error or SimulationError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"missing {path}")
+    try:
+        value = json.loads(path.read_text())
+    except json.JSONDecodeError as failure:
+        raise error(f"{path}: not JSON ({failure})") from failure
+    if not isinstance(value, dict):
+        raise error(f"{path}: not a JSON mapping")
+    return value
 
 
 def workers(env=None):

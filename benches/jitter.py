@@ -8,7 +8,7 @@ import traceback
 from pathlib import Path
 
 from benches import noise
-from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
+from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, read_json, workers
 from benches.run import Report, run_folder, source_revision
 from model import noise as model_noise
 from model.params import ParameterError, validate
@@ -25,12 +25,7 @@ def load_case(path, corner_name):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no recorded parameter set {path}")
-    try:
-        raw = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: not JSON ({error})") from error
-    if not isinstance(raw, dict):
-        raise ParameterError(f"{path}: parameters must be a mapping")
+    raw = read_json(path, ParameterError)
     if not isinstance(raw.get("source"), str) or not raw["source"].strip():
         raise ParameterError(f"{path}: no source naming the run it was generated from")
     params = validate(raw)

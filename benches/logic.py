@@ -1,7 +1,6 @@
 """Self-checking bench of the logic around a plant with the model's parameters, and the reset test."""
 
 import argparse
-import json
 import math
 import os
 import re
@@ -10,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.common import ROOT, SimulationError, cpu_minutes, workers
+from benches.common import ROOT, SimulationError, cpu_minutes, read_json, workers
 from model.params import BANDS, FINE_POINTS, ParameterError, validate
 
 TOP = "tb_calibration"
@@ -91,12 +90,7 @@ def combine(results):
 def load_plant_params(path):
     """The model's parameters at PATH and the ring's shift with PH_EN low, which the file must carry."""
     path = Path(path)
-    try:
-        raw = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: not JSON ({error})") from error
-    if not isinstance(raw, dict):
-        raise ParameterError(f"{path}: parameters must be a mapping")
+    raw = read_json(path, ParameterError)
     if PLANT_KEY not in raw:
         raise ParameterError(f"{path}: no {PLANT_KEY} (the ring's frequency step when PH_EN rises)")
     shift = raw.pop(PLANT_KEY)

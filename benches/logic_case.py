@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.common import ROOT, SimulationError, corner_named
+from benches.common import ROOT, SimulationError, corner_named, read_json
 from benches.wake import WAKE_DATA, read_wake
 from model.loop import band_frequency
 from model.params import validate
@@ -66,14 +66,7 @@ def plant_case(run, commit):
     """The parameter set of the blocks run in folder RUN, its source naming the run and this generator."""
     run = Path(run)
     path = run / PARAMS_FILE
-    if not path.is_file():
-        raise SimulationError(f"no {PARAMS_FILE} in {run}")
-    try:
-        recorded = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: not JSON ({error})") from error
-    if not isinstance(recorded, dict):
-        raise SimulationError(f"{path}: not a parameter set")
+    recorded = read_json(path)
     recorded.pop("source", None)
 
     # the blocks bench may record the shift itself, else it comes from this run's wake-up deck,

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from benches.common import ROOT, SimulationError
+from benches.common import ROOT, SimulationError, read_json
 from benches.logic_case import PARAMS_FILE, commit_of, head_commit
 from model.params import validate
 
@@ -18,15 +18,7 @@ NOISE_FILE = "noise.json"
 def model_case(run, commit, run_name=None):
     """The parameter set that the blocks run in folder RUN wrote, its source naming the run and this generator."""
     run = Path(run)
-    path = run / PARAMS_FILE
-    if not path.is_file():
-        raise SimulationError(f"no {PARAMS_FILE} in {run}")
-    try:
-        recorded = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: not JSON ({error})") from error
-    if not isinstance(recorded, dict):
-        raise SimulationError(f"{path}: not a parameter set")
+    recorded = read_json(run / PARAMS_FILE)
     recorded.pop("source", None)
     params = validate(recorded)
     if run_name is None:
@@ -41,15 +33,9 @@ def model_case(run, commit, run_name=None):
 
 def noise_case(run, source):
     """The noise measurement that the blocks run in folder RUN wrote, under SOURCE."""
-    path = Path(run) / NOISE_FILE
-    if not path.is_file():
-        raise SimulationError(f"no {NOISE_FILE} in {run}")
-    try:
-        recorded = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SimulationError(f"{path}: not JSON ({error})") from error
-    if not isinstance(recorded, dict) or "corner" not in recorded:
-        raise SimulationError(f"{path}: not a noise measurement")
+    recorded = read_json(Path(run) / NOISE_FILE)
+    if "corner" not in recorded:
+        raise SimulationError(f"{Path(run) / NOISE_FILE}: not a noise measurement")
     return {"source": source, **{key: value for key, value in recorded.items() if key != "source"}}
 
 

@@ -113,3 +113,19 @@ def test_worker_count(text, count):
 def test_worker_count_rejected_with_its_name(text):
     with pytest.raises(ValueError, match="ISHLOCK_WORKERS"):
         workers({"ISHLOCK_WORKERS": text})
+
+
+def test_read_json_takes_a_mapping_and_refuses_the_rest(tmp_path):
+    from benches.common import read_json
+
+    path = tmp_path / "set.json"
+    path.write_text('{"corner": "tt", "ratio_n": 16}')
+    assert read_json(path) == {"corner": "tt", "ratio_n": 16}
+    with pytest.raises(SimulationError, match="missing"):
+        read_json(tmp_path / "absent.json")
+    path.write_text('{"corner": ')
+    with pytest.raises(ValueError, match="not JSON"):
+        read_json(path, ValueError)
+    path.write_text("[1, 2]")
+    with pytest.raises(SimulationError, match="not a JSON mapping"):
+        read_json(path)

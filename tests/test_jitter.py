@@ -143,7 +143,7 @@ def test_generator_names_its_run_and_refuses_a_run_without_parameters(tmp_path):
     assert model_case.noise_case(run, written["source"])["source"] == written["source"]
     empty = tmp_path / "empty"
     empty.mkdir()
-    with pytest.raises(SimulationError, match="no model_params.json"):
+    with pytest.raises(SimulationError, match="missing .*model_params.json"):
         model_case.model_case(empty, "0123456789abcdef")
-    with pytest.raises(SimulationError, match="no noise.json"):
+    with pytest.raises(SimulationError, match="missing .*noise.json"):
         model_case.noise_case(empty, "x")
