@@ -265,7 +265,7 @@ covered with the third phase-spacing attempt, so they are not listed here yet.
    * - G3
      - The spur was read over two periods just after PH_EN, on an ideal supply.
      - serious
-     - Eight locked periods from 2 ns after PH_EN, trend removed and averaged over REF periods, with
+     - Eight locked periods of a held run from 2 ns after PH_EN, trend removed and averaged over REF periods, with
        the resolution printed; the supply through a package resistance and inductance with on-chip
        decoupling.
      - Loop bench, row ref_spur at every corner; tests/test_loop_measure.py (a known tone).
@@ -332,7 +332,8 @@ covered with the third phase-spacing attempt, so they are not listed here yet.
    * - K4
      - A spur window that shares the step's cycles reads the recovery as a spur.
      - serious
-     - The spur window lies in lock before the step, with the trend removed.
+     - The spur window lies in a run held in lock with no step, beside the two step runs from the same
+       locked start, with the trend removed.
      - Loop bench, row ref_spur.
    * - K5
      - A run started in lock from the gated ring's operating point can put the first difference a
