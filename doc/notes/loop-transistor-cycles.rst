@@ -118,9 +118,12 @@ and ``vntol``, or ``gmin=1e-10`` at 3.8 ns, as with no option. At 3 ps it ran at
 CPU-seconds a nanosecond, against 22 at 2.5 ps, 29.5 at 5 ps with ``chgtol=1e-15`` and about 30 at
 5 ps with ``reltol=1e-4``. The 3 ps run read the first three windows 0.9, 1.0 and 0.9 ps longer
 than the 2.5 ps run and the ring 0.02 % slower, and the stage counts of two windows, which lay on
-a stage's edge, differed by one. A stalled run is therefore retried at 3 ps, then at 2.5 ps. These runs compare the ring's phase from one start and
-codes. No whole step run was repeated at two settings, so the loop's figures are not shown equal
-between them.
+a stage's edge, differed by one. The DIV-late deck of nineteen slow cycles from the sign-off
+rehearsal of commit 639fe46 at ff_cold, run again at 3 ps, gave the spur at -59.1 dBc against
+-55.3 at 2.5 ps, both at their resolution (-54.3 and -53.1 dB), the same DCO cycles in every REF
+period to within 0.02, the same rise of FINE after the step (274 to 285 against 274 to 284), and
+DIV - REF within 4 ps of the 2.5 ps run's in every period. A stalled run is therefore retried at
+3 ps, then at 2.5 ps.
 
 Results
 -------
@@ -164,6 +167,36 @@ alignment's windows, which are 320 to 520 ps long, also differs from the settlin
 taken over 43 windows near the held skew, by 4 ps at tt and 11 ps at ss_hot. The drift before the
 DIV-late step has the opposite sign to the step at ss_hot and the same sign at tt, and the DIV-early
 run steps against the drift at tt, so at each corner one of the two steps is taken against it.
+
+Held run
+--------
+
+The runs below are ``signoff sim`` of the loop bench on the code of commit 7a9ae7c, one corner a
+run with ``ISHLOCK_WORKERS=2``, the three corners at once on the eight cores. Every loop row was
+met at every corner. The two step runs are one run up to the step, so they print the same start
+and drift.
+
+======================================== ================== ================== ==================
+Figure                                   tt                 ss_hot             ff_cold
+======================================== ================== ================== ==================
+transistor_fine_preset                   274 (from 271)     200 (from 192)     273 (from 272)
+transistor_tdc_offset_ps                 31.5               49.2               23.9
+start_skew_error_ps, every run           1.52               0.73               0.62
+locked_skew_drift_ps, held and steps     11.1, 7.2          7.4, 4.3           9.5, 7.4
+count_error, held, late and early        0, 0, 0            0, 0, 0            0, 0, 0
+sign_errors, late and early              0, 0               0, 0               0, 0
+ref_spur_dbc                             -61.4              -62.1              -57.0
+ref_spur_resolution_db                   -53.3              -55.3              -53.6
+transistor_cpu_minutes                   45.0               37.3               64.6
+loop bench cpu_minutes                   58.1               48.4               83.1
+Wall time of the loop bench (minutes)    23.9               20.1               35.8
+======================================== ================== ================== ==================
+
+At ff_cold the bench's wall time was 2.3 minutes of band probe, 1.1 minutes of TDC trim beside
+it, 1.1 minutes of band runs, 1.1 minutes of the alignment that stalled at 5 ps, 6.4 and 7.6
+minutes of the two alignment runs at 3 ps, and 17.2 minutes of the three locked runs side by side.
+The held run costs the bench about a fifth more CPU than the two runs before it, and takes the
+DIV-late run's six extra slow cycles off the bench's wall time.
 
 Cost
 ----
