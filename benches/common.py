@@ -91,6 +91,18 @@ def workers(env=None):
     return int(text)
 
 
+BACKGROUND_NICE = 10
+
+
+def background_priority(nice=os.nice):
+    """Run this bench and the simulations it starts at a lower priority, so that the loop bench's
+    serial runs take the cores first while every bench of every corner runs at once."""
+    current = nice(0)
+    if current < BACKGROUND_NICE:
+        nice(BACKGROUND_NICE - current)
+    return max(current, BACKGROUND_NICE)
+
+
 def cpu_minutes():
     """CPU of this process and of every simulation it started and waited for."""
     total = 0.0

@@ -8,7 +8,8 @@ import traceback
 from pathlib import Path
 
 from benches import noise
-from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, read_json, workers
+from benches.common import (ROOT, Corner, SimulationError, background_priority, corner_named, cpu_minutes, read_json,
+                            workers)
 from benches.run import Report, run_folder, source_revision
 from model import noise as model_noise
 from model.params import ParameterError, validate
@@ -62,6 +63,7 @@ def main(argv=None):
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
+    background_priority()
     report = Report()
     try:
         params = load_case(case_path(corner.name, args.cases), corner.name)

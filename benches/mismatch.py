@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
-from benches.common import ROOT, Corner, SimulationError, check_log, cpu_minutes, read_wrdata, workers, write_deck
+from benches.common import (ROOT, Corner, SimulationError, background_priority, check_log, cpu_minutes, read_wrdata,
+                            workers, write_deck)
 from benches.phases import PHASES, crossings, step_cost
 
 SEED_DECK = ROOT / "benches" / "mismatch_seed.sp"
@@ -241,6 +242,7 @@ def main():
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
+    background_priority()
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / f"mismatch-{corner.name}")
     try:
         result = measure_spacing(corner, folder, workers=count)

@@ -17,6 +17,7 @@ from benches.common import (
     ROOT,
     Corner,
     SimulationError,
+    background_priority,
     corner_named,
     cpu_minutes,
     read_wrdata,
@@ -564,6 +565,7 @@ def gate_main(corner_name, folder, band=None, fine=GATE_FINE, step=GATE_STEP):
     except ValueError as error:
         print(f"phase gate: {error}", file=sys.stderr)
         return 2
+    background_priority()
     if band is None:
         if corner.name not in BAND_NEAR_4GHZ:
             print(f"phase gate: no band near 4 GHz known for {corner.name}; give one", file=sys.stderr)

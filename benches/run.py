@@ -15,7 +15,7 @@ import numpy as np
 
 from benches import cosim, dco, divider, loop, noise, tdc, wake
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
+from benches.common import ROOT, Corner, SimulationError, background_priority, corner_named, cpu_minutes, workers
 from benches.dco import dco_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
@@ -456,6 +456,9 @@ def main(argv):
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
+    # the loop bench's chain of runs sets the sign-off's wall time, so the blocks bench yields to it
+    if mode == "blocks":
+        background_priority()
     folder = run_folder(mode, corner)
     report = Report()
     results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}, {source_revision()}"}

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import tdc_decode
-from benches.common import (ROOT, Corner, SimulationError, check_log, corner_named, cpu_minutes, read_measures,
-                            run_ngspice, workers, write_deck)
+from benches.common import (ROOT, Corner, SimulationError, background_priority, check_log, corner_named, cpu_minutes,
+                            read_measures, run_ngspice, workers, write_deck)
 
 BENCH_DECK = ROOT / "benches" / "tdc_bench.sp"
 TAP_DECK = ROOT / "benches" / "tdc_tap.sp"
@@ -1042,6 +1042,7 @@ def main(argv=None):
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
+    background_priority()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"tdc-{corner.name}")
     bench = Bench(corner, folder, count)
     try:

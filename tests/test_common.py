@@ -129,3 +129,23 @@ def test_read_json_takes_a_mapping_and_refuses_the_rest(tmp_path):
     path.write_text("[1, 2]")
     with pytest.raises(SimulationError, match="not a JSON mapping"):
         read_json(path)
+
+
+def test_background_priority_lowers_once_and_never_raises():
+    from benches.common import BACKGROUND_NICE, background_priority
+
+    level = [0]
+    calls = []
+
+    def nice(increment):
+        calls.append(increment)
+        level[0] += increment
+        return level[0]
+
+    assert background_priority(nice) == BACKGROUND_NICE
+    assert level[0] == BACKGROUND_NICE
+    calls.clear()
+    assert background_priority(nice) == BACKGROUND_NICE
+    assert calls == [0]
+    level[0] = 15
+    assert background_priority(nice) == 15 and level[0] == 15

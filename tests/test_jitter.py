@@ -98,6 +98,7 @@ def bench(monkeypatch, tmp_path, cases=CASES, measured=None, env_workers="1"):
         return measured
 
     monkeypatch.setattr(jitter.noise, "measure", measure)
+    monkeypatch.setattr(jitter, "background_priority", lambda: calls.append("yielded"))
     return jitter.main(["--cases", str(cases)]), calls
 
 
@@ -106,7 +107,7 @@ def test_bench_prints_every_case_as_signoff_calls_it(monkeypatch, tmp_path, caps
     code, calls = bench(monkeypatch, tmp_path, measured=measured)
     out = capsys.readouterr().out
     assert code == 0
-    assert calls == [("tt", 1, "tt")]
+    assert calls == ["yielded", ("tt", 1, "tt")]
     printed = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("model_jitter_ps =")]
     assert printed == pytest.approx(BLOCKS_TT_JITTER_PS, rel=2e-5)
     assert "noise_cpu_minutes = 1.5" in out
@@ -118,7 +119,7 @@ def test_bench_fails_on_a_failed_run_or_missing_case(monkeypatch, tmp_path, caps
     assert code == 1
     assert "noise bench failed at corner tt: ngspice stopped" in capsys.readouterr().err
     code, calls = bench(monkeypatch, tmp_path, cases=tmp_path / "none", measured=recorded_noise())
-    assert code == 1 and calls == []
+    assert code == 1 and calls == ["yielded"]
     assert "no recorded parameter set" in capsys.readouterr().err
 
 

@@ -566,7 +566,10 @@ def test_main_prints_the_figures_of_a_bench_without_its_park_run(capsys, monkeyp
 
     monkeypatch.setattr(tdc, "Bench", Skipped)
     monkeypatch.setenv("ISHLOCK_WORKERS", "1")
+    lowered = []
+    monkeypatch.setattr(tdc, "background_priority", lambda: lowered.append(True))
     assert tdc.main(["--corner", "tt"]) == 0
+    assert lowered == [True]
     out, err = capsys.readouterr()
     assert "tdc_sweep_step_lsb = 7" in out and "tdc_parked_error_lsb" not in out
     assert "tdc_parked_error_lsb not measured: no park run" in err
