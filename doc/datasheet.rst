@@ -78,7 +78,7 @@ Blocks bench, with the model fitted to it:
 .. blocks table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-639fe46 (verdict FAIL). The figures come from schematic transistors, and those marked (model) from
+ac42fbe (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
 the model fitted to them.
 
 .. list-table::
@@ -207,7 +207,7 @@ loop gain, against their budgets:
 .. jitter table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-639fe46 (verdict FAIL). The figures come from the model, as an estimate from simulated sensitivities
+ac42fbe (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
 and device noise.
 
 .. list-table::
@@ -257,15 +257,15 @@ the total. The second attempt filtered the bias's reference and doubled its ampl
 (``doc/notes/jitter-second-attempt.rst`` gives its runs before and after).
 ``doc/phase_noise.png`` plots the phase noise by source at each corner for the worst N and loop
 gain (model estimate, written by ``benches/noise_plot.py`` from the blocks bench's noise runs of the
-sign-off rehearsal of commit 639fe46). ``doc/tuning_curves.png`` and ``doc/lock_transient.png`` come
-from the same run at tt, through ``make plots``.
+sign-off run of commit ac42fbe). ``doc/tuning_curves.png`` and ``doc/lock_transient.png`` come
+from the same run at tt, through ``python3 -m benches.plots``.
 
 TDC bench:
 
 .. tdc table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``tdc`` bench in the sign-off run of commit
-639fe46 (verdict FAIL). The figures come from schematic transistors.
+ac42fbe (verdict OPEN). The figures come from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ Loop bench:
 .. loop table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``loop`` bench in the sign-off run of commit
-639fe46 (verdict FAIL). The figures come from the settling run, with a transistor TDC and reference
+ac42fbe (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
 path and a behavioural DCO and divider, and from the whole IP on schematic transistors.
 
 .. list-table::
@@ -356,17 +356,17 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      - 9.034
      - 8.145
      - at most 20
-   * - Placed windows against the held skew, both step runs
+   * - Placed windows against the held skew, held and step runs
      - ps
      - 1.519
-     - no value
-     - 0.1249
+     - 0.7335
+     - 0.6197
      - at most 5
-   * - Locked skew's largest departure before the step
+   * - Locked skew's largest departure before a step or the end
      - ps
      - 7.199 to 11.12
-     - no value
-     - 5.015 to 7.016
+     - 4.289 to 7.375
+     - 7.396 to 9.504
      -
    * - Model against the settling run, 40 cycles
      - %
@@ -377,38 +377,38 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
    * - DCO cycles per reference period and cumulatively off N
      -
      - 0
-     - no value
+     - 0
      - 0
      - 0
    * - Corrections of the wrong sign, 7 after a step
      -
      - 0
-     - no value
+     - 0
      - 0
      - 0
    * - Reference spur, PH0 over the locked cycles
      - dBc
-     - -61.18
-     - no value
-     - -55.28
+     - -61.39
+     - -62.15
+     - -56.98
      - at most -35
    * - Resolution of the spur's spectrum
      - dB
      - -53.32
-     - no value
-     - -53.13
+     - -55.27
+     - -53.63
      -
    * - Analog power in lock
      - mW
      - 2.253
-     - no value
+     - 1.7
      - 3.01
      - 30 with the logic
    * - DCO shift with the phases held
      - %
      - -0.006067
      - 0.1221
-     - -0.03508
+     - -0.02973
      - -0.2 to 0.2
 
 .. end of loop table
@@ -442,9 +442,10 @@ Phase gate, mismatch and logic benches:
 
 .. other table: written by doc/results.py
 
-Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch`` and ``logic``
-benches in the sign-off run of commit 639fe46 (verdict FAIL). The figures come from schematic
-transistors, and the logic bench's from the RTL in Icarus.
+Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch``, ``noise`` and
+``logic`` benches in the sign-off run of commit ac42fbe (verdict OPEN). The figures come from
+schematic transistors, the noise bench's jitter from the model with its noise runs, and the logic
+bench's from the RTL in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +480,12 @@ transistors, and the logic bench's from the RTL in Icarus.
      - not run
      - not run
      - at most 2.5
+   * - Noise bench, jitter at a recorded blocks run's loop figures (model)
+     - ps
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
+     - at most 5 (own row)
    * - Logic bench, failed checks
      -
      - 0
@@ -536,8 +543,9 @@ plan:
 .. cost table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks``, ``tdc``, ``loop``, ``phase_gate``,
-``mismatch`` and ``logic`` benches in the sign-off run of commit 639fe46 (verdict FAIL). The figures
-come from each bench's own count of the CPU minutes of its ngspice runs, one thread each.
+``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit ac42fbe (verdict OPEN).
+The figures come from each bench's own count of the CPU minutes of its ngspice runs, one thread
+each.
 
 .. list-table::
    :header-rows: 1
@@ -550,55 +558,61 @@ come from each bench's own count of the CPU minutes of its ngspice runs, one thr
      - Budget
    * - blocks, whole bench with wake-up and noise
      - CPU min
-     - 19.34
-     - 15.17
-     - 23.27
+     - 22.76
+     - 19.41
+     - 27.7
      - 20
    * - blocks: divider count runs
      - CPU min
-     - 4.467
-     - 4.945
-     - 6.082
+     - 5.362
+     - 6.716
+     - 6.224
      -
    * - TDC
      - CPU min
-     - 7.93
-     - 7.22
-     - 8.71
+     - 10.07
+     - 9.6
+     - 9.73
      - 6
    * - loop: settling run
      - CPU min
-     - 7.19
-     - 6.655
-     - 7.509
+     - 9.366
+     - 8.657
+     - 10.42
      - 10
    * - loop: transistor cycles with start
      - CPU min
-     - 35.17
-     - no value
-     - 63.44
+     - 50.07
+     - 44.39
+     - 70.14
      - 25
    * - loop, whole bench
      - CPU min
-     - 46.93
-     - no value
-     - 79.61
+     - 65.72
+     - 57.48
+     - 91.78
      - 40
    * - phase gate
      - CPU min
-     - 2.944
-     - 3.1
-     - 3.969
+     - 3.022
+     - 2.63
+     - 3.587
+     -
+   * - noise bench
+     - CPU min
+     - 1.612
+     - 1.203
+     - 1.893
      -
    * - mismatch, 40 seeds
      - CPU min
-     - 16.58
+     - 21.14
      - not run
      - not run
      - 40
    * - logic bench and reset test
      - CPU min
-     - 0.083
+     - 0.105
      - not run
      - not run
      - 2
@@ -607,13 +621,14 @@ come from each bench's own count of the CPU minutes of its ngspice runs, one thr
 
 Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its settling run
 beside the transistor cycles, and the held run and the two step runs side by side after the
-alignment, so its wall time is about that of the probe, the alignment and one step run. The ``.ci/run`` of commit
-639fe46 in a fresh clone took about 63 minutes alone on the machine, over the 45 minutes that CI may
-take and the 30 that it aims at, and it was ended by the loop bench at ff_cold, whose whole-IP runs
-need a 2.5 ps step (``doc/notes/loop-phase-enable-start.rst``). In that run the loop bench at ss_hot
-stopped on a DIV edge just ahead of the last REF edge, a fault of the bench's end-skew pairing that
-is mended since, so its ss_hot column is empty; ``signoff sim`` of the loop bench at ss_hot on the
-mended code (commit 94f2f3a) met every loop row there, with the spur at -61.8 dBc, the lock error
-at 9.0 ps, count and sign errors 0 in both step runs, and 41.2 CPU-minutes, 31.2 of them in the
-transistor cycles. ``doc/notes/loop-transistor-cycles.rst``, ``doc/notes/loop-settling-cost.rst``
+alignment, so its wall time is about that of the probe, the alignment and one step run. The
+``.ci/run`` of commit ac42fbe in a fresh clone took 56 minutes alone on the machine (49 minutes of
+benches, 7 of planted faults), over the 45 minutes that CI may take and the 30 that it aims at.
+signoff runs up to one bench a core at once, and every bench but the loop bench lowers its own
+priority, so the loop bench's chain of runs takes the cores first. In that run the loop benches
+ended at 25, 28 and 42 minutes at ss_hot, tt and ff_cold, and the blocks benches, which waited for
+them, at 43 to 49 minutes. The benches' CPU came to about 350 minutes, so with every core busy the
+benches alone would need about 44 minutes. Under that load a bench counts more CPU for the same
+runs: the loop benches counted 10 to 19 % more than the three loop benches alone on the machine
+(``doc/notes/loop-transistor-cycles.rst``, section "Held run"). ``doc/notes/loop-transistor-cycles.rst``, ``doc/notes/loop-settling-cost.rst``
 and ``doc/notes/tdc-cost.rst`` give the costs before and after each change.

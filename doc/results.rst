@@ -2,7 +2,7 @@ Results of the last sign-off run
 ================================
 
 This page is written by ``doc/results.py`` from the report and values of one ``signoff run`` of
-``signoff/ishlock.toml`` (verdict: FAIL). Each row's figure comes from the bench named beside it,
+``signoff/ishlock.toml`` (verdict: OPEN). Each row's figure comes from the bench named beside it,
 and each bench's output says whether it comes from the model or from schematic transistors. A row
 with a range has several printed values at that corner (each N and loop-gain case, for example).
 
@@ -81,10 +81,10 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - blocks
    * - ref_spur
      - at most -35 dBc
-     - -61.18 (bench log)
-     - no value
-     - -55.28 (bench log)
-     - error
+     - -61.39
+     - -62.15
+     - -56.98
+     - pass
      - loop
    * - phase_spacing
      - at most 2.5 ps
@@ -116,31 +116,31 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - loop
    * - lock_corners
      - at most 20 ps
-     - 9.286 (bench log)
-     - 9.034 (bench log)
-     - 8.145 (bench log)
-     - error
+     - 9.286
+     - 9.034
+     - 8.145
+     - pass
      - loop
    * - lock_count
      - at most 0
-     - 0 (bench log)
-     - no value
-     - 0 (bench log)
-     - error
+     - 0
+     - 0
+     - 0
+     - pass
      - loop
    * - lock_sign
      - at most 0
-     - 0 (bench log)
-     - no value
-     - 0 (bench log)
-     - error
+     - 0
+     - 0
+     - 0
+     - pass
      - loop
    * - model_agreement
      - at most 20 %
-     - 3.086 (bench log)
-     - 4.346 (bench log)
-     - 4.38 (bench log)
-     - error
+     - 3.086
+     - 4.346
+     - 4.38
+     - pass
      - loop
    * - logic_bench
      - at most 0
@@ -235,10 +235,10 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - phase_gate
    * - ip_gate_shift
      - at least -0.2 and at most 0.2 %
-     - -0.006067 (bench log)
-     - 0.1221 (bench log)
-     - -0.03508 (bench log)
-     - error
+     - -0.006067
+     - 0.1221
+     - -0.02973
+     - pass
      - loop
    * - ph_release_pulse
      - at least 0.9 of a steady pulse
@@ -268,6 +268,13 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - 0
      - pass
      - phase_gate
+   * - noise_jitter
+     - at most 5 ps
+     - 3.743 to 4.452
+     - 4.195 to 4.929
+     - 3.451 to 4.108
+     - pass
+     - noise
 
 A value marked (bench log) was printed by its bench at that corner, but the sign-off records the
 row at no corner because another corner gave no value.

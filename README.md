@@ -35,17 +35,13 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 ## Results
 
 Every row of the specification and of the project's own configuration, from `.ci/run` of commit
-639fe46 in a fresh clone with an empty HOME (about 65 minutes, SIGNOFF FAIL). That run failed on two
-faults of the bench code, both mended since: the loop bench at ss_hot stopped on a DIV edge that came
-just ahead of the last REF edge, so its rows there have no value, and the planted counter fault made
-the TDC bench at ss_hot stop in its park placement instead of printing the sweep it fails. A
-`signoff sim` of the loop bench at ss_hot on the mended code (commit 94f2f3a) met every loop row
-there; `doc/datasheet.rst` gives its figures under Simulation cost. The model's rows are estimates from the model fitted to the block benches at each corner,
-and the others come from schematic transistors. `signoff/pending` lists every row that is not met,
-with its figure and reason.
+ac42fbe in a fresh clone with an empty HOME (56 minutes, SIGNOFF OPEN: every row that is not met
+stands in `signoff/pending`, and the four planted faults were caught). The model's rows are
+estimates from the model fitted to the block benches at each corner, and the others come from
+schematic transistors.
 
 <!-- results: written by doc/results.py -->
-Written by `doc/results.py` from one sign-off run (verdict FAIL); each row says which bench made
+Written by `doc/results.py` from one sign-off run (verdict OPEN); each row says which bench made
 its figure and whether it is the model or schematic transistors.
 
 | Row | What and where from | Limit | tt | ss_hot | ff_cold | Status |
@@ -59,15 +55,15 @@ its figure and whether it is the model or schematic transistors.
 | jitter_stretch | Integrated jitter, stretch target (model estimate) | at most 4 ps (stretch) | 3.743 to 4.452 | 4.195 to 4.929 | 3.451 to 4.108 | stretch, gates nothing |
 | cold_lock | Cold lock with band search and TDC gain trim (model) | at most 3 us | 0.976 | 1 | 0.992 | pass |
 | relock | Relock from standby to a mean phase error of 20 ps after a 1% frequency drift (model) | at most 250 ns | 168 to 204 | 164 to 204 | 168 to 200 | pass |
-| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -61.18 (bench log) | no value | -55.28 (bench log) | error |
+| ref_spur | Reference spur in lock (transistor closed loop) | at most -35 dBc | -61.39 | -62.15 | -56.98 | pass |
 | phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 11.4 | not held | not held | fail |
 | active_power | Active power in lock (transistors) | at most 30 mW | no value | not held | not held | fail |
 | standby_power | Standby power with codes held (transistors) | at most 0.3 mW | no value | not held | not held | fail |
 | lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 | not held | not held | pass |
-| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 (bench log) | 9.034 (bench log) | 8.145 (bench log) | error |
-| lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 (bench log) | no value | 0 (bench log) | error |
-| lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 (bench log) | no value | 0 (bench log) | error |
-| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.086 (bench log) | 4.346 (bench log) | 4.38 (bench log) | error |
+| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 | 9.034 | 8.145 | pass |
+| lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 | 0 | 0 | pass |
+| lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 | 0 | 0 | pass |
+| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.086 | 4.346 | 4.38 | pass |
 | logic_bench | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | not held | not held | pass |
 | logic_reset | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | pass |
 | route_violations | Router violations of the logic's layout | at most 0 | no value | not held | not held | fail |
@@ -81,11 +77,12 @@ its figure and whether it is the model or schematic transistors.
 | tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 194.2 | 185 | 221.9 | pass |
 | divider_count | DIV periods whose DCO-cycle count differs from 14 + RATIO, RATIO stepped 14 to 17 in one transient at the DCO's lowest and highest measured frequency, driven through the divider clock buffer (schematic transistors) | at most 0 periods | 0 | 0 | 0 | pass |
 | ph_gate_shift | DCO frequency with PH_EN low against PH_EN high at the same codes, DCO with its phase path and lanes (schematic transistors) | at least -0.2 and at most 0.2 % | -0 | -0 | -0.0004 | pass |
-| ip_gate_shift | Whole IP's DCO frequency with PH gated against PH running at the same codes, from the loop bench's alignment run (schematic transistors) | at least -0.2 and at most 0.2 % | -0.006067 (bench log) | 0.1221 (bench log) | -0.03508 (bench log) | error |
+| ip_gate_shift | Whole IP's DCO frequency with PH gated against PH running at the same codes, from the loop bench's alignment run (schematic transistors) | at least -0.2 and at most 0.2 % | -0.006067 | 0.1221 | -0.02973 | pass |
 | ph_release_pulse | Narrowest first pulse of the eight phases after PH_EN rises (schematic transistors) | at least 0.9 of a steady pulse | 0.9322 | 0.9309 | 0.9899 | pass |
 | ph_hold_pulse | Narrowest last pulse of the eight phases after PH_EN falls with the ring running (schematic transistors) | at least 0.9 of a steady pulse | 0.9976 | 0.9871 | 1 | pass |
 | ph_held_level | Highest level of a phase once held, ring running (schematic transistors) | at most 0.1 V | 0.0207 | 0.0162 | 0.0258 | pass |
 | ph_standby_level | Highest level of a phase once the ring has stopped (schematic transistors) | at most 0.1 V | 0 | 0.0001 | 0 | pass |
+| noise_jitter | Model jitter, 10 kHz to 100 MHz, from this commit's noise runs at the lock codes, tuning table, TDC LSB and loop gains of the recorded blocks run in tests/cases/model_params_CORNER.json, every N and loop gain case (schematic transistors for the noise, model for the loop) | at most 5 ps | 3.743 to 4.452 | 4.195 to 4.929 | 3.451 to 4.108 | pass |
 
 A value marked (bench log) was printed by its bench at that corner, but the sign-off records the
 row at no corner because another corner gave no value.
@@ -99,9 +96,9 @@ XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC ben
 the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
 run beside the transistor cycles (an alignment run, then a held run and a DIV-late and a DIV-early
 step side by side). It prints a line as each simulation starts and ends and writes its runs under
-`build/runs/loop-tt/`. The same bench took 27 minutes of wall time and 49 CPU-minutes at tt with
-`ISHLOCK_WORKERS=2` (the default), beside other runs (`signoff sim` of commit b1a2aee), which is
-over the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
+`build/runs/loop-tt/`. The same bench took 24 minutes of wall time and 58 CPU-minutes at tt with
+`ISHLOCK_WORKERS=2` (the default), beside the loop benches of the other corners (`signoff sim` on
+the code of commit 7a9ae7c), which is over the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
 another corner, and ff_cold takes about half as long again, because its whole-IP runs need a 3 ps
 step.
 
