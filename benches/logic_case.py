@@ -103,6 +103,13 @@ def plant_case(run, commit):
     return case
 
 
+def write_case(name, case):
+    """CASE, which names its source, as tests/cases/NAME.json."""
+    target = ROOT / "tests" / "cases" / f"{name}.json"
+    target.write_text(json.dumps(case, indent=1) + "\n")
+    print(f"{target.relative_to(ROOT)}: {case['source']}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
     parser.add_argument("run", help="folder of a blocks run (holding model_params.json)")
@@ -118,9 +125,7 @@ def main(argv=None):
     except (SimulationError, ValueError, OSError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
-    target = ROOT / "tests" / "cases" / f"{args.name}.json"
-    target.write_text(json.dumps(case, indent=1) + "\n")
-    print(f"{target.relative_to(ROOT)}: {case['source']}")
+    write_case(args.name, case)
     print(f"ph_gate_shift = {case['ph_gate_shift']:.5f}")
     return 0
 

@@ -2,13 +2,12 @@
 --noise that run's noise measurement, the known answer of the noise bench's tests."""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 from benches.common import ROOT, SimulationError, read_json
-from benches.logic_case import PARAMS_FILE, commit_of, head_commit
+from benches.logic_case import PARAMS_FILE, commit_of, head_commit, write_case
 from model.params import validate
 
 GENERATOR = "python3 -m benches.model_case"
@@ -56,13 +55,9 @@ def main(argv=None):
     except (SimulationError, ValueError, OSError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
-    target = ROOT / "tests" / "cases" / f"model_params_{case['corner']}.json"
-    target.write_text(json.dumps(case, indent=1) + "\n")
-    print(f"{target.relative_to(ROOT)}: {case['source']}")
+    write_case(f"model_params_{case['corner']}", case)
     if measured is not None:
-        target = ROOT / "tests" / "cases" / f"noise_{case['corner']}.json"
-        target.write_text(json.dumps(measured, indent=1) + "\n")
-        print(f"{target.relative_to(ROOT)}: {measured['source']}")
+        write_case(f"noise_{case['corner']}", measured)
     return 0
 
 
