@@ -10,8 +10,7 @@ from pathlib import Path
 from benches import noise
 from benches.common import (ROOT, Corner, SimulationError, background_priority, corner_named, cpu_minutes, read_json,
                             workers)
-from benches.run import Report, run_folder, source_revision
-from model import noise as model_noise
+from benches.run import Report, report_jitter, run_folder, source_revision
 from model.params import ParameterError, validate
 
 CASES = ROOT / "tests" / "cases"
@@ -41,15 +40,7 @@ def jitter_report(params, measured, report):
                 f"bias points, in the band of N = {measured['ratio_n']} at band {measured['band']}, "
                 f"FINE {measured['fine']}, scaled to the others' carriers) with the tuning table, TDC LSB and "
                 f"loop gains of a recorded blocks run ({params['source']}), integrated 10 kHz to 100 MHz")
-    cases = "N = 14 to 17 in turn, each with its loop gain nominal, -25 % and +25 %"
-    results = model_noise.jitter_cases(params, measured)
-    if not results:
-        raise SimulationError("the model gave no jitter case")
-    for case in results:
-        report.add("model_jitter_ps", case.result["total"], f"{estimate}, {cases}")
-        for source in model_noise.SOURCES:
-            report.add(f"model_jitter_{source}_ps", case.result[source], f"{estimate}, by source, {cases}")
-    return results
+    return report_jitter(report, params, measured, estimate)
 
 
 def main(argv=None):

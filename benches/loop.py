@@ -124,13 +124,11 @@ def run_slots():
         return _slots[count]
 
 
-def run_timed(deck, started=None):
+def run_timed(deck):
     """Run a deck once a slot is free, with a line on stderr as it starts and ends; wall seconds and
-    its CPU seconds. The event STARTED is set once the run has its slot."""
+    its CPU seconds."""
     deck = Path(deck)
     with run_slots():
-        if started is not None:
-            started.set()
         print(f"{deck.parent.name}: {deck.name} started", file=sys.stderr, flush=True)
         wall = clock.time()
         try:
@@ -276,7 +274,7 @@ def package_ramp(cscale):
     return 2 * np.pi * np.sqrt(values["lpackage"] * values["cdecouple"] * cscale)
 
 
-def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings=None, started=None):
+def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings=None):
     """One run of the whole IP; with SETTINGS (largest step, options) None the ladder starts at its first.
 
     The logic leaves reset once the supply has ramped, and REF's fast edges follow."""
@@ -292,7 +290,7 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
         deck = write_run(folder, name, f"ishlock {name} on transistors", corner, CYCLES_TEMPLATE, params, fast,
                          slow, presets, cells, LEVELS, extra)
         try:
-            seconds, cpu = run_timed(deck, started)
+            seconds, cpu = run_timed(deck)
             break
         except SimulationError as error:
             stalled += getattr(error, "cpu_seconds", 0.0)

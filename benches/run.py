@@ -5,8 +5,6 @@ import json
 import os
 import subprocess
 import sys
-import threading
-import time as clock
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -124,6 +122,21 @@ class Report:
             print(f"  {name}: {run}", file=stream)
 
 
+JITTER_CASES = "N = 14 to 17 in turn, each with its loop gain nominal, -25 % and +25 %"
+
+
+def report_jitter(report, params, measured, estimate):
+    """Every ratio and gain case of the model's jitter, in total and by source, into REPORT."""
+    results = model_noise.jitter_cases(params, measured)
+    if not results:
+        raise SimulationError("the model gave no jitter case")
+    for case in results:
+        report.add("model_jitter_ps", case.result["total"], f"{estimate}, {JITTER_CASES}")
+        for source in model_noise.SOURCES:
+            report.add(f"model_jitter_{source}_ps", case.result[source], f"{estimate}, by source, {JITTER_CASES}")
+    return results
+
+
 def model_figures(corner, folder, dco_table, trim, wake_s, report):
     params = validate(model_params(corner, dco_table, trim, wake_s))
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
@@ -184,11 +197,7 @@ def blocks(corner, folder, report):
     estimate = ("model estimate from simulated sensitivities and device noise (ISF from charge kicks, .noise at "
                 f"the cycle's bias points, in the band of N = {measured['ratio_n']} and scaled to the others' "
                 "carriers), loop gain scaled by the band search, integrated 10 kHz to 100 MHz")
-    cases = "N = 14 to 17 in turn, each with its loop gain nominal, -25 % and +25 %"
-    for case in model_noise.jitter_cases(params, measured):
-        report.add("model_jitter_ps", case.result["total"], f"{estimate}, {cases}")
-        for source in model_noise.SOURCES:
-            report.add(f"model_jitter_{source}_ps", case.result[source], f"{estimate}, by source, {cases}")
+    report_jitter(report, params, measured, estimate)
     return {"dco_freq_hz": [[float(value) for value in row] for row in table["freq_hz"]]}
 
 

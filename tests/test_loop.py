@@ -294,7 +294,7 @@ def stalling_ladder(monkeypatch, stalls):
     """cycles_run with ngspice replaced: steps in STALLS stop with "timestep too small"."""
     tried = []
 
-    def run_timed(deck, started=None):
+    def run_timed(deck):
         step = float(deck.read_text())
         tried.append(step)
         if step in stalls:
