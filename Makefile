@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all xschem logic test help blocks loop tdc mismatch divider noise model-case plots doc-plots clean
+.PHONY: all xschem logic test help blocks loop tdc mismatch divider noise model-case loop-case plots doc-plots clean
 
 all: xschem logic
 
@@ -40,6 +40,11 @@ MODEL_RUN ?= build/signoff/ishlock.sim.blocks/spec/blocks/$(CORNER)
 model-case:
 	$(PYTHON) -m benches.model_case $(MODEL_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(filter tt,$(CORNER)),--noise)
 
+# the loop bench's recorded start from a loop run: band, FINE, REF's shift and the whole IP's step
+LOOP_RUN ?= build/signoff/ishlock.sim.loop/spec/loop/$(CORNER)
+loop-case:
+	$(PYTHON) -m benches.loop_case $(LOOP_RUN) $(if $(COMMIT),--commit $(COMMIT))
+
 build/logic/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s tb_logic $(RTL) tb/tb_logic.sv
@@ -58,6 +63,7 @@ help:
 	@echo "make mismatch   phase spacing over 40 seeds at tt (about 40 CPU-minutes)"
 	@echo "make noise      the noise runs and the model's jitter at CORNER, at a recorded blocks run's loop figures (about 2 CPU-minutes)"
 	@echo "make model-case the noise bench's parameter set, tests/cases/model_params_CORNER.json, from the blocks run in MODEL_RUN"
+	@echo "make loop-case  the loop bench's recorded start, tests/cases/loop_start_CORNER.json, from the loop run in LOOP_RUN"
 	@echo "make divider    divider counts at the DCO's range ends at CORNER, as the blocks bench runs them (about 6 CPU-minutes)"
 	@echo "make dco-seeded the DCO's range ends at CORNER with mismatch, five seeds"
 	@echo "make logic-bench  the logic's self-checking bench and reset test in Icarus (under 2 CPU-minutes)"

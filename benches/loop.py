@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import cosim, tdc_decode
 from benches import loop_measure as measure
-from benches.common import ROOT, SimulationError, read_wrdata, run_ngspice_timed, workers, write_deck
+from benches.common import ROOT, SimulationError, read_json, read_wrdata, run_ngspice_timed, workers, write_deck
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -33,6 +33,11 @@ BIAS_WAIT = 1.5e-9
 RELEASE = 8
 
 SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
+# The settling deck's charge tolerance of 1e-16 lets truncation error set the step across every edge of
+# the TDC and the reference path, so its largest step binds only between windows. At tt a 10 ps
+# largest step read the same TDC offset (31.05 ps) and a mean error over the last 16 cycles within
+# 0.01 ps of a 5 ps one, in 30 % fewer steps (doc/notes/loop-settling-cost.rst).
+SETTLE_MAX_STEP = 10e-12
 CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 
 CODE_PORTS = [f"t{i}" for i in range(1, 16)] + [f"b{i}" for i in range(5)]
@@ -116,9 +121,10 @@ _slots_lock = threading.Lock()
 
 
 def run_slots():
-    """The loop bench's long runs share two ngspice processes for each worker."""
+    """The loop bench's long runs share two ngspice processes for each worker, and never fewer than
+    four: the settling run and the three locked runs are side by side whatever the worker count."""
     with _slots_lock:
-        count = 2 * workers()
+        count = max(4, 2 * workers())
         if count not in _slots:
             _slots[count] = threading.BoundedSemaphore(count)
         return _slots[count]
@@ -175,7 +181,7 @@ def settle_run(folder, corner, start, band_freq_hz, error_s, cycles, cells):
         "t_first_div": slow[0] + start.t_target_s + error_s,
         "t_reset": RESET_RELEASE,
         "tstop": slow[-1] + T_REF / 2,
-        "tmax": 5e-12,
+        "tmax": SETTLE_MAX_STEP,
     }
     deck = write_run(folder, "settle", "ishlock settling run", corner, SETTLE_TEMPLATE, params, fast, slow,
                      start.presets(), cells, ["tdc.sp"])
@@ -308,6 +314,68 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
     time, columns = read_columns(folder / "cycles.dat", CYCLES_PROBES)
     check_release(time, columns, corner.vdd, slow)
     return fast, slow, time, columns, seconds, cpu, (step, extra)
+
+
+# The first alignment run stands alone where the ring needs FINE within two LSB of the code it ran at,
+# as far as the loop itself moves FINE about its lock code in the held runs, and where its first
+# window's DIV edge lay within a TDC LSB of the held skew, so the TDC was read near the skew it holds.
+FINE_TOLERANCE = 2
+PLACED_TOLERANCE_S = 10e-12
+RECORDED_STARTS = ROOT / "tests" / "cases"
+
+
+def alignment_holds(fine_needed, fine_run, windows, least, residue_s):
+    """Whether the first alignment run needs no second: FINE_NEEDED within FINE_TOLERANCE of FINE_RUN,
+    LEAST windows or more, and the first window RESIDUE_S or less from the held skew."""
+    if not np.isfinite(residue_s):
+        raise SimulationError(f"the first window's distance from the held skew is {residue_s}")
+    return (abs(int(fine_needed) - int(fine_run)) <= FINE_TOLERANCE and windows >= least
+            and abs(residue_s) <= PLACED_TOLERANCE_S)
+
+
+@dataclass
+class RecordedStart:
+    """Where a recorded loop run at this corner started in lock: its band, the FINE the whole IP needed,
+    the shift of REF that placed its first window at the held skew, the ring's advance before PH_EN
+    rose, and the step the whole IP ran at. The bench starts from it and measures everything again."""
+
+    corner: str
+    band: int
+    fine: int
+    shift_s: float
+    advance_s: float
+    settings: tuple
+    source: str
+
+    @classmethod
+    def read(cls, corner_name, folder=None):
+        """The recorded start of CORNER_NAME, None where no run at that corner was recorded; a file that
+        is there but garbled raises."""
+        path = Path(folder or RECORDED_STARTS) / f"loop_start_{corner_name}.json"
+        if not path.exists():
+            return None
+        return cls.from_mapping(read_json(path), corner_name, path)
+
+    @classmethod
+    def from_mapping(cls, data, corner_name, path):
+        """The recorded start that the mapping DATA, read from PATH, holds for CORNER_NAME."""
+        if not all(isinstance(data.get(key), int) and not isinstance(data.get(key), bool) for key in ("band", "fine")):
+            raise SimulationError(f"{path}: band and FINE must be whole codes")
+        try:
+            start = cls(corner=str(data["corner"]), band=data["band"], fine=data["fine"],
+                        shift_s=float(data["shift_s"]), advance_s=float(data["advance_s"]),
+                        settings=(float(data["tmax_s"]), str(data["options"])), source=str(data["source"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimulationError(f"{path}: not a recorded loop start ({error!r})") from error
+        if start.corner != corner_name:
+            raise SimulationError(f"{path} records corner {start.corner}, not {corner_name}")
+        if not 0 <= start.band <= 31 or not 0 <= start.fine <= 511:
+            raise SimulationError(f"{path}: band {start.band} or FINE {start.fine} outside the DCO's codes")
+        if not abs(start.shift_s) < T_REF * 3 / 8 or not abs(start.advance_s) < T_REF / 8:
+            raise SimulationError(f"{path}: shift {start.shift_s:g} s or advance {start.advance_s:g} s out of range")
+        if start.settings not in CYCLES_SETTINGS:
+            raise SimulationError(f"{path}: step {start.settings} is not one of the whole IP's settings")
+        return start
 
 
 def slow_edges(time, columns, vdd, slow):

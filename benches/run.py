@@ -36,7 +36,7 @@ START_WINDOWS = 2
 SKEW_LIMIT_S = 5e-12
 # both step runs step after three locked readings; the held run holds the spur's periods
 STEP_EDGE = 5
-HELD_EDGES = 12
+HELD_EDGES = 11
 SPUR_DELAY_S = 2e-9
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
@@ -214,19 +214,24 @@ def band_for_target(probe, target):
     return int(np.clip(round(float(estimate)), 0, 31))
 
 
-def loop_start(corner, folder):
+def loop_start(corner, folder, recorded):
     """The band that holds N times the reference, its three points, and the TDC's trim.
 
-    Both long runs wait for this probe, so it takes twice the bench's worker count for its few
-    minutes: the sign-off's wall time is the loop bench's at tt.
+    The band comes from the RECORDED start where there is one, and from a probe of every fourth band
+    otherwise; either way the band's own three points must hold N times the reference, or the
+    neighbouring band is tried. Both long runs wait for these runs, so they take twice the bench's
+    worker count for their few minutes.
     """
     target = (14 + RATIO) * loop.F_REF
     probe_workers = 2 * workers()
     with ThreadPoolExecutor(max_workers=2) as pool:
         trim_job = pool.submit(tdc.measure_trim, corner, folder / "tdc", 1)
-        probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS],
-                                  probe_workers)
-        band = band_for_target(probe, target)
+        if recorded is not None:
+            band = recorded.band
+        else:
+            probe = dco.tuning_points(corner, folder / "dco_probe", [(band, 256) for band in LOOP_PROBE_BANDS],
+                                      probe_workers)
+            band = band_for_target(probe, target)
         for attempt in range(3):
             points = dco.tuning_points(corner, folder / f"dco_band{attempt}", [(band, fine) for fine in dco.FINE_CODES],
                                        min(probe_workers, len(dco.FINE_CODES)))
@@ -268,22 +273,33 @@ def settling(corner, folder, start, row, params, report, results):
     results["settle_fine"] = [int(value) for value in run["fine"]]
 
 
-def alignment(corner, folder, start, row, report, results):
+def alignment(corner, folder, start, row, recorded, report, results):
     """The alignment runs: the ring gated and running, the TDC's offset and the shift of REF.
 
-    A run of ALIGN_CYCLES measures the ring at the preset FINE with the phases gated and running,
-    and reads the TDC's state and count on REF's falling edges as the logic does. Where the running
-    ring is off N times the reference by more than a LSB, or fewer than ALIGN_WINDOWS windows were
-    opened by REF, FINE moves by the band's slope and a second run, with REF placed from the first,
-    reads the TDC again near the skew it holds. The first window's DIV edge gives the shift of REF,
-    from the second slow edge on, that starts the loop at the held skew, the target less the TDC's
-    offset.
+    A run of ALIGN_CYCLES measures the ring with the phases gated and running, and reads the TDC's
+    state and count on REF's falling edges as the logic does. It runs at the preset FINE with REF
+    unmoved, or, from a RECORDED start in the same band, at the recorded FINE and step with REF
+    placed by the recorded shift. Where the running ring needs FINE more than FINE_TOLERANCE from
+    the code it ran at, fewer than ALIGN_WINDOWS windows were opened by REF, or the first window lay
+    more than PLACED_TOLERANCE_S from the held skew, FINE moves by the band's slope and a second run,
+    with REF placed from the first, reads the TDC again near the skew it holds. The first window's
+    DIV edge gives the shift of REF, from the second slow edge on, that starts the loop at the held
+    skew, the target less the TDC's offset.
     """
     cells = all_cells()
     vdd = corner.vdd
     name = "alignment run on schematic transistors (whole IP)"
+    placed = recorded is not None and recorded.band == start.band
+    placed_shift = recorded.shift_s if placed else 0.0
+    moved = None
+    if placed:
+        start = dataclasses.replace(start, fine=recorded.fine)
+        moved = np.zeros(ALIGN_CYCLES)
+        moved[1:] += placed_shift
+        moved[2:] -= recorded.advance_s
     _, slow, time, columns, _, cpu, settings = loop.cycles_run(folder / "align", "align", corner, start,
-                                                              ALIGN_CYCLES, None, cells)
+                                                              ALIGN_CYCLES, moved, cells,
+                                                              recorded.settings if placed else None)
     loop.check_tdc_start(time, columns, vdd)
     read = loop.tdc_windows(time, columns, vdd)
     windows, stages = list(read["window_s"]), list(read["window_stages"])
@@ -300,13 +316,17 @@ def alignment(corner, folder, start, row, report, results):
         offset = measure.window_offset(windows, stages, start.tdc_lsb_s, least=ALIGN_WINDOWS)
         return offset, start.t_target_s - offset
 
-    if fine == start.fine and len(windows) >= ALIGN_WINDOWS:
+    # REF placed at the target as far as the first run tells
+    guess = start.t_target_s - (held_skew()[0] if len(windows) >= ALIGN_WINDOWS else 0.0)
+    residue = loop.alignment_shift(time, columns, vdd, slow, guess)
+    runs = 1
+    if loop.alignment_holds(fine, start.fine, len(windows), ALIGN_WINDOWS, residue):
         offset, held = held_skew()
-        shift = loop.alignment_shift(time, columns, vdd, slow, held)
+        shift = placed_shift + residue
     else:
-        # REF placed at the target as far as the first run tells, then the residue measured
-        guess = start.t_target_s - (held_skew()[0] if len(windows) >= ALIGN_WINDOWS else 0.0)
-        first = loop.alignment_shift(time, columns, vdd, slow, guess)
+        # then the residue measured at the FINE the ring needs
+        runs = 2
+        first = placed_shift + residue
         start = dataclasses.replace(start, fine=fine)
         shifts = np.zeros(ALIGN_CYCLES)
         shifts[1:] += first
@@ -320,6 +340,8 @@ def alignment(corner, folder, start, row, report, results):
         stages += list(read["window_stages"])
         offset, held = held_skew()
         shift = first + loop.alignment_shift(time, columns, vdd, slow, held)
+    report.add("alignment_runs", runs, name + (f", started from the recorded start ({recorded.source})" if placed
+                                               else ", started at the model's preset with REF unmoved"))
     report.add("transistor_fine_preset", start.fine, name)
     report.add("transistor_tdc_offset_ps", offset * 1e12, name + f", TDC reading less pin skew over {len(windows)} "
                "windows")
@@ -385,7 +407,7 @@ def step_run(corner, folder, start, held, shifts, sign, settings):
     return run
 
 
-def transistor_cycles(corner, folder, start, row, params, report, results):
+def transistor_cycles(corner, folder, start, row, params, recorded, report, results):
     """Reference cycles of the whole IP on transistors, started in lock: held, stepped late and stepped early.
 
     After the alignment runs three runs start from the same locked start side by side. The held one
@@ -393,8 +415,9 @@ def transistor_cycles(corner, folder, start, row, params, report, results):
     one steps REF early by STEP_S after three locked readings, the DIV-early one steps it late.
     """
     start = dataclasses.replace(start, tdc_lsb_s=params["tdc_lsb_s"])
-    start, held, shift, advance, settings, cpu_align = alignment(corner, folder / "align", start, row, report,
-                                                                results)
+    start, held, shift, advance, settings, cpu_align = alignment(corner, folder / "align", start, row, recorded,
+                                                                report, results)
+    results["cycles_settings"] = [settings[0], settings[1]]
     shifts = np.zeros(max(HELD_EDGES, STEP_EDGE + STEP_CYCLES + 1))
     shifts[1:] += shift
     shifts[2:] -= advance
@@ -476,12 +499,19 @@ def main(argv):
         if mode == "blocks":
             results.update(blocks(corner, folder, report))
         else:
-            start, row, params = loop_start(corner, folder)
-            report.add("loop_band", start.band, "DCO probe at FINE 256")
-            report.add("loop_fine_preset", start.fine, "model lock codes of the probed band")
+            recorded = loop.RecordedStart.read(corner.name)
+            if recorded is None:
+                print(f"no recorded loop start at {corner.name}: the bands are probed and REF placed by a "
+                      "second alignment run", file=sys.stderr)
+            start, row, params = loop_start(corner, folder, recorded)
+            report.add("loop_band", start.band, ("recorded start's band" if recorded is not None
+                                                 else "DCO probe at FINE 256") + ", its FINE 0 and 511 holding N "
+                       "times the reference, or the next band tried")
+            report.add("loop_fine_preset", start.fine, "model lock codes of the band in use")
             with ThreadPoolExecutor(max_workers=2) as pool:
                 jobs = [pool.submit(settling, corner, folder, start, row, params, report, results),
-                        pool.submit(transistor_cycles, corner, folder, start, row, params, report, results)]
+                        pool.submit(transistor_cycles, corner, folder, start, row, params, recorded, report,
+                                    results)]
                 for job in jobs:
                     job.result()
     except (SimulationError, ValueError, KeyError, OSError) as error:

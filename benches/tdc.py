@@ -922,7 +922,9 @@ class Bench:
 
     def run(self):
         corner, folder = self.corner, self.folder
-        with ThreadPoolExecutor(max_workers=max(1, min(2, self.workers))) as pool:
+        # two runs side by side whatever the worker count (the trim with the locate run, the shaping run
+        # with the sweep and the park), since this chain sets the bench's time, in the faults check too
+        with ThreadPoolExecutor(max_workers=2) as pool:
             trim_job = pool.submit(trim_run, corner, folder)
             locate_job = pool.submit(simulate, locate_slots(), corner, folder / "locate", "locate", SHORT_PERIOD)
             locate = locate_job.result()
