@@ -316,21 +316,26 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
     return fast, slow, time, columns, seconds, cpu, (step, extra)
 
 
-# The first alignment run stands alone where the ring needs FINE within two LSB of the code it ran at,
-# as far as the loop itself moves FINE about its lock code in the held runs, and where its first
-# window's DIV edge lay within a TDC LSB of the held skew, so the TDC was read near the skew it holds.
-FINE_TOLERANCE = 2
+# The first alignment run stands alone where it read enough windows, its first window's DIV edge lay
+# within a TDC LSB of the held skew, so the TDC was read near the skew it holds, and its second window
+# lay within half the locked runs' start limit of the first. The locked runs start as it did, with
+# REF moved by the first window's residue, and their start is judged on those two windows. A FINE
+# that the running ring's few nanoseconds suggest is no test: at tt they read 3.9962 GHz at FINE 271
+# and 3.9959 GHz at 274, while the package supply still rings.
 PLACED_TOLERANCE_S = 10e-12
+DRIFT_TOLERANCE_S = 2.5e-12
 RECORDED_STARTS = ROOT / "tests" / "cases"
 
 
-def alignment_holds(fine_needed, fine_run, windows, least, residue_s):
-    """Whether the first alignment run needs no second: FINE_NEEDED within FINE_TOLERANCE of FINE_RUN,
-    LEAST windows or more, and the first window RESIDUE_S or less from the held skew."""
-    if not np.isfinite(residue_s):
-        raise SimulationError(f"the first window's distance from the held skew is {residue_s}")
-    return (abs(int(fine_needed) - int(fine_run)) <= FINE_TOLERANCE and windows >= least
-            and abs(residue_s) <= PLACED_TOLERANCE_S)
+def alignment_holds(window_skews_s, held_s, least):
+    """Whether the first alignment run needs no second: LEAST windows or more, the first of
+    WINDOW_SKEWS_S within PLACED_TOLERANCE_S of HELD_S and the second within DRIFT_TOLERANCE_S of the first."""
+    skews = np.asarray(window_skews_s, dtype=float)
+    if skews.ndim != 1 or not np.all(np.isfinite(skews)) or not np.isfinite(held_s):
+        raise SimulationError(f"window skews {window_skews_s} and held skew {held_s} must be finite")
+    if skews.size < max(least, 2):
+        return False
+    return bool(abs(skews[0] - held_s) <= PLACED_TOLERANCE_S and abs(skews[1] - skews[0]) <= DRIFT_TOLERANCE_S)
 
 
 @dataclass

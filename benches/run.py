@@ -36,7 +36,7 @@ START_WINDOWS = 2
 SKEW_LIMIT_S = 5e-12
 # both step runs step after three locked readings; the held run holds the spur's periods
 STEP_EDGE = 5
-HELD_EDGES = 11
+HELD_EDGES = 12
 SPUR_DELAY_S = 2e-9
 COLD_LOCK_SEEDS = range(1, 9)
 LOOP_PROBE_BANDS = range(0, 32, 4)
@@ -279,12 +279,12 @@ def alignment(corner, folder, start, row, recorded, report, results):
     A run of ALIGN_CYCLES measures the ring with the phases gated and running, and reads the TDC's
     state and count on REF's falling edges as the logic does. It runs at the preset FINE with REF
     unmoved, or, from a RECORDED start in the same band, at the recorded FINE and step with REF
-    placed by the recorded shift. Where the running ring needs FINE more than FINE_TOLERANCE from
-    the code it ran at, fewer than ALIGN_WINDOWS windows were opened by REF, or the first window lay
-    more than PLACED_TOLERANCE_S from the held skew, FINE moves by the band's slope and a second run,
-    with REF placed from the first, reads the TDC again near the skew it holds. The first window's
-    DIV edge gives the shift of REF, from the second slow edge on, that starts the loop at the held
-    skew, the target less the TDC's offset.
+    placed by the recorded shift. Where fewer than ALIGN_WINDOWS windows were opened by REF, the
+    first window lay more than PLACED_TOLERANCE_S from the held skew or the second drifted more than
+    DRIFT_TOLERANCE_S from it, FINE moves by the band's slope and a second run, with REF placed from
+    the first, reads the TDC again near the skew it holds. The first window's DIV edge gives the
+    shift of REF, from the second slow edge on, that starts the loop at the held skew, the target
+    less the TDC's offset.
     """
     cells = all_cells()
     vdd = corner.vdd
@@ -320,7 +320,7 @@ def alignment(corner, folder, start, row, recorded, report, results):
     guess = start.t_target_s - (held_skew()[0] if len(windows) >= ALIGN_WINDOWS else 0.0)
     residue = loop.alignment_shift(time, columns, vdd, slow, guess)
     runs = 1
-    if loop.alignment_holds(fine, start.fine, len(windows), ALIGN_WINDOWS, residue):
+    if loop.alignment_holds(windows, guess, ALIGN_WINDOWS):
         offset, held = held_skew()
         shift = placed_shift + residue
     else:

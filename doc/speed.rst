@@ -74,3 +74,27 @@ settling run with a behavioural oscillator and divider fitted at the corner, and
 reference cycles on transistors started in lock. Even the ten-cycle run exceeds
 30 minutes at a 1 ps maximum step, so it needs the 2 ps step (checked above on the
 phase path to change the period by 0.03 %) or fewer devices.
+
+Sharing the cores
+-----------------
+
+The machine has eight cores. The same deck, the first 15 ns of the held run of the whole IP at tt
+from the sign-off rehearsal of commit 490c87c (3,222 time steps on the Sparse solver), was run as
+copies started together, one ngspice thread each:
+
+=====================================  ==========================
+Copies at once                          CPU seconds each
+=====================================  ==========================
+2 (one of them on KLU, 106 s)          117
+8                                      148 to 158
+16                                     193 (mean)
+=====================================  ==========================
+
+Eight copies cost each about 30 % more than one run alone, because the cores share the cache and
+memory, and sixteen cost 27 % more again than eight, because two runs on one core evict each
+other's data at every switch. Sixteen copies therefore took as long as two rounds of eight and
+more. The TDC bench at tt took 5.96 CPU-minutes alone and 9.24 in that rehearsal, where every
+bench ran two workers. CI now runs one worker a bench, and only the loop bench's settling and
+locked runs and the TDC bench's two chains run side by side beyond it. KLU took 10 % less time than
+Sparse on this deck, but it reported a singular matrix in the divider's counter at ff_cold, so the
+whole IP stays on Sparse.

@@ -15,28 +15,32 @@ def write(folder, name, data):
     return path
 
 
-def test_first_alignment_run_holds_within_both_tolerances():
-    assert loop.alignment_holds(276, 274, 3, 3, 9e-12)
-    assert loop.alignment_holds(272, 274, 4, 3, -9e-12)
+HELD = 62.3e-12
 
 
-@pytest.mark.parametrize("fine_needed, fine_run", [(277, 274), (274, 277)])
-def test_first_alignment_run_fails_three_codes_off_either_way(fine_needed, fine_run):
-    assert not loop.alignment_holds(fine_needed, fine_run, 3, 3, 0.0)
+def test_first_alignment_run_holds_near_the_held_skew():
+    assert loop.alignment_holds([HELD + 9e-12, HELD + 7e-12, HELD + 30e-12], HELD, 3)
+    assert loop.alignment_holds([HELD - 9e-12, HELD - 7e-12, HELD - 30e-12, HELD], HELD, 3)
 
 
-@pytest.mark.parametrize("residue", [11e-12, -11e-12, 394e-12])
-def test_first_alignment_run_fails_placed_off_the_held_skew(residue):
-    assert not loop.alignment_holds(274, 274, 3, 3, residue)
+@pytest.mark.parametrize("first", [HELD + 11e-12, HELD - 11e-12, HELD + 394e-12])
+def test_first_alignment_run_placed_off_the_held_skew_fails(first):
+    assert not loop.alignment_holds([first, first, first], HELD, 3)
+
+
+@pytest.mark.parametrize("second", [HELD + 3e-12, HELD - 3e-12])
+def test_first_alignment_run_drifting_either_way_fails(second):
+    assert not loop.alignment_holds([HELD, second, second], HELD, 3)
 
 
 def test_first_alignment_run_fails_with_too_few_windows():
-    assert not loop.alignment_holds(274, 274, 2, 3, 0.0)
+    assert not loop.alignment_holds([HELD, HELD], HELD, 3)
+    assert not loop.alignment_holds([HELD], HELD, 1)
 
 
-def test_first_alignment_run_with_no_residue_fails():
+def test_first_alignment_run_with_an_unread_window_fails():
     with pytest.raises(SimulationError):
-        loop.alignment_holds(274, 274, 3, 3, float("nan"))
+        loop.alignment_holds([HELD, float("nan"), HELD], HELD, 3)
 
 
 def test_recorded_start_reads_its_corner(tmp_path):
@@ -70,7 +74,7 @@ def test_recorded_start_that_is_not_json_fails(tmp_path):
         loop.RecordedStart.read("tt", tmp_path)
 
 
-HELD = """* ishlock cycles on transistors
+HELD_DECK = """* ishlock cycles on transistors
 .param t_reset=2.1e-09
 .param tstop=4.9e-08
 .param tmax={tmax}
@@ -82,7 +86,7 @@ HELD = """* ishlock cycles on transistors
 
 def loop_run(folder, tmax="3e-12", extra="", results=None):
     (folder / "held").mkdir(parents=True)
-    (folder / "held" / "cycles.sp").write_text(HELD.format(tmax=tmax, extra=extra))
+    (folder / "held" / "cycles.sp").write_text(HELD_DECK.format(tmax=tmax, extra=extra))
     results = results or {"corner": "ff_cold", "figures": {"loop_band": 21.0, "transistor_fine_preset": 273.0},
                           "alignment_shift_s": 383.9e-12, "unloaded_advance_s": -1.19e-12}
     write(folder, "results.json", results)

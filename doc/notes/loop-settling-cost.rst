@@ -133,3 +133,24 @@ way throughout. The figure now counts the cycles in which the phase gained since
 running sum of FINE's departures from its locked code, lacks the step's sign. The run of the first
 rehearsal at ss_hot, which started 75 ps off its target, still reads four wrong cycles by this
 count.
+
+Largest step
+------------
+
+The settling deck sets ``chgtol=1e-16``, so truncation error sets the step across the edges of the
+TDC and the reference path, and the 5 ps largest step bound only between windows: the tt run of
+the sign-off rehearsal of 490c87c took 45,725 steps for its 185 ns, 4 ps on average. The same deck
+was run again with a 10 ps and a 20 ps largest step, one thread each, beside each other.
+
+======================================== ============ ============ ============
+Figure, tt                               5 ps         10 ps        20 ps
+======================================== ============ ============ ============
+Time points                              51,627       36,359       28,666
+TDC offset over every window (ps)        31.049       31.050       31.000
+Mean error, last 16 cycles, change (ps)  —            −0.009       −0.095
+Largest change of one cycle's error (ps) —            2.76         2.83
+======================================== ============ ============ ============
+
+The largest change of one cycle is one TDC reading that dithered the other way (8 and 9 stages);
+the loop's path stays within a fraction of a picosecond before and after it. The settling run now
+takes a 10 ps largest step, about 30 % fewer steps at the same figures.
