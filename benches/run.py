@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import cosim, dco, divider, loop, noise, tdc, wake
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError, background_priority, corner_named, cpu_minutes, workers
+from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
 from benches.dco import dco_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
@@ -488,9 +488,8 @@ def main(argv):
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
-    # the loop bench's chain of runs sets the sign-off's wall time, so the blocks bench yields to it
-    if mode == "blocks":
-        background_priority()
+    # The blocks bench keeps the loop bench's priority: with one worker its chain of runs is as long as
+    # the loop bench's, and a lower priority left it waiting until the loop benches had ended.
     folder = run_folder(mode, corner)
     report = Report()
     results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}, {source_revision()}"}
