@@ -316,10 +316,10 @@ def cycles_run(folder, name, corner, start, slow_cycles, shifts, cells, settings
     return fast, slow, time, columns, seconds, cpu, (step, extra)
 
 
-# The first alignment run stands alone where it read enough windows, its first window's DIV edge lay
-# within a TDC LSB of the held skew, so the TDC was read near the skew it holds, and its second window
-# lay within half the locked runs' start limit of the first. The locked runs start as it did, with
-# REF moved by the first window's residue, and their start is judged on those two windows. A FINE
+# The first alignment run stands alone where it read enough windows, its baseline window lay within a
+# TDC LSB of the held skew, so the TDC was read near the skew it holds, and its first acting window
+# within half the locked runs' start limit of the baseline one. The locked runs start as it did, with
+# REF moved by the baseline window's residue, and their start is judged on those two windows. A FINE
 # that the running ring's few nanoseconds suggest is no test: at tt they read 3.9962 GHz at FINE 271
 # and 3.9959 GHz at 274, while the package supply still rings.
 PLACED_TOLERANCE_S = 10e-12
@@ -327,15 +327,15 @@ DRIFT_TOLERANCE_S = 2.5e-12
 RECORDED_STARTS = ROOT / "tests" / "cases"
 
 
-def alignment_holds(window_skews_s, held_s, least):
-    """Whether the first alignment run needs no second: LEAST windows or more, the first of
-    WINDOW_SKEWS_S within PLACED_TOLERANCE_S of HELD_S and the second within DRIFT_TOLERANCE_S of the first."""
-    skews = np.asarray(window_skews_s, dtype=float)
-    if skews.ndim != 1 or not np.all(np.isfinite(skews)) or not np.isfinite(held_s):
-        raise SimulationError(f"window skews {window_skews_s} and held skew {held_s} must be finite")
-    if skews.size < max(least, 2):
-        return False
-    return bool(abs(skews[0] - held_s) <= PLACED_TOLERANCE_S and abs(skews[1] - skews[0]) <= DRIFT_TOLERANCE_S)
+def alignment_holds(start_offsets_s, windows, least):
+    """Whether the first alignment run needs no second: LEAST windows or more, the baseline window's DIV -
+    REF less the held skew (START_OFFSETS_S[0]) within PLACED_TOLERANCE_S, and every later start window
+    within DRIFT_TOLERANCE_S of it."""
+    offsets = np.asarray(start_offsets_s, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise SimulationError(f"start windows {start_offsets_s} must be two or more finite skews")
+    return bool(windows >= least and abs(offsets[0]) <= PLACED_TOLERANCE_S
+                and np.max(np.abs(offsets - offsets[0])) <= DRIFT_TOLERANCE_S)
 
 
 @dataclass

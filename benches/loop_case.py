@@ -1,7 +1,8 @@
 """The loop bench's recorded start at one corner, generated from a loop run: the band, the FINE the
 whole IP needed, the shift of REF that placed the first window at the held skew, the ring's advance
-before PH_EN rose and the step the whole IP ran at. The bench starts its first alignment run there and
-measures all of it again; a recorded start that no longer holds costs a second alignment run."""
+before PH_EN rose and the step the whole IP ran at. The bench starts its locked runs there and measures
+all of it again; a recorded start that no longer places them within the start limit costs the alignment
+runs and a second set of locked runs."""
 
 import argparse
 import re
@@ -10,32 +11,10 @@ from pathlib import Path
 
 from benches.common import ROOT, SimulationError, read_json
 from benches.logic_case import commit_of, head_commit, write_case
-from benches.loop import CYCLES_SETTINGS, RecordedStart
+from benches.loop import RecordedStart
 
 GENERATOR = "python3 -m benches.loop_case"
 RESULTS_FILE = "results.json"
-HELD_DECK = Path("held") / "cycles.sp"
-
-
-def held_settings(deck):
-    """Largest step and extra options of the held run's deck, as the bench wrote it."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise SimulationError(f"missing {deck}")
-    text = deck.read_text()
-    found = re.findall(r"^\.param tmax=([0-9.eE+-]+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"{deck}: {len(found)} lines set tmax, expected one")
-    step = float(found[0])
-    # the bench's extra options follow the template's include, the deck's last line but .end
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise SimulationError(f"{deck}: does not end with .end")
-    extra = lines[-2].strip() if lines[-2].startswith(".option") else ""
-    for settings in CYCLES_SETTINGS:
-        if abs(settings[0] - step) < 1e-15 and settings[1] == extra:
-            return settings
-    raise SimulationError(f"{deck}: step {step:g} s with {extra!r} is not one of the whole IP's settings")
 
 
 def loop_case(run, commit, run_name=None):
@@ -47,11 +26,12 @@ def loop_case(run, commit, run_name=None):
         figures = results["figures"]
         band, fine = figures["loop_band"], figures["transistor_fine_preset"]
         shift, advance = float(results["alignment_shift_s"]), float(results["unloaded_advance_s"])
+        step, options = results["cycles_settings"]
+        step, options = float(step), str(options)
     except (KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{run / RESULTS_FILE}: not a loop run's results ({error!r})") from error
     if band != int(band) or fine != int(fine):
         raise SimulationError(f"{run / RESULTS_FILE}: band {band} and FINE {fine} must be whole codes")
-    step, options = held_settings(run / HELD_DECK)
     if run_name is None:
         try:
             run_name = f"run folder {run.resolve().relative_to(ROOT)}"
@@ -67,7 +47,7 @@ def loop_case(run, commit, run_name=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
-    parser.add_argument("run", help="folder of a loop run (holding results.json and held/cycles.sp)")
+    parser.add_argument("run", help="folder of a loop run (holding results.json)")
     parser.add_argument("--commit", help="commit the run was made from (HEAD of a clean tree if not given)")
     parser.add_argument("--name", help="what the run was, for the source line (default: its folder)")
     args = parser.parse_args(argv)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dco
-from benches.common import (ROOT, Corner, SimulationError, check_log, cpu_minutes, read_wrdata,
+from benches.common import (ROOT, Corner, SimulationError, background_priority, check_log, cpu_minutes, read_wrdata,
                             workers, write_deck)
 from benches.phases import PHASES, crossings, step_cost
 
@@ -242,7 +242,7 @@ def main():
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
-    # no lower priority: with one worker its 40 seeds are a chain of runs as long as the loop bench's
+    background_priority()
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / f"mismatch-{corner.name}")
     try:
         result = measure_spacing(corner, folder, workers=count)

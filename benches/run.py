@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import cosim, dco, divider, loop, noise, tdc, wake
 from benches import loop_measure as measure
-from benches.common import ROOT, Corner, SimulationError, corner_named, cpu_minutes, workers
+from benches.common import ROOT, Corner, SimulationError, background_priority, corner_named, cpu_minutes, workers
 from benches.dco import dco_cells
 from benches.tdc import tdc_cells
 from model import loop as model_loop
@@ -319,8 +319,11 @@ def alignment(corner, folder, start, row, recorded, report, results):
     # REF placed at the target as far as the first run tells
     guess = start.t_target_s - (held_skew()[0] if len(windows) >= ALIGN_WINDOWS else 0.0)
     residue = loop.alignment_shift(time, columns, vdd, slow, guess)
+    div = measure.crossings(time, columns["div"], vdd / 2)
+    starts = measure.skew_offsets(loop.slow_edges(time, columns, vdd, slow)[1: START_WINDOWS + 1],
+                                  div[div > slow[0] + loop.T_REF / 2], guess)
     runs = 1
-    if loop.alignment_holds(windows, guess, ALIGN_WINDOWS):
+    if loop.alignment_holds(starts, len(windows), ALIGN_WINDOWS):
         offset, held = held_skew()
         shift = placed_shift + residue
     else:
@@ -340,41 +343,52 @@ def alignment(corner, folder, start, row, recorded, report, results):
         stages += list(read["window_stages"])
         offset, held = held_skew()
         shift = first + loop.alignment_shift(time, columns, vdd, slow, held)
-    report.add("alignment_runs", runs, name + (f", started from the recorded start ({recorded.source})" if placed
-                                               else ", started at the model's preset with REF unmoved"))
-    report.add("transistor_fine_preset", start.fine, name)
+    report.add("transistor_fine_preset", start.fine, name + (f", started from the recorded start ({recorded.source})"
+                                                             if placed else ", started at the model's preset"))
     report.add("transistor_tdc_offset_ps", offset * 1e12, name + f", TDC reading less pin skew over {len(windows)} "
                "windows")
     results["alignment_shift_s"] = shift
     results["held_skew_s"] = held
-    return start, held, shift, advance, settings, cpu
+    return start, held, shift, advance, settings, cpu, runs
 
 
-def locked_run(corner, folder, start, held, moved, name, settings, step_edge=None):
-    """One run from the locked start with REF at the shifts MOVED, stepped at STEP_EDGE if given."""
+def locked_run(corner, folder, start, moved, name, settings):
+    """One run of the whole IP from the locked start with REF at the shifts MOVED; its waveforms."""
     total = moved.size
-    fast, slow, time, columns, _, cpu, _ = loop.cycles_run(folder / name, "cycles", corner, start, total, moved,
-                                                           all_cells(), settings)
+    _, slow, time, columns, _, cpu, settings = loop.cycles_run(folder / name, "cycles", corner, start, total, moved,
+                                                               all_cells(), settings)
     vdd = corner.vdd
-    half = vdd / 2
     loop.check_tdc_start(time, columns, vdd)
     ref = loop.slow_edges(time, columns, vdd, slow)
     if ref.size != total:
         raise SimulationError(f"{ref.size} buffered REF edges of {total}")
-    div = measure.crossings(time, columns["div"], half)
+    div = measure.crossings(time, columns["div"], vdd / 2)
     div = div[div > slow[0] + loop.T_REF / 2]
+    return {"name": name, "time": time, "columns": columns, "slow": slow, "ref": ref, "div": div, "cpu": cpu,
+            "settings": settings}
 
-    # The start is judged on the baseline window and the first acting one, which the bench places;
-    # from there on the skew is the loop's own, and it wanders by about a TDC LSB as the loop holds
-    # its reading, so its largest departure before the step is printed and not judged here.
-    placed = measure.skew_offsets(ref[1: START_WINDOWS + 1], div, held)
-    if np.max(np.abs(placed)) > SKEW_LIMIT_S:
-        raise SimulationError(f"{name} run started {np.round(placed * 1e12, 1)} ps from the held skew "
+
+def start_error(run, held):
+    """Largest |DIV - REF less the held skew| in the baseline window and the first acting one, which the
+    bench places; from there on the skew is the loop's own."""
+    placed = measure.skew_offsets(run["ref"][1: START_WINDOWS + 1], run["div"], held)
+    return float(np.max(np.abs(placed)))
+
+
+def judge_locked(run, start, held, vdd, step_edge=None):
+    """The locked run's figures against the held skew HELD; a start more than SKEW_LIMIT_S from it fails."""
+    name, time, columns, ref, div = run["name"], run["time"], run["columns"], run["ref"], run["div"]
+    total = ref.size
+    placed = start_error(run, held)
+    if placed > SKEW_LIMIT_S:
+        raise SimulationError(f"{name} run started {placed * 1e12:.1f} ps from the held skew "
                               f"{held * 1e12:.1f} ps (limit {SKEW_LIMIT_S * 1e12:g} ps)")
+    # the skew wanders by about a TDC LSB as the loop holds its reading, so its largest departure
+    # before the step is printed and not judged here
     locked = measure.skew_offsets(ref[1: step_edge if step_edge is not None else total], div, held)
 
     # DCO cycles in each REF period from the aligned edge on, and DIV - REF at the end
-    dco_edges = measure.crossings(time, columns["divclk"], half)
+    dco_edges = measure.crossings(time, columns["divclk"], vdd / 2)
     cycles = measure.cycle_counts(dco_edges, ref[1:])
     end_skew = measure.end_skew(div, ref[-1], held, loop.T_REF)
     count = measure.count_error(cycles, start.ratio, end_skew, held, 1 / (start.ratio * loop.F_REF))
@@ -387,49 +401,112 @@ def locked_run(corner, folder, start, held, moved, name, settings, step_edge=Non
     # the baseline reading is the first difference, from the reset state, and moves nothing
     if fine.size == 0 or fine[0] != start.fine:
         raise SimulationError(f"FINE left the baseline reading at {fine[:1]}, not its preset {start.fine}")
-    return {"name": name, "time": time, "columns": columns, "ref": ref, "cpu": cpu, "fine": fine,
-            "start_skew": float(np.max(np.abs(placed))), "locked_skew": float(np.max(np.abs(locked))),
-            "cycles": cycles, "end_skew": end_skew, "count_error": count}
+    judged = {**run, "fine": fine, "start_skew": placed, "locked_skew": float(np.max(np.abs(locked))),
+              "cycles": cycles, "end_skew": end_skew, "count_error": count}
+    if step_edge is not None:
+        before = fine[LOCKED_FROM - 1: step_edge - 1]
+        after = fine[step_edge - 1: step_edge - 1 + STEP_CYCLES]
+        if before.size < 2 or after.size != STEP_CYCLES:
+            raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
+        judged["sign_errors"] = measure.sign_errors(after, np.mean(before), run["sign"])
+    return judged
 
 
-def step_run(corner, folder, start, held, shifts, sign, settings):
-    """One run from the locked start with REF stepped at STEP_EDGE (SIGN +1 DIV late, -1 DIV early)."""
+def locked_shifts(shift, advance):
+    """REF's shifts for the locked runs: SHIFT from the second slow edge on, less ADVANCE from the third."""
+    shifts = np.zeros(max(HELD_EDGES, STEP_EDGE + STEP_CYCLES + 1))
+    shifts[1:] += shift
+    shifts[2:] -= advance
+    return shifts
+
+
+def locked_runs(corner, folder, start, shifts, settings):
+    """The held run and the two step runs side by side from the same locked start: the held one keeps lock
+    for HELD_EDGES slow edges, the DIV-late one steps REF early by STEP_S at STEP_EDGE, the DIV-early one
+    steps it late."""
     total = STEP_EDGE + STEP_CYCLES + 1
-    moved = np.array(shifts[:total], dtype=float)
-    moved[STEP_EDGE:] -= sign * STEP_S
-    run = locked_run(corner, folder, start, held, moved, "late" if sign > 0 else "early", settings, STEP_EDGE)
-    fine = run["fine"]
-    before = fine[LOCKED_FROM - 1: STEP_EDGE - 1]
-    after = fine[STEP_EDGE - 1: STEP_EDGE - 1 + STEP_CYCLES]
-    if before.size < 2 or after.size != STEP_CYCLES:
-        raise SimulationError(f"FINE sampled in {fine.size} cycles, too few for the step")
-    run["sign_errors"] = measure.sign_errors(after, np.mean(before), sign)
-    return run
+    plans = [("held", shifts[:HELD_EDGES].copy(), 0)]
+    for sign in (+1, -1):
+        moved = np.array(shifts[:total], dtype=float)
+        moved[STEP_EDGE:] -= sign * STEP_S
+        plans.append(("late" if sign > 0 else "early", moved, sign))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(locked_run, corner, folder, start, moved, name, settings) for name, moved, _ in plans]
+        runs = [job.result() for job in jobs]
+    for run, (_, _, sign) in zip(runs, plans):
+        run["sign"] = sign
+    return runs
+
+
+def held_alignment(corner, start, held_run):
+    """The held run read as the alignment run: the ring gated and running, the TDC's offset over its
+    windows, the held skew, and REF's residue at the first window."""
+    time, columns, vdd = held_run["time"], held_run["columns"], corner.vdd
+    read = loop.tdc_windows(time, columns, vdd)
+    if read["window_s"].size < ALIGN_WINDOWS:
+        raise SimulationError(f"the held run read {read['window_s'].size} windows, fewer than {ALIGN_WINDOWS}")
+    offset = measure.window_offset(read["window_s"], read["window_stages"], start.tdc_lsb_s, least=ALIGN_WINDOWS)
+    held = start.t_target_s - offset
+    gated, running = loop.ring_frequencies(time, columns, vdd)
+    residue = loop.alignment_shift(time, columns, vdd, held_run["slow"], held)
+    return {"offset": offset, "held": held, "gated": gated, "running": running, "residue": residue,
+            "windows": int(read["window_s"].size)}
 
 
 def transistor_cycles(corner, folder, start, row, params, recorded, report, results):
     """Reference cycles of the whole IP on transistors, started in lock: held, stepped late and stepped early.
 
-    After the alignment runs three runs start from the same locked start side by side. The held one
-    keeps lock for SPUR_PERIODS periods or more, from 2 ns after PH_EN, for the spur; the DIV-late
-    one steps REF early by STEP_S after three locked readings, the DIV-early one steps it late.
+    From a RECORDED start in the band in use the three runs start at once, at its FINE, step and REF
+    placement, and the held run is read as the alignment run: the TDC's offset over its windows gives
+    the held skew, against which every run's start is judged. Where a run starts more than
+    SKEW_LIMIT_S from it, or no start is recorded, the alignment runs place REF and the three runs
+    start again from there. The held one keeps lock for SPUR_PERIODS periods or more, from 2 ns after
+    PH_EN, for the spur; the DIV-late one steps REF early by STEP_S after three locked readings, the
+    DIV-early one steps it late.
     """
     start = dataclasses.replace(start, tdc_lsb_s=params["tdc_lsb_s"])
-    start, held, shift, advance, settings, cpu_align = alignment(corner, folder / "align", start, row, recorded,
-                                                                report, results)
-    results["cycles_settings"] = [settings[0], settings[1]]
-    shifts = np.zeros(max(HELD_EDGES, STEP_EDGE + STEP_CYCLES + 1))
-    shifts[1:] += shift
-    shifts[2:] -= advance
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(locked_run, corner, folder, start, held, shifts[:HELD_EDGES].copy(), "held", settings),
-                pool.submit(step_run, corner, folder, start, held, shifts, +1, settings),
-                pool.submit(step_run, corner, folder, start, held, shifts, -1, settings)]
-        held_run, *runs = [job.result() for job in jobs]
     name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
-    report.add("transistor_cpu_minutes", (cpu_align + held_run["cpu"] + sum(run["cpu"] for run in runs)) / 60,
+    vdd = corner.vdd
+    runs, cpu_align, alignments = None, 0.0, 0
+    if recorded is not None and recorded.band == start.band:
+        placed = dataclasses.replace(start, fine=recorded.fine)
+        tried = locked_runs(corner, folder, placed, locked_shifts(recorded.shift_s, recorded.advance_s),
+                            recorded.settings)
+        found = held_alignment(corner, placed, tried[0])
+        missed = max(start_error(run, found["held"]) for run in tried)
+        if missed <= SKEW_LIMIT_S:
+            runs, start, held = tried, placed, found["held"]
+            settings = tried[0]["settings"]
+            shift = recorded.shift_s + found["residue"]
+            advance = loop.unloaded_advance(found["gated"], found["running"])
+            offset = found["offset"]
+            how = f"the held run, started from the recorded start ({recorded.source})"
+            report.add("ph_gate_shift_pct", 100 * (found["gated"] / found["running"] - 1),
+                       f"{name}, {how}, same codes, ring with the phases gated and running")
+            results["align_ring_hz"] = found["running"]
+            results["align_gated_ring_hz"] = found["gated"]
+            results["unloaded_advance_s"] = advance
+            results["alignment_shift_s"] = shift
+            results["held_skew_s"] = held
+            report.add("transistor_fine_preset", start.fine, f"{name}, {how}")
+            report.add("transistor_tdc_offset_ps", offset * 1e12, f"{name}, {how}, TDC reading less pin skew over "
+                       f"{found['windows']} windows")
+        else:
+            cpu_align += sum(run["cpu"] for run in tried)
+            print(f"the recorded start at {corner.name} put a locked run {missed * 1e12:.1f} ps from the held skew: "
+                  "aligning again", file=sys.stderr, flush=True)
+    if runs is None:
+        start, held, shift, advance, settings, spent, alignments = alignment(corner, folder / "align", start, row,
+                                                                            recorded, report, results)
+        cpu_align += spent
+        runs = locked_runs(corner, folder / "placed", start, locked_shifts(shift, advance), settings)
+    report.add("alignment_runs", alignments, "alignment runs of the whole IP before the locked runs; none where the "
+               "recorded start placed them within the start limit")
+    results["cycles_settings"] = [settings[0], settings[1]]
+    held_run, *steps = [judge_locked(run, start, held, vdd, STEP_EDGE if run["sign"] else None) for run in runs]
+    report.add("transistor_cpu_minutes", (cpu_align + held_run["cpu"] + sum(run["cpu"] for run in steps)) / 60,
                name + ", the held and both step runs with the alignment runs")
-    for run in [held_run] + runs:
+    for run in [held_run] + steps:
         if run is held_run:
             label = f"{name}, held for {HELD_EDGES - 1} REF periods"
         else:
@@ -448,7 +525,7 @@ def transistor_cycles(corner, folder, start, row, params, recorded, report, resu
 
     # spur and power over the locked periods of the held run
     time, columns, ref = held_run["time"], held_run["columns"], held_run["ref"]
-    half = corner.vdd / 2
+    half = vdd / 2
     enabled = measure.crossings(time, columns["ph_en"], half)
     if enabled.size == 0:
         raise SimulationError("ph_en never rose in the held run")
@@ -464,7 +541,7 @@ def transistor_cycles(corner, folder, start, row, params, recorded, report, resu
     report.add("ref_spur_dbc", spur, label + ", trend removed, averaged over REF periods")
     report.add("ref_spur_resolution_db", resolution, label + ", standard error of the averaged component")
     # active power counts the logic too, whose synthesised netlist does not exist yet
-    report.add("analog_power_mw", measure.average_power(time, columns["supply"], corner.vdd, locked_refs[0],
+    report.add("analog_power_mw", measure.average_power(time, columns["supply"], vdd, locked_refs[0],
                                                        locked_refs[-1]) * 1e3, label)
     supply = columns["vdd"][(time >= locked_refs[0]) & (time <= locked_refs[-1])]
     results["supply_ripple_mv"] = float(1e3 * (np.max(supply) - np.min(supply)))
@@ -488,8 +565,9 @@ def main(argv):
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
-    # The blocks bench keeps the loop bench's priority: with one worker its chain of runs is as long as
-    # the loop bench's, and a lower priority left it waiting until the loop benches had ended.
+    # the loop bench's chain of runs sets the sign-off's wall time, so the blocks bench yields to it
+    if mode == "blocks":
+        background_priority()
     folder = run_folder(mode, corner)
     report = Report()
     results = {"corner": corner.name, "run": f"{mode} bench at {corner.name}, {source_revision()}"}

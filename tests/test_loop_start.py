@@ -1,9 +1,10 @@
 import json
 
+import numpy as np
 import pytest
 
 from benches import loop, loop_case
-from benches.common import SimulationError
+from benches.common import SimulationError, corner_named
 
 CASE = {"source": "a test case", "corner": "tt", "band": 11, "fine": 274, "shift_s": 394e-12,
         "advance_s": -0.24e-12, "tmax_s": 5e-12, "options": ""}
@@ -15,32 +16,29 @@ def write(folder, name, data):
     return path
 
 
-HELD = 62.3e-12
-
-
 def test_first_alignment_run_holds_near_the_held_skew():
-    assert loop.alignment_holds([HELD + 9e-12, HELD + 7e-12, HELD + 30e-12], HELD, 3)
-    assert loop.alignment_holds([HELD - 9e-12, HELD - 7e-12, HELD - 30e-12, HELD], HELD, 3)
+    assert loop.alignment_holds([9e-12, 7e-12], 3, 3)
+    assert loop.alignment_holds([-9e-12, -6.6e-12], 4, 3)
 
 
-@pytest.mark.parametrize("first", [HELD + 11e-12, HELD - 11e-12, HELD + 394e-12])
-def test_first_alignment_run_placed_off_the_held_skew_fails(first):
-    assert not loop.alignment_holds([first, first, first], HELD, 3)
+@pytest.mark.parametrize("baseline", [11e-12, -11e-12, 394e-12])
+def test_first_alignment_run_placed_off_the_held_skew_fails(baseline):
+    assert not loop.alignment_holds([baseline, baseline], 3, 3)
 
 
-@pytest.mark.parametrize("second", [HELD + 3e-12, HELD - 3e-12])
-def test_first_alignment_run_drifting_either_way_fails(second):
-    assert not loop.alignment_holds([HELD, second, second], HELD, 3)
+@pytest.mark.parametrize("acting", [3e-12, -3e-12])
+def test_first_alignment_run_drifting_either_way_fails(acting):
+    assert not loop.alignment_holds([0.0, acting], 3, 3)
 
 
 def test_first_alignment_run_fails_with_too_few_windows():
-    assert not loop.alignment_holds([HELD, HELD], HELD, 3)
-    assert not loop.alignment_holds([HELD], HELD, 1)
+    assert not loop.alignment_holds([0.0, 0.0], 2, 3)
 
 
-def test_first_alignment_run_with_an_unread_window_fails():
+@pytest.mark.parametrize("offsets", [[0.0, float("nan")], [0.0], []])
+def test_first_alignment_run_with_an_unread_start_window_fails(offsets):
     with pytest.raises(SimulationError):
-        loop.alignment_holds([HELD, float("nan"), HELD], HELD, 3)
+        loop.alignment_holds(offsets, 3, 3)
 
 
 def test_recorded_start_reads_its_corner(tmp_path):
@@ -74,22 +72,12 @@ def test_recorded_start_that_is_not_json_fails(tmp_path):
         loop.RecordedStart.read("tt", tmp_path)
 
 
-HELD_DECK = """* ishlock cycles on transistors
-.param t_reset=2.1e-09
-.param tstop=4.9e-08
-.param tmax={tmax}
-.include /somewhere/ref_source.spice
-.include /somewhere/loop_cycles.sp
-{extra}.end
-"""
+RESULTS = {"corner": "ff_cold", "figures": {"loop_band": 21.0, "transistor_fine_preset": 273.0},
+           "alignment_shift_s": 383.9e-12, "unloaded_advance_s": -1.19e-12, "cycles_settings": [3e-12, ""]}
 
 
-def loop_run(folder, tmax="3e-12", extra="", results=None):
-    (folder / "held").mkdir(parents=True)
-    (folder / "held" / "cycles.sp").write_text(HELD_DECK.format(tmax=tmax, extra=extra))
-    results = results or {"corner": "ff_cold", "figures": {"loop_band": 21.0, "transistor_fine_preset": 273.0},
-                          "alignment_shift_s": 383.9e-12, "unloaded_advance_s": -1.19e-12}
-    write(folder, "results.json", results)
+def loop_run(folder, **change):
+    write(folder, "results.json", {**RESULTS, **change})
     return folder
 
 
@@ -101,29 +89,34 @@ def test_case_from_a_loop_run(tmp_path):
     assert "loop bench at ff_cold, commit 490c87c269b7" in case["source"]
 
 
-def test_case_takes_the_extra_option_of_the_held_deck(tmp_path):
-    case = loop_case.loop_case(loop_run(tmp_path, "5e-12", ".option chgtol=5e-16\n"), "490c87c")
+def test_case_takes_the_extra_option_of_the_run(tmp_path):
+    case = loop_case.loop_case(loop_run(tmp_path, cycles_settings=[5e-12, ".option chgtol=5e-16"]), "490c87c")
     assert (case["tmax_s"], case["options"]) == (5e-12, ".option chgtol=5e-16")
 
 
-@pytest.mark.parametrize("tmax, extra", [("4e-12", ""), ("3e-12", ".option reltol=1e-4\n")])
-def test_case_with_a_step_the_bench_does_not_take_fails(tmp_path, tmax, extra):
+@pytest.mark.parametrize("settings", [[4e-12, ""], [3e-12, ".option reltol=1e-4"]])
+def test_case_with_a_step_the_bench_does_not_take_fails(tmp_path, settings):
     with pytest.raises(SimulationError, match="not one of"):
-        loop_case.loop_case(loop_run(tmp_path, tmax, extra), "490c87c")
+        loop_case.loop_case(loop_run(tmp_path, cycles_settings=settings), "490c87c")
 
 
-def test_case_from_a_run_without_its_shift_fails(tmp_path):
-    results = {"corner": "tt", "figures": {"loop_band": 11.0, "transistor_fine_preset": 274.0},
-               "unloaded_advance_s": 0.0}
-    with pytest.raises(SimulationError, match="not a loop run"):
-        loop_case.loop_case(loop_run(tmp_path, results=results), "490c87c")
-
-
-def test_case_from_a_run_without_its_held_deck_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["alignment_shift_s", "cycles_settings", "figures"])
+def test_case_from_a_run_without_its_start_fails(tmp_path, missing):
     folder = loop_run(tmp_path)
-    (folder / "held" / "cycles.sp").unlink()
-    with pytest.raises(SimulationError, match="missing"):
+    write(folder, "results.json", {key: value for key, value in RESULTS.items() if key != missing})
+    with pytest.raises(SimulationError, match="not a loop run"):
         loop_case.loop_case(folder, "490c87c")
+
+
+def test_case_with_a_fractional_code_fails(tmp_path):
+    with pytest.raises(SimulationError, match="whole codes"):
+        loop_case.loop_case(loop_run(tmp_path, figures={"loop_band": 21.0, "transistor_fine_preset": 273.5}),
+                            "490c87c")
+
+
+def test_case_from_a_folder_without_results_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        loop_case.loop_case(tmp_path, "490c87c")
 
 
 def test_loop_bench_keeps_four_slots_at_one_worker(monkeypatch):
@@ -138,3 +131,64 @@ def test_recorded_starts_of_the_sign_off_corners_read(corner):
     start = loop.RecordedStart.read(corner)
     assert start is not None and start.corner == corner
     assert start.source.startswith(f"generated by {loop_case.GENERATOR} from the loop bench at {corner}")
+
+
+def test_locked_shifts_move_ref_from_the_second_edge_and_less_the_advance_from_the_third():
+    from benches import run
+
+    shifts = run.locked_shifts(394e-12, -1.5e-12)
+    assert shifts.size == max(run.HELD_EDGES, run.STEP_EDGE + run.STEP_CYCLES + 1)
+    assert shifts[0] == 0.0 and shifts[1] == pytest.approx(394e-12) and shifts[2] == pytest.approx(395.5e-12)
+
+
+@pytest.mark.parametrize("late", [4e-12, -4e-12])
+def test_start_error_is_the_largest_of_the_two_start_windows(late):
+    from benches import run
+
+    ref = np.arange(6) * loop.T_REF
+    held = 62e-12
+    div = ref + held
+    div[2] += late
+    assert run.start_error({"ref": ref, "div": div}, held) == pytest.approx(4e-12)
+    div[3] += 20e-12  # after the start windows
+    assert run.start_error({"ref": ref, "div": div}, held) == pytest.approx(4e-12)
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("missed, aligned", [(4.9e-12, False), (5.1e-12, True)])
+def test_recorded_start_is_kept_within_the_start_limit_and_aligned_again_beyond(monkeypatch, tmp_path, missed,
+                                                                                 aligned):
+    from benches import run
+
+    recorded = loop.RecordedStart.from_mapping(CASE, "tt", "case")
+    start = loop.LoopStart(band=11, fine=271, ratio=16, n_ref=398, t_target_s=93.75e-12)
+    folders, calls = [], []
+
+    def locked_runs(corner, folder, start, shifts, settings):
+        folders.append(folder.name)
+        return [{"name": name, "sign": sign, "cpu": 1.0, "settings": settings}
+                for name, sign in (("held", 0), ("late", 1), ("early", -1))]
+
+    def alignment(*args):
+        calls.append("alignment")
+        return start, 62e-12, 394e-12, 0.0, (5e-12, ""), 60.0, 2
+
+    def judge(run_, start_, held, vdd, step_edge=None):
+        raise Stop(start_.fine)
+
+    monkeypatch.setattr(run, "locked_runs", locked_runs)
+    monkeypatch.setattr(run, "alignment", alignment)
+    monkeypatch.setattr(run, "held_alignment", lambda *args: {"offset": 31e-12, "held": 62e-12, "gated": 4e9,
+                                                             "running": 4e9, "residue": 0.5e-12, "windows": 9})
+    monkeypatch.setattr(run, "start_error", lambda run_, held: missed)
+    monkeypatch.setattr(run, "judge_locked", judge)
+    with pytest.raises(Stop) as stopped:
+        run.transistor_cycles(corner_named("tt"), tmp_path, start, [3.6e9, 4.0e9, 4.3e9], {"tdc_lsb_s": 10e-12},
+                              recorded, run.Report(), {})
+    assert calls == (["alignment"] if aligned else [])
+    assert folders == ([tmp_path.name, "placed"] if aligned else [tmp_path.name])
+    # kept, the runs are judged at the recorded FINE; aligned again, at the alignment's
+    assert stopped.value.args[0] == (271 if aligned else 274)

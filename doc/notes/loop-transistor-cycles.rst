@@ -59,7 +59,7 @@ Step runs
 ---------
 
 Three runs start from the same locked start side by side. The held run holds lock for eleven REF
-periods, eight of them from the third slow edge, which is 4 ns after PH_EN rises, for the spur. The
+periods, eight of them from the fourth slow edge, 3.96 ns after PH_EN rises, for the spur. The
 DIV-late run steps REF early by 60 ps after three locked readings, and the DIV-early run steps it
 late by 60 ps at the same edge. The spur's periods first ran ahead of the DIV-late step in one run
 of nineteen slow cycles, which set the loop bench's wall time at every corner, and the three runs
@@ -197,6 +197,36 @@ it, 1.1 minutes of band runs, 1.1 minutes of the alignment that stalled at 5 ps,
 minutes of the two alignment runs at 3 ps, and 17.2 minutes of the three locked runs side by side.
 The held run costs the bench about a fifth more CPU than the two runs before it, and takes the
 DIV-late run's six extra slow cycles off the bench's wall time.
+
+Recorded start
+--------------
+
+Every run of the bench probed eight bands, ran the alignment at the model's preset FINE with REF
+unmoved, and then ran it again at the FINE that the running ring asked for with REF placed: at
+ff_cold about 2.3 minutes of probe, a stalled minute at 5 ps and two alignment runs of 7 to 8
+minutes each before the locked runs could start. The loop bench now reads a recorded start for
+its corner, ``tests/cases/loop_start_CORNER.json``, written by ``python3 -m benches.loop_case``
+(``make loop-case``) from a loop run: the band, the FINE the whole IP needed, the shift of REF
+that placed the first window at the held skew, the ring's advance before PH_EN rose and the step
+the whole IP ran at. The bench measures the band's three points again and moves to the next band
+where they do not hold N times the reference, and the first alignment run starts at the recorded
+FINE, step and shift. The TDC's offset, the held skew and the shift that the locked runs use are
+read from that run, as before. Where no start is recorded for a corner, the bench probes and
+places as before.
+
+The first alignment run stands alone where it read three windows or more, its first window lay
+within 10 ps (a TDC LSB at tt) of the held skew, and its second within 2.5 ps (half the locked
+runs' start limit) of its first. The locked runs then start as it did, with REF moved by the
+first window's residue. Otherwise a second alignment run follows as before. A first rule asked
+also that the FINE the running ring suggested lie within two codes of the one it ran at, and at
+tt and ss_hot it sent both runs to a second alignment: the running ring is measured over about
+3 ns while the package supply still rings, and at tt it read 3.9962 GHz at FINE 271 and 3.9959 GHz
+at FINE 274, so that reading moves by three codes from run to run. The drift between the first two
+windows is what the locked runs' start check reads, so it is the test.
+
+A held run of eleven slow edges, one shorter, failed at ss_hot in the rehearsal of 249611d with
+"fewer than eight locked REF periods after PH_EN": PH_EN rises 38 ps after the third slow edge,
+so the first REF edge 2 ns after it is the fourth, and eight periods from it need twelve edges.
 
 Cost
 ----
