@@ -1,6 +1,6 @@
-"""The loop bench's recorded start at one corner, generated from a loop run: the band, the FINE the
-whole IP needed, the shift of REF that placed the first window at the held skew, the ring's advance
-before PH_EN rose and the step the whole IP ran at. The bench starts its locked runs there and measures
+"""The loop bench's recorded start at one corner, generated from a loop run: the band, the FINE, the
+shift of REF and the ring's advance before PH_EN rose with which its locked runs started at the held
+skew, and the step the whole IP ran at. The bench starts its locked runs there and measures
 all of it again; a recorded start that no longer places them within the start limit costs the alignment
 runs and a second set of locked runs."""
 

@@ -280,9 +280,9 @@ def alignment(corner, folder, start, row, recorded, report, results):
     state and count on REF's falling edges as the logic does. It runs at the preset FINE with REF
     unmoved, or, from a RECORDED start in the same band, at the recorded FINE and step with REF
     placed by the recorded shift. Where fewer than ALIGN_WINDOWS windows were opened by REF, the
-    first window lay more than PLACED_TOLERANCE_S from the held skew or the second drifted more than
-    DRIFT_TOLERANCE_S from it, FINE moves by the band's slope and a second run, with REF placed from
-    the first, reads the TDC again near the skew it holds. The first window's DIV edge gives the
+    baseline window lay more than PLACED_TOLERANCE_S from the held skew or the first acting one more
+    than DRIFT_TOLERANCE_S from the baseline one, FINE moves by the band's slope and a second run,
+    with REF placed from the first, reads the TDC again near the skew it holds. The first window's DIV edge gives the
     shift of REF, from the second slow edge on, that starts the loop at the held skew, the target
     less the TDC's offset.
     """
@@ -477,16 +477,18 @@ def transistor_cycles(corner, folder, start, row, params, recorded, report, resu
         if missed <= SKEW_LIMIT_S:
             runs, start, held = tried, placed, found["held"]
             settings = tried[0]["settings"]
-            shift = recorded.shift_s + found["residue"]
-            advance = loop.unloaded_advance(found["gated"], found["running"])
             offset = found["offset"]
             how = f"the held run, started from the recorded start ({recorded.source})"
             report.add("ph_gate_shift_pct", 100 * (found["gated"] / found["running"] - 1),
                        f"{name}, {how}, same codes, ring with the phases gated and running")
             results["align_ring_hz"] = found["running"]
             results["align_gated_ring_hz"] = found["gated"]
-            results["unloaded_advance_s"] = advance
-            results["alignment_shift_s"] = shift
+            # the placement the locked runs ran at, which the next recorded start keeps, and what the held
+            # run read of it: the baseline window's residue and the ring's advance over its own span
+            results["unloaded_advance_s"] = recorded.advance_s
+            results["alignment_shift_s"] = recorded.shift_s
+            results["held_run_residue_s"] = found["residue"]
+            results["held_run_advance_s"] = loop.unloaded_advance(found["gated"], found["running"])
             results["held_skew_s"] = held
             report.add("transistor_fine_preset", start.fine, f"{name}, {how}")
             report.add("transistor_tdc_offset_ps", offset * 1e12, f"{name}, {how}, TDC reading less pin skew over "

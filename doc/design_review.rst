@@ -258,10 +258,11 @@ covered with the third phase-spacing attempt, so they are not listed here yet.
      - The transistor cycles started at the target rather than the skew the logic holds, and the
        one step tried had the start error's sign.
      - serious
-     - REF placed at the held skew from the TDC's own readings in the alignment run, the run fails
-       when its placed windows are more than 5 ps off, and a DIV-late and a DIV-early step run side
-       by side.
-     - Loop bench, row lock_sign at every corner, and its printed ``start_skew_error_ps``.
+     - REF placed at the held skew from the TDC's own readings in the alignment run (the held run,
+       where a recorded start placed it), the run fails when its placed windows are more than 5 ps
+       off, and a DIV-late and a DIV-early step run side by side.
+     - Loop bench, row lock_sign at every corner, and its printed ``start_skew_error_ps``;
+       tests/test_loop_start.py (a recorded start 5.1 ps off is aligned again).
    * - G3
      - The spur was read over two periods just after PH_EN, on an ideal supply.
      - serious

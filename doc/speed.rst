@@ -94,7 +94,10 @@ Eight copies cost each about 30 % more than one run alone, because the cores sha
 memory, and sixteen cost 27 % more again than eight, because two runs on one core evict each
 other's data at every switch. Sixteen copies therefore took as long as two rounds of eight and
 more. The TDC bench at tt took 5.96 CPU-minutes alone and 9.24 in that rehearsal, where every
-bench ran two workers. CI now runs one worker a bench, and only the loop bench's settling and
-locked runs and the TDC bench's two chains run side by side beyond it. KLU took 10 % less time than
+bench ran two workers. A rehearsal with one worker a bench (commit b4993fb) left the blocks and
+mismatch benches, whose runs then follow one another and which yield to the loop bench, far behind:
+when it was stopped, 8 minutes after the last loop bench had ended, the blocks bench at ff_cold was
+still in its third of six stages and the mismatch bench at its 24th seed of 40. CI runs two workers
+a bench again. KLU took 10 % less time than
 Sparse on this deck, but it reported a singular matrix in the divider's counter at ff_cold, so the
 whole IP stays on Sparse.

@@ -204,25 +204,33 @@ Recorded start
 Every run of the bench probed eight bands, ran the alignment at the model's preset FINE with REF
 unmoved, and then ran it again at the FINE that the running ring asked for with REF placed: at
 ff_cold about 2.3 minutes of probe, a stalled minute at 5 ps and two alignment runs of 7 to 8
-minutes each before the locked runs could start. The loop bench now reads a recorded start for
-its corner, ``tests/cases/loop_start_CORNER.json``, written by ``python3 -m benches.loop_case``
-(``make loop-case``) from a loop run: the band, the FINE the whole IP needed, the shift of REF
-that placed the first window at the held skew, the ring's advance before PH_EN rose and the step
-the whole IP ran at. The bench measures the band's three points again and moves to the next band
-where they do not hold N times the reference, and the first alignment run starts at the recorded
-FINE, step and shift. The TDC's offset, the held skew and the shift that the locked runs use are
-read from that run, as before. Where no start is recorded for a corner, the bench probes and
-places as before.
+minutes each before the locked runs could start, and the three corners' locked runs then shared
+the cores with everything else.
 
-The first alignment run stands alone where it read three windows or more, its first window lay
-within 10 ps (a TDC LSB at tt) of the held skew, and its second within 2.5 ps (half the locked
-runs' start limit) of its first. The locked runs then start as it did, with REF moved by the
-first window's residue. Otherwise a second alignment run follows as before. A first rule asked
-also that the FINE the running ring suggested lie within two codes of the one it ran at, and at
-tt and ss_hot it sent both runs to a second alignment: the running ring is measured over about
-3 ns while the package supply still rings, and at tt it read 3.9962 GHz at FINE 271 and 3.9959 GHz
-at FINE 274, so that reading moves by three codes from run to run. The drift between the first two
-windows is what the locked runs' start check reads, so it is the test.
+The loop bench now reads a recorded start for its corner, ``tests/cases/loop_start_CORNER.json``,
+written by ``python3 -m benches.loop_case`` (``make loop-case``) from a loop run: the band, the
+FINE the whole IP ran at, the shift of REF that placed the baseline window at the held skew, the
+ring's advance before PH_EN rose and the step the whole IP ran at. The bench measures the band's
+three points again and moves to the next band where they do not hold N times the reference. In
+the band recorded, the held run and the two step runs start at once from the recorded FINE, step
+and placement, and the held run is read as the alignment run: the ring gated and running for
+``ph_gate_shift_pct``, and the TDC's offset over its windows, all near the skew it holds, for the
+held skew. Every run's start is then judged against that held skew as before, and if any run
+starts more than 5 ps from it, the alignment runs place REF again (the first at the recorded
+start, a second where the first's two start windows lie more than 10 ps from the held skew or
+2.5 ps from each other) and the three runs start again. Where no start is recorded for a corner,
+the bench probes and places as before. The recorded start only saves runs: every figure is read
+from this run's own simulations, and a start that no longer fits the circuit costs the alignment
+runs and a second set of locked runs.
+
+Two rules tried on the way failed in rehearsals. The first kept the first alignment run alone where
+the FINE that the running ring suggested lay within two codes of the one it ran at, and sent tt and
+ss_hot to a second alignment run: the running ring is measured over about 3 ns while the package
+supply still rings, and at tt it read 3.9962 GHz at FINE 271 and 3.9959 GHz at FINE 274, so that
+reading moves by three codes from run to run. The second compared the first two windows the TDC
+read, but those are the first acting window and the next, not the baseline window and the first
+acting one that the start check reads, and at ff_cold it sent the run to a second alignment for a
+3.0 ps step between windows that the locked runs never see (their start read 0.6 ps).
 
 A held run of eleven slow edges, one shorter, failed at ss_hot in the rehearsal of 249611d with
 "fewer than eight locked REF periods after PH_EN": PH_EN rises 38 ps after the third slow edge,

@@ -93,14 +93,16 @@ row at no corner because another corner gave no value.
 Before the commands below, the machine needs GNU make, Python 3.11, ngspice 45 with OSDI and the
 XSPICE code models (d_cosim) and its shared library `libngspice.so` (the TDC bench runs through it), xschem, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command. Two commands install the Python packages and run the main job,
-the closed loop at the typical corner: a probe of a few DCO bands, the TDC's trim, then the settling
-run beside the transistor cycles (an alignment run, then a held run and a DIV-late and a DIV-early
-step side by side). It prints a line as each simulation starts and ends and writes its runs under
-`build/runs/loop-tt/`. The same bench took 24 minutes of wall time and 58 CPU-minutes at tt with
-`ISHLOCK_WORKERS=2` (the default), beside the loop benches of the other corners (`signoff sim` on
-the code of commit 7a9ae7c), which is over the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at
-another corner, and ff_cold takes about half as long again, because its whole-IP runs need a 3 ps
-step.
+the closed loop at the typical corner: the DCO band of the recorded start (`tests/cases/loop_start_tt.json`,
+from an earlier loop run) measured again and the TDC's trim, then the settling run beside the
+transistor cycles (a held run and a DIV-late and a DIV-early step side by side, started from the
+recorded start; the held run also reads the TDC's offset and the ring, and where a run starts more
+than 5 ps from the skew the logic holds, alignment runs place REF and the three runs start again). It
+prints a line as each simulation starts and ends and writes its runs under `build/runs/loop-tt/`. In
+the sign-off rehearsal of commit b4993fb the bench took 18.5 minutes of wall time and 45 CPU-minutes at
+tt, beside every other bench of the sign-off, which is close to the 20 minutes that a main job
+should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at another corner, and ff_cold takes about a
+third longer, because its whole-IP runs need a 3 ps step.
 
 ```
 python3 -m pip install -r requirements.txt
