@@ -36,8 +36,9 @@ SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
 # The settling deck's charge tolerance of 1e-16 lets truncation error set the step across every edge of
 # the TDC and the reference path, so its largest step binds only between windows. At tt a 10 ps
 # largest step read the same TDC offset (31.05 ps) and a mean error over the last 16 cycles within
-# 0.01 ps of a 5 ps one, in 30 % fewer steps (doc/notes/loop-settling-cost.rst).
-SETTLE_MAX_STEP = 10e-12
+# 0.01 ps of a 5 ps one, in 30 % fewer steps (doc/notes/loop-settling-cost.rst). At ff_cold a run at
+# 10 ps stalled with "timestep too small" in one of four rehearsals, and is run again at 5 ps.
+SETTLE_MAX_STEPS = (10e-12, 5e-12)
 CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 
 CODE_PORTS = [f"t{i}" for i in range(1, 16)] + [f"b{i}" for i in range(5)]
@@ -181,11 +182,25 @@ def settle_run(folder, corner, start, band_freq_hz, error_s, cycles, cells):
         "t_first_div": slow[0] + start.t_target_s + error_s,
         "t_reset": RESET_RELEASE,
         "tstop": slow[-1] + T_REF / 2,
-        "tmax": SETTLE_MAX_STEP,
     }
-    deck = write_run(folder, "settle", "ishlock settling run", corner, SETTLE_TEMPLATE, params, fast, slow,
-                     start.presets(), cells, ["tdc.sp"])
-    seconds, cpu = run_timed(deck)
+    stalled = 0.0
+    for index, step in enumerate(SETTLE_MAX_STEPS):
+        params["tmax"] = step
+        deck = write_run(folder, "settle", "ishlock settling run", corner, SETTLE_TEMPLATE, params, fast, slow,
+                         start.presets(), cells, ["tdc.sp"])
+        try:
+            seconds, cpu = run_timed(deck)
+            break
+        except SimulationError as error:
+            stalled += getattr(error, "cpu_seconds", 0.0)
+            if "timestep too small" not in str(error).lower() or index == len(SETTLE_MAX_STEPS) - 1:
+                raise
+            log = deck.with_suffix(".log")
+            if log.is_file():
+                log.rename(folder / f"settle-stalled{index}.log")
+            print(f"settle: retried at a {SETTLE_MAX_STEPS[index + 1] * 1e12:g} ps largest step", file=sys.stderr,
+                  flush=True)
+    cpu += stalled
     time, columns = read_columns(folder / "settle.dat", SETTLE_PROBES)
     check_release(time, columns, corner.vdd, slow)
     record = phase_record(time, columns, corner.vdd, start.t_target_s, seconds, cpu)

@@ -154,3 +154,10 @@ Largest change of one cycle's error (ps) —            2.76         2.83
 The largest change of one cycle is one TDC reading that dithered the other way (8 and 9 stages);
 the loop's path stays within a fraction of a picosecond before and after it. The settling run now
 takes a 10 ps largest step, about 30 % fewer steps at the same figures.
+
+At ff_cold the settling run at a 10 ps largest step ran in three sign-off rehearsals and stalled in
+the fourth (commit fbd539e) with "timestep too small" at 32.3 ns, 2.8 minutes into the run. Its
+deck differed from the others only in the band's three frequencies, which the band runs had
+measured in three runs rather than two. The stall is the one that the whole IP meets at ff_cold
+(note "Whole-IP convergence at ff_cold"): a fast edge inside one step turns an iterate into NaN.
+A stalled settling run is now run again at 5 ps, which ran at ff_cold in every rehearsal before.
