@@ -78,7 +78,7 @@ Blocks bench, with the model fitted to it:
 .. blocks table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-ac42fbe (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
+ef6722e (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
 the model fitted to them.
 
 .. list-table::
@@ -207,7 +207,7 @@ loop gain, against their budgets:
 .. jitter table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-ac42fbe (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
+ef6722e (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
 and device noise.
 
 .. list-table::
@@ -265,7 +265,7 @@ TDC bench:
 .. tdc table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``tdc`` bench in the sign-off run of commit
-ac42fbe (verdict OPEN). The figures come from schematic transistors.
+ef6722e (verdict OPEN). The figures come from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ Loop bench:
 .. loop table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``loop`` bench in the sign-off run of commit
-ac42fbe (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
+ef6722e (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
 path and a behavioural DCO and divider, and from the whole IP on schematic transistors.
 
 .. list-table::
@@ -347,31 +347,31 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
    * - TDC reading less pin skew, mean over windows
      - ps
      - 31.05
-     - 48.92
+     - 48.93
      - 21.96
      -
    * - Lock error, last 16 of 44 cycles
      - ps
-     - 9.286
-     - 9.034
+     - 9.295
+     - 9.024
      - 8.145
      - at most 20
    * - Placed windows against the held skew, held and step runs
      - ps
-     - 1.519
-     - 0.7335
-     - 0.6197
+     - 2.146
+     - 0.504
+     - 1.778
      - at most 5
    * - Locked skew's largest departure before a step or the end
      - ps
-     - 7.199 to 11.12
-     - 4.289 to 7.375
-     - 7.396 to 9.504
+     - 7.825 to 11.75
+     - 4.518 to 7.604
+     - 5.768 to 7.876
      -
    * - Model against the settling run, 40 cycles
      - %
-     - 3.086
-     - 4.346
+     - 3.176
+     - 4.539
      - 4.38
      - at most 20
    * - DCO cycles per reference period and cumulatively off N
@@ -406,9 +406,9 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      - 30 with the logic
    * - DCO shift with the phases held
      - %
-     - -0.006067
-     - 0.1221
-     - -0.02973
+     - 0.07569
+     - 0.01696
+     - -0.03717
      - -0.2 to 0.2
 
 .. end of loop table
@@ -443,7 +443,7 @@ Phase gate, mismatch and logic benches:
 .. other table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch``, ``noise`` and
-``logic`` benches in the sign-off run of commit ac42fbe (verdict OPEN). The figures come from
+``logic`` benches in the sign-off run of commit ef6722e (verdict OPEN). The figures come from
 schematic transistors, the noise bench's jitter from the model with its noise runs, and the logic
 bench's from the RTL in Icarus.
 
@@ -543,7 +543,7 @@ plan:
 .. cost table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks``, ``tdc``, ``loop``, ``phase_gate``,
-``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit ac42fbe (verdict OPEN).
+``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit ef6722e (verdict OPEN).
 The figures come from each bench's own count of the CPU minutes of its ngspice runs, one thread
 each.
 
@@ -558,77 +558,83 @@ each.
      - Budget
    * - blocks, whole bench with wake-up and noise
      - CPU min
-     - 22.76
-     - 19.41
-     - 27.7
+     - 15.07
+     - 12.77
+     - 17.91
      - 20
    * - blocks: divider count runs
      - CPU min
-     - 5.362
-     - 6.716
-     - 6.224
+     - 3.173
+     - 3.914
+     - 3.86
      -
    * - TDC
      - CPU min
-     - 10.07
-     - 9.6
-     - 9.73
+     - 7.03
+     - 6.76
+     - 7
      - 6
    * - loop: settling run
      - CPU min
-     - 9.366
-     - 8.657
-     - 10.42
+     - 5.993
+     - 5.439
+     - 10.26
      - 10
    * - loop: transistor cycles with start
      - CPU min
-     - 50.07
-     - 44.39
-     - 70.14
+     - 33.17
+     - 28.48
+     - 44.54
      - 25
    * - loop, whole bench
      - CPU min
-     - 65.72
-     - 57.48
-     - 91.78
+     - 40.84
+     - 35.32
+     - 57.81
      - 40
    * - phase gate
      - CPU min
-     - 3.022
-     - 2.63
-     - 3.587
+     - 2.264
+     - 1.639
+     - 1.994
      -
    * - noise bench
      - CPU min
-     - 1.612
-     - 1.203
-     - 1.893
+     - 1.019
+     - 0.7396
+     - 1.281
      -
    * - mismatch, 40 seeds
      - CPU min
-     - 21.14
+     - 13.8
      - not run
      - not run
      - 40
    * - logic bench and reset test
      - CPU min
-     - 0.105
+     - 0.096
      - not run
      - not run
      - 2
 
 .. end of cost table
 
-Each long run of the loop bench reports its own ngspice's CPU. The loop bench runs its settling run
-beside the transistor cycles, and the held run and the two step runs side by side after the
-alignment, so its wall time is about that of the probe, the alignment and one step run. The
-``.ci/run`` of commit ac42fbe in a fresh clone took 56 minutes alone on the machine (49 minutes of
-benches, 7 of planted faults), over the 45 minutes that CI may take and the 30 that it aims at.
-signoff runs up to one bench a core at once, and every bench but the loop bench lowers its own
-priority, so the loop bench's chain of runs takes the cores first. In that run the loop benches
-ended at 25, 28 and 42 minutes at ss_hot, tt and ff_cold, and the blocks benches, which waited for
-them, at 43 to 49 minutes. The benches' CPU came to about 350 minutes, so with every core busy the
-benches alone would need about 44 minutes. Under that load a bench counts more CPU for the same
-runs: the loop benches counted 10 to 19 % more than the three loop benches alone on the machine
-(``doc/notes/loop-transistor-cycles.rst``, section "Held run"). ``doc/notes/loop-transistor-cycles.rst``, ``doc/notes/loop-settling-cost.rst``
-and ``doc/notes/tdc-cost.rst`` give the costs before and after each change.
+Each long run of the loop bench reports its own ngspice's CPU. The loop bench starts its held run
+and its two step runs from a recorded start (``tests/cases/loop_start_CORNER.json``, from an earlier
+loop run), side by side with its settling run, and reads the held run as its alignment run; only a
+run that starts more than 5 ps from the held skew sends it through the alignment runs and a second
+set of locked runs. Its wall time is then about that of the band runs and one step run. The
+``.ci/run`` of commit ef6722e in a fresh clone with an empty HOME took 36 minutes alone on the
+machine (32 minutes of benches, 3.4 of planted faults), under the 45 minutes that CI may take and
+over the 30 that it aims at. signoff runs up to one bench a core at once, and every bench but the
+loop bench lowers its own priority, so the loop benches' runs take the cores first. In that run the
+loop benches ended at 16, 17 and 22 minutes at ss_hot, tt and ff_cold, the mismatch bench at 27 and
+the blocks benches at 28 to 32 minutes, and the benches' CPU came to about 223 minutes, against
+about 350 in the run of commit ac42fbe (56 minutes). The probe, the two alignment runs and a stall
+at 5 ps at ff_cold left the loop bench (section "Recorded start" of
+``doc/notes/loop-transistor-cycles.rst``), and the settling run takes a 10 ps largest step (section
+"Largest step" of ``doc/notes/loop-settling-cost.rst``). Under load a bench counts more CPU for the
+same runs, about 30 % more with a run on every core and 27 % more again with two runs a core
+(``doc/speed.rst``, section "Sharing the cores"). ``doc/notes/loop-transistor-cycles.rst``,
+``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs before and after
+each change.

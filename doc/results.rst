@@ -109,15 +109,15 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - standby
    * - lock_typical
      - at most 20 ps
-     - 9.286
+     - 9.295
      - not held
      - not held
      - pass
      - loop
    * - lock_corners
      - at most 20 ps
-     - 9.286
-     - 9.034
+     - 9.295
+     - 9.024
      - 8.145
      - pass
      - loop
@@ -137,8 +137,8 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - loop
    * - model_agreement
      - at most 20 %
-     - 3.086
-     - 4.346
+     - 3.176
+     - 4.539
      - 4.38
      - pass
      - loop
@@ -235,9 +235,9 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - phase_gate
    * - ip_gate_shift
      - at least -0.2 and at most 0.2 %
-     - -0.006067
-     - 0.1221
-     - -0.02973
+     - 0.07569
+     - 0.01696
+     - -0.03717
      - pass
      - loop
    * - ph_release_pulse

@@ -156,8 +156,10 @@ the loop's path stays within a fraction of a picosecond before and after it. The
 takes a 10 ps largest step, about 30 % fewer steps at the same figures.
 
 At ff_cold the settling run at a 10 ps largest step ran in three sign-off rehearsals and stalled in
-the fourth (commit fbd539e) with "timestep too small" at 32.3 ns, 2.8 minutes into the run. Its
-deck differed from the others only in the band's three frequencies, which the band runs had
-measured in three runs rather than two. The stall is the one that the whole IP meets at ff_cold
+the rehearsals of commits fbd539e and ef6722e with "timestep too small" at 32.3 ns, 2.5 to 2.8
+minutes into the run. Its deck differed from the others only in the band's three frequencies,
+which the band runs measure in three runs with two workers and in two with one. The stall is the one that the whole IP meets at ff_cold
 (note "Whole-IP convergence at ff_cold"): a fast edge inside one step turns an iterate into NaN.
 A stalled settling run is now run again at 5 ps, which ran at ff_cold in every rehearsal before.
+In the sign-off run of ef6722e the run at 5 ps ended 12.2 minutes after the start, before the locked
+runs, and read a lock error of 8.1 ps and a model error of 4.4 %, as the runs at 5 ps before it.

@@ -232,6 +232,33 @@ read, but those are the first acting window and the next, not the baseline windo
 acting one that the start check reads, and at ff_cold it sent the run to a second alignment for a
 3.0 ps step between windows that the locked runs never see (their start read 0.6 ps).
 
+In the sign-off run of commit ef6722e (``.ci/run`` in a fresh clone, 36 minutes) every corner kept
+its recorded start, and the locked runs reproduced those of the rehearsal of 490c87c from which the
+start was recorded, whose decks they equal: the same spur, counts and signs.
+
+======================================== ================== ================== ==================
+Figure                                   tt                 ss_hot             ff_cold
+======================================== ================== ================== ==================
+alignment_runs                           0                  0                  0
+transistor_tdc_offset_ps (held run)      32.1               48.9               22.3
+start_skew_error_ps, every run           2.15               0.50               1.78
+count_error, held, late and early        0, 0, 0            0, 0, 0            0, 0, 0
+sign_errors, late and early              0, 0               0, 0               0, 0
+ref_spur_dbc                             -61.4              -62.1              -57.0
+ph_gate_shift_pct (held run)             0.076              0.017              -0.037
+ph_gate_shift_pct (alignment, 490c87c)   -0.006             0.122              -0.030
+transistor_cpu_minutes                   33.2               28.5               44.5
+loop bench cpu_minutes                   40.8               35.3               57.8
+Wall time of the loop bench (minutes)    17.1               15.7               21.7
+======================================== ================== ================== ==================
+
+The held skew is now read over the held run's ten windows, all near it, where before it was read
+over the alignment runs' six, three of them far from it, so the start error is measured against
+a slightly different skew (2.15 against 1.52 ps at tt). The ring's shift with the phases gated
+is read from PH_EN until the logic first moves FINE, which in the held run, started in lock, comes
+later than in an alignment run: the two readings differ by up to 0.1 % at the same codes, while
+the package supply still rings, against the row's 0.2 %.
+
 A held run of eleven slow edges, one shorter, failed at ss_hot in the rehearsal of 249611d with
 "fewer than eight locked REF periods after PH_EN": PH_EN rises 38 ps after the third slow edge,
 so the first REF edge 2 ns after it is the fourth, and eight periods from it need twelve edges.

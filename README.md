@@ -35,7 +35,7 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 ## Results
 
 Every row of the specification and of the project's own configuration, from `.ci/run` of commit
-ac42fbe in a fresh clone with an empty HOME (56 minutes, SIGNOFF OPEN: every row that is not met
+ef6722e in a fresh clone with an empty HOME (36 minutes, SIGNOFF OPEN: every row that is not met
 stands in `signoff/pending`, and the four planted faults were caught). The model's rows are
 estimates from the model fitted to the block benches at each corner, and the others come from
 schematic transistors.
@@ -59,11 +59,11 @@ its figure and whether it is the model or schematic transistors.
 | phase_spacing | Spacing error of the eight phases at 3 sigma, untrimmed (mismatch bench, schematic transistors) | at most 2.5 ps | 11.4 | not held | not held | fail |
 | active_power | Active power in lock (transistors) | at most 30 mW | no value | not held | not held | fail |
 | standby_power | Standby power with codes held (transistors) | at most 0.3 mW | no value | not held | not held | fail |
-| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 | not held | not held | pass |
-| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.286 | 9.034 | 8.145 | pass |
+| lock_typical | Mean phase error at the end of the settling run at the typical corner (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.295 | not held | not held | pass |
+| lock_corners | Mean phase error at the end of the settling run (closed loop on transistors, or, where that takes over 30 minutes, with a behavioural oscillator and divider fitted at the corner; the bench prints which) | at most 20 ps | 9.295 | 9.024 | 8.145 | pass |
 | lock_count | Largest difference between DCO cycles per reference period and N over ten reference cycles on transistors alone, started in lock | at most 0 | 0 | 0 | 0 | pass |
 | lock_sign | Reference cycles, of those ten on transistors alone, in which the correction after a phase step has the wrong sign | at most 0 | 0 | 0 | 0 | pass |
-| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.086 | 4.346 | 4.38 | pass |
+| model_agreement | Difference between the model's and the transistors' response to a phase step | at most 20 % | 3.176 | 4.539 | 4.38 | pass |
 | logic_bench | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 | not held | not held | pass |
 | logic_reset | Outputs unknown after reset (Icarus) | at most 0 | 0 | not held | not held | pass |
 | route_violations | Router violations of the logic's layout | at most 0 | no value | not held | not held | fail |
@@ -77,7 +77,7 @@ its figure and whether it is the model or schematic transistors.
 | tdc_tap_margin | Hysteresis of the counted tap less the largest gating kick on a parked node (schematic transistors) | at least 0 mV | 194.2 | 185 | 221.9 | pass |
 | divider_count | DIV periods whose DCO-cycle count differs from 14 + RATIO, RATIO stepped 14 to 17 in one transient at the DCO's lowest and highest measured frequency, driven through the divider clock buffer (schematic transistors) | at most 0 periods | 0 | 0 | 0 | pass |
 | ph_gate_shift | DCO frequency with PH_EN low against PH_EN high at the same codes, DCO with its phase path and lanes (schematic transistors) | at least -0.2 and at most 0.2 % | -0 | -0 | -0.0004 | pass |
-| ip_gate_shift | Whole IP's DCO frequency with PH gated against PH running at the same codes, from the loop bench's alignment run (schematic transistors) | at least -0.2 and at most 0.2 % | -0.006067 | 0.1221 | -0.02973 | pass |
+| ip_gate_shift | Whole IP's DCO frequency with PH gated against PH running at the same codes, from the loop bench's held run, which is its alignment run where the recorded start placed it (schematic transistors) | at least -0.2 and at most 0.2 % | 0.07569 | 0.01696 | -0.03717 | pass |
 | ph_release_pulse | Narrowest first pulse of the eight phases after PH_EN rises (schematic transistors) | at least 0.9 of a steady pulse | 0.9322 | 0.9309 | 0.9899 | pass |
 | ph_hold_pulse | Narrowest last pulse of the eight phases after PH_EN falls with the ring running (schematic transistors) | at least 0.9 of a steady pulse | 0.9976 | 0.9871 | 1 | pass |
 | ph_held_level | Highest level of a phase once held, ring running (schematic transistors) | at most 0.1 V | 0.0207 | 0.0162 | 0.0258 | pass |
@@ -99,9 +99,8 @@ transistor cycles (a held run and a DIV-late and a DIV-early step side by side, 
 recorded start; the held run also reads the TDC's offset and the ring, and where a run starts more
 than 5 ps from the skew the logic holds, alignment runs place REF and the three runs start again). It
 prints a line as each simulation starts and ends and writes its runs under `build/runs/loop-tt/`. In
-the sign-off rehearsal of commit b4993fb the bench took 18.5 minutes of wall time and 45 CPU-minutes at
-tt, beside every other bench of the sign-off, which is close to the 20 minutes that a main job
-should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at another corner, and ff_cold takes about a
+the sign-off run of commit ef6722e the bench took 17 minutes of wall time and 41 CPU-minutes at tt,
+beside every other bench of the sign-off, under the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at another corner, and ff_cold takes about a
 third longer, because its whole-IP runs need a 3 ps step.
 
 ```
