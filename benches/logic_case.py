@@ -40,6 +40,32 @@ def head_commit():
     return commit_of("HEAD")
 
 
+RUN_NAME = re.compile(r"[\w .,()/-]+")
+
+
+def run_case_parser(generator, description, run_help):
+    """The arguments of a case generator from a run: the run's folder, its commit and what it was."""
+    parser = argparse.ArgumentParser(prog=generator, description=description)
+    parser.add_argument("run", help=run_help)
+    parser.add_argument("--commit", help="commit the run was made from (HEAD of a clean tree if not given)")
+    parser.add_argument("--name", help="what the run was, for the source line (default: its folder)")
+    return parser
+
+
+def generated(generator, commit, run_name, make):
+    """MAKE(full commit hash) for the run of COMMIT (HEAD of a clean tree if None) named RUN_NAME (its folder
+    if None), and 0; or None and the exit code, 2 for a run name a source line does not take and 1 for a
+    failure, with the reason on stderr."""
+    if run_name is not None and not RUN_NAME.fullmatch(run_name):
+        print(f"{generator}: run name {run_name!r} holds characters a source line does not take", file=sys.stderr)
+        return None, 2
+    try:
+        return make(commit_of(commit) if commit else head_commit()), 0
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{generator}: {error}", file=sys.stderr)
+        return None, 1
+
+
 def wake_codes(folder):
     """BAND and FINE of the wake-up run in FOLDER, from its deck."""
     deck = Path(folder) / "wake.sp"
@@ -119,12 +145,9 @@ def main(argv=None):
     if not re.fullmatch(r"[a-z0-9_]+", args.name):
         print(f"{GENERATOR}: case name {args.name!r} is not lower case words and underscores", file=sys.stderr)
         return 2
-    try:
-        commit = commit_of(args.commit) if args.commit else head_commit()
-        case = plant_case(args.run, commit)
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"{GENERATOR}: {error}", file=sys.stderr)
-        return 1
+    case, code = generated(GENERATOR, args.commit, None, lambda commit: plant_case(args.run, commit))
+    if case is None:
+        return code
     write_case(args.name, case)
     print(f"ph_gate_shift = {case['ph_gate_shift']:.5f}")
     return 0

@@ -4,13 +4,11 @@ skew, and the step the whole IP ran at. The bench starts its locked runs there a
 all of it again; a recorded start that no longer places them within the start limit costs the alignment
 runs and a second set of locked runs."""
 
-import argparse
-import re
 import sys
 from pathlib import Path
 
 from benches.common import ROOT, SimulationError, read_json
-from benches.logic_case import commit_of, head_commit, write_case
+from benches.logic_case import generated, run_case_parser, write_case
 from benches.loop import RecordedStart
 
 GENERATOR = "python3 -m benches.loop_case"
@@ -46,20 +44,10 @@ def loop_case(run, commit, run_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
-    parser.add_argument("run", help="folder of a loop run (holding results.json)")
-    parser.add_argument("--commit", help="commit the run was made from (HEAD of a clean tree if not given)")
-    parser.add_argument("--name", help="what the run was, for the source line (default: its folder)")
-    args = parser.parse_args(argv)
-    if args.name is not None and not re.fullmatch(r"[\w .,()/-]+", args.name):
-        print(f"{GENERATOR}: run name {args.name!r} holds characters a source line does not take", file=sys.stderr)
-        return 2
-    try:
-        commit = commit_of(args.commit) if args.commit else head_commit()
-        case = loop_case(args.run, commit, args.name)
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"{GENERATOR}: {error}", file=sys.stderr)
-        return 1
+    args = run_case_parser(GENERATOR, __doc__, "folder of a loop run (holding results.json)").parse_args(argv)
+    case, code = generated(GENERATOR, args.commit, args.name, lambda commit: loop_case(args.run, commit, args.name))
+    if case is None:
+        return code
     write_case(f"loop_start_{case['corner']}", case)
     return 0
 

@@ -1,13 +1,11 @@
 """The noise bench's recorded parameter set at one corner, generated from a blocks run, and with
 --noise that run's noise measurement, the known answer of the noise bench's tests."""
 
-import argparse
-import re
 import sys
 from pathlib import Path
 
 from benches.common import ROOT, SimulationError, read_json
-from benches.logic_case import PARAMS_FILE, commit_of, head_commit, write_case
+from benches.logic_case import PARAMS_FILE, generated, run_case_parser, write_case
 from model.params import validate
 
 GENERATOR = "python3 -m benches.model_case"
@@ -39,22 +37,18 @@ def noise_case(run, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
-    parser.add_argument("run", help="folder of a blocks run (holding model_params.json)")
-    parser.add_argument("--commit", help="commit the run was made from (HEAD of a clean tree if not given)")
-    parser.add_argument("--name", help="what the run was, for the source line (default: its folder)")
+    parser = run_case_parser(GENERATOR, __doc__, "folder of a blocks run (holding model_params.json)")
     parser.add_argument("--noise", action="store_true", help="also write the run's noise measurement")
     args = parser.parse_args(argv)
-    if args.name is not None and not re.fullmatch(r"[\w .,()/-]+", args.name):
-        print(f"{GENERATOR}: run name {args.name!r} holds characters a source line does not take", file=sys.stderr)
-        return 2
-    try:
-        commit = commit_of(args.commit) if args.commit else head_commit()
+
+    def make(commit):
         case = model_case(args.run, commit, args.name)
-        measured = noise_case(args.run, case["source"]) if args.noise else None
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"{GENERATOR}: {error}", file=sys.stderr)
-        return 1
+        return case, noise_case(args.run, case["source"]) if args.noise else None
+
+    made, code = generated(GENERATOR, args.commit, args.name, make)
+    if made is None:
+        return code
+    case, measured = made
     write_case(f"model_params_{case['corner']}", case)
     if measured is not None:
         write_case(f"noise_{case['corner']}", measured)

@@ -290,15 +290,15 @@ def test_garbled_worker_count_stops_before_any_folder(bench, tmp_path, monkeypat
     assert not folder.exists()
 
 
-def stalling_ladder(monkeypatch, stalls):
-    """cycles_run with ngspice replaced: steps in STALLS stop with "timestep too small"."""
+def stalling_ladder(monkeypatch, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 3.78e-09"):
+    """cycles_run and settle_run with ngspice replaced: steps in STALLS stop with MESSAGE."""
     tried = []
 
     def run_timed(deck):
         step = float(deck.read_text())
         tried.append(step)
         if step in stalls:
-            raise loop.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 3.78e-09")
+            raise loop.SimulationError(message)
         return 1.0, 2.0
 
     def write_run(folder, name, title, corner, template, params, *rest):
@@ -328,3 +328,34 @@ def test_stalled_run_goes_down_the_ladder_and_never_back_up(monkeypatch, tmp_pat
     with pytest.raises(loop.SimulationError, match="too small"):
         stalling_ladder(monkeypatch, {step for step, _ in loop.CYCLES_SETTINGS})
         loop.cycles_run(tmp_path / "c", "cycles", corner_named("ff_cold"), start, 5, None, [])
+
+
+def stalling_settle(monkeypatch, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 3.2e-08"):
+    tried = stalling_ladder(monkeypatch, stalls, message)
+    monkeypatch.setattr(loop, "phase_record", lambda *args: {"cpu_seconds": args[-1]})
+    monkeypatch.setattr(loop, "tdc_windows", lambda *args: {})
+    return tried
+
+
+def settle(tmp_path):
+    start = loop.LoopStart(band=21, fine=272, ratio=16, n_ref=528, t_target_s=93.75e-12)
+    return loop.settle_run(tmp_path, corner_named("ff_cold"), start, [3.6e9, 4.0e9, 4.3e9], 200e-12, 4, [])
+
+
+def test_stalled_settling_run_is_run_again_at_5_ps(monkeypatch, tmp_path):
+    tried = stalling_settle(monkeypatch, {10e-12})
+    assert settle(tmp_path)["cpu_seconds"] == 2.0
+    assert tried == [10e-12, 5e-12]
+
+
+def test_settling_run_stalled_at_every_step_fails(monkeypatch, tmp_path):
+    stalling_settle(monkeypatch, {10e-12, 5e-12})
+    with pytest.raises(SimulationError, match="too small"):
+        settle(tmp_path)
+
+
+def test_settling_run_failed_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    tried = stalling_settle(monkeypatch, {10e-12}, "ngspice exited 1 on settle.sp")
+    with pytest.raises(SimulationError, match="exited"):
+        settle(tmp_path)
+    assert tried == [10e-12]

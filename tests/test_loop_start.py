@@ -194,50 +194,11 @@ def test_recorded_start_is_kept_within_the_start_limit_and_aligned_again_beyond(
     assert stopped.value.args[0] == (271 if aligned else 274)
 
 
-def stalling_settle(monkeypatch, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 3.2e-08"):
-    tried = []
-
-    def run_timed(deck):
-        step = float(deck.read_text())
-        tried.append(step)
-        if step in stalls:
-            raise SimulationError(message)
-        return 1.0, 2.0
-
-    def write_run(folder, name, title, corner, template, params, *rest):
-        deck = folder / f"{name}.sp"
-        deck.parent.mkdir(parents=True, exist_ok=True)
-        deck.write_text(repr(params["tmax"]))
-        return deck
-
-    monkeypatch.setattr(loop, "run_timed", run_timed)
-    monkeypatch.setattr(loop, "write_run", write_run)
-    monkeypatch.setattr(loop, "read_columns", lambda path, names: (np.zeros(2), {}))
-    monkeypatch.setattr(loop, "check_release", lambda *args: 0.0)
-    monkeypatch.setattr(loop, "phase_record", lambda *args: {"cpu_seconds": args[-1]})
-    monkeypatch.setattr(loop, "tdc_windows", lambda *args: {})
-    return tried
+def test_generator_refuses_a_run_name_a_source_line_does_not_take(tmp_path, capsys):
+    assert loop_case.main([str(loop_run(tmp_path)), "--commit", "HEAD", "--name", "run; rm"]) == 2
+    assert "holds characters" in capsys.readouterr().err
 
 
-def settle(tmp_path):
-    start = loop.LoopStart(band=21, fine=272, ratio=16, n_ref=528, t_target_s=93.75e-12)
-    return loop.settle_run(tmp_path, corner_named("ff_cold"), start, [3.6e9, 4.0e9, 4.3e9], 200e-12, 4, [])
-
-
-def test_stalled_settling_run_is_run_again_at_5_ps(monkeypatch, tmp_path):
-    tried = stalling_settle(monkeypatch, {10e-12})
-    assert settle(tmp_path)["cpu_seconds"] == 2.0
-    assert tried == [10e-12, 5e-12]
-
-
-def test_settling_run_stalled_at_every_step_fails(monkeypatch, tmp_path):
-    stalling_settle(monkeypatch, {10e-12, 5e-12})
-    with pytest.raises(SimulationError, match="too small"):
-        settle(tmp_path)
-
-
-def test_settling_run_failed_otherwise_is_not_run_again(monkeypatch, tmp_path):
-    tried = stalling_settle(monkeypatch, {10e-12}, "ngspice exited 1 on settle.sp")
-    with pytest.raises(SimulationError, match="exited"):
-        settle(tmp_path)
-    assert tried == [10e-12]
+def test_generator_from_a_folder_without_results_fails(tmp_path, capsys):
+    assert loop_case.main([str(tmp_path), "--commit", "HEAD"]) == 1
+    assert "missing" in capsys.readouterr().err
