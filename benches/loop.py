@@ -37,7 +37,7 @@ SETTLE_TEMPLATE = ROOT / "benches" / "loop_settle.sp"
 # the TDC and the reference path, so its largest step binds only between windows. At tt a 10 ps
 # largest step read the same TDC offset (31.05 ps) and a mean error over the last 16 cycles within
 # 0.01 ps of a 5 ps one, in 30 % fewer steps (doc/notes/loop-settling-cost.rst). At ff_cold a run at
-# 10 ps stalled with "timestep too small" in one of four rehearsals, and is run again at 5 ps.
+# 10 ps stalled with "timestep too small" in two of five rehearsals, and is run again at 5 ps.
 SETTLE_MAX_STEPS = (10e-12, 5e-12)
 CYCLES_TEMPLATE = ROOT / "benches" / "loop_cycles.sp"
 
