@@ -467,13 +467,19 @@ def transistor_cycles(corner, folder, start, row, params, recorded, report, resu
     start = dataclasses.replace(start, tdc_lsb_s=params["tdc_lsb_s"])
     name = "reference cycles on schematic transistors alone (whole IP, logic co-simulated), started in lock"
     vdd = corner.vdd
-    runs, cpu_align, alignments = None, 0.0, 0
+    runs, cpu_align, alignments, missed = None, 0.0, 0, np.inf
     if recorded is not None and recorded.band == start.band:
         placed = dataclasses.replace(start, fine=recorded.fine)
         tried = locked_runs(corner, folder, placed, locked_shifts(recorded.shift_s, recorded.advance_s),
                             recorded.settings)
-        found = held_alignment(corner, placed, tried[0])
-        missed = max(start_error(run, found["held"]) for run in tried)
+        # a start that no longer fits the circuit may leave too few windows or no DIV edge near the
+        # held skew, and is aligned again like one that misses the limit
+        try:
+            found = held_alignment(corner, placed, tried[0])
+            missed = max(start_error(run, found["held"]) for run in tried)
+            why = f"put a locked run {missed * 1e12:.1f} ps from the held skew"
+        except SimulationError as error:
+            missed, why = np.inf, f"could not be read ({error})"
         if missed <= SKEW_LIMIT_S:
             runs, start, held = tried, placed, found["held"]
             settings = tried[0]["settings"]
@@ -495,11 +501,12 @@ def transistor_cycles(corner, folder, start, row, params, recorded, report, resu
                        f"{found['windows']} windows")
         else:
             cpu_align += sum(run["cpu"] for run in tried)
-            print(f"the recorded start at {corner.name} put a locked run {missed * 1e12:.1f} ps from the held skew: "
-                  "aligning again", file=sys.stderr, flush=True)
+            print(f"the recorded start at {corner.name} {why}: aligning again", file=sys.stderr, flush=True)
     if runs is None:
+        # the first alignment run keeps a recorded start that missed by no more than a TDC LSB
+        near = recorded if missed <= loop.PLACED_TOLERANCE_S else None
         start, held, shift, advance, settings, spent, alignments = alignment(corner, folder / "align", start, row,
-                                                                            recorded, report, results)
+                                                                            near, report, results)
         cpu_align += spent
         runs = locked_runs(corner, folder / "placed", start, locked_shifts(shift, advance), settings)
     report.add("alignment_runs", alignments, "alignment runs of the whole IP before the locked runs; none where the "

@@ -158,7 +158,12 @@ class Stop(Exception):
     pass
 
 
-@pytest.mark.parametrize("missed, aligned", [(4.9e-12, False), (5.1e-12, True)])
+def unreadable(run_, held):
+    raise SimulationError("REF edge at 9.5e-09 s has no DIV edge within 1 ns of the held skew")
+
+
+@pytest.mark.parametrize("missed, aligned", [(4.9e-12, []), (5.1e-12, ["alignment"]), (11e-12, ["alignment unplaced"]),
+                                             (unreadable, ["alignment unplaced"])])
 def test_recorded_start_is_kept_within_the_start_limit_and_aligned_again_beyond(monkeypatch, tmp_path, missed,
                                                                                  aligned):
     from benches import run
@@ -173,7 +178,7 @@ def test_recorded_start_is_kept_within_the_start_limit_and_aligned_again_beyond(
                 for name, sign in (("held", 0), ("late", 1), ("early", -1))]
 
     def alignment(*args):
-        calls.append("alignment")
+        calls.append("alignment" if args[4] is recorded else "alignment unplaced")
         return start, 62e-12, 394e-12, 0.0, (5e-12, ""), 60.0, 2
 
     def judge(run_, start_, held, vdd, step_edge=None):
@@ -183,12 +188,12 @@ def test_recorded_start_is_kept_within_the_start_limit_and_aligned_again_beyond(
     monkeypatch.setattr(run, "alignment", alignment)
     monkeypatch.setattr(run, "held_alignment", lambda *args: {"offset": 31e-12, "held": 62e-12, "gated": 4e9,
                                                              "running": 4e9, "residue": 0.5e-12, "windows": 9})
-    monkeypatch.setattr(run, "start_error", lambda run_, held: missed)
+    monkeypatch.setattr(run, "start_error", missed if callable(missed) else lambda run_, held: missed)
     monkeypatch.setattr(run, "judge_locked", judge)
     with pytest.raises(Stop) as stopped:
         run.transistor_cycles(corner_named("tt"), tmp_path, start, [3.6e9, 4.0e9, 4.3e9], {"tdc_lsb_s": 10e-12},
                               recorded, run.Report(), {})
-    assert calls == (["alignment"] if aligned else [])
+    assert calls == aligned
     assert folders == ([tmp_path.name, "placed"] if aligned else [tmp_path.name])
     # kept, the runs are judged at the recorded FINE; aligned again, at the alignment's
     assert stopped.value.args[0] == (271 if aligned else 274)

@@ -216,8 +216,9 @@ the band recorded, the held run and the two step runs start at once from the rec
 and placement, and the held run is read as the alignment run: the ring gated and running for
 ``ph_gate_shift_pct``, and the TDC's offset over its windows, all near the skew it holds, for the
 held skew. Every run's start is then judged against that held skew as before, and if any run
-starts more than 5 ps from it, the alignment runs place REF again (the first at the recorded
-start, a second where the first's two start windows lie more than 10 ps from the held skew or
+starts more than 5 ps from it, or the held run cannot be read, the alignment runs place REF again
+(the first at the recorded start where that missed by 10 ps or less, and with REF unmoved
+otherwise; a second where the first's two start windows lie more than 10 ps from the held skew or
 2.5 ps from each other) and the three runs start again. Where no start is recorded for a corner,
 the bench probes and places as before. The recorded start only saves runs: every figure is read
 from this run's own simulations, and a start that no longer fits the circuit costs the alignment
