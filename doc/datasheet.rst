@@ -635,6 +635,9 @@ at 5 ps at ff_cold left the loop bench (section "Recorded start" of
 ``doc/notes/loop-transistor-cycles.rst``), and the settling run takes a 10 ps largest step (section
 "Largest step" of ``doc/notes/loop-settling-cost.rst``). Under load a bench counts more CPU for the
 same runs, about 30 % more with a run on every core and 27 % more again with two runs a core
-(``doc/speed.rst``, section "Sharing the cores"). ``doc/notes/loop-transistor-cycles.rst``,
+(``doc/speed.rst``, section "Sharing the cores"). The machine's own load moves the counts as much:
+``.ci/run`` of commit 05120b8, whose benches printed every figure of the run of ef6722e unchanged,
+took 27 minutes, and its loop benches counted 22.6, 19.6 and 35.6 CPU-minutes against 40.8, 35.3
+and 57.8. ``doc/notes/loop-transistor-cycles.rst``,
 ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs before and after
 each change.
