@@ -355,9 +355,9 @@ def alignment_holds(start_offsets_s, windows, least):
 
 @dataclass
 class RecordedStart:
-    """Where a recorded loop run at this corner started in lock: its band, the FINE the whole IP needed,
-    the shift of REF that placed its first window at the held skew, the ring's advance before PH_EN
-    rose, and the step the whole IP ran at. The bench starts from it and measures everything again."""
+    """Where a recorded loop run at this corner started in lock: its band, and the FINE, shift of REF,
+    ring's advance before PH_EN rose and whole-IP step with which its locked runs started at the held
+    skew. The bench starts from it and measures everything again."""
 
     corner: str
     band: int

@@ -207,3 +207,16 @@ def test_generator_refuses_a_run_name_a_source_line_does_not_take(tmp_path, caps
 def test_generator_from_a_folder_without_results_fails(tmp_path, capsys):
     assert loop_case.main([str(tmp_path), "--commit", "HEAD"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("late", [5.1e-12, -5.1e-12])
+def test_locked_run_started_off_the_held_skew_fails_before_any_other_figure(late):
+    from benches import run
+
+    ref = np.arange(12) * loop.T_REF
+    held = 62e-12
+    div = ref + held
+    div[1] += late
+    start = loop.LoopStart(band=11, fine=274, ratio=16, n_ref=398, t_target_s=93.75e-12)
+    with pytest.raises(SimulationError, match="held run started 5.1 ps from the held skew"):
+        run.judge_locked({"name": "held", "time": None, "columns": {}, "ref": ref, "div": div}, start, held, 0.7)
