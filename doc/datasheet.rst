@@ -78,7 +78,7 @@ Blocks bench, with the model fitted to it:
 .. blocks table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-ef6722e (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
+b55728a (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
 the model fitted to them.
 
 .. list-table::
@@ -207,7 +207,7 @@ loop gain, against their budgets:
 .. jitter table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-ef6722e (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
+b55728a (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
 and device noise.
 
 .. list-table::
@@ -265,7 +265,7 @@ TDC bench:
 .. tdc table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``tdc`` bench in the sign-off run of commit
-ef6722e (verdict OPEN). The figures come from schematic transistors.
+b55728a (verdict OPEN). The figures come from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ Loop bench:
 .. loop table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``loop`` bench in the sign-off run of commit
-ef6722e (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
+b55728a (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
 path and a behavioural DCO and divider, and from the whole IP on schematic transistors.
 
 .. list-table::
@@ -443,7 +443,7 @@ Phase gate, mismatch and logic benches:
 .. other table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch``, ``noise`` and
-``logic`` benches in the sign-off run of commit ef6722e (verdict OPEN). The figures come from
+``logic`` benches in the sign-off run of commit b55728a (verdict OPEN). The figures come from
 schematic transistors, the noise bench's jitter from the model with its noise runs, and the logic
 bench's from the RTL in Icarus.
 
@@ -543,7 +543,7 @@ plan:
 .. cost table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks``, ``tdc``, ``loop``, ``phase_gate``,
-``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit ef6722e (verdict OPEN).
+``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit b55728a (verdict OPEN).
 The figures come from each bench's own count of the CPU minutes of its ngspice runs, one thread
 each.
 
@@ -558,61 +558,61 @@ each.
      - Budget
    * - blocks, whole bench with wake-up and noise
      - CPU min
-     - 15.07
-     - 12.77
-     - 17.91
+     - 11.33
+     - 9.364
+     - 14.1
      - 20
    * - blocks: divider count runs
      - CPU min
-     - 3.173
-     - 3.914
-     - 3.86
+     - 2.778
+     - 3.302
+     - 3.336
      -
    * - TDC
      - CPU min
-     - 7.03
-     - 6.76
-     - 7
+     - 4.78
+     - 4.93
+     - 4.94
      - 6
    * - loop: settling run
      - CPU min
-     - 5.993
-     - 5.439
-     - 10.26
+     - 3.599
+     - 3.274
+     - 5.994
      - 10
    * - loop: transistor cycles with start
      - CPU min
-     - 33.17
-     - 28.48
-     - 44.54
+     - 20.2
+     - 17.45
+     - 28.63
      - 25
    * - loop, whole bench
      - CPU min
-     - 40.84
-     - 35.32
-     - 57.81
+     - 24.84
+     - 21.57
+     - 36.61
      - 40
    * - phase gate
      - CPU min
-     - 2.264
-     - 1.639
-     - 1.994
+     - 1.444
+     - 1.424
+     - 1.771
      -
    * - noise bench
      - CPU min
-     - 1.019
-     - 0.7396
-     - 1.281
+     - 0.802
+     - 0.6004
+     - 1.056
      -
    * - mismatch, 40 seeds
      - CPU min
-     - 13.8
+     - 10.23
      - not run
      - not run
      - 40
    * - logic bench and reset test
      - CPU min
-     - 0.096
+     - 0.053
      - not run
      - not run
      - 2
@@ -624,20 +624,19 @@ and its two step runs from a recorded start (``tests/cases/loop_start_CORNER.jso
 loop run), side by side with its settling run, and reads the held run as its alignment run; only a
 run that starts more than 5 ps from the held skew sends it through the alignment runs and a second
 set of locked runs. Its wall time is then about that of the band runs and one step run. The
-``.ci/run`` of commit ef6722e in a fresh clone with an empty HOME took 36 minutes alone on the
-machine (32 minutes of benches, 3.4 of planted faults), under the 45 minutes that CI may take and
-over the 30 that it aims at. signoff runs up to one bench a core at once, and every bench but the
-loop bench lowers its own priority, so the loop benches' runs take the cores first. In that run the
-loop benches ended at 16, 17 and 22 minutes at ss_hot, tt and ff_cold, the mismatch bench at 27 and
-the blocks benches at 28 to 32 minutes, and the benches' CPU came to about 223 minutes, against
-about 350 in the run of commit ac42fbe (56 minutes). The probe, the two alignment runs and a stall
-at 5 ps at ff_cold left the loop bench (section "Recorded start" of
-``doc/notes/loop-transistor-cycles.rst``), and the settling run takes a 10 ps largest step (section
-"Largest step" of ``doc/notes/loop-settling-cost.rst``). Under load a bench counts more CPU for the
-same runs, about 30 % more with a run on every core and 27 % more again with two runs a core
-(``doc/speed.rst``, section "Sharing the cores"). The machine's own load moves the counts as much:
-``.ci/run`` of commit 05120b8, whose benches printed every figure of the run of ef6722e unchanged,
-took 27 minutes, and its loop benches counted 22.6, 19.6 and 35.6 CPU-minutes against 40.8, 35.3
-and 57.8. ``doc/notes/loop-transistor-cycles.rst``,
+``.ci/run`` of commit b55728a in a fresh clone with an empty HOME took 26 minutes alone on the
+machine (22 minutes of benches, 3.6 of planted faults), under the 45 minutes that CI may take and
+the 30 that it aims at. signoff runs up to one bench a core at once, and every bench but the loop
+bench lowers its own priority, so the loop benches' runs take the cores first. In that run the loop
+benches ended at 9.5, 10.4 and 14.2 minutes at ss_hot, tt and ff_cold, the mismatch bench at 18
+and the blocks benches at 19 to 22 minutes, and the benches' CPU came to about 150 minutes. The
+``.ci/run`` of commit ef6722e printed every figure the same and took 36 minutes, with about 223
+CPU-minutes, on a more loaded machine; the run of ac42fbe took 56 minutes and about 350. The probe,
+the two alignment runs and a stall at 5 ps at ff_cold left the loop bench (section "Recorded start"
+of ``doc/notes/loop-transistor-cycles.rst``), and the settling run takes a 10 ps largest step
+(section "Largest step" of ``doc/notes/loop-settling-cost.rst``). Under load a bench counts more CPU
+for the same runs, about 30 % more with a run on every core and 27 % more again with two runs a core
+(``doc/speed.rst``, section "Sharing the cores"). The machine's own load moves the counts as much,
+as the runs of b55728a and ef6722e show. ``doc/notes/loop-transistor-cycles.rst``,
 ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs before and after
 each change.

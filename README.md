@@ -35,7 +35,7 @@ sequences are in `doc/registers.rst`, and the blocks, figures and costs in `doc/
 ## Results
 
 Every row of the specification and of the project's own configuration, from `.ci/run` of commit
-ef6722e in a fresh clone with an empty HOME (36 minutes, SIGNOFF OPEN: every row that is not met
+b55728a in a fresh clone with an empty HOME (26 minutes, SIGNOFF OPEN: every row that is not met
 stands in `signoff/pending`, and the four planted faults were caught). The model's rows are
 estimates from the model fitted to the block benches at each corner, and the others come from
 schematic transistors.
@@ -99,8 +99,9 @@ transistor cycles (a held run and a DIV-late and a DIV-early step side by side, 
 recorded start; the held run also reads the TDC's offset and the ring, and where a run starts more
 than 5 ps from the skew the logic holds, alignment runs place REF and the three runs start again). It
 prints a line as each simulation starts and ends and writes its runs under `build/runs/loop-tt/`. In
-the sign-off run of commit ef6722e the bench took 17 minutes of wall time and 41 CPU-minutes at tt,
-beside every other bench of the sign-off, under the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at another corner, and ff_cold takes about a
+the sign-off run of commit b55728a the bench took 10 minutes of wall time and 25 CPU-minutes at tt,
+beside every other bench of the sign-off (17 minutes and 41 CPU-minutes in the run of ef6722e, on a
+more loaded machine), under the 20 minutes that a main job should take. `CORNER=ss_hot` or `CORNER=ff_cold` runs it at another corner, and ff_cold takes about a
 third longer, because its whole-IP runs need a 3 ps step.
 
 ```
