@@ -141,17 +141,25 @@ def test_locked_shifts_move_ref_from_the_second_edge_and_less_the_advance_from_t
     assert shifts[0] == 0.0 and shifts[1] == pytest.approx(394e-12) and shifts[2] == pytest.approx(395.5e-12)
 
 
+HELD_SKEW = 62e-12
+
+
+def locked_edges(count, moved, late):
+    """COUNT buffered REF edges a period apart with DIV at the held skew after each, edge MOVED late by LATE."""
+    ref = np.arange(count) * loop.T_REF
+    div = ref + HELD_SKEW
+    div[moved] += late
+    return {"ref": ref, "div": div}
+
+
 @pytest.mark.parametrize("late", [4e-12, -4e-12])
 def test_start_error_is_the_largest_of_the_two_start_windows(late):
     from benches import run
 
-    ref = np.arange(6) * loop.T_REF
-    held = 62e-12
-    div = ref + held
-    div[2] += late
-    assert run.start_error({"ref": ref, "div": div}, held) == pytest.approx(4e-12)
-    div[3] += 20e-12  # after the start windows
-    assert run.start_error({"ref": ref, "div": div}, held) == pytest.approx(4e-12)
+    edges = locked_edges(6, 2, late)
+    assert run.start_error(edges, HELD_SKEW) == pytest.approx(4e-12)
+    edges["div"][3] += 20e-12  # after the start windows
+    assert run.start_error(edges, HELD_SKEW) == pytest.approx(4e-12)
 
 
 class Stop(Exception):
@@ -213,10 +221,7 @@ def test_generator_from_a_folder_without_results_fails(tmp_path, capsys):
 def test_locked_run_started_off_the_held_skew_fails_before_any_other_figure(late):
     from benches import run
 
-    ref = np.arange(12) * loop.T_REF
-    held = 62e-12
-    div = ref + held
-    div[1] += late
     start = loop.LoopStart(band=11, fine=274, ratio=16, n_ref=398, t_target_s=93.75e-12)
     with pytest.raises(SimulationError, match="held run started 5.1 ps from the held skew"):
-        run.judge_locked({"name": "held", "time": None, "columns": {}, "ref": ref, "div": div}, start, held, 0.7)
+        run.judge_locked({"name": "held", "time": None, "columns": {}, **locked_edges(12, 1, late)}, start,
+                         HELD_SKEW, 0.7)
