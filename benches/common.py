@@ -19,6 +19,20 @@ PROCESS_MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 KIT_CELLS = "asap7sc7p5t_28_R.sp"
 
 
+# junction areas of every device, per fin: the model card's fin width and a diffusion of half the
+# 34 nm between two gates at the 54 nm gate pitch, as every diffusion were shared (the smallest
+# estimate); the device symbols in xschem/ carry the same rule
+FIN_WIDTH_M = 6.5e-9
+DIFFUSION_M = 17e-9
+
+
+def junction_areas(nfin):
+    """ASEJ, ADEJ, PSEJ and PDEJ of a device of NFIN fins, as instance parameters."""
+    area = nfin * FIN_WIDTH_M * DIFFUSION_M
+    perimeter = nfin * 2 * (FIN_WIDTH_M + DIFFUSION_M)
+    return f"asej={area:.6g} adej={area:.6g} psej={perimeter:.6g} pdej={perimeter:.6g}"
+
+
 class SimulationError(RuntimeError):
     """A simulation failed, aborted or left a measure unset."""
 

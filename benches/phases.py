@@ -20,6 +20,7 @@ from benches.common import (
     background_priority,
     corner_named,
     cpu_minutes,
+    junction_areas,
     read_wrdata,
     run_ngspice,
     run_ngspice_timed,
@@ -79,7 +80,7 @@ def ring_text(bias):
         lines.append(f".include {bias.ring_netlist}")
     lines += [
         f"VRG rgate 0 {bias.gate:g}",
-        f"NHEAD vtop rgate vdd vdd pmos_rvt nfin={bias.header_fins} l=40n",
+        f"NHEAD vtop rgate vdd vdd pmos_rvt nfin={bias.header_fins} l=40n {junction_areas(bias.header_fins)}",
         "CTOP vtop 0 {50f*cscale}",
         "XR0 r3n r3p r0p r0n vtop 0 ring_stage",
         "XR1 r0p r0n r1p r1n vtop 0 ring_stage",

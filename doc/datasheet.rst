@@ -61,6 +61,14 @@ Bit buffers    Every logic bit into an analog block through the project's own in
 
 No kit cell is left in the IP's netlists.
 
+Every transistor has source and drain junctions, set per fin in the device symbols (and in the one
+device a bench writes by hand): ASEJ = ADEJ = TFIN · LSD and PSEJ = PDEJ = 2 (TFIN + LSD), with TFIN
+the model card's 6.5 nm and LSD 17 nm, half the 34 nm between two gates at the kit's 54 nm gate
+pitch. Every diffusion is taken as shared, which is the smallest estimate. The kit's model cards
+set no junction areas, and BSIM-CMG then gives no junction capacitance at all. Its default CJS of
+5e-4 F/m² and CJSWS of 5e-10 F/m apply once the areas are given, and a sidewall of about 0.03 fF a
+fin and junction dominates.
+
 Figures
 -------
 

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist nmos_rvt nfin=@nfin l=@l delvtrand=\{mismatch*agauss(0,0.01,1)\}"
+format="@name @pinlist nmos_rvt nfin=@nfin l=@l asej=\{ @nfin *6.5n*17n\} adej=\{ @nfin *6.5n*17n\} psej=\{ @nfin *2*(6.5n+17n)\} pdej=\{ @nfin *2*(6.5n+17n)\} delvtrand=\{mismatch*agauss(0,0.01,1)\}"
 template="name=N1 nfin=2 l=20n"}
 V {}
 S {}
