@@ -41,9 +41,10 @@ SLOTS = 32
 # at least three crossings, which span one period whatever the duty cycle
 SETTLE_BAND_S = 0.3e-9
 SETTLE_FINE_S = 0.8e-9
-# where the operating point of the held ring does not converge (ff_cold) the run starts with uic,
-# and the bias needs about 0.8 ns from zero
-SETTLE_COLD_S = 1.5e-9
+# where the operating point of the held ring does not converge (ff_cold) the run starts with uic;
+# the bias leaves the rail after about 0.8 ns and is within 1 mV after 2.2 ns, where 1.5 ns read
+# the first slot 1.3 % fast
+SETTLE_COLD_S = 2.5e-9
 WINDOW_PERIODS = 1.5
 MINIMUM_CROSSINGS = 3
 FLOOR_HZ = 2.5e9
@@ -670,7 +671,7 @@ def measure_bands(corner, folder, workers=2, levels=LEVELS):
 
 
 # the bands nearest 3.5 and 4.25 GHz at FINE 256 in each corner's band table
-RANGE_BANDS = {"tt": (16, 9), "ss_hot": (8, 3), "ff_cold": (28, 17)}
+RANGE_BANDS = {"tt": (15, 7), "ss_hot": (7, 2), "ff_cold": (28, 17)}
 RANGE_SEEDS = (1, 2, 3, 4, 5)
 RANGE_LOW_HZ = 3.5e9
 RANGE_HIGH_HZ = 4.25e9

@@ -19,13 +19,13 @@ SEEDS = tuple(range(1, 41))
 TARGET_HZ = 3.5e9
 TUNE_TOLERANCE = 0.02
 
-# first run: band 14 at mid-scale is 3.50 GHz in the DCO's typical tuning table
-FIRST_BAND = 14
+# first run: band 15 at mid-scale is 3.50 GHz in the DCO's typical tuning table
+FIRST_BAND = 15
 FIRST_FINE = 256
 
 # the DCO's frequency goes as (1 + FINE_GAIN*fine) / (1 + BAND_STEP*band), fitted to that table
-FINE_GAIN = 3.7e-4
-BAND_STEP = 0.043
+FINE_GAIN = 4.16e-4
+BAND_STEP = 0.037
 FINE_LOW = 32
 FINE_HIGH = 479
 

@@ -33,9 +33,9 @@ F_REF_HZ = 250e6
 # the model scales the noise measured in the band of this ratio to the bands of the others
 RATIO = 16
 RATIOS = (14, 15, 16, 17)
-# codes that gave 4 GHz in the loop bench's band probe at each corner, for runs at RATIO without the
-# corner's tuning table; any other corner takes a middle band at mid-scale
-PROBED_CODES = {"tt": (11, 272), "ss_hot": (5, 305), "ff_cold": (21, 274)}
+# the model's lock codes for RATIO from the blocks bench's tuning table at each corner, for runs
+# without that table; any other corner takes a middle band at mid-scale
+PROBED_CODES = {"tt": (10, 298), "ss_hot": (3, 228), "ff_cold": (20, 251)}
 MIDDLE_CODES = (11, 256)
 
 KICKS = 20
@@ -312,7 +312,7 @@ def lock_codes_for(corner_name, params=None, ratio=RATIO):
         raise NoiseError(f"no tuning table at {corner_name} for the band of N = {ratio}")
     if corner_name in PROBED_CODES:
         band, fine = PROBED_CODES[corner_name]
-        return band, fine, "the loop bench's band probe at this corner"
+        return band, fine, "the lock codes of a blocks run at this corner"
     band, fine = MIDDLE_CODES
     return band, fine, "a middle band at mid-scale"
 

@@ -14,7 +14,7 @@ WAKE_DATA = "wake.dat"
 LEVELS = ["phases.sp", "dco.sp", "divider.sp"]
 
 # the band nearest 4 GHz at FINE 256 in each corner's band table
-BAND_NEAR_4GHZ = {"tt": 11, "ss_hot": 5, "ff_cold": 20}
+BAND_NEAR_4GHZ = {"tt": 10, "ss_hot": 3, "ff_cold": 20}
 FINE = 256
 
 FREQUENCY_TOLERANCE = 0.001

@@ -473,7 +473,7 @@ def test_cold_start_settles_longer_and_is_recognised(tmp_path):
 def test_range_points_hold_the_ends_and_the_target_bands():
     points = dco.range_points("ss_hot")
     assert points[:2] == [(31, 0), (0, 511)]
-    assert set(points[2:]) == {(8, 0), (8, 511), (3, 0), (3, 511)}
+    assert set(points[2:]) == {(7, 0), (7, 511), (2, 0), (2, 511)}
     with pytest.raises(ValueError):
         dco.range_points("nokit_corner")
 

@@ -13,23 +13,23 @@ C {iopin.sym} -300 200 0 0 {name=p6 lab=vr}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vdump}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
-T {binary weights of 1 to 16 LSB (18 MΩ a LSB), less their switches' on-resistance at typical} 60 30 0 0 0.2 0.2 {}
-C {res.sym} 100 100 0 0 {name=R1 m=1 value="\{18meg*rscale\}"}
+T {binary weights of 1 to 16 LSB (9 MΩ a LSB), less their switches' on-resistance at typical} 60 30 0 0 0.2 0.2 {}
+C {res.sym} 100 100 0 0 {name=R1 m=1 value="\{8.98meg*rscale\}"}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=x0}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=vss}
-C {res.sym} 320 100 0 0 {name=R2 m=1 value="\{8.98meg*rscale\}"}
+C {res.sym} 320 100 0 0 {name=R2 m=1 value="\{4.48meg*rscale\}"}
 C {lab_pin.sym} 320 70 0 1 {name=l3 lab=x1}
 C {lab_pin.sym} 320 130 0 1 {name=l4 lab=vss}
-C {res.sym} 540 100 0 0 {name=R3 m=1 value="\{4.48meg*rscale\}"}
+C {res.sym} 540 100 0 0 {name=R3 m=1 value="\{2.23meg*rscale\}"}
 C {lab_pin.sym} 540 70 0 1 {name=l5 lab=x2}
 C {lab_pin.sym} 540 130 0 1 {name=l6 lab=vss}
-C {res.sym} 760 100 0 0 {name=R4 m=1 value="\{2.23meg*rscale\}"}
+C {res.sym} 760 100 0 0 {name=R4 m=1 value="\{1.115meg*rscale\}"}
 C {lab_pin.sym} 760 70 0 1 {name=l7 lab=x3}
 C {lab_pin.sym} 760 130 0 1 {name=l8 lab=vss}
-C {res.sym} 980 100 0 0 {name=R5 m=1 value="\{1.115meg*rscale\}"}
+C {res.sym} 980 100 0 0 {name=R5 m=1 value="\{557k*rscale\}"}
 C {lab_pin.sym} 980 70 0 1 {name=l9 lab=x4}
 C {lab_pin.sym} 980 130 0 1 {name=l10 lab=vss}
-T {steering pairs to vr or vdump, one fin each and two for the 16-LSB leg} 60 190 0 0 0.2 0.2 {}
+T {steering pairs to vr or vdump, one fin each, two for the 8-LSB leg and four for the 16-LSB leg} 60 190 0 0 0.2 0.2 {}
 C {pmos_rvt.sym} 100 260 0 0 {name=Nsum0 nfin=1 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l11 lab=bb0}
 C {lab_pin.sym} 120 230 0 1 {name=l12 lab=vr}
@@ -60,22 +60,22 @@ C {lab_pin.sym} 1180 260 0 0 {name=l31 lab=b2}
 C {lab_pin.sym} 1220 230 0 1 {name=l32 lab=vdump}
 C {lab_pin.sym} 1220 260 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1220 290 0 1 {name=l34 lab=x2}
-C {pmos_rvt.sym} 100 420 0 0 {name=Nsum3 nfin=1 l=20n}
+C {pmos_rvt.sym} 100 420 0 0 {name=Nsum3 nfin=2 l=20n}
 C {lab_pin.sym} 80 420 0 0 {name=l35 lab=bb3}
 C {lab_pin.sym} 120 390 0 1 {name=l36 lab=vr}
 C {lab_pin.sym} 120 420 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 120 450 0 1 {name=l38 lab=x3}
-C {pmos_rvt.sym} 320 420 0 0 {name=Ndump3 nfin=1 l=20n}
+C {pmos_rvt.sym} 320 420 0 0 {name=Ndump3 nfin=2 l=20n}
 C {lab_pin.sym} 300 420 0 0 {name=l39 lab=b3}
 C {lab_pin.sym} 340 390 0 1 {name=l40 lab=vdump}
 C {lab_pin.sym} 340 420 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 340 450 0 1 {name=l42 lab=x3}
-C {pmos_rvt.sym} 540 420 0 0 {name=Nsum4 nfin=2 l=20n}
+C {pmos_rvt.sym} 540 420 0 0 {name=Nsum4 nfin=4 l=20n}
 C {lab_pin.sym} 520 420 0 0 {name=l43 lab=bb4}
 C {lab_pin.sym} 560 390 0 1 {name=l44 lab=vr}
 C {lab_pin.sym} 560 420 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 560 450 0 1 {name=l46 lab=x4}
-C {pmos_rvt.sym} 760 420 0 0 {name=Ndump4 nfin=2 l=20n}
+C {pmos_rvt.sym} 760 420 0 0 {name=Ndump4 nfin=4 l=20n}
 C {lab_pin.sym} 740 420 0 0 {name=l47 lab=b4}
 C {lab_pin.sym} 780 390 0 1 {name=l48 lab=vdump}
 C {lab_pin.sym} 780 420 0 1 {name=l49 lab=vdd}

@@ -9,17 +9,17 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=vr}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vdump}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}
-T {32-LSB weight: 18 MΩ/32 less the 5 kΩ of its switch at typical, an ideal resistor without mismatch} 60 30 0 0 0.2 0.2 {}
-C {res.sym} 100 100 0 0 {name=R1 m=1 value="\{557k*rscale\}"}
+T {32-LSB weight: 9 MΩ/32 less the 2.5 kΩ of its switch at typical, an ideal resistor without mismatch} 60 30 0 0 0.2 0.2 {}
+C {res.sym} 100 100 0 0 {name=R1 m=1 value="\{279k*rscale\}"}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=x}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=vss}
-T {steering pair: the leg always conducts, to vr when on is high and to vdump otherwise. Four fins keep the switch near 1 % of the leg at a 0.46 V gate drive} 60 190 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 100 260 0 0 {name=Nsum nfin=4 l=20n}
+T {steering pair: the leg always conducts, to vr when on is high and to vdump otherwise. Eight fins keep the switch near 1 % of the leg at a 0.46 V gate drive} 60 190 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 260 0 0 {name=Nsum nfin=8 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l3 lab=onb}
 C {lab_pin.sym} 120 230 0 1 {name=l4 lab=vr}
 C {lab_pin.sym} 120 260 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 120 290 0 1 {name=l6 lab=x}
-C {pmos_rvt.sym} 320 260 0 0 {name=Ndump nfin=4 l=20n}
+C {pmos_rvt.sym} 320 260 0 0 {name=Ndump nfin=8 l=20n}
 C {lab_pin.sym} 300 260 0 0 {name=l7 lab=on}
 C {lab_pin.sym} 340 230 0 1 {name=l8 lab=vdump}
 C {lab_pin.sym} 340 260 0 1 {name=l9 lab=vdd}

@@ -36,8 +36,8 @@ C {lab_pin.sym} 960 100 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 1000 70 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 1000 100 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1000 130 0 1 {name=l20 lab=vss}
-T {holding device: it sources the dumped current and the bleed} 60 190 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 100 260 0 0 {name=Nhold nfin=4 l=20n}
+T {holding device: it sources the dumped current and the bleed, 8 fins for the DAC's legs at 9 MΩ a LSB} 60 190 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 260 0 0 {name=Nhold nfin=8 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l25 lab=g}
 C {lab_pin.sym} 120 230 0 1 {name=l26 lab=vdump}
 C {lab_pin.sym} 120 260 0 1 {name=l27 lab=vdd}

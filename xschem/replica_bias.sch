@@ -43,7 +43,7 @@ C {lab_pin.sym} 1180 100 0 0 {name=l21 lab=runb}
 C {lab_pin.sym} 1220 70 0 1 {name=l22 lab=run}
 C {lab_pin.sym} 1220 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1220 130 0 1 {name=l24 lab=vss}
-T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up. The pair has 16 fins because its noise reaches the ring sixteen-fold and 8 fins gave a sixth to a quarter of it once vref was filtered. 75 fF on its output keeps the crossover that 8 fins had with 60 fF; with 20 fF the replica loop held a 620 MHz limit cycle at ff_cold} 60 190 0 0 0.2 0.2 {}
+T {amplifier: the replica drain against vref; minimum length keeps it working at a low common mode during start-up. The pair has 16 fins because its noise reaches the ring as a share of vref, and 8 fins gave a sixth to a quarter of it once vref was filtered. 75 fF on its output keeps the crossover that 8 fins had with 60 fF; with 20 fF the replica loop held a 620 MHz limit cycle at ff_cold} 60 190 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 260 0 0 {name=Nampa nfin=16 l=20n}
 C {lab_pin.sym} 80 260 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 120 230 0 1 {name=l26 lab=a}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 740 580 0 0 {name=l77 lab=run}
 C {lab_pin.sym} 780 550 0 1 {name=l78 lab=vbp}
 C {lab_pin.sym} 780 580 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 780 610 0 1 {name=l80 lab=vdd}
-T {replica and starving device at a 1:16 ratio of fins and degeneration: the ring current is sixteen times vref times the conductance on vr. Fins and source resistors are set for overdrive and degeneration within the ss_hot headroom. 400 fF holds the vtop ripple near 5 mV.} 60 670 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 100 740 0 0 {name=Nreplica nfin=16 l=40n}
+T {replica and starving device at a 1:8 ratio of fins and degeneration: the ring current is eight times vref times the conductance on vr. The replica branch's noise reaches the ring at that ratio, and 1:16 gave 5.2 ps of jitter at ss_hot once the devices had junction areas. Fins and source resistors are set for overdrive and degeneration within the ss_hot headroom. 400 fF holds the vtop ripple near 5 mV.} 60 670 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 740 0 0 {name=Nreplica nfin=32 l=40n}
 C {lab_pin.sym} 80 740 0 0 {name=l81 lab=vbp}
 C {lab_pin.sym} 120 710 0 1 {name=l82 lab=vr}
 C {lab_pin.sym} 120 740 0 1 {name=l83 lab=vdd}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 300 740 0 0 {name=l85 lab=vgate}
 C {lab_pin.sym} 340 710 0 1 {name=l86 lab=vtop}
 C {lab_pin.sym} 340 740 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 340 770 0 1 {name=l88 lab=sv}
-C {res.sym} 540 740 0 0 {name=R2 value="\{11.6k*rscale\}" m=1}
+C {res.sym} 540 740 0 0 {name=R2 value="\{5.8k*rscale\}" m=1}
 C {lab_pin.sym} 540 710 0 1 {name=l89 lab=vr}
 C {lab_pin.sym} 540 770 0 1 {name=l90 lab=vss}
 C {capa.sym} 760 740 0 0 {name=C2 m=1 value="\{400f*cscale\}"}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 960 740 0 0 {name=l93 lab=ringb}
 C {lab_pin.sym} 1000 710 0 1 {name=l94 lab=vtop}
 C {lab_pin.sym} 1000 740 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1000 770 0 1 {name=l96 lab=vss}
-C {res.sym} 1200 740 0 0 {name=Rreplica value="\{800*rscale\}" m=1}
+C {res.sym} 1200 740 0 0 {name=Rreplica value="\{400*rscale\}" m=1}
 C {lab_pin.sym} 1200 710 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 1200 770 0 1 {name=l152 lab=sr}
 C {res.sym} 1420 740 0 0 {name=Rstarve value="\{50*rscale\}" m=1}

@@ -31,23 +31,23 @@ C {lab_pin.sym} 740 100 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 780 70 0 1 {name=l14 lab=outp}
 C {lab_pin.sym} 780 100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 780 130 0 1 {name=l16 lab=vss}
-T {cross-coupled pair, 64 fins: half the main drive keeps outp and outn complementary without stalling the stage} 60 190 0 0 0.2 0.2 {}
-C {pmos_rvt.sym} 100 260 0 0 {name=N5 nfin=64 l=40n}
+T {cross-coupled pair, 24 lvt fins: small, because at 64 fins its junctions and gates held the ss_hot top at 3.88 GHz, and lvt, because 32 rvt fins let the ring wake latched with both sides equal at ss_hot} 60 190 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 100 260 0 0 {name=N5 nfin=24 l=40n}
 C {lab_pin.sym} 80 260 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 120 230 0 1 {name=l18 lab=outn}
 C {lab_pin.sym} 120 260 0 1 {name=l19 lab=vtop}
 C {lab_pin.sym} 120 290 0 1 {name=l20 lab=vtop}
-C {nmos_rvt.sym} 320 260 0 0 {name=N6 nfin=64 l=40n}
+C {nmos_lvt.sym} 320 260 0 0 {name=N6 nfin=24 l=40n}
 C {lab_pin.sym} 300 260 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 340 230 0 1 {name=l22 lab=outn}
 C {lab_pin.sym} 340 260 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 340 290 0 1 {name=l24 lab=vss}
-C {pmos_rvt.sym} 540 260 0 0 {name=N7 nfin=64 l=40n}
+C {pmos_lvt.sym} 540 260 0 0 {name=N7 nfin=24 l=40n}
 C {lab_pin.sym} 520 260 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 560 230 0 1 {name=l26 lab=outp}
 C {lab_pin.sym} 560 260 0 1 {name=l27 lab=vtop}
 C {lab_pin.sym} 560 290 0 1 {name=l28 lab=vtop}
-C {nmos_rvt.sym} 760 260 0 0 {name=N8 nfin=64 l=40n}
+C {nmos_lvt.sym} 760 260 0 0 {name=N8 nfin=24 l=40n}
 C {lab_pin.sym} 740 260 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 780 230 0 1 {name=l30 lab=outp}
 C {lab_pin.sym} 780 260 0 1 {name=l31 lab=vss}
