@@ -28,6 +28,7 @@ LANE_CELL = "lane_input"
 BANDS = 32
 FINE_CODES = (0, 256, 511)
 MID_INDEX = 1
+MID_PASSES = 3
 TARGETS_HZ = (3.5e9, 3.75e9, 4.0e9, 4.25e9)
 F_REF_HZ = 250e6
 RATIOS = (14, 15, 16, 17)
@@ -214,9 +215,9 @@ def fine_margin_pct(freq_hz, targets=TARGETS_HZ):
 
 
 def band_for(freq_hz, target):
-    """The band whose mid-scale frequency is nearest TARGET."""
+    """The band whose mid-scale frequency is nearest TARGET in ratio, as the model chooses it."""
     table = _table(freq_hz)
-    return int(np.argmin(np.abs(_centre(table) - target)))
+    return int(np.argmin(np.abs(np.log(_centre(table) / target))))
 
 
 def mean_after(time, values, start, stop=None):
@@ -654,12 +655,24 @@ def measure_bands(corner, folder, workers=2, levels=LEVELS):
         for point in run["points"]:
             table[point["band"], FINE_CODES.index(point["fine"])] = point["freq_hz"]
 
-    bands = sorted(set(ratio_bands(table)))
-    mid = {(band, FINE_CODES[MID_INDEX]): float(np.mean([table[band, 0], table[band, -1]])) for band in bands}
-    mid_runs = tune_runs(corner, folder, list(mid), 1, prefix="mid", levels=levels, estimates=mid, cold=cold)
-    for run in mid_runs:
-        for point in run["points"]:
-            table[point["band"], MID_INDEX] = point["freq_hz"]
+    # a measured middle lies above the straight line between the ends, so the band nearest a ratio can
+    # move once it is in, and that band is then measured too
+    mid_runs = []
+    for attempt in range(MID_PASSES):
+        bands = sorted(band for band in set(ratio_bands(table)) if not np.isfinite(table[band, MID_INDEX]))
+        if not bands:
+            break
+        mid = {(band, FINE_CODES[MID_INDEX]): float(np.mean([table[band, 0], table[band, -1]])) for band in bands}
+        passed = tune_runs(corner, folder, list(mid), 1, prefix=f"mid{attempt}", levels=levels, estimates=mid,
+                           cold=cold)
+        for run in passed:
+            for point in run["points"]:
+                table[point["band"], MID_INDEX] = point["freq_hz"]
+        mid_runs += passed
+    else:
+        missing = [band for band in ratio_bands(table) if not np.isfinite(table[band, MID_INDEX])]
+        if missing:
+            raise MeasureError(f"bands {missing} became nearest to a ratio after {MID_PASSES} passes of middles")
     runs += mid_runs
 
     points = [point for run in end_runs + mid_runs for point in run["points"]]

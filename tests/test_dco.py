@@ -539,3 +539,43 @@ def test_slot_plan_settles_short_only_after_a_step_to_the_next_band():
     settles = [window[0] - start for start, window in zip(starts, windows)]
     short, long = dco.SETTLE_BAND_S, dco.SETTLE_FINE_S
     assert settles == pytest.approx([long, short, short, long, long, short])
+
+
+def fake_tuning(calls, lows, highs, bulge=0.0048):
+    """tune_runs in place of ngspice: ends as given, mid-scale BULGE above the straight line between them."""
+
+    def tune_runs(corner, folder, points, workers=2, prefix="tune", **_):
+        calls.append((prefix, sorted(points)))
+        results = []
+        for band, fine in points:
+            low, high = lows[band], highs[band]
+            freq = {0: low, 511: high}.get(fine, (1 + bulge) * (low + high) / 2)
+            results.append({"band": band, "fine": fine, "freq_hz": freq, "drift_pct": 0.0, "ring_current_a": 6e-4,
+                            "run": prefix, "seconds": 1.0, "steps": 10})
+        return [{"run": prefix, "points": results, "cpu_seconds": 1.0, "steps": 10, "cold": False}]
+
+    return tune_runs
+
+
+def test_measure_bands_runs_the_middle_that_a_measured_middle_makes_nearest(monkeypatch, tmp_path):
+    # the typical table: the straight lines put band 9 nearest 4 GHz, its measured middle 0.48 % above
+    # the line puts band 10 nearer, so band 10 is run in a second pass
+    lows = 3.6663e9 * (1 + 0.0368 * 9) / (1 + 0.0368 * np.arange(32))
+    highs = 1.2099 * lows
+    calls = []
+    monkeypatch.setattr(dco, "tune_runs", fake_tuning(calls, lows, highs))
+    summary = dco.measure_bands(dco.CORNERS["tt"], tmp_path, 1)
+    middles = [(prefix, [band for band, fine in points]) for prefix, points in calls if prefix.startswith("mid")]
+    assert middles[0][0] == "mid0" and 9 in middles[0][1] and 10 not in middles[0][1]
+    assert middles[1] == ("mid1", [10])
+    table = np.array(summary["freq_hz"])
+    assert summary["band_4ghz"] == 10
+    assert all(np.isfinite(table[band, dco.MID_INDEX]) for band in summary["ratio_bands"])
+
+
+def test_measure_bands_fails_where_the_middles_do_not_settle(monkeypatch, tmp_path):
+    lows = 3.6663e9 * (1 + 0.0368 * 9) / (1 + 0.0368 * np.arange(32))
+    monkeypatch.setattr(dco, "tune_runs", fake_tuning([], lows, 1.2099 * lows))
+    monkeypatch.setattr(dco, "MID_PASSES", 1)
+    with pytest.raises(dco.MeasureError, match=r"bands \[.*10.*\] became nearest"):
+        dco.measure_bands(dco.CORNERS["tt"], tmp_path, 1)
