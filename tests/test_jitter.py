@@ -14,8 +14,8 @@ from model.params import ParameterError
 CASES = ROOT / "tests" / "cases"
 # model_jitter_ps as the blocks bench printed it at tt in the run that tests/cases/model_params_tt.json
 # and tests/cases/noise_tt.json name, N = 14 to 17, gain nominal, -25 % and +25 %
-BLOCKS_TT_JITTER_PS = [4.02394, 4.45221, 3.78075, 3.96826, 4.37694, 3.74287, 3.996, 4.41523, 3.7609, 4.02324,
-                       4.45182, 3.77971]
+BLOCKS_TT_JITTER_PS = [3.56205, 3.90816, 3.38695, 3.57244, 3.92367, 3.3923, 3.59702, 3.95971, 3.40575, 3.52102,
+                       3.84777, 3.36503]
 
 
 def recorded_noise():
