@@ -40,11 +40,12 @@ Blocks
 ============== =============================================================================
 Block          Circuit
 ============== =============================================================================
-Ring DCO       Four differential current-starved stages with a cross-coupled pair each
+Ring DCO       Four differential current-starved stages, each a 128-fin inverter on either side
+               and a 24-fin lvt cross-coupled pair, 40 nm long
 Band caps      5-bit binary bank of ideal capacitors on each ring node, switched to ground
 DAC            15 thermometer legs of 32 LSB and 5 binary legs, each an ideal resistor steered by
                a pMOS pair between the summing node and a dump node with its own holder
-Replica bias   Degenerated replica of the starving device, held by an amplifier at a reference
+Replica bias   Degenerated replica of the starving device at 1:8, held by an amplifier at a reference
                from an always-on divider whose capacitors filter its noise above 33 kHz; on in
                standby, with only the ring's starving gate switched and clamped
 Phase path     Nine CML-to-CMOS buffers with a second differential stage, averaging network,

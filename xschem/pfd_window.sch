@@ -237,15 +237,139 @@ C {lab_pin.sym} 260 1280 0 1 {name=l170 lab=tq}
 C {lab_pin.sym} 260 1300 0 1 {name=l171 lab=tq_n}
 C {lab_pin.sym} 180 1240 0 1 {name=l172 lab=vdd}
 C {lab_pin.sym} 180 1360 0 1 {name=l173 lab=vss}
-T {sign: DN sampled by UP, held through every window and cleared by hold, read as 1 when REF came first} 60 1470 0 0 0.2 0.2 {}
-C {reset_flop.sym} 180 1560 0 0 {name=sign_flop}
-C {lab_pin.sym} 100 1540 0 0 {name=l174 lab=dn}
-C {lab_pin.sym} 100 1560 0 0 {name=l175 lab=up}
-C {lab_pin.sym} 100 1580 0 0 {name=l176 lab=hold}
-C {lab_pin.sym} 260 1540 0 1 {name=l177 lab=div_first}
-C {lab_pin.sym} 260 1560 0 1 {name=l178 lab=sign}
-C {lab_pin.sym} 180 1500 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 180 1620 0 1 {name=l180 lab=vss}
+T {sign: a mutual exclusion element on UP and DN grants the first edge, symmetric in its two NANDs. A flop that sampled DN on UP decided 18 to 40 ps away from zero, by its set-up time, and folded the transfer there} 60 1470 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 100 1560 0 0 {name=Nmrpu nfin=1 l=20n}
+C {lab_pin.sym} 80 1560 0 0 {name=lsg1 lab=up}
+C {lab_pin.sym} 120 1530 0 1 {name=lsg2 lab=g_ref_n}
+C {lab_pin.sym} 120 1560 0 1 {name=lsg3 lab=vdd}
+C {lab_pin.sym} 120 1590 0 1 {name=lsg4 lab=vdd}
+C {pmos_rvt.sym} 270 1560 0 0 {name=Nmrpx nfin=1 l=20n}
+C {lab_pin.sym} 250 1560 0 0 {name=lsg5 lab=g_div_n}
+C {lab_pin.sym} 290 1530 0 1 {name=lsg6 lab=g_ref_n}
+C {lab_pin.sym} 290 1560 0 1 {name=lsg7 lab=vdd}
+C {lab_pin.sym} 290 1590 0 1 {name=lsg8 lab=vdd}
+C {nmos_rvt.sym} 440 1560 0 0 {name=Nmrnx nfin=1 l=20n}
+C {lab_pin.sym} 420 1560 0 0 {name=lsg9 lab=g_div_n}
+C {lab_pin.sym} 460 1530 0 1 {name=lsg10 lab=g_ref_n}
+C {lab_pin.sym} 460 1560 0 1 {name=lsg11 lab=vss}
+C {lab_pin.sym} 460 1590 0 1 {name=lsg12 lab=mr}
+C {nmos_rvt.sym} 610 1560 0 0 {name=Nmrnu nfin=1 l=20n}
+C {lab_pin.sym} 590 1560 0 0 {name=lsg13 lab=up}
+C {lab_pin.sym} 630 1530 0 1 {name=lsg14 lab=mr}
+C {lab_pin.sym} 630 1560 0 1 {name=lsg15 lab=vss}
+C {lab_pin.sym} 630 1590 0 1 {name=lsg16 lab=vss}
+C {pmos_rvt.sym} 780 1560 0 0 {name=Nmdpd nfin=1 l=20n}
+C {lab_pin.sym} 760 1560 0 0 {name=lsg17 lab=dn}
+C {lab_pin.sym} 800 1530 0 1 {name=lsg18 lab=g_div_n}
+C {lab_pin.sym} 800 1560 0 1 {name=lsg19 lab=vdd}
+C {lab_pin.sym} 800 1590 0 1 {name=lsg20 lab=vdd}
+C {pmos_rvt.sym} 950 1560 0 0 {name=Nmdpx nfin=1 l=20n}
+C {lab_pin.sym} 930 1560 0 0 {name=lsg21 lab=g_ref_n}
+C {lab_pin.sym} 970 1530 0 1 {name=lsg22 lab=g_div_n}
+C {lab_pin.sym} 970 1560 0 1 {name=lsg23 lab=vdd}
+C {lab_pin.sym} 970 1590 0 1 {name=lsg24 lab=vdd}
+C {nmos_rvt.sym} 1120 1560 0 0 {name=Nmdnx nfin=1 l=20n}
+C {lab_pin.sym} 1100 1560 0 0 {name=lsg25 lab=g_ref_n}
+C {lab_pin.sym} 1140 1530 0 1 {name=lsg26 lab=g_div_n}
+C {lab_pin.sym} 1140 1560 0 1 {name=lsg27 lab=vss}
+C {lab_pin.sym} 1140 1590 0 1 {name=lsg28 lab=md}
+C {nmos_rvt.sym} 1290 1560 0 0 {name=Nmdnd nfin=1 l=20n}
+C {lab_pin.sym} 1270 1560 0 0 {name=lsg29 lab=dn}
+C {lab_pin.sym} 1310 1530 0 1 {name=lsg30 lab=md}
+C {lab_pin.sym} 1310 1560 0 1 {name=lsg31 lab=vss}
+C {lab_pin.sym} 1310 1590 0 1 {name=lsg32 lab=vss}
+T {grants pass only while clear is low, because UP falling first during clear would grant DN} 1500 1470 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 1500 1560 0 0 {name=Nsrpc nfin=1 l=20n}
+C {lab_pin.sym} 1480 1560 0 0 {name=lsg33 lab=clear}
+C {lab_pin.sym} 1520 1530 0 1 {name=lsg34 lab=sr1}
+C {lab_pin.sym} 1520 1560 0 1 {name=lsg35 lab=vdd}
+C {lab_pin.sym} 1520 1590 0 1 {name=lsg36 lab=vdd}
+C {pmos_rvt.sym} 1670 1560 0 0 {name=Nsrpg nfin=1 l=20n}
+C {lab_pin.sym} 1650 1560 0 0 {name=lsg37 lab=g_ref_n}
+C {lab_pin.sym} 1690 1530 0 1 {name=lsg38 lab=set_ref}
+C {lab_pin.sym} 1690 1560 0 1 {name=lsg39 lab=vdd}
+C {lab_pin.sym} 1690 1590 0 1 {name=lsg40 lab=sr1}
+C {nmos_rvt.sym} 1840 1560 0 0 {name=Nsrng nfin=1 l=20n}
+C {lab_pin.sym} 1820 1560 0 0 {name=lsg41 lab=g_ref_n}
+C {lab_pin.sym} 1860 1530 0 1 {name=lsg42 lab=set_ref}
+C {lab_pin.sym} 1860 1560 0 1 {name=lsg43 lab=vss}
+C {lab_pin.sym} 1860 1590 0 1 {name=lsg44 lab=vss}
+C {nmos_rvt.sym} 2010 1560 0 0 {name=Nsrnc nfin=1 l=20n}
+C {lab_pin.sym} 1990 1560 0 0 {name=lsg45 lab=clear}
+C {lab_pin.sym} 2030 1530 0 1 {name=lsg46 lab=set_ref}
+C {lab_pin.sym} 2030 1560 0 1 {name=lsg47 lab=vss}
+C {lab_pin.sym} 2030 1590 0 1 {name=lsg48 lab=vss}
+C {pmos_rvt.sym} 2180 1560 0 0 {name=Nsdpc nfin=1 l=20n}
+C {lab_pin.sym} 2160 1560 0 0 {name=lsg49 lab=clear}
+C {lab_pin.sym} 2200 1530 0 1 {name=lsg50 lab=sd1}
+C {lab_pin.sym} 2200 1560 0 1 {name=lsg51 lab=vdd}
+C {lab_pin.sym} 2200 1590 0 1 {name=lsg52 lab=vdd}
+C {pmos_rvt.sym} 2350 1560 0 0 {name=Nsdpg nfin=1 l=20n}
+C {lab_pin.sym} 2330 1560 0 0 {name=lsg53 lab=g_div_n}
+C {lab_pin.sym} 2370 1530 0 1 {name=lsg54 lab=set_div}
+C {lab_pin.sym} 2370 1560 0 1 {name=lsg55 lab=vdd}
+C {lab_pin.sym} 2370 1590 0 1 {name=lsg56 lab=sd1}
+C {nmos_rvt.sym} 2520 1560 0 0 {name=Nsdng nfin=1 l=20n}
+C {lab_pin.sym} 2500 1560 0 0 {name=lsg57 lab=g_div_n}
+C {lab_pin.sym} 2540 1530 0 1 {name=lsg58 lab=set_div}
+C {lab_pin.sym} 2540 1560 0 1 {name=lsg59 lab=vss}
+C {lab_pin.sym} 2540 1590 0 1 {name=lsg60 lab=vss}
+C {nmos_rvt.sym} 2690 1560 0 0 {name=Nsdnc nfin=1 l=20n}
+C {lab_pin.sym} 2670 1560 0 0 {name=lsg61 lab=clear}
+C {lab_pin.sym} 2710 1530 0 1 {name=lsg62 lab=set_div}
+C {lab_pin.sym} 2710 1560 0 1 {name=lsg63 lab=vss}
+C {lab_pin.sym} 2710 1590 0 1 {name=lsg64 lab=vss}
+T {sign latch: set by the DIV grant, reset by the REF grant or hold, read as 1 when REF came first} 2900 1470 0 0 0.2 0.2 {}
+C {pmos_rvt.sym} 2900 1560 0 0 {name=Nsgpf nfin=1 l=20n}
+C {lab_pin.sym} 2880 1560 0 0 {name=lsg65 lab=div_first}
+C {lab_pin.sym} 2920 1530 0 1 {name=lsg66 lab=sg1}
+C {lab_pin.sym} 2920 1560 0 1 {name=lsg67 lab=vdd}
+C {lab_pin.sym} 2920 1590 0 1 {name=lsg68 lab=vdd}
+C {pmos_rvt.sym} 3070 1560 0 0 {name=Nsgps nfin=1 l=20n}
+C {lab_pin.sym} 3050 1560 0 0 {name=lsg69 lab=set_div}
+C {lab_pin.sym} 3090 1530 0 1 {name=lsg70 lab=sign}
+C {lab_pin.sym} 3090 1560 0 1 {name=lsg71 lab=vdd}
+C {lab_pin.sym} 3090 1590 0 1 {name=lsg72 lab=sg1}
+C {nmos_rvt.sym} 3240 1560 0 0 {name=Nsgns nfin=1 l=20n}
+C {lab_pin.sym} 3220 1560 0 0 {name=lsg73 lab=set_div}
+C {lab_pin.sym} 3260 1530 0 1 {name=lsg74 lab=sign}
+C {lab_pin.sym} 3260 1560 0 1 {name=lsg75 lab=vss}
+C {lab_pin.sym} 3260 1590 0 1 {name=lsg76 lab=vss}
+C {nmos_rvt.sym} 3410 1560 0 0 {name=Nsgnf nfin=1 l=20n}
+C {lab_pin.sym} 3390 1560 0 0 {name=lsg77 lab=div_first}
+C {lab_pin.sym} 3430 1530 0 1 {name=lsg78 lab=sign}
+C {lab_pin.sym} 3430 1560 0 1 {name=lsg79 lab=vss}
+C {lab_pin.sym} 3430 1590 0 1 {name=lsg80 lab=vss}
+C {pmos_rvt.sym} 3580 1560 0 0 {name=Ndfph nfin=1 l=20n}
+C {lab_pin.sym} 3560 1560 0 0 {name=lsg81 lab=hold}
+C {lab_pin.sym} 3600 1530 0 1 {name=lsg82 lab=df1}
+C {lab_pin.sym} 3600 1560 0 1 {name=lsg83 lab=vdd}
+C {lab_pin.sym} 3600 1590 0 1 {name=lsg84 lab=vdd}
+C {pmos_rvt.sym} 3750 1560 0 0 {name=Ndfps nfin=1 l=20n}
+C {lab_pin.sym} 3730 1560 0 0 {name=lsg85 lab=sign}
+C {lab_pin.sym} 3770 1530 0 1 {name=lsg86 lab=df2}
+C {lab_pin.sym} 3770 1560 0 1 {name=lsg87 lab=vdd}
+C {lab_pin.sym} 3770 1590 0 1 {name=lsg88 lab=df1}
+C {pmos_rvt.sym} 3920 1560 0 0 {name=Ndfpr nfin=1 l=20n}
+C {lab_pin.sym} 3900 1560 0 0 {name=lsg89 lab=set_ref}
+C {lab_pin.sym} 3940 1530 0 1 {name=lsg90 lab=div_first}
+C {lab_pin.sym} 3940 1560 0 1 {name=lsg91 lab=vdd}
+C {lab_pin.sym} 3940 1590 0 1 {name=lsg92 lab=df2}
+C {nmos_rvt.sym} 4090 1560 0 0 {name=Ndfnr nfin=1 l=20n}
+C {lab_pin.sym} 4070 1560 0 0 {name=lsg93 lab=set_ref}
+C {lab_pin.sym} 4110 1530 0 1 {name=lsg94 lab=div_first}
+C {lab_pin.sym} 4110 1560 0 1 {name=lsg95 lab=vss}
+C {lab_pin.sym} 4110 1590 0 1 {name=lsg96 lab=vss}
+C {nmos_rvt.sym} 4260 1560 0 0 {name=Ndfnh nfin=1 l=20n}
+C {lab_pin.sym} 4240 1560 0 0 {name=lsg97 lab=hold}
+C {lab_pin.sym} 4280 1530 0 1 {name=lsg98 lab=div_first}
+C {lab_pin.sym} 4280 1560 0 1 {name=lsg99 lab=vss}
+C {lab_pin.sym} 4280 1590 0 1 {name=lsg100 lab=vss}
+C {nmos_rvt.sym} 4430 1560 0 0 {name=Ndfns nfin=1 l=20n}
+C {lab_pin.sym} 4410 1560 0 0 {name=lsg101 lab=sign}
+C {lab_pin.sym} 4450 1530 0 1 {name=lsg102 lab=div_first}
+C {lab_pin.sym} 4450 1560 0 1 {name=lsg103 lab=vss}
+C {lab_pin.sym} 4450 1590 0 1 {name=lsg104 lab=vss}
 T {window low: not (UP xor DN or trim window), 2-fin complex gate, since a 1-fin gate swallowed windows under 45 ps at ss_hot} 60 1730 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 1820 0 0 {name=Nwlnu nfin=2 l=20n}
 C {lab_pin.sym} 80 1820 0 0 {name=l181 lab=up}
@@ -471,6 +595,39 @@ C {lab_pin.sym} 2740 2890 0 1 {name=l342 lab=vss}
 C {capa.sym} 2850 2860 0 0 {name=Csign m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2850 2830 0 1 {name=l343 lab=sign}
 C {lab_pin.sym} 2850 2890 0 1 {name=l344 lab=vss}
+C {capa.sym} 3100 2860 0 0 {name=Cw_g_ref_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3100 2830 0 1 {name=lsgw0a lab=g_ref_n}
+C {lab_pin.sym} 3100 2890 0 1 {name=lsgw0b lab=vss}
+C {capa.sym} 3270 2860 0 0 {name=Cw_g_div_n m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3270 2830 0 1 {name=lsgw1a lab=g_div_n}
+C {lab_pin.sym} 3270 2890 0 1 {name=lsgw1b lab=vss}
+C {capa.sym} 3440 2860 0 0 {name=Cw_mr m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3440 2830 0 1 {name=lsgw2a lab=mr}
+C {lab_pin.sym} 3440 2890 0 1 {name=lsgw2b lab=vss}
+C {capa.sym} 3610 2860 0 0 {name=Cw_md m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3610 2830 0 1 {name=lsgw3a lab=md}
+C {lab_pin.sym} 3610 2890 0 1 {name=lsgw3b lab=vss}
+C {capa.sym} 3780 2860 0 0 {name=Cw_set_ref m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3780 2830 0 1 {name=lsgw4a lab=set_ref}
+C {lab_pin.sym} 3780 2890 0 1 {name=lsgw4b lab=vss}
+C {capa.sym} 3950 2860 0 0 {name=Cw_set_div m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 3950 2830 0 1 {name=lsgw5a lab=set_div}
+C {lab_pin.sym} 3950 2890 0 1 {name=lsgw5b lab=vss}
+C {capa.sym} 4120 2860 0 0 {name=Cw_sr1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4120 2830 0 1 {name=lsgw6a lab=sr1}
+C {lab_pin.sym} 4120 2890 0 1 {name=lsgw6b lab=vss}
+C {capa.sym} 4290 2860 0 0 {name=Cw_sd1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4290 2830 0 1 {name=lsgw7a lab=sd1}
+C {lab_pin.sym} 4290 2890 0 1 {name=lsgw7b lab=vss}
+C {capa.sym} 4460 2860 0 0 {name=Cw_sg1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4460 2830 0 1 {name=lsgw8a lab=sg1}
+C {lab_pin.sym} 4460 2890 0 1 {name=lsgw8b lab=vss}
+C {capa.sym} 4630 2860 0 0 {name=Cw_df1 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4630 2830 0 1 {name=lsgw9a lab=df1}
+C {lab_pin.sym} 4630 2890 0 1 {name=lsgw9b lab=vss}
+C {capa.sym} 4800 2860 0 0 {name=Cw_df2 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 4800 2830 0 1 {name=lsgw10a lab=df2}
+C {lab_pin.sym} 4800 2890 0 1 {name=lsgw10b lab=vss}
 C {capa.sym} 2960 2860 0 0 {name=Cwl m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 2960 2830 0 1 {name=l345 lab=wl}
 C {lab_pin.sym} 2960 2890 0 1 {name=l346 lab=vss}
