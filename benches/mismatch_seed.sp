@@ -150,7 +150,7 @@ cw_ph7 ph7 0 {2f*wire*cscale}
 + v(xdco.r2p)=0 v(xdco.r2n)={0.6*vdd} v(xdco.r3p)=0 v(xdco.r3n)={0.6*vdd}
 
 * the phase gates start released, as they are two divider clock cycles after ph_en
-.ic v(xdco.xphases.s1)={vdd} v(xdco.xphases.en)={vdd}
+.ic v(xdco.xphases.s1)={vdd} v(xdco.xphases.en_q)={vdd} v(xdco.xphases.en)={vdd}
 
 .option method=trap
 .tran 1p {stop} 0 {maxstep}

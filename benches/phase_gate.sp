@@ -152,8 +152,11 @@ cw_divclk divclk 0 {1f*wire*cscale}
 + v(xdco.r2p)=0 v(xdco.r2n)={0.6*vdd} v(xdco.r3p)=0 v(xdco.r3n)={0.6*vdd}
 
 * the gate enable flops start as they are two divider clock cycles after ph_en fell, because with
-* dco_en high nothing resets them and an operating point may leave them set
-.ic v(xdco.xphases.s1)=0 v(xdco.xphases.en)=0
+* dco_en high nothing resets them and an operating point may leave them set; their slave nodes are
+* set too, because where the operating point fails (ff_cold) the run starts with uic, and a flop
+* started from zero set its output and let every phase run for 1.3 ns
+.ic v(xdco.xphases.s1)=0 v(xdco.xphases.en_q)=0 v(xdco.xphases.en)=0
++ v(xdco.xphases.xs1.c)={vdd} v(xdco.xphases.xs2.c)={vdd}
 
 .control
 set wr_singlescale

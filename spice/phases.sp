@@ -11,7 +11,11 @@ XDCOOFF dco_en dco_off vdd vss enable_inverter
 * and the last pulse are whole. An asynchronous reset from ph_en cut the last pulse to 83 % at
 * ss_hot, so the flops are reset only while the DCO is stopped
 XS1 divclk on dco_en s1 vdd vss sync_flop
-XS2 divclk s1 dco_en en vdd vss sync_flop
+XS2 divclk s1 dco_en en_q vdd vss sync_flop
+
+* the eight latches through a buffer, because the flop's own 1-fin output left en between 0.4 and
+* 0.6 V for hundreds of picoseconds at ss_hot and cut the first pulse of ph2 to 66 %
+XENQ en_q en vdd vss bit_buffer
 
 * phase buffers; buffer k and buffer k+4 read the same ring stage with swapped inputs. Every tail
 * switch of the path follows dco_en, so the ring sees the same load whether the phases run or not
@@ -37,6 +41,7 @@ XD3 r3p r3n dco_off vdd vss dummy_load
 CW1 on vss {0.15f*wire*cscale}
 CW2 s1 vss {0.15f*wire*cscale}
 CW3 en vss {0.15f*wire*cscale}
+CW6 en_q vss {0.15f*wire*cscale}
 CW4 dco_off vss {0.15f*wire*cscale}
 
 .ends phases

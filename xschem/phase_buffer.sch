@@ -102,17 +102,17 @@ C {lab_pin.sym} 250 1560 0 0 {name=l61 lab=y}
 C {lab_pin.sym} 290 1530 0 1 {name=l62 lab=xb}
 C {lab_pin.sym} 290 1560 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 290 1590 0 1 {name=l64 lab=vss}
-T {enable latch, open while the phase is low} 60 1730 0 0 0.2 0.2 {}
+T {enable latch, open while the phase is low, takes the master latch} 60 1730 0 0 0.2 0.2 {}
 C {nmos_rvt.sym} 100 1820 0 0 {name=N12 nfin=1 l=20n}
 C {lab_pin.sym} 80 1820 0 0 {name=l65 lab=y}
 C {lab_pin.sym} 120 1790 0 1 {name=l66 lab=hold}
 C {lab_pin.sym} 120 1820 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 120 1850 0 1 {name=l68 lab=en}
+C {lab_pin.sym} 120 1850 0 1 {name=l68 lab=mf}
 C {pmos_rvt.sym} 270 1820 0 0 {name=N13 nfin=1 l=20n}
 C {lab_pin.sym} 250 1820 0 0 {name=l69 lab=xb}
 C {lab_pin.sym} 290 1790 0 1 {name=l70 lab=hold}
 C {lab_pin.sym} 290 1820 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 290 1850 0 1 {name=l72 lab=en}
+C {lab_pin.sym} 290 1850 0 1 {name=l72 lab=mf}
 C {pmos_rvt.sym} 440 1820 0 0 {name=N14 nfin=1 l=20n}
 C {lab_pin.sym} 420 1820 0 0 {name=l73 lab=hold}
 C {lab_pin.sym} 460 1790 0 1 {name=l74 lab=holdb}
@@ -144,6 +144,48 @@ C {lab_pin.sym} 590 2080 0 0 {name=l93 lab=y}
 C {lab_pin.sym} 630 2050 0 1 {name=l94 lab=hold}
 C {lab_pin.sym} 630 2080 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 630 2110 0 1 {name=l96 lab=fb}
+T {master latch, open while the phase is high, so the enable latch takes a settled level and the first and last pulses are whole whenever en moves. Taken from en alone, a latch closing as en rose cut the first pulse to 66 % at ss_hot} 900 1730 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 900 1820 0 0 {name=Nmasn nfin=1 l=20n}
+C {lab_pin.sym} 880 1820 0 0 {name=lm1 lab=xb}
+C {lab_pin.sym} 920 1790 0 1 {name=lm2 lab=m}
+C {lab_pin.sym} 920 1820 0 1 {name=lm3 lab=vss}
+C {lab_pin.sym} 920 1850 0 1 {name=lm4 lab=en}
+C {pmos_rvt.sym} 1070 1820 0 0 {name=Nmasp nfin=1 l=20n}
+C {lab_pin.sym} 1050 1820 0 0 {name=lm5 lab=y}
+C {lab_pin.sym} 1090 1790 0 1 {name=lm6 lab=m}
+C {lab_pin.sym} 1090 1820 0 1 {name=lm7 lab=vdd}
+C {lab_pin.sym} 1090 1850 0 1 {name=lm8 lab=en}
+C {pmos_rvt.sym} 1240 1820 0 0 {name=Nmbp nfin=1 l=20n}
+C {lab_pin.sym} 1220 1820 0 0 {name=lm9 lab=m}
+C {lab_pin.sym} 1260 1790 0 1 {name=lm10 lab=mb}
+C {lab_pin.sym} 1260 1820 0 1 {name=lm11 lab=vdd}
+C {lab_pin.sym} 1260 1850 0 1 {name=lm12 lab=vdd}
+C {nmos_rvt.sym} 1410 1820 0 0 {name=Nmbn nfin=1 l=20n}
+C {lab_pin.sym} 1390 1820 0 0 {name=lm13 lab=m}
+C {lab_pin.sym} 1430 1790 0 1 {name=lm14 lab=mb}
+C {lab_pin.sym} 1430 1820 0 1 {name=lm15 lab=vss}
+C {lab_pin.sym} 1430 1850 0 1 {name=lm16 lab=vss}
+C {pmos_rvt.sym} 1580 1820 0 0 {name=Nmfp nfin=1 l=20n}
+C {lab_pin.sym} 1560 1820 0 0 {name=lm17 lab=mb}
+C {lab_pin.sym} 1600 1790 0 1 {name=lm18 lab=mf}
+C {lab_pin.sym} 1600 1820 0 1 {name=lm19 lab=vdd}
+C {lab_pin.sym} 1600 1850 0 1 {name=lm20 lab=vdd}
+C {nmos_rvt.sym} 1750 1820 0 0 {name=Nmfn nfin=1 l=20n}
+C {lab_pin.sym} 1730 1820 0 0 {name=lm21 lab=mb}
+C {lab_pin.sym} 1770 1790 0 1 {name=lm22 lab=mf}
+C {lab_pin.sym} 1770 1820 0 1 {name=lm23 lab=vss}
+C {lab_pin.sym} 1770 1850 0 1 {name=lm24 lab=vss}
+T {master keeper, closed while the phase is low} 900 1990 0 0 0.2 0.2 {}
+C {nmos_rvt.sym} 900 2080 0 0 {name=Nmkn nfin=1 l=20n}
+C {lab_pin.sym} 880 2080 0 0 {name=lm25 lab=y}
+C {lab_pin.sym} 920 2050 0 1 {name=lm26 lab=m}
+C {lab_pin.sym} 920 2080 0 1 {name=lm27 lab=vss}
+C {lab_pin.sym} 920 2110 0 1 {name=lm28 lab=mf}
+C {pmos_rvt.sym} 1070 2080 0 0 {name=Nmkp nfin=1 l=20n}
+C {lab_pin.sym} 1050 2080 0 0 {name=lm29 lab=xb}
+C {lab_pin.sym} 1090 2050 0 1 {name=lm30 lab=m}
+C {lab_pin.sym} 1090 2080 0 1 {name=lm31 lab=vdd}
+C {lab_pin.sym} 1090 2110 0 1 {name=lm32 lab=mf}
 T {the first tail and every load are ideal resistors, so only the pairs' thresholds move the crossings} 60 2250 0 0 0.2 0.2 {}
 C {res.sym} 100 2340 0 0 {name=R1 m=1 value="\{0.8k*rscale\}"}
 C {lab_pin.sym} 100 2310 0 1 {name=l97 lab=tr}
@@ -206,3 +248,12 @@ C {lab_pin.sym} 700 2690 0 1 {name=l134 lab=vss}
 C {capa.sym} 850 2660 0 0 {name=C15 m=1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 850 2630 0 1 {name=l135 lab=fb}
 C {lab_pin.sym} 850 2690 0 1 {name=l136 lab=vss}
+C {capa.sym} 1000 2660 0 0 {name=C16 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 2630 0 1 {name=lmw0a lab=m}
+C {lab_pin.sym} 1000 2690 0 1 {name=lmw0b lab=vss}
+C {capa.sym} 1150 2660 0 0 {name=C17 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1150 2630 0 1 {name=lmw1a lab=mb}
+C {lab_pin.sym} 1150 2690 0 1 {name=lmw1b lab=vss}
+C {capa.sym} 1300 2660 0 0 {name=C18 m=1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1300 2630 0 1 {name=lmw2a lab=mf}
+C {lab_pin.sym} 1300 2690 0 1 {name=lmw2b lab=vss}
