@@ -435,7 +435,9 @@ fails when the windows it places lie more than 5 ps from it. Three runs then sta
 from the same locked start: one held in lock, one with DIV stepped 60 ps late and one 60 ps early.
 Each counts the DCO's cycles in every buffered REF period and cumulatively. The spur is taken from
 eight locked periods of the held run from 2 ns after PH_EN, with the phase trend removed and the rest averaged over
-the periods, and is printed with its resolution. The deck's supply reaches the IP through the
+the periods, and is printed with its resolution. The figure is the sideband at F_REF alone, and the
+sidebands at 2 F_REF and above are not measured. A figure under its resolution is given as below
+that resolution. The deck's supply reaches the IP through the
 package below, so the blocks' currents couple through the rail. The logic's power is not counted,
 so the active-power row is open.
 

@@ -31,6 +31,16 @@ JITTER_SOURCES = {
     "reference": ("Reference", "1.0"),
 }
 
+# a figure whose bench prints its resolution beside it; a value under that resolution is given as below it
+RESOLUTIONS = {"ref_spur_dbc": "ref_spur_resolution_db"}
+
+# what a row's figure measures, where its words in the specification's limits say more
+ROW_NOTES = {
+    "ref_spur": "The figure is the sideband at F_REF alone, and the harmonics of F_REF are not measured. A figure "
+                "under the spectrum's resolution is given as below that resolution.",
+    "model_agreement": "The figure compares the model with the settling run, whose DCO and divider are behavioural.",
+}
+
 # datasheet tables: headings of the first and last columns, what the figures come from, and rows of
 # (bench, figure, label, unit, specification)
 DATASHEET_TABLES = {
@@ -76,7 +86,8 @@ DATASHEET_TABLES = {
         ("loop", "model_error_pct", "Model against the settling run, 40 cycles", "%", "at most 20"),
         ("loop", "count_error", "DCO cycles per reference period and cumulatively off N", "", "0"),
         ("loop", "sign_errors", "Corrections of the wrong sign, 7 after a step", "", "0"),
-        ("loop", "ref_spur_dbc", "Reference spur, PH0 over the locked cycles", "dBc", "at most -35"),
+        ("loop", "ref_spur_dbc", "Reference spur at F_REF alone (its harmonics not measured), PH0 over the locked "
+         "cycles", "dBc", "at most -35"),
         ("loop", "ref_spur_resolution_db", "Resolution of the spur's spectrum", "dB", ""),
         ("loop", "analog_power_mw", "Analog power in lock", "mW", "30 with the logic"),
         ("loop", "ph_gate_shift_pct", "DCO shift with the phases held", "%", "-0.2 to 0.2"),
@@ -203,6 +214,37 @@ def span(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
+def resolved(numbers, resolutions, where):
+    """"below R" where every value lies under the resolution printed beside it, else the values' span."""
+    if not numbers:
+        return "no value"
+    if len(resolutions) != len(numbers):
+        raise ResultsError(f"{where}: {len(numbers)} values but {len(resolutions)} resolutions printed")
+    if all(value < floor for value, floor in zip(numbers, resolutions)):
+        return f"below {number(max(resolutions))}"
+    return span(numbers)
+
+
+def resolved_cells(folder, rows, values, from_logs):
+    """Cells of rows whose figure has a printed resolution, as (row, corner): text; FROM_LOGS holds the
+    values that bench_values took from the logs."""
+    cells = {}
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        if figure not in RESOLUTIONS:
+            continue
+        for corner in row.get("corners", CORNERS):
+            numbers = values.get((row["name"], corner)) or from_logs.get((row["name"], corner))
+            if not numbers:
+                continue
+            log = bench_log(folder, bench, corner)
+            if not log.is_file():
+                raise ResultsError(f"no {bench} log at {corner} for the resolution of {figure}")
+            text = resolved(numbers, logged(log, RESOLUTIONS[figure]), f"{log}: {figure}")
+            cells[row["name"], corner] = text + (" (bench log)" if not values.get((row["name"], corner)) else "")
+    return cells
+
+
 def limit(row):
     parts = []
     if "min" in row:
@@ -214,7 +256,7 @@ def limit(row):
     return f"{text} {unit}".strip() + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(rows, values, status, logged=None):
+def table(rows, values, status, logged=None, resolved_at=None):
     logged = logged or {}
     head = ["Row", "Limit"] + list(CORNERS) + ["Status", "Bench"]
     lines = []
@@ -222,7 +264,7 @@ def table(rows, values, status, logged=None):
         name = row["name"]
         corners = row.get("corners", CORNERS)
         cells = [name, limit(row)]
-        cells += [cell(values, logged, name, corner, corners) for corner in CORNERS]
+        cells += [cell(values, logged, name, corner, corners, resolved_at) for corner in CORNERS]
         cells += [status_of(row, status), row["figure"].split(".")[0]]
         lines.append(cells)
     out = [".. list-table::", "   :header-rows: 1", ""]
@@ -232,9 +274,11 @@ def table(rows, values, status, logged=None):
     return "\n".join(out)
 
 
-def cell(values, logged, name, corner, corners):
+def cell(values, logged, name, corner, corners, resolved_at=None):
     if corner not in corners:
         return "not held"
+    if resolved_at and (name, corner) in resolved_at:
+        return resolved_at[name, corner]
     if values.get((name, corner)):
         return span(values[name, corner])
     if logged.get((name, corner)):
@@ -248,15 +292,18 @@ def status_of(row, status):
     return status.get(row["name"], "not in the report")
 
 
-def markdown(rows, values, status, logged=None):
+def markdown(rows, values, status, logged=None, resolved_at=None):
     logged = logged or {}
     head = ["Row", "What and where from", "Limit"] + list(CORNERS) + ["Status"]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         name = row["name"]
         corners = row.get("corners", CORNERS)
-        cells = [name, row.get("about", ""), limit(row)]
-        cells += [cell(values, logged, name, corner, corners) for corner in CORNERS]
+        about = row.get("about", "")
+        if name in ROW_NOTES:
+            about = f"{about}. {ROW_NOTES[name]}" if about else ROW_NOTES[name]
+        cells = [name, about, limit(row)]
+        cells += [cell(values, logged, name, corner, corners, resolved_at) for corner in CORNERS]
         cells.append(status_of(row, status))
         out.append("| " + " | ".join(cells) + " |")
     return "\n".join(out)
@@ -269,12 +316,13 @@ def readme_block(folder, rows=None):
     values = read_values(folder / "spec" / "values.csv")
     rows = spec_rows() if rows is None else rows
     logged = bench_values(folder, rows, values)
+    resolved_at = resolved_cells(folder, rows, values, logged)
     return "\n".join([
         README_START,
         f"Written by `doc/results.py` from one sign-off run (verdict {verdict}); each row says which bench made",
         "its figure and whether it is the model or schematic transistors.",
         "",
-        markdown(rows, values, status, logged),
+        markdown(rows, values, status, logged, resolved_at),
         "",
         "A value marked (bench log) was printed by its bench at that corner, but the sign-off records the",
         "row at no corner because another corner gave no value.",
@@ -297,6 +345,8 @@ def datasheet_cell(folder, bench, figure, corner):
     log = bench_log(folder, bench, corner)
     if not log.is_file():
         return "not run"
+    if figure in RESOLUTIONS:
+        return resolved(logged(log, figure), logged(log, RESOLUTIONS[figure]), f"{log}: {figure}")
     return span(logged(log, figure))
 
 
@@ -368,6 +418,7 @@ def render(folder, rows=None):
     values = read_values(folder / "spec" / "values.csv")
     rows = spec_rows() if rows is None else rows
     logged = bench_values(folder, rows, values)
+    resolved_at = resolved_cells(folder, rows, values, logged)
     title = "Results of the last sign-off run"
     return "\n".join([
         title,
@@ -378,7 +429,7 @@ def render(folder, rows=None):
         "and each bench's output says whether it comes from the model or from schematic transistors. A row",
         "with a range has several printed values at that corner (each N and loop-gain case, for example).",
         "",
-        table(rows, values, status, logged),
+        table(rows, values, status, logged, resolved_at),
         "",
         "A value marked (bench log) was printed by its bench at that corner, but the sign-off records the",
         "row at no corner because another corner gave no value.",

@@ -143,7 +143,7 @@ def test_jitter_rows_follow_the_model_sources():
 
 def test_figure_missing_at_one_corner_has_no_value():
     loop = datasheet_rows(results.datasheet(DATASHEET.read_text(), CASE, "abc1234"), "loop")
-    assert loop["Reference spur, PH0 over the locked cycles"][1:4] == ["-50.5", "no value", "not run"]
+    assert loop["Reference spur at F_REF alone (its harmonics not measured), PH0 over the locked cycles"][1:4] == ["-50.5", "no value", "not run"]
     assert loop["Locked skew's largest departure before a step or the end"][1:3] == ["no value", "no value"]
 
 
@@ -180,3 +180,43 @@ def test_commit_of_the_checkout_resolved():
     assert len(short) >= 7 and results.resolved_commit(CASE, short) == short
     with pytest.raises(results.ResultsError, match="not in this repository"):
         results.resolved_commit(CASE, "no-such-commit")
+
+
+def spur_run(tmp_path, log_text):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "loop" / "tt" / "command.log").write_text(log_text)
+    return tmp_path / "run"
+
+
+def test_spur_under_its_resolution_is_given_as_below_it(tmp_path):
+    run = spur_run(tmp_path, "ref_spur_dbc = -61.2\nref_spur_resolution_db = -53.8\n")
+    assert rows_of(results.render(run, [SPUR]))[1][2] == "below -53.8 (bench log)"
+    loop = datasheet_rows(results.datasheet(DATASHEET.read_text(), run, "abc1234"), "loop")
+    assert loop["Reference spur at F_REF alone (its harmonics not measured), PH0 over the locked cycles"][1] == \
+        "below -53.8"
+    # over its resolution the figure stands
+    run = spur_run(tmp_path / "over", "ref_spur_dbc = -50.5\nref_spur_resolution_db = -55.1\n")
+    assert rows_of(results.render(run, [SPUR]))[1][2] == "-50.5 (bench log)"
+
+
+def test_resolution_pairs_each_value_in_either_order():
+    assert results.resolved([-60.0, -58.0], [-55.0, -57.0], "log") == "below -55"
+    assert results.resolved([-58.0, -60.0], [-57.0, -55.0], "log") == "below -55"
+    assert results.resolved([-60.0, -50.0], [-55.0, -55.0], "log") == "-60 to -50"
+    assert results.resolved([-50.0, -60.0], [-55.0, -55.0], "log") == "-60 to -50"
+
+
+def test_spur_without_its_resolution_fails(tmp_path):
+    run = spur_run(tmp_path, "ref_spur_dbc = -61.2\n")
+    with pytest.raises(results.ResultsError, match="1 values but 0 resolutions"):
+        results.render(run, [SPUR])
+    with pytest.raises(results.ResultsError, match="1 values but 0 resolutions"):
+        results.datasheet(DATASHEET.read_text(), run, "abc1234")
+
+
+def test_readme_rows_say_what_the_spur_and_the_agreement_measure():
+    agreement = {"name": "model_agreement", "figure": "loop.model_error_pct", "max": 20, "unit": "%",
+                 "about": "Difference between the model's and the transistors' response to a phase step"}
+    block = results.readme_block(CASE, [dict(SPUR, about="Reference spur in lock"), agreement])
+    assert "| ref_spur | Reference spur in lock. The figure is the sideband at F_REF alone, and the harmonics" in block
+    assert "with the settling run, whose DCO and divider are behavioural. |" in block
