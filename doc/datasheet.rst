@@ -70,6 +70,19 @@ set no junction areas, and BSIM-CMG then gives no junction capacitance at all. I
 5e-4 F/m² and CJSWS of 5e-10 F/m apply once the areas are given, and a sidewall of about 0.03 fF a
 fin and junction dominates.
 
+Every net carries 0.15 fF of wire, the phase outputs 2 fF and REF, DIV and each code bit 1 fF, all
+scaled with the passives' corner. How every margin moves when the wire loads double is not reported
+yet (``signoff/pending``). At doubled wire loads the IP failed at ss_hot in a whole-IP run of the
+design before junction areas (commit ae1d9f7, BAND 4, FINE 192, N 16): LOCK rose at 372 ns and
+stayed high while PH[7:0] never toggled, because the second flop of the PH_EN synchroniser brought
+its output only to about 0.46 VDD at the 4 GHz divider clock, and the lock point fell on the span
+above the TDC's sign change where its count stays at its least value, so the locked DIV−REF skew
+walked by 77 ps over 40 cycles. The present phase path drives the enable through a bit buffer and a
+master latch in each buffer, and with every wire load doubled the DCO and its phase path run their
+phases at ss_hot (phase gate bench, first pulse 0.989 of a steady pulse, commit 00f43a8, outside the
+sign-off). The whole IP has not been run at doubled wire loads since, so whether its lock point
+still falls on that span is not known.
+
 Figures
 -------
 

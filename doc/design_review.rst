@@ -343,3 +343,8 @@ covered with the third phase-spacing attempt, so they are not listed here yet.
      - TDC_RESET held and the PFD armed before the first REF edge, the first difference discarded,
        and each run checks the TDC's reset reading and FINE after the baseline.
      - Loop bench, row lock_sign (a run fails on a wrong start).
+   * - M6
+     - No device had junction areas. With them the DCO's top at ss_hot fell to 3.88 GHz.
+     - serious
+     - Areas per fin in the device symbols, a 24-fin lvt cross-coupled pair, the replica at 1:8.
+     - tests/test_junctions.py, blocks bench rows range_high and jitter.
