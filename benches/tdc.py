@@ -487,8 +487,9 @@ def level_at(run, name, instants):
 
 # measurements
 
-def sweep_deviation(counts):
-    """Largest distance, in LSB, of a swept count from the integer unit step that fits it best."""
+def sweep_deviation(counts, around=None):
+    """Largest distance, in LSB, of a swept count from the integer unit step that fits it best; with
+    AROUND, from the unit step from AROUND to AROUND + 1, the positions the sweep is placed across."""
     counts = np.asarray(counts, dtype=float)
     if counts.size < 2 or not np.all(np.isfinite(counts)):
         raise ValueError("a sweep needs two or more finite counts")
@@ -496,7 +497,7 @@ def sweep_deviation(counts):
     for split in range(counts.size + 1):
         levels = counts - (np.arange(counts.size) >= split)
         middle = (levels.max() + levels.min()) / 2
-        for low in (np.floor(middle), np.ceil(middle)):
+        for low in (np.floor(middle), np.ceil(middle)) if around is None else (around,):
             best = min(best, float(np.max(np.abs(levels - low))))
     return best
 
@@ -969,7 +970,8 @@ class Bench:
         self.record("tdc_dead_zone_ps", dead_zone(dead_skews, dead_counts) * 1e12, "locate")
 
         self.stage = "sweep"
-        deviation = max(sweep_deviation(counts[:half]), sweep_deviation(counts[half:]))
+        # the halves are placed across s0's counted rising (14 to 15) and falling (21 to 22) transitions
+        deviation = max(sweep_deviation(counts[:half], 14), sweep_deviation(counts[half:], 21))
         self.record("tdc_sweep_step_lsb", deviation, "sweep")
 
         self.stage = "shaping"
@@ -977,7 +979,7 @@ class Bench:
         self.record("tdc_shaping_error_stages", error, "shaping")
 
         self.stage = "sweep"
-        short_lsb, _ = sweep_scale(skews, counts, half)
+        short_lsb = short_lsb_detail(skews, counts, half)
         self.stage = "park"
         self.record("tdc_tap_hysteresis_mv", (tap["rising_v"] - tap["falling_v"]) * 1e3, "tap")
         if park is not None:
@@ -994,7 +996,7 @@ class Bench:
             "sweep_counts": counts,
             "shaping_counts": shaping_counts,
             "shaping_offset_ps": offset * 1e12,
-            "short_lsb_ps": short_lsb * 1e12,
+            "short_lsb_ps": short_lsb,
             "tap_thresholds_mv": [round(tap["rising_v"] * 1e3, 1), round(tap["falling_v"] * 1e3, 1)],
         }
         if park is not None:
@@ -1024,6 +1026,15 @@ def sweep_scale(skews, counts, half):
     if not lsb > 0:
         raise SimulationError("the swept edges are in the wrong order")
     return lsb, rising - 15 * lsb
+
+
+def short_lsb_detail(skews, counts, half):
+    """The sweep's short-window LSB in ps, or why it is not measured. It is a detail, so a sweep that
+    skips the counted position, as a counter clocked from the ring does, still prints its own row."""
+    try:
+        return sweep_scale(skews, counts, half)[0] * 1e12
+    except SimulationError as error:
+        return f"not measured: {error}"
 
 
 def main(argv=None):

@@ -333,9 +333,16 @@ b55728a (verdict OPEN). The figures come from schematic transistors.
 
 The park run places its parked levels across the counted tap's threshold measured at each corner
 and on both sides of the counted edge, and it fails unless the first windows of its pairs read
-different counts (``doc/notes/tdc-parked-levels.rst``). At ff_cold the known window then reads one
-stage more after an uncounted first window than after a counted one, so that row is missed there
-and listed in ``signoff/pending``.
+different counts (``doc/notes/tdc-parked-levels.rst``). The known window then reads one stage more
+after an uncounted first window than after a counted one, which misses the row at tt. At ff_cold
+one first window parks the counted node just under the tap's threshold, the tap switches about
+2 ns later, and the logic's sample finds the counter still rippling. The row is listed in
+``signoff/pending``.
+
+SIGN comes from a mutual exclusion element on UP and DN, so single windows read DIV first down to
+a DIV−REF of −7.9 ps and REF first from +0.1 ps at every corner (``doc/notes/tdc-sign-arbiter.rst``).
+The reading at zero is not subtracted, so the signed transfer jumps there by twice the TDC's
+offset. The TDC bench sweeps REF-first windows only, so no row judges the sign through zero.
 
 Loop bench:
 

@@ -185,6 +185,18 @@ def test_sweep_deviation_sees_a_bubble_and_a_lost_cycle():
     assert tdc.sweep_deviation([14, 14, 18, 18]) == 2
 
 
+def test_sweep_deviation_about_the_placed_positions():
+    assert tdc.sweep_deviation([14, 14, 14, 15, 15, 15], 14) == 0
+    assert tdc.sweep_deviation([21, 21, 22, 22], 21) == 0
+    # the ff_cold sweep with 16 in its last windows
+    assert tdc.sweep_deviation([14, 14, 14, 14, 15, 15, 15, 15, 15, 16, 16], 14) == 1
+    # a counter clocked from the ring: a clean step far from the placed positions, and a whole cycle more
+    assert tdc.sweep_deviation([2, 2, 2, 2, 2, 2], 14) == 12
+    assert tdc.sweep_deviation([2, 2, 2, 2, 2, 2]) == 0
+    assert tdc.sweep_deviation([14, 28, 28, 28, 15, 15], 14) == 13
+    assert tdc.sweep_deviation([8, 9, 9, 9, 9, 10], 21) == 13
+
+
 def test_sweep_deviation_rejects_bad_input():
     with pytest.raises(ValueError):
         tdc.sweep_deviation([14])
@@ -250,16 +262,27 @@ def test_parked_errors_known_answer():
 
 def test_sweep_scale_from_the_two_edges():
     skews = [150e-12, 151e-12, 152e-12, 220e-12, 221e-12, 222e-12]
+    # edges at 150.5 and 221.5 ps, seven stages apart
     lsb, dead = tdc.sweep_scale(skews, [14, 15, 15, 21, 21, 22], 3)
-    assert lsb == pytest.approx(70e-12 / 7)
-    assert dead == pytest.approx(150.5e-12 - 15 * lsb)
+    assert lsb == pytest.approx(71e-12 / 7, rel=1e-9, abs=0)
+    assert dead == pytest.approx(150.5e-12 - 15 * lsb, rel=1e-9, abs=0)
     # a step of two at the counted edge still marks it
     lsb, _ = tdc.sweep_scale(skews, [14, 16, 16, 20, 21, 22], 3)
-    assert lsb == pytest.approx(70e-12 / 7)
+    assert lsb == pytest.approx(71e-12 / 7, rel=1e-9, abs=0)
     with pytest.raises(tdc.SimulationError):
         tdc.sweep_scale(skews, [15, 15, 15, 21, 21, 22], 3)
     with pytest.raises(tdc.SimulationError):
         tdc.sweep_scale(skews, [14, 15, 15, 20, 21, 21], 3)
+
+
+def test_short_lsb_is_a_detail_that_a_broken_sweep_leaves_unmeasured():
+    skews = [150e-12, 151e-12, 152e-12, 220e-12, 221e-12, 222e-12]
+    # rising edge between 150 and 151 ps, falling between 221 and 222 ps, seven stages apart
+    assert tdc.short_lsb_detail(skews, [14, 15, 15, 21, 21, 22], 3) == pytest.approx(71 / 7)
+    # a counter clocked from the ring reads a whole cycle more from the first window on
+    assert tdc.short_lsb_detail(skews, [28, 28, 28, 21, 21, 22], 3) == (
+        "not measured: the sweep did not cross position 15")
+    assert tdc.short_lsb_detail(skews, [14, 15, 15, 20, 20, 21], 3).startswith("not measured")
 
 
 def test_edge_estimate_from_two_windows():

@@ -41,8 +41,8 @@ resistor 15 %, replica source resistor 14 %, at 10 MHz) and 33 % from the amplif
 mirror. The replica branch reaches the ring at the mirror ratio, while the amplifier's noise
 reaches it as a share of vref whatever the ratio, so the ratio went from 1:16 to 1:8: the replica
 has 32 fins and 400 Ω, the reference resistor 5.8 kΩ, the DAC legs 9 MΩ a LSB with their switches
-doubled, and the dump holder 8 fins. The jitter at ss_hot then read 4.02 to 4.68 ps in a noise
-run at the same tuning table. The doubled replica branch costs about 37 µW more in standby at tt,
+doubled, and the dump holder 8 fins. The jitter at ss_hot then read 4.02 to 4.72 ps in the blocks
+bench (signoff sim of commit 3574368), against 4.20 to 4.93 ps before the junction areas. The doubled replica branch costs about 37 µW more in standby at tt,
 where the DCO and bias draw 144 µW.
 
 At ff_cold every tuning run starts with ``uic``, and the first slot of the middle run read band 17
