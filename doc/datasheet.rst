@@ -45,16 +45,17 @@ Ring DCO       Four differential current-starved stages, each a 128-fin inverter
 Band caps      5-bit binary bank of ideal capacitors on each ring node, switched to ground
 DAC            15 thermometer legs of 32 LSB and 5 binary legs, each an ideal resistor steered by
                a pMOS pair between the summing node and a dump node with its own holder
-Replica bias   Degenerated replica of the starving device at 1:8, held by an amplifier at a reference
-               from an always-on divider whose capacitors filter its noise above 33 kHz; on in
-               standby, with only the ring's starving gate switched and clamped
+Replica bias   Degenerated replica of the starving device at 1:8, held by an amplifier at a
+               reference from an always-on divider whose capacitors filter its noise above
+               33 kHz; on in standby, with only the ring's starving gate switched and clamped
 Phase path     Nine CML-to-CMOS buffers with a second differential stage, averaging network,
                three dummy inputs, tails biased whenever the DCO runs, PH_EN gating only the
-               stage that drives PH through a synchroniser of the project's own flip-flops
+               stage that drives PH through a synchroniser of the project's own flip-flops and
+               a master and a slave latch in each buffer
 Divider        TSPC ÷2/3 prescaler, static counter of seven cycles, retiming flip-flop
-TDC            PFD of the project's own flip-flops with a delayed reset, 7-stage gated ring whose
-               headers and footers switch together, one 6-bit counter clocked by the Schmitt tap
-               of s0 (429 transistors)
+TDC            PFD of the project's own flip-flops with a delayed reset and a mutual exclusion
+               element for SIGN, 7-stage gated ring whose headers and footers switch together,
+               one 6-bit counter clocked by the Schmitt tap of s0 (429 transistors)
 Logic          Decode, TDC gain trim, band search with DCO-gain measurement and gain scaling, PI
                filter, lock detection, standby with a clock gate, register block
 Bit buffers    Every logic bit into an analog block through the project's own inverter pair
@@ -100,7 +101,7 @@ Blocks bench, with the model fitted to it:
 .. blocks table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-b55728a (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
+a10d5c9 (verdict OPEN). The figures come from schematic transistors, and those marked (model) from
 the model fitted to them.
 
 .. list-table::
@@ -114,57 +115,57 @@ the model fitted to them.
      - Specification
    * - Lowest DCO frequency
      - GHz
-     - 2.288
-     - 1.753
-     - 2.998
+     - 2.272
+     - 1.746
+     - 2.987
      - at most 3.5
    * - Highest DCO frequency
      - GHz
-     - 6.149
-     - 5.163
-     - 7.114
+     - 5.838
+     - 4.842
+     - 6.875
      - at least 4.25
    * - Least overlap of adjacent bands
      - %
-     - 12.41
-     - 9.606
-     - 13.97
+     - 13.76
+     - 10.96
+     - 15.33
      - at least 2
    * - FINE range left after the nearest band
      - %
-     - 7.31
-     - 6.465
-     - 8.29
+     - 7.855
+     - 5.426
+     - 9.523
      -
    * - TDC LSB, trim run
      - ps
-     - 10.05
-     - 14.16
-     - 7.576
+     - 11.96
+     - 16.91
+     - 8.869
      -
    * - N_ref, trim run
      -
-     - 398
-     - 282.5
-     - 528
+     - 334.5
+     - 236.5
+     - 451
      -
    * - Wake from standby to a steady ring
      - ns
-     - 1.701
-     - 2.121
-     - 1.521
+     - 1.773
+     - 2.188
+     - 1.856
      -
    * - Kick on the starving gate at wake
      - mV
-     - 50.56
-     - 56.34
-     - 45.43
+     - 54
+     - 60.13
+     - 48.43
      -
    * - Standby power before the wake
      - µW
-     - 106.3
-     - 79.46
-     - 144.4
+     - 144.1
+     - 109.3
+     - 192.2
      -
    * - Divider periods miscounted, RATIO 14 to 17
      -
@@ -174,39 +175,39 @@ the model fitted to them.
      - 0 (own row)
    * - Phase margin over N and ±25 % gain (model)
      - °
-     - 56.43 to 59.41
-     - 55.63 to 59.42
-     - 56.51 to 59.4
+     - 55.9 to 59.42
+     - 56.25 to 59.42
+     - 56.52 to 59.4
      - at least 50
    * - Bandwidth over N and ±25 % gain (model)
      - MHz
-     - 10.51 to 22.78
-     - 10.86 to 24.92
-     - 10.65 to 22.57
+     - 10.52 to 24.22
+     - 10.04 to 23.28
+     - 10.86 to 22.54
      - 10 to 25
    * - Cold lock, worst of 8 seeds (model)
      - µs
-     - 0.976
-     - 1
-     - 0.992
+     - 0.996
+     - 0.964
+     - 0.924
      - at most 3
    * - Relock after a 1 % drift over N and ±25 % gain, worst of 200 trials each (model)
      - ns
-     - 168 to 204
-     - 164 to 204
-     - 168 to 200
+     - 172 to 204
+     - 168 to 196
+     - 172 to 200
      - at most 250
    * - Band-search margin left in FINE (model)
      - %
-     - 3.421
-     - 1.894
-     - 5.147
+     - 4.348
+     - 1.715
+     - 5.328
      -
    * - Integrated jitter over N and ±25 % gain (model)
      - ps
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.29 to 3.862
+     - 4.055 to 4.755
+     - 2.994 to 3.504
      - at most 5
 
 .. end of blocks table
@@ -229,7 +230,7 @@ loop gain, against their budgets:
 .. jitter table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks`` bench in the sign-off run of commit
-b55728a (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
+a10d5c9 (verdict OPEN). The figures come from the model, as an estimate from simulated sensitivities
 and device noise.
 
 .. list-table::
@@ -243,51 +244,52 @@ and device noise.
      - Budget
    * - Ring devices, high-passed by the loop
      - ps rms
-     - 1.611 to 1.953
-     - 1.574 to 1.916
-     - 1.42 to 1.711
+     - 1.373 to 1.682
+     - 1.796 to 2.22
+     - 1.242 to 1.487
      - 3.0
    * - TDC quantisation and gated ring
      - ps rms
-     - 0.4497 to 0.8279
-     - 0.6519 to 1.245
-     - 0.3427 to 0.6196
+     - 0.5314 to 1.026
+     - 0.7196 to 1.409
+     - 0.4058 to 0.7222
      - 1.5
    * - DAC and replica bias current, DAC quantisation
      - ps rms
-     - 3.271 to 3.974
-     - 3.68 to 4.493
-     - 3.08 to 3.717
+     - 2.803 to 3.434
+     - 3.348 to 4.142
+     - 2.622 to 3.144
      - 1.0
    * - Reference
      - ps rms
-     - 0.1185 to 0.1606
-     - 0.1201 to 0.1665
-     - 0.1191 to 0.16
+     - 0.1185 to 0.1646
+     - 0.1163 to 0.162
+     - 0.1201 to 0.1599
      - 1.0
    * - Total
      - ps rms
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.29 to 3.862
+     - 4.055 to 4.755
+     - 2.994 to 3.504
      - 3.7 (limit 5)
 
 .. end of jitter table
 
 The replica bias's white current noise, mirrored into the ring by the starving device, is most of
 the total. The second attempt filtered the bias's reference and doubled its amplifier's input pair
-(``doc/notes/jitter-second-attempt.rst`` gives its runs before and after).
-``doc/phase_noise.png`` plots the phase noise by source at each corner for the worst N and loop
-gain (model estimate, written by ``benches/noise_plot.py`` from the blocks bench's noise runs of the
-sign-off run of commit ac42fbe). ``doc/tuning_curves.png`` and ``doc/lock_transient.png`` come
-from the same run at tt, through ``python3 -m benches.plots``.
+(``doc/notes/jitter-second-attempt.rst`` gives its runs before and after), and the replica runs at
+1:8 of the starving device, because its branch's noise reaches the ring at that ratio
+(``doc/notes/dco-junction-areas.rst``). ``doc/phase_noise.png`` plots the phase noise by source at
+each corner for the worst N and loop gain (model estimate, written by ``benches/noise_plot.py`` from
+the blocks bench's noise runs of the sign-off run of commit a10d5c9). ``doc/tuning_curves.png`` and
+``doc/lock_transient.png`` come from the same run at tt, through ``python3 -m benches.plots``.
 
 TDC bench:
 
 .. tdc table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``tdc`` bench in the sign-off run of commit
-b55728a (verdict OPEN). The figures come from schematic transistors.
+a10d5c9 (verdict OPEN). The figures come from schematic transistors.
 
 .. list-table::
    :header-rows: 1
@@ -312,21 +314,21 @@ b55728a (verdict OPEN). The figures come from schematic transistors.
      - at most 1 (own row)
    * - TDC shaping, 33 windows
      - stages
-     - 0.562
-     - 0.5613
-     - 0.5118
+     - 0.6442
+     - 0.543
+     - 0.5805
      - at most 1 (own row)
    * - TDC window after a parked node
      - LSB
-     - 0.764
-     - 0.6293
      - 1.118
+     - 0.7367
+     - 27.38
      - at most 1 (own row)
    * - Tap hysteresis less gating kick
      - mV
-     - 194.2
-     - 185
-     - 221.9
+     - 214.2
+     - 201.7
+     - 233.7
      - above 0 (own row)
 
 .. end of tdc table
@@ -349,7 +351,7 @@ Loop bench:
 .. loop table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``loop`` bench in the sign-off run of commit
-b55728a (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
+a10d5c9 (verdict OPEN). The figures come from the settling run, with a transistor TDC and reference
 path and a behavioural DCO and divider, and from the whole IP on schematic transistors.
 
 .. list-table::
@@ -369,39 +371,39 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      -
    * - FINE preset
      -
-     - 271
-     - 192
-     - 272
+     - 351
+     - 368
+     - 290
      -
    * - TDC reading less pin skew, mean over windows
      - ps
-     - 31.05
-     - 48.93
-     - 21.96
+     - 39.76
+     - 57.3
+     - 29.06
      -
    * - Lock error, last 16 of 44 cycles
      - ps
-     - 9.295
-     - 9.024
-     - 8.145
+     - 10.55
+     - 10
+     - 6.474
      - at most 20
    * - Placed windows against the held skew, held and step runs
      - ps
-     - 2.146
-     - 0.504
-     - 1.778
+     - 3.831
+     - 1.722
+     - 3.498
      - at most 5
    * - Locked skew's largest departure before a step or the end
      - ps
-     - 7.825 to 11.75
-     - 4.518 to 7.604
-     - 5.768 to 7.876
+     - 8.685 to 17.49
+     - 6.799 to 14.61
+     - 5.553
      -
    * - Model against the settling run, 40 cycles
      - %
-     - 3.176
-     - 4.539
-     - 4.38
+     - 5.078
+     - 14.23
+     - 4.451
      - at most 20
    * - DCO cycles per reference period and cumulatively off N
      -
@@ -415,29 +417,29 @@ path and a behavioural DCO and divider, and from the whole IP on schematic trans
      - 0
      - 0
      - 0
-   * - Reference spur, PH0 over the locked cycles
+   * - Reference spur at F_REF alone (its harmonics not measured), PH0 over the locked cycles
      - dBc
-     - -61.39
-     - -62.15
-     - -56.98
+     - below -57.11
+     - below -51.72
+     - below -53.5
      - at most -35
    * - Resolution of the spur's spectrum
      - dB
-     - -53.32
-     - -55.27
-     - -53.63
+     - -57.11
+     - -51.72
+     - -53.5
      -
    * - Analog power in lock
      - mW
-     - 2.253
-     - 1.7
-     - 3.01
+     - 2.342
+     - 1.79
+     - 3.101
      - 30 with the logic
    * - DCO shift with the phases held
      - %
-     - 0.07569
-     - 0.01696
-     - -0.03717
+     - 0.09609
+     - -0.01156
+     - -0.04865
      - -0.2 to 0.2
 
 .. end of loop table
@@ -474,7 +476,7 @@ Phase gate, mismatch and logic benches:
 .. other table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``phase_gate``, ``mismatch``, ``noise`` and
-``logic`` benches in the sign-off run of commit b55728a (verdict OPEN). The figures come from
+``logic`` benches in the sign-off run of commit a10d5c9 (verdict OPEN). The figures come from
 schematic transistors, the noise bench's jitter from the model with its noise runs, and the logic
 bench's from the RTL in Icarus.
 
@@ -489,33 +491,33 @@ bench's from the RTL in Icarus.
      - Specification
    * - Phase gate, DCO shift with the phases held
      - %
+     - 0
      - -0
-     - -0
-     - -0.0004
+     - 0.0001
      - -0.2 to 0.2
    * - Phase gate, narrowest first pulse
      - of steady
-     - 0.9322
-     - 0.9309
-     - 0.9899
+     - 0.9998
+     - 0.999
+     - 0.9913
      - at least 0.9
    * - Phase gate, narrowest last pulse
      - of steady
-     - 0.9976
-     - 0.9871
+     - 1
+     - 1.001
      - 1
      - at least 0.9
    * - Phase spacing error, 40 seeds
      - ps
-     - 11.4
+     - 11.91
      - not run
      - not run
      - at most 2.5
    * - Noise bench, jitter at a recorded blocks run's loop figures (model)
      - ps
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.327 to 3.911
+     - 4.055 to 4.757
+     - 2.996 to 3.506
      - at most 5 (own row)
    * - Logic bench, failed checks
      -
@@ -543,10 +545,11 @@ Two results come from runs outside the sign-off:
 =============================================== =========================================================
 Figure                                          Value and run
 =============================================== =========================================================
-Seeded range, five seeds (``make dco-seeded``)  lowest top 4.90 GHz at ss_hot, highest bottom 3.37 GHz
-                                                at ff_cold, so 3.5 to 4.25 GHz stays covered for these
-                                                seeds; five seeds reach about 1.3 sigma, and the ff_cold
-                                                bottom extrapolated to 3 sigma lies near 3.93 GHz
+Seeded range, five seeds (``make dco-seeded``)  lowest top 4.60 GHz at ss_hot, highest bottom 3.17 GHz
+                                                at ff_cold (commit da1fdb2), so 3.5 to 4.25 GHz stays
+                                                covered for these seeds; five seeds reach about 1.3
+                                                sigma, and the bias devices' 3 sigma shift of 23.5 %
+                                                leaves both ends short
 Logic synthesis (Yosys, generic cells)          9,006 cells, 530 flip-flops, one latch (the clock gate)
 =============================================== =========================================================
 
@@ -574,7 +577,7 @@ plan:
 .. cost table: written by doc/results.py
 
 Written by ``doc/results.py`` from the logs of the ``blocks``, ``tdc``, ``loop``, ``phase_gate``,
-``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit b55728a (verdict OPEN).
+``noise``, ``mismatch`` and ``logic`` benches in the sign-off run of commit a10d5c9 (verdict OPEN).
 The figures come from each bench's own count of the CPU minutes of its ngspice runs, one thread
 each.
 
@@ -589,61 +592,61 @@ each.
      - Budget
    * - blocks, whole bench with wake-up and noise
      - CPU min
-     - 11.33
-     - 9.364
-     - 14.1
+     - 14.84
+     - 12.71
+     - 18.12
      - 20
    * - blocks: divider count runs
      - CPU min
-     - 2.778
-     - 3.302
-     - 3.336
+     - 3.307
+     - 3.895
+     - 3.141
      -
    * - TDC
      - CPU min
-     - 4.78
-     - 4.93
-     - 4.94
+     - 6
+     - 6.93
+     - 5.19
      - 6
    * - loop: settling run
      - CPU min
-     - 3.599
-     - 3.274
-     - 5.994
+     - 4.52
+     - 4.152
+     - 4.933
      - 10
    * - loop: transistor cycles with start
      - CPU min
-     - 20.2
-     - 17.45
-     - 28.63
+     - 24.67
+     - 23.04
+     - 27.99
      - 25
    * - loop, whole bench
      - CPU min
-     - 24.84
-     - 21.57
-     - 36.61
+     - 30.32
+     - 28.04
+     - 35.8
      - 40
    * - phase gate
      - CPU min
-     - 1.444
-     - 1.424
-     - 1.771
+     - 2.682
+     - 1.777
+     - 2.702
      -
    * - noise bench
      - CPU min
-     - 0.802
-     - 0.6004
-     - 1.056
+     - 1.078
+     - 0.8355
+     - 1.265
      -
    * - mismatch, 40 seeds
      - CPU min
-     - 10.23
+     - 13.48
      - not run
      - not run
      - 40
    * - logic bench and reset test
      - CPU min
-     - 0.053
+     - 0.059
      - not run
      - not run
      - 2
@@ -655,19 +658,16 @@ and its two step runs from a recorded start (``tests/cases/loop_start_CORNER.jso
 loop run), side by side with its settling run, and reads the held run as its alignment run; only a
 run that starts more than 5 ps from the held skew sends it through the alignment runs and a second
 set of locked runs. Its wall time is then about that of the band runs and one step run. The
-``.ci/run`` of commit b55728a in a fresh clone with an empty HOME took 26 minutes alone on the
-machine (22 minutes of benches, 3.6 of planted faults), under the 45 minutes that CI may take and
-the 30 that it aims at. signoff runs up to one bench a core at once, and every bench but the loop
-bench lowers its own priority, so the loop benches' runs take the cores first. In that run the loop
-benches ended at 9.5, 10.4 and 14.2 minutes at ss_hot, tt and ff_cold, the mismatch bench at 18
-and the blocks benches at 19 to 22 minutes, and the benches' CPU came to about 150 minutes. The
-``.ci/run`` of commit ef6722e printed every figure the same and took 36 minutes, with about 223
-CPU-minutes, on a more loaded machine; the run of ac42fbe took 56 minutes and about 350. The probe,
-the two alignment runs and a stall at 5 ps at ff_cold left the loop bench (section "Recorded start"
-of ``doc/notes/loop-transistor-cycles.rst``), and the settling run takes a 10 ps largest step
-(section "Largest step" of ``doc/notes/loop-settling-cost.rst``). Under load a bench counts more CPU
-for the same runs, about 30 % more with a run on every core and 27 % more again with two runs a core
-(``doc/speed.rst``, section "Sharing the cores"). The machine's own load moves the counts as much,
-as the runs of b55728a and ef6722e show. ``doc/notes/loop-transistor-cycles.rst``,
+``.ci/run`` of commit a10d5c9 in a fresh clone with an empty HOME took 33 minutes alone on the
+machine (27 minutes of benches, 5.1 of planted faults), under the 45 minutes that CI may take, and
+over the 30 that it aims at. signoff runs up to one bench a core at once, and every bench but the
+loop bench lowers its own priority, so the loop benches' runs take the cores first. In that run the
+loop benches ended at 12.2, 12.8 and 14.7 minutes at ss_hot, tt and ff_cold, the mismatch bench at
+22 and the blocks benches at 24 to 27 minutes, every corner kept its recorded start, and the
+benches' CPU came to about 180 minutes. The transistor cycles at ff_cold (28.0 CPU-minutes) and the
+TDC bench at ss_hot (6.9) are over their budgets. The run of b55728a, before the junction areas,
+took 26 minutes and about 150 CPU-minutes. Under load a bench counts more CPU for the same runs, about 30 % more with a
+run on every core and 27 % more again with two runs a core (``doc/speed.rst``, section "Sharing the
+cores"). ``doc/notes/loop-transistor-cycles.rst``,
 ``doc/notes/loop-settling-cost.rst`` and ``doc/notes/tdc-cost.rst`` give the costs before and after
 each change.

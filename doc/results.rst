@@ -18,77 +18,77 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - Bench
    * - range_low
      - at most 3.5 GHz
-     - 2.288
-     - 1.753
-     - 2.998
+     - 2.272
+     - 1.746
+     - 2.987
      - pass
      - blocks
    * - range_high
      - at least 4.25 GHz
-     - 6.149
-     - 5.163
-     - 7.114
+     - 5.838
+     - 4.842
+     - 6.875
      - pass
      - blocks
    * - band_overlap
      - at least 2 %
-     - 12.41
-     - 9.606
-     - 13.97
+     - 13.76
+     - 10.96
+     - 15.33
      - pass
      - blocks
    * - phase_margin
      - at least 50 deg
-     - 56.43 to 59.41
-     - 55.63 to 59.42
-     - 56.51 to 59.4
+     - 55.9 to 59.42
+     - 56.25 to 59.42
+     - 56.52 to 59.4
      - pass
      - blocks
    * - bandwidth
      - at least 10 and at most 25 MHz
-     - 10.51 to 22.78
-     - 10.86 to 24.92
-     - 10.65 to 22.57
+     - 10.52 to 24.22
+     - 10.04 to 23.28
+     - 10.86 to 22.54
      - pass
      - blocks
    * - jitter
      - at most 5 ps
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.29 to 3.862
+     - 4.055 to 4.755
+     - 2.994 to 3.504
      - pass
      - blocks
    * - jitter_stretch
      - at most 4 ps (stretch)
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.29 to 3.862
+     - 4.055 to 4.755
+     - 2.994 to 3.504
      - stretch, gates nothing
      - blocks
    * - cold_lock
      - at most 3 us
-     - 0.976
-     - 1
-     - 0.992
+     - 0.996
+     - 0.964
+     - 0.924
      - pass
      - blocks
    * - relock
      - at most 250 ns
-     - 168 to 204
-     - 164 to 204
-     - 168 to 200
+     - 172 to 204
+     - 168 to 196
+     - 172 to 200
      - pass
      - blocks
    * - ref_spur
      - at most -35 dBc
-     - -61.39
-     - -62.15
-     - -56.98
+     - below -57.11
+     - below -51.72
+     - below -53.5
      - pass
      - loop
    * - phase_spacing
      - at most 2.5 ps
-     - 11.4
+     - 11.91
      - not held
      - not held
      - fail
@@ -109,16 +109,16 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - standby
    * - lock_typical
      - at most 20 ps
-     - 9.295
+     - 10.55
      - not held
      - not held
      - pass
      - loop
    * - lock_corners
      - at most 20 ps
-     - 9.295
-     - 9.024
-     - 8.145
+     - 10.55
+     - 10
+     - 6.474
      - pass
      - loop
    * - lock_count
@@ -137,9 +137,9 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - loop
    * - model_agreement
      - at most 20 %
-     - 3.176
-     - 4.539
-     - 4.38
+     - 5.078
+     - 14.23
+     - 4.451
      - pass
      - loop
    * - logic_bench
@@ -200,23 +200,23 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - tdc
    * - tdc_parked
      - at most 1 LSB
-     - 0.764
-     - 0.6293
      - 1.118
+     - 0.7367
+     - 27.38
      - fail
      - tdc
    * - tdc_shaping
      - at most 1 stages
-     - 0.562
-     - 0.5613
-     - 0.5118
+     - 0.6442
+     - 0.543
+     - 0.5805
      - pass
      - tdc
    * - tdc_tap_margin
      - at least 0 mV
-     - 194.2
-     - 185
-     - 221.9
+     - 214.2
+     - 201.7
+     - 233.7
      - pass
      - tdc
    * - divider_count
@@ -228,51 +228,51 @@ with a range has several printed values at that corner (each N and loop-gain cas
      - blocks
    * - ph_gate_shift
      - at least -0.2 and at most 0.2 %
+     - 0
      - -0
-     - -0
-     - -0.0004
+     - 0.0001
      - pass
      - phase_gate
    * - ip_gate_shift
      - at least -0.2 and at most 0.2 %
-     - 0.07569
-     - 0.01696
-     - -0.03717
+     - 0.09609
+     - -0.01156
+     - -0.04865
      - pass
      - loop
    * - ph_release_pulse
      - at least 0.9 of a steady pulse
-     - 0.9322
-     - 0.9309
-     - 0.9899
+     - 0.9998
+     - 0.999
+     - 0.9913
      - pass
      - phase_gate
    * - ph_hold_pulse
      - at least 0.9 of a steady pulse
-     - 0.9976
-     - 0.9871
+     - 1
+     - 1.001
      - 1
      - pass
      - phase_gate
    * - ph_held_level
      - at most 0.1 V
-     - 0.0207
-     - 0.0162
-     - 0.0258
+     - 0.0172
+     - 0.037
+     - 0.0212
      - pass
      - phase_gate
    * - ph_standby_level
      - at most 0.1 V
-     - 0
      - 0.0001
-     - 0
+     - 0.0003
+     - 0.0001
      - pass
      - phase_gate
    * - noise_jitter
      - at most 5 ps
-     - 3.743 to 4.452
-     - 4.195 to 4.929
-     - 3.451 to 4.108
+     - 3.327 to 3.911
+     - 4.055 to 4.757
+     - 2.996 to 3.506
      - pass
      - noise
 
