@@ -6,10 +6,11 @@
 XEN ph_en on vdd vss bit_buffer
 XDCOOFF dco_en dco_off vdd vss enable_inverter
 
-* ph_en reaches the gates two divider clock cycles after each of its edges, at a fixed point of
-* the ring's cycle, and each buffer's latch takes it only while its own phase is low, so the first
-* and the last pulse are whole. An asynchronous reset from ph_en cut the last pulse to 83 % at
-* ss_hot, so the flops are reset only while the DCO is stopped
+* ph_en reaches the gates two divider clock cycles after each of its edges, and each buffer takes
+* it through a master latch open while its phase is high into a latch open while it is low, so the
+* first and the last pulse are whole wherever in the ring's cycle it lands. An asynchronous reset
+* from ph_en cut the last pulse to 83 % at ss_hot, so the flops are reset only while the DCO is
+* stopped
 XS1 divclk on dco_en s1 vdd vss sync_flop
 XS2 divclk s1 dco_en en_q vdd vss sync_flop
 
